@@ -1,0 +1,1 @@
+"""kakrx receiver lane: model, bench generators and measurements."""

@@ -1,0 +1,51 @@
+# Block interfaces
+
+Every block of the lane is one subcircuit in `cells/NAME.spice`, and every block obeys the same conventions, so blocks can be designed apart and joined in `benches/rx_slice.spice` without glue.
+
+## Supplies and bulk
+
+| Net | Value | Use |
+| --- | --- | --- |
+| vdd | 2.5 V (param `vdd`) | npn13G2 data path, loads, sg13_hv devices |
+| vddl | 1.2 V (param `vddl`) | sg13_lv bias, DAC switches, CMOS outputs |
+| vss | 0 V | ground, npn13G2 substrate (bn), NMOS bulk |
+
+Every subcircuit ends its port list with `vdd vddl vss`, whether or not it uses all three. The bulk of an sg13_lv_pmos goes to vddl and of an sg13_hv_pmos to vdd. An sg13_lv device never sees more than 1.32 V across any two terminals, so it sits behind an sg13_hv cascode (gate at vddl is the usual choice) wherever it meets a 2.5 V node.
+
+## Bias
+
+The bias block turns the bench's reference current (100 uA into `iref`) into `vbn`. One tail unit is an `sg13_lv_nmos w=2u l=0.5u` with its gate at vbn, which carries 100 uA at typical with 0.3 V or more across it. A block sets a tail with `m=` (30 units for a 3 mA tail). A block bench that runs without the bias block makes vbn the same way: 100 uA from vddl into a diode-connected unit.
+
+## Signal levels
+
+| Level | Where | Common mode | Swing |
+| --- | --- | --- | --- |
+| load level | every data port, analog and logic, and the divider outputs | about vdd - 0.15 V, high level at vdd | 250 to 350 mV single-ended for logic |
+| clock level | clock ports (`clkp clkn`) | one emitter follower below load level, about 1.5 V at typical | as load level |
+| pad | termination and CTLE input | set by the termination's centre tap | 800 mVppd at the transmitter |
+| control | code bits, `cal_zero` | 0 or vddl, static | |
+
+Every clock input takes clock level. The clock buffer and both dividers drive clock level from their own emitter followers. A converter (cml2cmos) takes load level or clock level.
+
+Bus bits are separate ports, most significant first (`tap5 ... tap0`). A bit is on at vddl.
+
+## Ports and behaviour
+
+| Block | Ports before `vdd vddl vss` | Behaviour |
+| --- | --- | --- |
+| termination | padp padn vcm | 100 ohm of rsil from padp to padn, centre tap vcm decoupled and biased for the CTLE input, ESD diodes and the pad capacitance estimate on each pad |
+| bias | iref vbn | see Bias |
+| ctle | inp inn outp outn boost2 boost1 boost0 cal_zero vbn | inputs at the pads; boost code 7 is the top setting; with cal_zero at vddl both outputs sit at vdd with zero differential |
+| summer | inp inn hp hn outp outn tap5..tap0 trim5..trim0 vbn | out = A (in) - h (hp - hn), with h set by the tap code; each trim unit sinks its current from the outn node and a fixed 32 units sink from outp, so outp - outn rises with the trim code and code 32 is balanced |
+| data_latch | dp dn clkp clkn qp qn vbn | transparent while clkp is above clkn, holds while it is below |
+| flop | dp dn clkp clkn qp qn vbn | the same latch behaviour, the second latch after a data latch (the lane swaps its clock) |
+| error_slicer | dp dn clkp clkn qp qn trim5..trim0 level5..level0 vbn | qp high when dp - dn is above the level threshold, sampled at the falling edge of clkp, through a replica-delayed clock and a second latch; trim as in the summer, level current raises the threshold |
+| retimer | dp dn clkp clkn qp qn vbn | CML flip-flop, output changes after the rising edge of clkp |
+| demux2 | dp dn clkp clkn q0p q0n q1p q1n vbn | on each rising edge of clkp both outputs change; q1 holds the bit at d just before that edge, q0 the bit before it (q0 is the earlier bit) |
+| divider | clkp clkn ip in qp qn vbn | divide by two, no reset; ip/in from the master latch and qp/qn from the slave latch, a quarter output period apart |
+| clock_buffer | clkinp clkinn clkp clkn vbn | 100 ohm differential input to the bench source, drives the 5 GHz latches and the first divider |
+| cml2cmos | inp inn out vbn | out at vddl when inp is above inn, rail to rail on vddl |
+
+## Loads and parasitics
+
+A block file carries its own wire-load estimates as plain capacitors named `cw...` on its internal and output nets, stated as estimates in the file. Junction areas come from the kit models (as and ad left at 0 are computed). A block bench loads each output with the block that follows it in the lane.
