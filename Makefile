@@ -1,0 +1,37 @@
+# kakrx receiver lane
+
+PYTHON ?= python3
+VENV := build/venv
+BIN := $(VENV)/bin
+export PATH := $(abspath $(BIN)):$(PATH)
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+export MPLCONFIGDIR := $(abspath build/matplotlib)
+
+.PHONY: all lane check test signoff channel plots clean
+
+all: check
+
+$(BIN)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet numpy scipy scikit-rf matplotlib pytest
+	touch $@
+
+# the lane at typical, transistors
+lane: $(BIN)/.installed
+	signoff sim signoff/kakrx.toml lane --corner tt
+
+test: $(BIN)/.installed
+	$(BIN)/python -m pytest -q
+
+signoff: $(BIN)/.installed
+	signoff run signoff/kakrx.toml
+
+# what CI runs
+check: test signoff
+
+channel: $(BIN)/.installed
+	$(BIN)/python -m kakrx.channel --write benches/channel.spice --plot doc/channel.png
+
+clean:
+	rm -rf build
