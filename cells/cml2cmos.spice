@@ -1,0 +1,53 @@
+* cml2cmos: CML at load or clock level to a CMOS output on vddl
+
+.subckt cml2cmos inp inn out vbn vdd vddl vss
+
+* input pair, 100 uA
+xq1 xa inp e1 vss npn13G2 Nx=1
+xq2 xb inn e1 vss npn13G2 Nx=1
+* wide hv cascode keeps Vgs near Vth, so the unit below keeps 0.3 V at slow-cold
+xmc1 t1 vddl e1 vss sg13_hv_nmos w=20u l=0.45u
+xmt1 t1 vbn vss vss sg13_lv_nmos w=2u l=0.5u
+
+* folded collectors: each load resistor feeds 120 to 180 uA, and an hv PMOS passes what the pair leaves down to an lv diode
+* the PMOS source holds the collector near vdd - 0.2 V at any input level, so Vbc stays under 0.3 V at load level
+xra vdd xa vss rppd w=2u l=11.5u
+xrb vdd xb vss rppd w=2u l=11.5u
+xpa da vg xa vdd sg13_hv_pmos w=12u l=0.4u
+xpb db vg xb vdd sg13_hv_pmos w=12u l=0.4u
+xnda da da vss vss sg13_lv_nmos w=2u l=0.25u
+xndb db db vss vss sg13_lv_nmos w=2u l=0.25u
+* 80 uA taken off each diode, so the comparator sees a wide ratio between the two sides
+xmsa da vbn vss vss sg13_lv_nmos w=1.6u l=0.5u
+xmsb db vbn vss vss sg13_lv_nmos w=1.6u l=0.5u
+
+* replica at one sixth sets vg so the collectors sit where the load resistors put them with the pair off
+xrr vdd xr vss rppd w=2u l=69u
+xpr vg vg xr vdd sg13_hv_pmos w=2u l=0.4u
+xmc2 vg vddl t2 vss sg13_hv_nmos w=8u l=0.45u
+xmt2 t2 vbn vss vss sg13_lv_nmos w=0.5u l=0.5u
+
+* current comparator at twice the diode currents: the copy of db pulls o1 up, the copy of da pulls it down
+* only the sign of the difference matters, so short devices keep the mirror poles fast
+xnpu pu db vss vss sg13_lv_nmos w=4u l=0.25u
+xppu pu pu vddl vddl sg13_lv_pmos w=2u l=0.13u
+xpo o1 pu vddl vddl sg13_lv_pmos w=2u l=0.13u
+xno o1 da vss vss sg13_lv_nmos w=4u l=0.25u
+
+* output inverters
+xpi1 o2 o1 vddl vddl sg13_lv_pmos w=0.5u l=0.13u
+xni1 o2 o1 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xpi2 out o2 vddl vddl sg13_lv_pmos w=2u l=0.13u
+xni2 out o2 vss vss sg13_lv_nmos w=1u l=0.13u
+
+* wire-load estimates
+cwxa xa vss 5f
+cwxb xb vss 5f
+cwvg vg vss 5f
+cwda da vss 5f
+cwdb db vss 5f
+cwo1 o1 vss 3f
+cwo2 o2 vss 2f
+cwout out vss 5f
+
+.ends cml2cmos

@@ -1,0 +1,33 @@
+* flop: second CML latch after a data latch, on the opposite clock phase, feeding the first demux2
+
+.subckt flop dp dn clkp clkn qp qn vbn vdd vddl vss
+
+* loads
+* 135 ohm at a 2 mA tail gives about 270 mV, under the 0.3 V forward Vbc limit with the rppd spread
+xrp vdd qp vss rppd w=2u l=0.77u
+xrn vdd qn vss rppd w=2u l=0.77u
+
+* data pair
+* the input is already full swing here, so one instance a side is enough
+xqdp qn dp sd vss npn13G2 Nx=2
+xqdn qp dn sd vss npn13G2 Nx=2
+
+* regeneration pair
+xqlp qn qp sl vss npn13G2 Nx=2
+xqln qp qn sl vss npn13G2 Nx=2
+
+* clock pair
+xqcp sd clkp tail vss npn13G2 Nx=3
+xqcn sl clkn tail vss npn13G2 Nx=3
+
+* tail, 20 units for 2 mA
+xmt tail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=20
+
+* wire-load estimates
+cwqp qp vss 8f
+cwqn qn vss 8f
+cwsd sd vss 2f
+cwsl sl vss 2f
+cwt tail vss 3f
+
+.ends flop

@@ -1,0 +1,35 @@
+* retimer: CML master-slave flip-flop on the 1.25 GHz clock
+
+.subckt retimer dp dn clkp clkn qp qn vbn vdd vddl vss
+
+* Both latches run at 0.5 mA (5 tail units) into 540 ohm of rppd for about 270 mV.
+
+* master, transparent while clkp is low
+xmrp vdd mp vss rppd w=1u l=1.8u
+xmrn vdd mn vss rppd w=1u l=1.8u
+xmqdp mn dp msd vss npn13G2 Nx=1
+xmqdn mp dn msd vss npn13G2 Nx=1
+xmqlp mn mp msl vss npn13G2 Nx=1
+xmqln mp mn msl vss npn13G2 Nx=1
+xmqcd msd clkn mtail vss npn13G2 Nx=1
+xmqcl msl clkp mtail vss npn13G2 Nx=1
+xmmt mtail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=5
+
+* slave, output changes after the rising edge
+xsrp vdd qp vss rppd w=1u l=1.8u
+xsrn vdd qn vss rppd w=1u l=1.8u
+xsqdp qn mp ssd vss npn13G2 Nx=1
+xsqdn qp mn ssd vss npn13G2 Nx=1
+xsqlp qn qp ssl vss npn13G2 Nx=1
+xsqln qp qn ssl vss npn13G2 Nx=1
+xsqcd ssd clkp stail vss npn13G2 Nx=1
+xsqcl ssl clkn stail vss npn13G2 Nx=1
+xsmt stail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=5
+
+* wire-load estimates
+cwmp mp vss 3f
+cwmn mn vss 3f
+cwqp qp vss 8f
+cwqn qn vss 8f
+
+.ends retimer
