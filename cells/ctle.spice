@@ -3,10 +3,18 @@
 .subckt ctle inp inn outp outn boost2 boost1 boost0 cal_zero vbn vdd vddl vss
 
 * stage 1 pair, 2 mA a side
-* Nx=2 because a single unit has about 40 ohm of emitter-side resistance at 2 mA.
+* Four instances a side, because the kit gives each instance its own area spread and the
+* CTLE offset reaches every slicer untrimmed; four units also keep the emitter-side
+* resistance near 10 ohm at 2 mA.
 * Split tails let the boost caps go from each emitter to ground.
-xq1 s1n inp e1p vss npn13G2 Nx=2
-xq2 s1p inn e1n vss npn13G2 Nx=2
+xq1a s1n inp e1p vss npn13G2 Nx=1
+xq1b s1n inp e1p vss npn13G2 Nx=1
+xq1c s1n inp e1p vss npn13G2 Nx=1
+xq1d s1n inp e1p vss npn13G2 Nx=1
+xq2a s1p inn e1n vss npn13G2 Nx=1
+xq2b s1p inn e1n vss npn13G2 Nx=1
+xq2c s1p inn e1n vss npn13G2 Nx=1
+xq2d s1p inn e1n vss npn13G2 Nx=1
 xtail1p e1p vbn vss vss sg13_lv_nmos w=2u l=0.5u m=20
 xtail1n e1n vbn vss vss sg13_lv_nmos w=2u l=0.5u m=20
 
@@ -35,9 +43,15 @@ xrc1 vdd t1 vss rppd w=4u l=0.89u
 xr1p t1 s1p vss rppd w=2u l=0.7u
 xr1n t1 s1n vss rppd w=2u l=0.7u
 
-* stage 2 pair, 44 ohm degeneration a side for a gain near 0.95
-xq3 outp s1n e2p vss npn13G2 Nx=2
-xq4 outn s1p e2n vss npn13G2 Nx=2
+* stage 2 pair, 44 ohm degeneration a side for a gain near 0.95, four instances a side
+xq3a outp s1n e2p vss npn13G2 Nx=1
+xq3b outp s1n e2p vss npn13G2 Nx=1
+xq3c outp s1n e2p vss npn13G2 Nx=1
+xq3d outp s1n e2p vss npn13G2 Nx=1
+xq4a outn s1p e2n vss npn13G2 Nx=1
+xq4b outn s1p e2n vss npn13G2 Nx=1
+xq4c outn s1p e2n vss npn13G2 Nx=1
+xq4d outn s1p e2n vss npn13G2 Nx=1
 xre2p e2p m2 vss rppd w=8u l=1.1u
 xre2n e2n m2 vss rppd w=8u l=1.1u
 

@@ -1,0 +1,161 @@
+"""Word-rate sampling of the converter outputs and placement of the retimed error stream."""
+
+from typing import NamedTuple
+
+import numpy as np
+
+from kakrx import measure, waveform
+
+# fewest clock edges and fewest compared words we accept
+MINIMUM_EDGES = 8
+MINIMUM_WORDS = 8
+
+
+class WordSamples(NamedTuple):
+    instants: np.ndarray
+    bits: dict
+    skew_early: float
+    skew_late: float
+
+
+class ErrorPlacement(NamedTuple):
+    mismatches: int
+    offset: int
+    shift: int
+    compared: int
+
+
+def _waveform(values, name, length):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) != length:
+        raise ValueError(f"{name} must be one-dimensional and as long as time")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds a non-finite value")
+    return values
+
+
+def _finite(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is missing or not a number") from None
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    return value
+
+
+def word_samples(time, outputs, clock, threshold, word, start):
+    """Decide every output once per word, half a word away from where the outputs change.
+
+    The outputs are sampled at each rising clock edge after start (except the last) plus
+    one fixed offset. Each output transition from the first of those edges on has a skew,
+    its time minus the latest clock edge at or before it. The offset is the circular mean
+    of the skews plus half a word. Returns WordSamples(instants, bits, skew_early,
+    skew_late), with bits keyed like outputs. The skews are reported within half a word of
+    their circular mean, which lies in (-word/2, word/2], so a transition 790 ps after an
+    edge of an 800 ps word reads as -10 ps when the mean is near zero.
+
+    Raises ValueError for a missing or non-finite input, fewer than 8 clock edges, clock
+    edges not one word apart (within a quarter word), no output transition at all, or
+    transitions spread round the whole word.
+    """
+    if time is None:
+        raise ValueError("time is missing")
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2:
+        raise ValueError("time must be one-dimensional with at least two samples")
+    threshold = _finite(threshold, "threshold")
+    word = _finite(word, "word")
+    start = _finite(start, "start")
+    if word <= 0:
+        raise ValueError(f"word {word:g} is not positive")
+    if not outputs:
+        raise ValueError("no outputs given")
+    clock = _waveform(clock, "clock", len(time))
+    outputs = {name: _waveform(values, name, len(time)) for name, values in outputs.items()}
+
+    # capture clock
+    edges = waveform.crossings(time, clock, threshold, +1)
+    edges = edges[edges > start]
+    if len(edges) < MINIMUM_EDGES:
+        raise ValueError(f"the clock has {len(edges)} rising edges after start, fewer than {MINIMUM_EDGES}")
+    periods = np.diff(edges) / word
+    if np.any(np.abs(periods - 1) > 0.25):
+        raise ValueError(f"clock edges are {periods.min():.3g} to {periods.max():.3g} words apart, not one word")
+
+    # output skews
+    skews = []
+    for values in outputs.values():
+        changes = waveform.crossings(time, values, threshold, 0)
+        changes = changes[changes >= edges[0]]
+        latest = edges[np.searchsorted(edges, changes, side="right") - 1]
+        skews.append(changes - latest)
+    skews = np.concatenate(skews)
+    if len(skews) == 0:
+        raise ValueError("no output changes state after start")
+
+    phasor = np.exp(2j * np.pi * skews / word).mean()
+    if abs(phasor) < 0.5:
+        raise ValueError("output transitions spread round the whole word, so no sampling place stands out")
+    mean = np.angle(phasor) / (2 * np.pi) * word
+    offset = (mean + word / 2) % word
+    unwrapped = mean + (skews - mean + word / 2) % word - word / 2
+
+    # sample and decide
+    instants = edges[:-1] + offset
+    instants = instants[instants <= time[-1]]
+    bits = {name: measure.decide(measure.sample(time, values, instants), threshold) for name, values in outputs.items()}
+    return WordSamples(instants, bits, float(unwrapped.min()), float(unwrapped.max()))
+
+
+def _bit_stream(values, name):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    values = np.asarray(values)
+    if values.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if values.dtype == bool:
+        return values.astype(np.int8)
+    if not np.issubdtype(values.dtype, np.number) or not np.all(np.isin(values, (0, 1))):
+        raise ValueError(f"{name} must hold bits 0 and 1 only")
+    return values.astype(np.int8)
+
+
+def place_error_samples(error_bits, expected, max_shift):
+    """Place the retimed error stream on the expected error of every even sample.
+
+    Word w of error_bits is compared with expected[4 * (w + shift) + offset], over the
+    words where both exist, for every offset 0..3 and every shift within max_shift words.
+    Returns ErrorPlacement(mismatches, offset, shift, compared) of the placement with the
+    fewest mismatches. Within one offset a tie goes to the shift comparing the most words,
+    then to the smallest shift.
+
+    Raises ValueError for a missing or garbled stream, any placement comparing fewer than
+    8 words (a short overlap would win on few mismatches), or two offsets tied for the
+    fewest mismatches, because an error stream that cannot be placed is no pass.
+    """
+    error_bits = _bit_stream(error_bits, "error_bits")
+    expected = _bit_stream(expected, "expected")
+    if isinstance(max_shift, bool) or not isinstance(max_shift, (int, np.integer)) or max_shift < 0:
+        raise ValueError(f"max_shift must be a non-negative integer, not {max_shift!r}")
+
+    placements = []
+    words = np.arange(len(error_bits))
+    for offset in range(4):
+        for shift in range(-int(max_shift), int(max_shift) + 1):
+            index = 4 * (words + shift) + offset
+            inside = (index >= 0) & (index < len(expected))
+            compared = int(np.count_nonzero(inside))
+            if compared < MINIMUM_WORDS:
+                raise ValueError(f"offset {offset} and shift {shift} compare {compared} words, fewer than {MINIMUM_WORDS}")
+            mismatches = int(np.count_nonzero(error_bits[inside] != expected[index[inside]]))
+            placements.append(ErrorPlacement(mismatches, offset, shift, compared))
+
+    fewest = min(placement.mismatches for placement in placements)
+    offsets = sorted({placement.offset for placement in placements if placement.mismatches == fewest})
+    if len(offsets) > 1:
+        raise ValueError(f"offsets {offsets} tie at {fewest} mismatches")
+    return min((placement for placement in placements if placement.mismatches == fewest),
+               key=lambda placement: (-placement.compared, abs(placement.shift), placement.shift))

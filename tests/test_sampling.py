@@ -1,0 +1,228 @@
+import numpy as np
+import pytest
+
+from kakrx.sampling import place_error_samples, word_samples
+
+WORD = 800e-12
+FIRST_EDGE = 100e-12
+RAMP = 20e-12
+HIGH = 1.2
+THRESHOLD = 0.6
+WORDS = 24
+TIME = np.arange(0.0, FIRST_EDGE + WORDS * WORD - 200e-12, 1e-12)
+EDGES = FIRST_EDGE + WORD * np.arange(WORDS)
+NAMES = [f"d{index}" for index in range(8)] + ["err"]
+
+
+def trace(changes, levels, initial=0.0):
+    """Piecewise-linear waveform with a RAMP-wide transition centred on each change of level."""
+    times, values, level = [TIME[0]], [initial], initial
+    for change, new in zip(changes, levels):
+        if new == level or change + RAMP > TIME[-1]:
+            continue
+        times += [change - RAMP / 2, change + RAMP / 2]
+        values += [level, new]
+        level = new
+    times.append(TIME[-1])
+    values.append(level)
+    return np.interp(TIME, times, values)
+
+
+def capture_clock(inverted=False):
+    changes = np.sort(np.concatenate([EDGES, EDGES + WORD / 2]))
+    levels = np.resize([HIGH, 0.0], len(changes))
+    if inverted:
+        return trace(changes, HIGH - levels, HIGH)
+    return trace(changes, levels)
+
+
+def converter(skews, seed=3):
+    """Outputs holding random bits a word each, output n changing skews[n] after every clock edge."""
+    bits = np.random.default_rng(seed).integers(0, 2, (len(NAMES), WORDS))
+    outputs = {name: trace(EDGES + skew, HIGH * row) for name, skew, row in zip(NAMES, skews, bits)}
+    return outputs, bits
+
+
+def expected_bit(instants, skew, row):
+    word = np.floor((instants - FIRST_EDGE - skew) / WORD).astype(int)
+    return np.where(word >= 0, row[np.maximum(word, 0)], 0)
+
+
+def planted_offset(skews, bits):
+    """Half a word from the circular mean of the planted transitions after the first edge."""
+    found = []
+    for skew, row in zip(skews, bits):
+        changes = EDGES[np.flatnonzero(np.diff(np.concatenate([[0], row])))] + skew
+        changes = changes[(changes >= FIRST_EDGE) & (changes + RAMP <= TIME[-1])]
+        found.append((changes - FIRST_EDGE) % WORD)
+    angle = np.angle(np.exp(2j * np.pi * np.concatenate(found) / WORD).mean())
+    return (angle / (2 * np.pi) * WORD + WORD / 2) % WORD
+
+
+SKEW_SETS = {
+    "mid word": (np.linspace(120e-12, 140e-12, 9), 120e-12, 140e-12),
+    "straddle, mean early": (np.linspace(-15e-12, 5e-12, 9), -15e-12, 5e-12),
+    "straddle, mean late": (np.linspace(-5e-12, 15e-12, 9), -5e-12, 15e-12),
+    "late in the word": (np.linspace(600e-12, 620e-12, 9), -200e-12, -180e-12),
+}
+
+
+# word samples
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("case", SKEW_SETS)
+def test_word_samples(case, reverse):
+    skews, early, late = SKEW_SETS[case]
+    if reverse:
+        skews = skews[::-1]
+    outputs, bits = converter(skews)
+    result = word_samples(TIME, outputs, capture_clock(), THRESHOLD, WORD, 0.0)
+
+    offset = planted_offset(skews, bits)
+    assert len(result.instants) == WORDS - 1
+    assert np.allclose(result.instants, EDGES[:-1] + offset, rtol=0, atol=0.1e-12)
+    assert abs(result.skew_early - early) < 0.1e-12
+    assert abs(result.skew_late - late) < 0.1e-12
+    assert list(result.bits) == NAMES
+    for name, skew, row in zip(NAMES, skews, bits):
+        assert result.bits[name].dtype == np.int8
+        assert np.array_equal(result.bits[name], expected_bit(result.instants, skew, row))
+
+
+def test_word_samples_edge_direction():
+    skews = SKEW_SETS["mid word"][0]
+    outputs, _ = converter(skews)
+    result = word_samples(TIME, outputs, capture_clock(inverted=True), THRESHOLD, WORD, 0.0)
+    assert abs(result.skew_early - (120e-12 - WORD / 2)) < 0.1e-12
+    assert abs(result.skew_late - (140e-12 - WORD / 2)) < 0.1e-12
+
+
+def test_word_samples_ignores_before_start():
+    skews = SKEW_SETS["mid word"][0]
+    outputs, _ = converter(skews)
+    glitch = trace(FIRST_EDGE + np.array([300e-12, 340e-12]), [HIGH, 0.0])
+    low = outputs["d0"][np.searchsorted(TIME, FIRST_EDGE + 300e-12)] < THRESHOLD
+    outputs["d0"] = outputs["d0"] + (glitch if low else -glitch)
+    assert abs(word_samples(TIME, outputs, capture_clock(), THRESHOLD, WORD, 0.0).skew_late - 340e-12) < 0.1e-12
+    result = word_samples(TIME, outputs, capture_clock(), THRESHOLD, WORD, FIRST_EDGE + 1e-12)
+    assert abs(result.skew_late - 140e-12) < 0.1e-12
+    assert result.instants[0] > FIRST_EDGE + WORD
+
+
+@pytest.mark.parametrize("word", [2 * WORD, WORD / 2])
+def test_word_samples_wrong_word(word):
+    outputs, _ = converter(SKEW_SETS["mid word"][0])
+    with pytest.raises(ValueError, match="words apart"):
+        word_samples(TIME, outputs, capture_clock(), THRESHOLD, word, 0.0)
+
+
+def test_word_samples_stuck_outputs():
+    outputs = {name: np.full(len(TIME), HIGH) for name in NAMES}
+    with pytest.raises(ValueError, match="no output changes"):
+        word_samples(TIME, outputs, capture_clock(), THRESHOLD, WORD, 0.0)
+
+
+def test_word_samples_few_clock_edges():
+    outputs, _ = converter(SKEW_SETS["mid word"][0])
+    with pytest.raises(ValueError, match="rising edges"):
+        word_samples(TIME, outputs, capture_clock(), THRESHOLD, WORD, EDGES[-8])
+    word_samples(TIME, outputs, capture_clock(), THRESHOLD, WORD, EDGES[-9])
+
+
+def test_word_samples_scattered_transitions():
+    outputs, _ = converter(np.linspace(0.0, WORD, 9, endpoint=False))
+    with pytest.raises(ValueError, match="spread"):
+        word_samples(TIME, outputs, capture_clock(), THRESHOLD, WORD, 0.0)
+
+
+def broken(change):
+    outputs, _ = converter(SKEW_SETS["mid word"][0])
+    arguments = {"time": TIME, "outputs": outputs, "clock": capture_clock(),
+                 "threshold": THRESHOLD, "word": WORD, "start": 0.0}
+    change(arguments)
+    return arguments
+
+
+@pytest.mark.parametrize("change", [
+    lambda arguments: arguments.update(outputs={}),
+    lambda arguments: arguments["outputs"].update(err=None),
+    lambda arguments: arguments["outputs"].update(err=arguments["outputs"]["err"][:-1]),
+    lambda arguments: arguments["outputs"]["d3"].__setitem__(5000, np.nan),
+    lambda arguments: arguments.update(clock=None),
+    lambda arguments: arguments["clock"].__setitem__(7000, np.nan),
+    lambda arguments: arguments.update(time=None),
+    lambda arguments: arguments.update(threshold=np.nan),
+    lambda arguments: arguments.update(word=None),
+    lambda arguments: arguments.update(start="later"),
+])
+def test_word_samples_missing_or_garbled(change):
+    with pytest.raises(ValueError):
+        word_samples(**broken(change))
+
+
+# error placement
+
+def planted(offset, shift, words=30, seed=5):
+    rng = np.random.default_rng(seed)
+    expected = rng.integers(0, 2, 4 * words)
+    error_bits = rng.integers(0, 2, words)
+    for word in range(words):
+        index = 4 * (word + shift) + offset
+        if 0 <= index < len(expected):
+            error_bits[word] = expected[index]
+    return error_bits, expected
+
+
+@pytest.mark.parametrize("shift", [-3, 0, 2])
+@pytest.mark.parametrize("offset", range(4))
+def test_place_error_samples(offset, shift):
+    error_bits, expected = planted(offset, shift)
+    placement = place_error_samples(error_bits, expected, 3)
+    assert placement == (0, offset, shift, 30 - abs(shift))
+
+
+def test_place_error_samples_counts_flips():
+    error_bits, expected = planted(1, 2)
+    error_bits[[4, 17]] ^= 1
+    assert place_error_samples(error_bits, expected, 3) == (2, 1, 2, 28)
+
+
+@pytest.mark.parametrize("first, second", [(1, 2), (2, 1)])
+def test_place_error_samples_fewer_wins(first, second):
+    rng = np.random.default_rng(7)
+    error_bits = rng.integers(0, 2, 30)
+    expected = rng.integers(0, 2, 120)
+    expected[1::4] = error_bits
+    expected[3::4] = error_bits
+    expected[1 + 4 * np.arange(first)] ^= 1
+    expected[3 + 4 * np.arange(second)] ^= 1
+    placement = place_error_samples(error_bits, expected, 2)
+    assert placement == ((1, 1, 0, 30) if first < second else (1, 3, 0, 30))
+
+
+@pytest.mark.parametrize("error_bits", [np.zeros(30, int), np.eye(1, 30, 12, dtype=int)[0]])
+def test_place_error_samples_tie(error_bits):
+    with pytest.raises(ValueError, match="tie"):
+        place_error_samples(error_bits, np.zeros(120, int), 3)
+
+
+@pytest.mark.parametrize("words, samples, max_shift", [(7, 120, 0), (30, 28, 0), (12, 48, 5)])
+def test_place_error_samples_too_short(words, samples, max_shift):
+    error_bits, expected = planted(0, 0, words=max(words, samples // 4))
+    with pytest.raises(ValueError, match="fewer than 8"):
+        place_error_samples(error_bits[:words], expected[:samples], max_shift)
+
+
+@pytest.mark.parametrize("error_bits, expected, max_shift", [
+    ([0, 1, 2] + [0] * 27, [0, 1] * 60, 1),
+    ([0.0, np.nan] + [1.0] * 28, [0, 1] * 60, 1),
+    ([0, 1] * 15, [0.0, np.nan] * 60, 1),
+    (list("0101") * 8, [0, 1] * 60, 1),
+    (None, [0, 1] * 60, 1),
+    (np.zeros((2, 15), int), [0, 1] * 60, 1),
+    ([0, 1] * 15, [0, 1] * 60, -1),
+    ([0, 1] * 15, [0, 1] * 60, 1.5),
+])
+def test_place_error_samples_garbled(error_bits, expected, max_shift):
+    with pytest.raises(ValueError):
+        place_error_samples(error_bits, expected, max_shift)

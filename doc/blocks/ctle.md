@@ -1,8 +1,8 @@
 # CTLE
 
-The CTLE has two stages. Stage 1 is an npn13G2 pair (Nx=2, 2 mA a side) with split lv tails, a 400 ohm rppd degeneration resistor between the emitters, and switched MIM capacitors from each emitter to ground. The boost code sets the capacitance at 75, 150 and 300 fF a side for boost0, boost1 and boost2, so code 7 puts the zero near 1.5 GHz. Each cap has its own sg13_lv_nmos switch to ground, sized with the cap so that its pole stays above 30 GHz. The switches see no 2.5 V node, so lv devices are enough. The loads are 125 ohm a side under a shared 75 ohm, which puts the stage 1 output near vdd - 0.55 V.
+The CTLE has two stages. Both pairs are built from four separately instanced npn13G2 a side, because the kit gives each instance its own area spread and the CTLE offset reaches every slicer untrimmed. The figures below were taken with single Nx=2 pairs. With four instances a side, `signoff sim` gave a return loss of 14.86, 11.29 and 11.81 dB at tt, slow and fast, and 10.22 dB of peaking at slow. Stage 1 is an npn13G2 pair (four Nx=1 instances a side, 2 mA a side) with split lv tails, a 400 ohm rppd degeneration resistor between the emitters, and switched MIM capacitors from each emitter to ground. The boost code sets the capacitance at 75, 150 and 300 fF a side for boost0, boost1 and boost2, so code 7 puts the zero near 1.5 GHz. Each cap has its own sg13_lv_nmos switch to ground, sized with the cap so that its pole stays above 30 GHz. The switches see no 2.5 V node, so lv devices are enough. The loads are 125 ohm a side under a shared 75 ohm, which puts the stage 1 output near vdd - 0.55 V.
 
-Stage 2 is a degenerated pair (Nx=2, 44 ohm a side) on 77 ohm loads, 4 mA in all, so its outputs rest at load level, vdd - 0.15 V. A dummy pair with its own loads on vdd shares the stage 2 inputs. Two sg13_hv_nmos switches connect the tail to either the main pair or the dummy pair. With cal_zero at vddl the dummy pair takes the whole current, the stage 2 loads carry none, and both outputs sit at vdd with zero differential (within 10 nV in simulation). The idle pair's emitters are held at vdd by a small hv PMOS, which leaves that pair with 0.4 to 0.7 V of reverse Vbe.
+Stage 2 is a degenerated pair (four Nx=1 instances a side, 44 ohm a side) on 77 ohm loads, 4 mA in all, so its outputs rest at load level, vdd - 0.15 V. A dummy pair with its own loads on vdd shares the stage 2 inputs. Two sg13_hv_nmos switches connect the tail to either the main pair or the dummy pair. With cal_zero at vddl the dummy pair takes the whole current, the stage 2 loads carry none, and both outputs sit at vdd with zero differential (within 10 nV in simulation). The idle pair's emitters are held at vdd by a small hv PMOS, which leaves that pair with 0.4 to 0.7 V of reverse Vbe.
 
 The switch gates swing from 0 to vdd, not to vddl. An hv NMOS with vddl on its gate passes only about 0.3 mA in a 100 um device, because its threshold is near 0.75 V. So cal_zero goes through an lv inverter, an hv cross-coupled level shifter and two hv inverters on vdd. With the gate at vdd, the on switch is in deep triode with about 0.15 V across it, and the lv tail below it sits at the stage 2 emitter level less that drop (0.65 V at slow-cold, 1.01 V at fast-hot).
 
