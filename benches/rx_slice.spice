@@ -40,14 +40,15 @@ xdiv2 c2ip c2in c1ip c1in c1qp c1qn vbn vdd vddl vss divider
 
 * demux tree: 1:2 at 2.5 GHz, then 1:2 at 1.25 GHz, per phase
 * Each stage takes the divider phase nearest the middle of its data window at typical:
-* even and odd first stages are a quarter period apart, and the even second stages take
-* the 1.25 GHz Q phase, 200 ps after the odd ones.
+* even and odd first stages are a quarter period apart. All four second stages take the
+* 1.25 GHz Q phase, so the eight bits change together and pair into consecutive bits; with
+* the odd ones on the I phase, d1 and d3 would fall a word behind the rest.
 xdm1e fep fen c2ip c2in ae0p ae0n ae1p ae1n vbn vdd vddl vss demux2
 xdm1o fop fon c2qp c2qn ao0p ao0n ao1p ao1n vbn vdd vddl vss demux2
 xdm2e0 ae0p ae0n c1qp c1qn be0p be0n be2p be2n vbn vdd vddl vss demux2
 xdm2e1 ae1p ae1n c1qp c1qn be1p be1n be3p be3n vbn vdd vddl vss demux2
-xdm2o0 ao0p ao0n c1ip c1in bo0p bo0n bo2p bo2n vbn vdd vddl vss demux2
-xdm2o1 ao1p ao1n c1ip c1in bo1p bo1n bo3p bo3n vbn vdd vddl vss demux2
+xdm2o0 ao0p ao0n c1qp c1qn bo0p bo0n bo2p bo2n vbn vdd vddl vss demux2
+xdm2o1 ao1p ao1n c1qp c1qn bo1p bo1n bo3p bo3n vbn vdd vddl vss demux2
 
 * error retimer, one even bit in four
 xretime xep xen c1qp c1qn rp rn vbn vdd vddl vss retimer

@@ -384,8 +384,8 @@ WINDOWS = {
     "dm1o": (("fop", "fon"), ("c2qp", "c2qn"), 0),
     "dm2e0": (("ae0p", "ae0n"), ("c1qp", "c1qn"), 0),
     "dm2e1": (("ae1p", "ae1n"), ("c1qp", "c1qn"), 0),
-    "dm2o0": (("ao0p", "ao0n"), ("c1ip", "c1in"), 0),
-    "dm2o1": (("ao1p", "ao1n"), ("c1ip", "c1in"), 0),
+    "dm2o0": (("ao0p", "ao0n"), ("c1qp", "c1qn"), 0),
+    "dm2o1": (("ao1p", "ao1n"), ("c1qp", "c1qn"), 0),
     "retimer": (("xep", "xen"), ("c1qp", "c1qn"), 1),
 }
 

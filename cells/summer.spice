@@ -1,0 +1,105 @@
+* summer: degenerated main pair and h1 pair on shared loads, with the tap and trim current DACs
+
+.subckt summer inp inn hp hn outp outn tap5 tap4 tap3 tap2 tap1 tap0 trim5 trim4 trim3 trim2 trim1 trim0
++ vbn vdd vddl vss
+
+* Every npn13G2 here runs with selft=0. With the kit's self-heating node on, the lane's
+* transients stop at random with 'timestep too small' after the model's temperature limiter
+* receives NaN. No device here dissipates more than about 0.15 mW, under 2 K of rise.
+
+* loads
+* 300 ohm makes one 3.33 uA trim unit 1 mV at the latch input
+xrlp vdd outp vss rppd w=2u l=2.05u
+xrln vdd outn vss rppd w=2u l=2.05u
+
+* main pair, four instances a side for matching
+xqmp1 outn inp emp vss npn13G2 Nx=1 selft=0
+xqmp2 outn inp emp vss npn13G2 Nx=1 selft=0
+xqmp3 outn inp emp vss npn13G2 Nx=1 selft=0
+xqmp4 outn inp emp vss npn13G2 Nx=1 selft=0
+xqmn1 outp inn emn vss npn13G2 Nx=1 selft=0
+xqmn2 outp inn emn vss npn13G2 Nx=1 selft=0
+xqmn3 outp inn emn vss npn13G2 Nx=1 selft=0
+xqmn4 outp inn emn vss npn13G2 Nx=1 selft=0
+
+* degeneration, 150 ohm a side for a gain near 1.5 and linear input to about 150 mV
+xrep emp tail vss rppd w=2u l=0.89u
+xren emn tail vss rppd w=2u l=0.89u
+
+* main tail, 10 units
+* The 700 ohm drop keeps the lv tail between 0.3 V (slow-cold) and 1.32 V (fast-hot, inputs at vdd)
+xrt tail tailr vss rppd w=4u l=10.5u
+xmt tailr vbn vss vss sg13_lv_nmos w=2u l=0.5u m=10
+
+* h1 pair, hp high pulls outp down
+xqhp outp hp etap vss npn13G2 Nx=1 selft=0
+xqhn outn hn etap vss npn13G2 Nx=1 selft=0
+
+* cascode gate bias
+* The hv cascodes need more gate drive than vddl gives at slow-cold, so their gate sits
+* one hv Vgs above a 100 uA unit and its drop follows the hv device over corners.
+xrcas vdd vcas vss rppd w=0.5u l=19.4u
+xmcd vcas vcas vcasx vss sg13_hv_nmos w=10u l=0.45u
+xmcu vcasx vbn vss vss sg13_lv_nmos w=2u l=0.5u
+
+* trim unit bias, 1/30 of a tail unit
+xmbu pbias vbn vss vss sg13_lv_nmos w=2u l=0.5u
+xmbp pbias pbias vddl vddl sg13_lv_pmos w=2u l=0.5u m=3
+xmbm vunit pbias vddl vddl sg13_lv_pmos w=2u l=0.5u
+xmbd vunit vunit vss vss sg13_lv_nmos w=2u l=0.5u m=10
+xcunit vunit vss cap_cmim w=10u l=10u
+
+* tap DAC, 6.67 uA (2 mV) a step
+* Each DAC cascode hangs behind a resistor, so its drain capacitance stays off the fast node.
+xrti etap etapi vss rppd w=1u l=3.62u
+xmtc etapi vcas tapx vss sg13_hv_nmos w=40u l=0.45u
+xmts5 tapx tap5 tapu5 vss sg13_lv_nmos w=2u l=0.13u m=4
+xmts4 tapx tap4 tapu4 vss sg13_lv_nmos w=2u l=0.13u m=2
+xmts3 tapx tap3 tapu3 vss sg13_lv_nmos w=2u l=0.13u
+xmts2 tapx tap2 tapu2 vss sg13_lv_nmos w=1u l=0.13u
+xmts1 tapx tap1 tapu1 vss sg13_lv_nmos w=1u l=0.13u
+xmts0 tapx tap0 tapu0 vss sg13_lv_nmos w=1u l=0.13u
+xmtu5 tapu5 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=64
+xmtu4 tapu4 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=32
+xmtu3 tapu3 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=16
+xmtu2 tapu2 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=8
+xmtu1 tapu1 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=4
+xmtu0 tapu0 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=2
+
+* trim DAC into outn, 3.33 uA (1 mV) a step
+xrri outn trimi vss rppd w=0.5u l=7.6u
+xmrc trimi vcas trimx vss sg13_hv_nmos w=20u l=0.45u
+xmrs5 trimx trim5 trimu5 vss sg13_lv_nmos w=2u l=0.13u m=2
+xmrs4 trimx trim4 trimu4 vss sg13_lv_nmos w=2u l=0.13u
+xmrs3 trimx trim3 trimu3 vss sg13_lv_nmos w=1u l=0.13u
+xmrs2 trimx trim2 trimu2 vss sg13_lv_nmos w=1u l=0.13u
+xmrs1 trimx trim1 trimu1 vss sg13_lv_nmos w=1u l=0.13u
+xmrs0 trimx trim0 trimu0 vss sg13_lv_nmos w=1u l=0.13u
+xmru5 trimu5 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=32
+xmru4 trimu4 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=16
+xmru3 trimu3 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=8
+xmru2 trimu2 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=4
+xmru1 trimu1 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=2
+xmru0 trimu0 vunit vss vss sg13_lv_nmos w=2u l=0.5u
+* One unit always on keeps trimx defined at code 0, because a DAC node with every switch
+* off leaves the operating point hanging on leakage. The tap DAC has none: a standing
+* current in the h1 pair makes its emitter slow and turns the other latch's kickback into
+* a few mV of h1 at tap code 0.
+xmrk trimx vunit vss vss sg13_lv_nmos w=2u l=0.5u
+
+* fixed branch into outp, 32 units and a copy of the trim keeper, so code 32 is balanced
+xrfi outp fixi vss rppd w=0.5u l=7.6u
+xmfc fixi vcas fixx vss sg13_hv_nmos w=20u l=0.45u
+xmfs fixx vddl fixu vss sg13_lv_nmos w=2u l=0.13u m=2
+xmfu fixu vunit vss vss sg13_lv_nmos w=2u l=0.5u m=32
+xmfk fixx vunit vss vss sg13_lv_nmos w=2u l=0.5u
+
+* wire-load estimates
+cwop outp vss 10f
+cwon outn vss 10f
+cwep emp vss 2f
+cwen emn vss 2f
+cwt tail vss 2f
+cwet etap vss 3f
+
+.ends summer
