@@ -2,9 +2,12 @@
 
 .subckt cml2cmos inp inn out vbn vdd vddl vss
 
+* Every npn13G2 runs with selft=0, because the kit's self-heating node makes ngspice stop
+* with 'timestep too small' in the lane and slicer benches; no device here heats by more than a few K.
+
 * input pair, 100 uA
-xq1 xa inp e1 vss npn13G2 Nx=1
-xq2 xb inn e1 vss npn13G2 Nx=1
+xq1 xa inp e1 vss npn13G2 Nx=1 selft=0
+xq2 xb inn e1 vss npn13G2 Nx=1 selft=0
 * wide hv cascode keeps Vgs near Vth, so the unit below keeps 0.3 V at slow-cold
 xmc1 t1 vddl e1 vss sg13_hv_nmos w=20u l=0.45u
 xmt1 t1 vbn vss vss sg13_lv_nmos w=2u l=0.5u

@@ -2,19 +2,22 @@
 
 .subckt ctle inp inn outp outn boost2 boost1 boost0 cal_zero vbn vdd vddl vss
 
+* Every npn13G2 runs with selft=0, because the kit's self-heating node makes ngspice stop
+* with 'timestep too small' in the lane and slicer benches; no device here heats by more than a few K.
+
 * stage 1 pair, 2 mA a side
 * Four instances a side, because the kit gives each instance its own area spread and the
 * CTLE offset reaches every slicer untrimmed; four units also keep the emitter-side
 * resistance near 10 ohm at 2 mA.
 * Split tails let the boost caps go from each emitter to ground.
-xq1a s1n inp e1p vss npn13G2 Nx=1
-xq1b s1n inp e1p vss npn13G2 Nx=1
-xq1c s1n inp e1p vss npn13G2 Nx=1
-xq1d s1n inp e1p vss npn13G2 Nx=1
-xq2a s1p inn e1n vss npn13G2 Nx=1
-xq2b s1p inn e1n vss npn13G2 Nx=1
-xq2c s1p inn e1n vss npn13G2 Nx=1
-xq2d s1p inn e1n vss npn13G2 Nx=1
+xq1a s1n inp e1p vss npn13G2 Nx=1 selft=0
+xq1b s1n inp e1p vss npn13G2 Nx=1 selft=0
+xq1c s1n inp e1p vss npn13G2 Nx=1 selft=0
+xq1d s1n inp e1p vss npn13G2 Nx=1 selft=0
+xq2a s1p inn e1n vss npn13G2 Nx=1 selft=0
+xq2b s1p inn e1n vss npn13G2 Nx=1 selft=0
+xq2c s1p inn e1n vss npn13G2 Nx=1 selft=0
+xq2d s1p inn e1n vss npn13G2 Nx=1 selft=0
 xtail1p e1p vbn vss vss sg13_lv_nmos w=2u l=0.5u m=20
 xtail1n e1n vbn vss vss sg13_lv_nmos w=2u l=0.5u m=20
 
@@ -44,14 +47,14 @@ xr1p t1 s1p vss rppd w=2u l=0.7u
 xr1n t1 s1n vss rppd w=2u l=0.7u
 
 * stage 2 pair, 44 ohm degeneration a side for a gain near 0.95, four instances a side
-xq3a outp s1n e2p vss npn13G2 Nx=1
-xq3b outp s1n e2p vss npn13G2 Nx=1
-xq3c outp s1n e2p vss npn13G2 Nx=1
-xq3d outp s1n e2p vss npn13G2 Nx=1
-xq4a outn s1p e2n vss npn13G2 Nx=1
-xq4b outn s1p e2n vss npn13G2 Nx=1
-xq4c outn s1p e2n vss npn13G2 Nx=1
-xq4d outn s1p e2n vss npn13G2 Nx=1
+xq3a outp s1n e2p vss npn13G2 Nx=1 selft=0
+xq3b outp s1n e2p vss npn13G2 Nx=1 selft=0
+xq3c outp s1n e2p vss npn13G2 Nx=1 selft=0
+xq3d outp s1n e2p vss npn13G2 Nx=1 selft=0
+xq4a outn s1p e2n vss npn13G2 Nx=1 selft=0
+xq4b outn s1p e2n vss npn13G2 Nx=1 selft=0
+xq4c outn s1p e2n vss npn13G2 Nx=1 selft=0
+xq4d outn s1p e2n vss npn13G2 Nx=1 selft=0
 xre2p e2p m2 vss rppd w=8u l=1.1u
 xre2n e2n m2 vss rppd w=8u l=1.1u
 
@@ -60,8 +63,8 @@ xr2p vdd outp vss rppd w=4u l=0.9u
 xr2n vdd outn vss rppd w=4u l=0.9u
 
 * dummy pair, a copy of the main pair with its own loads on vdd
-xq5 dp s1n d2p vss npn13G2 Nx=2
-xq6 dn s1p d2n vss npn13G2 Nx=2
+xq5 dp s1n d2p vss npn13G2 Nx=2 selft=0
+xq6 dn s1p d2n vss npn13G2 Nx=2 selft=0
 xrd2p d2p d2 vss rppd w=8u l=1.1u
 xrd2n d2n d2 vss rppd w=8u l=1.1u
 xrdp vdd dp vss rppd w=4u l=0.9u

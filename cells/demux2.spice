@@ -2,62 +2,65 @@
 
 .subckt demux2 dp dn clkp clkn q0p q0n q1p q1n vbn vdd vddl vss
 
+* Every npn13G2 runs with selft=0, because the kit's self-heating node makes ngspice stop
+* with 'timestep too small' in the lane and slicer benches; no device here heats by more than a few K.
+
 * Every latch runs at 0.5 mA (5 tail units) into 540 ohm of rppd for about 270 mV, which is
 * fast enough for 200 ps bits and keeps the cell inside the 1.25 GHz budget as well.
 
 * q1 master, samples at the rising edge
 xarp vdd ap vss rppd w=1u l=1.8u
 xarn vdd an vss rppd w=1u l=1.8u
-xaqdp an dp asd vss npn13G2 Nx=1
-xaqdn ap dn asd vss npn13G2 Nx=1
-xaqlp an ap asl vss npn13G2 Nx=1
-xaqln ap an asl vss npn13G2 Nx=1
-xaqcd asd clkn atail vss npn13G2 Nx=1
-xaqcl asl clkp atail vss npn13G2 Nx=1
+xaqdp an dp asd vss npn13G2 Nx=1 selft=0
+xaqdn ap dn asd vss npn13G2 Nx=1 selft=0
+xaqlp an ap asl vss npn13G2 Nx=1 selft=0
+xaqln ap an asl vss npn13G2 Nx=1 selft=0
+xaqcd asd clkn atail vss npn13G2 Nx=1 selft=0
+xaqcl asl clkp atail vss npn13G2 Nx=1 selft=0
 xamt atail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=5
 
 * q1 slave
 xbrp vdd q1p vss rppd w=1u l=1.8u
 xbrn vdd q1n vss rppd w=1u l=1.8u
-xbqdp q1n ap bsd vss npn13G2 Nx=1
-xbqdn q1p an bsd vss npn13G2 Nx=1
-xbqlp q1n q1p bsl vss npn13G2 Nx=1
-xbqln q1p q1n bsl vss npn13G2 Nx=1
-xbqcd bsd clkp btail vss npn13G2 Nx=1
-xbqcl bsl clkn btail vss npn13G2 Nx=1
+xbqdp q1n ap bsd vss npn13G2 Nx=1 selft=0
+xbqdn q1p an bsd vss npn13G2 Nx=1 selft=0
+xbqlp q1n q1p bsl vss npn13G2 Nx=1 selft=0
+xbqln q1p q1n bsl vss npn13G2 Nx=1 selft=0
+xbqcd bsd clkp btail vss npn13G2 Nx=1 selft=0
+xbqcl bsl clkn btail vss npn13G2 Nx=1 selft=0
 xbmt btail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=5
 
 * q0 master, samples at the falling edge
 xcrp vdd cp vss rppd w=1u l=1.8u
 xcrn vdd cn vss rppd w=1u l=1.8u
-xcqdp cn dp csd vss npn13G2 Nx=1
-xcqdn cp dn csd vss npn13G2 Nx=1
-xcqlp cn cp csl vss npn13G2 Nx=1
-xcqln cp cn csl vss npn13G2 Nx=1
-xcqcd csd clkp ctail vss npn13G2 Nx=1
-xcqcl csl clkn ctail vss npn13G2 Nx=1
+xcqdp cn dp csd vss npn13G2 Nx=1 selft=0
+xcqdn cp dn csd vss npn13G2 Nx=1 selft=0
+xcqlp cn cp csl vss npn13G2 Nx=1 selft=0
+xcqln cp cn csl vss npn13G2 Nx=1 selft=0
+xcqcd csd clkp ctail vss npn13G2 Nx=1 selft=0
+xcqcl csl clkn ctail vss npn13G2 Nx=1 selft=0
 xcmt ctail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=5
 
 * q0 middle latch, holds across the rising edge
 xdrp vdd dlp vss rppd w=1u l=1.8u
 xdrn vdd dln vss rppd w=1u l=1.8u
-xdqdp dln cp dsd vss npn13G2 Nx=1
-xdqdn dlp cn dsd vss npn13G2 Nx=1
-xdqlp dln dlp dsl vss npn13G2 Nx=1
-xdqln dlp dln dsl vss npn13G2 Nx=1
-xdqcd dsd clkn dtail vss npn13G2 Nx=1
-xdqcl dsl clkp dtail vss npn13G2 Nx=1
+xdqdp dln cp dsd vss npn13G2 Nx=1 selft=0
+xdqdn dlp cn dsd vss npn13G2 Nx=1 selft=0
+xdqlp dln dlp dsl vss npn13G2 Nx=1 selft=0
+xdqln dlp dln dsl vss npn13G2 Nx=1 selft=0
+xdqcd dsd clkn dtail vss npn13G2 Nx=1 selft=0
+xdqcl dsl clkp dtail vss npn13G2 Nx=1 selft=0
 xdmt dtail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=5
 
 * q0 slave
 xerp vdd q0p vss rppd w=1u l=1.8u
 xern vdd q0n vss rppd w=1u l=1.8u
-xeqdp q0n dlp esd vss npn13G2 Nx=1
-xeqdn q0p dln esd vss npn13G2 Nx=1
-xeqlp q0n q0p esl vss npn13G2 Nx=1
-xeqln q0p q0n esl vss npn13G2 Nx=1
-xeqcd esd clkp etail vss npn13G2 Nx=1
-xeqcl esl clkn etail vss npn13G2 Nx=1
+xeqdp q0n dlp esd vss npn13G2 Nx=1 selft=0
+xeqdn q0p dln esd vss npn13G2 Nx=1 selft=0
+xeqlp q0n q0p esl vss npn13G2 Nx=1 selft=0
+xeqln q0p q0n esl vss npn13G2 Nx=1 selft=0
+xeqcd esd clkp etail vss npn13G2 Nx=1 selft=0
+xeqcl esl clkn etail vss npn13G2 Nx=1 selft=0
 xemt etail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=5
 
 * wire-load estimates

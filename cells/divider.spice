@@ -2,6 +2,9 @@
 
 .subckt divider clkp clkn ip in qp qn vbn vdd vddl vss
 
+* Every npn13G2 runs with selft=0, because the kit's self-heating node makes ngspice stop
+* with 'timestep too small' in the lane and slicer benches; no device here heats by more than a few K.
+
 * master loads
 * about 320 ohm at 0.8 mA gives 250 mV, because the latch pairs see the whole swing as forward Vbc
 xrmp vdd masterp vss rppd w=1u l=0.96u
@@ -9,12 +12,12 @@ xrmn vdd mastern vss rppd w=1u l=0.96u
 
 * master, transparent while clkp is high, takes the inverted slave output
 * Nx=1 throughout, since 0.8 mA is far below its knee and the collector capacitance stays small
-xqmdp mastern slaven mdata vss npn13G2 Nx=1
-xqmdn masterp slavep mdata vss npn13G2 Nx=1
-xqmlp mastern masterp mhold vss npn13G2 Nx=1
-xqmln masterp mastern mhold vss npn13G2 Nx=1
-xqmcp mdata clkp mtail vss npn13G2 Nx=1
-xqmcn mhold clkn mtail vss npn13G2 Nx=1
+xqmdp mastern slaven mdata vss npn13G2 Nx=1 selft=0
+xqmdn masterp slavep mdata vss npn13G2 Nx=1 selft=0
+xqmlp mastern masterp mhold vss npn13G2 Nx=1 selft=0
+xqmln masterp mastern mhold vss npn13G2 Nx=1 selft=0
+xqmcp mdata clkp mtail vss npn13G2 Nx=1 selft=0
+xqmcn mhold clkn mtail vss npn13G2 Nx=1 selft=0
 * 8 units, 0.8 mA
 xmmt mtail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=8
 
@@ -23,19 +26,19 @@ xrsp vdd slavep vss rppd w=1u l=0.96u
 xrsn vdd slaven vss rppd w=1u l=0.96u
 
 * slave, transparent while clkn is high
-xqsdp slaven masterp sdata vss npn13G2 Nx=1
-xqsdn slavep mastern sdata vss npn13G2 Nx=1
-xqslp slaven slavep shold vss npn13G2 Nx=1
-xqsln slavep slaven shold vss npn13G2 Nx=1
-xqscp sdata clkn stail vss npn13G2 Nx=1
-xqscn shold clkp stail vss npn13G2 Nx=1
+xqsdp slaven masterp sdata vss npn13G2 Nx=1 selft=0
+xqsdn slavep mastern sdata vss npn13G2 Nx=1 selft=0
+xqslp slaven slavep shold vss npn13G2 Nx=1 selft=0
+xqsln slavep slaven shold vss npn13G2 Nx=1 selft=0
+xqscp sdata clkn stail vss npn13G2 Nx=1 selft=0
+xqscn shold clkp stail vss npn13G2 Nx=1 selft=0
 xmst stail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=8
 
 * output followers
-xqfip vdd masterp ip vss npn13G2 Nx=1
-xqfin vdd mastern in vss npn13G2 Nx=1
-xqfqp vdd slavep qp vss npn13G2 Nx=1
-xqfqn vdd slaven qn vss npn13G2 Nx=1
+xqfip vdd masterp ip vss npn13G2 Nx=1 selft=0
+xqfin vdd mastern in vss npn13G2 Nx=1 selft=0
+xqfqp vdd slavep qp vss npn13G2 Nx=1 selft=0
+xqfqn vdd slaven qn vss npn13G2 Nx=1 selft=0
 * 0.67 V across each follower resistor keeps its tail unit between 0.3 V at slow-cold and 1.32 V at fast-hot
 xrfip ip fip vss rppd w=1u l=4.9u
 xrfin in fin vss rppd w=1u l=4.9u

@@ -2,6 +2,9 @@
 
 .subckt flop dp dn clkp clkn qp qn vbn vdd vddl vss
 
+* Every npn13G2 runs with selft=0, because the kit's self-heating node makes ngspice stop
+* with 'timestep too small' in the lane and slicer benches; no device here heats by more than a few K.
+
 * loads
 * 135 ohm at a 2 mA tail gives about 270 mV, under the 0.3 V forward Vbc limit with the rppd spread
 xrp vdd qp vss rppd w=2u l=0.77u
@@ -9,16 +12,16 @@ xrn vdd qn vss rppd w=2u l=0.77u
 
 * data pair
 * the input is already full swing here, so one instance a side is enough
-xqdp qn dp sd vss npn13G2 Nx=2
-xqdn qp dn sd vss npn13G2 Nx=2
+xqdp qn dp sd vss npn13G2 Nx=2 selft=0
+xqdn qp dn sd vss npn13G2 Nx=2 selft=0
 
 * regeneration pair
-xqlp qn qp sl vss npn13G2 Nx=2
-xqln qp qn sl vss npn13G2 Nx=2
+xqlp qn qp sl vss npn13G2 Nx=2 selft=0
+xqln qp qn sl vss npn13G2 Nx=2 selft=0
 
 * clock pair
-xqcp sd clkp tail vss npn13G2 Nx=3
-xqcn sl clkn tail vss npn13G2 Nx=3
+xqcp sd clkp tail vss npn13G2 Nx=3 selft=0
+xqcn sl clkn tail vss npn13G2 Nx=3 selft=0
 
 * tail, 20 units for 2 mA
 xmt tail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=20

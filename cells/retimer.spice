@@ -2,28 +2,31 @@
 
 .subckt retimer dp dn clkp clkn qp qn vbn vdd vddl vss
 
+* Every npn13G2 runs with selft=0, because the kit's self-heating node makes ngspice stop
+* with 'timestep too small' in the lane and slicer benches; no device here heats by more than a few K.
+
 * Both latches run at 0.5 mA (5 tail units) into 540 ohm of rppd for about 270 mV.
 
 * master, transparent while clkp is low
 xmrp vdd mp vss rppd w=1u l=1.8u
 xmrn vdd mn vss rppd w=1u l=1.8u
-xmqdp mn dp msd vss npn13G2 Nx=1
-xmqdn mp dn msd vss npn13G2 Nx=1
-xmqlp mn mp msl vss npn13G2 Nx=1
-xmqln mp mn msl vss npn13G2 Nx=1
-xmqcd msd clkn mtail vss npn13G2 Nx=1
-xmqcl msl clkp mtail vss npn13G2 Nx=1
+xmqdp mn dp msd vss npn13G2 Nx=1 selft=0
+xmqdn mp dn msd vss npn13G2 Nx=1 selft=0
+xmqlp mn mp msl vss npn13G2 Nx=1 selft=0
+xmqln mp mn msl vss npn13G2 Nx=1 selft=0
+xmqcd msd clkn mtail vss npn13G2 Nx=1 selft=0
+xmqcl msl clkp mtail vss npn13G2 Nx=1 selft=0
 xmmt mtail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=5
 
 * slave, output changes after the rising edge
 xsrp vdd qp vss rppd w=1u l=1.8u
 xsrn vdd qn vss rppd w=1u l=1.8u
-xsqdp qn mp ssd vss npn13G2 Nx=1
-xsqdn qp mn ssd vss npn13G2 Nx=1
-xsqlp qn qp ssl vss npn13G2 Nx=1
-xsqln qp qn ssl vss npn13G2 Nx=1
-xsqcd ssd clkp stail vss npn13G2 Nx=1
-xsqcl ssl clkn stail vss npn13G2 Nx=1
+xsqdp qn mp ssd vss npn13G2 Nx=1 selft=0
+xsqdn qp mn ssd vss npn13G2 Nx=1 selft=0
+xsqlp qn qp ssl vss npn13G2 Nx=1 selft=0
+xsqln qp qn ssl vss npn13G2 Nx=1 selft=0
+xsqcd ssd clkp stail vss npn13G2 Nx=1 selft=0
+xsqcl ssl clkn stail vss npn13G2 Nx=1 selft=0
 xsmt stail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=5
 
 * wire-load estimates
