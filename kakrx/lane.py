@@ -478,7 +478,9 @@ def analyse(corner, prep, codes):
         figures[f"hold_{name}_ps"] = round(margin.hold * 1e12, 1)
     figures["skew_early_ps"] = round(early * 1e12, 1)
     figures["skew_late_ps"] = round(late * 1e12, 1)
-    figures["energy_pj"] = round(measure.energy_pj(power, BIT_RATE), 3)
+    # The specification's energy counts the capture stage, which is not built, so the lane
+    # prints the analog share under its own name and the row stays open.
+    figures["energy_analog_pj"] = round(measure.energy_pj(power, BIT_RATE), 3)
     return figures
 
 
