@@ -70,18 +70,18 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - S1
      - CTLE offset is neither trimmed nor budgeted; at 125 C a single-instance pair gives about 10 mV sigma at the latch input.
      - medium
-     - CTLE pairs from four instances; the slicer bench prints the CTLE offset referred to the latch input; the model subtracts twice its three-sigma value from the statistical eye.
-     - see the notes below the table
+     - CTLE pairs from four instances (done); the model is to subtract twice the three-sigma CTLE offset at the latch input from the statistical eye.
+     - pending (model); the slicer bench does not yet print the CTLE offset
    * - S2
      - Timing from the converters to the capture stage is undefined, so each bench passes alone while the joined circuit corrupts words.
      - medium
      - Capture on the rising edge of clk1g25; the lane prints the earliest and latest data change after that edge, and the capture bench is driven with them.
-     - the lane's skew_early_ps and skew_late_ps; the capture bench is pending (capture_stage)
+     - the lane's skew_early_ps and skew_late_ps (191 to 203 ps at typical); the capture bench is pending (capture_stage)
    * - S3
      - Bit order from capture to logic is undefined.
      - medium
      - d0, q0, e0 and word bit 0 are the earliest received.
-     - the slice's outputs are in that order now; the replay case is pending (logic)
+     - the slice's outputs are in that order, shown by the lane at typical (rotation 0); the replay case is pending (logic)
    * - S4
      - A ones-density floor of eight in a 64-bit word declares loss of sync on error-free PRBS31.
      - medium
@@ -90,5 +90,5 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - S5
      - All four 1.25 GHz phases land at the same place in a 200 ps error bit, so the retimer cannot be centred by choosing one.
      - medium
-     - The second divider takes whichever 2.5 GHz phase centres the retimer (100 ps steps); the lane compares the retimed error bits with the expected ones.
-     - the lane's error_position and error_mismatches
+     - The second divider takes the 2.5 GHz phase that centres the retimer on the 1.25 GHz Q phase (100 ps steps); the lane compares the retimed error bits with the expected ones.
+     - the lane's setup_retimer_ps, hold_retimer_ps, error_position and error_mismatches; the mismatches are printed apart from lane.errors for now

@@ -32,7 +32,7 @@ def main(argv=None):
 
     # one trace per even sample, 200 ps wide and centred on its sampling instant
     offsets = np.linspace(-lane.UI, lane.UI, 201)
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=80)
     for edge in edges:
         axes.plot(offsets * 1e12, np.interp(edge + offsets, time, signal) * 1e3, color="tab:blue", linewidth=0.5, alpha=0.4)
     axes.axvline(0, color="black", linewidth=0.8)

@@ -15,7 +15,24 @@ The capture stage, the logic, the lane model, the drawn block and the bring-up c
 
 ## Results
 
-RESULTS
+The figures come from one whole `signoff run signoff/kakrx.toml` on 2026-12-20, on the schematic (no block is drawn yet). The lane figures are transistor-level transients of the whole slice with the channel and both aggressors switching, 144 compared bits a corner, so they prove no low error rate. Nothing here comes from a model, which is not built yet.
+
+| Row | Limit | Result | Status |
+| --- | --- | --- | --- |
+| prbs_errors_tt, prbs_bits_tt | 0 errors in 127 bits or more at tt | 0 errors in 144 bits | met |
+| prbs_errors, prbs_bits | the same at every corner | 0 in 144 at tt and slow; at fast the calibration search stops and the lane does not run | open |
+| return_loss | 10 dB or better, DC to 5 GHz | 14.86 dB tt, 11.29 dB slow, 11.81 dB fast | met |
+| ctle_peaking_slow | 6 dB or more at top boost, slow | 9.98 dB | met |
+| slicer_residual | within 8 mV, 20 samples a corner | worst 10.0 mV even, 8.5 mV odd, 15.6 mV error; 14 of 60 samples without a flip | open |
+| slicer_code | 1 to 62 | 8 to 61, and 63 in one fast sample whose search stopped | open |
+| slicer_untrimmed (stretch) | printed | sigma 6.1, 8.0 and 11.8 mV at tt (even, odd, error) | printed |
+| eye_height_extracted_slow | 50 mV, extracted | not drawn yet; schematic eye 284 mV at slow, 272 mV at tt | open |
+| energy | 25 pJ/bit at tt, capture stage included | analog blocks alone 14.8 pJ/bit; capture not built | open |
+| capture, model, logic and flow rows | | not built | open |
+
+Other lane figures at typical: main cursor 184 mV at the even latch input, tap code 8 (h1 16.6 mV), level code 37, trim codes 32, 32 and 32 from the search, setup and hold of at least 90 ps at every demux stage and the retimer, and the converter outputs change 191 to 203 ps after the rising edge of clk1g25. The lane deck costs about 4 CPU seconds a bit.
+
+![Eye at the even data latch input, typical](doc/eye_tt.png)
 
 ## Set-up and use
 
@@ -47,17 +64,19 @@ The bench `lane` is one script (`python3 -m kakrx.lane`) that the sign-off comma
 4. The bench clock is moved so that the even latch samples at the pulse peak, and the whole lane deck runs PRBS7 on the victim with both aggressors switching.
 5. The eight converter outputs are sampled in the middle of their word windows, joined into one stream at the rotation that the data shows, and compared with the bits sent.
 
-The lane deck starts from a supply ramp. A bench switch holds the bias at its settled voltage for the first 3 ns, because the bias would take 140 to 230 ns to charge its decoupling from 100 uA, and nothing is judged before 10 ns.
+Every npn13G2 instance runs with the kit's self-heating switched off (`selft=0`), because its thermal node made ngspice stop with 'timestep too small' (Block interfaces, section Self-heating). The lane deck starts from a supply ramp. A bench switch holds the bias at its settled voltage for the first 3 ns, because the bias would take 140 to 230 ns to charge its decoupling from 100 uA, and nothing is judged before 10 ns.
 
 ## Documents
 
-| Document | Contents |
+The documents are in doc/.
+
+| Title | Contents |
 | --- | --- |
-| doc/interfaces.md | supplies, levels, ports and behaviour of every block |
-| doc/blocks/ | one note per block: design, stack at the crossed corners, breakdown, current |
-| doc/channel.md | the channel ladder and the bench transmitter |
-| doc/design_review.rst | the review of the plan and what covers each finding |
-| doc/failures/ | design failures met on the way, with cause and fix |
+| Block interfaces | supplies, levels, ports and behaviour of every block |
+| one note per block | design, stack at the crossed corners, breakdown, current |
+| Channel and bench transmitter | the channel ladder and the bench transmitter |
+| Design review | the review of the plan and what covers each finding |
+| design failures | one short note per failure met on the way, with cause and fix |
 
 ## Open items
 

@@ -49,3 +49,7 @@ Bus bits are separate ports, most significant first (`tap5 ... tap0`). A bit is 
 ## Loads and parasitics
 
 A block file carries its own wire-load estimates as plain capacitors named `cw...` on its internal and output nets, stated as estimates in the file. Junction areas come from the kit models (as and ad left at 0 are computed). A block bench loads each output with the block that follows it in the lane.
+
+## Self-heating
+
+Every npn13G2 instance sets `selft=0`, which takes the kit's self-heating network out of the model. With it in, ngspice stopped with 'timestep too small' after the thermal node's limiter received NaN, in the lane deck's start-up and in most samples of the slicer bench. No device of the lane dissipates more than a few milliwatts, so the junctions would warm by a few kelvin, and matched pairs warm alike. Most figures in the block notes were taken before the switch, with self-heating on; the lane and sign-off figures in the README were taken with it off.
