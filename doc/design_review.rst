@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Bit order from capture to logic is undefined.
      - medium
      - d0, q0, e0 and word bit 0 are the earliest received.
-     - the slice's outputs are in that order, shown by the lane at typical (rotation 0); the replay case is pending (logic)
+     - the slice's outputs are in that order, shown by the lane at typical and slow (rotation 0); the first lane runs found the odd second demux stages on the other 1.25 GHz phase, which put d1 and d3 a word behind, and all four now share one phase; the replay case is pending (logic)
    * - S4
      - A ones-density floor of eight in a 64-bit word declares loss of sync on error-free PRBS31.
      - medium

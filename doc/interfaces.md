@@ -46,6 +46,8 @@ Bus bits are separate ports, most significant first (`tap5 ... tap0`). A bit is 
 | clock_buffer | clkinp clkinn clkp clkn vbn | 100 ohm differential input to the bench source, drives the 5 GHz latches and the first divider |
 | cml2cmos | inp inn out vbn | out at vddl when inp is above inn, rail to rail on vddl |
 
+The slice's outputs d0 to d7 are in time order, d0 the earliest received. All eight change together, about 200 ps after the rising edge of clk1g25 at typical, and the capture stage takes them on the rising edge of clk1g25.
+
 ## Loads and parasitics
 
 A block file carries its own wire-load estimates as plain capacitors named `cw...` on its internal and output nets, stated as estimates in the file. Junction areas come from the kit models (as and ad left at 0 are computed). A block bench loads each output with the block that follows it in the lane.
