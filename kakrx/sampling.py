@@ -113,14 +113,7 @@ def word_samples(time, outputs, clock, threshold, word, start):
 def _bit_stream(values, name):
     if values is None:
         raise ValueError(f"{name} is missing")
-    values = np.asarray(values)
-    if values.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional")
-    if values.dtype == bool:
-        return values.astype(np.int8)
-    if not np.issubdtype(values.dtype, np.number) or not np.all(np.isin(values, (0, 1))):
-        raise ValueError(f"{name} must hold bits 0 and 1 only")
-    return values.astype(np.int8)
+    return measure._bits(values, name)
 
 
 def place_error_samples(error_bits, expected, max_shift):
