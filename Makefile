@@ -24,8 +24,10 @@ lane: $(BIN)/.installed
 test: $(BIN)/.installed
 	$(BIN)/python -m pytest -q
 
+# The shell's own accounting of its children gives the sign-off's CPU seconds for CI.
 signoff: $(BIN)/.installed
-	signoff run signoff/kakrx.toml
+	@mkdir -p build
+	@bash -c 'signoff run signoff/kakrx.toml; status=$$?; times > build/signoff.times; exit $$status'
 
 # what CI runs
 check: test signoff
