@@ -1,6 +1,6 @@
 # CTLE
 
-The CTLE has two stages. Both pairs are built from four separately instanced npn13G2 a side, because the kit gives each instance its own area spread and the CTLE offset reaches every slicer untrimmed. The figures below were taken with single Nx=2 pairs. With four instances a side, `signoff sim` gave a return loss of 14.86, 11.29 and 11.81 dB at tt, slow and fast, and 10.22 dB of peaking at slow. Stage 1 is an npn13G2 pair (four Nx=1 instances a side, 2 mA a side) with split lv tails, a 400 ohm rppd degeneration resistor between the emitters, and switched MIM capacitors from each emitter to ground. The boost code sets the capacitance at 75, 150 and 300 fF a side for boost0, boost1 and boost2, so code 7 puts the zero near 1.5 GHz. Each cap has its own sg13_lv_nmos switch to ground, sized with the cap so that its pole stays above 30 GHz. The switches see no 2.5 V node, so lv devices are enough. The loads are 125 ohm a side under a shared 75 ohm, which puts the stage 1 output near vdd - 0.55 V.
+The CTLE has two stages. Both pairs are built from four separately instanced npn13G2 a side, because the kit gives each instance its own area spread and the CTLE offset reaches every slicer untrimmed. The figures below were taken with single Nx=2 pairs. With four instances a side and self-heating off (selft=0), `signoff sim` gives a return loss of 14.86, 11.29 and 11.81 dB at tt, slow and fast, and 9.98 dB of peaking at slow. Stage 1 is an npn13G2 pair (four Nx=1 instances a side, 2 mA a side) with split lv tails, a 400 ohm rppd degeneration resistor between the emitters, and switched MIM capacitors from each emitter to ground. The boost code sets the capacitance at 75, 150 and 300 fF a side for boost0, boost1 and boost2, so code 7 puts the zero near 1.5 GHz. Each cap has its own sg13_lv_nmos switch to ground, sized with the cap so that its pole stays above 30 GHz. The switches see no 2.5 V node, so lv devices are enough. The loads are 125 ohm a side under a shared 75 ohm, which puts the stage 1 output near vdd - 0.55 V.
 
 Stage 2 is a degenerated pair (four Nx=1 instances a side, 44 ohm a side) on 77 ohm loads, 4 mA in all, so its outputs rest at load level, vdd - 0.15 V. A dummy pair with its own loads on vdd shares the stage 2 inputs. Two sg13_hv_nmos switches connect the tail to either the main pair or the dummy pair. With cal_zero at vddl the dummy pair takes the whole current, the stage 2 loads carry none, and both outputs sit at vdd with zero differential (within 10 nV in simulation). The idle pair's emitters are held at vdd by a small hv PMOS, which leaves that pair with 0.4 to 0.7 V of reverse Vbe.
 
@@ -63,10 +63,15 @@ At rest every conducting HBT is below 1.4 V. Vce rises past 1.4 V only at the fa
 
 These exclude the 0.2 mA of the termination divider. The CTLE draws nothing from vddl at rest.
 
+## Simulation at -40 C
+
+At -40 C ngspice's junction limit for the kit's VBIC model sits at 0.69 V, below the 0.87 V of a conducting npn13G2 junction, and Newton iteration can then run away. The stage 1 pair is where this shows first. It stopped a search step of the slicer calibration bench at the fast corner and broke that bench's operating points after cal_zero is released, each time naming xq1a, while every CTLE node stayed within 7 mV of its operating point. With stage 1 alone at 27 C the same operating points all converge. The circuit is unchanged. The fix belongs to the decks, which need gear integration and must not solve a fresh operating point at -40 C. The slicer calibration bench has neither yet, so its runs at fast can still stop. The failure note "Calibration stops at the fast corner on the CTLE input pair" has the evidence and the runs.
+
 ## Runs
 
 | Figure | Run |
 | --- | --- |
+| return loss at tt, slow and fast, peaking of 9.98 dB at slow | `signoff sim signoff/kakrx.toml return_loss --corner tt, slow, fast` and `ctle --corner slow`, schematic, with self-heating off |
 | peaking, gains at each corner | `benches/ctle.sp` through `signoff sim signoff/kakrx.toml ctle --corner tt, slow, fast`, schematic; crossed temperatures with `--at temp=-40` on slow and `--at temp=125` on fast |
 | gain by boost code | a hand run of `benches/ctle.sp` at tt, sweeping the code |
 | stack, power-up, current | `benches/blocks/ctle_stack.sp` by hand at slow-cold and fast-hot, both supply orders, and its operating point with cal_zero at vddl; 60 fF estimates stand in for the summers there |
