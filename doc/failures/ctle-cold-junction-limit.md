@@ -19,7 +19,7 @@ So the stage does not oscillate and no node races. The steering gates sit at 0 V
 
 ## What it is
 
-The stop is a Newton failure, and it stays one at every step size. Raising the transient iteration limit from 10 to 100 left the stop in place, and the step fell to 6e-24 s, where every capacitor holds its node, without converging. ngspice restarts a rejected step from the rejected iterate, so once one iterate has run away every retry starts from it. Any change to the numerical path lets this particular step through (a 1 ps step limit, reltol=1e-4, gear integration, no rshunt), which is why the stop looks random from run to run.
+The stop is a Newton failure, and it stays one at every step size. Raising the transient iteration limit from 10 to 100 left the stop in place, and the step fell to 6e-24 s, where every capacitor holds its node, without converging. So the step length is not what fails, and once the iteration has gone wrong at that point no retry recovers. Any change to the numerical path lets this particular step through (a 1 ps step limit, reltol=1e-4, gear integration, no rshunt), which is why the stop looks random from run to run.
 
 The same devices also break the bench's operating points. After cal_zero is released, the operating point at the second ramp centre failed at fast under gmin stepping, source stepping and the transient operating point, again naming xq1a. Its last node voltages were all NaN, and the first NaN came out of the PSP MOSFET model during the transient operating point, after the iterate had run away. Chained operating points show where it starts.
 
@@ -37,7 +37,9 @@ The circuit is unchanged, because nothing in it is wrong. The fix belongs to the
 
 The calibration search runs clean with gear integration, which the lane deck already uses. At fast, six search runs with step limits from 3 to 6 ps finished all 72 steps under gear, against one stop in five runs with the trapezoidal rule. The full bench under gear ends with codes 32, 32 and 30 at typical and 32, 31 and 31 at slow (even, odd, error).
 
-Gear does not cure the operating points after cal_zero is released. Under gear the full bench at fast finished its search with codes 34, 29 and 29 and then lost the operating point as described above. That bench still needs a way to measure its gains and ramps at -40 C without solving a fresh operating point. More gmin or source steps, no initial Newton iteration and a higher DC iteration limit all left that operating point failing. The lane deck starts from zero with supply ramps and solves no operating point, so it does not meet this.
+With the trim codes from that search under gear (34, 29 and 29), the whole transistor lane runs at fast and gives 0 errors in 136 compared bits, a schematic eye of 225.7 mV, and 1 retimed error bit in 17 that differs from the expected one.
+
+Gear does not cure the operating points after cal_zero is released. Under gear the full bench at fast finished its search with codes 34, 29 and 29 and then lost the operating point as described above. That bench still needs a way to measure its gains and ramps at -40 C without solving a fresh operating point. More gmin or source steps, no initial Newton iteration and a higher DC iteration limit all left that operating point failing. A DC sweep of the ramp centre, which continues from its first point, converged instead to a point with 105 mA in the termination, which is not a physical solution. The lane deck starts from zero with supply ramps and solves no operating point, so it does not meet this.
 
 Note that at fast the search codes move with the step limit alone, without mismatch.
 
@@ -53,7 +55,9 @@ Note that at fast the search codes move with the step limit alone, without misma
 | the stop, 207.5 ps, xq1a | `signoff sim signoff/kakrx.toml lane --corner fast -j 1`, calibration of the fext_db=-22 case |
 | node excursions, iteration limit, step size, other paths | the first error-search step alone by hand at fast, codes 31, 31 and 32 |
 | failed operating points | the bench's release sequence by hand at fast, and a hand deck of 50 chained operating points (pad offsets from -60 to +60 mV, cal_zero set and released), stage 1 warmed through the kit's dtemp |
+| origin of the NaN | the release sequence by hand with the C maths library wrapped, reporting each non-finite result from finite arguments and the library that asked for it |
 | search codes and stops | the bench cut after its search, by hand at fast, step limits 3, 4, 4.5, 5, 5.5 and 6 ps, trapezoidal and gear |
 | codes at typical and slow | the whole bench under gear by hand |
+| lane at fast | the lane bench script by hand at fast (fext_db=-28) with the headers and netlist of the sign-off run, its calibration replaced by the bench's search alone under gear, 1030 CPU s |
 
 No mismatch sample was run under gear.
