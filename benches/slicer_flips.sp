@@ -1,0 +1,340 @@
+* flip points of every slicer with cal_zero released, by bisection of a DC input level
+
+.control
+setplot const
+
+* slicers 0, 1 and 2 are even, odd and error; the error slicer takes the even summer's gain
+let gain = vector(3)
+let gain[0] = gain_even
+let gain[1] = gain_odd
+let gain[2] = gain_even
+let code = vector(3)
+let code[0] = code_even
+let code[1] = code_odd
+let code[2] = code_error
+let low_up = vector(3)
+let high_up = vector(3)
+let low_down = vector(3)
+let high_down = vector(3)
+let state = vector(3)
+let centre_up = vector(3)
+let centre_down = vector(3)
+let flip_up = vector(3)
+let flip_down = vector(3)
+let centre = 0
+let residual = vector(3)
+let hysteresis = vector(3)
+let untrimmed = vector(3)
+let resolution = 0.25
+let unknown = 1000
+let span = 120
+let slot_limit = 40
+let failed = 0
+let pass = 0
+let phase = 0
+let driver = 0
+let done = 0
+let started = 0
+let slots = 0
+let member = 0
+let slicer = 0
+let previous = 0
+let decision = 0
+let low = 0
+let high = 0
+let target = 0
+let volts = 0
+let instant = 0
+let now = 0
+let sample = 0
+let decide = 0
+let before = 0
+let input = 0
+let value = 0
+let up = 0
+let down = 0
+let trim = 0
+let started = 0
+let now = -80p
+
+while (pass < 2) & (failed = 0)
+
+  * The flips run in a transient of their own, from an operating point with cal_zero
+  * released and the boost off. A release inside the search's transient leaves the CTLE
+  * offset drifting for nanoseconds while the idle pair's emitters charge through their
+  * weak pull-up. The boost leaves every DC current as it was, but at the top boost a step
+  * at the pads is still 6 % off when the latches sample it 100 ps later.
+  if pass = 0
+    reset
+    alter vcal dc = 0
+    alter vboost2 dc = 0
+    alter vboost1 dc = 0
+    alter vboost0 dc = 0
+  end
+  let slicer = 0
+  while slicer < 3
+    let trim = code[slicer]
+    if pass = 1
+      let trim = 32
+    end
+    let j = 5
+    while j >= 0
+      let level_bit = vhigh * (floor(trim / 2^j) - 2 * floor(trim / 2^(j+1)))
+      if slicer = 0
+        alter vte$&j dc = $&level_bit
+      end
+      if slicer = 1
+        alter vto$&j dc = $&level_bit
+      end
+      if slicer = 2
+        alter vtx$&j dc = $&level_bit
+      end
+      let j = j - 1
+    end
+    let slicer = slicer + 1
+  end
+
+  * The untrimmed flips start from the residual ones moved by code - 32 LSB. The error
+  * slicer also loses the even trim, since it sees the even summer output.
+  let slicer = 0
+  while slicer < 3
+    let low_up[slicer] = -unknown
+    let high_up[slicer] = unknown
+    let low_down[slicer] = -unknown
+    let high_down[slicer] = unknown
+    let state[slicer] = 0
+    let centre_up[slicer] = 0
+    let centre_down[slicer] = 0
+    if pass = 1
+      let centre = code[slicer] - 32
+      if slicer = 2
+        let centre = centre + code_even - 32
+      end
+      let centre_up[slicer] = flip_up[slicer] + centre
+      let centre_down[slicer] = flip_down[slicer] + centre
+    end
+    let slicer = slicer + 1
+  end
+
+  * even phase: the even and error slicers decide at every even clock edge, driven in turn;
+  * odd phase: the odd slicer
+  let phase = 0
+  while (phase < 2) & (failed = 0)
+    let driver = phase
+    let slots = 0
+    while (driver >= 0) & (failed = 0)
+      let done = (high_up[driver] - low_up[driver] le resolution) & (high_down[driver] - low_down[driver] le resolution)
+      if done
+        let slots = 0
+        if driver = 0
+          let driver = 2
+        else
+          let driver = -1
+        end
+      else
+
+        * next level for the side the driver last decided on
+        * A side starts at the centre, or at the other side's flip once that is known. Each new
+        * bracket end moves out from there in steps of 1, 2, 4 mV and so on until the bracket
+        * closes, then the bracket is halved. A slicer whose side is done is sent to the other
+        * side by a level 1 mV past that side's bracket.
+        let previous = state[driver]
+        if previous = 0
+          let low = low_up[driver]
+          let high = high_up[driver]
+          let centre = centre_up[driver]
+          if (low_down[driver] > -unknown) & (high_down[driver] < unknown) & (pass = 0)
+            let centre = (low_down[driver] + high_down[driver]) / 2
+          end
+        else
+          let low = low_down[driver]
+          let high = high_down[driver]
+          let centre = centre_down[driver]
+          if (low_up[driver] > -unknown) & (high_up[driver] < unknown) & (pass = 0)
+            let centre = (low_up[driver] + high_up[driver]) / 2
+          end
+        end
+        if high - low > resolution
+          if (low > -unknown) & (high < unknown)
+            let target = (low + high) / 2
+          else
+            if low > -unknown
+              let target = low + 1 + (low - centre + abs(low - centre)) / 2
+            else
+              if high < unknown
+                let target = high - 1 - (centre - high + abs(centre - high)) / 2
+              else
+                let target = centre
+              end
+            end
+          end
+        else
+          if previous = 0
+            let target = high_up[driver] + 1
+          else
+            let target = low_down[driver] - 1
+          end
+        end
+        if (abs(target) > span) | (slots >= slot_limit)
+          let failed = 1
+        end
+      end
+
+      * DC level at the source, held from 80 ps after one edge of the driver to the next
+      if (done = 0) & (failed = 0)
+        let volts = (target / (1000 * gain[driver]) - input_zero) / ctle_gain
+        alter vlevel dc = $&volts
+        if (pass = 1) & (slots = 0) & (driver = 0)
+          let now = now + 400p
+        end
+        if phase = 0
+          let instant = 200p * ceil((now + 110p) / 200p)
+        else
+          let instant = 200p * ceil((now + 10p) / 200p) + 100p
+        end
+        let now = instant + 80p
+        delete all
+        stop when time > $&now
+        if started = 0
+          tran 5p 60n 0 5p
+          let started = 1
+        else
+          resume
+        end
+        let slots = slots + 1
+
+        * input 20 ps before the edge, where the latches sample it
+        let sample = instant - 20p
+        meas tran input_p find v(cp) at=$&sample
+        meas tran input_n find v(cn) at=$&sample
+        let input = input_p - input_n
+
+        * every slicer that decided at this edge narrows the bracket of the side it came from
+        * The first even decision of a transient follows the state that the operating point
+        * left in the latch, so it only sets the state.
+        let decide = instant + 75p
+        let before = decide - 200p
+        let member = 0
+        while member < 2 - phase
+          let slicer = phase + 2 * member
+          if slicer = 0
+            meas tran out_p find v(qep) at=$&before
+            meas tran out_n find v(qen) at=$&before
+            let previous = out_p gt out_n
+            meas tran out_p find v(qep) at=$&decide
+            meas tran out_n find v(qen) at=$&decide
+          end
+          if slicer = 1
+            meas tran out_p find v(qop) at=$&before
+            meas tran out_n find v(qon) at=$&before
+            let previous = out_p gt out_n
+            meas tran out_p find v(qop) at=$&decide
+            meas tran out_n find v(qon) at=$&decide
+          end
+          if slicer = 2
+            meas tran out_p find v(xerror.ap) at=$&before
+            meas tran out_n find v(xerror.an) at=$&before
+            let previous = out_p gt out_n
+            meas tran out_p find v(xerror.ap) at=$&decide
+            meas tran out_n find v(xerror.an) at=$&decide
+          end
+          let decision = out_p gt out_n
+          let value = 1000 * gain[slicer] * input
+
+          * A decision that contradicts its bracket restarts that side from this level.
+          if (instant > 300p) & (previous = 0)
+            if decision = 1
+              if value < low_up[slicer]
+                let low_up[slicer] = -unknown
+                let centre_up[slicer] = value
+              end
+              if value < high_up[slicer]
+                let high_up[slicer] = value
+              end
+            else
+              if value > high_up[slicer]
+                let high_up[slicer] = unknown
+                let centre_up[slicer] = value
+              end
+              if value > low_up[slicer]
+                let low_up[slicer] = value
+              end
+            end
+          end
+          if (instant > 300p) & (previous = 1)
+            if decision = 1
+              if value < low_down[slicer]
+                let low_down[slicer] = -unknown
+                let centre_down[slicer] = value
+              end
+              if value < high_down[slicer]
+                let high_down[slicer] = value
+              end
+            else
+              if value > high_down[slicer]
+                let high_down[slicer] = unknown
+                let centre_down[slicer] = value
+              end
+              if value > low_down[slicer]
+                let low_down[slicer] = value
+              end
+            end
+          end
+          let state[slicer] = decision
+          let member = member + 1
+        end
+      end
+    end
+    let phase = phase + 1
+  end
+
+  * offset at the midpoint of the two flips, hysteresis half their difference
+  let slicer = 0
+  while slicer < 3
+    let up = (low_up[slicer] + high_up[slicer]) / 2
+    let down = (low_down[slicer] + high_down[slicer]) / 2
+    if pass = 0
+      let flip_up[slicer] = up
+      let flip_down[slicer] = down
+      let residual[slicer] = (up + down) / 2
+      let hysteresis[slicer] = (up - down) / 2
+    else
+      let untrimmed[slicer] = (up + down) / 2
+    end
+    let slicer = slicer + 1
+  end
+  let pass = pass + 1
+end
+
+* A flip that was never found voids the run through a failed measure of its figure.
+if failed = 1
+  echo "slicer $&driver found no flip within $&span mV in $&slots decisions"
+  if pass = 0
+    meas tran residual_mv find v(cp) at=-1
+  else
+    meas tran untrimmed_mv find v(cp) at=-1
+  end
+end
+
+* figures, each in the order even, odd, error
+if failed = 0
+  let slicer = 0
+  while slicer < 3
+    let value = residual[slicer]
+    echo "residual_mv = $&value"
+    let slicer = slicer + 1
+  end
+  let slicer = 0
+  while slicer < 3
+    let value = untrimmed[slicer]
+    echo "untrimmed_mv = $&value"
+    let slicer = slicer + 1
+  end
+  let slicer = 0
+  while slicer < 3
+    let value = hysteresis[slicer]
+    echo "hysteresis_mv = $&value"
+    let slicer = slicer + 1
+  end
+end
+.endc
