@@ -22,6 +22,9 @@ let centre_down = vector(3)
 let flip_up = vector(3)
 let flip_down = vector(3)
 let centre = 0
+let width = 2
+let step = vector(3)
+let finished = vector(3)
 let residual = vector(3)
 let hysteresis = vector(3)
 let untrimmed = vector(3)
@@ -94,8 +97,9 @@ while (pass < 2) & (failed = 0)
     let slicer = slicer + 1
   end
 
-  * The untrimmed flips start from the residual ones moved by code - 32 LSB. The error
-  * slicer also loses the even trim, since it sees the even summer output.
+  * The untrimmed flips start from the residual ones moved by code - 32 LSB, with a first
+  * step of 0.5 mV. The error slicer also loses the even trim, since it sees the even summer
+  * output, and its flips move with the even latch's decision, so it starts with 2 mV.
   let slicer = 0
   while slicer < 3
     let low_up[slicer] = -unknown
@@ -103,9 +107,12 @@ while (pass < 2) & (failed = 0)
     let low_down[slicer] = -unknown
     let high_down[slicer] = unknown
     let state[slicer] = 0
+    let finished[slicer] = 0
     let centre_up[slicer] = 0
     let centre_down[slicer] = 0
+    let step[slicer] = 1
     if pass = 1
+      let step[slicer] = 0.5
       let centre = code[slicer] - 32
       if slicer = 2
         let centre = centre + code_even - 32
@@ -115,6 +122,9 @@ while (pass < 2) & (failed = 0)
     end
     let slicer = slicer + 1
   end
+  if pass = 1
+    let step[2] = 2
+  end
 
   * even phase: the even and error slicers decide at every even clock edge, driven in turn;
   * odd phase: the odd slicer
@@ -123,9 +133,13 @@ while (pass < 2) & (failed = 0)
     let driver = phase
     let slots = 0
     while (driver >= 0) & (failed = 0)
-      let done = (high_up[driver] - low_up[driver] le resolution) & (high_down[driver] - low_down[driver] le resolution)
+      let up = high_up[driver] - low_up[driver]
+      let down = high_down[driver] - low_down[driver]
+      let done = (up le resolution) & (down le resolution)
       if done
         let slots = 0
+        let finished[driver] = 1
+        let width = (low_up[driver] + high_up[driver] - low_down[driver] - high_down[driver]) / 4
         if driver = 0
           let driver = 2
         else
@@ -134,24 +148,25 @@ while (pass < 2) & (failed = 0)
       else
 
         * next level for the side the driver last decided on
-        * A side starts at the centre, or at the other side's flip once that is known. Each new
-        * bracket end moves out from there in steps of 1, 2, 4 mV and so on until the bracket
-        * closes, then the bracket is halved. A slicer whose side is done is sent to the other
-        * side by a level 1 mV past that side's bracket.
+        * A side starts at its centre, or twice the last slicer's hysteresis past the other
+        * side's flip once that is known. Each new bracket end moves out from there in steps
+        * that double from the first (1 mV) until the bracket closes, then the bracket is
+        * halved. A slicer whose side is done is sent to the other side by a level 1 mV past
+        * that side's bracket.
         let previous = state[driver]
         if previous = 0
           let low = low_up[driver]
           let high = high_up[driver]
           let centre = centre_up[driver]
-          if (low_down[driver] > -unknown) & (high_down[driver] < unknown) & (pass = 0)
-            let centre = (low_down[driver] + high_down[driver]) / 2
+          if (high_down[driver] - low_down[driver] le resolution) & (pass = 0)
+            let centre = (low_down[driver] + high_down[driver]) / 2 + 2 * width
           end
         else
           let low = low_down[driver]
           let high = high_down[driver]
           let centre = centre_down[driver]
-          if (low_up[driver] > -unknown) & (high_up[driver] < unknown) & (pass = 0)
-            let centre = (low_up[driver] + high_up[driver]) / 2
+          if (high_up[driver] - low_up[driver] le resolution) & (pass = 0)
+            let centre = (low_up[driver] + high_up[driver]) / 2 - 2 * width
           end
         end
         if high - low > resolution
@@ -159,10 +174,16 @@ while (pass < 2) & (failed = 0)
             let target = (low + high) / 2
           else
             if low > -unknown
-              let target = low + 1 + (low - centre + abs(low - centre)) / 2
+              let target = low + step[driver] + (low - centre + abs(low - centre)) / 2
+              if centre > target
+                let target = centre
+              end
             else
               if high < unknown
-                let target = high - 1 - (centre - high + abs(centre - high)) / 2
+                let target = high - step[driver] - (centre - high + abs(centre - high)) / 2
+                if centre < target
+                  let target = centre
+                end
               else
                 let target = centre
               end
@@ -185,7 +206,7 @@ while (pass < 2) & (failed = 0)
         let volts = (target / (1000 * gain[driver]) - input_zero) / ctle_gain
         alter vlevel dc = $&volts
         if (pass = 1) & (slots = 0) & (driver = 0)
-          let now = now + 400p
+          let now = now + 1.2n
         end
         if phase = 0
           let instant = 200p * ceil((now + 110p) / 200p)
@@ -211,7 +232,8 @@ while (pass < 2) & (failed = 0)
 
         * every slicer that decided at this edge narrows the bracket of the side it came from
         * The first even decision of a transient follows the state that the operating point
-        * left in the latch, so it only sets the state.
+        * left in the latch, so it only sets the state. A finished slicer's brackets stay as
+        * they are, because a level far from its flip can move the flip by 0.3 mV.
         let decide = instant + 75p
         let before = decide - 200p
         let member = 0
@@ -242,7 +264,7 @@ while (pass < 2) & (failed = 0)
           let value = 1000 * gain[slicer] * input
 
           * A decision that contradicts its bracket restarts that side from this level.
-          if (instant > 300p) & (previous = 0)
+          if (instant > 300p) & (finished[slicer] = 0) & (previous = 0)
             if decision = 1
               if value < low_up[slicer]
                 let low_up[slicer] = -unknown
@@ -261,7 +283,7 @@ while (pass < 2) & (failed = 0)
               end
             end
           end
-          if (instant > 300p) & (previous = 1)
+          if (instant > 300p) & (finished[slicer] = 0) & (previous = 1)
             if decision = 1
               if value < low_down[slicer]
                 let low_down[slicer] = -unknown
@@ -289,26 +311,28 @@ while (pass < 2) & (failed = 0)
   end
 
   * offset at the midpoint of the two flips, hysteresis half their difference
-  let slicer = 0
-  while slicer < 3
-    let up = (low_up[slicer] + high_up[slicer]) / 2
-    let down = (low_down[slicer] + high_down[slicer]) / 2
-    if pass = 0
-      let flip_up[slicer] = up
-      let flip_down[slicer] = down
-      let residual[slicer] = (up + down) / 2
-      let hysteresis[slicer] = (up - down) / 2
-    else
-      let untrimmed[slicer] = (up + down) / 2
+  if failed = 0
+    let slicer = 0
+    while slicer < 3
+      let up = (low_up[slicer] + high_up[slicer]) / 2
+      let down = (low_down[slicer] + high_down[slicer]) / 2
+      if pass = 0
+        let flip_up[slicer] = up
+        let flip_down[slicer] = down
+        let residual[slicer] = (up + down) / 2
+        let hysteresis[slicer] = (up - down) / 2
+      else
+        let untrimmed[slicer] = (up + down) / 2
+      end
+      let slicer = slicer + 1
     end
-    let slicer = slicer + 1
+    let pass = pass + 1
   end
-  let pass = pass + 1
 end
 
 * A flip that was never found voids the run through a failed measure of its figure.
 if failed = 1
-  echo "slicer $&driver found no flip within $&span mV in $&slots decisions"
+  echo "slicer $&driver found no flip within 120 mV in $&slots decisions"
   if pass = 0
     meas tran residual_mv find v(cp) at=-1
   else

@@ -16,9 +16,6 @@ let bit = 5
 let j = 0
 let level_bit = 0
 let read = 0
-let even_read = 0
-let odd_read = 0
-let error_read = 0
 
 * mid-scale trial codes at the start, cal_zero from the netlist
 let j = 5
@@ -30,12 +27,13 @@ while j >= 0
   let j = j - 1
 end
 
-* even and odd searches, MSB first, one step every 400 ps
-* Each step takes the second decision after a code change, so the latch decides once at the
-* new code before the decision that counts, as a majority of many decisions would. The odd
-* steps run 100 ps behind the even ones. A slicer that reads high at a trial code is
-* trimmed too far up, so that bit is cleared.
-let read = 475p
+* even and odd searches, MSB first, one step every 600 ps
+* Each step takes the third decision after a code change, 520 ps after it. A trim DAC that
+* turns on 32 units overshoots by about 40 units and is still 4 units high 590 ps later, so
+* an earlier decision can clear a bit that a settled DAC keeps. The odd steps run 100 ps
+* behind the even ones. A slicer that reads high at a trial code is trimmed too far up, so
+* that bit is cleared.
+let read = 675p
 stop when time > $&read
 tran 5p 60n 0 5p
 while bit >= 0
@@ -78,13 +76,13 @@ while bit >= 0
     let j = j - 1
   end
 
-  let read = read + 300p
+  let read = read + 500p
   delete all
   stop when time > $&read
   resume
 end
 
-* error search on the trimmed even summer, from the 2.4 ns decision on
+* error search on the trimmed even summer, from the 4.2 ns decision on
 * Its first latch shows each decision 75 ps after the even clock edge.
 let bit = 5
 while bit >= 0
@@ -106,7 +104,7 @@ while bit >= 0
     let j = j - 1
   end
   if bit >= 0
-    let read = read + 400p
+    let read = read + 600p
     delete all
     stop when time > $&read
     resume

@@ -349,19 +349,21 @@ def tap_step(corner, high, low):
 # calibration: the slicer bench's own search, run here without mismatch
 
 def calibrate(corner):
-    """Trim codes from the successive-approximation search of the slicer bench at this corner."""
-    text = (ROOT / "benches" / "slicer.sp").read_text()
-    body = [line for line in text.split("\n")[1:]
-            if not re.match(r"(?i)\s*\.lib\s", line) and not re.match(r"(?i)\s*\.include\s.*cells/", line)]
-    deck = corner.folder / "slicer.sp"
-    deck.write_text("\n".join(["* kakrx slicer calibration, no mismatch", f'.include "{corner.header}"',
-                               f'.include "{corner.netlist}"', *body]) + "\n")
-    deck_text = deck.read_text().replace("$ROOT", str(ROOT))
-    deck.write_text(deck_text)
-    output = run_spice(deck, corner.folder / "slicer.log")
-    codes = [int(float(value)) for value in re.findall(r"(?m)^\s*code\s*=\s*(\S+)", output)]
-    if len(codes) != 3:
-        raise LaneError(f"the slicer search printed {len(codes)} codes, not 3")
+    """Trim codes (even, odd, error) from the slicer bench's search at this corner, without its flip points."""
+    deck = corner.folder / "slicer_search.sp"
+    deck.write_text("\n".join([
+        "* kakrx slicer calibration, no mismatch",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f'.include "{ROOT / "benches" / "slicer_circuit.sp"}"',
+        f'.include "{ROOT / "benches" / "slicer_search.sp"}"',
+        ".end",
+    ]) + "\n")
+    output = run_spice(deck, corner.folder / "slicer_search.log")
+    codes = [float(value) for value in re.findall(r"(?m)^\s*code\s*=\s*(\S+)", output)]
+    if len(codes) != 3 or any(code != int(code) for code in codes):
+        raise LaneError(f"the slicer search printed the codes {codes}, not three whole numbers")
+    codes = [int(code) for code in codes]
     if any(code in (0, 63) for code in codes):
         raise LaneError(f"calibration failed: a search ended at an end code {codes}")
     return codes

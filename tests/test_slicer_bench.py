@@ -1,0 +1,85 @@
+"""Flip points of the slicer bench's control blocks, run by ngspice on behavioural slicers."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from kakrx import lane
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "slicer_behavioural.sp"
+CONTROL = ("slicer_gains.sp", "slicer_search.sp", "slicer_flips.sp")
+LSB_MV = 1.0
+TOLERANCE_MV = 0.25
+
+
+def run_bench(folder, **params):
+    """The bench's gains, search and flips on the behavioural slicers; params override the case's."""
+    lines = ["* behavioural slicer bench", f'.include "{CASE}"']
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    lines += [f'.include "{ROOT / "benches" / name}"' for name in CONTROL]
+    deck = folder / "bench.sp"
+    deck.write_text("\n".join(lines + [".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return done.stdout
+
+
+def figures(text, name):
+    return [float(value) for value in re.findall(rf"(?m)^{name} = (\S+)$", text)]
+
+
+def check(text, offsets, hystereses):
+    codes = figures(text, "code")
+    residual = figures(text, "residual_mv")
+    untrimmed = figures(text, "untrimmed_mv")
+    hysteresis = figures(text, "hysteresis_mv")
+    assert len(codes) == len(residual) == len(untrimmed) == len(hysteresis) == 3, text[-3000:]
+    for slicer in range(3):
+        expected = offsets[slicer] - (codes[slicer] - 32) * LSB_MV
+        assert residual[slicer] == pytest.approx(expected, abs=TOLERANCE_MV), slicer
+        assert untrimmed[slicer] == pytest.approx(offsets[slicer], abs=TOLERANCE_MV), slicer
+        assert hysteresis[slicer] == pytest.approx(hystereses[slicer], abs=TOLERANCE_MV), slicer
+
+
+def test_known_offsets_and_hysteresis(tmp_path):
+    text = run_bench(tmp_path)
+    check(text, (3.3, -5.4, 6.6), (1.0, 0.0, 2.0))
+
+
+def test_other_signs_and_order(tmp_path):
+    params = {"offset_even": "-4.6m", "hysteresis_even": "0", "offset_odd": "2.7m", "hysteresis_odd": "1.5m",
+              "offset_error": "-9.2m", "hysteresis_error": "0.5m"}
+    text = run_bench(tmp_path, **params)
+    check(text, (-4.6, 2.7, -9.2), (0.0, 1.5, 0.5))
+
+
+def test_slicer_that_never_flips_fails(tmp_path):
+    text = run_bench(tmp_path, offset_error="1")
+    assert re.search(r"(?m)^\s*meas tran residual_mv .* failed!", text)
+    assert "found no flip" in text
+    assert not figures(text, "residual_mv")
+
+
+# the lane's calibration runs the search alone
+
+def corner(folder):
+    return lane.Corner(folder, folder / "header.spice", folder / "netlist.spice", "tt", 2.5, 1.2, -28.0)
+
+
+def test_calibrate_runs_the_search_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane, "run_spice", lambda deck, log: "code = 30\ncode = 38\ncode = 23\n")
+    assert lane.calibrate(corner(tmp_path)) == [30, 38, 23]
+    deck = (tmp_path / "slicer_search.sp").read_text()
+    assert "slicer_search.sp" in deck and "slicer_circuit.sp" in deck
+    assert "slicer_flips.sp" not in deck and "slicer_gains.sp" not in deck
+
+
+@pytest.mark.parametrize("printed", ["code = 30\ncode = 38\n", "code = 30\ncode = 63\ncode = 23\n",
+                                     "code = 0\ncode = 38\ncode = 23\n", "code = 30\ncode = 38\ncode = 2.5\n"])
+def test_calibrate_fails_on_a_missing_or_end_code(tmp_path, monkeypatch, printed):
+    monkeypatch.setattr(lane, "run_spice", lambda deck, log: printed)
+    with pytest.raises(lane.LaneError):
+        lane.calibrate(corner(tmp_path))
