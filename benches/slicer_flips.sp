@@ -25,6 +25,10 @@ let centre = 0
 let width = 2
 let step = vector(3)
 let finished = vector(3)
+let offset_up = vector(3)
+let offset_down = vector(3)
+let aimed = 0
+let side = 0
 let residual = vector(3)
 let hysteresis = vector(3)
 let untrimmed = vector(3)
@@ -108,6 +112,8 @@ while (pass < 2) & (failed = 0)
     let high_down[slicer] = unknown
     let state[slicer] = 0
     let finished[slicer] = 0
+    let offset_up[slicer] = 0
+    let offset_down[slicer] = 0
     let centre_up[slicer] = 0
     let centre_down[slicer] = 0
     let step[slicer] = 1
@@ -169,6 +175,8 @@ while (pass < 2) & (failed = 0)
             let centre = (low_up[driver] + high_up[driver]) / 2 - 2 * width
           end
         end
+        let aimed = high - low gt resolution
+        let side = previous
         if high - low > resolution
           if (low > -unknown) & (high < unknown)
             let target = (low + high) / 2
@@ -203,7 +211,15 @@ while (pass < 2) & (failed = 0)
 
       * DC level at the source, held from 80 ps after one edge of the driver to the next
       if (done = 0) & (failed = 0)
-        let volts = (target / (1000 * gain[driver]) - input_zero) / ctle_gain
+        * The level is aimed through the gains of the operating points, corrected by what
+        * the last aimed level of this side missed by; at slow the transient reads about
+        * 3 % below the DC gain, enough to hold a bisection on one edge of its bracket.
+        if side = 0
+          let volts = target + offset_up[driver]
+        else
+          let volts = target + offset_down[driver]
+        end
+        let volts = (volts / (1000 * gain[driver]) - input_zero) / ctle_gain
         alter vlevel dc = $&volts
         if (pass = 1) & (slots = 0) & (driver = 0)
           let now = now + 1.2n
@@ -262,6 +278,12 @@ while (pass < 2) & (failed = 0)
           end
           let decision = out_p gt out_n
           let value = 1000 * gain[slicer] * input
+          if (slicer = driver) & (aimed = 1) & (side = 0)
+            let offset_up[slicer] = offset_up[slicer] + target - value
+          end
+          if (slicer = driver) & (aimed = 1) & (side = 1)
+            let offset_down[slicer] = offset_down[slicer] + target - value
+          end
 
           * A decision that contradicts its bracket restarts that side from this level.
           if (instant > 300p) & (finished[slicer] = 0) & (previous = 0)

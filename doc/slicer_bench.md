@@ -1,0 +1,77 @@
+# Slicer calibration bench
+
+The slicer bench (bench `slicer`, deck `benches/slicer.sp`) measures the offset of every slicer of the slice with the kit's mismatch models. It holds the CTLE, both summers, both data latches with their flops, the error slicer and the odd phase's dummy error slicer, fed from a 100 ohm pad source and a 5 GHz bench clock behind 50 ohm. Each run is one mismatch sample at one corner. It runs the trim search that the logic runs, through cal_zero, and then finds the flip point of each slicer at the code the search found and at mid-scale.
+
+The deck is split in four files so that the lane can run the search alone:
+
+| File | Contents |
+| --- | --- |
+| `benches/slicer_circuit.sp` | sources and instances |
+| `benches/slicer_gains.sp` | DC gains with cal_zero released, then a reset |
+| `benches/slicer_search.sp` | the trim search in one transient, prints `code` three times |
+| `benches/slicer_flips.sp` | the flip points in a second transient |
+
+The lane's calibration includes the circuit and the search file with its own header and netlist, without mismatch, and takes the three codes.
+
+## Search
+
+With cal_zero high the summer inputs sit at vdd and every slicer sees zero input. The even and odd searches run together, MSB first, and the error search follows on the trimmed even summer, as in the logic. A bit is cleared when the slicer reads high at the trial code. The codes change inside one paused transient, and each step reads its decision 520 ps after the code change (600 ps steps, the odd steps 100 ps behind the even ones). The trim DAC needs that long: a code change that turns on 32 units overshoots by about 40 units and is still 4 units high 590 ps later. A latch at a fixed input repeats its first decision, so one decision a step gives what a majority of many would.
+
+## Flip points
+
+The flips run in a transient of their own, from a fresh operating point with cal_zero released and the CTLE boost off. The boost changes no DC current, but at the top boost a step at the pads is still 6 % off when the latches sample it 100 ps later; with the boost off it is within 0.01 mV. The pad source holds a DC level, changed 80 ps after one clock edge of the slicer being measured and held to its next edge, 200 ps later.
+
+Every decision is read with the decision before it (the latch's held state), so each one is a trial from one side:
+
+- a decision that follows a low decision belongs to the flip approached from below,
+- a decision that follows a high decision belongs to the flip approached from above.
+
+Each side keeps a bracket, narrowed by every decision of that slicer. The next level is the middle of the bracket of the side the slicer is on; a side with no bracket yet moves out from its start in steps that double (1 mV first) until the bracket closes. When a side is done the slicer is sent to the other side by a level 1 mV past the finished bracket. A side is done when its bracket is 0.25 mV wide or less at the latch input. The offset is the midpoint of the two flips and the hysteresis is half their difference, so a slicer with no hysteresis shows two equal flips. The even and error slicers decide at the same edge and are measured in one phase (each decision narrows both), the odd slicer in a second phase.
+
+Offsets are referred to the latch input. We read the differential CTLE output 20 ps before the clock edge, where the latches sample it, and multiply it by the summer's gain from the gain operating points of the same run. The error slicer sees the even summer output, so its offset is referred to that same plane through the even summer's gain, and its LSB there is 1 mV as for the data slicers. Its untrimmed offset is taken with every code at mid-scale, the even code included.
+
+The untrimmed flips start from the residual ones moved by code - 32 LSB and the same bisection finishes them, so a poor estimate costs time but not accuracy. A flip that is not found within 120 mV or 40 decisions of one slicer voids the run with a failed measure named after the figure.
+
+| Figure | Printed | Meaning |
+| --- | --- | --- |
+| `residual_mv` | even, odd, error | offset at the found code, mV at the latch input |
+| `code` | even, odd, error | code found by the search |
+| `untrimmed_mv` | even, odd, error | offset at code 32 |
+| `hysteresis_mv` | even, odd, error | half the difference of the two flips at the found code |
+| `summer_gain`, `error_stage_gain`, `ctle_gain` | once each | DC gains used to refer the offsets |
+
+`slicer_hysteresis` is a project row beside the locked slicer rows (max 2 mV, 20 samples at every corner).
+
+## Start-up
+
+The first bench solved an operating point before every search step and before every ramp, each from the last point of the transient before it, and 7 of 60 samples stopped there. A fresh operating point of the same sample converged at once. The bench now solves three fresh operating points a sample (the gains, the start of the search, the start of the flips, after a reset each) and changes sources only inside paused transients. The first even decision of each transient follows the state the operating point left in the latch, so it only sets the state.
+
+The cal_zero release is done before the flip transient's operating point rather than inside a transient. Released in a running transient, it leaves the CTLE offset drifting for nanoseconds (0.24 mV over 2 ns, seed 10002 at typical) while the idle pair's emitters charge through their weak pull-up.
+
+## cal_zero check
+
+Hand run at typical, seed 10002 (mismatch sample 2 of the sign-off seeds), codes 30, 33 and 23 from the search, ten decisions of each slicer from a fresh operating point. With cal_zero high the input read 0.003 mV; with cal_zero low and the pad level that brings the CTLE output to zero it read 0.057 mV.
+
+| Slicer | cal_zero high | cal_zero low, zero input | Flips at that code (below, above) |
+| --- | --- | --- | --- |
+| even | low | high | +0.89 mV, -3.91 mV |
+| odd | low | low | +6.72 mV, +1.87 mV |
+| error | low | low | +12.29 mV, +3.68 mV |
+
+The odd and error slicers decide alike. The even slicer does not, because zero input lies inside its hysteresis band, so it keeps the state that its operating point left. The decision at zero input is not a property of the slicer when the hysteresis is as large as the residual.
+
+## Results
+
+RESULTS
+
+## CPU
+
+CPU
+
+## Tests
+
+`tests/test_slicer_bench.py` runs the gains, search and flip files unchanged on the behavioural slicers of `tests/cases/slicer_behavioural.sp`: clocked comparators whose threshold is a known offset less (code - 32) mV, with a known hysteresis on the side of the last decision. Every residual, untrimmed offset and hysteresis must come back within 0.25 mV, for offsets of +3.3, -5.4 and +6.6 mV with 1, 0 and 2 mV of hysteresis, and for -4.6, +2.7 and -9.2 mV with 0, 1.5 and 0.5 mV. An error slicer 1 V off never flips, and the run must print the failed measure and no residual. The lane's calibration is tested for three whole codes and for its failure on a missing or end code.
+
+## Open items
+
+OPEN
