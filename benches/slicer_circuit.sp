@@ -21,7 +21,7 @@ xterm padp padn vcm vdd vddl 0 termination
 xctle padp padn cp cn boost2 boost1 boost0 cal_zero vbn vdd vddl 0 ctle
 
 * 5 GHz bench clock at clock level behind 50 ohm, in place of the clock buffer
-* ck5p falls at every multiple of 200 ps, where the even latches decide; the odd latch
+* ck5p falls at every multiple of 200 ps, where the even latches decide, and the odd latch
 * decides 100 ps later.
 vckp ckps 0 pulse({vdd-1.15} {vdd-0.85} 87.5p 25p 25p 75p 200p)
 vckn ckns 0 pulse({vdd-0.85} {vdd-1.15} 87.5p 25p 25p 75p 200p)

@@ -3,7 +3,7 @@
 .control
 setplot const
 
-* slicers 0, 1 and 2 are even, odd and error; the error slicer takes the even summer's gain
+* slicers 0, 1 and 2 are even, odd and error, and the error slicer takes the even summer's gain
 let gain = vector(3)
 let gain[0] = gain_even
 let gain[1] = gain_odd
@@ -52,7 +52,6 @@ let high = 0
 let target = 0
 let volts = 0
 let instant = 0
-let now = 0
 let sample = 0
 let decide = 0
 let before = 0
@@ -61,16 +60,15 @@ let value = 0
 let up = 0
 let down = 0
 let trim = 0
-let started = 0
 let now = -80p
 
 while (pass < 2) & (failed = 0)
 
   * The flips run in a transient of their own, from an operating point with cal_zero
   * released and the boost off. A release inside the search's transient leaves the CTLE
-  * offset drifting for nanoseconds while the idle pair's emitters charge through their
-  * weak pull-up. The boost leaves every DC current as it was, but at the top boost a step
-  * at the pads is still 6 % off when the latches sample it 100 ps later.
+  * offset drifting for nanoseconds. The boost leaves every DC current as it was, but at
+  * the top boost a step at the pads is still 6 % off when the latches sample it 100 ps
+  * later.
   if pass = 0
     reset
     alter vcal dc = 0
@@ -132,8 +130,8 @@ while (pass < 2) & (failed = 0)
     let step[2] = 2
   end
 
-  * even phase: the even and error slicers decide at every even clock edge, driven in turn;
-  * odd phase: the odd slicer
+  * phases: the even and error slicers at every even clock edge, each leading in turn,
+  * then the odd slicer at the odd edges
   let phase = 0
   while (phase < 2) & (failed = 0)
     let driver = phase
@@ -211,9 +209,9 @@ while (pass < 2) & (failed = 0)
 
       * DC level at the source, held from 80 ps after one edge of the driver to the next
       if (done = 0) & (failed = 0)
-        * The level is aimed through the gains of the operating points, corrected by what
-        * the last aimed level of this side missed by; at slow the transient reads about
-        * 3 % below the DC gain, enough to hold a bisection on one edge of its bracket.
+        * The level is aimed through the gains of the operating points, raised by what the
+        * aimed levels of this side have fallen short by so far. At slow the transient reads
+        * about 3 % below the DC gain, enough to hold a bisection on one edge of its bracket.
         if side = 0
           let volts = target + offset_up[driver]
         else

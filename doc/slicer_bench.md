@@ -19,14 +19,14 @@ With cal_zero high the summer inputs sit at vdd and every slicer sees zero input
 
 ## Flip points
 
-The flips run in a transient of their own, from a fresh operating point with cal_zero released and the CTLE boost off. The boost changes no DC current, but at the top boost a step at the pads is still 6 % off when the latches sample it 100 ps later; with the boost off it is within 0.01 mV. The pad source holds a DC level, changed 80 ps after one clock edge of the slicer being measured and held to its next edge, 200 ps later.
+The flips run in a transient of their own, from a fresh operating point with cal_zero released and the CTLE boost off. The boost changes no DC current, but at the top boost a step at the pads is still 6 % off when the latches sample it 100 ps later. With the boost off it is within 0.01 mV. The pad source holds a DC level, changed 80 ps after one clock edge of the slicer being measured and held to its next edge, 200 ps later.
 
 Every decision is read with the decision before it (the latch's held state), so each one is a trial from one side:
 
 - a decision that follows a low decision belongs to the flip approached from below,
 - a decision that follows a high decision belongs to the flip approached from above.
 
-Each side keeps a bracket, narrowed by every decision of that slicer. The next level is the middle of the bracket of the side the slicer is on; a side with no bracket yet moves out from its start in steps that double (1 mV first) until the bracket closes. When a side is done the slicer is sent to the other side by a level 1 mV past the finished bracket. A side is done when its bracket is 0.25 mV wide or less at the latch input. The offset is the midpoint of the two flips and the hysteresis is half their difference, so a slicer with no hysteresis shows two equal flips. The even and error slicers decide at the same edge and are measured in one phase (each decision narrows both), the odd slicer in a second phase.
+Each side keeps a bracket, narrowed by every decision of that slicer. The next level is the middle of the bracket of the side the slicer is on. A side with no bracket yet moves out from its start in steps that double (1 mV first) until the bracket closes. When a side is done the slicer is sent to the other side by a level 1 mV past the finished bracket. A side is done when its bracket is 0.25 mV wide or less at the latch input. The offset is the midpoint of the two flips and the hysteresis is half their difference, so a slicer with no hysteresis shows two equal flips. The even and error slicers decide at the same edge and are measured in one phase (each decision narrows both), the odd slicer in a second phase.
 
 Offsets are referred to the latch input. We read the differential CTLE output 20 ps before the clock edge, where the latches sample it, and multiply it by the summer's gain from the gain operating points of the same run. The error slicer sees the even summer output, so its offset is referred to that same plane through the even summer's gain, and its LSB there is 1 mV as for the data slicers. Its untrimmed offset is taken with every code at mid-scale, the even code included.
 
@@ -46,11 +46,11 @@ The untrimmed flips start from the residual ones moved by code - 32 LSB and the 
 
 The first bench solved an operating point before every search step and before every ramp, each from the last point of the transient before it, and 7 of 60 samples stopped there. A fresh operating point of the same sample converged at once. The bench now solves three fresh operating points a sample (the gains, the start of the search, the start of the flips, after a reset each) and changes sources only inside paused transients. The first even decision of each transient follows the state the operating point left in the latch, so it only sets the state.
 
-The cal_zero release is done before the flip transient's operating point rather than inside a transient. Released in a running transient, it leaves the CTLE offset drifting for nanoseconds (0.24 mV over 2 ns, seed 10002 at typical) while the idle pair's emitters charge through their weak pull-up.
+The cal_zero release is done before the flip transient's operating point rather than inside a transient. Released in a running transient, it leaves the CTLE offset drifting for nanoseconds (0.24 mV over 2 ns in a hand run of sample 10002 at typical). We take this to be the idle pair's emitters charging through their weak pull-up, which has not been checked node by node.
 
 ## cal_zero check
 
-Hand run at typical, seed 10002 (mismatch sample 2 of the sign-off seeds), codes 30, 33 and 23 from the search, ten decisions of each slicer from a fresh operating point. With cal_zero high the input read 0.003 mV; with cal_zero low and the pad level that brings the CTLE output to zero it read 0.057 mV.
+Hand run on the schematic at typical, mismatch sample 10002, codes 30, 33 and 23 from the search, ten decisions of each slicer from a fresh operating point. The flips in the last column come from the same sample's bench run. With cal_zero high the input read 0.003 mV, and with cal_zero low and the pad level that brings the CTLE output to zero it read 0.057 mV.
 
 | Slicer | cal_zero high | cal_zero low, zero input | Flips at that code (below, above) |
 | --- | --- | --- | --- |
@@ -62,11 +62,30 @@ The odd and error slicers decide alike. The even slicer does not, because zero i
 
 ## Results
 
-RESULTS
+Sign-off runs of this deck on the schematic, `signoff sim signoff/kakrx.toml slicer --corner C -j 1 --samples 2 --seed 1` (mismatch samples 10001 and 10002), at typical, slow and fast. Each cell gives residual / code / untrimmed / hysteresis, offsets and hysteresis in mV at the latch input. Only two of the 20 samples a corner were run.
+
+| Corner | Sample | Even | Odd | Error |
+| --- | --- | --- | --- | --- |
+| tt | 10001 | +0.91 / 35 / +4.26 / 2.40 | +3.42 / 35 / +6.38 / 2.54 | +9.48 / 32 / +12.57 / 4.07 |
+| tt | 10002 | -1.57 / 30 / -3.68 / 2.36 | +4.31 / 33 / +5.39 / 2.46 | +7.95 / 23 / -14.77 / 4.33 |
+| slow | 10001 | +4.28 / 33 / +5.01 / 3.90 | +3.65 / 35 / +6.34 / 4.05 | +18.34 / 35 / +19.56 / 3.84 |
+| slow | 10002 | -3.34 / 31 / -4.46 / 3.86 | +4.44 / 32 / +4.52 / 3.83 | +6.80 / 15 / -18.51 / 7.76 |
+| fast | 10001 | +0.81 / 35 / +3.26 / 1.88 | +1.13 / 36 / +6.22 / 2.14 | +14.32 / 24 / -4.25 / 2.30 |
+| fast | 10002 | -1.34 / 30 / -3.38 / 1.46 | +4.34 / 33 / +5.44 / 1.54 | -9.76 / 31 / -12.51 / 2.37 |
+
+Every sample gave all its figures, at the fast corner too. The data slicers show 2.4 mV of hysteresis at typical, about 3.9 mV at slow and 1.5 to 2.1 mV at fast, and the error slicer 2.3 to 7.8 mV, so `slicer_hysteresis` fails in every sample. The bench reads hysteresis to 0.25 mV on the behavioural slicers, so these are the circuit's own. The odd residual is +3.4 to +4.4 mV in all four typical and slow samples, which mismatch alone would not give with one sign every time. The error slicer's residual reaches 18 mV. Its untrimmed flips land 7 to 11 mV below the residual ones moved by the code change whenever the even latch decides the other way at them (typical and slow, sample 10002), and within 0.1 mV (typical) and 2.8 mV (slow) of them when it does not (sample 10001), so its threshold seems to follow the even latch's decision on the input they share.
 
 ## CPU
 
-CPU
+CPU seconds of one sample, from the user time of the sign-off runs above (two samples each, one ngspice at a time):
+
+| Corner | CPU s a sample |
+| --- | --- |
+| tt | 113 |
+| slow | 115 |
+| fast | 134 |
+
+A hand run of sample 10002 at typical splits it as follows: 4 s for the gain points, 28 s for the search (its operating point and 7.2 ns of transient), and about 80 s for the flips (an operating point and about 18 ns of transient, some 90 decisions). The cost is set by transient time, about 3 CPU s a nanosecond at a 5 ps maximum step. A 10 ps maximum step took more CPU time, not less, and lost one bisection in pass 1, so the step stays at 5 ps. The target of 70 s a sample is not met (see below).
 
 ## Tests
 
@@ -74,4 +93,8 @@ CPU
 
 ## Open items
 
-OPEN
+- The CPU time is 113 to 134 s a sample against 70 s, so 60 samples cost about 7,300 s where the budget allows 4,200. The search needs its 600 ps steps until the trim DAC's overshoot is mended in the summer and the error slicer, which would bring it to about 12 s. The flips spend nearly half their decisions on the error slicer, whose untrimmed flips cannot be predicted from its residual ones.
+- Only two of the 20 samples a corner have been run with this deck.
+- `slicer_hysteresis` fails at every corner, and the error slicer's residual exceeds 8 mV in four of six samples. These belong to the data latch and the error slicer.
+- The odd slicer's residual of +3.4 to +4.4 mV at typical and slow, one sign in every sample, is not explained yet. The cal_zero check shows no difference for the odd slicer at zero input, but its down flip there lies 1.9 mV above zero.
+- The maximum step of 5 ps has been checked against a 2.5 ps run of one sample (HALF).
