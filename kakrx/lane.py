@@ -360,10 +360,10 @@ def calibrate(corner):
         ".end",
     ]) + "\n")
     output = run_spice(deck, corner.folder / "slicer_search.log")
-    codes = [float(value) for value in re.findall(r"(?m)^\s*code\s*=\s*(\S+)", output)]
-    if len(codes) != 3 or any(code != int(code) for code in codes):
-        raise LaneError(f"the slicer search printed the codes {codes}, not three whole numbers")
-    codes = [int(code) for code in codes]
+    printed = re.findall(r"(?m)^\s*code\s*=\s*(\S+)", output)
+    if len(printed) != 3 or not all(re.fullmatch(r"\d+(\.0*)?", value) for value in printed):
+        raise LaneError(f"the slicer search printed the codes {printed}, not three whole numbers")
+    codes = [int(float(value)) for value in printed]
     if any(code in (0, 63) for code in codes):
         raise LaneError(f"calibration failed: a search ended at an end code {codes}")
     return codes

@@ -78,7 +78,8 @@ def test_calibrate_runs_the_search_alone(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("printed", ["code = 30\ncode = 38\n", "code = 30\ncode = 63\ncode = 23\n",
-                                     "code = 0\ncode = 38\ncode = 23\n", "code = 30\ncode = 38\ncode = 2.5\n"])
+                                     "code = 0\ncode = 38\ncode = 23\n", "code = 30\ncode = 38\ncode = 2.5\n",
+                                     "code = 30\ncode = 38\ncode = nan\n", ""])
 def test_calibrate_fails_on_a_missing_or_end_code(tmp_path, monkeypatch, printed):
     monkeypatch.setattr(lane, "run_spice", lambda deck, log: printed)
     with pytest.raises(lane.LaneError):

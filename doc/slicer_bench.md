@@ -85,7 +85,7 @@ CPU seconds of one sample, from the user time of the sign-off runs above (two sa
 | slow | 115 |
 | fast | 134 |
 
-A hand run of sample 10002 at typical splits it as follows: 4 s for the gain points, 28 s for the search (its operating point and 7.2 ns of transient), and about 80 s for the flips (an operating point and about 18 ns of transient, some 90 decisions). The cost is set by transient time, about 3 CPU s a nanosecond at a 5 ps maximum step. A 10 ps maximum step took more CPU time, not less, and lost one bisection in pass 1, so the step stays at 5 ps. The target of 70 s a sample is not met (see below).
+A hand run of sample 10002 at typical splits it as follows: 4 s for the gain points, 28 s for the search (its operating point and 7.2 ns of transient), and about 80 s for the flips (an operating point and about 18 ns of transient, some 90 decisions). The cost is set by transient time, about 3 CPU s a nanosecond at a 5 ps maximum step. A 10 ps maximum step took more CPU time, not less, and lost one bisection in pass 1, so the step stays at 5 ps. A hand run of sample 10002 at typical with a 2.5 ps maximum step (178 CPU s) found the same codes and every figure within 0.17 mV of the 5 ps run, inside the 0.25 mV brackets. The target of 70 s a sample is not met (see below).
 
 ## Tests
 
@@ -97,4 +97,3 @@ A hand run of sample 10002 at typical splits it as follows: 4 s for the gain poi
 - Only two of the 20 samples a corner have been run with this deck.
 - `slicer_hysteresis` fails at every corner, and the error slicer's residual exceeds 8 mV in four of six samples. These belong to the data latch and the error slicer.
 - The odd slicer's residual of +3.4 to +4.4 mV at typical and slow, one sign in every sample, is not explained yet. The cal_zero check shows no difference for the odd slicer at zero input, but its down flip there lies 1.9 mV above zero.
-- The maximum step of 5 ps has been checked against a 2.5 ps run of one sample (HALF).
