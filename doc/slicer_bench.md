@@ -62,18 +62,22 @@ The odd and error slicers decide alike. The even slicer does not, because zero i
 
 ## Results
 
-Sign-off runs of this deck on the schematic, `signoff sim signoff/kakrx.toml slicer --corner C -j 1 --samples 2 --seed 1` (mismatch samples 10001 and 10002), at typical, slow and fast. Each cell gives residual / code / untrimmed / hysteresis, offsets and hysteresis in mV at the latch input. Only two of the 20 samples a corner were run.
+Sign-off runs of this deck on the schematic, `signoff sim signoff/kakrx.toml slicer --corner C -j 1 --samples 2 --seed 1` (mismatch samples 10001 and 10002) at typical, slow and fast, and `--samples 4 --seed 3` (samples 30001 to 30004) at typical. Each cell gives residual / code / untrimmed / hysteresis, offsets and hysteresis in mV at the latch input. Only these 10 of the 60 samples were run.
 
 | Corner | Sample | Even | Odd | Error |
 | --- | --- | --- | --- | --- |
 | tt | 10001 | +0.91 / 35 / +4.26 / 2.40 | +3.42 / 35 / +6.38 / 2.54 | +9.48 / 32 / +12.57 / 4.07 |
 | tt | 10002 | -1.57 / 30 / -3.68 / 2.36 | +4.31 / 33 / +5.39 / 2.46 | +7.95 / 23 / -14.77 / 4.33 |
+| tt | 30001 | +2.65 / 23 / -7.26 / 2.50 | +1.95 / 32 / +2.50 / 3.04 | +12.40 / 35 / +7.04 / 3.72 |
+| tt | 30002 | +4.67 / 32 / +4.76 / 2.51 | +0.19 / 27 / -4.40 / 2.55 | +14.16 / 32 / +12.85 / 4.44 |
+| tt | 30003 | +1.69 / 39 / +9.51 / 2.68 | +2.73 / 32 / +1.20 / 2.30 | +9.17 / 23 / -4.80 / 4.91 |
+| tt | 30004 | +0.65 / 28 / -1.09 / 2.25 | +4.36 / 23 / -6.50 / 2.51 | +9.77 / 35 / +9.91 / 3.48 |
 | slow | 10001 | +4.28 / 33 / +5.01 / 3.90 | +3.65 / 35 / +6.34 / 4.05 | +18.34 / 35 / +19.56 / 3.84 |
 | slow | 10002 | -3.34 / 31 / -4.46 / 3.86 | +4.44 / 32 / +4.52 / 3.83 | +6.80 / 15 / -18.51 / 7.76 |
 | fast | 10001 | +0.81 / 35 / +3.26 / 1.88 | +1.13 / 36 / +6.22 / 2.14 | +14.32 / 24 / -4.25 / 2.30 |
 | fast | 10002 | -1.34 / 30 / -3.38 / 1.46 | +4.34 / 33 / +5.44 / 1.54 | -9.76 / 31 / -12.51 / 2.37 |
 
-Every sample gave all its figures, at the fast corner too. The data slicers show 2.4 mV of hysteresis at typical, about 3.9 mV at slow and 1.5 to 2.1 mV at fast, and the error slicer 2.3 to 7.8 mV, so `slicer_hysteresis` fails in every sample. The bench reads hysteresis to 0.25 mV on the behavioural slicers, so these are the circuit's own. The odd residual is +3.4 to +4.4 mV in all four typical and slow samples, which mismatch alone would not give with one sign every time. The error slicer's residual reaches 18 mV. Its untrimmed flips land 7 to 11 mV below the residual ones moved by the code change whenever the even latch decides the other way at them (typical and slow, sample 10002), and within 0.1 mV (typical) and 2.8 mV (slow) of them when it does not (sample 10001), so its threshold seems to follow the even latch's decision on the input they share.
+Every sample gave all its figures, at the fast corner too. The data slicers show 2.3 to 3.0 mV of hysteresis at typical, about 3.9 mV at slow and 1.5 to 2.1 mV at fast, and the error slicer 2.3 to 7.8 mV, so `slicer_hysteresis` fails in every sample. The bench reads hysteresis to 0.25 mV on the behavioural slicers, so these are the circuit's own. The odd residual is positive in all 10 samples (+0.2 to +4.4 mV), and the error slicer's in 9 of 10 (about +10 mV at typical), which mismatch alone would not give. The error slicer's residual reaches 18 mV. Its untrimmed flips land 7 to 11 mV below the residual ones moved by the code change whenever the even latch decides the other way at them (typical and slow, sample 10002), and within 0.1 mV (typical) and 2.8 mV (slow) of them when it does not (sample 10001), so its threshold seems to follow the even latch's decision on the input they share.
 
 ## CPU
 
@@ -81,7 +85,7 @@ CPU seconds of one sample, from the user time of the sign-off runs above (two sa
 
 | Corner | CPU s a sample |
 | --- | --- |
-| tt | 113 |
+| tt | 113 (samples 1000x), 130 (samples 3000x) |
 | slow | 115 |
 | fast | 134 |
 
@@ -93,7 +97,7 @@ A hand run of sample 10002 at typical splits it as follows: 4 s for the gain poi
 
 ## Open items
 
-- The CPU time is 113 to 134 s a sample against 70 s, so 60 samples cost about 7,300 s where the budget allows 4,200. The search needs its 600 ps steps until the trim DAC's overshoot is mended in the summer and the error slicer, which would bring it to about 12 s. The flips spend nearly half their decisions on the error slicer, whose untrimmed flips cannot be predicted from its residual ones.
-- Only two of the 20 samples a corner have been run with this deck.
-- `slicer_hysteresis` fails at every corner, and the error slicer's residual exceeds 8 mV in four of six samples. These belong to the data latch and the error slicer.
-- The odd slicer's residual of +3.4 to +4.4 mV at typical and slow, one sign in every sample, is not explained yet. The cal_zero check shows no difference for the odd slicer at zero input, but its down flip there lies 1.9 mV above zero.
+- The CPU time is 113 to 134 s a sample against 70 s, so 60 samples cost about 7,500 s where the budget allows 4,200. The search needs its 600 ps steps until the trim DAC's overshoot is mended in the summer and the error slicer, which would bring it to about 12 s. The flips spend nearly half their decisions on the error slicer, whose untrimmed flips cannot be predicted from its residual ones.
+- Only 10 of the 60 samples have been run with this deck.
+- `slicer_hysteresis` fails at every corner, and the error slicer's residual exceeds 8 mV in 8 of 10 samples. These belong to the data latch and the error slicer.
+- The one-signed residuals of the odd and error slicers are not explained yet. For the error slicer the dependence on the even latch's decision would do it, since the search sees the even latch in whatever state zero input leaves it. The cal_zero check shows no difference for the odd slicer at zero input, but its down flip there lies 1.9 mV above zero.
