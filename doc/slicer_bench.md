@@ -89,7 +89,7 @@ CPU seconds of one sample, from the user time of the sign-off runs above (two sa
 | slow | 115 |
 | fast | 134 |
 
-A hand run of sample 10002 at typical splits it as follows: 4 s for the gain points, 28 s for the search (its operating point and 7.2 ns of transient), and about 80 s for the flips (an operating point and about 18 ns of transient, some 90 decisions). The cost is set by transient time, about 3 CPU s a nanosecond at a 5 ps maximum step. A 10 ps maximum step took more CPU time, not less, and lost one bisection in pass 1, so the step stays at 5 ps. A hand run of sample 10002 at typical with a 2.5 ps maximum step (178 CPU s) found the same codes and every figure within 0.17 mV of the 5 ps run, inside the 0.25 mV brackets. The target of 70 s a sample is not met (see below).
+A hand run of sample 10002 at typical splits it as follows: 4 s for the gain points, 28 s for the search (its operating point and 7.2 ns of transient), and about 80 s for the flips (an operating point and about 18 ns of transient, some 90 decisions). The cost is set by transient time, about 3 CPU s a nanosecond at a 5 ps maximum step. A 10 ps maximum step took more CPU time, not less (183 s for sample 10002 at typical), and its search ended at codes 31, 32 and 0, so the step stays at 5 ps. A hand run of sample 10002 at typical with a 2.5 ps maximum step (178 CPU s) found the same codes and every figure within 0.17 mV of the 5 ps run, inside the 0.25 mV brackets. The target of 70 s a sample is not met (see below).
 
 ## Tests
 
