@@ -62,7 +62,7 @@ The odd and error slicers decide alike. The even slicer does not, because zero i
 
 ## Results
 
-Sign-off runs of this deck on the schematic, `signoff sim signoff/kakrx.toml slicer --corner C -j 1 --samples 2 --seed 1` (mismatch samples 10001 and 10002) at typical, slow and fast, and `--samples 4 --seed 3` (samples 30001 to 30004) at typical. Each cell gives residual / code / untrimmed / hysteresis, offsets and hysteresis in mV at the latch input. Only these 10 of the 60 samples were run.
+Sign-off runs of this deck on the schematic, `signoff sim signoff/kakrx.toml slicer --corner C -j 1 --samples 2 --seed 1` (mismatch samples 10001 and 10002) at typical, slow and fast, and with `--seed 3` (samples 30001 to 30004 at typical, 30001 and 30002 at slow and fast). Each cell gives residual / code / untrimmed / hysteresis, offsets and hysteresis in mV at the latch input. Only these 14 of the 60 samples were run.
 
 | Corner | Sample | Even | Odd | Error |
 | --- | --- | --- | --- | --- |
@@ -74,10 +74,14 @@ Sign-off runs of this deck on the schematic, `signoff sim signoff/kakrx.toml sli
 | tt | 30004 | +0.65 / 28 / -1.09 / 2.25 | +4.36 / 23 / -6.50 / 2.51 | +9.77 / 35 / +9.91 / 3.48 |
 | slow | 10001 | +4.28 / 33 / +5.01 / 3.90 | +3.65 / 35 / +6.34 / 4.05 | +18.34 / 35 / +19.56 / 3.84 |
 | slow | 10002 | -3.34 / 31 / -4.46 / 3.86 | +4.44 / 32 / +4.52 / 3.83 | +6.80 / 15 / -18.51 / 7.76 |
+| slow | 30001 | -0.75 / 24 / -8.00 / 3.86 | +3.47 / 32 / +3.75 / 4.17 | +5.38 / 35 / +1.72 / 9.84 |
+| slow | 30002 | +3.27 / 39 / +10.19 / 4.05 | +1.45 / 24 / -5.93 / 4.00 | +7.88 / 32 / +15.71 / 8.02 |
 | fast | 10001 | +0.81 / 35 / +3.26 / 1.88 | +1.13 / 36 / +6.22 / 2.14 | +14.32 / 24 / -4.25 / 2.30 |
 | fast | 10002 | -1.34 / 30 / -3.38 / 1.46 | +4.34 / 33 / +5.44 / 1.54 | -9.76 / 31 / -12.51 / 2.37 |
+| fast | 30001 | +2.26 / 25 / -6.39 / 1.52 | +0.15 / 32 / +1.91 / 1.63 | +12.30 / 35 / +8.23 / 2.42 |
+| fast | 30002 | +2.37 / 32 / +2.37 / 1.67 | +1.25 / 28 / -3.47 / 2.27 | +4.63 / 32 / +5.24 / 8.79 |
 
-Every sample gave all its figures, at the fast corner too. The data slicers show 2.3 to 3.0 mV of hysteresis at typical, about 3.9 mV at slow and 1.5 to 2.1 mV at fast, and the error slicer 2.3 to 7.8 mV, so `slicer_hysteresis` fails in every sample. The bench reads hysteresis to 0.25 mV on the behavioural slicers, so these are the circuit's own. The odd residual is positive in all 10 samples (+0.2 to +4.4 mV), and the error slicer's in 9 of 10 (about +10 mV at typical), which mismatch alone would not give. The error slicer's residual reaches 18 mV. Its untrimmed flips land 7 to 11 mV below the residual ones moved by the code change whenever the even latch decides the other way at them (typical and slow, sample 10002), and within 0.1 mV (typical) and 2.8 mV (slow) of them when it does not (sample 10001), so its threshold seems to follow the even latch's decision on the input they share.
+Every sample gave all its figures, at the fast corner too. The data slicers show 2.3 to 3.0 mV of hysteresis at typical, 3.8 to 4.2 mV at slow and 1.5 to 2.3 mV at fast, and the error slicer 2.3 to 9.8 mV, so `slicer_hysteresis` fails in every sample. The bench reads hysteresis to 0.25 mV on the behavioural slicers, so these are the circuit's own. The odd residual is positive in all 14 samples (+0.2 to +4.4 mV), and the error slicer's in 13 of 14 (about +10 mV at typical), which mismatch alone would not give. The error slicer's residual reaches 18 mV. Its untrimmed flips land 7 to 11 mV below the residual ones moved by the code change whenever the even latch decides the other way at them (typical and slow, sample 10002), and within 0.1 mV (typical) and 2.8 mV (slow) of them when it does not (sample 10001), so its threshold seems to follow the even latch's decision on the input they share.
 
 ## CPU
 
@@ -85,9 +89,9 @@ CPU seconds of one sample, from the user time of the sign-off runs above (two sa
 
 | Corner | CPU s a sample |
 | --- | --- |
-| tt | 113 (samples 1000x), 130 (samples 3000x) |
-| slow | 115 |
-| fast | 134 |
+| tt | 113 (samples 10001, 10002), 130 (30001 to 30004) |
+| slow | 115 (10001, 10002), 145 (30001, 30002) |
+| fast | 134 (10001, 10002), 139 (30001, 30002) |
 
 A hand run of sample 10002 at typical splits it as follows: 4 s for the gain points, 28 s for the search (its operating point and 7.2 ns of transient), and about 80 s for the flips (an operating point and about 18 ns of transient, some 90 decisions). The cost is set by transient time, about 3 CPU s a nanosecond at a 5 ps maximum step. A 10 ps maximum step took more CPU time, not less (183 s for sample 10002 at typical), and its search ended at codes 31, 32 and 0, so the step stays at 5 ps. A hand run of sample 10002 at typical with a 2.5 ps maximum step (178 CPU s) found the same codes and every figure within 0.17 mV of the 5 ps run, inside the 0.25 mV brackets. The target of 70 s a sample is not met (see below).
 
@@ -97,7 +101,7 @@ A hand run of sample 10002 at typical splits it as follows: 4 s for the gain poi
 
 ## Open items
 
-- The CPU time is 113 to 134 s a sample against 70 s, so 60 samples cost about 7,500 s where the budget allows 4,200. The search needs its 600 ps steps until the trim DAC's overshoot is mended in the summer and the error slicer, which would bring it to about 12 s. The flips spend nearly half their decisions on the error slicer, whose untrimmed flips cannot be predicted from its residual ones.
-- Only 10 of the 60 samples have been run with this deck.
-- `slicer_hysteresis` fails at every corner, and the error slicer's residual exceeds 8 mV in 8 of 10 samples. These belong to the data latch and the error slicer.
+- The CPU time is 113 to 145 s a sample against 70 s, so 60 samples cost about 7,800 s where the budget allows 4,200. The search needs its 600 ps steps until the trim DAC's overshoot is mended in the summer and the error slicer, which would bring it to about 12 s. The flips spend nearly half their decisions on the error slicer, whose untrimmed flips cannot be predicted from its residual ones.
+- Only 14 of the 60 samples have been run with this deck.
+- `slicer_hysteresis` fails at every corner, and the error slicer's residual exceeds 8 mV in 9 of 14 samples. These belong to the data latch and the error slicer.
 - The one-signed residuals of the odd and error slicers are not explained yet. For the error slicer the dependence on the even latch's decision would do it, since the search sees the even latch in whatever state zero input leaves it. The cal_zero check shows no difference for the odd slicer at zero input, but its down flip there lies 1.9 mV above zero.
