@@ -50,13 +50,13 @@ The cal_zero release is done before the flip transient's operating point rather 
 
 ## cal_zero check
 
-Hand run on the schematic at typical, mismatch sample 10002, codes 30, 33 and 23 from the search, ten decisions of each slicer from a fresh operating point. The flips in the last column come from the same sample's bench run. With cal_zero high the input read 0.003 mV, and with cal_zero low and the pad level that brings the CTLE output to zero it read 0.057 mV.
+Hand run on the schematic at typical, mismatch sample 10002, codes 30, 33 and 23 from the search, ten decisions of each slicer from a fresh operating point. The flips in the last column come from the same sample's sign-off run below. With cal_zero high the input read 0.003 mV, and with cal_zero low and the pad level that brings the CTLE output to zero it read 0.057 mV.
 
 | Slicer | cal_zero high | cal_zero low, zero input | Flips at that code (below, above) |
 | --- | --- | --- | --- |
-| even | low | high | +0.89 mV, -3.91 mV |
-| odd | low | low | +6.72 mV, +1.87 mV |
-| error | low | low | +12.29 mV, +3.68 mV |
+| even | low | high | +0.79 mV, -3.93 mV |
+| odd | low | low | +6.78 mV, +1.85 mV |
+| error | low | low | +12.28 mV, +3.63 mV |
 
 The odd and error slicers decide alike. The even slicer does not, because zero input lies inside its hysteresis band, so it keeps the state that its operating point left. The decision at zero input is not a property of the slicer when the hysteresis is as large as the residual.
 
@@ -104,4 +104,4 @@ A hand run of sample 10002 at typical splits it as follows: 4 s for the gain poi
 - The CPU time is 113 to 145 s a sample against 70 s, so 60 samples cost about 7,800 s where the budget allows 4,200. The search needs its 600 ps steps until the trim DAC's overshoot is mended in the summer and the error slicer, which would bring it to about 12 s. The flips spend nearly half their decisions on the error slicer, whose untrimmed flips cannot be predicted from its residual ones.
 - Only 14 of the 60 samples have been run with this deck.
 - `slicer_hysteresis` fails at every corner, and the error slicer's residual exceeds 8 mV in 9 of 14 samples. These belong to the data latch and the error slicer.
-- The one-signed residuals of the odd and error slicers are not explained yet. For the error slicer the dependence on the even latch's decision would do it, since the search sees the even latch in whatever state zero input leaves it. The cal_zero check shows no difference for the odd slicer at zero input, but its down flip there lies 1.9 mV above zero.
+- The one-signed residuals of the odd and error slicers are not explained yet. For the error slicer the dependence on the even latch's decision would do it, since the search sees the even latch in whatever state zero input leaves it. The cal_zero check shows no difference for the odd slicer at zero input, but its down flip there lies 1.85 mV above zero.
