@@ -13,6 +13,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -261,8 +262,11 @@ def bench_list(root=ROOT):
 
 # ngspice and its log
 
-FAILURES = re.compile(r"(?im)^.*\b(error|fatal)\b.*$|^.*timestep too small.*$|^.*simulation\(s\) aborted.*$|"
-                      r"^.*singular matrix.*$|^.*no such vector.*$|^.*unable to open.*$|^.*measure.*failed.*$")
+# The title comes back as "Circuit: ...", and some titles name the error slicer, so a bare
+# "error" counts only at the start of a line or before a colon.
+FAILURES = re.compile(r"(?im)^\s*(error|fatal)\b.*$|^.*\berror:.*$|^.*timestep too small.*$|"
+                      r"^.*simulation\(s\) aborted.*$|^.*singular matrix.*$|^.*no such vector.*$|"
+                      r"^.*unable to open.*$|^.*measure.*failed.*$|^.*traceback.*$")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w().\[\]\-+*/]*)\s*=\s*(\S.*?)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
 
@@ -462,6 +466,18 @@ def write_table(results, benches, crossings, path, cpu_total):
               "each block note's own stated ranges, and the bench's function (no bit errors, a finished "
               "power-up, the divided periods).", ""]
 
+    own_supplies = [bench.deck for bench in benches if _sets_supplies(ROOT / bench.deck)]
+    if own_supplies:
+        lines += ["These decks set vdd and vddl in their own .param line, which the crossing's header replaces "
+                  f"here: {_words(own_supplies)}.", ""]
+    signed = [deck for deck in own_supplies if deck in _signoff_decks()]
+    if signed:
+        lines += [f"Note that the sign-off runs {_words(signed)} with that line kept after its own header. "
+                  "ngspice takes the later value, so in the sign-off those benches run at the deck's own "
+                  "supplies at every corner.", ""]
+    lines += ["The slicer bench (mismatch) and the lane are not run here. Both have their own rows in the "
+              "sign-off.", ""]
+
     by_bench = {}
     for result in results:
         by_bench.setdefault(result.bench, []).append(result)
@@ -493,6 +509,26 @@ def write_table(results, benches, crossings, path, cpu_total):
             lines += ["", f"Limits: {limits}."]
         lines.append("")
     path.write_text("\n".join(lines))
+
+
+def _words(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def _signoff_decks():
+    try:
+        configuration = tomllib.loads((ROOT / "signoff/kakrx.toml").read_text())
+    except (OSError, tomllib.TOMLDecodeError):
+        return set()
+    return {bench["deck"] for bench in configuration.get("bench", []) if "deck" in bench}
+
+
+def _sets_supplies(deck):
+    try:
+        lines = deck.read_text().splitlines()
+    except OSError:
+        return False
+    return any(line.split()[0].lower() == ".param" and SUPPLY_PARAMETER.search(line) for line in lines if line.split())
 
 
 def _limit_text(check):

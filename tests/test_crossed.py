@@ -100,6 +100,7 @@ def test_repeated_figure_keeps_print_order():
     "Error: no such vector vbn_final",
     "Fatal error: cannot open file",
     "error: ngspice exit 1",
+    "Traceback (most recent call last):",
 ])
 def test_spice_failure_fails_a_run(line):
     result = crossed.judge(BENCHES["flop"], "slow_cold", flop_log() + line + "\n")
@@ -109,6 +110,12 @@ def test_spice_failure_fails_a_run(line):
 
 def test_figure_names_with_error_in_them_are_no_failure():
     assert crossed.spice_failures("errors = 0\nsettled_error_mv = 1\nOSDI(debug) WARNING: vmax\n") == []
+
+
+def test_title_naming_the_error_slicer_is_no_failure():
+    title = "Circuit: error slicer bench: gain, trim and level dacs, the error latch and its error bit\n"
+    assert crossed.spice_failures(title) == []
+    assert crossed.spice_failures(title + "stdin: error: unknown subckt\n") != []
 
 
 # ctle stack: printed by print, steady state before power-up
