@@ -200,3 +200,28 @@ def test_collect_without_a_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(crossed, "OUT", tmp_path)
     result = crossed.collect(BENCHES["flop"], crossed.CROSSINGS[0])
     assert result.failures == ["not run (no log)"]
+
+
+# cml2cmos: both input levels must give the same delay
+
+def cml2cmos_log(clock_level, data_level):
+    figures = {"clock_load_delay_ps": 392.0, "clock_level_delay_ps": clock_level, "clock_load_duty_pct": 50.2,
+               "clock_level_duty_pct": 50.2, "data_load_delay_ps": 406.0, "data_load_jitter_ps": 10.0,
+               "data_level_delay_ps": data_level, "data_level_jitter_ps": 10.0, "out_high_v": 1.22,
+               "out_low_v": -0.02, "vdd_current_ua": 316, "vddl_current_ua": 150, "vddl_data_current_ua": 99}
+    return "".join(f"{name} = {value}\n" for name, value in figures.items())
+
+
+@pytest.mark.parametrize("clock_level, data_level, difference", [
+    (392.5, 406.0, 0.5), (391.5, 406.0, 0.5), (392.0, 412.0, 6.0), (392.0, 400.0, 6.0), (394.0, 407.0, 2.0),
+])
+def test_cml2cmos_level_difference_is_the_worst_of_both(clock_level, data_level, difference):
+    result = crossed.judge(BENCHES["cml2cmos"], "slow_cold", cml2cmos_log(clock_level, data_level))
+    assert result.figures["level_difference_ps"] == pytest.approx(difference)
+    assert result.passed == (difference <= 1)
+
+
+def test_cml2cmos_without_a_level_delay_fails():
+    text = cml2cmos_log(392.0, 406.0).replace("data_level_delay_ps = 406.0\n", "")
+    failures = crossed.judge(BENCHES["cml2cmos"], "slow_cold", text).failures
+    assert "data_level_delay_ps missing" in failures and "level_difference_ps missing" in failures
