@@ -1,9 +1,4 @@
-"""Block benches at the crossed corners, outside the sign-off run.
-
-Each bench is run once at each crossing with a header of the crossing's model sections,
-temperature and supplies in place of its own, and its printed figures are judged against the
-locked rows and the block notes. The table goes to doc/crossed_corners.md.
-"""
+"""Block benches at the crossed corners, outside the sign-off run."""
 
 import argparse
 import math
@@ -99,7 +94,8 @@ NOTE = "block note"
 PLAN = "plan, data path"
 FUNCTION = "function"
 
-# headroom rules of the plan, for a bench's steady and power-up figures
+
+# headroom rules of the plan
 def _headroom(vce_min=None, vbc=None, vce_max=(), vbe_reverse=(), tail_high=(), tail_low=()):
     checks = []
     if vce_min:
