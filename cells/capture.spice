@@ -7,7 +7,7 @@
 * clock driver, three inverting stages at a fanout near 4
 * The chain takes the falling edge of clk1g25, 400 ps after the rising edge from which the
 * data change (150 to 260 ps), so it samples near the middle of the data eye at every corner.
-* On the rising edge the driver's own delay (150 to 300 ps) would land in the data edges.
+* On the rising edge the driver's own delay (130 to 250 ps) would land in the data edges.
 xdrive clock_drive_n clk1g25 vddl vss sg13g2_inv_2
 xdrive2 clock_drive clock_drive_n vddl vss sg13g2_inv_8
 xclockshift clock_shift clock_drive vddl vss sg13g2_inv_16

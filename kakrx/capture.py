@@ -311,6 +311,21 @@ OUTPUT_LOAD = 13e-15
 CLOCK312_LOAD = 125e-15
 POWER_WORDS = 2
 POWER_SETTLE = 2 * CLOCK_PERIOD
+PWL_STEP = 5e-12
+PWL_TOLERANCE = 2e-3
+
+
+def simplify(time, values, step=PWL_STEP, tolerance=PWL_TOLERANCE):
+    """A short PWL of a recorded waveform: a uniform grid, keeping only the corners.
+
+    Every PWL point is a breakpoint for ngspice, so replaying the lane's own time steps
+    would cost several times the deck itself.
+    """
+    grid = np.arange(time[0], time[-1], step)
+    level = np.interp(grid, time, values)
+    bend = np.abs(np.diff(level, 2)) > tolerance / 4
+    keep = np.concatenate([[True], bend | np.roll(bend, 1) | np.roll(bend, -1), [True]])
+    return grid[keep], level[keep]
 
 
 def capture_ports():
@@ -323,7 +338,7 @@ def power_deck(corner_header, netlist, time, outputs, words=POWER_WORDS):
     if missing:
         raise ValueError(f"no waveform for {', '.join(missing)}")
     time = np.asarray(time, dtype=float)
-    length = POWER_SETTLE + words * WORD_PERIOD + CLOCK_PERIOD
+    length = POWER_SETTLE + words * WORD_PERIOD + 2 * CLOCK_PERIOD
     if time[-1] - time[0] < length:
         raise ValueError(f"the waveforms span {time[-1] - time[0]:g} s, less than {length:g} s")
     start = time[-1] - length
@@ -340,7 +355,7 @@ def power_deck(corner_header, netlist, time, outputs, words=POWER_WORDS):
         values = np.asarray(outputs[name], dtype=float)
         if values.shape != time.shape or not np.all(np.isfinite(values)):
             raise ValueError(f"waveform {name} does not match the time axis")
-        points = " ".join(f"{t - start:.6e} {v:.5f}" for t, v in zip(time[keep], values[keep]))
+        points = " ".join(f"{t - start:.6e} {v:.5f}" for t, v in zip(*simplify(time[keep], values[keep])))
         lines.append(f"vsource{name} {name} 0 pwl({points})")
     lines.append(f"xcapture {' '.join(capture_ports())} capture")
     for name in WORD_NAMES:
@@ -352,7 +367,7 @@ def power_deck(corner_header, netlist, time, outputs, words=POWER_WORDS):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        f"tran 20p {length - CLOCK_PERIOD / 2:.6e}",
+        f"tran 20p {length - 2 * PWL_STEP:.6e}",
         "let ivddl = -i(vvddl)",
         "wrdata capture_power.dat v(clk1g25) ivddl",
         "quit",

@@ -234,3 +234,12 @@ def test_capture_power_fails_with_ngspice(tmp_path, monkeypatch):
     monkeypatch.setattr(capture.subprocess, "run", FakeRun("Error: unknown subckt capture"))
     with pytest.raises(capture.CaptureError):
         capture.capture_power_w("header.spice", "cells.spice", tmp_path, *lane_outputs(), vddl=HIGH)
+
+
+def test_simplified_pwl_follows_the_waveform_with_few_points():
+    time = np.arange(0.0, 8e-9, 1e-12)
+    changes = np.arange(1, 19) * 0.4e-9
+    clock = trace(time, changes, np.resize([HIGH, 0.0], 18), ramp=60e-12)
+    points_t, points_v = capture.simplify(time, clock)
+    assert len(points_t) < 150
+    assert np.max(np.abs(np.interp(time[:-10], points_t, points_v) - clock[:-10])) < 0.01

@@ -52,12 +52,14 @@ let lv_node_max = max(vecmax(v(xload.t1)), vecmax(v(xclock.t1)))
 let lv_node_max = max(lv_node_max, max(vecmax(v(xload.da)), vecmax(v(xclock.da))))
 let lv_node_max = max(lv_node_max, max(vecmax(v(xload.db)), vecmax(v(xclock.db))))
 let lv_node_max = max(lv_node_max, max(vecmax(v(xload.t2)), vecmax(v(xclock.t2))))
+let emitter_clock = v(xclock.e1)[length(time)-1]
 let out_load = v(outl)[length(time)-1]
 let out_clock = v(outc)[length(time)-1]
 echo "vce_max_steady = $&vce_steady"
 echo "vce_min_steady = $&vce_min_steady"
 echo "vbc_max_steady = $&vbc_steady"
 echo "tail_vds_min = $&tail_min_steady"
+echo "emitter_clock_level = $&emitter_clock"
 echo "vce_max_powerup = $&vce_powerup"
 echo "vbc_max_powerup = $&vbc_powerup"
 echo "vbe_reverse_max = $&vbe_rev_powerup"

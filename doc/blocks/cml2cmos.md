@@ -15,8 +15,9 @@ The bench drives four converters from bench sources behind 50 ohm with 25 ps edg
 | tt | 392 ps | 50.2 % | 406 ps | 10 ps | -0.02 V, 1.22 V |
 | slow | 499 ps | 48.1 % (47.4 % at clock level) | 533 ps | 9 ps | -0.02 V, 1.16 V |
 | fast | 323 ps | 51.3 % | 333 ps | 15 ps | -0.02 V, 1.28 V |
+| slow-cold | 506 ps | 48.5 % (48.1 % at clock level) | 614 ps | 53 ps | -0.04 V, 1.18 V |
 
-The two input levels give the same delay within 1 ps. The output overshoots the rails by about 20 mV on the flop's input capacitance. Because every converter has the same delay, the data and the clock reach the capture stage with the same offset at a corner, which is what the capture timing needs. The absolute delay changes by about 175 ps over the corners.
+The two input levels give the same delay within 1 ps at tt and within 6 ps at slow-cold. At slow-cold the data delays spread over 53 ps, against 9 to 15 ps at the three main corners, and the capture stage's testbench, which allows 110 ps of spread, has not been run there. The output overshoots the rails by about 20 mV on the flop's input capacitance. In the slice the clock converter drives the capture stage's clock driver (one sg13g2_inv_2, 5.7 fF) rather than the flop clocks themselves. Because every converter has the same delay, the data and the clock reach the capture stage with the same offset at a corner, which is what the capture timing needs. The absolute delay changes by about 175 ps over the corners.
 
 ## Stack
 
@@ -34,7 +35,7 @@ The stack bench holds inp 0.3 V above inn, once at load level (inp at vdd) and o
 
 The lowest Vce is the conducting input device at load level, where its base is at vdd and its collector 0.25 to 0.27 V under it. The highest Vce is the idle input device at clock level. Its emitter is two Vbe under vdd and its collector near vdd, so it passes 1.4 V at tt and slow-cold. This is allowed only because clock-level inputs are always driven by an emitter follower, which is a low-impedance base. It stays under 2.0 V in every case. During power-up the tail is off until vbn arrives, so no current flows through the device while its base driver is still coming up.
 
-At slow-cold with a clock-level input the tail unit keeps only 0.21 V, so it carries less than 100 uA there. The converter still switches fully, because a difference of a few tens of uA is enough at the comparator.
+At slow-cold with a clock-level input the emitters sit at 0.61 V, and the hv cascode, whose gate is at vddl, takes 0.40 V of that, which leaves the tail unit 0.21 V. That is under the 0.3 V that the architecture asks of a tail (Levels and headroom), and we keep it for the following reasons. Only the clock converter has a clock-level input in the slice. The tail bench puts one unit on the reference's vbn at slow-cold, and it carries 81.5 uA at 0.21 V, 88.7 uA at 0.30 V and 95.1 uA at 0.50 V, so the pair loses 14 % of its current and still steers about 80 uA. The comparator needs only a few tens of uA of difference. In the transient bench at slow-cold the clock converter's delay is 504 ps at clock level and 506 ps at load level, with duty cycles of 48.1 and 48.5 %, so the starved tail costs no delay that the capture timing would see. A full 0.3 V would need the cascode's gate above vddl, a bias that the cell does not have.
 
 ## Supply current
 
@@ -48,4 +49,4 @@ The budget is 0.5 mA at 2.5 V and 0.2 mA at 1.2 V. The vddl current includes the
 
 ## Runs
 
-The performance and current figures come from `benches/blocks/cml2cmos.sp` and the stack figures from `benches/blocks/cml2cmos_stack.sp`, both on the schematic, run by hand with the corner's model sections, supplies and temperature. The transient bench ran at tt, slow and fast, and the stack bench at slow-cold, fast-hot and tt.
+The performance and current figures come from `benches/blocks/cml2cmos.sp` and the stack figures from `benches/blocks/cml2cmos_stack.sp`, both on the schematic, run by hand with the corner's model sections, supplies and temperature. The transient bench ran at tt, slow, fast and slow-cold, and the stack bench at slow-cold, fast-hot and tt. The tail figures come from `benches/blocks/cml2cmos_tail.sp`, a DC sweep of one tail unit at slow-cold, and the emitter voltage from the stack bench at slow-cold. The slow-cold runs were made after the first lane; the others are those of the first version of this note.
