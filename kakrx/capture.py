@@ -312,20 +312,31 @@ CLOCK312_LOAD = 125e-15
 POWER_WORDS = 2
 POWER_SETTLE = 2 * CLOCK_PERIOD
 PWL_STEP = 5e-12
-PWL_TOLERANCE = 2e-3
+PWL_TOLERANCE = 5e-3
 
 
 def simplify(time, values, step=PWL_STEP, tolerance=PWL_TOLERANCE):
-    """A short PWL of a recorded waveform: a uniform grid, keeping only the corners.
+    """A short PWL of a recorded waveform, within tolerance of it on a uniform grid.
 
     Every PWL point is a breakpoint for ngspice, so replaying the lane's own time steps
-    would cost several times the deck itself.
+    would cost several times the deck itself. Each segment is stretched as far as the
+    grid samples under it stay within tolerance.
     """
     grid = np.arange(time[0], time[-1], step)
     level = np.interp(grid, time, values)
-    bend = np.abs(np.diff(level, 2)) > tolerance / 4
-    keep = np.concatenate([[True], bend | np.roll(bend, 1) | np.roll(bend, -1), [True]])
-    return grid[keep], level[keep]
+    kept = [0]
+    start = 0
+    while start < len(grid) - 1:
+        end = start + 1
+        while end + 1 < len(grid):
+            span = np.arange(start, end + 2)
+            line = level[start] + (level[end + 1] - level[start]) * (span - start) / (end + 1 - start)
+            if np.max(np.abs(level[span] - line)) > tolerance:
+                break
+            end += 1
+        kept.append(end)
+        start = end
+    return grid[kept], level[kept]
 
 
 def capture_ports():
@@ -362,6 +373,7 @@ def power_deck(corner_header, netlist, time, outputs, words=POWER_WORDS):
         lines.append(f"cload{name} {name} 0 {OUTPUT_LOAD:g}")
     lines.append(f"cloadclk312 clk312 0 {CLOCK312_LOAD:g}")
     lines += [
+        ".option method=gear",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

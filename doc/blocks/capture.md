@@ -61,4 +61,4 @@ The stage's vddl power, averaged over whole words in the testbench, is 2.95 mW a
 
 ## Runs
 
-Every figure above comes from the schematic, through `signoff sim signoff/kakrx.toml capture --corner C -j 1` at tt, slow and fast (one sample, no mismatch). The power function's own deck has not been run by the lane yet. The stage was not run at slow-cold or fast-hot, and nothing of it is drawn.
+Every figure above comes from the schematic, through `signoff sim signoff/kakrx.toml capture --corner C -j 1` at tt, slow and fast (one sample, no mismatch). The power function was run once by hand on the slow testbench's own converter waveforms, where it gave 2.61 mW against the testbench's 2.63 mW, and took about 240 CPU s. Most of that goes into the breakpoints of the replayed waveforms. It has not yet been run inside the lane. The stage was not run at slow-cold or fast-hot, and nothing of it is drawn.
