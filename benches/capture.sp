@@ -34,6 +34,7 @@ xconverterclock clockcp clockcn clk1g25 vbn vdd vconverter 0 cml2cmos
 * Data at load level, PRBS7 in groups of eight (d0 earliest) and PRBS9 on err. Bit i of
 * group g changes 150 or 260 ps after the CML clock edge, alternating with g + i. The
 * converters are alike, so the outputs keep that skew; the lane shows 191 to 203 ps at tt.
+* The PWL lines are written by kakrx.capture.stimulus_lines, whose bits the check compares.
 vbitd0 bitd0 0 pwl(0.0000n 0 3.0475n 0 3.0725n 1 3.7375n 1 3.7625n 0 4.6475n 0 4.6725n 1 5.3375n 1 5.3625n 0 7.8475n 0 7.8725n 1 11.0475n 1 11.0725n 0 12.6475n 0 12.6725n 1 13.3375n 1 13.3625n 0 15.8475n 0 15.8725n 1 16.5375n 1 16.5625n 0 17.4475n 0 17.4725n 1 19.0475n 1 19.0725n 0 20.6475n 0 20.6725n 1 22.9375n 1 22.9625n 0 23.8475n 0 23.8725n 1 24.5375n 1 24.5625n 0 25.4475n 0 25.4725n 1 26.1375n 1 26.1625n 0 27.7375n 0 27.7625n 1 31.8475n 1 31.8725n 0 32.5375n 0 32.5625n 1 33.4475n 1 33.4725n 0 36.6475n 0 36.6725n 1 38.9375n 1 38.9625n 0 41.4475n 0 41.4725n 1 42.1375n 1 42.1625n 0 43.7375n 0 43.7625n 1 44.6475n 1 44.6725n 0 46.2475n 0 46.2725n 1 47.8475n 1 47.8725n 0 48.5375n 0 48.5625n 1 50.1375n 1 50.1625n 0 51.0475n 0 51.0725n 1 51.7375n 1 51.7625n 0 52.6475n 0 52.6725n 1 54.2475n 1 54.2725n 0 54.9375n 0 54.9625n 1 58.1375n 1 58.1625n 0 59.0475n 0 59.0725n 1 60.6475n 1 60.6725n 0)
 vbitd1 bitd1 0 pwl(0.0000n 0 2.9375n 0 2.9625n 1 3.8475n 1 3.8725n 0 4.5375n 0 4.5625n 1 6.1375n 1 6.1625n 0 7.7375n 0 7.7625n 1 10.2475n 1 10.2725n 0 10.9375n 0 10.9625n 1 11.8475n 1 11.8725n 0 12.5375n 0 12.5625n 1 13.4475n 1 13.4725n 0 15.0475n 0 15.0725n 1 18.9375n 1 18.9625n 0 19.8475n 0 19.8725n 1 20.5375n 1 20.5625n 0 23.7375n 0 23.7625n 1 26.2475n 1 26.2725n 0 28.5375n 0 28.5625n 1 29.4475n 1 29.4725n 0 31.0475n 0 31.0725n 1 31.7375n 1 31.7625n 0 33.3375n 0 33.3625n 1 34.9375n 1 34.9625n 0 35.8475n 0 35.8725n 1 37.4475n 1 37.4725n 0 38.1375n 0 38.1625n 1 39.0475n 1 39.0725n 0 39.7375n 0 39.7625n 1 41.3375n 1 41.3625n 0 42.2475n 0 42.2725n 1 45.4475n 1 45.4725n 0 46.1375n 0 46.1625n 1 47.7375n 1 47.7625n 0 50.2475n 0 50.2725n 1 51.8475n 1 51.8725n 0 52.5375n 0 52.5625n 1 53.4475n 1 53.4725n 0 55.0475n 0 55.0725n 1 55.7375n 1 55.7625n 0 56.6475n 0 56.6725n 1 58.9375n 1 58.9625n 0 59.8475n 0 59.8725n 1)
 vbitd2 bitd2 0 pwl(0.0000n 0 2.1375n 0 2.1625n 1 6.2475n 1 6.2725n 0 6.9375n 0 6.9625n 1 7.8475n 1 7.8725n 0 11.0475n 0 11.0725n 1 13.3375n 1 13.3625n 0 15.8475n 0 15.8725n 1 16.5375n 1 16.5625n 0 18.1375n 0 18.1625n 1 19.0475n 1 19.0725n 0 20.6475n 0 20.6725n 1 22.2475n 1 22.2725n 0 22.9375n 0 22.9625n 1 24.5375n 1 24.5625n 0 25.4475n 0 25.4725n 1 26.1375n 1 26.1625n 0 27.0475n 0 27.0725n 1 28.6475n 1 28.6725n 0 29.3375n 0 29.3625n 1 32.5375n 1 32.5625n 0 33.4475n 0 33.4725n 1 35.0475n 1 35.0725n 0 37.3375n 0 37.3625n 1 38.9375n 1 38.9625n 0 39.8475n 0 39.8725n 1 40.5375n 1 40.5625n 0 42.1375n 0 42.1625n 1 43.0475n 1 43.0725n 0 43.7375n 0 43.7625n 1 46.2475n 1 46.2725n 0 46.9375n 0 46.9625n 1 49.4475n 1 49.4725n 0 51.0475n 0 51.0725n 1 52.6475n 1 52.6725n 0 54.2475n 0 54.2725n 1 54.9375n 1 54.9625n 0 55.8475n 0 55.8725n 1 56.5375n 1 56.5625n 0 57.4475n 0 57.4725n 1 58.1375n 1 58.1625n 0 59.0475n 0 59.0725n 1)
