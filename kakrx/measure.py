@@ -16,7 +16,6 @@ class RotatedComparison(NamedTuple):
     bits: int
     latency: int
     rotation: int
-    reversed: bool
 
 
 class Margins(NamedTuple):
@@ -180,11 +179,13 @@ def compare(sent, received, latencies, skip=0, period=None):
 
 
 def compare_rotations(sent, groups, latencies, skip=0, period=None):
-    """Compare the serialised groups against sent at every rotation, in both group orders.
+    """Compare the serialised groups against sent at every rotation.
 
-    Latencies, skip and period are as in compare, in serial bits. Returns
-    RotatedComparison(errors, bits, latency, rotation, reversed), where reversed means
-    the groups were read last to first. Two arrangements tied for the fewest errors raise.
+    Latencies, skip and period are as in compare, in serial bits. The groups are read in
+    their own order only (group 0 earliest in the serial stream, wrapping round from the
+    rotation), so a slice wired in reverse fails rather than matching backwards. Returns
+    RotatedComparison(errors, bits, latency, rotation). Two rotations tied for the fewest
+    errors raise.
     """
     sent = _bits(sent, "sent")
     stack = _group_stack(groups)
@@ -192,27 +193,16 @@ def compare_rotations(sent, groups, latencies, skip=0, period=None):
     _check_period(sent, period)
     count = len(stack)
 
-    results = {}
-    seen = set()
-    for reverse in (False, True):
-        for rotation in range(count):
-            order = _rotated_order(count, rotation)
-            if reverse:
-                order = [count - 1 - index for index in order]
-            # with one or two groups a reversal repeats a rotation
-            if tuple(order) in seen:
-                continue
-            seen.add(tuple(order))
-            results[(rotation, reverse)] = _error_counts(sent, _serialise_stack(stack, order), latencies, skip)
-
+    results = {rotation: _error_counts(sent, _serialise_stack(stack, _rotated_order(count, rotation)), latencies, skip)
+               for rotation in range(count)}
     fewest = min(errors.min() for errors, _ in results.values())
-    winners = [key for key, (errors, _) in results.items() if errors.min() == fewest]
+    winners = [rotation for rotation, (errors, _) in results.items() if errors.min() == fewest]
     if len(winners) > 1:
-        raise ValueError(f"arrangements {winners} (rotation, reversed) tie at {fewest} errors")
-    rotation, reverse = winners[0]
-    errors, bits = results[winners[0]]
+        raise ValueError(f"rotations {winners} tie at {fewest} errors")
+    rotation = winners[0]
+    errors, bits = results[rotation]
     errors, latency = _best_latency(latencies, errors, period)
-    return RotatedComparison(errors, bits, latency, rotation, reverse)
+    return RotatedComparison(errors, bits, latency, rotation)
 
 
 def eye_height(values, bits):

@@ -223,16 +223,22 @@ def test_rotations_find_the_rotation(rotation):
     sent = prbs7(400)
     received = delayed(sent, 21, 400)
     result = compare_rotations(sent, split(received, rotation), range(8, 40))
-    assert result == (0, 400 - 39, 21, rotation, False)
+    assert result == (0, 400 - 39, 21, rotation)
 
 
-def test_rotations_with_errors_and_reversed_groups():
+def test_rotations_count_planted_errors():
     sent = prbs7(400)
     received = delayed(sent, 21, 400)
     received[[100, 101, 333]] ^= 1
-    groups = split(received, 5)
-    assert compare_rotations(sent, groups, range(8, 40)) == (3, 361, 21, 5, False)
-    assert compare_rotations(sent, groups[::-1], range(8, 40)) == (3, 361, 21, 5, True)
+    assert compare_rotations(sent, split(received, 5), range(8, 40)) == (3, 361, 21, 5)
+
+
+@pytest.mark.parametrize("rotation", [0, 5])
+def test_rotations_refuse_reversed_groups(rotation):
+    sent = prbs7(400)
+    groups = split(delayed(sent, 21, 400), rotation)[::-1]
+    result = compare_rotations(sent, groups, range(8, 40))
+    assert result.errors > 100
 
 
 def test_rotations_periodic_pattern():
@@ -259,7 +265,7 @@ def test_rotations_two_groups():
     sent = prbs7(200)
     received = delayed(sent, 3, 200)
     result = compare_rotations(sent, split(received, 1, count=2), range(0, 10))
-    assert result == (0, 191, 3, 1, False)
+    assert result == (0, 191, 3, 1)
 
 
 # eye_height
