@@ -4,6 +4,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from kakrx import waveform
+
 
 class Comparison(NamedTuple):
     errors: int
@@ -284,3 +286,51 @@ def energy_pj(power_w, bit_rate):
     if bit_rate <= 0:
         raise ValueError(f"bit rate {bit_rate} is not positive")
     return float(power_w / bit_rate * 1e12)
+
+
+class ClockEdge(NamedTuple):
+    rise: float
+    high: float
+
+
+def clock_edge(t, v, supply, start):
+    """Slowest 20-80 % rise of a CMOS clock and its lowest high level, both after start.
+
+    The thresholds are 20 % and 80 % of supply, so a clock that never swings fully reads as
+    a failure rather than as a fast edge. A rise runs from the latest rising 20 % crossing
+    before a rising 80 % crossing to that crossing. The high level of a cycle is the largest
+    value from a rising 80 % crossing to the next falling 20 % crossing. Returns
+    ClockEdge(rise, high). Raises ValueError for a missing or garbled record, a supply that
+    is not positive, or fewer than two whole cycles after start.
+    """
+    t = _time_axis(t)
+    v = _samples(v, "v")
+    if v.shape != t.shape:
+        raise ValueError("t and v differ in length")
+    try:
+        supply = float(supply)
+    except (TypeError, ValueError):
+        raise ValueError(f"supply {supply!r} is not a number") from None
+    if not (np.isfinite(supply) and supply > 0):
+        raise ValueError(f"supply {supply!r} is not a positive number")
+    keep = t > start
+    if np.count_nonzero(keep) < 2:
+        raise ValueError("nothing recorded after start")
+    t, v = t[keep], v[keep]
+
+    low, high = 0.2 * supply, 0.8 * supply
+    starts = waveform.crossings(t, v, low, +1)
+    tops = waveform.crossings(t, v, high, +1)
+    falls = waveform.crossings(t, v, low, -1)
+    rises, levels = [], []
+    for top in tops:
+        before = starts[starts < top]
+        after = falls[falls > top]
+        if len(before) == 0 or len(after) == 0:
+            continue
+        rises.append(top - before[-1])
+        span = (t >= top) & (t <= after[0])
+        levels.append(v[span].max())
+    if len(rises) < 2:
+        raise ValueError(f"the clock makes {len(rises)} whole 20-80 % cycles after start, fewer than 2")
+    return ClockEdge(float(max(rises)), float(min(levels)))

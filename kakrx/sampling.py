@@ -152,3 +152,79 @@ def place_error_samples(error_bits, expected, max_shift):
         raise ValueError(f"offsets {offsets} tie at {fewest} mismatches")
     return min((placement for placement in placements if placement.mismatches == fewest),
                key=lambda placement: (-placement.compared, abs(placement.shift), placement.shift))
+
+
+class LatchOffsets(NamedTuple):
+    offsets: np.ndarray
+    captured: np.ndarray
+
+
+def latch_offsets(time, data, clock, output, read_delay):
+    """Data change against each falling clock crossing, and whether the latch took the new bit.
+
+    Data, clock and output are differential waveforms. At every falling crossing of clock the
+    nearest data crossing (within a quarter period either side) gives the offset, data edge
+    minus clock edge, and the new bit is the data's sign after it. The latch took that bit
+    when output has the same sign read_delay after the clock crossing. Clock edges with no
+    data crossing near them, or read past the record, are left out.
+
+    Raises ValueError for a missing or non-finite waveform, a clock with fewer than 8 falling
+    crossings, or no clock edge with a data change near it.
+    """
+    if time is None:
+        raise ValueError("time is missing")
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2:
+        raise ValueError("time must be one-dimensional with at least two samples")
+    data = _waveform(data, "data", len(time))
+    clock = _waveform(clock, "clock", len(time))
+    output = _waveform(output, "output", len(time))
+    read_delay = _finite(read_delay, "read_delay")
+
+    edges = waveform.crossings(time, clock, 0.0, -1)
+    if len(edges) < MINIMUM_EDGES:
+        raise ValueError(f"the clock has {len(edges)} falling crossings, fewer than {MINIMUM_EDGES}")
+    quarter = np.median(np.diff(edges)) / 4
+    changes = waveform.crossings(time, data, 0.0, 0)
+    if len(changes) == 0:
+        raise ValueError("the data never changes sign")
+
+    offsets, captured = [], []
+    for edge in edges:
+        if edge + read_delay > time[-1]:
+            continue
+        nearest = changes[np.argmin(np.abs(changes - edge))]
+        if abs(nearest - edge) > quarter:
+            continue
+        after = min(nearest + quarter, time[-1])
+        new = measure.sample(time, data, after) > 0
+        kept = measure.sample(time, output, edge + read_delay) > 0
+        offsets.append(nearest - edge)
+        captured.append(new == kept)
+    if not offsets:
+        raise ValueError("no clock edge has a data change near it")
+    return LatchOffsets(np.array(offsets), np.array(captured, dtype=np.int8))
+
+
+def sampling_instant(offsets, captured):
+    """Sampling instant of a latch against its clock crossing, negative when it samples before.
+
+    Offsets are data changes against the clock edge and captured says whether the latch took
+    the new bit. The latch takes every change early enough and none that comes later, so the
+    instant is the middle between the latest change taken and the earliest one missed, with
+    one isolated reversal at the boundary tolerated as in measure.flip_point. Raises
+    ValueError for repeated offsets, or when no change is taken or none missed.
+    """
+    offsets = measure._samples(offsets, "offsets")
+    captured = measure._bits(captured, "captured")
+    if offsets.shape != captured.shape:
+        raise ValueError("offsets and captured differ in length")
+    order = np.argsort(offsets)
+    offsets, captured = offsets[order], captured[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("two data changes sit at the same offset")
+    if np.all(captured == 1):
+        raise ValueError("the latch took every change: the sweep does not reach its instant")
+    if np.all(captured == 0):
+        raise ValueError("the latch missed every change: the sweep does not reach its instant")
+    return measure.flip_point(offsets, 1 - captured)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from kakrx.measure import (
+    clock_edge,
     compare,
     compare_rotations,
     decide,
@@ -391,3 +392,62 @@ def test_energy_per_bit():
 def test_energy_per_bit_bad_input(power, rate):
     with pytest.raises(ValueError):
         energy_pj(power, rate)
+
+
+# clock_edge
+
+CLOCK_TIME = np.arange(0.0, 8e-9, 1e-12)
+
+
+def cmos_clock(rises, highs, period=800e-12, supply=1.2):
+    """Trapezoid clock, one rise time (0 to its high level) and one high level per cycle."""
+    times, values = [0.0], [0.0]
+    for cycle, (rise, level) in enumerate(zip(rises, highs)):
+        begin = 100e-12 + cycle * period
+        times += [begin, begin + rise, begin + period / 2, begin + period / 2 + 50e-12]
+        values += [0.0, level, level, 0.0]
+    return np.interp(CLOCK_TIME, times, values)
+
+
+def test_clock_edge_known_answer():
+    clock = cmos_clock([100e-12] * 9, [1.2] * 9)
+    found = clock_edge(CLOCK_TIME, clock, 1.2, 0.0)
+    assert abs(found.rise - 60e-12) < 0.5e-12
+    assert abs(found.high - 1.2) < 1e-9
+
+
+@pytest.mark.parametrize("slow", [1, 7])
+def test_clock_edge_worst_in_either_order(slow):
+    rises = [100e-12] * 9
+    highs = [1.2] * 9
+    rises[slow] = 200e-12
+    highs[8 - slow] = 1.05
+    found = clock_edge(CLOCK_TIME, cmos_clock(rises, highs), 1.2, 0.0)
+    ramp = 200e-12 * 0.6 * 1.2 / 1.2
+    assert abs(found.rise - ramp) < 0.5e-12
+    assert abs(found.high - 1.05) < 1e-9
+
+
+def test_clock_edge_short_swing_reads_slow():
+    # reaching 1.0 V of 1.2 V, the 80 % point (0.96 V) comes late in the ramp
+    found = clock_edge(CLOCK_TIME, cmos_clock([100e-12] * 9, [1.0] * 9), 1.2, 0.0)
+    assert abs(found.rise - 100e-12 * (0.96 - 0.24) / 1.0) < 0.5e-12
+
+
+def test_clock_edge_after_start():
+    rises = [300e-12] + [100e-12] * 8
+    assert abs(clock_edge(CLOCK_TIME, cmos_clock(rises, [1.2] * 9), 1.2, 0.0).rise - 180e-12) < 0.5e-12
+    assert abs(clock_edge(CLOCK_TIME, cmos_clock(rises, [1.2] * 9), 1.2, 600e-12).rise - 60e-12) < 0.5e-12
+
+
+@pytest.mark.parametrize("values, supply", [
+    (np.full(len(CLOCK_TIME), 0.5), 1.2),
+    (cmos_clock([100e-12] * 9, [0.9] * 9), 1.2),
+    (cmos_clock([100e-12] * 9, [1.2] * 9)[:-1], 1.2),
+    (np.where(CLOCK_TIME > 1e-9, np.nan, 0.0), 1.2),
+    (cmos_clock([100e-12] * 9, [1.2] * 9), 0.0),
+    (cmos_clock([100e-12] * 9, [1.2] * 9), None),
+])
+def test_clock_edge_missing_or_garbled(values, supply):
+    with pytest.raises(ValueError):
+        clock_edge(CLOCK_TIME, values, supply, 0.0)

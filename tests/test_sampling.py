@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kakrx.sampling import place_error_samples, word_samples
+from kakrx.sampling import latch_offsets, place_error_samples, sampling_instant, word_samples
 
 WORD = 800e-12
 FIRST_EDGE = 100e-12
@@ -226,3 +226,100 @@ def test_place_error_samples_too_short(words, samples, max_shift):
 def test_place_error_samples_garbled(error_bits, expected, max_shift):
     with pytest.raises(ValueError):
         place_error_samples(error_bits, expected, max_shift)
+
+
+# latch sampling instant
+
+PERIOD = 200e-12
+SWEEP_TIME = np.arange(0.0, 66 * PERIOD, 0.25e-12)
+
+
+def latch_run(instant, offsets, swing=0.2):
+    """Clock falling at every period, data changing at each edge plus its offset, and an ideal latch.
+
+    The latch holds from each falling edge to the next the sign the data had at edge plus instant.
+    """
+    clock_edges = PERIOD * np.arange(2, 2 + len(offsets))
+    changes = clock_edges + np.asarray(offsets)
+    levels = swing * np.resize([1.0, -1.0], len(changes))
+    data = np.full(len(SWEEP_TIME), -swing)
+    for change, level in zip(changes, levels):
+        data = np.where(SWEEP_TIME >= change, level, data)
+    data = np.convolve(data, np.ones(40) / 40, mode="same")
+    phase = (SWEEP_TIME - clock_edges[0]) % PERIOD
+    clock = np.where(phase < PERIOD / 2, -0.3, 0.3)
+    clock = np.convolve(clock, np.ones(60) / 60, mode="same")
+    output = np.zeros(len(SWEEP_TIME))
+    held = -0.25
+    start = 0
+    for edge in clock_edges:
+        stop = np.searchsorted(SWEEP_TIME, edge)
+        output[start:stop] = held
+        held = 0.25 if np.interp(edge + instant, SWEEP_TIME, data) > 0 else -0.25
+        start = stop
+    output[start:] = held
+    return data, clock, output
+
+
+@pytest.mark.parametrize("instant", [-20e-12, -8e-12, 5e-12])
+def test_sampling_instant_known_answer(instant):
+    offsets = np.arange(-40e-12, 20e-12, 1e-12)
+    data, clock, output = latch_run(instant, offsets)
+    found = latch_offsets(SWEEP_TIME, data, clock, output, 60e-12)
+    assert len(found.offsets) == len(offsets)
+    assert np.allclose(found.offsets, offsets, atol=0.3e-12)
+    assert abs(sampling_instant(found.offsets, found.captured) - instant) < 0.8e-12
+
+
+def test_sampling_instant_in_either_order():
+    offsets = np.arange(-40e-12, 20e-12, 1e-12)
+    captured = (offsets < -20e-12).astype(np.int8)
+    forward = sampling_instant(offsets, captured)
+    assert sampling_instant(offsets[::-1], captured[::-1]) == forward
+    assert abs(forward - (-20.5e-12)) < 1e-15
+
+
+def test_sampling_instant_outside_the_sweep():
+    offsets = np.arange(-10e-12, 10e-12, 1e-12)
+    data, clock, output = latch_run(-30e-12, offsets)
+    found = latch_offsets(SWEEP_TIME, data, clock, output, 60e-12)
+    with pytest.raises(ValueError, match="missed every change"):
+        sampling_instant(found.offsets, found.captured)
+    with pytest.raises(ValueError, match="took every change"):
+        sampling_instant(offsets, np.ones(len(offsets), dtype=int))
+
+
+@pytest.mark.parametrize("offsets, captured", [
+    ([-3e-12, -2e-12, -2e-12, -1e-12], [1, 1, 0, 0]),
+    ([-4e-12, -3e-12, -2e-12, -1e-12, 0.0, 1e-12], [1, 0, 1, 0, 1, 0]),
+    ([-3e-12, -2e-12, -1e-12], [1, 0]),
+    ([-3e-12, np.nan, -1e-12], [1, 0, 0]),
+    ([-3e-12, -2e-12, -1e-12], [1, 2, 0]),
+])
+def test_sampling_instant_garbled(offsets, captured):
+    with pytest.raises(ValueError):
+        sampling_instant(offsets, captured)
+
+
+def test_latch_offsets_skip_quiet_edges():
+    offsets = np.arange(-40e-12, 20e-12, 1e-12)
+    data, clock, output = latch_run(-20e-12, offsets)
+    quiet = np.where(SWEEP_TIME > 30 * PERIOD, data[np.searchsorted(SWEEP_TIME, 30 * PERIOD)], data)
+    found = latch_offsets(SWEEP_TIME, quiet, clock, output, 60e-12)
+    assert 20 <= len(found.offsets) <= 30
+
+
+@pytest.mark.parametrize("change", [
+    lambda arguments: arguments.update(data=None),
+    lambda arguments: arguments.update(output=arguments["output"][:-1]),
+    lambda arguments: arguments["clock"].__setitem__(500, np.nan),
+    lambda arguments: arguments.update(clock=np.full(len(SWEEP_TIME), 0.3)),
+    lambda arguments: arguments.update(data=np.full(len(SWEEP_TIME), 0.2)),
+    lambda arguments: arguments.update(read_delay=None),
+])
+def test_latch_offsets_missing_or_garbled(change):
+    data, clock, output = latch_run(-20e-12, np.arange(-40e-12, 20e-12, 1e-12))
+    arguments = {"time": SWEEP_TIME, "data": data, "clock": clock, "output": output, "read_delay": 60e-12}
+    change(arguments)
+    with pytest.raises(ValueError):
+        latch_offsets(**arguments)
