@@ -11,10 +11,11 @@ import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
-from kakrx import measure, sampling, transmitter, waveform
+from kakrx import channel, measure, sampling, transmitter, waveform
 from kakrx.prbs import line_bits
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,24 +28,36 @@ PRBS7_PERIOD = 127
 
 # Power-up: the supplies ramp for 0.5 ns, then a bench switch holds iref at the corner's
 # settled bias voltage until 3 ns, because the bias takes 140 to 230 ns to charge its
-# decoupling and the tail gates from 100 uA. The lane is judged only after START_DELAY.
+# decoupling and the tail gates from 100 uA. The lane is judged only after SETTLE.
 SUPPLY_RAMP = 0.5e-9
 FAST_START = 3e-9
 
-# bench transmitter start and the lane run's length, in bits
-START_DELAY = 5e-9
-LANE_BITS = 200
-SETTLE = 10e-9
+# lane run: transmitter start, first judged word, and its length in bits (15 ns judged)
+START_DELAY = 1e-9
+SETTLE = 5e-9
+LANE_BITS = 190
 
-# single-bit pulse of the preparation runs
+# Largest time step of the lane and pulse decks. A run at half this step gave the same
+# errors and an eye within 2 mV; 10 ps makes Newton fail at most points.
+MAX_STEP = 5e-12
+
+# single-bit pulse of the preparation runs, sent once the bias switch has opened at the latch
+PULSE_START = 1.5e-9
 PULSE_BIT = 12
 PULSE_BITS = 32
+
+# far-end sources: FFT grid, padding after the run, blend back to the first bits, table step
+FAR_END_STEP = 0.25e-12
+FAR_END_PAD = 20e-9
+FAR_END_BLEND = 2e-9
+FAR_END_TABLE = 2e-12
 
 # CTLE at its top setting; the channel needs all of it at every corner
 BOOST = 7
 
-# error slicer level DAC step at the latch input (its block bench)
+# error slicer level DAC step at the latch input (its block bench), and the threshold sweep's reach
 LEVEL_STEP = 5e-3
+LEVEL_SWEEP = 0.4
 
 # the termination's centre tap sits at this share of vdd; the transmitter is DC-coupled there
 CENTRE_TAP = 0.636
@@ -58,6 +71,10 @@ REFERENCE_CURRENT = 100e-6
 CODE_BUSES = {
     "tape": 6, "tapo": 6, "trime": 6, "trimo": 6, "trimx": 6, "level": 6,
 }
+
+
+# CPU seconds of every ngspice run of this bench, by deck
+CPU = {}
 
 
 class LaneError(RuntimeError):
@@ -95,7 +112,11 @@ SPICE_FAILURES = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simu
 
 def run_spice(deck, log):
     """Run one deck in batch mode; any error, abort or missing output is a failure."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    CPU[deck.stem] = CPU.get(deck.stem, 0.0) + used
     log.write_text(done.stdout + done.stderr)
     failure = SPICE_FAILURES.search(done.stdout + done.stderr)
     if done.returncode != 0 or failure:
@@ -136,20 +157,16 @@ def slice_ports():
     return ("padp padn clkinp clkinn iref d0 d1 d2 d3 d4 d5 d6 d7 err clk1g25 " + " ".join(codes) + " vdd vddl vss").split()
 
 
-def lane_deck(corner, title, codes, victim_bits, clock_phase, stop, probes, data_name):
+def lane_deck(corner, title, codes, victim_bits, clock_phase, start, stop, probes, data_name):
+    """A deck of the whole lane: channel far end, slice, capture-stage loads."""
     bias = bias_voltage(corner)
-    """A deck of the whole lane: transmitter, channel, slice, capture-stage loads."""
     folder = corner.folder
-    count = len(victim_bits)
-    include = transmitter.write(folder / f"{data_name}_tx", count, common_mode=CENTRE_TAP * corner.vdd,
-                                start_delay=START_DELAY, victim=victim_bits)
+    grid, positive, negative = far_end_sources(victim_bits, start, stop, CENTRE_TAP * corner.vdd, corner.fext_db)
     lines = [
         f"* {title}",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
         f'.include "{ROOT / "benches" / "rx_slice.spice"}"',
-        f'.include "{ROOT / "benches" / "channel.spice"}"',
-        f'.include "{include}"',
         f'.include "{STDCELLS}"',
         "",
         "* supplies; capture loads on their own supply, outside the lane's energy",
@@ -164,14 +181,13 @@ def lane_deck(corner, title, codes, victim_bits, clock_phase, stop, probes, data
         "sfast iref fast start 0 faststart",
         ".model faststart sw vt=0.5 vh=0.1 ron=10 roff=1e12",
         "",
-        "* transmitter and channel; aggressor far ends in 50 ohm",
-        "xtx a1p vp a2p a1n vn a2n transmitter",
-        f"xch {' '.join(channel_ports())} channel",
-        f"vterm tcm 0 {{{CENTRE_TAP}*vdd}}",
-    ]
-    for far in ("fa1p", "fa1n", "fa2p", "fa2n"):
-        lines.append(f"rterm{far} {far} tcm 50")
-    lines += [
+        "* Transmitter and channel, both aggressors switching, as the Thevenin source they present",
+        "* at the victim's far end. The ladder needs steps under 1 ps for its 1 ns of delay, so it is",
+        "* solved from its own sections in far_end_sources; B sources of time set no breakpoints.",
+        *pwl_source("bfarp", "sfarp", grid, positive),
+        *pwl_source("bfarn", "sfarn", grid, negative),
+        f"rfarp sfarp fvp {transmitter.SOURCE_RESISTANCE:g}",
+        f"rfarn sfarn fvn {transmitter.SOURCE_RESISTANCE:g}",
         "",
         "* bench clock, 5 GHz behind 50 ohm a side",
         *clock_source(corner, clock_phase),
@@ -190,7 +206,7 @@ def lane_deck(corner, title, codes, victim_bits, clock_phase, stop, probes, data
         lines.append(f"xload{name} q{name} qb{name} clk1g25 {name} vcap vcap 0 sg13g2_dfrbp_1")
     lines += [
         "",
-        f".tran 1p {stop:.4g} 0 2p uic",
+        f".tran {MAX_STEP:g} {stop:.4g} 0 {MAX_STEP:g} uic",
         ".control",
         "set num_threads=1",
         "option klu",
@@ -237,18 +253,66 @@ def bias_voltage(corner):
     return float(found[0])
 
 
-def channel_ports():
-    """Near ends from the transmitter, far ends: victim to the pads, aggressors terminated."""
-    return ["a1p", "vp", "a2p", "a1n", "vn", "a2n", "fa1p", "fvp", "fa2p", "fa1n", "fvn", "fa2n"]
+def pwl_source(name, node, times, values):
+    """A B source of time following a table, held flat beyond both ends."""
+    points = [(-1.0, values[0]), *zip(times, values), (1.0, values[-1])]
+    table = [f"+ {time:.6e}, {value:.6g}," for time, value in points]
+    table[-1] = table[-1].rstrip(",")
+    return [f"{name} {node} 0 v = pwl(time,", *table, "+ )"]
+
+
+def far_end_sources(victim, start, stop, common_mode, fext_db):
+    """Thevenin voltages behind 50 ohm that the channel presents to the victim's far-end pads.
+
+    The bench transmitter (sources behind 50 ohm with the pad capacitance), the channel's own
+    cascaded sections and 50 ohm at every far end give the matched far-end voltage of the
+    victim, and its open-circuit voltage is twice that. Returns (time, positive, negative) on
+    a FAR_END_TABLE grid up to stop. The record is padded with the last bits held and then
+    blended back to the first, so the FFT's wrap lands well after stop.
+    """
+    count = len(victim)
+    time = np.arange(0.0, stop + FAR_END_PAD, FAR_END_STEP)
+    held = stop + FAR_END_PAD / 2
+    blend = np.clip((time - held) / FAR_END_BLEND, 0.0, 1.0)
+    blend = (1 - np.cos(np.pi * blend)) / 2
+    sources = []
+    for line in channel.LINES:
+        bits = np.asarray(victim) if line == "victim" else line_bits(line, count)
+        edges, values = transmitter.waveform(bits)
+        leg = np.interp(time, edges + start, values)
+        sources.append(leg * (1 - blend) + values[0] * blend)
+    sources = np.array(sources)
+
+    # matched far ends, near ends behind 50 ohm with the pad capacitance
+    freq = np.fft.rfftfreq(len(time), FAR_END_STEP)
+    passband = freq <= 2.5 / (np.pi * channel.LINE_DELAY / channel.SECTIONS)
+    abcd = channel.ladder_abcd(freq[passband], fext_db)
+    lines = len(channel.LINES)
+    a, b = abcd[:, :lines, :lines], abcd[:, :lines, lines:]
+    c, d = abcd[:, lines:, :lines], abcd[:, lines:, lines:]
+    impedance = transmitter.SOURCE_RESISTANCE
+    pad = 1 + impedance * 2j * np.pi * freq[passband] * transmitter.PAD_CAPACITANCE
+    network = pad[:, None, None] * (a + b / impedance) + impedance * (c + d / impedance)
+    spectrum = np.fft.rfft(sources, axis=1)
+    far = np.zeros_like(spectrum)
+    far[:, passband] = np.linalg.solve(network, spectrum[:, passband].T[..., None])[..., 0].T
+    matched = np.fft.irfft(far[channel.NEAR["victim"]], len(time))
+
+    grid = np.arange(0.0, stop + FAR_END_TABLE / 2, FAR_END_TABLE)
+    swing = 2 * np.interp(grid, time, matched)
+    return grid, common_mode + swing, common_mode - swing
 
 
 def clock_source(corner, phase):
+    """Bench clock, trapezoids of CLOCK_EDGE behind 50 ohm, as B sources without breakpoints."""
     high, low = CLOCK_COMMON_MODE * corner.vdd + CLOCK_AMPLITUDE, CLOCK_COMMON_MODE * corner.vdd - CLOCK_AMPLITUDE
     delay = (phase % CLOCK_PERIOD) + CLOCK_PERIOD
-    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    into = f"((time-{delay:.6g})-floor((time-{delay:.6g})/{CLOCK_PERIOD:g})*{CLOCK_PERIOD:g})"
+    shape = (f"(min(1,{into}/{CLOCK_EDGE:g})-max(0,min(1,({into}-{CLOCK_PERIOD / 2:g})/{CLOCK_EDGE:g})))")
+    swing = high - low
     return [
-        f"vclockp sckp 0 PULSE({low:g} {high:g} {delay:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:.6g} {CLOCK_PERIOD:g})",
-        f"vclockn sckn 0 PULSE({high:g} {low:g} {delay:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:.6g} {CLOCK_PERIOD:g})",
+        f"bclockp sckp 0 v = time < {delay:.6g} ? {low:.6g} : {low:.6g} + {swing:.6g} * {shape}",
+        f"bclockn sckn 0 v = time < {delay:.6g} ? {high:.6g} : {high:.6g} - {swing:.6g} * {shape}",
         "rclockp sckp clkinp 50",
         "rclockn sckn clkinn 50",
     ]
@@ -273,29 +337,30 @@ def pulse_response(corner, boost):
     bits = np.zeros(PULSE_BITS, dtype=np.uint8)
     bits[PULSE_BIT] = 1
     name = f"pulse{boost}"
-    stop = START_DELAY + PULSE_BITS * UI
-    deck = lane_deck(corner, f"kakrx pulse response, boost {boost}", Codes(boost=boost), bits, 0.0, stop, PREP_PROBES, name)
+    stop = PULSE_START + PULSE_BITS * UI
+    sent = PULSE_START + PULSE_BIT * UI
+    deck = lane_deck(corner, f"kakrx pulse response, boost {boost}", Codes(boost=boost), bits, 0.0, PULSE_START, stop,
+                     PREP_PROBES, name)
     run_spice(deck, corner.folder / f"{name}.log")
     time, data = read(corner, name, PREP_PROBES)
     signal = differential(data, "v(xrx.sep)", "v(xrx.sen)")
 
-    # all-zero level just before the pulse can arrive, and the pulse as a +-1 symbol response
-    quiet = (time > START_DELAY + (PULSE_BIT - 4) * UI) & (time < START_DELAY + PULSE_BIT * UI)
+    # all-zero level in the 4 UI before the pulse can arrive, and the pulse as a +-1 symbol response
+    quiet = (time > sent + channel.LINE_DELAY - 6 * UI) & (time < sent + channel.LINE_DELAY - 2 * UI)
     if not quiet.any():
         raise LaneError("no quiet window before the pulse")
     pulse = (signal - signal[quiet].mean()) / 2
-    window = time > START_DELAY + PULSE_BIT * UI
-    peak = int(np.argmax(np.where(window, pulse, -np.inf)))
-    peak_time = time[peak]
+    peak_time, _ = measure.peak(time, pulse, sent + channel.LINE_DELAY)
     if peak_time + 6 * UI > time[-1]:
         raise LaneError("the pulse peak comes too late for its cursors")
     cursors = measure.sample(time, pulse, peak_time + UI * np.arange(-2, 6))
     edges = waveform.crossings(time, differential(data, "v(xrx.ck5p)", "v(xrx.ck5n)"), 0.0, -1)
     if len(edges) < 4:
         raise LaneError("the even latch clock does not toggle in the pulse run")
+    common = (data["v(xrx.sep)"][quiet] + data["v(xrx.sen)"][quiet]) / 2
     return {
         "peak_time": peak_time, "cursors": cursors, "edge": float(edges[-1] % CLOCK_PERIOD),
-        "latency": peak_time - (START_DELAY + PULSE_BIT * UI),
+        "latency": peak_time - sent, "common_mode": float(common.mean()),
         "latch_high": float(max(data["v(xrx.qop)"][-1], data["v(xrx.qon)"][-1])),
         "latch_low": float(min(data["v(xrx.qop)"][-1], data["v(xrx.qon)"][-1])),
     }
@@ -367,6 +432,134 @@ def calibrate(corner):
     return codes
 
 
+# sampling instants of the even data latch and the error latch, and the error threshold
+
+# The data change slides INSTANT_STEP a clock period across the clkp fall, from INSTANT_FIRST
+# before it, after INSTANT_SETTLE periods of start.
+INSTANT_SETTLE = 5
+INSTANT_CYCLES = 40
+INSTANT_FIRST = 70e-12
+INSTANT_STEP = 2e-12
+INSTANT_SWING = 0.1
+
+# the data latch holds after the clkp fall; the error slicer's second latch a half period later
+LATCH_READ = 60e-12
+ERROR_READ = 160e-12
+
+# clock at the latch pins, as the clock buffer drives it
+PIN_CLOCK_LOW = 1.15
+PIN_CLOCK_HIGH = 0.85
+
+
+class FrontEnd(NamedTuple):
+    latch_instant: float
+    error_instant: float
+    threshold: float
+
+
+def code_nodes(code, width, high="one", low="0"):
+    return " ".join(high if (code >> bit) & 1 else low for bit in reversed(range(width)))
+
+
+def front_end(corner, codes, common_mode):
+    """Sampling instants against the clkp fall at the latch pins, and the error slicer's threshold.
+
+    The even summer drives the even data latch, its flop and the error slicer (level 0) from a
+    data change that slides across the clock edge, as in the lane. A second error slicer with
+    the lane's trim and level codes, its latch transparent, gives the threshold from a DC sweep
+    of its input at the summer output's common mode.
+    """
+    changes = []
+    for cycle in range(INSTANT_CYCLES):
+        edge = (INSTANT_SETTLE + cycle) * CLOCK_PERIOD
+        changes.append(edge - INSTANT_FIRST + cycle * INSTANT_STEP)
+    stop = (INSTANT_SETTLE + INSTANT_CYCLES + 1) * CLOCK_PERIOD
+    levels = INSTANT_SWING / 2 * np.resize([1.0, -1.0], len(changes))
+    points = [(0.0, -INSTANT_SWING / 2)]
+    for change, level in zip(changes, levels):
+        points += [(change - 10e-12, -level), (change + 10e-12, level)]
+    table = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+
+    trim_even = code_nodes(codes.trim_even, 6)
+    trim_error = code_nodes(codes.trim_error, 6)
+    lines = [
+        "* kakrx sampling instants and error threshold",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        "",
+        "* Some latch states leave the operating point without a solution under gmin stepping alone.",
+        ".options rshunt=1e12",
+        "",
+        "vvdd vdd 0 {vdd}",
+        "vvddl vddl 0 {vddl}",
+        "vone one 0 {vddl}",
+        f"iiref vddl iref {REFERENCE_CURRENT:g}",
+        "xbias iref vbn vdd vddl 0 bias",
+        "",
+        "* data at the summer input behind 50 ohm a side, h1 inputs balanced",
+        "vcm cm 0 {vdd-0.15}",
+        f"vdatap sdp cm PWL({table})",
+        f"vdatan cm sdn PWL({table})",
+        "rdatap sdp inp 50",
+        "rdatan sdn inn 50",
+        "vh h 0 {vdd-0.135}",
+        f"xsum inp inn h h sep sen 0 0 0 0 0 0 {trim_even} vbn vdd vddl 0 summer",
+        "",
+        "* clock at clock level behind 50 ohm; clkp falls at every multiple of the period",
+        f"vckp sckp 0 PULSE({{vdd-{PIN_CLOCK_LOW}}} {{vdd-{PIN_CLOCK_HIGH}}} {CLOCK_PERIOD / 2 - CLOCK_EDGE / 2:g} "
+        f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {CLOCK_PERIOD / 2 - CLOCK_EDGE:g} {CLOCK_PERIOD:g})",
+        f"vckn sckn 0 PULSE({{vdd-{PIN_CLOCK_HIGH}}} {{vdd-{PIN_CLOCK_LOW}}} {CLOCK_PERIOD / 2 - CLOCK_EDGE / 2:g} "
+        f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {CLOCK_PERIOD / 2 - CLOCK_EDGE:g} {CLOCK_PERIOD:g})",
+        "rckp sckp ckp 50",
+        "rckn sckn ckn 50",
+        "xlatch sep sen ckp ckn qp qn vbn vdd vddl 0 data_latch",
+        "xflop qp qn ckn ckp fp fn vbn vdd vddl 0 flop",
+        f"xerror sep sen ckp ckn ep en {trim_error} 0 0 0 0 0 0 vbn vdd vddl 0 error_slicer",
+        "",
+        "* threshold at the lane's codes",
+        f"vlevel lcm 0 {common_mode:.6g}",
+        "vdif dif 0 0",
+        "elp lps lcm dif 0 0.5",
+        "eln lns lcm dif 0 -0.5",
+        "rlp lps lp 300",
+        "rln lns ln 300",
+        f"vlckp lckp 0 {{vdd-{PIN_CLOCK_HIGH}}}",
+        f"vlckn lckn 0 {{vdd-{PIN_CLOCK_LOW}}}",
+        f"xlevel lp ln lckp lckn lq lqn {trim_error} {code_nodes(codes.level, 6)} vbn vdd vddl 0 error_slicer",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"dc vdif {-LEVEL_SWEEP:g} {LEVEL_SWEEP:g} 1m",
+        "let input = v(lp) - v(ln)",
+        "let stage = v(xlevel.sp) - v(xlevel.sn)",
+        "wrdata threshold.dat input stage",
+        f"tran {MAX_STEP / 2:g} {stop:.6g} 0 {MAX_STEP / 2:g}",
+        "let data = v(sep) - v(sen)",
+        "let clock = v(ckp) - v(ckn)",
+        "let latch = v(qp) - v(qn)",
+        "let error = v(ep) - v(en)",
+        "wrdata instants.dat data clock latch error",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    deck = corner.folder / "front_end.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_spice(deck, corner.folder / "front_end.log")
+
+    sweep, found = waveform.read_wrdata(corner.folder / "threshold.dat", ["input", "stage"])
+    threshold = sampling.threshold(found["input"], found["stage"])
+    time, found = waveform.read_wrdata(corner.folder / "instants.dat", ["data", "clock", "latch", "error"])
+    instants = []
+    for output, delay in (("latch", LATCH_READ), ("error", ERROR_READ)):
+        offsets = sampling.latch_offsets(time, found["data"], found["clock"], found[output], delay)
+        instants.append(sampling.sampling_instant(offsets.offsets, offsets.captured))
+    return FrontEnd(instants[0], instants[1], threshold)
+
+
 # the lane run and its measurements
 
 LANE_PROBES = [
@@ -410,17 +603,20 @@ def window_margins(time, data, start):
     return found
 
 
-def even_samples(time, data, start, prep):
-    """Even latch input at its sampling instants, with the sent bit each instant carries."""
+def even_samples(time, data, start, prep, instant):
+    """Even latch input at its sampling instants, with the sent bit each instant carries.
+
+    The instants are the clkp falls at the latch plus the latch's own sampling instant.
+    """
     edges = waveform.crossings(time, differential(data, node("ck5p"), node("ck5n")), 0.0, -1)
-    edges = edges[(edges > start) & (edges < time[-1] - UI)]
+    edges = edges[(edges > start) & (edges < time[-1] - UI)] + instant
     values = measure.sample(time, differential(data, node("sep"), node("sen")), edges)
     index = np.rint((edges - START_DELAY - prep["latency"]) / UI).astype(int)
     return edges, values, index
 
 
 def prepare(corner):
-    """Codes and bench clock phase at this corner, before the lane run."""
+    """Codes, sampling instants and bench clock phase at this corner, before the lane run."""
     prep = pulse_response(corner, BOOST)
     h0, h1 = prep["cursors"][2], prep["cursors"][3]
 
@@ -430,25 +626,25 @@ def prepare(corner):
     level = int(np.clip(np.rint(h0 / LEVEL_STEP), 1, 62))
     trims = calibrate(corner)
     codes = Codes(boost=BOOST, tap=tap, trim_even=trims[0], trim_odd=trims[1], trim_error=trims[2], level=level)
+    front = front_end(corner, codes, prep["common_mode"])
 
-    # even latch samples at the pulse peak; the clock source moves by the difference
-    phase = (prep["peak_time"] - prep["edge"]) % CLOCK_PERIOD
-    return prep, codes, step, phase
+    # The even latch samples at its own instant, before the clkp fall; the clock source
+    # moves so that this instant meets the pulse peak.
+    phase = (prep["peak_time"] - (prep["edge"] + front.latch_instant)) % CLOCK_PERIOD
+    return prep, codes, step, front, phase
 
 
 def run_lane(corner, codes, phase):
     """The whole lane deck; returns its CPU seconds."""
     victim = line_bits("victim", LANE_BITS)
     stop = START_DELAY + LANE_BITS * UI
-    deck = lane_deck(corner, f"kakrx lane at {corner.name}", codes, victim, phase, stop, LANE_PROBES, "lane")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    deck = lane_deck(corner, f"kakrx lane at {corner.name}", codes, victim, phase, START_DELAY, stop, LANE_PROBES, "lane")
     run_spice(deck, corner.folder / "lane.log")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return CPU["lane"]
 
 
-def analyse(corner, prep, codes):
-    """Figures of the lane run: bit errors, eye, error sample, windows, energy."""
+def analyse(corner, prep, codes, front):
+    """Figures of the lane run: bit errors of data and error bits, eye, windows, clock, energy."""
     victim = line_bits("victim", LANE_BITS)
     time, data = read(corner, "lane", LANE_PROBES)
     outputs = {name: data[f"v({name})"] for name in OUTPUTS}
@@ -458,26 +654,32 @@ def analyse(corner, prep, codes):
     expected = int(np.rint((instants[0] - START_DELAY - prep["latency"]) / UI)) - 8
     comparison = measure.compare_rotations(sent, groups, range(-expected - 24, -expected + 25), period=PRBS7_PERIOD)
 
-    edges, values, index = even_samples(time, data, SETTLE, prep)
+    # eye at the data latch's instant; the expected error bit at the error latch's own instant
+    _, values, index = even_samples(time, data, SETTLE, prep, front.latch_instant)
     keep = (index >= 0) & (index < LANE_BITS)
     eye = measure.eye_height(values[keep], victim[index[keep]])
-    expected_error = (values[keep] > codes.level * LEVEL_STEP).astype(np.uint8)
+    _, error_values, error_index = even_samples(time, data, SETTLE, prep, front.error_instant)
+    expected_error = (error_values[(error_index >= 0) & (error_index < LANE_BITS)] > front.threshold).astype(np.uint8)
     placement = sampling.place_error_samples(bits["err"], expected_error, 3)
 
     margins = window_margins(time, data, SETTLE)
+    clock = measure.clock_edge(time, data["v(clk1g25)"], corner.vddl, SETTLE)
     steady = time > SETTLE
     power = corner.vdd * data["ivdd"][steady].mean() + corner.vddl * data["ivddl"][steady].mean()
     figures = {
-        "rotation": comparison.rotation, "errors": comparison.errors, "bits": comparison.bits,
+        "errors": comparison.errors + placement.mismatches, "bits": comparison.bits,
+        "data_errors": comparison.errors, "data_bits_compared": comparison.bits,
+        "error_bit_errors": placement.mismatches, "error_bits_compared": placement.compared,
+        "rotation": comparison.rotation, "error_position": placement.offset, "error_shift": placement.shift,
         "eye_schematic_mv": round(eye * 1e3, 2),
-        "error_position": placement.offset, "error_mismatches": placement.mismatches,
-        "error_compared": placement.compared,
     }
     for name, margin in margins.items():
         figures[f"setup_{name}_ps"] = round(margin.setup * 1e12, 1)
         figures[f"hold_{name}_ps"] = round(margin.hold * 1e12, 1)
     figures["skew_early_ps"] = round(early * 1e12, 1)
     figures["skew_late_ps"] = round(late * 1e12, 1)
+    figures["clock_rise_ps"] = round(clock.rise * 1e12, 1)
+    figures["clock_high_v"] = round(clock.high, 3)
     # The specification's energy counts the capture stage, which is not built, so the lane
     # prints the analog share under its own name and the row stays open.
     figures["energy_analog_pj"] = round(measure.energy_pj(power, BIT_RATE), 3)
@@ -487,19 +689,25 @@ def analyse(corner, prep, codes):
 def main():
     corner = Corner.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
-    prep, codes, step, phase = prepare(corner)
-    cpu = run_lane(corner, codes, phase)
-    figures = analyse(corner, prep, codes)
+    prep, codes, step, front, phase = prepare(corner)
+    lane_cpu = run_lane(corner, codes, phase)
+    figures = analyse(corner, prep, codes, front)
 
     settings = {
         "boost": codes.boost, "tap_code": codes.tap, "level_code": codes.level, "trim_even": codes.trim_even,
         "trim_odd": codes.trim_odd, "trim_error": codes.trim_error,
         "main_cursor_mv": round(prep["cursors"][2] * 1e3, 2), "h1_mv": round(prep["cursors"][3] * 1e3, 2),
-        "tap_step_mv": round(step * 1e3, 3), "clock_phase_ps": round(phase * 1e12, 1),
+        "tap_step_mv": round(step * 1e3, 3), "level_threshold_mv": round(front.threshold * 1e3, 2),
+        "latch_instant_ps": round(front.latch_instant * 1e12, 1),
+        "error_instant_ps": round(front.error_instant * 1e12, 1), "clock_phase_ps": round(phase * 1e12, 1),
     }
     for name, value in (settings | figures).items():
         print(f"{name} = {value}")
-    print(f"cpu_s_per_bit = {cpu / LANE_BITS:.3f}")
+    for name, seconds in CPU.items():
+        print(f"cpu_s_{name} = {seconds:.1f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s_per_bit = {lane_cpu / LANE_BITS:.3f}")
+    print(f"cpu_s_total = {sum(CPU.values()) + own.ru_utime + own.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -334,3 +334,32 @@ def clock_edge(t, v, supply, start):
     if len(rises) < 2:
         raise ValueError(f"the clock makes {len(rises)} whole 20-80 % cycles after start, fewer than 2")
     return ClockEdge(float(max(rises)), float(min(levels)))
+
+
+def peak(t, v, after, half_width=15e-12):
+    """Time and value of the highest point of v after a given time, between samples.
+
+    The highest sample is refined by a parabola fitted to the samples within half_width of
+    it, so the answer does not snap to the simulator's time points. Raises ValueError for a
+    missing or garbled record, no sample after the given time, a peak at the record's end,
+    or a fit that is not a maximum inside its window.
+    """
+    t = _time_axis(t)
+    v = _samples(v, "v")
+    if v.shape != t.shape:
+        raise ValueError("t and v differ in length")
+    inside = np.flatnonzero(t > after)
+    if len(inside) == 0:
+        raise ValueError(f"no sample after {after:g}")
+    top = inside[np.argmax(v[inside])]
+    near = np.abs(t - t[top]) <= half_width
+    if t[top] + half_width > t[-1] or t[top] - half_width < max(t[0], after) or np.count_nonzero(near) < 3:
+        raise ValueError(f"the peak at {t[top]:g} lies too close to the end of the window")
+    centre = t[top]
+    curve, slope, level = np.polyfit((t[near] - centre) / half_width, v[near], 2)
+    if curve >= 0:
+        raise ValueError("the samples around the peak do not bend down")
+    offset = -slope / (2 * curve)
+    if abs(offset) > 1:
+        raise ValueError("the fitted peak lies outside its window")
+    return float(centre + offset * half_width), float(level + slope * offset + curve * offset ** 2)

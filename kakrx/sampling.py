@@ -228,3 +228,20 @@ def sampling_instant(offsets, captured):
     if np.all(captured == 0):
         raise ValueError("the latch missed every change: the sweep does not reach its instant")
     return measure.flip_point(offsets, 1 - captured)
+
+
+def threshold(stimulus, response):
+    """Input at which a slicer stage's differential output passes zero, from a DC sweep.
+
+    Stimulus is the measured differential input along the sweep and must rise strictly;
+    response is the stage output. Raises ValueError for a missing or garbled sweep, no
+    crossing, or more than one.
+    """
+    stimulus = measure._time_axis(stimulus, "stimulus")
+    response = measure._samples(response, "response")
+    if response.shape != stimulus.shape:
+        raise ValueError("stimulus and response differ in length")
+    found = waveform.crossings(stimulus, response, 0.0, 0)
+    if len(found) != 1:
+        raise ValueError(f"the stage output passes zero {len(found)} times along the sweep, not once")
+    return float(found[0])

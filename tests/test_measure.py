@@ -9,6 +9,7 @@ from kakrx.measure import (
     energy_pj,
     eye_height,
     flip_point,
+    peak,
     sample,
     serialise,
     window_margins,
@@ -451,3 +452,49 @@ def test_clock_edge_after_start():
 def test_clock_edge_missing_or_garbled(values, supply):
     with pytest.raises(ValueError):
         clock_edge(CLOCK_TIME, values, supply, 0.0)
+
+
+# peak
+
+def pulse_shape(t, centre, height=0.2, width=40e-12):
+    return height * np.exp(-((t - centre) / width) ** 2)
+
+
+def uneven_time():
+    steps = np.random.default_rng(5).uniform(1e-12, 5e-12, 2000)
+    return np.cumsum(steps)
+
+
+def test_peak_between_samples():
+    t = uneven_time()
+    for centre in (1.0003e-9, 2.2371e-9):
+        found, height = peak(t, pulse_shape(t, centre), 0.5e-9)
+        assert abs(found - centre) < 0.3e-12
+        assert abs(height - 0.2) < 1e-3
+
+
+@pytest.mark.parametrize("first, second", [(0.15, 0.2), (0.2, 0.15)])
+def test_peak_highest_in_either_order(first, second):
+    t = uneven_time()
+    v = pulse_shape(t, 1.0e-9, first) + pulse_shape(t, 2.0e-9, second)
+    found, height = peak(t, v, 0.2e-9)
+    assert abs(found - (1.0e-9 if first > second else 2.0e-9)) < 0.3e-12
+    assert abs(height - max(first, second)) < 1e-3
+
+
+def test_peak_after_a_given_time():
+    t = uneven_time()
+    v = pulse_shape(t, 1.0e-9, 0.3) + pulse_shape(t, 2.0e-9, 0.2)
+    assert abs(peak(t, v, 1.5e-9)[0] - 2.0e-9) < 0.3e-12
+
+
+@pytest.mark.parametrize("values, after", [
+    (lambda t: pulse_shape(t, 1e-9), 9e-9),
+    (lambda t: t * 1e8, 0.0),
+    (lambda t: np.where(t > 1e-9, np.nan, 0.0), 0.0),
+    (lambda t: pulse_shape(t, 1e-9)[:-1], 0.0),
+])
+def test_peak_missing_or_garbled(values, after):
+    t = uneven_time()
+    with pytest.raises(ValueError):
+        peak(t, values(t), after)

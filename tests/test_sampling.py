@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kakrx.sampling import latch_offsets, place_error_samples, sampling_instant, word_samples
+from kakrx.sampling import latch_offsets, place_error_samples, sampling_instant, threshold, word_samples
 
 WORD = 800e-12
 FIRST_EDGE = 100e-12
@@ -323,3 +323,31 @@ def test_latch_offsets_missing_or_garbled(change):
     change(arguments)
     with pytest.raises(ValueError):
         latch_offsets(**arguments)
+
+
+# slicer threshold
+
+SWEEP = np.linspace(-0.4, 0.4, 801)
+
+
+@pytest.mark.parametrize("level", [0.185, 0.0925, -0.03])
+def test_threshold_known_answer(level):
+    response = 0.39 * np.tanh((SWEEP - level) / 0.3)
+    assert abs(threshold(SWEEP, response) - level) < 1e-5
+
+
+def test_threshold_inverted_stage_still_one_crossing():
+    assert abs(threshold(SWEEP, -0.39 * (SWEEP - 0.1)) - 0.1) < 1e-9
+
+
+@pytest.mark.parametrize("stimulus, response", [
+    (SWEEP, np.full(len(SWEEP), -0.1)),
+    (SWEEP, np.sin(SWEEP * 40)),
+    (SWEEP[::-1], SWEEP - 0.1),
+    (SWEEP, (SWEEP - 0.1)[:-1]),
+    (SWEEP, np.where(SWEEP > 0.3, np.nan, SWEEP - 0.1)),
+    (None, SWEEP - 0.1),
+])
+def test_threshold_missing_or_garbled(stimulus, response):
+    with pytest.raises((ValueError, TypeError)):
+        threshold(stimulus, response)

@@ -1,0 +1,86 @@
+import numpy as np
+import pytest
+
+from kakrx import channel, lane, transmitter
+from kakrx.prbs import line_bits
+
+STEP = 0.25e-12
+
+
+def quiet_aggressors(monkeypatch):
+    monkeypatch.setattr(lane, "line_bits", lambda line, count: np.zeros(count, dtype=np.uint8))
+
+
+def module_response(bits, start, driven="victim"):
+    """The channel module's own far-end voltage for one driven line, source behind Z0, no pad."""
+    time = np.arange(0.0, 60e-9, STEP)
+    edges, values = transmitter.waveform(bits)
+    source = np.interp(time, edges + start, values) - values[0]
+    source *= np.clip((30e-9 - time) / 5e-9, 0.0, 1.0)
+    response = channel.far_end_response(source, STEP, driven=driven)
+    return time, response + (values[0] / 2 if driven == "victim" else 0.0)
+
+
+def test_far_end_matches_the_channel_module(monkeypatch):
+    quiet_aggressors(monkeypatch)
+    monkeypatch.setattr(transmitter, "PAD_CAPACITANCE", 0.0)
+    victim = line_bits("victim", 40)
+    grid, positive, negative = lane.far_end_sources(victim, 1e-9, 5e-9, 1.5, -28.0)
+    time, response = module_response(victim, 1e-9)
+    expected = 2 * np.interp(grid, time, response)
+    assert np.abs(positive - 1.5 - expected).max() < 0.2e-3
+    assert np.abs(negative - 1.5 + expected).max() < 0.2e-3
+    assert expected.max() - expected.min() > 0.5
+
+
+def test_far_end_level_before_the_bits_arrive(monkeypatch):
+    quiet_aggressors(monkeypatch)
+    victim = np.ones(30, dtype=np.uint8)
+    grid, positive, negative = lane.far_end_sources(victim, 2e-9, 4e-9, 1.59, -28.0)
+    level = transmitter.OPEN_CIRCUIT_SWING / 4
+    early = grid < 2e-9 + channel.LINE_DELAY
+    assert np.allclose(positive[early], 1.59 + level, atol=1e-4)
+    assert np.allclose(negative[early], 1.59 - level, atol=1e-4)
+
+
+def test_far_end_crosstalk_follows_fext(monkeypatch):
+    # victim held, aggressor 1 switching: the victim sees far-end crosstalk that grows by 6 dB
+    # from -28 to -22 dB, and it is the module's own crosstalk response
+    monkeypatch.setattr(transmitter, "PAD_CAPACITANCE", 0.0)
+    monkeypatch.setattr(lane, "line_bits", lambda line, count: line_bits("a1", count) if line == "a1"
+                        else np.zeros(count, dtype=np.uint8))
+    victim = np.zeros(40, dtype=np.uint8)
+    peaks = []
+    for fext_db in (-28.0, -22.0):
+        grid, positive, _ = lane.far_end_sources(victim, 1e-9, 5e-9, 0.0, fext_db)
+        peaks.append(np.abs(positive - positive[0]).max())
+    assert 1.9 < peaks[1] / peaks[0] < 2.1
+    time, response = module_response(line_bits("a1", 40), 1e-9, driven="a1")
+    grid, positive, _ = lane.far_end_sources(victim, 1e-9, 5e-9, 0.0, -28.0)
+    assert np.abs(positive - positive[0] - 2 * np.interp(grid, time, response)).max() < 0.2e-3
+
+
+def test_far_end_pad_capacitance_slows_the_edge(monkeypatch):
+    quiet_aggressors(monkeypatch)
+    victim = np.zeros(40, dtype=np.uint8)
+    victim[20:] = 1
+    slopes = []
+    for pad in (0.0, transmitter.PAD_CAPACITANCE):
+        monkeypatch.setattr(transmitter, "PAD_CAPACITANCE", pad)
+        grid, positive, _ = lane.far_end_sources(victim, 1e-9, 5e-9, 0.0, -28.0)
+        slopes.append(np.diff(positive).max())
+    assert slopes[1] < slopes[0]
+
+
+@pytest.mark.parametrize("victim", [np.zeros(0), np.array([0, 1, 2, 1])])
+def test_far_end_refuses_bad_bits(victim):
+    with pytest.raises(ValueError):
+        lane.far_end_sources(victim, 1e-9, 3e-9, 1.5, -28.0)
+
+
+def test_pwl_source_holds_both_ends():
+    lines = lane.pwl_source("bx", "x", np.array([0.0, 1e-9]), np.array([0.2, 0.7]))
+    assert lines[0] == "bx x 0 v = pwl(time,"
+    assert lines[1] == "+ -1.000000e+00, 0.2,"
+    assert lines[-2] == "+ 1.000000e+00, 0.7"
+    assert lines[-1] == "+ )"
