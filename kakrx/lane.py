@@ -183,7 +183,7 @@ def lane_deck(corner, title, codes, victim_bits, clock_phase, start, stop, probe
         "",
         "* Transmitter and channel, both aggressors switching, as the Thevenin source they present",
         "* at the victim's far end. The ladder needs steps under 1 ps for its 1 ns of delay, so it is",
-        "* solved from its own sections in far_end_sources; B sources of time set no breakpoints.",
+        "* solved from its own sections in far_end_sources. A B source of time sets no breakpoints.",
         *pwl_source("bfarp", "sfarp", grid, positive),
         *pwl_source("bfarn", "sfarn", grid, negative),
         f"rfarp sfarp fvp {transmitter.SOURCE_RESISTANCE:g}",
@@ -213,7 +213,7 @@ def lane_deck(corner, title, codes, victim_bits, clock_phase, start, stop, probe
         "option method=gear",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=7",
+        "option numdgt=12",
         "run",
         "let ivdd = -i(vvdd)",
         "let ivddl = -i(vvddl)",
@@ -304,15 +304,18 @@ def far_end_sources(victim, start, stop, common_mode, fext_db):
 
 
 def clock_source(corner, phase):
-    """Bench clock, trapezoids of CLOCK_EDGE behind 50 ohm, as B sources without breakpoints."""
+    """Bench clock, trapezoids of CLOCK_EDGE behind 50 ohm.
+
+    The clock keeps PULSE sources and their breakpoints. As B sources of time, the corners
+    of its edges made Newton fail with steps under a femtosecond, and the lane stopped with
+    'timestep too small'.
+    """
     high, low = CLOCK_COMMON_MODE * corner.vdd + CLOCK_AMPLITUDE, CLOCK_COMMON_MODE * corner.vdd - CLOCK_AMPLITUDE
     delay = (phase % CLOCK_PERIOD) + CLOCK_PERIOD
-    into = f"((time-{delay:.6g})-floor((time-{delay:.6g})/{CLOCK_PERIOD:g})*{CLOCK_PERIOD:g})"
-    shape = (f"(min(1,{into}/{CLOCK_EDGE:g})-max(0,min(1,({into}-{CLOCK_PERIOD / 2:g})/{CLOCK_EDGE:g})))")
-    swing = high - low
+    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
     return [
-        f"bclockp sckp 0 v = time < {delay:.6g} ? {low:.6g} : {low:.6g} + {swing:.6g} * {shape}",
-        f"bclockn sckn 0 v = time < {delay:.6g} ? {high:.6g} : {high:.6g} - {swing:.6g} * {shape}",
+        f"vclockp sckp 0 PULSE({low:g} {high:g} {delay:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:.6g} {CLOCK_PERIOD:g})",
+        f"vclockn sckn 0 PULSE({high:g} {low:g} {delay:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:.6g} {CLOCK_PERIOD:g})",
         "rclockp sckp clkinp 50",
         "rclockn sckn clkinn 50",
     ]
@@ -531,7 +534,7 @@ def front_end(corner, codes, common_mode):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=7",
+        "option numdgt=12",
         f"dc vdif {-LEVEL_SWEEP:g} {LEVEL_SWEEP:g} 1m",
         "let input = v(lp) - v(ln)",
         "let stage = v(xlevel.sp) - v(xlevel.sn)",
