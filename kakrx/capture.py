@@ -1,0 +1,387 @@
+"""Capture stage: the bench's stimulus, the word check, clock figures and the stage's power.
+
+The capture bench (benches/capture.sp) runs as a plain deck and this module is its post
+script. The lane calls capture_power_w to drive the capture cell with its own converter
+waveforms in a short deck and count the stage's supply power in its energy.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from kakrx import waveform
+from kakrx.prbs import prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+CLOCK_PERIOD = 800e-12
+GROUP = 8
+GROUPS_PER_WORD = 4
+WORD_PERIOD = GROUPS_PER_WORD * CLOCK_PERIOD
+
+# data and error patterns of the bench, one group of eight bits a clock
+DATA_PATTERN = (7, 0x7F)
+ERROR_PATTERN = (9, 0x0F5)
+
+# Bench timing. The CML clock rises at CLOCK_START + k * CLOCK_PERIOD, and bit i of group g
+# changes SKEW_EARLY or SKEW_LATE after it, alternating with g + i, so every bit meets both.
+CLOCK_START = 0.4e-9
+SKEW_EARLY = 150e-12
+SKEW_LATE = 260e-12
+CML_EDGE = 25e-12
+GROUP_COUNT = 76
+STOP = 59.6e-9
+COMPARE_START = 6e-9
+
+DATA_NAMES = [f"d{index}" for index in range(GROUP)] + ["err"]
+WORD_NAMES = [f"q{index}" for index in range(GROUP * GROUPS_PER_WORD)] + [f"e{index}" for index in range(GROUPS_PER_WORD)]
+CLOCK_NETS = ["v(xcapture.clock_shift)", "v(xcapture.clock_word)"]
+DATA_FILE = "capture.dat"
+MINIMUM_WORDS = 16
+
+
+class CaptureError(RuntimeError):
+    """A capture simulation or measurement could not be made."""
+
+
+# stimulus
+
+def bench_bits(count=GROUP_COUNT):
+    """Data bits (groups x 8, d0 earliest) and error bits (one a group) of the bench."""
+    data = prbs(DATA_PATTERN[0], count * GROUP, DATA_PATTERN[1]).reshape(count, GROUP)
+    error = prbs(ERROR_PATTERN[0], count, ERROR_PATTERN[1])
+    return data, error
+
+
+def skew(group, bit):
+    return SKEW_EARLY if (group + bit) % 2 == 0 else SKEW_LATE
+
+
+def bit_pwl(bits, bit):
+    """PWL points (0 or 1) of one line: each group's value from its own skew after the clock."""
+    points = [(0.0, 0)]
+    level = 0
+    for group, value in enumerate(bits):
+        if value == level:
+            continue
+        change = CLOCK_START + group * CLOCK_PERIOD + skew(group, bit)
+        points += [(change - CML_EDGE / 2, level), (change + CML_EDGE / 2, value)]
+        level = value
+    return " ".join(f"{time * 1e9:.4f}n {value}" for time, value in points)
+
+
+def stimulus_lines():
+    """Unit-level PWL sources of the bench's nine lines, as written into the deck."""
+    data, error = bench_bits()
+    lines = []
+    for bit, name in enumerate(DATA_NAMES):
+        bits = error if name == "err" else data[:, bit]
+        lines.append(f"vbit{name} bit{name} 0 pwl({bit_pwl(bits, bit)})")
+    return lines
+
+
+# measurement
+
+@dataclass
+class WordCheck:
+    words: int
+    errors: int
+    bit_errors: int
+    first_group: int
+
+
+def decide(values, threshold):
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("non-finite output sample")
+    return (values > threshold).astype(np.uint8)
+
+
+def check_words(received_words, data, error):
+    """Compare captured words with the sent groups at the one alignment that fits best.
+
+    received_words holds one row per word: q0..q31 then e0..e3. Word n must hold groups
+    g0 + 4n .. g0 + 4n + 3 in order, q0 = d0 of group g0 + 4n and e_j the error bit of
+    group g0 + 4n + j. Only g0 is searched, so a reordered bus never fits.
+    """
+    words = np.asarray(received_words)
+    if words.ndim != 2 or words.shape[1] != len(WORD_NAMES):
+        raise ValueError(f"received words must be rows of {len(WORD_NAMES)} bits")
+    count = len(words)
+    if count == 0:
+        raise ValueError("no words received")
+    data = np.asarray(data)
+    error = np.asarray(error)
+    if data.ndim != 2 or data.shape[1] != GROUP or len(error) != len(data):
+        raise ValueError("sent data must be groups of 8 bits with one error bit each")
+    span = GROUPS_PER_WORD * count
+    if span > len(data):
+        raise ValueError(f"{count} words need {span} groups, only {len(data)} were sent")
+
+    best = None
+    for first in range(len(data) - span + 1):
+        groups = data[first:first + span].reshape(count, GROUP * GROUPS_PER_WORD)
+        flags = error[first:first + span].reshape(count, GROUPS_PER_WORD)
+        expected = np.hstack([groups, flags])
+        wrong = expected != words
+        found = WordCheck(count, int(wrong.any(axis=1).sum()), int(wrong.sum()), first)
+        if best is None or found.bit_errors < best.bit_errors:
+            best = found
+    return best
+
+
+def sample_words(time, vectors, threshold, start):
+    """Outputs decided at each rising clk312 crossing after start, one row per word."""
+    edges = waveform.crossings(time, vectors["v(clk312)"], threshold, +1)
+    edges = edges[(edges > start) & (edges < time[-1] - CLOCK_PERIOD)]
+    if len(edges) < 2:
+        raise ValueError(f"clk312 has {len(edges)} rising edges after {start:g} s")
+    periods = np.diff(edges)
+    if np.any(np.abs(periods / WORD_PERIOD - 1) > 0.05):
+        raise ValueError(f"clk312 periods are {periods.min():.4g} to {periods.max():.4g} s, not {WORD_PERIOD:g} s")
+    columns = [decide(np.interp(edges, time, vectors[f"v({name})"]), threshold) for name in WORD_NAMES]
+    return edges, np.stack(columns, axis=1)
+
+
+def output_margins(time, vectors, threshold, edges):
+    """Shortest time from an output change to the next clk312 edge, and from an edge to the next change."""
+    setup, hold = np.inf, np.inf
+    for name in WORD_NAMES:
+        changes = waveform.crossings(time, vectors[f"v({name})"], threshold, 0)
+        for edge in edges:
+            before = changes[changes <= edge]
+            after = changes[changes > edge]
+            if len(before):
+                setup = min(setup, edge - before[-1])
+            if len(after):
+                hold = min(hold, after[0] - edge)
+    return setup, hold
+
+
+def input_skews(time, vectors, threshold, start):
+    """Earliest and latest data change after the latest rising clk1g25 crossing, at the ports."""
+    clock = waveform.crossings(time, vectors["v(clk1g25)"], threshold, +1)
+    found = []
+    for name in DATA_NAMES:
+        for change in waveform.crossings(time, vectors[f"v({name})"], threshold, 0):
+            if change < start:
+                continue
+            before = clock[clock <= change]
+            if len(before):
+                found.append(change - before[-1])
+    if not found:
+        raise ValueError("no data change after a clock edge")
+    return min(found), max(found)
+
+
+def clock_delay(time, vectors, threshold, start):
+    """Longest delay from a falling clk1g25 crossing to the next rising crossing at either flop clock net."""
+    falling = waveform.crossings(time, vectors["v(clk1g25)"], threshold, -1)
+    falling = falling[falling > start]
+    if not len(falling):
+        raise ValueError("clk1g25 has no falling edge in the window")
+    worst = 0.0
+    for net in CLOCK_NETS:
+        rising = waveform.crossings(time, vectors[net], threshold, +1)
+        for edge in falling[:-1]:
+            later = rising[rising > edge]
+            if not len(later):
+                raise ValueError(f"{net} has no rising edge after {edge:g} s")
+            worst = max(worst, later[0] - edge)
+    return worst
+
+
+def edge_figures(time, values, high, start, stop):
+    """Slowest 20-80 % rise and fall, lowest cycle maximum and highest cycle minimum of a clock."""
+    low_level, high_level = 0.2 * high, 0.8 * high
+    keep = (time >= start) & (time <= stop)
+    time, values = time[keep], values[keep]
+    rise = max(_transition(time, values, low_level, high_level, +1))
+    fall = max(_transition(time, values, high_level, low_level, -1))
+    middle = waveform.crossings(time, values, high / 2, +1)
+    if len(middle) < 3:
+        raise ValueError("clock has fewer than three cycles in the window")
+    tops, bottoms = [], []
+    for begin, end in zip(middle[:-1], middle[1:]):
+        cycle = (time >= begin) & (time < end)
+        tops.append(values[cycle].max())
+        bottoms.append(values[cycle].min())
+    return rise, fall, min(tops), max(bottoms)
+
+
+def _transition(time, values, first, second, direction):
+    starts = waveform.crossings(time, values, first, direction)
+    ends = waveform.crossings(time, values, second, direction)
+    found = []
+    for begin in starts:
+        later = ends[ends > begin]
+        if len(later):
+            found.append(later[0] - begin)
+    if not found:
+        raise ValueError("no complete clock edge")
+    return found
+
+
+def average_power(time, current, supply, start, stop):
+    """Supply power averaged over [start, stop], integrated over the uneven time steps."""
+    if stop <= start:
+        raise ValueError("empty averaging window")
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 2:
+        raise ValueError("fewer than two samples in the averaging window")
+    return supply * np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+
+
+ELAPSED_LINE = re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)")
+
+
+def elapsed_seconds(log_text):
+    """ngspice's own run time from 'rusage all'. It is wall time, and the run has one thread."""
+    found = ELAPSED_LINE.findall(log_text)
+    if not found:
+        raise ValueError("the run log holds no elapsed time")
+    return float(found[-1])
+
+
+def bench_figures(folder, vddl):
+    """Every figure of the capture bench from the files its deck wrote in folder."""
+    names = ["v(clk1g25)", "v(clk312)", "ivddl"] + CLOCK_NETS
+    names += [f"v({name})" for name in DATA_NAMES + WORD_NAMES]
+    time, vectors = waveform.read_wrdata(Path(folder) / DATA_FILE, names)
+    threshold = vddl / 2
+    if time[-1] < STOP * 0.99:
+        raise ValueError(f"the run stopped at {time[-1]:g} s, before {STOP:g} s")
+
+    edges, words = sample_words(time, vectors, threshold, COMPARE_START)
+    data, error = bench_bits()
+    check = check_words(words, data, error)
+    setup, hold = output_margins(time, vectors, threshold, edges)
+    early, late = input_skews(time, vectors, threshold, COMPARE_START)
+
+    figures = {
+        "errors": check.errors, "words": check.words, "bit_errors": check.bit_errors,
+        "first_group": check.first_group,
+        "skew_early_ps": round(early * 1e12, 1), "skew_late_ps": round(late * 1e12, 1),
+        "output_setup_ps": round(setup * 1e12, 1), "output_hold_ps": round(hold * 1e12, 1),
+    }
+    rise, fall, top, bottom = edge_figures(time, vectors["v(clk1g25)"], vddl, COMPARE_START, edges[-1])
+    figures |= {"input_rise_ps": round(rise * 1e12, 1), "input_fall_ps": round(fall * 1e12, 1),
+                "input_high_v": round(top, 4), "input_low_v": round(bottom, 4)}
+    worst = [edge_figures(time, vectors[net], vddl, COMPARE_START, edges[-1]) for net in CLOCK_NETS]
+    figures |= {"clock_rise_ps": round(max(item[0] for item in worst) * 1e12, 1),
+                "clock_fall_ps": round(max(item[1] for item in worst) * 1e12, 1),
+                "clock_high_v": round(min(item[2] for item in worst), 4),
+                "clock_low_v": round(max(item[3] for item in worst), 4)}
+    figures["clock_delay_ps"] = round(clock_delay(time, vectors, threshold, COMPARE_START) * 1e12, 1)
+    power = average_power(time, vectors["ivddl"], vddl, edges[0], edges[-1])
+    figures["power_uw"] = round(power * 1e6, 1)
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    vddl = os.environ.get("SIGNOFF_VDDL")
+    if not folder or not vddl:
+        raise CaptureError("SIGNOFF_DIR or SIGNOFF_VDDL is not set")
+    figures = bench_figures(folder, float(vddl))
+    figures["elapsed_s"] = elapsed_seconds((Path(folder) / "run.log").read_text())
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
+# the stage's power for the lane
+
+SPICE_FAILURES = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                            r"singular matrix|no such vector|unable to open")
+OUTPUT_LOAD = 13e-15
+CLOCK312_LOAD = 125e-15
+POWER_WORDS = 2
+POWER_SETTLE = 2 * CLOCK_PERIOD
+
+
+def capture_ports():
+    return (DATA_NAMES + ["clk1g25"] + WORD_NAMES + ["clk312", "vdd", "vddl", "0"])
+
+
+def power_deck(corner_header, netlist, time, outputs, words=POWER_WORDS):
+    """A deck of the capture cell driven by recorded converter outputs over the last words."""
+    missing = [name for name in DATA_NAMES + ["clk1g25"] if name not in outputs]
+    if missing:
+        raise ValueError(f"no waveform for {', '.join(missing)}")
+    time = np.asarray(time, dtype=float)
+    length = POWER_SETTLE + words * WORD_PERIOD + CLOCK_PERIOD
+    if time[-1] - time[0] < length:
+        raise ValueError(f"the waveforms span {time[-1] - time[0]:g} s, less than {length:g} s")
+    start = time[-1] - length
+    keep = time >= start
+    lines = [
+        "* kakrx capture stage power",
+        f'.include "{corner_header}"',
+        f'.include "{netlist}"',
+        f'.include "{STDCELLS}"',
+        "vvddl vddl 0 {vddl}",
+        "vvdd vdd 0 {vdd}",
+    ]
+    for name in DATA_NAMES + ["clk1g25"]:
+        values = np.asarray(outputs[name], dtype=float)
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise ValueError(f"waveform {name} does not match the time axis")
+        points = " ".join(f"{t - start:.6e} {v:.5f}" for t, v in zip(time[keep], values[keep]))
+        lines.append(f"vsource{name} {name} 0 pwl({points})")
+    lines.append(f"xcapture {' '.join(capture_ports())} capture")
+    for name in WORD_NAMES:
+        lines.append(f"cload{name} {name} 0 {OUTPUT_LOAD:g}")
+    lines.append(f"cloadclk312 clk312 0 {CLOCK312_LOAD:g}")
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"tran 20p {length - CLOCK_PERIOD / 2:.6e}",
+        "let ivddl = -i(vvddl)",
+        "wrdata capture_power.dat v(clk1g25) ivddl",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def capture_power_w(corner_header, netlist, folder, time, outputs, vddl, words=POWER_WORDS):
+    """Average vddl power of the capture stage over whole clock cycles of the lane's own outputs.
+
+    outputs maps d0..d7, err and clk1g25 to voltage arrays on the time axis. The cell is
+    driven by ideal sources that replay them, so the converters' own supply is not counted
+    twice. Raises CaptureError when ngspice fails and ValueError for bad waveforms.
+    """
+    folder = Path(folder)
+    deck = folder / "capture_power.sp"
+    deck.write_text(power_deck(corner_header, netlist, time, outputs, words))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / "capture_power.log").write_text(done.stdout + done.stderr)
+    failure = SPICE_FAILURES.search(done.stdout + done.stderr)
+    if done.returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit {done.returncode}"
+        raise CaptureError(f"ngspice failed on {deck.name} ({reason})")
+    run_time, vectors = waveform.read_wrdata(folder / "capture_power.dat", ["v(clk1g25)", "ivddl"])
+    edges = waveform.crossings(run_time, vectors["v(clk1g25)"], vddl / 2, +1)
+    edges = edges[edges > POWER_SETTLE]
+    cycles = words * GROUPS_PER_WORD
+    if len(edges) < cycles + 1:
+        raise CaptureError(f"clk1g25 has {len(edges)} rising edges in the power run, {cycles + 1} needed")
+    return average_power(run_time, vectors["ivddl"], vddl, edges[0], edges[cycles])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (CaptureError, ValueError, FileNotFoundError) as error:
+        print(f"capture: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,237 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kakrx import capture
+
+ROOT = Path(__file__).resolve().parent.parent
+HIGH = 1.2
+THRESHOLD = 0.6
+STEP = 5e-12
+RAMP = 40e-12
+
+
+def sent_words(first, count):
+    data, error = capture.bench_bits()
+    rows = []
+    for word in range(count):
+        groups = range(first + 4 * word, first + 4 * word + 4)
+        rows.append(np.concatenate([data[group] for group in groups] + [error[list(groups)]]))
+    return np.array(rows, dtype=np.uint8)
+
+
+# word check
+
+def test_words_in_order_match_at_their_alignment():
+    found = capture.check_words(sent_words(5, 16), *capture.bench_bits())
+    assert (found.words, found.errors, found.bit_errors, found.first_group) == (16, 0, 0, 5)
+
+
+def test_one_wrong_bit_is_one_word_error():
+    words = sent_words(3, 16)
+    words[7, 12] ^= 1
+    found = capture.check_words(words, *capture.bench_bits())
+    assert (found.errors, found.bit_errors, found.first_group) == (1, 1, 3)
+
+
+def test_reversed_bit_order_fails():
+    words = sent_words(5, 16)
+    words[:, :32] = words[:, 31::-1]
+    assert capture.check_words(words, *capture.bench_bits()).errors >= 15
+
+
+def test_reversed_group_order_fails():
+    words = sent_words(5, 16)
+    words[:, :32] = words[:, :32].reshape(16, 4, 8)[:, ::-1, :].reshape(16, 32)
+    assert capture.check_words(words, *capture.bench_bits()).errors >= 15
+
+
+def test_reversed_error_bits_fail():
+    words = sent_words(5, 16)
+    words[:, 32:] = words[:, 35:31:-1]
+    assert capture.check_words(words, *capture.bench_bits()).errors > 0
+
+
+def test_garbled_words_raise():
+    with pytest.raises(ValueError):
+        capture.check_words(np.zeros((16, 35), dtype=np.uint8), *capture.bench_bits())
+    with pytest.raises(ValueError):
+        capture.check_words(np.zeros((0, 36), dtype=np.uint8), *capture.bench_bits())
+    with pytest.raises(ValueError):
+        capture.check_words(np.zeros((40, 36), dtype=np.uint8), *capture.bench_bits())
+
+
+# waveform measurements
+
+def trace(time, changes, levels, initial=0.0, ramp=RAMP):
+    points_t, points_v, level = [time[0]], [initial], initial
+    for change, new in zip(changes, levels):
+        if new == level:
+            continue
+        points_t += [change - ramp / 2, change + ramp / 2]
+        points_v += [level, new]
+        level = new
+    points_t.append(time[-1])
+    points_v.append(level)
+    return np.interp(time, points_t, points_v)
+
+
+def word_waveforms(first, count, shift=0.0):
+    """clk312 rising at 1.2 ns + n word periods, outputs changing 1.6 ns before each edge plus shift."""
+    time = np.arange(0.0, 1.2e-9 + (count - 1) * capture.WORD_PERIOD + 1e-9, STEP)
+    edges = 1.2e-9 + capture.WORD_PERIOD * np.arange(count)
+    clock_changes = np.sort(np.concatenate([edges, edges + capture.WORD_PERIOD / 2]))
+    clock_levels = np.resize([HIGH, 0.0], len(clock_changes))
+    vectors = {"v(clk312)": trace(time, clock_changes, clock_levels)}
+    words = sent_words(first, count)
+    updates = edges[:count] - capture.WORD_PERIOD / 2 + shift
+    for column, name in enumerate(capture.WORD_NAMES):
+        vectors[f"v({name})"] = trace(time, updates, HIGH * words[:, column])
+    return time, vectors, edges
+
+
+def test_sampled_words_and_margins():
+    time, vectors, edges = word_waveforms(9, 4, shift=200e-12)
+    found_edges, words = capture.sample_words(time, vectors, THRESHOLD, 0.5e-9)
+    assert np.allclose(found_edges, edges, atol=1e-12)
+    assert capture.check_words(words, *capture.bench_bits()).first_group == 9
+    setup, hold = capture.output_margins(time, vectors, THRESHOLD, found_edges)
+    assert setup == pytest.approx(1.4e-9, abs=5e-12)
+    assert hold == pytest.approx(1.8e-9, abs=5e-12)
+    late_time, late_vectors, _ = word_waveforms(9, 4, shift=-300e-12)
+    assert capture.output_margins(late_time, late_vectors, THRESHOLD, found_edges)[0] == pytest.approx(1.9e-9, abs=5e-12)
+
+
+def test_a_wrong_clock_period_raises():
+    time, vectors, _ = word_waveforms(9, 4)
+    vectors["v(clk312)"] = trace(time, np.arange(1, 40) * 0.8e-9, np.resize([HIGH, 0.0], 39))
+    with pytest.raises(ValueError):
+        capture.sample_words(time, vectors, THRESHOLD, 0.5e-9)
+
+
+def test_input_skews_in_both_orders():
+    time = np.arange(0.0, 6e-9, STEP)
+    clock = trace(time, np.arange(1, 14) * 0.4e-9, np.resize([HIGH, 0.0], 13))
+    vectors = {"v(clk1g25)": clock}
+    for index, name in enumerate(capture.DATA_NAMES):
+        delay = 150e-12 if index == 2 else 260e-12 if index == 6 else 200e-12
+        vectors[f"v({name})"] = trace(time, 0.4e-9 + 0.8e-9 * np.arange(1, 6) + delay, np.resize([HIGH, 0.0], 5))
+    early, late = capture.input_skews(time, vectors, THRESHOLD, 0.0)
+    assert (early, late) == (pytest.approx(150e-12, abs=2e-12), pytest.approx(260e-12, abs=2e-12))
+    vectors["v(d2)"], vectors["v(d6)"] = vectors["v(d6)"], vectors["v(d2)"]
+    assert capture.input_skews(time, vectors, THRESHOLD, 0.0) == (pytest.approx(early), pytest.approx(late))
+
+
+def test_edge_figures_known_clock():
+    time = np.arange(0.0, 8e-9, 1e-12)
+    changes = np.arange(1, 19) * 0.4e-9
+    clock = trace(time, changes, np.resize([1.1, 0.05], 18), initial=0.05, ramp=100e-12)
+    rise, fall, top, bottom = capture.edge_figures(time, clock, HIGH, 0.0, 8e-9)
+    # 20-80 % of 1.2 V on a 100 ps ramp from 0.05 to 1.1 V
+    assert rise == pytest.approx(0.72 / 1.05 * 100e-12, rel=0.02)
+    assert fall == pytest.approx(rise, rel=0.02)
+    assert (top, bottom) == (pytest.approx(1.1), pytest.approx(0.05))
+
+
+def test_a_clock_that_never_reaches_80_percent_raises():
+    time = np.arange(0.0, 8e-9, 1e-12)
+    clock = trace(time, np.arange(1, 19) * 0.4e-9, np.resize([0.9, 0.0], 18))
+    with pytest.raises(ValueError):
+        capture.edge_figures(time, clock, HIGH, 0.0, 8e-9)
+
+
+def test_average_power_weights_uneven_steps():
+    time = np.concatenate([np.linspace(0, 1e-9, 1001), np.linspace(1.01e-9, 2e-9, 3)])
+    current = np.where(time < 1e-9, 1e-3, 3e-3)
+    power = capture.average_power(time, current, HIGH, 0.0, 2e-9)
+    assert power == pytest.approx(HIGH * 2e-3, rel=0.01)
+    with pytest.raises(ValueError):
+        capture.average_power(time, current, HIGH, 1e-9, 1e-9)
+
+
+def test_elapsed_seconds():
+    assert capture.elapsed_seconds("x\nTotal elapsed time (seconds) = 123.4 \n") == 123.4
+    with pytest.raises(ValueError):
+        capture.elapsed_seconds("simulation ended")
+
+
+def test_clock_delay_is_the_slower_net():
+    time = np.arange(0.0, 6e-9, 1e-12)
+    changes = np.arange(1, 14) * 0.4e-9
+    vectors = {"v(clk1g25)": trace(time, changes, np.resize([HIGH, 0.0], 13))}
+    inverted = HIGH - trace(time, changes, np.resize([HIGH, 0.0], 13))
+    vectors[capture.CLOCK_NETS[0]] = np.interp(time - 150e-12, time, inverted)
+    vectors[capture.CLOCK_NETS[1]] = np.interp(time - 250e-12, time, inverted)
+    assert capture.clock_delay(time, vectors, THRESHOLD, 0.5e-9) == pytest.approx(250e-12, abs=2e-12)
+    vectors[capture.CLOCK_NETS[0]], vectors[capture.CLOCK_NETS[1]] = vectors[capture.CLOCK_NETS[1]], vectors[capture.CLOCK_NETS[0]]
+    assert capture.clock_delay(time, vectors, THRESHOLD, 0.5e-9) == pytest.approx(250e-12, abs=2e-12)
+
+
+def test_missing_or_incomplete_bench_data_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        capture.bench_figures(tmp_path, HIGH)
+    (tmp_path / capture.DATA_FILE).write_text("time v(clk1g25)\n0 0\n1e-9 1.2\n")
+    with pytest.raises(ValueError):
+        capture.bench_figures(tmp_path, HIGH)
+
+
+# deck
+
+def test_deck_holds_the_generated_stimulus():
+    deck = (ROOT / "benches" / "capture.sp").read_text().splitlines()
+    for line in capture.stimulus_lines():
+        assert line in deck
+
+
+def test_power_deck_needs_every_waveform():
+    time = np.arange(0.0, 10e-9, 10e-12)
+    outputs = {name: np.zeros_like(time) for name in capture.DATA_NAMES + ["clk1g25"]}
+    text = capture.power_deck("header.spice", "cells.spice", time, outputs)
+    assert "xcapture d0 d1 d2 d3 d4 d5 d6 d7 err clk1g25 q0" in text
+    assert text.count("pwl(") == 10
+    del outputs["err"]
+    with pytest.raises(ValueError):
+        capture.power_deck("header.spice", "cells.spice", time, outputs)
+
+
+def test_power_deck_needs_enough_time():
+    time = np.arange(0.0, 3e-9, 10e-12)
+    outputs = {name: np.zeros_like(time) for name in capture.DATA_NAMES + ["clk1g25"]}
+    with pytest.raises(ValueError):
+        capture.power_deck("header.spice", "cells.spice", time, outputs)
+
+
+class FakeRun:
+    def __init__(self, text, folder=None, current=None):
+        self.text, self.folder, self.current = text, folder, current
+
+    def __call__(self, command, cwd, capture_output, text):
+        if self.current is not None:
+            time = np.arange(0.0, 9e-9, 2e-12)
+            clock = np.where((time % 0.8e-9) < 0.4e-9, HIGH, 0.0)
+            rows = "\n".join(f"{t:.6e} {c:.3f} {self.current(t):.6e}" for t, c in zip(time, clock))
+            (Path(cwd) / "capture_power.dat").write_text("time v(clk1g25) ivddl\n" + rows + "\n")
+
+        class Done:
+            returncode = 0
+            stdout = self.text
+            stderr = ""
+        return Done()
+
+
+def lane_outputs():
+    time = np.arange(0.0, 12e-9, 10e-12)
+    return time, {name: np.zeros_like(time) for name in capture.DATA_NAMES + ["clk1g25"]}
+
+
+def test_capture_power_known_current(tmp_path, monkeypatch):
+    monkeypatch.setattr(capture.subprocess, "run", FakeRun("done", current=lambda t: 2e-3 + 1e-3 * (t % 0.8e-9 < 0.4e-9)))
+    power = capture.capture_power_w("header.spice", "cells.spice", tmp_path, *lane_outputs(), vddl=HIGH)
+    assert power == pytest.approx(HIGH * 2.5e-3, rel=0.01)
+
+
+def test_capture_power_fails_with_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setattr(capture.subprocess, "run", FakeRun("Error: unknown subckt capture"))
+    with pytest.raises(capture.CaptureError):
+        capture.capture_power_w("header.spice", "cells.spice", tmp_path, *lane_outputs(), vddl=HIGH)
