@@ -15,7 +15,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from kakrx import channel, measure, sampling, transmitter, waveform
+from kakrx import capture, channel, measure, sampling, transmitter, waveform
 from kakrx.prbs import line_bits
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -661,9 +661,15 @@ def analyse(corner, prep, codes, front):
     _, values, index = even_samples(time, data, SETTLE, prep, front.latch_instant)
     keep = (index >= 0) & (index < LANE_BITS)
     eye = measure.eye_height(values[keep], victim[index[keep]])
-    _, error_values, error_index = even_samples(time, data, SETTLE, prep, front.error_instant)
+    error_edges, error_values, error_index = even_samples(time, data, SETTLE, prep, front.error_instant)
     expected_error = (error_values[(error_index >= 0) & (error_index < LANE_BITS)] > front.threshold).astype(np.uint8)
     placement = sampling.place_error_samples(bits["err"], expected_error, 3)
+
+    # the error slicer's own decision on every even bit, read from its second latch
+    inside = error_edges - front.error_instant + ERROR_READ < time[-1]
+    decided = measure.sample(time, differential(data, node("xep"), node("xen")),
+                             error_edges[inside] - front.error_instant + ERROR_READ) > 0
+    boundary = sampling.decision_boundary(error_values[inside], decided)
 
     margins = window_margins(time, data, SETTLE)
     clock = measure.clock_edge(time, data["v(clk1g25)"], corner.vddl, SETTLE)
@@ -675,6 +681,8 @@ def analyse(corner, prep, codes, front):
         "error_bit_errors": placement.mismatches, "error_bits_compared": placement.compared,
         "rotation": comparison.rotation, "error_position": placement.offset, "error_shift": placement.shift,
         "eye_schematic_mv": round(eye * 1e3, 2),
+        "error_highest_zero_mv": round(boundary.highest_zero * 1e3, 1),
+        "error_lowest_one_mv": round(boundary.lowest_one * 1e3, 1),
     }
     for name, margin in margins.items():
         figures[f"setup_{name}_ps"] = round(margin.setup * 1e12, 1)
@@ -683,10 +691,28 @@ def analyse(corner, prep, codes, front):
     figures["skew_late_ps"] = round(late * 1e12, 1)
     figures["clock_rise_ps"] = round(clock.rise * 1e12, 1)
     figures["clock_high_v"] = round(clock.high, 3)
-    # The specification's energy counts the capture stage, which is not built, so the lane
-    # prints the analog share under its own name and the row stays open.
+    capture_power = capture_stage_power(corner, time, outputs | {"clk1g25": data["v(clk1g25)"]})
     figures["energy_analog_pj"] = round(measure.energy_pj(power, BIT_RATE), 3)
+    figures["energy_capture_pj"] = round(measure.energy_pj(capture_power, BIT_RATE), 3)
+    figures["energy_pj"] = round(measure.energy_pj(power + capture_power, BIT_RATE), 3)
     return figures
+
+
+def capture_stage_power(corner, time, outputs):
+    """vddl power of the capture stage driven by this run's own converter outputs.
+
+    The signoff netlist carries the capture cell once the configuration lists it; until then
+    the cell's schematic is included directly.
+    """
+    netlist = corner.netlist
+    if not re.search(r"(?im)^\.subckt\s+capture\s", corner.netlist.read_text()):
+        netlist = ROOT / "cells" / "capture.spice"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        return capture.capture_power_w(corner.header, netlist, corner.folder, time, outputs, corner.vddl)
+    finally:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        CPU["capture_power"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def main():
@@ -716,6 +742,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, ValueError, FileNotFoundError) as error:
+    except (LaneError, capture.CaptureError, ValueError, FileNotFoundError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

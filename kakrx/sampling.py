@@ -245,3 +245,24 @@ def threshold(stimulus, response):
     if len(found) != 1:
         raise ValueError(f"the stage output passes zero {len(found)} times along the sweep, not once")
     return float(found[0])
+
+
+class Boundary(NamedTuple):
+    highest_zero: float
+    lowest_one: float
+
+
+def decision_boundary(values, decisions):
+    """Highest input a slicer decided 0 and lowest it decided 1.
+
+    When the first lies below the second, the slicer's threshold lies between them; when it
+    does not, no single threshold explains its decisions. Raises ValueError for a missing or
+    garbled input, or when either decision never occurs.
+    """
+    values = measure._samples(values, "values")
+    decisions = measure._bits(decisions, "decisions")
+    if values.shape != decisions.shape:
+        raise ValueError("values and decisions differ in length")
+    if not np.any(decisions == 0) or not np.any(decisions == 1):
+        raise ValueError("the slicer decided only one way")
+    return Boundary(float(values[decisions == 0].max()), float(values[decisions == 1].min()))

@@ -1,7 +1,14 @@
 import numpy as np
 import pytest
 
-from kakrx.sampling import latch_offsets, place_error_samples, sampling_instant, threshold, word_samples
+from kakrx.sampling import (
+    decision_boundary,
+    latch_offsets,
+    place_error_samples,
+    sampling_instant,
+    threshold,
+    word_samples,
+)
 
 WORD = 800e-12
 FIRST_EDGE = 100e-12
@@ -351,3 +358,29 @@ def test_threshold_inverted_stage_still_one_crossing():
 def test_threshold_missing_or_garbled(stimulus, response):
     with pytest.raises((ValueError, TypeError)):
         threshold(stimulus, response)
+
+
+# decision boundary
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_decision_boundary_known_answer(order):
+    values = np.array([-0.2, 0.1, 0.125, 0.132, 0.2, 0.25])[::order]
+    decisions = (values > 0.128).astype(int)
+    assert decision_boundary(values, decisions) == (0.125, 0.132)
+
+
+def test_decision_boundary_overlap_shows():
+    found = decision_boundary([0.1, 0.15, 0.12, 0.2], [0, 0, 1, 1])
+    assert found.highest_zero > found.lowest_one
+
+
+@pytest.mark.parametrize("values, decisions", [
+    ([0.1, 0.2], [1, 1]),
+    ([0.1, 0.2], [0, 0]),
+    ([0.1, 0.2, 0.3], [0, 1]),
+    ([0.1, np.nan], [0, 1]),
+    ([0.1, 0.2], [0, 2]),
+])
+def test_decision_boundary_garbled(values, decisions):
+    with pytest.raises(ValueError):
+        decision_boundary(values, decisions)
