@@ -62,6 +62,11 @@ LEVEL_SWEEP = 0.4
 # the termination's centre tap sits at this share of vdd; the transmitter is DC-coupled there
 CENTRE_TAP = 0.636
 
+# Capture stage power: the replayed inputs stay within REPLAY_TOLERANCE of the lane's converter
+# outputs, and one word (four clk1g25 cycles) is averaged, because two took 240 CPU s at typical.
+REPLAY_TOLERANCE = 10e-3
+CAPTURE_WORDS = 1
+
 # bench clock: 5 GHz, 25 ps edges, behind 50 ohm a side
 CLOCK_EDGE = 25e-12
 CLOCK_COMMON_MODE = 0.84
@@ -707,9 +712,15 @@ def capture_stage_power(corner, time, outputs):
     netlist = corner.netlist
     if not re.search(r"(?im)^\.subckt\s+capture\s", corner.netlist.read_text()):
         netlist = ROOT / "cells" / "capture.spice"
+
+    # Each replayed sample is a PWL breakpoint, so the outputs are thinned to the samples
+    # that keep every one within REPLAY_TOLERANCE of the run before they go to the deck.
+    kept = waveform.simplify(time, list(outputs.values()), REPLAY_TOLERANCE)
+    outputs = {name: np.asarray(values)[kept] for name, values in outputs.items()}
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        return capture.capture_power_w(corner.header, netlist, corner.folder, time, outputs, corner.vddl)
+        return capture.capture_power_w(corner.header, netlist, corner.folder, time[kept], outputs, corner.vddl,
+                                       words=CAPTURE_WORDS)
     finally:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         CPU["capture_power"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)

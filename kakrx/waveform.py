@@ -196,3 +196,43 @@ def crossings(t, v, level, direction):
     times[adjacent] = t[low] + fraction * (t[high] - t[low])
     times[~adjacent] = t[before[~adjacent] + 1]
     return times
+
+
+def simplify(t, curves, tolerance):
+    """Indices of samples that keep every curve within tolerance of its straight-line replay.
+
+    The first and last samples are always kept. Each curve is reduced on its own by
+    Douglas-Peucker (the sample farthest from the chord is kept, and the two halves are
+    split again until every sample lies within tolerance of its chord), and the union of
+    the kept samples serves all curves, so one time axis can replay them all as PWL sources.
+    """
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or len(t) < 2:
+        raise ValueError("need a one-dimensional time axis of at least two samples")
+    if not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise ValueError("t is not finite and strictly increasing")
+    if not (np.isfinite(tolerance) and tolerance > 0):
+        raise ValueError(f"tolerance {tolerance!r} is not a positive number")
+    if not curves:
+        raise ValueError("no curves given")
+
+    keep = np.zeros(len(t), dtype=bool)
+    keep[[0, -1]] = True
+    for values in curves:
+        values = np.asarray(values, dtype=float)
+        if values.shape != t.shape or not np.all(np.isfinite(values)):
+            raise ValueError("a curve is not finite or not as long as t")
+        spans = [(0, len(t) - 1)]
+        while spans:
+            first, last = spans.pop()
+            if last - first < 2:
+                continue
+            inner = np.arange(first + 1, last)
+            slope = (values[last] - values[first]) / (t[last] - t[first])
+            error = np.abs(values[inner] - (values[first] + slope * (t[inner] - t[first])))
+            worst = int(np.argmax(error))
+            if error[worst] > tolerance:
+                middle = int(inner[worst])
+                keep[middle] = True
+                spans += [(first, middle), (middle, last)]
+    return np.flatnonzero(keep)

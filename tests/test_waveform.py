@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kakrx.waveform import crossings, read_wrdata
+from kakrx.waveform import crossings, read_wrdata, simplify
 
 # Files written by tests/cases/make_wrdata.sh: 1 kohm and 100 fF (tau 100 ps) driven by
 # a 1 V pulse with 10 ps edges, rising from 0.1 ns and falling from 1.11 ns.
@@ -261,3 +261,45 @@ def test_crossings_bad_direction(direction):
 def test_crossings_bad_record(t, v):
     with pytest.raises(ValueError):
         crossings(t, v, 0.5, 0)
+
+
+# simplify
+
+def replay_error(t, values, kept):
+    return np.abs(np.interp(t, t[kept], values[kept]) - values).max()
+
+
+def test_simplify_keeps_within_tolerance():
+    t = np.linspace(0.0, 8e-9, 4001)
+    clock = 0.6 + 0.6 * np.tanh(np.sin(2 * np.pi * t / 800e-12) * 8)
+    data = np.where((t > 2e-9) & (t < 5e-9), 1.2, 0.0)
+    data = np.convolve(data, np.ones(21) / 21, mode="same")
+    kept = simplify(t, [clock, data], 2e-3)
+    assert kept[0] == 0 and kept[-1] == len(t) - 1
+    assert replay_error(t, clock, kept) <= 2e-3
+    assert replay_error(t, data, kept) <= 2e-3
+    assert len(kept) < len(t) / 4
+
+
+def test_simplify_straight_lines_need_two_points():
+    t = np.linspace(0.0, 1.0, 101)
+    assert list(simplify(t, [3 * t - 1, np.full(101, 0.5)], 1e-6)) == [0, 100]
+
+
+def test_simplify_tolerance_matters():
+    t = np.linspace(0.0, 1.0, 1001)
+    curve = np.sin(2 * np.pi * t)
+    assert len(simplify(t, [curve], 1e-4)) > 2 * len(simplify(t, [curve], 1e-2))
+
+
+@pytest.mark.parametrize("t, curves, tolerance", [
+    (np.linspace(0, 1, 11), [np.zeros(10)], 1e-3),
+    (np.linspace(0, 1, 11), [np.full(11, np.nan)], 1e-3),
+    (np.linspace(1, 0, 11), [np.zeros(11)], 1e-3),
+    (np.linspace(0, 1, 11), [], 1e-3),
+    (np.linspace(0, 1, 11), [np.zeros(11)], 0.0),
+    (np.array([0.0]), [np.zeros(1)], 1e-3),
+])
+def test_simplify_garbled(t, curves, tolerance):
+    with pytest.raises(ValueError):
+        simplify(t, curves, tolerance)
