@@ -66,6 +66,7 @@ CENTRE_TAP = 0.636
 # outputs, and one word (four clk1g25 cycles) is averaged, because two took 240 CPU s at typical.
 REPLAY_TOLERANCE = 10e-3
 CAPTURE_WORDS = 1
+CAPTURE_TAIL = 0.6e-9
 
 # bench clock: 5 GHz, 25 ps edges, behind 50 ohm a side
 CLOCK_EDGE = 25e-12
@@ -712,6 +713,17 @@ def capture_stage_power(corner, time, outputs):
     netlist = corner.netlist
     if not re.search(r"(?im)^\.subckt\s+capture\s", corner.netlist.read_text()):
         netlist = ROOT / "cells" / "capture.spice"
+
+    # The power deck counts clk1g25 cycles from a fixed time before the end of the replay, so
+    # the replay ends CAPTURE_TAIL after a rising edge, which keeps a whole number of cycles
+    # inside its window at any clock phase.
+    edges = waveform.crossings(time, outputs["clk1g25"], corner.vddl / 2, +1)
+    edges = edges[edges + CAPTURE_TAIL <= time[-1]]
+    if len(edges) == 0:
+        raise LaneError("clk1g25 has no rising edge early enough for the capture power run")
+    inside = time <= edges[-1] + CAPTURE_TAIL
+    time = time[inside]
+    outputs = {name: np.asarray(values)[inside] for name, values in outputs.items()}
 
     # Each replayed sample is a PWL breakpoint, so the outputs are thinned to the samples
     # that keep every one within REPLAY_TOLERANCE of the run before they go to the deck.
