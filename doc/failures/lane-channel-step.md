@@ -5,3 +5,5 @@ The lane deck carried the channel's RLGC ladder (100 sections of 10 ps a line) a
 The channel and the bench transmitter are linear, so the lane script now solves them in the frequency domain from the ladder's own cascaded sections (the channel module's ABCD matrices), with the transmitter's 50 ohm sources and pad capacitance at the near ends and 50 ohm at every far end. Twice the matched far-end voltage of the victim drives the pads behind 50 ohm. This leaves out only the receiver's reflection coming back from the near end, which the line attenuates twice. Into the termination cell this source agrees with the whole ladder at 0.5 ps to 1.25 mV peak and 0.31 mV rms, over a 98 mV swing.
 
 The channel's 3600 equations also leave the lane deck, and the pads start at their DC level, where the ladder took several nanoseconds to charge its 20 pF a line through 50 ohm after the supply ramp.
+
+A whole lane run at typical (-28 dB) at half the new 5 ps step gave the same errors and comparisons, an eye of 302.1 mV against 303.3 mV, and latch-input samples within 0.77 mV (0.32 mV rms) over the 74 even bits judged. The half-step deck cost 387 CPU s.
