@@ -5,26 +5,25 @@
 + e0 e1 e2 e3 clk312 vdd vddl vss
 
 * clock driver, three inverting stages at a fanout near 4
-* The flops take the falling edge of clk1g25, about 400 ps after the rising edge from which
-* the data change (150 to 260 ps), so they sample near the middle of the data eye at every
-* corner. On the rising edge the driver's own delay (100 to 300 ps) would land in the data edges.
+* The chain takes the falling edge of clk1g25, 400 ps after the rising edge from which the
+* data change (150 to 260 ps), so it samples near the middle of the data eye at every corner.
+* On the rising edge the driver's own delay (150 to 300 ps) would land in the data edges.
 xdrive clock_drive_n clk1g25 vddl vss sg13g2_inv_2
 xdrive2 clock_drive clock_drive_n vddl vss sg13g2_inv_8
 xclockshift clock_shift clock_drive vddl vss sg13g2_inv_16
-xclockword clock_word clock_drive vddl vss sg13g2_inv_16
 
 * reset held off; the divider needs no reset
 xtie reset_off vddl vss sg13g2_tiehi
 
-* divide by 4: a two-bit Johnson counter, whose four states all lie on its cycle, so it
-* starts in any phase. The logic finds the word alignment from the data.
-xcount0 count0 clock_shift count1_n reset_off vddl vss sg13g2_dfrbpq_1
-xcount1 count1 count1_n clock_shift count0 reset_off vddl vss sg13g2_dfrbp_1
+* Divide by 4: a two-bit Johnson counter on the rising edge, whose four states all lie on
+* its cycle, so it starts in any phase. The logic finds the word alignment from the data.
+xcount0 count0 clock_drive count1_n reset_off vddl vss sg13g2_dfrbpq_1
+xcount1 count1 count1_n clock_drive count0 reset_off vddl vss sg13g2_dfrbp_1
 
-* word load in state 01, two clock periods before clk312 rises
-xload load_decode count0 count1 vddl vss sg13g2_nor2b_1
-xloadbuffer load load_decode vddl vss sg13g2_buf_16
-xclock312 clk312 count1 vddl vss sg13g2_buf_8
+* The word register loads when count1 rises, half a clock away from the chain's own edges,
+* and clk312 rises 1.6 ns later from the other output of the same flop.
+xclockword clock_word count1 vddl vss sg13g2_buf_16
+xclock312 clk312 count1_n vddl vss sg13g2_buf_8
 
 * shift chain: stage 1 holds the newest group, stage 4 the earliest
 xs1d0 stage1_d0 clock_shift d0 reset_off vddl vss sg13g2_dfrbpq_1
@@ -64,52 +63,50 @@ xs4d6 stage4_d6 clock_shift stage3_d6 reset_off vddl vss sg13g2_dfrbpq_1
 xs4d7 stage4_d7 clock_shift stage3_d7 reset_off vddl vss sg13g2_dfrbpq_1
 xs4err stage4_err clock_shift stage3_err reset_off vddl vss sg13g2_dfrbpq_1
 
-* word register: loads the chain once in four clocks and holds otherwise (SCE selects SCD)
-xwq0 q0 clock_word q0 reset_off stage4_d0 load vddl vss sg13g2_sdfrbpq_1
-xwq1 q1 clock_word q1 reset_off stage4_d1 load vddl vss sg13g2_sdfrbpq_1
-xwq2 q2 clock_word q2 reset_off stage4_d2 load vddl vss sg13g2_sdfrbpq_1
-xwq3 q3 clock_word q3 reset_off stage4_d3 load vddl vss sg13g2_sdfrbpq_1
-xwq4 q4 clock_word q4 reset_off stage4_d4 load vddl vss sg13g2_sdfrbpq_1
-xwq5 q5 clock_word q5 reset_off stage4_d5 load vddl vss sg13g2_sdfrbpq_1
-xwq6 q6 clock_word q6 reset_off stage4_d6 load vddl vss sg13g2_sdfrbpq_1
-xwq7 q7 clock_word q7 reset_off stage4_d7 load vddl vss sg13g2_sdfrbpq_1
-xwe0 e0 clock_word e0 reset_off stage4_err load vddl vss sg13g2_sdfrbpq_1
-xwq8 q8 clock_word q8 reset_off stage3_d0 load vddl vss sg13g2_sdfrbpq_1
-xwq9 q9 clock_word q9 reset_off stage3_d1 load vddl vss sg13g2_sdfrbpq_1
-xwq10 q10 clock_word q10 reset_off stage3_d2 load vddl vss sg13g2_sdfrbpq_1
-xwq11 q11 clock_word q11 reset_off stage3_d3 load vddl vss sg13g2_sdfrbpq_1
-xwq12 q12 clock_word q12 reset_off stage3_d4 load vddl vss sg13g2_sdfrbpq_1
-xwq13 q13 clock_word q13 reset_off stage3_d5 load vddl vss sg13g2_sdfrbpq_1
-xwq14 q14 clock_word q14 reset_off stage3_d6 load vddl vss sg13g2_sdfrbpq_1
-xwq15 q15 clock_word q15 reset_off stage3_d7 load vddl vss sg13g2_sdfrbpq_1
-xwe1 e1 clock_word e1 reset_off stage3_err load vddl vss sg13g2_sdfrbpq_1
-xwq16 q16 clock_word q16 reset_off stage2_d0 load vddl vss sg13g2_sdfrbpq_1
-xwq17 q17 clock_word q17 reset_off stage2_d1 load vddl vss sg13g2_sdfrbpq_1
-xwq18 q18 clock_word q18 reset_off stage2_d2 load vddl vss sg13g2_sdfrbpq_1
-xwq19 q19 clock_word q19 reset_off stage2_d3 load vddl vss sg13g2_sdfrbpq_1
-xwq20 q20 clock_word q20 reset_off stage2_d4 load vddl vss sg13g2_sdfrbpq_1
-xwq21 q21 clock_word q21 reset_off stage2_d5 load vddl vss sg13g2_sdfrbpq_1
-xwq22 q22 clock_word q22 reset_off stage2_d6 load vddl vss sg13g2_sdfrbpq_1
-xwq23 q23 clock_word q23 reset_off stage2_d7 load vddl vss sg13g2_sdfrbpq_1
-xwe2 e2 clock_word e2 reset_off stage2_err load vddl vss sg13g2_sdfrbpq_1
-xwq24 q24 clock_word q24 reset_off stage1_d0 load vddl vss sg13g2_sdfrbpq_1
-xwq25 q25 clock_word q25 reset_off stage1_d1 load vddl vss sg13g2_sdfrbpq_1
-xwq26 q26 clock_word q26 reset_off stage1_d2 load vddl vss sg13g2_sdfrbpq_1
-xwq27 q27 clock_word q27 reset_off stage1_d3 load vddl vss sg13g2_sdfrbpq_1
-xwq28 q28 clock_word q28 reset_off stage1_d4 load vddl vss sg13g2_sdfrbpq_1
-xwq29 q29 clock_word q29 reset_off stage1_d5 load vddl vss sg13g2_sdfrbpq_1
-xwq30 q30 clock_word q30 reset_off stage1_d6 load vddl vss sg13g2_sdfrbpq_1
-xwq31 q31 clock_word q31 reset_off stage1_d7 load vddl vss sg13g2_sdfrbpq_1
-xwe3 e3 clock_word e3 reset_off stage1_err load vddl vss sg13g2_sdfrbpq_1
+* word register
+xwq0 q0 clock_word stage4_d0 reset_off vddl vss sg13g2_dfrbpq_1
+xwq1 q1 clock_word stage4_d1 reset_off vddl vss sg13g2_dfrbpq_1
+xwq2 q2 clock_word stage4_d2 reset_off vddl vss sg13g2_dfrbpq_1
+xwq3 q3 clock_word stage4_d3 reset_off vddl vss sg13g2_dfrbpq_1
+xwq4 q4 clock_word stage4_d4 reset_off vddl vss sg13g2_dfrbpq_1
+xwq5 q5 clock_word stage4_d5 reset_off vddl vss sg13g2_dfrbpq_1
+xwq6 q6 clock_word stage4_d6 reset_off vddl vss sg13g2_dfrbpq_1
+xwq7 q7 clock_word stage4_d7 reset_off vddl vss sg13g2_dfrbpq_1
+xwe0 e0 clock_word stage4_err reset_off vddl vss sg13g2_dfrbpq_1
+xwq8 q8 clock_word stage3_d0 reset_off vddl vss sg13g2_dfrbpq_1
+xwq9 q9 clock_word stage3_d1 reset_off vddl vss sg13g2_dfrbpq_1
+xwq10 q10 clock_word stage3_d2 reset_off vddl vss sg13g2_dfrbpq_1
+xwq11 q11 clock_word stage3_d3 reset_off vddl vss sg13g2_dfrbpq_1
+xwq12 q12 clock_word stage3_d4 reset_off vddl vss sg13g2_dfrbpq_1
+xwq13 q13 clock_word stage3_d5 reset_off vddl vss sg13g2_dfrbpq_1
+xwq14 q14 clock_word stage3_d6 reset_off vddl vss sg13g2_dfrbpq_1
+xwq15 q15 clock_word stage3_d7 reset_off vddl vss sg13g2_dfrbpq_1
+xwe1 e1 clock_word stage3_err reset_off vddl vss sg13g2_dfrbpq_1
+xwq16 q16 clock_word stage2_d0 reset_off vddl vss sg13g2_dfrbpq_1
+xwq17 q17 clock_word stage2_d1 reset_off vddl vss sg13g2_dfrbpq_1
+xwq18 q18 clock_word stage2_d2 reset_off vddl vss sg13g2_dfrbpq_1
+xwq19 q19 clock_word stage2_d3 reset_off vddl vss sg13g2_dfrbpq_1
+xwq20 q20 clock_word stage2_d4 reset_off vddl vss sg13g2_dfrbpq_1
+xwq21 q21 clock_word stage2_d5 reset_off vddl vss sg13g2_dfrbpq_1
+xwq22 q22 clock_word stage2_d6 reset_off vddl vss sg13g2_dfrbpq_1
+xwq23 q23 clock_word stage2_d7 reset_off vddl vss sg13g2_dfrbpq_1
+xwe2 e2 clock_word stage2_err reset_off vddl vss sg13g2_dfrbpq_1
+xwq24 q24 clock_word stage1_d0 reset_off vddl vss sg13g2_dfrbpq_1
+xwq25 q25 clock_word stage1_d1 reset_off vddl vss sg13g2_dfrbpq_1
+xwq26 q26 clock_word stage1_d2 reset_off vddl vss sg13g2_dfrbpq_1
+xwq27 q27 clock_word stage1_d3 reset_off vddl vss sg13g2_dfrbpq_1
+xwq28 q28 clock_word stage1_d4 reset_off vddl vss sg13g2_dfrbpq_1
+xwq29 q29 clock_word stage1_d5 reset_off vddl vss sg13g2_dfrbpq_1
+xwq30 q30 clock_word stage1_d6 reset_off vddl vss sg13g2_dfrbpq_1
+xwq31 q31 clock_word stage1_d7 reset_off vddl vss sg13g2_dfrbpq_1
+xwe3 e3 clock_word stage1_err reset_off vddl vss sg13g2_dfrbpq_1
 
-* wire-load estimates: the clock nets reach 38 and 36 flops over about 65 by 65 um,
-* about 600 um of route each; the load net reaches 36 flops
+* wire-load estimates: the clock nets reach 36 flops each over about 60 by 60 um,
+* about 600 um of route each
 cwdriven clock_drive_n vss 5f
 cwdrive clock_drive vss 10f
 cwshift clock_shift vss 75f
 cwword clock_word vss 75f
-cwload load vss 75f
-cwdecode load_decode vss 3f
 cwcount0 count0 vss 3f
 cwcount1 count1 vss 5f
 cwcount1n count1_n vss 3f

@@ -42,6 +42,7 @@ COMPARE_START = 6e-9
 DATA_NAMES = [f"d{index}" for index in range(GROUP)] + ["err"]
 WORD_NAMES = [f"q{index}" for index in range(GROUP * GROUPS_PER_WORD)] + [f"e{index}" for index in range(GROUPS_PER_WORD)]
 CLOCK_NETS = ["v(xcapture.clock_shift)", "v(xcapture.clock_word)"]
+STAGE_NETS = [f"v(xcapture.stage{stage}_{bit})" for stage in range(1, 5) for bit in ("d0", "err")]
 DATA_FILE = "capture.dat"
 MINIMUM_WORDS = 16
 
@@ -149,11 +150,11 @@ def sample_words(time, vectors, threshold, start):
     return edges, np.stack(columns, axis=1)
 
 
-def output_margins(time, vectors, threshold, edges):
-    """Shortest time from an output change to the next clk312 edge, and from an edge to the next change."""
+def margins(time, vectors, names, threshold, edges):
+    """Shortest time from a change of any named vector to the next clock edge, and from an edge to the next change."""
     setup, hold = np.inf, np.inf
-    for name in WORD_NAMES:
-        changes = waveform.crossings(time, vectors[f"v({name})"], threshold, 0)
+    for name in names:
+        changes = waveform.crossings(time, vectors[name], threshold, 0)
         for edge in edges:
             before = changes[changes <= edge]
             after = changes[changes > edge]
@@ -181,19 +182,18 @@ def input_skews(time, vectors, threshold, start):
 
 
 def clock_delay(time, vectors, threshold, start):
-    """Longest delay from a falling clk1g25 crossing to the next rising crossing at either flop clock net."""
+    """Longest delay from a falling clk1g25 crossing to the next rising crossing of the chain's clock."""
     falling = waveform.crossings(time, vectors["v(clk1g25)"], threshold, -1)
     falling = falling[falling > start]
     if not len(falling):
         raise ValueError("clk1g25 has no falling edge in the window")
+    rising = waveform.crossings(time, vectors[CLOCK_NETS[0]], threshold, +1)
     worst = 0.0
-    for net in CLOCK_NETS:
-        rising = waveform.crossings(time, vectors[net], threshold, +1)
-        for edge in falling[:-1]:
-            later = rising[rising > edge]
-            if not len(later):
-                raise ValueError(f"{net} has no rising edge after {edge:g} s")
-            worst = max(worst, later[0] - edge)
+    for edge in falling[:-1]:
+        later = rising[rising > edge]
+        if not len(later):
+            raise ValueError(f"the chain's clock has no rising edge after {edge:g} s")
+        worst = max(worst, later[0] - edge)
     return worst
 
 
@@ -251,7 +251,7 @@ def elapsed_seconds(log_text):
 
 def bench_figures(folder, vddl):
     """Every figure of the capture bench from the files its deck wrote in folder."""
-    names = ["v(clk1g25)", "v(clk312)", "ivddl"] + CLOCK_NETS
+    names = ["v(clk1g25)", "v(clk312)", "ivddl"] + CLOCK_NETS + STAGE_NETS
     names += [f"v({name})" for name in DATA_NAMES + WORD_NAMES]
     time, vectors = waveform.read_wrdata(Path(folder) / DATA_FILE, names)
     threshold = vddl / 2
@@ -261,13 +261,21 @@ def bench_figures(folder, vddl):
     edges, words = sample_words(time, vectors, threshold, COMPARE_START)
     data, error = bench_bits()
     check = check_words(words, data, error)
-    setup, hold = output_margins(time, vectors, threshold, edges)
+    setup, hold = margins(time, vectors, [f"v({name})" for name in WORD_NAMES], threshold, edges)
+    chain_edges = waveform.crossings(time, vectors[CLOCK_NETS[0]], threshold, +1)
+    chain_edges = chain_edges[(chain_edges > COMPARE_START) & (chain_edges < edges[-1])]
+    chain_setup, chain_hold = margins(time, vectors, [f"v({name})" for name in DATA_NAMES], threshold, chain_edges)
+    word_edges = waveform.crossings(time, vectors[CLOCK_NETS[1]], threshold, +1)
+    word_edges = word_edges[(word_edges > COMPARE_START) & (word_edges < edges[-1])]
+    word_setup, word_hold = margins(time, vectors, STAGE_NETS, threshold, word_edges)
     early, late = input_skews(time, vectors, threshold, COMPARE_START)
 
     figures = {
         "errors": check.errors, "words": check.words, "bit_errors": check.bit_errors,
         "first_group": check.first_group,
         "skew_early_ps": round(early * 1e12, 1), "skew_late_ps": round(late * 1e12, 1),
+        "chain_setup_ps": round(chain_setup * 1e12, 1), "chain_hold_ps": round(chain_hold * 1e12, 1),
+        "word_setup_ps": round(word_setup * 1e12, 1), "word_hold_ps": round(word_hold * 1e12, 1),
         "output_setup_ps": round(setup * 1e12, 1), "output_hold_ps": round(hold * 1e12, 1),
     }
     rise, fall, top, bottom = edge_figures(time, vectors["v(clk1g25)"], vddl, COMPARE_START, edges[-1])

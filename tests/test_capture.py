@@ -96,11 +96,11 @@ def test_sampled_words_and_margins():
     found_edges, words = capture.sample_words(time, vectors, THRESHOLD, 0.5e-9)
     assert np.allclose(found_edges, edges, atol=1e-12)
     assert capture.check_words(words, *capture.bench_bits()).first_group == 9
-    setup, hold = capture.output_margins(time, vectors, THRESHOLD, found_edges)
+    setup, hold = capture.margins(time, vectors, [f"v({name})" for name in capture.WORD_NAMES], THRESHOLD, found_edges)
     assert setup == pytest.approx(1.4e-9, abs=5e-12)
     assert hold == pytest.approx(1.8e-9, abs=5e-12)
     late_time, late_vectors, _ = word_waveforms(9, 4, shift=-300e-12)
-    assert capture.output_margins(late_time, late_vectors, THRESHOLD, found_edges)[0] == pytest.approx(1.9e-9, abs=5e-12)
+    assert capture.margins(late_time, late_vectors, [f"v({name})" for name in capture.WORD_NAMES], THRESHOLD, found_edges)[0] == pytest.approx(1.9e-9, abs=5e-12)
 
 
 def test_a_wrong_clock_period_raises():
@@ -156,15 +156,14 @@ def test_elapsed_seconds():
         capture.elapsed_seconds("simulation ended")
 
 
-def test_clock_delay_is_the_slower_net():
+def test_clock_delay_from_the_falling_edge():
     time = np.arange(0.0, 6e-9, 1e-12)
     changes = np.arange(1, 14) * 0.4e-9
     vectors = {"v(clk1g25)": trace(time, changes, np.resize([HIGH, 0.0], 13))}
-    inverted = HIGH - trace(time, changes, np.resize([HIGH, 0.0], 13))
+    inverted = HIGH - vectors["v(clk1g25)"]
     vectors[capture.CLOCK_NETS[0]] = np.interp(time - 150e-12, time, inverted)
-    vectors[capture.CLOCK_NETS[1]] = np.interp(time - 250e-12, time, inverted)
-    assert capture.clock_delay(time, vectors, THRESHOLD, 0.5e-9) == pytest.approx(250e-12, abs=2e-12)
-    vectors[capture.CLOCK_NETS[0]], vectors[capture.CLOCK_NETS[1]] = vectors[capture.CLOCK_NETS[1]], vectors[capture.CLOCK_NETS[0]]
+    assert capture.clock_delay(time, vectors, THRESHOLD, 0.5e-9) == pytest.approx(150e-12, abs=2e-12)
+    vectors[capture.CLOCK_NETS[0]] = np.interp(time - 250e-12, time, inverted)
     assert capture.clock_delay(time, vectors, THRESHOLD, 0.5e-9) == pytest.approx(250e-12, abs=2e-12)
 
 
