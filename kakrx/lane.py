@@ -26,11 +26,9 @@ WORD = 8 * UI
 BIT_RATE = 1 / UI
 PRBS7_PERIOD = 127
 
-# Power-up: the supplies ramp for 0.5 ns, then a bench switch holds iref at the corner's
-# settled bias voltage until 3 ns, because the bias takes 140 to 230 ns to charge its
-# decoupling and the tail gates from 100 uA. The lane is judged only after SETTLE.
+# Power-up: the supplies ramp for 0.5 ns and the bias block's start-up brings vbn within 1 %
+# of its value by 3.1 ns at the slowest corner (its note, power-up of the slice).
 SUPPLY_RAMP = 0.5e-9
-FAST_START = 3e-9
 
 # lane run: transmitter start, first judged word, and its length in bits (15 ns judged)
 START_DELAY = 1e-9
@@ -41,8 +39,8 @@ LANE_BITS = 190
 # errors and an eye within 2 mV; 10 ps makes Newton fail at most points.
 MAX_STEP = 5e-12
 
-# single-bit pulse of the preparation runs, sent once the bias switch has opened at the latch
-PULSE_START = 1.5e-9
+# single-bit pulse of the preparation runs, reaching the latch after vbn has settled
+PULSE_START = 2e-9
 PULSE_BIT = 12
 PULSE_BITS = 32
 
@@ -165,7 +163,6 @@ def slice_ports():
 
 def lane_deck(corner, title, codes, victim_bits, clock_phase, start, stop, probes, data_name):
     """A deck of the whole lane: channel far end, slice, capture-stage loads."""
-    bias = bias_voltage(corner)
     folder = corner.folder
     grid, positive, negative = far_end_sources(victim_bits, start, stop, CENTRE_TAP * corner.vdd, corner.fext_db)
     lines = [
@@ -180,12 +177,6 @@ def lane_deck(corner, title, codes, victim_bits, clock_phase, start, stop, probe
         f"vvddl vddl 0 PWL(0 0 {SUPPLY_RAMP:g} {{vddl}})",
         f"vcapture vcap 0 PWL(0 0 {SUPPLY_RAMP:g} {{vddl}})",
         f"iiref vddl iref {REFERENCE_CURRENT:g}",
-        "",
-        "* bias fast start, opened at FAST_START",
-        f"vfast fast 0 PWL(0 0 {SUPPLY_RAMP:g} 0 {2 * SUPPLY_RAMP:g} {bias:.6g})",
-        f"vstart start 0 PWL(0 1 {FAST_START:g} 1 {FAST_START + 10e-12:g} 0)",
-        "sfast iref fast start 0 faststart",
-        ".model faststart sw vt=0.5 vh=0.1 ron=10 roff=1e12",
         "",
         "* Transmitter and channel, both aggressors switching, as the Thevenin source they present",
         "* at the victim's far end. The ladder needs steps under 1 ps for its 1 ns of delay, so it is",
@@ -231,32 +222,6 @@ def lane_deck(corner, title, codes, victim_bits, clock_phase, start, stop, probe
     deck = folder / f"{data_name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
-
-
-def bias_voltage(corner):
-    """Settled vbn of the bias block at this corner, from its own operating point."""
-    lines = [
-        "* kakrx bias operating point",
-        f'.include "{corner.header}"',
-        f'.include "{corner.netlist}"',
-        "vvdd vdd 0 {vdd}",
-        "vvddl vddl 0 {vddl}",
-        f"iiref vddl iref {REFERENCE_CURRENT:g}",
-        "xbias iref vbn vdd vddl 0 bias",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "print v(vbn)",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    deck = corner.folder / "bias.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    found = re.findall(r"(?m)^v\(vbn\)\s*=\s*(\S+)", run_spice(deck, corner.folder / "bias.log"))
-    if len(found) != 1:
-        raise LaneError("the bias deck printed no vbn")
-    return float(found[0])
 
 
 def pwl_source(name, node, times, values):
