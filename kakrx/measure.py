@@ -4,6 +4,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from kakrx import waveform
+
 
 class Comparison(NamedTuple):
     errors: int
@@ -16,7 +18,6 @@ class RotatedComparison(NamedTuple):
     bits: int
     latency: int
     rotation: int
-    reversed: bool
 
 
 class Margins(NamedTuple):
@@ -180,11 +181,13 @@ def compare(sent, received, latencies, skip=0, period=None):
 
 
 def compare_rotations(sent, groups, latencies, skip=0, period=None):
-    """Compare the serialised groups against sent at every rotation, in both group orders.
+    """Compare the serialised groups against sent at every rotation.
 
-    Latencies, skip and period are as in compare, in serial bits. Returns
-    RotatedComparison(errors, bits, latency, rotation, reversed), where reversed means
-    the groups were read last to first. Two arrangements tied for the fewest errors raise.
+    Latencies, skip and period are as in compare, in serial bits. The groups are read in
+    their own order only (group 0 earliest in the serial stream, wrapping round from the
+    rotation), so a slice wired in reverse fails rather than matching backwards. Returns
+    RotatedComparison(errors, bits, latency, rotation). Two rotations tied for the fewest
+    errors raise.
     """
     sent = _bits(sent, "sent")
     stack = _group_stack(groups)
@@ -192,27 +195,16 @@ def compare_rotations(sent, groups, latencies, skip=0, period=None):
     _check_period(sent, period)
     count = len(stack)
 
-    results = {}
-    seen = set()
-    for reverse in (False, True):
-        for rotation in range(count):
-            order = _rotated_order(count, rotation)
-            if reverse:
-                order = [count - 1 - index for index in order]
-            # with one or two groups a reversal repeats a rotation
-            if tuple(order) in seen:
-                continue
-            seen.add(tuple(order))
-            results[(rotation, reverse)] = _error_counts(sent, _serialise_stack(stack, order), latencies, skip)
-
+    results = {rotation: _error_counts(sent, _serialise_stack(stack, _rotated_order(count, rotation)), latencies, skip)
+               for rotation in range(count)}
     fewest = min(errors.min() for errors, _ in results.values())
-    winners = [key for key, (errors, _) in results.items() if errors.min() == fewest]
+    winners = [rotation for rotation, (errors, _) in results.items() if errors.min() == fewest]
     if len(winners) > 1:
-        raise ValueError(f"arrangements {winners} (rotation, reversed) tie at {fewest} errors")
-    rotation, reverse = winners[0]
-    errors, bits = results[winners[0]]
+        raise ValueError(f"rotations {winners} tie at {fewest} errors")
+    rotation = winners[0]
+    errors, bits = results[rotation]
     errors, latency = _best_latency(latencies, errors, period)
-    return RotatedComparison(errors, bits, latency, rotation, reverse)
+    return RotatedComparison(errors, bits, latency, rotation)
 
 
 def eye_height(values, bits):
@@ -294,3 +286,80 @@ def energy_pj(power_w, bit_rate):
     if bit_rate <= 0:
         raise ValueError(f"bit rate {bit_rate} is not positive")
     return float(power_w / bit_rate * 1e12)
+
+
+class ClockEdge(NamedTuple):
+    rise: float
+    high: float
+
+
+def clock_edge(t, v, supply, start):
+    """Slowest 20-80 % rise of a CMOS clock and its lowest high level, both after start.
+
+    The thresholds are 20 % and 80 % of supply, so a clock that never swings fully reads as
+    a failure rather than as a fast edge. A rise runs from the latest rising 20 % crossing
+    before a rising 80 % crossing to that crossing. The high level of a cycle is the largest
+    value from a rising 80 % crossing to the next falling 20 % crossing. Returns
+    ClockEdge(rise, high). Raises ValueError for a missing or garbled record, a supply that
+    is not positive, or fewer than two whole cycles after start.
+    """
+    t = _time_axis(t)
+    v = _samples(v, "v")
+    if v.shape != t.shape:
+        raise ValueError("t and v differ in length")
+    try:
+        supply = float(supply)
+    except (TypeError, ValueError):
+        raise ValueError(f"supply {supply!r} is not a number") from None
+    if not (np.isfinite(supply) and supply > 0):
+        raise ValueError(f"supply {supply!r} is not a positive number")
+    keep = t > start
+    if np.count_nonzero(keep) < 2:
+        raise ValueError("nothing recorded after start")
+    t, v = t[keep], v[keep]
+
+    low, high = 0.2 * supply, 0.8 * supply
+    starts = waveform.crossings(t, v, low, +1)
+    tops = waveform.crossings(t, v, high, +1)
+    falls = waveform.crossings(t, v, low, -1)
+    rises, levels = [], []
+    for top in tops:
+        before = starts[starts < top]
+        after = falls[falls > top]
+        if len(before) == 0 or len(after) == 0:
+            continue
+        rises.append(top - before[-1])
+        span = (t >= top) & (t <= after[0])
+        levels.append(v[span].max())
+    if len(rises) < 2:
+        raise ValueError(f"the clock makes {len(rises)} whole 20-80 % cycles after start, fewer than 2")
+    return ClockEdge(float(max(rises)), float(min(levels)))
+
+
+def peak(t, v, after, half_width=15e-12):
+    """Time and value of the highest point of v after a given time, between samples.
+
+    The highest sample is refined by a parabola fitted to the samples within half_width of
+    it, so the answer does not snap to the simulator's time points. Raises ValueError for a
+    missing or garbled record, no sample after the given time, a peak at the record's end,
+    or a fit that is not a maximum inside its window.
+    """
+    t = _time_axis(t)
+    v = _samples(v, "v")
+    if v.shape != t.shape:
+        raise ValueError("t and v differ in length")
+    inside = np.flatnonzero(t > after)
+    if len(inside) == 0:
+        raise ValueError(f"no sample after {after:g}")
+    top = inside[np.argmax(v[inside])]
+    near = np.abs(t - t[top]) <= half_width
+    if t[top] + half_width > t[-1] or t[top] - half_width < max(t[0], after) or np.count_nonzero(near) < 3:
+        raise ValueError(f"the peak at {t[top]:g} lies too close to the end of the window")
+    centre = t[top]
+    curve, slope, level = np.polyfit((t[near] - centre) / half_width, v[near], 2)
+    if curve >= 0:
+        raise ValueError("the samples around the peak do not bend down")
+    offset = -slope / (2 * curve)
+    if abs(offset) > 1:
+        raise ValueError("the fitted peak lies outside its window")
+    return float(centre + offset * half_width), float(level + slope * offset + curve * offset ** 2)

@@ -2,12 +2,14 @@ import numpy as np
 import pytest
 
 from kakrx.measure import (
+    clock_edge,
     compare,
     compare_rotations,
     decide,
     energy_pj,
     eye_height,
     flip_point,
+    peak,
     sample,
     serialise,
     window_margins,
@@ -223,16 +225,22 @@ def test_rotations_find_the_rotation(rotation):
     sent = prbs7(400)
     received = delayed(sent, 21, 400)
     result = compare_rotations(sent, split(received, rotation), range(8, 40))
-    assert result == (0, 400 - 39, 21, rotation, False)
+    assert result == (0, 400 - 39, 21, rotation)
 
 
-def test_rotations_with_errors_and_reversed_groups():
+def test_rotations_count_planted_errors():
     sent = prbs7(400)
     received = delayed(sent, 21, 400)
     received[[100, 101, 333]] ^= 1
-    groups = split(received, 5)
-    assert compare_rotations(sent, groups, range(8, 40)) == (3, 361, 21, 5, False)
-    assert compare_rotations(sent, groups[::-1], range(8, 40)) == (3, 361, 21, 5, True)
+    assert compare_rotations(sent, split(received, 5), range(8, 40)) == (3, 361, 21, 5)
+
+
+@pytest.mark.parametrize("rotation", [0, 5])
+def test_rotations_refuse_reversed_groups(rotation):
+    sent = prbs7(400)
+    groups = split(delayed(sent, 21, 400), rotation)[::-1]
+    result = compare_rotations(sent, groups, range(8, 40))
+    assert result.errors > 100
 
 
 def test_rotations_periodic_pattern():
@@ -259,7 +267,7 @@ def test_rotations_two_groups():
     sent = prbs7(200)
     received = delayed(sent, 3, 200)
     result = compare_rotations(sent, split(received, 1, count=2), range(0, 10))
-    assert result == (0, 191, 3, 1, False)
+    assert result == (0, 191, 3, 1)
 
 
 # eye_height
@@ -385,3 +393,108 @@ def test_energy_per_bit():
 def test_energy_per_bit_bad_input(power, rate):
     with pytest.raises(ValueError):
         energy_pj(power, rate)
+
+
+# clock_edge
+
+CLOCK_TIME = np.arange(0.0, 8e-9, 1e-12)
+
+
+def cmos_clock(rises, highs, period=800e-12, supply=1.2):
+    """Trapezoid clock, one rise time (0 to its high level) and one high level per cycle."""
+    times, values = [0.0], [0.0]
+    for cycle, (rise, level) in enumerate(zip(rises, highs)):
+        begin = 100e-12 + cycle * period
+        times += [begin, begin + rise, begin + period / 2, begin + period / 2 + 50e-12]
+        values += [0.0, level, level, 0.0]
+    return np.interp(CLOCK_TIME, times, values)
+
+
+def test_clock_edge_known_answer():
+    clock = cmos_clock([100e-12] * 9, [1.2] * 9)
+    found = clock_edge(CLOCK_TIME, clock, 1.2, 0.0)
+    assert abs(found.rise - 60e-12) < 0.5e-12
+    assert abs(found.high - 1.2) < 1e-9
+
+
+@pytest.mark.parametrize("slow", [1, 7])
+def test_clock_edge_worst_in_either_order(slow):
+    rises = [100e-12] * 9
+    highs = [1.2] * 9
+    rises[slow] = 200e-12
+    highs[8 - slow] = 1.05
+    found = clock_edge(CLOCK_TIME, cmos_clock(rises, highs), 1.2, 0.0)
+    ramp = 200e-12 * 0.6 * 1.2 / 1.2
+    assert abs(found.rise - ramp) < 0.5e-12
+    assert abs(found.high - 1.05) < 1e-9
+
+
+def test_clock_edge_short_swing_reads_slow():
+    # reaching 1.0 V of 1.2 V, the 80 % point (0.96 V) comes late in the ramp
+    found = clock_edge(CLOCK_TIME, cmos_clock([100e-12] * 9, [1.0] * 9), 1.2, 0.0)
+    assert abs(found.rise - 100e-12 * (0.96 - 0.24) / 1.0) < 0.5e-12
+
+
+def test_clock_edge_after_start():
+    rises = [300e-12] + [100e-12] * 8
+    assert abs(clock_edge(CLOCK_TIME, cmos_clock(rises, [1.2] * 9), 1.2, 0.0).rise - 180e-12) < 0.5e-12
+    assert abs(clock_edge(CLOCK_TIME, cmos_clock(rises, [1.2] * 9), 1.2, 600e-12).rise - 60e-12) < 0.5e-12
+
+
+@pytest.mark.parametrize("values, supply", [
+    (np.full(len(CLOCK_TIME), 0.5), 1.2),
+    (cmos_clock([100e-12] * 9, [0.9] * 9), 1.2),
+    (cmos_clock([100e-12] * 9, [1.2] * 9)[:-1], 1.2),
+    (np.where(CLOCK_TIME > 1e-9, np.nan, 0.0), 1.2),
+    (cmos_clock([100e-12] * 9, [1.2] * 9), 0.0),
+    (cmos_clock([100e-12] * 9, [1.2] * 9), None),
+])
+def test_clock_edge_missing_or_garbled(values, supply):
+    with pytest.raises(ValueError):
+        clock_edge(CLOCK_TIME, values, supply, 0.0)
+
+
+# peak
+
+def pulse_shape(t, centre, height=0.2, width=40e-12):
+    return height * np.exp(-((t - centre) / width) ** 2)
+
+
+def uneven_time():
+    steps = np.random.default_rng(5).uniform(1e-12, 5e-12, 2000)
+    return np.cumsum(steps)
+
+
+def test_peak_between_samples():
+    t = uneven_time()
+    for centre in (1.0003e-9, 2.2371e-9):
+        found, height = peak(t, pulse_shape(t, centre), 0.5e-9)
+        assert abs(found - centre) < 0.3e-12
+        assert abs(height - 0.2) < 1e-3
+
+
+@pytest.mark.parametrize("first, second", [(0.15, 0.2), (0.2, 0.15)])
+def test_peak_highest_in_either_order(first, second):
+    t = uneven_time()
+    v = pulse_shape(t, 1.0e-9, first) + pulse_shape(t, 2.0e-9, second)
+    found, height = peak(t, v, 0.2e-9)
+    assert abs(found - (1.0e-9 if first > second else 2.0e-9)) < 0.3e-12
+    assert abs(height - max(first, second)) < 1e-3
+
+
+def test_peak_after_a_given_time():
+    t = uneven_time()
+    v = pulse_shape(t, 1.0e-9, 0.3) + pulse_shape(t, 2.0e-9, 0.2)
+    assert abs(peak(t, v, 1.5e-9)[0] - 2.0e-9) < 0.3e-12
+
+
+@pytest.mark.parametrize("values, after", [
+    (lambda t: pulse_shape(t, 1e-9), 9e-9),
+    (lambda t: t * 1e8, 0.0),
+    (lambda t: np.where(t > 1e-9, np.nan, 0.0), 0.0),
+    (lambda t: pulse_shape(t, 1e-9)[:-1], 0.0),
+])
+def test_peak_missing_or_garbled(values, after):
+    t = uneven_time()
+    with pytest.raises(ValueError):
+        peak(t, values(t), after)
