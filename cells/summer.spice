@@ -32,8 +32,19 @@ xrt tail tailr vss rppd w=4u l=10.5u
 xmt tailr vbn vss vss sg13_lv_nmos w=2u l=0.5u m=10
 
 * h1 pair, hp high pulls outp down
-xqhp outp hp etap vss npn13G2 Nx=1 selft=0
-xqhn outn hn etap vss npn13G2 Nx=1 selft=0
+xqhp outp basep etap vss npn13G2 Nx=1 selft=0
+xqhn outn basen etap vss npn13G2 Nx=1 selft=0
+
+* h1 base level
+* The latch output sits at vdd, so at high tap codes the h1 collectors fall more than 0.3 V
+* below it. A divider drops each base by 8 % of vdd (about 0.2 V) and the cap carries the
+* edge, so about 0.2 V of the 0.27 V step arrives at once, enough to switch the pair.
+xrsp hp basep vss rppd w=0.5u l=10u
+xrsn hn basen vss rppd w=0.5u l=10u
+xrbp basep vss vss rppd w=0.5u l=115u
+xrbn basen vss vss rppd w=0.5u l=115u
+xcsp hp basep cap_cmim w=8u l=8u
+xcsn hn basen cap_cmim w=8u l=8u
 
 * cascode gate bias
 * The hv cascodes need more gate drive than vddl gives at slow-cold, so their gate sits
@@ -101,5 +112,7 @@ cwep emp vss 2f
 cwen emn vss 2f
 cwt tail vss 2f
 cwet etap vss 3f
+cwbp basep vss 3f
+cwbn basen vss 3f
 
 .ends summer
