@@ -36,7 +36,7 @@ xdummy sop son ck5n ck5p yp yn vss vss vss vss vss vss
 
 * dividers; the second divider takes the 2.5 GHz phase that centres the retimer
 xdiv1 ck5p ck5n c2ip c2in c2qp c2qn vbn vdd vddl vss divider
-xdiv2 c2ip c2in c1ip c1in c1qp c1qn vbn vdd vddl vss divider
+xdiv2 c2ip c2in c1ip c1in c1qp c1qn vbn vdd vddl vss divider latch=3 follower_i=2 follower_q=4
 
 * demux tree: 1:2 at 2.5 GHz, then 1:2 at 1.25 GHz, per phase
 * Each stage takes the divider phase nearest the middle of its data window at typical:

@@ -1,14 +1,20 @@
 * divider: CML divide-by-two, master and slave latches in a ring with no reset
 
-.subckt divider clkp clkn ip in qp qn vbn vdd vddl vss
+.subckt divider clkp clkn ip in qp qn vbn vdd vddl vss latch=8 follower_i=5 follower_q=5
 
 * Every npn13G2 runs with selft=0, because the kit's self-heating node makes ngspice stop
 * with 'timestep too small' in the lane and slicer benches; no device here heats by more than a few K.
 
+* The parameters count tail units: latch in each latch, follower_i and follower_q in each
+* follower of ip/in and qp/qn. The 5 GHz divider runs 8, 5 and 5 (3.7 mA). The 1.25 GHz
+* divider runs 3, 2 and 4 (1.8 mA), because its q outputs carry every 1.25 GHz demux2 and the
+* retimer while its i outputs carry only the clk1g25 converter. The rppd lengths keep the
+* drops of the 5 GHz version at any current, from 257 ohm/um plus 70 ohm of heads at w=1u.
+
 * master loads
-* about 320 ohm at 0.8 mA gives 250 mV, because the latch pairs see the whole swing as forward Vbc
-xrmp vdd masterp vss rppd w=1u l=0.96u
-xrmn vdd mastern vss rppd w=1u l=0.96u
+* 253 mV of swing at any latch current, because the latch pairs see the whole swing as forward Vbc
+xrmp vdd masterp vss rppd w=1u l={(2530/latch - 70)/257*1u}
+xrmn vdd mastern vss rppd w=1u l={(2530/latch - 70)/257*1u}
 
 * master, transparent while clkp is high, takes the inverted slave output
 * Nx=1 throughout, since 0.8 mA is far below its knee and the collector capacitance stays small
@@ -18,12 +24,11 @@ xqmlp mastern masterp mhold vss npn13G2 Nx=1 selft=0
 xqmln masterp mastern mhold vss npn13G2 Nx=1 selft=0
 xqmcp mdata clkp mtail vss npn13G2 Nx=1 selft=0
 xqmcn mhold clkn mtail vss npn13G2 Nx=1 selft=0
-* 8 units, 0.8 mA
-xmmt mtail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=8
+xmmt mtail vbn vss vss sg13_lv_nmos w=2u l=0.5u m={latch}
 
 * slave loads
-xrsp vdd slavep vss rppd w=1u l=0.96u
-xrsn vdd slaven vss rppd w=1u l=0.96u
+xrsp vdd slavep vss rppd w=1u l={(2530/latch - 70)/257*1u}
+xrsn vdd slaven vss rppd w=1u l={(2530/latch - 70)/257*1u}
 
 * slave, transparent while clkn is high
 xqsdp slaven masterp sdata vss npn13G2 Nx=1 selft=0
@@ -32,7 +37,7 @@ xqslp slaven slavep shold vss npn13G2 Nx=1 selft=0
 xqsln slavep slaven shold vss npn13G2 Nx=1 selft=0
 xqscp sdata clkn stail vss npn13G2 Nx=1 selft=0
 xqscn shold clkp stail vss npn13G2 Nx=1 selft=0
-xmst stail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=8
+xmst stail vbn vss vss sg13_lv_nmos w=2u l=0.5u m={latch}
 
 * output followers
 xqfip vdd masterp ip vss npn13G2 Nx=1 selft=0
@@ -40,15 +45,14 @@ xqfin vdd mastern in vss npn13G2 Nx=1 selft=0
 xqfqp vdd slavep qp vss npn13G2 Nx=1 selft=0
 xqfqn vdd slaven qn vss npn13G2 Nx=1 selft=0
 * 0.67 V across each follower resistor keeps its tail unit between 0.3 V at slow-cold and 1.32 V at fast-hot
-xrfip ip fip vss rppd w=1u l=4.9u
-xrfin in fin vss rppd w=1u l=4.9u
-xrfqp qp fqp vss rppd w=1u l=4.9u
-xrfqn qn fqn vss rppd w=1u l=4.9u
-* 0.5 mA per follower, enough for three 1.25 GHz clock loads on the second divider
-xmfip fip vbn vss vss sg13_lv_nmos w=2u l=0.5u m=5
-xmfin fin vbn vss vss sg13_lv_nmos w=2u l=0.5u m=5
-xmfqp fqp vbn vss vss sg13_lv_nmos w=2u l=0.5u m=5
-xmfqn fqn vbn vss vss sg13_lv_nmos w=2u l=0.5u m=5
+xrfip ip fip vss rppd w=1u l={(6650/follower_i - 70)/257*1u}
+xrfin in fin vss rppd w=1u l={(6650/follower_i - 70)/257*1u}
+xrfqp qp fqp vss rppd w=1u l={(6650/follower_q - 70)/257*1u}
+xrfqn qn fqn vss rppd w=1u l={(6650/follower_q - 70)/257*1u}
+xmfip fip vbn vss vss sg13_lv_nmos w=2u l=0.5u m={follower_i}
+xmfin fin vbn vss vss sg13_lv_nmos w=2u l=0.5u m={follower_i}
+xmfqp fqp vbn vss vss sg13_lv_nmos w=2u l=0.5u m={follower_q}
+xmfqn fqn vbn vss vss sg13_lv_nmos w=2u l=0.5u m={follower_q}
 
 * wire-load estimates
 cwmp masterp vss 3f

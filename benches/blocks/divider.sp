@@ -57,19 +57,19 @@ xerror vdd datan clkp clkn slicerp slicern vddl 0 0 0 0 0 0 0 0 0 0 0 vbnload vd
 
 * dividers, the second clocked from the first one's i output
 xdivfirst clkp clkn ifirstp ifirstn qfirstp qfirstn vbndivider vdd_first vddl 0 divider
-xdivsecond ifirstp ifirstn isecondp isecondn qsecondp qsecondn vbndivider vdd_second vddl 0 divider
+xdivsecond ifirstp ifirstn isecondp isecondn qsecondp qsecondn vbndivider vdd_second vddl 0 divider latch=3 follower_i=2 follower_q=4
 
 * 2.5 GHz demux2 of each phase on the first divider, even on i and odd on q
 xdemuxe flopep flopen ifirstp ifirstn evenq0p evenq0n evenq1p evenq1n vbnload vdd vddl 0 demux2
 xdemuxo flopop flopon qfirstp qfirstn oddq0p oddq0n oddq1p oddq1n vbnload vdd vddl 0 demux2
 
-* 1.25 GHz demux2 on the second divider, even on i with the retimer, odd on q with the capture clock converter
-xdemuxe0 evenq0p evenq0n isecondp isecondn e00p e00n e01p e01n vbnload vdd vddl 0 demux2
-xdemuxe1 evenq1p evenq1n isecondp isecondn e10p e10n e11p e11n vbnload vdd vddl 0 demux2
-xretimer vdd datan isecondp isecondn retp retn vbnload vdd vddl 0 retimer
+* 1.25 GHz loads as in the slice: every demux2 and the retimer on q, the clk1g25 converter on i
+xdemuxe0 evenq0p evenq0n qsecondp qsecondn e00p e00n e01p e01n vbnload vdd vddl 0 demux2
+xdemuxe1 evenq1p evenq1n qsecondp qsecondn e10p e10n e11p e11n vbnload vdd vddl 0 demux2
 xdemuxo0 oddq0p oddq0n qsecondp qsecondn o00p o00n o01p o01n vbnload vdd vddl 0 demux2
 xdemuxo1 oddq1p oddq1n qsecondp qsecondn o10p o10n o11p o11n vbnload vdd vddl 0 demux2
-xcapture qsecondp qsecondn captureclock vbnload vdd vddl 0 cml2cmos
+xretimer vdd datan qsecondp qsecondn retp retn vbnload vdd vddl 0 retimer
+xcapture isecondp isecondn captureclock vbnload vdd vddl 0 cml2cmos
 * capture stage clock input, estimated
 ccapture captureclock 0 20f
 
@@ -196,6 +196,30 @@ let second_period_ps = 1e12*(isecondr2 - isecondr1)
 meas tran qsecondafter when v(qsecondp)=v(qsecondn) rise=1 from=isecondr1
 let second_i_to_q_ps = 1e12*(qsecondafter - isecondr1)
 
+* differential 20 to 80 % edges of the second divider's outputs, from the extremes of each
+* difference; single-ended levels carry clock feedthrough bumps that would move the 80 % point
+let steady = time ge t0
+let dq = v(qsecondp) - v(qsecondn)
+let di = v(isecondp) - v(isecondn)
+let steady_dq = dq*steady
+let steady_di = di*steady
+let level80 = 0.6*(vecmax(steady_dq) - vecmin(steady_dq))/2
+let level20 = -level80
+meas tran sqrise20 when dq=$&level20 rise=1 from=$&t0
+meas tran sqrise80 when dq=$&level80 rise=1 from=sqrise20
+meas tran sqfall80 when dq=$&level80 fall=1 from=$&t0
+meas tran sqfall20 when dq=$&level20 fall=1 from=sqfall80
+let level80 = 0.6*(vecmax(steady_di) - vecmin(steady_di))/2
+let level20 = -level80
+meas tran sirise20 when di=$&level20 rise=1 from=$&t0
+meas tran sirise80 when di=$&level80 rise=1 from=sirise20
+meas tran sifall80 when di=$&level80 fall=1 from=$&t0
+meas tran sifall20 when di=$&level20 fall=1 from=sifall80
+let second_q_rise_ps = 1e12*(sqrise80 - sqrise20)
+let second_q_fall_ps = 1e12*(sqfall20 - sqfall80)
+let second_i_rise_ps = 1e12*(sirise80 - sirise20)
+let second_i_fall_ps = 1e12*(sifall20 - sifall80)
+
 let buffer_ma = 1000*ibuffer
 let first_ma = 1000*ifirst
 let second_ma = 1000*isecond
@@ -218,6 +242,10 @@ echo "second_i_duty_pct = $&second_i_duty_pct"
 echo "second_q_duty_pct = $&second_q_duty_pct"
 echo "first_i_to_q_ps = $&first_i_to_q_ps"
 echo "second_i_to_q_ps = $&second_i_to_q_ps"
+echo "second_q_rise_ps = $&second_q_rise_ps"
+echo "second_q_fall_ps = $&second_q_fall_ps"
+echo "second_i_rise_ps = $&second_i_rise_ps"
+echo "second_i_fall_ps = $&second_i_fall_ps"
 echo "buffer_rise_delay_ps = $&buffer_rise_delay_ps"
 echo "buffer_fall_delay_ps = $&buffer_fall_delay_ps"
 echo "first_i_rise_delay_ps = $&first_i_rise_delay_ps"
@@ -247,7 +275,6 @@ set emitters = ( xdivfirst.mdata xdivfirst.mdata xdivfirst.mhold xdivfirst.mhold
 set onp = ( clkp clkp clkn clkn vdd_first vdd_first clkn clkn clkp clkp vdd_first vdd_first vdd_first vdd_first vdd_first vdd_first ifirstp ifirstp ifirstn ifirstn vdd_second vdd_second ifirstn ifirstn ifirstp ifirstp vdd_second vdd_second vdd_second vdd_second vdd_second vdd_second )
 set onn = ( clkn clkn clkp clkp xdivfirst.mtail xdivfirst.mtail clkp clkp clkn clkn xdivfirst.stail xdivfirst.stail ifirstp ifirstn qfirstp qfirstn ifirstn ifirstn ifirstp ifirstp xdivsecond.mtail xdivsecond.mtail ifirstp ifirstp ifirstn ifirstn xdivsecond.stail xdivsecond.stail isecondp isecondn qsecondp qsecondn )
 set drains = ( xdivfirst.mtail xdivfirst.stail xdivfirst.fip xdivfirst.fin xdivfirst.fqp xdivfirst.fqn xdivsecond.mtail xdivsecond.stail xdivsecond.fip xdivsecond.fin xdivsecond.fqp xdivsecond.fqn )
-let steady = time ge t0
 let early = time lt t0
 let vcehigh = 0*time - 10
 let vcelow = 0*time + 10
