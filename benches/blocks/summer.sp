@@ -18,6 +18,9 @@ vsup vdd 0 {vdd}
 vsupl vddl 0 {vddl}
 vsum vddsum 0 {vdd}
 
+* ground by name, for the stack's node lists
+vground vss 0 0
+
 * bias, one unit as in the bias block
 iref vddl vbn 100u
 xmref vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u
@@ -123,6 +126,151 @@ let full = 1000 * (base - v(outp) + v(outn))
 let current = -1000 * i(vsum)
 echo "tap_range_mv = $&full"
 echo "current_full_tap_ma = $&current"
+
+* stack: every combination of trim code 1 and 62, inputs at vdd (calibration) or at
+* vdd - 0.15 V with +-100 mV, the h1 input either way round, at four tap codes
+* A device counts for the lowest Vce and its Vbc only while it conducts (Vbe above 0.55 V).
+* The main pair is reported apart with its inputs at vdd, which only calibration sets.
+setplot const
+let logic = 0
+let high = 0
+let middle = 0
+let latchlow = 0
+let vcemax = -10
+let vbemin = 10
+let lvmax = 0
+let mainvbc = -10
+let mainvce = 10
+let calvbc = -10
+let calvce = 10
+let h1vbc = -10
+let h1vce = 10
+op
+let const.logic = v(vddl)
+let const.high = v(vdd)
+let const.middle = v(vdd) - 0.15
+let const.latchlow = v(vdd) - 0.27
+set collectors = ( outn outp outp outn )
+set bases = ( inp inn xdut.basep xdut.basen )
+set emitters = ( xdut.emp xdut.emn xdut.etap xdut.etap )
+set drains = ( xdut.tailr xdut.vcasx xdut.pbias xdut.pbias xdut.vunit xdut.vunit xdut.tapx xdut.tapx xdut.tapx xdut.tapx xdut.tapx xdut.tapx xdut.trimx xdut.trimx xdut.trimx xdut.trimx xdut.trimx xdut.trimx xdut.fixx xdut.tapu5 xdut.trimu5 xdut.fixu xdut.trimx xdut.fixx )
+set gates = ( vbn vbn vbn xdut.pbias xdut.pbias xdut.vunit tap5 tap4 tap3 tap2 tap1 tap0 trim5 trim4 trim3 trim2 trim1 trim0 vddl xdut.vunit xdut.vunit xdut.vunit xdut.vunit xdut.vunit )
+set sources = ( vss vss vss vddl vddl vss xdut.tapu5 xdut.tapu4 xdut.tapu3 xdut.tapu2 xdut.tapu1 xdut.tapu0 xdut.trimu5 xdut.trimu4 xdut.trimu3 xdut.trimu2 xdut.trimu1 xdut.trimu0 xdut.fixu vss vss vss vss vss )
+set bulks = ( vss vss vss vddl vddl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss )
+foreach tapcode 0 32 48 63
+  let const.mainvbc = -10
+  let const.mainvce = 10
+  let const.calvbc = -10
+  let const.calvce = 10
+  let const.h1vbc = -10
+  let const.h1vce = 10
+  foreach trimcode 1 62
+    foreach input 0 1 2
+      foreach side 0 1
+        let j = 0
+        repeat 6
+          let level = const.logic*(floor($trimcode/2^j) - 2*floor($trimcode/2^(j+1)))
+          alter vtrim$&j dc = $&level
+          let level = const.logic*(floor($tapcode/2^j) - 2*floor($tapcode/2^(j+1)))
+          alter vtap$&j dc = $&level
+          let j = j + 1
+        end
+        if $input = 0
+          alter vcm dc = $&const.high
+          alter vid dc = 0
+        else
+          alter vcm dc = $&const.middle
+          if $input = 1
+            alter vid dc = 0.1
+          else
+            alter vid dc = -0.1
+          end
+        end
+        if $side = 0
+          alter vhp dc = $&const.high
+          alter vhn dc = $&const.latchlow
+        else
+          alter vhp dc = $&const.latchlow
+          alter vhn dc = $&const.high
+        end
+        op
+
+        * HBTs: main pair sides, then h1 pair sides
+        let k = 1
+        repeat 4
+          set c = $collectors[$&k]
+          set b = $bases[$&k]
+          set e = $emitters[$&k]
+          let vbc = v($b) - v($c)
+          let vce = v($c) - v($e)
+          let vbe = v($b) - v($e)
+          if vce gt const.vcemax
+            let const.vcemax = vce
+          end
+          if vbe lt const.vbemin
+            let const.vbemin = vbe
+          end
+          if vbe gt 0.55
+            if k le 2
+              if $input = 0
+                if vbc gt const.calvbc
+                  let const.calvbc = vbc
+                end
+                if vce lt const.calvce
+                  let const.calvce = vce
+                end
+              else
+                if vbc gt const.mainvbc
+                  let const.mainvbc = vbc
+                end
+                if vce lt const.mainvce
+                  let const.mainvce = vce
+                end
+              end
+            else
+              if vbc gt const.h1vbc
+                let const.h1vbc = vbc
+              end
+              if vce lt const.h1vce
+                let const.h1vce = vce
+              end
+            end
+          end
+          let k = k + 1
+        end
+
+        * lv devices: the widest spread of their four terminals
+        let k = 1
+        repeat 24
+          set d = $drains[$&k]
+          set g = $gates[$&k]
+          set src = $sources[$&k]
+          set bulk = $bulks[$&k]
+          let terminals = vector(4)
+          let terminals[0] = v($d)
+          let terminals[1] = v($g)
+          let terminals[2] = v($src)
+          let terminals[3] = v($bulk)
+          let spread = vecmax(terminals) - vecmin(terminals)
+          if spread gt const.lvmax
+            let const.lvmax = spread
+          end
+          let k = k + 1
+        end
+      end
+    end
+  end
+  echo "tap_$tapcode main_data_vbc_max_v = $&const.mainvbc main_data_vce_min_v = $&const.mainvce"
+  echo "tap_$tapcode main_calibration_vbc_max_v = $&const.calvbc main_calibration_vce_min_v = $&const.calvce"
+  if const.h1vce lt 10
+    echo "tap_$tapcode h1_vbc_max_v = $&const.h1vbc h1_vce_min_v = $&const.h1vce"
+  else
+    echo "tap_$tapcode h1 pair idle"
+  end
+end
+echo "vce_max_v = $&const.vcemax"
+echo "vbe_min_v = $&const.vbemin"
+echo "lv_spread_max_v = $&const.lvmax"
 .endc
 
 .end
