@@ -79,7 +79,7 @@ Forward Vbc, largest, and Vce, smallest, of the conducting devices:
 
 The h1 pair now keeps its forward Vbc at 0.21 V or less and its Vce at 0.54 V or more at every tap code and corner. Before the divider it reached 0.43 V and 0.33 V at tap 63 at fast-hot (same bench, earlier cell). No reverse Vbe appears in steady state.
 
-The main pair meets both rules at every tap code the lane uses. With data it passes 0.3 V of forward Vbc above about tap code 50 at fast-hot, where one output carries the main pair's larger share, the fixed or trim branch and the whole tap current at once. That is open. The summer can't hold it with current sinks alone, because the sinks' common-mode drop is never less than half their differential drop, and the 300 ohm loads already carry 150 mV of common mode from the main pair. Two ways out are a tap code limit of 50 in the logic, or a common-mode current fed into the loads from above in step with the tap code. With the inputs at vdd the main pair keeps the rules at tap code 0, which is where calibration runs, and not above tap code 30. Power-up was not simulated.
+With data the main pair meets both rules at every corner up to tap code 48, which is about 100 mV of h1 at tt and well above what the lane has needed (code 8 in its last typical run). Above that it passes 0.3 V of forward Vbc from tap codes between 50 and 55 at tt, fast and fast-hot, and at tap 63 at fast-hot it reaches 0.33 V with 0.38 V of Vce. There one output carries the main pair's larger share, the fixed or trim branch and the whole tap current at once. That is open. The summer can't hold it with current sinks alone, because the sinks' common-mode drop is never less than half their differential drop, and the 300 ohm loads already carry 150 mV of common mode from the main pair. Two ways out are a tap code limit of 50 in the logic, or a common-mode current fed into the loads from above in step with the tap code. With the inputs at vdd the main pair keeps the rules at tap code 0, which is where calibration runs, and not above tap code 30. Power-up was not simulated.
 
 ## Offset budget
 
