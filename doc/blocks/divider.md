@@ -2,51 +2,67 @@
 
 The divider halves its clock with two CML latches in a ring and brings out both latches. The master is transparent while clkp is high and takes the inverted slave output. The slave is transparent while clkn is high and copies the master. So ip/in (the master) changes just after each rising clkp edge and qp/qn (the slave) just after each falling one, half an input period later, which is a quarter of the output period. There is no reset. Whether ip rises or falls at a given rising input edge is decided at power-up, and either way the outputs only shift by one input period.
 
-The same cell is used twice. The first divider takes the clock buffer's 5 GHz clock and drives the two 2.5 GHz demux2 and the second divider. The second takes one phase of the first (ip/in on the bench) and drives four 1.25 GHz demux2, the retimer and the capture clock converter.
+One cell serves both dividers, and its tail currents are subcircuit parameters in units of 0.1 mA: `latch` in each latch, `follower_i` in each follower of ip/in and `follower_q` in each follower of qp/qn. The first divider takes the clock buffer's 5 GHz clock and drives the two 2.5 GHz demux2 and the second divider, at the defaults of 8, 5 and 5 (3.7 mA). The second takes the first one's ip/in and runs at 3, 2 and 4 (1.87 mA at tt). Its q outputs drive all four 1.25 GHz demux2 and the retimer, 22 clock bases a side, and its i outputs only the clk1g25 converter, so the q followers get twice the current of the i followers. The slice instantiates it as
 
-Each latch runs at 0.8 mA (8 tail units) in Nx=1 devices on about 320 ohm of rppd, a 250 mV internal swing. The data pair of each latch is driven straight from the other latch's collectors and the regeneration pair from its own, so both see the whole swing as forward Vbc. That is why the swing is 250 mV and not 300 mV. The clock enters at clock level on the clock pairs. Four Nx=1 emitter followers at 0.5 mA take the master and slave collectors down to clock level, each over a 0.67 V rppd resistor and 5 tail units, as in the clock buffer.
+```
+xdiv2 c2ip c2in c1ip c1in c1qp c1qn vbn vdd vddl vss divider latch=3 follower_i=2 follower_q=4
+```
+
+The latch loads are rppd lengths computed from the latch current so that the swing stays at 253 mV at any current (about 316 ohm at 0.8 mA, 843 ohm at 0.3 mA). The data pair of each latch is driven straight from the other latch's collectors and the regeneration pair from its own, so both see the whole swing as forward Vbc. That is why the swing is 250 mV and not 300 mV. The clock enters at clock level on the clock pairs. Four Nx=1 emitter followers take the master and slave collectors down to clock level, each over an rppd resistor sized for 0.67 V at its current and its tail units, as in the clock buffer.
+
+## Budget
+
+The budget is 4 mA for the first divider and 2 mA for the second. The first draws 3.7 mA and the second 1.87 mA at tt and 1.94 mA at most over the corners, so neither takes anything from the reserve. Before this change the second divider was the 3.7 mA cell, 1.7 mA over its budget.
+
+The lower current costs delay. With the slice's loads on the bench at tt, the earlier 3.7 mA second divider switched its q outputs 24.5 ps after its clock (47.1 ps after the bench clock) and the new one 39.4 ps after it (61.6 ps after the bench clock), so the 1.25 GHz demux2 and the retimer now sample about 15 ps later. The clk1g25 converter's clock (i) moved by 11 ps. The lane's 1.25 GHz stages had at least 90 ps of setup and hold at tt, and the lane has not been rerun with the new divider.
 
 ## Timing
 
-Every delay runs from the input clock crossing that launches the output edge to the output's own differential crossing. The bench-clock columns add up the chain from the crossing of the bench clock at the clock buffer's pins: ip of the first divider is launched by a rising bench edge and qp by the falling edge after it. The second divider's ip follows the first divider's rising ip, and its qp the first divider's falling ip. Rising and falling output edges agree within 0.1 ps, so one figure is given for both.
+Every delay runs from the input clock crossing that launches the output edge to the output's own differential crossing. The bench-clock columns add up the chain from the crossing of the bench clock at the clock buffer's pins: ip of the first divider is launched by a rising bench edge and qp by the falling edge after it. The second divider's ip follows the first divider's rising ip, and its qp the first divider's falling ip. Rising and falling output edges agree within 0.1 ps, so the rising figure is given. The second divider's q lags its i by half an input period and 13 to 23 ps more, because the q followers carry the heavier load.
 
 | Corner | First: clkp to i / q | Second: clock to i / q | Bench to first i / q | Bench to second i / q | I to Q, first / second |
 | --- | --- | --- | --- | --- | --- |
-| tt | 15.2 / 13.5 ps | 18.2 / 17.6 ps | 22.7 / 21.0 ps | 40.8 / 40.3 ps | 98.3 / 199.4 ps |
-| slow | 20.2 / 17.9 ps | 24.0 / 23.1 ps | 30.2 / 27.9 ps | 54.2 / 53.3 ps | 97.7 / 199.2 ps |
-| fast | 11.6 / 10.3 ps | 13.9 / 13.4 ps | 17.3 / 16.0 ps | 31.1 / 30.7 ps | 98.7 / 199.6 ps |
+| tt | 14.7 / 13.4 ps | 22.3 / 39.4 ps | 22.2 / 20.9 ps | 44.5 / 61.6 ps | 98.7 / 217.1 ps |
+| slow | 19.6 / 17.9 ps | 29.4 / 52.2 ps | 29.5 / 27.8 ps | 59.0 / 81.7 ps | 98.3 / 222.8 ps |
+| fast | 11.3 / 10.3 ps | 17.2 / 29.7 ps | 16.9 / 15.9 ps | 34.1 / 46.6 ps | 99.0 / 212.6 ps |
+| slow-cold | 16.1 / 14.6 ps | 23.8 / 42.5 ps | 24.4 / 22.8 ps | 48.1 / 66.9 ps | 98.5 / 218.8 ps |
+| fast-hot | 13.9 / 12.7 ps | 21.4 / 37.5 ps | 21.0 / 19.8 ps | 42.4 / 58.5 ps | 98.8 / 216.1 ps |
 
-Every output runs at exactly half its input frequency with a duty cycle of 50.0 % at every corner, and Q follows I by half an input period less 1 to 2 ps at the first divider and less 0.5 ps at the second.
+## Swing, edges and current
 
-These rows are from the bench with the real blocks as loads. An earlier version of the bench with capacitor estimates in their place (70 fF a side on each first divider output, 135 fF on each second divider output) was run at all five corners. It gave delays about 5 ps longer to the first divider's outputs and about 11 ps longer to the second's, because the estimates were heavier than the real clock inputs. Its slow-cold and fast-hot rows are the only timing we have at those corners:
+Swing is the smallest single-ended peak to peak of the four outputs of a divider, ringing and clock feedthrough included. Edges are 20 to 80 % of the differential output, taken from its extremes, on the second divider only. Current is one divider's from vdd.
 
-| Corner | Bench to first i / q | Bench to second i / q | I to Q, first |
-| --- | --- | --- | --- |
-| tt | 28.1 / 26.2 ps | 52.5 / 52.5 ps | 98.2 ps |
-| slow | 35.6 / 33.3 ps | 65.8 / 65.8 ps | 97.7 ps |
-| fast | 22.3 / 20.9 ps | 42.2 / 42.2 ps | 98.5 ps |
-| slow-cold | 30.7 / 28.8 ps | 57.5 / 57.5 ps | 98.1 ps |
-| fast-hot | 26.4 / 24.6 ps | 49.4 / 49.3 ps | 98.2 ps |
+| Corner | First swing | Second swing | Second q edges, rise / fall | Second i edges, rise / fall | Output common mode, first / second | First current | Second current |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 305 mV | 285 mV | 57 / 57 ps | 28 / 28 ps | 1.53 / 1.56 V | 3.68 mA | 1.87 mA |
+| slow | 312 mV | 302 mV | 74 / 74 ps | 35 / 35 ps | 1.47 / 1.51 V | 3.59 mA | 1.84 mA |
+| fast | 296 mV | 265 mV | 44 / 44 ps | 22 / 22 ps | 1.61 / 1.64 V | 3.80 mA | 1.92 mA |
+| slow-cold | 316 mV | 293 mV | 63 / 63 ps | 31 / 31 ps | 1.34 / 1.36 V | 3.48 mA | 1.77 mA |
+| fast-hot | 283 mV | 270 mV | 52 / 53 ps | 25 / 25 ps | 1.75 / 1.79 V | 3.84 mA | 1.94 mA |
 
-## Swing and current
-
-Swing is the smallest single-ended peak to peak of the four outputs, ringing and clock feedthrough included. The settled swing is about 250 mV at tt. Current is one divider's from vdd.
-
-| Corner | First swing | Second swing | Output common mode | First current | Second current |
-| --- | --- | --- | --- | --- | --- |
-| tt | 309 mV | 287 mV | 1.53 V | 3.69 mA | 3.70 mA |
-| slow | 315 mV | 292 mV | 1.47 V | 3.60 mA | 3.62 mA |
-| fast | 299 mV | 280 mV | 1.61 V | 3.81 mA | 3.82 mA |
-| slow-cold | 287 mV | 269 mV | 1.35 V | 3.49 mA | 3.49 mA |
-| fast-hot | 260 mV | 249 mV | 1.76 V | 3.84 mA | 3.84 mA |
-
-The slow-cold and fast-hot rows are from the version with estimated loads, which read 25 to 35 mV lower than the real loads at the corners where both were run.
-
-The budget is 4 mA for the first divider and 2 mA for the second. Both are the same cell at 3.7 mA, so the second is 1.7 mA (4.3 mW) over its budget and takes that from the reserve. Its four followers draw 2 mA of the 3.7 mA, and the second divider needs them to drive six clock loads at 1.25 GHz.
+The second divider's outputs keep 265 mV or more of single-ended swing at every corner. Its q outputs, which carry all the 1.25 GHz loads, switch in 74 ps or less (20 to 80 %), under 10 % of the 800 ps period. Every output runs at exactly half its input frequency with a duty cycle within 0.1 % of 50 % at every corner. Each clock pair on them sees twice that swing as differential input, several times what it needs to switch fully. That is the margin we claim for the loads. Whether the 1.25 GHz stages still sample in the middle of their windows is a lane figure, and the lane has not been rerun.
 
 ## Stack
 
-Node ranges in steady state (first divider, estimated loads):
+Worst values over both dividers, with the slice's loads:
+
+| Limit | tt | slow | fast | slow-cold | fast-hot |
+| --- | --- | --- | --- | --- | --- |
+| highest Vce | 1.17 V | 1.13 V | 1.19 V | 1.22 V | 1.08 V |
+| lowest Vce, conducting, settled | 0.56 V | 0.46 V | 0.63 V | 0.62 V | 0.48 V |
+| lowest Vce, conducting, at clock edges | 0.44 V | 0.31 V | 0.53 V | 0.52 V | 0.32 V |
+| forward Vbc | 0.27 V | 0.29 V | 0.26 V | 0.28 V | 0.26 V |
+| reverse Vbe | none | none | none | none | none |
+| lv tail, lowest | 0.66 V | 0.60 V | 0.70 V | 0.40 V | 0.98 V |
+| lv tail, highest | 1.00 V | 0.90 V | 1.12 V | 0.78 V | 1.26 V |
+| power-up: highest Vce | 1.17 V | 1.13 V | 1.19 V | 1.23 V | 1.08 V |
+| power-up: forward Vbc | 0.27 V | 0.29 V | 0.27 V | 0.28 V | 0.26 V |
+| power-up: reverse Vbe | none | none | 0.01 V | 0.04 V | none |
+| power-up: lv tail, highest | 1.00 V | 0.90 V | 1.12 V | 0.78 V | 1.26 V |
+
+A device counts for the lowest Vce only while its pair carries the tail. The settled figure waits until the clock has switched by 0.1 V. At a clock edge the pair that was off turns on with its emitters still high, because they drift up by 0.2 to 0.3 V while the pair is off, and its on device passes through a lower Vce for a few ps. That dip now reaches 0.31 V at slow and 0.32 V at fast-hot, against 0.37 V and 0.39 V with the earlier cell (the fast-hot figure then with estimated loads). The first divider is unchanged, so the second divider's slower latches make the difference, because their emitters discharge at 0.3 mA instead of 0.8 mA. The dip lasts a few ps at each edge, the settled values are 0.46 V and 0.48 V, and it is open.
+
+Node ranges in steady state of the first divider, from an earlier version of the bench with estimated loads (the first divider's circuit is unchanged):
 
 | Node | Slow-cold (2.375 V, -40 C) | Fast-hot (2.625 V, 125 C) |
 | --- | --- | --- |
@@ -56,32 +72,10 @@ Node ranges in steady state (first divider, estimated loads):
 | outputs | 1.20 to 1.48 V | 1.62 to 1.88 V |
 | follower tails (lv drain) | 0.51 to 0.75 V | 0.99 to 1.22 V |
 
-The second divider's latch tails sit 10 to 70 mV higher, because its clock comes from the first divider's 0.5 mA followers.
-
-Worst values over both dividers:
-
-| Limit | tt | slow | fast | slow-cold | fast-hot |
-| --- | --- | --- | --- | --- | --- |
-| highest Vce | 1.16 V | 1.12 V | 1.18 V | 1.21 V | 1.07 V |
-| lowest Vce, conducting, settled | 0.60 V | 0.52 V | 0.65 V | not run | not run |
-| lowest Vce, conducting, at clock edges | 0.46 V | 0.37 V | 0.55 V | 0.53 V | 0.39 V |
-| forward Vbc | 0.27 V | 0.29 V | 0.26 V | 0.28 V | 0.26 V |
-| reverse Vbe | none | none | none | none | none |
-| lv tail, lowest | 0.67 V | 0.61 V | 0.72 V | 0.42 V | 0.98 V |
-| lv tail, highest | 0.97 V | 0.86 V | 1.09 V | 0.75 V | 1.22 V |
-| power-up: highest Vce | 1.16 V | 1.12 V | 1.18 V | 1.21 V | 1.07 V |
-| power-up: forward Vbc | 0.28 V | 0.29 V | 0.27 V | 0.28 V | 0.26 V |
-| power-up: reverse Vbe | 0.00 V | 0.00 V | 0.00 V | 0.07 V | 0.00 V |
-| power-up: lv tail, highest | 0.97 V | 0.87 V | 1.09 V | 0.78 V | 1.29 V |
-
-The tt, slow and fast columns are from the bench with real loads, the slow-cold and fast-hot columns from the version with estimated loads, which did not yet separate the settled Vce from the edges. At 125 C the settled Vce is 0.52 V at slow. The settled figure at slow-cold and fast-hot was not run with the final bench.
-
-A device counts for the lowest Vce only while its pair carries the tail. The settled figure waits until the clock has switched by 0.1 V. At a clock edge the pair that was off turns on with its emitters still high, because they drift up by 0.2 to 0.3 V while the pair is off, and its on device passes through a lower Vce for a few ps. The 0.37 V at slow is such a dip, and the settled value there is 0.52 V.
-
 ## Power-up
 
-The bench ramps vdd, vddl, the reference currents and the bench clock together over 20 ns. Both dividers start on their own and divide at tt, slow and fast with real loads. The version with estimated loads ran a separate 40 ns power-up at all five corners, and at each one both dividers divided by the end of it, with periods of 400 ps and 800 ps and the second divider's I-to-Q spacing at 200 ps. The worst values over the ramp are in the stack table. vbn must come up with vdd: with vdd up and no tail current, the follower tail drains rise to the output level, about 1.9 V at fast-hot.
+The bench ramps vdd, vddl, the reference currents and the bench clock together over 20 ns. Both dividers start on their own and divide at every corner, with periods of 400 ps and 800 ps over the last 10 ns. The worst values over the ramp are in the stack table. vbn must come up with vdd: with vdd up and no tail current, the follower tail drains rise to the output level, about 1.9 V at fast-hot.
 
 ## Runs
 
-The figures come from `benches/blocks/divider.sp` on the schematic, hand run with the corner's model sections, supplies and temperature. The deck chains the bench clock, the clock buffer with its real loads and both dividers with theirs (demux2, retimer, cml2cmos, and 20 fF for the capture stage's clock input), ramps up from zero and measures steady state over the last 10 ns. The figures with estimated loads, and the node ranges, come from an earlier version of the same deck that started its steady state from an operating point and ran the power-up separately. That version is not kept.
+The figures come from `benches/blocks/divider.sp` on the schematic, hand run at each corner with the corner's model sections, supplies and temperature. The deck chains the bench clock, the clock buffer with its real loads and both dividers with theirs as in the slice (the first divider's i with the even 2.5 GHz demux2 and the second divider, its q with the odd one; the second divider's q with four demux2 and the retimer, its i with the clk1g25 converter and 20 fF for the capture stage's clock input), ramps up from zero and measures steady state over the last 10 ns. The comparison with the earlier 3.7 mA second divider is the same deck at tt with `latch=8 follower_i=5 follower_q=5`. The lane has not been run with this divider, and no stack or edge figure here has a test of its own.
