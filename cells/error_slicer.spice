@@ -1,19 +1,20 @@
-* error_slicer: degenerated input stage with trim and level currents, replica-delayed CML latch and a second latch
+* error_slicer: degenerated input stage with the level and trim currents in its emitters, replica-delayed CML latch and a second latch
 
 .subckt error_slicer dp dn clkp clkn qp qn trim5 trim4 trim3 trim2 trim1 trim0
 + level5 level4 level3 level2 level1 level0 vbn vdd vddl vss
 
 * Every npn13G2 here runs with selft=0. With the kit's self-heating node on, the lane's
 * transients stop at random with 'timestep too small' after the model's temperature limiter
-* receives NaN. The latch devices reach about 1.4 mW (some 15 K), so the slow thermal memory
-* of a latch that holds one state for a long time is left out of these simulations.
+* receives NaN. No device here dissipates more than about 0.3 mW.
 
 * input stage loads
-* 180 ohm keeps forward Vbc under 0.3 V with the full level current and a high input
-xrlp vdd sp vss rppd w=2u l=1.12u
-xrln vdd sn vss rppd w=2u l=1.12u
+* 250 ohm against about 410 ohm of half degeneration and re gives a gain near 0.6. The whole
+* stage current, at most 1.2 mA, then drops 0.29 V in one load, which keeps forward Vbc
+* under 0.3 V with the level at its top code and the input 300 mV the other way.
+xrlp vdd sp vss rppd w=2u l=1.66u
+xrln vdd sn vss rppd w=2u l=1.66u
 
-* input pair, four instances a side for matching; sp is high when dp is above dn
+* input pair, four instances a side; sp is high when dp is above dn
 xqip1 sn dp eip vss npn13G2 Nx=1 selft=0
 xqip2 sn dp eip vss npn13G2 Nx=1 selft=0
 xqip3 sn dp eip vss npn13G2 Nx=1 selft=0
@@ -23,84 +24,94 @@ xqin2 sp dn ein vss npn13G2 Nx=1 selft=0
 xqin3 sp dn ein vss npn13G2 Nx=1 selft=0
 xqin4 sp dn ein vss npn13G2 Nx=1 selft=0
 
-* degeneration
-* 400 ohm a side keeps the stage linear past the 320 mV top level
-xrep eip tail vss rppd w=2u l=2.83u
-xren ein tail vss rppd w=2u l=2.83u
+* degeneration between the split emitters
+* 700 ohm: moving one 7.1 uA level step from eip to ein raises the threshold by 5 mV
+xrdeg eip ein vss rppd w=2u l=5.17u
 
-* input tail, 10 units behind a 500 ohm drop
-xrt tail tailr vss rppd w=2u l=3.6u
-xmt tailr vbn vss vss sg13_lv_nmos w=2u l=0.5u m=10
+* emitter current lines
+* The stage has no tail of its own. Its current is the trim and level units, so the
+* threshold shift is their difference times the degeneration, whatever the level code.
+xmcp eip vcas linep vss sg13_hv_nmos w=60u l=0.45u
+xmcn ein vcas linen vss sg13_hv_nmos w=60u l=0.45u
 
 * cascode gate bias, as in the summer
 xrcas vdd vcas vss rppd w=0.5u l=19.4u
 xmcd vcas vcas vcasx vss sg13_hv_nmos w=10u l=0.45u
 xmcu vcasx vbn vss vss sg13_lv_nmos w=2u l=0.5u
 
-* unit bias, about 1/45 of a tail unit
-* 2.22 uA into a 459 ohm emitter path (re plus degeneration) is 1 mV at dp - dn
+* unit bias, 1.43 uA or about 1/70 of a tail unit
+* The units run at a higher Vds than the diode, so the diode has 27 units for a nominal 1/81.
 xmbu pbias vbn vss vss sg13_lv_nmos w=2u l=0.5u
 xmbp pbias pbias vddl vddl sg13_lv_pmos w=2u l=0.5u m=3
 xmbm vunit pbias vddl vddl sg13_lv_pmos w=2u l=0.5u
-xmbd vunit vunit vss vss sg13_lv_nmos w=2u l=0.5u m=17
+xmbd vunit vunit vss vss sg13_lv_nmos w=2u l=0.5u m=27
 xcunit vunit vss cap_cmim w=10u l=10u
 
-* trim DAC into sn, one unit a step
-* Each DAC cascode hangs behind a resistor, so its drain capacitance stays off the fast node.
-xrri sn trimi vss rppd w=0.5u l=11.5u
-xmrc trimi vcas trimx vss sg13_hv_nmos w=20u l=0.45u
-xmrs5 trimx trim5 trimu5 vss sg13_lv_nmos w=2u l=0.13u m=2
-xmrs4 trimx trim4 trimu4 vss sg13_lv_nmos w=2u l=0.13u
-xmrs3 trimx trim3 trimu3 vss sg13_lv_nmos w=1u l=0.13u
-xmrs2 trimx trim2 trimu2 vss sg13_lv_nmos w=1u l=0.13u
-xmrs1 trimx trim1 trimu1 vss sg13_lv_nmos w=1u l=0.13u
-xmrs0 trimx trim0 trimu0 vss sg13_lv_nmos w=1u l=0.13u
-xmru5 trimu5 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=32
-xmru4 trimu4 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=16
-xmru3 trimu3 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=8
-xmru2 trimu2 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=4
-xmru1 trimu1 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=2
-xmru0 trimu0 vunit vss vss sg13_lv_nmos w=2u l=0.5u
-* One unit always on keeps each DAC node defined at code 0, because a DAC node with
-* every switch off leaves the operating point hanging on leakage.
-xmrk trimx vunit vss vss sg13_lv_nmos w=2u l=0.5u
-
-* fixed branch into sp, 32 units and a copy of the trim keeper
-xrfi sp fixi vss rppd w=0.5u l=11.5u
-xmfc fixi vcas fixx vss sg13_hv_nmos w=20u l=0.45u
-xmfs fixx vddl fixu vss sg13_lv_nmos w=2u l=0.13u m=2
-xmfu fixu vunit vss vss sg13_lv_nmos w=2u l=0.5u m=32
-xmfk fixx vunit vss vss sg13_lv_nmos w=2u l=0.5u
-
-* level DAC into sp, five units (5 mV) a step
-xrli sp levi vss rppd w=2u l=9.0u
-xmlc levi vcas levx vss sg13_hv_nmos w=60u l=0.45u
-xmls5 levx level5 levu5 vss sg13_lv_nmos w=2u l=0.13u m=8
-xmls4 levx level4 levu4 vss sg13_lv_nmos w=2u l=0.13u m=4
-xmls3 levx level3 levu3 vss sg13_lv_nmos w=2u l=0.13u m=2
-xmls2 levx level2 levu2 vss sg13_lv_nmos w=2u l=0.13u
-xmls1 levx level1 levu1 vss sg13_lv_nmos w=1u l=0.13u
-xmls0 levx level0 levu0 vss sg13_lv_nmos w=1u l=0.13u
+* level DAC, 5 units a step steered from linep to linen
+* Each step moves 7.1 uA from one emitter to the other, 5 mV of threshold, and the stage
+* current stays the same at every level code.
+xmip5 levelb5 level5 vddl vddl sg13_lv_pmos w=1u l=0.13u
+xmin5 levelb5 level5 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmip4 levelb4 level4 vddl vddl sg13_lv_pmos w=1u l=0.13u
+xmin4 levelb4 level4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmip3 levelb3 level3 vddl vddl sg13_lv_pmos w=1u l=0.13u
+xmin3 levelb3 level3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmip2 levelb2 level2 vddl vddl sg13_lv_pmos w=1u l=0.13u
+xmin2 levelb2 level2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmip1 levelb1 level1 vddl vddl sg13_lv_pmos w=1u l=0.13u
+xmin1 levelb1 level1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmip0 levelb0 level0 vddl vddl sg13_lv_pmos w=1u l=0.13u
+xmin0 levelb0 level0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmlon5 linen level5 levu5 vss sg13_lv_nmos w=2u l=0.13u m=4
+xmloff5 linep levelb5 levu5 vss sg13_lv_nmos w=2u l=0.13u m=4
 xmlu5 levu5 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=160
+xmlon4 linen level4 levu4 vss sg13_lv_nmos w=2u l=0.13u m=2
+xmloff4 linep levelb4 levu4 vss sg13_lv_nmos w=2u l=0.13u m=2
 xmlu4 levu4 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=80
+xmlon3 linen level3 levu3 vss sg13_lv_nmos w=2u l=0.13u
+xmloff3 linep levelb3 levu3 vss sg13_lv_nmos w=2u l=0.13u
 xmlu3 levu3 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=40
+xmlon2 linen level2 levu2 vss sg13_lv_nmos w=1u l=0.13u
+xmloff2 linep levelb2 levu2 vss sg13_lv_nmos w=1u l=0.13u
 xmlu2 levu2 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=20
+xmlon1 linen level1 levu1 vss sg13_lv_nmos w=1u l=0.13u
+xmloff1 linep levelb1 levu1 vss sg13_lv_nmos w=1u l=0.13u
 xmlu1 levu1 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=10
+xmlon0 linen level0 levu0 vss sg13_lv_nmos w=1u l=0.13u
+xmloff0 linep levelb0 levu0 vss sg13_lv_nmos w=1u l=0.13u
 xmlu0 levu0 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=5
-xmlk levx vunit vss vss sg13_lv_nmos w=2u l=0.5u
 
-* dummy on sn with a copy of the level keeper, so it matches the level branch on sp at code 0
-xrld sn levd vss rppd w=2u l=9.0u
-xmld levd vcas levdx vss sg13_hv_nmos w=60u l=0.45u
-xmldk levdx vunit vss vss sg13_lv_nmos w=2u l=0.5u
+* trim DAC into linep, 2 units (1 mV across half the degeneration) a step
+xmts5 linep trim5 trimu5 vss sg13_lv_nmos w=2u l=0.13u
+xmtu5 trimu5 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=64
+xmts4 linep trim4 trimu4 vss sg13_lv_nmos w=1u l=0.13u
+xmtu4 trimu4 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=32
+xmts3 linep trim3 trimu3 vss sg13_lv_nmos w=1u l=0.13u
+xmtu3 trimu3 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=16
+xmts2 linep trim2 trimu2 vss sg13_lv_nmos w=1u l=0.13u
+xmtu2 trimu2 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=8
+xmts1 linep trim1 trimu1 vss sg13_lv_nmos w=1u l=0.13u
+xmtu1 trimu1 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=4
+xmts0 linep trim0 trimu0 vss sg13_lv_nmos w=1u l=0.13u
+xmtu0 trimu0 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=2
+
+* fixed branch into linen: 63 level steps, so level code 0 is balanced, and 32 trim steps
+xmfs linen vddl fixu vss sg13_lv_nmos w=2u l=0.13u m=8
+xmfu fixu vunit vss vss sg13_lv_nmos w=2u l=0.5u m=379
+
+* One unit pair always on keeps linep defined at level 63 with trim 0.
+xmkp linep vunit vss vss sg13_lv_nmos w=2u l=0.5u m=2
+xmkn linen vunit vss vss sg13_lv_nmos w=2u l=0.5u m=2
 
 * clock replica of the input stage
 * Split tails with a resistor between the emitters need no DC drop, because the clock sits one Vbe
 * lower than the data. The diode drops the loads to clock level. Lighter degeneration than the
-* input stage gives the latch clock pairs a full swing.
+* input stage gives the latch clock pairs a full swing. The 170 ohm loads at 0.7 mA a side set
+* the delay, which the four-instance latch clock pairs lengthen; they were tuned on the block
+* bench's sampling-instant test.
 xqrd vdd vdd vr vss npn13G2 Nx=4 selft=0
-xrrp vr rp vss rppd w=2u l=5.85u
-xrrn vr rn vss rppd w=2u l=5.85u
+xrrp vr rp vss rppd w=2u l=1.04u
+xrrn vr rn vss rppd w=2u l=1.04u
 xqrp1 rn clkp erp vss npn13G2 Nx=1 selft=0
 xqrp2 rn clkp erp vss npn13G2 Nx=1 selft=0
 xqrp3 rn clkp erp vss npn13G2 Nx=1 selft=0
@@ -110,13 +121,15 @@ xqrn2 rp clkn ern vss npn13G2 Nx=1 selft=0
 xqrn3 rp clkn ern vss npn13G2 Nx=1 selft=0
 xqrn4 rp clkn ern vss npn13G2 Nx=1 selft=0
 xrrd erp ern vss rppd w=2u l=2.05u
-xmrtp erp vbn vss vss sg13_lv_nmos w=2u l=0.5u m=2
-xmrtn ern vbn vss vss sg13_lv_nmos w=2u l=0.5u m=2
+xmrtp erp vbn vss vss sg13_lv_nmos w=2u l=0.5u m=7
+xmrtn ern vbn vss vss sg13_lv_nmos w=2u l=0.5u m=7
 
 * error latch, transparent while rp is above rn
-* 230 ohm at 1.2 mA gives 276 mV
-xrap vdd ap vss rppd w=2u l=1.51u
-xran vdd an vss rppd w=2u l=1.51u
+* 150 ohm at 1.2 mA gives 180 mV
+xrap vdd ap vss rppd w=2u l=0.89u
+xran vdd an vss rppd w=2u l=0.89u
+
+* data pair
 xqap1 an sp sda vss npn13G2 Nx=1 selft=0
 xqap2 an sp sda vss npn13G2 Nx=1 selft=0
 xqap3 an sp sda vss npn13G2 Nx=1 selft=0
@@ -125,10 +138,39 @@ xqan1 ap sn sda vss npn13G2 Nx=1 selft=0
 xqan2 ap sn sda vss npn13G2 Nx=1 selft=0
 xqan3 ap sn sda vss npn13G2 Nx=1 selft=0
 xqan4 ap sn sda vss npn13G2 Nx=1 selft=0
-xqalp an ap sla vss npn13G2 Nx=1 selft=0
-xqaln ap an sla vss npn13G2 Nx=1 selft=0
-xqacp sda rp taila vss npn13G2 Nx=2 selft=0
-xqacn sla rn taila vss npn13G2 Nx=2 selft=0
+
+* neutralization
+* Each data device's base-collector junction is copied across to the other output, so the
+* latch's output swing kicks sp and sn alike and leaves no trace of the last decision.
+xqnp1 ap sp sp vss npn13G2 Nx=1 selft=0
+xqnp2 ap sp sp vss npn13G2 Nx=1 selft=0
+xqnp3 ap sp sp vss npn13G2 Nx=1 selft=0
+xqnp4 ap sp sp vss npn13G2 Nx=1 selft=0
+xqnn1 an sn sn vss npn13G2 Nx=1 selft=0
+xqnn2 an sn sn vss npn13G2 Nx=1 selft=0
+xqnn3 an sn sn vss npn13G2 Nx=1 selft=0
+xqnn4 an sn sn vss npn13G2 Nx=1 selft=0
+
+* regeneration pair
+xqalp1 an ap sla vss npn13G2 Nx=1 selft=0
+xqalp2 an ap sla vss npn13G2 Nx=1 selft=0
+xqalp3 an ap sla vss npn13G2 Nx=1 selft=0
+xqalp4 an ap sla vss npn13G2 Nx=1 selft=0
+xqaln1 ap an sla vss npn13G2 Nx=1 selft=0
+xqaln2 ap an sla vss npn13G2 Nx=1 selft=0
+xqaln3 ap an sla vss npn13G2 Nx=1 selft=0
+xqaln4 ap an sla vss npn13G2 Nx=1 selft=0
+
+* clock pair
+xqacp1 sda rp taila vss npn13G2 Nx=1 selft=0
+xqacp2 sda rp taila vss npn13G2 Nx=1 selft=0
+xqacp3 sda rp taila vss npn13G2 Nx=1 selft=0
+xqacp4 sda rp taila vss npn13G2 Nx=1 selft=0
+xqacn1 sla rn taila vss npn13G2 Nx=1 selft=0
+xqacn2 sla rn taila vss npn13G2 Nx=1 selft=0
+xqacn3 sla rn taila vss npn13G2 Nx=1 selft=0
+xqacn4 sla rn taila vss npn13G2 Nx=1 selft=0
+
 xmta taila vbn vss vss sg13_lv_nmos w=2u l=0.5u m=12
 
 * second latch on the other clock phase
@@ -146,14 +188,15 @@ xmtb tailb vbn vss vss sg13_lv_nmos w=2u l=0.5u m=6
 * wire-load estimates
 cwsp sp vss 10f
 cwsn sn vss 10f
+cweip eip vss 3f
+cwein ein vss 3f
 cwrp rp vss 10f
 cwrn rn vss 10f
-cwap ap vss 8f
-cwan an vss 8f
+cwap ap vss 12f
+cwan an vss 12f
 cwqp qp vss 10f
 cwqn qn vss 10f
-cwt tail vss 2f
-cwer erp vss 2f
-cwen ern vss 2f
+cwerp erp vss 2f
+cwern ern vss 2f
 
 .ends error_slicer

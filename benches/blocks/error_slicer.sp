@@ -36,15 +36,21 @@ vlev2 lev2 0 0
 vlev1 lev1 0 0
 vlev0 lev0 0 0
 
-* DC test: input at the summer's output level behind 300 ohm, clock static with the latch transparent
+* DC and clocked tests: input at the summer's output level behind its 300 ohm loads
+* The step source holds the input on the far side of the threshold for two clock periods.
 vdcm dcm 0 {vdd-0.19}
-vdif dif 0 0
+vdif dif step 0
+vstep step 0 pulse(0 0 400p 20p 20p 10n 20n)
 edp dps dcm dif 0 0.5
 edn dns dcm dif 0 -0.5
 rdp dps dp 300
 rdn dns dn 300
-vsckp sckp 0 {vdd-0.85}
-vsckn sckn 0 {vdd-1.15}
+
+* clock at clock level behind 50 ohm, transparent in DC analyses
+vsckp sckps 0 dc {vdd-0.85} pulse({vdd-1.15} {vdd-0.85} 87.5p 25p 25p 75p 200p)
+vsckn sckns 0 dc {vdd-1.15} pulse({vdd-0.85} {vdd-1.15} 87.5p 25p 25p 75p 200p)
+rsckp sckps sckp 50
+rsckn sckns sckn 50
 xdc dp dn sckp sckn dcq dcqn trim5 trim4 trim3 trim2 trim1 trim0 lev5 lev4 lev3 lev2 lev1 lev0
 + vbn vddslc vddl 0 error_slicer
 
@@ -84,9 +90,9 @@ set num_threads=1
 let vhigh = 0
 let j = 0
 let k = 0
+let i = 0
 let gain = 0
 let base = 0
-let threshold = 0
 let step_one = 0
 let full = 0
 let current = 0
@@ -96,25 +102,52 @@ let old = 0
 let data_instant = 0
 let error_instant = 0
 let difference = 0
+let clock_high = 0
+let clock_low = 0
+let flip_up = 0
+let flip_down = 0
+let decided = 0
+let trial_low = 0
+let trial_high = 0
+let trial_level = 0
+let trials = 0
+let pre = 0
+let above = 0
+let offset = 0
+let hysteresis = 0
+let vce_min = 0
+let vbc_max = 0
+let lv_max = 0
+let lv_min = 0
+let collector_current = 0
+let vce = 0
+let vbc = 0
+let value = 0
+let trim_rest = 0
+let level_rest = 0
+let threshold_value = 0
 op
 let vhigh = v(vddl)
+let clock_high = v(vddslc) - 0.85
+let clock_low = v(vddslc) - 1.15
 let current = -1000 * i(vslc)
-
-* stage gain and threshold at mid-scale trim, level 0
-dc vdif -0.01 0.01 0.02
-let gain = ((v(xdc.sp)[1] - v(xdc.sn)[1]) - (v(xdc.sp)[0] - v(xdc.sn)[0])) / 0.02
-echo "stage_gain = $&gain"
 echo "current_ma = $&current"
 
-* A threshold is the input at which the stage outputs cross. Each one is taken from the
-* stage output at a fixed input and the small-signal gain there.
-op
-let threshold = -(v(xdc.sp) - v(xdc.sn)) / gain
+* stage gain at mid-scale trim, level 0
+dc vdif -0.01 0.01 0.001
+let gain = (v(xdc.sp)[20] - v(xdc.sn)[20] - v(xdc.sp)[0] + v(xdc.sn)[0]) / 0.02
+echo "stage_gain = $&gain"
+
+* stage thresholds, where the stage outputs cross with the latch transparent
+dc vdif -0.04 0.04 0.0005
+meas dc threshold when v(xdc.sp)=v(xdc.sn)
 let base = threshold
+let threshold_value = 1000 * base
+echo "stage_threshold_mv = $&threshold_value"
 
 alter vtrim0 dc = $&vhigh
-op
-let threshold = -(v(xdc.sp) - v(xdc.sn)) / gain
+dc vdif -0.04 0.04 0.0005
+meas dc threshold when v(xdc.sp)=v(xdc.sn)
 let step_one = 1000 * (base - threshold)
 echo "trim_lsb_mv = $&step_one"
 
@@ -123,27 +156,28 @@ while j >= 0
   alter vtrim$&j dc = 0
   let j = j - 1
 end
-op
-let full = -(v(xdc.sp) - v(xdc.sn)) / gain
+dc vdif 0 0.06 0.0005
+meas dc threshold when v(xdc.sp)=v(xdc.sn)
+let full = threshold
 let j = 5
 while j >= 0
   alter vtrim$&j dc = $&vhigh
   let j = j - 1
 end
-op
-let threshold = -(v(xdc.sp) - v(xdc.sn)) / gain
+dc vdif -0.06 0 0.0005
+meas dc threshold when v(xdc.sp)=v(xdc.sn)
 let full = 1000 * (full - threshold)
 echo "trim_range_mv = $&full"
 
-* level codes 1 and 63 at mid-scale trim; the top code is read near 320 mV with the gain there
+* level codes 1 and 63 at mid-scale trim
 let j = 4
 while j >= 0
   alter vtrim$&j dc = 0
   let j = j - 1
 end
 alter vlev0 dc = $&vhigh
-op
-let threshold = -(v(xdc.sp) - v(xdc.sn)) / gain
+dc vdif -0.02 0.04 0.0005
+meas dc threshold when v(xdc.sp)=v(xdc.sn)
 let step_one = 1000 * (threshold - base)
 echo "level_lsb_mv = $&step_one"
 let j = 5
@@ -151,23 +185,176 @@ while j >= 0
   alter vlev$&j dc = $&vhigh
   let j = j - 1
 end
-alter vdif dc = 0.31
-op
-let full = v(xdc.sp) - v(xdc.sn)
-alter vdif dc = 0.33
-op
-let step_one = (v(xdc.sp) - v(xdc.sn) - full) / 0.02
-let threshold = 0.33 - (v(xdc.sp) - v(xdc.sn)) / step_one
+dc vdif 0.26 0.36 0.0005
+meas dc threshold when v(xdc.sp)=v(xdc.sn)
 let full = 1000 * (threshold - base)
-let current = -1000 * i(vslc)
 echo "level_range_mv = $&full"
+dc vdif 0.30 0.32 0.01
+let gain = (v(xdc.sp)[2] - v(xdc.sn)[2] - v(xdc.sp)[0] + v(xdc.sn)[0]) / 0.02
+echo "stage_gain_top_level = $&gain"
+op
+let current = -1000 * i(vslc)
 echo "current_top_level_ma = $&current"
-alter vdif dc = 0
 let j = 5
 while j >= 0
   alter vlev$&j dc = 0
   let j = j - 1
 end
+
+* Offset and hysteresis, clock running, trim 32 and level 0. The flip point from below is
+* bisected with the slicer deciding low before each trial level, the one from above with it
+* deciding high. The decision is read three samples after the step.
+let flip_up = 999
+let flip_down = 999
+let decided = 1
+foreach side 1 -1
+  let trial_low = -0.064
+  let trial_high = 0.064
+  let trials = 0
+  while trials < 11
+    if trials = 0
+      let trial_level = trial_low
+    end
+    if trials = 1
+      let trial_level = trial_high
+    end
+    if trials > 1
+      let trial_level = (trial_low + trial_high) / 2
+    end
+    let pre = -0.08 * $side - trial_level
+    alter vdif dc = $&trial_level
+    alter @vstep[pulse] = [ $&pre 0 400p 20p 20p 10n 20n ]
+    tran 2p 1.2n
+    meas tran decision_p find v(dcq) at=1160p
+    meas tran decision_n find v(dcqn) at=1160p
+    let above = 0
+    let above = decision_p - decision_n
+    if above = 0
+      let decided = 0
+    end
+    if trials = 0
+      if above > 0
+        let decided = 0
+      end
+    end
+    if trials = 1
+      if above < 0
+        let decided = 0
+      end
+    end
+    if trials > 1
+      if above > 0
+        let trial_high = trial_level
+      else
+        let trial_low = trial_level
+      end
+    end
+    let trials = trials + 1
+  end
+  if $side > 0
+    let flip_up = 1000 * (trial_low + trial_high) / 2
+  else
+    let flip_down = 1000 * (trial_low + trial_high) / 2
+  end
+end
+alter vdif dc = 0
+alter @vstep[pulse] = [ 0 0 400p 20p 20p 10n 20n ]
+if decided = 1
+  let offset = (flip_up + flip_down) / 2
+  let hysteresis = (flip_up - flip_down) / 2
+  echo "flip_up_mv = $&flip_up"
+  echo "flip_down_mv = $&flip_down"
+  echo "offset_mv = $&offset"
+  echo "hysteresis_mv = $&hysteresis"
+else
+  echo "offset_mv = undecided: a bisection end gave the wrong decision"
+end
+
+* Stack at trim codes 1 and 62, level codes 0 and 63, +-300 mV input, both clock phases.
+* A device conducts when its collector current is above 10 uA; a latch pair whose clock device
+* is off leaves its emitter floating, with a Vbe near 0.6 V and no current.
+set collectors = ( xdc.sn xdc.sp xdc.rn xdc.rp xdc.an xdc.ap xdc.an xdc.ap xdc.sda xdc.sla dcqn dcq dcqn dcq xdc.sdb xdc.slb )
+set bases = ( dp dn sckp sckn xdc.sp xdc.sn xdc.ap xdc.an xdc.rp xdc.rn xdc.ap xdc.an dcq dcqn xdc.rn xdc.rp )
+set emitters = ( xdc.eip xdc.ein xdc.erp xdc.ern xdc.sda xdc.sda xdc.sla xdc.sla xdc.taila xdc.taila xdc.sdb xdc.sdb xdc.slb xdc.slb xdc.tailb xdc.tailb )
+set names = ( input_p input_n replica_p replica_n data_p data_n regeneration_p regeneration_n clock_p clock_n second_data_p second_data_n second_regeneration_p second_regeneration_n second_clock_p second_clock_n )
+set devices = ( xqip1 xqin1 xqrp1 xqrn1 xqap1 xqan1 xqalp1 xqaln1 xqacp1 xqacn1 xqbp xqbn xqblp xqbln xqbcp xqbcn )
+save all @q.xdc.xqip1.qnpn13g2[ic] @q.xdc.xqin1.qnpn13g2[ic] @q.xdc.xqrp1.qnpn13g2[ic] @q.xdc.xqrn1.qnpn13g2[ic] @q.xdc.xqap1.qnpn13g2[ic] @q.xdc.xqan1.qnpn13g2[ic] @q.xdc.xqalp1.qnpn13g2[ic] @q.xdc.xqaln1.qnpn13g2[ic] @q.xdc.xqacp1.qnpn13g2[ic] @q.xdc.xqacn1.qnpn13g2[ic] @q.xdc.xqbp.qnpn13g2[ic] @q.xdc.xqbn.qnpn13g2[ic] @q.xdc.xqblp.qnpn13g2[ic] @q.xdc.xqbln.qnpn13g2[ic] @q.xdc.xqbcp.qnpn13g2[ic] @q.xdc.xqbcn.qnpn13g2[ic]
+set lv_drains = ( xdc.taila xdc.tailb xdc.erp xdc.ern xdc.linep xdc.linen xdc.vcasx )
+let vce_min = 99
+let vbc_max = -99
+let lv_max = 0
+let lv_min = 99
+set vce_device = none
+set vbc_device = none
+foreach trim 1 62
+  foreach level 0 63
+    foreach input 0.3 -0.3
+      foreach phase 1 -1
+        let j = 0
+        let trim_rest = $trim
+        let level_rest = $level
+        while j < 6
+          let value = (trim_rest - 2 * floor(trim_rest / 2)) * vhigh
+          alter vtrim$&j dc = $&value
+          let value = (level_rest - 2 * floor(level_rest / 2)) * vhigh
+          alter vlev$&j dc = $&value
+          let trim_rest = floor(trim_rest / 2)
+          let level_rest = floor(level_rest / 2)
+          let j = j + 1
+        end
+        alter vdif dc = $input
+        if $phase > 0
+          alter vsckp dc = $&clock_high
+          alter vsckn dc = $&clock_low
+        else
+          alter vsckp dc = $&clock_low
+          alter vsckn dc = $&clock_high
+        end
+        op
+        foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+          let collector_current = @q.xdc.$devices[$index].qnpn13g2[ic]
+          if collector_current > 10e-6
+            let vce = v($collectors[$index]) - v($emitters[$index])
+            let vbc = v($bases[$index]) - v($collectors[$index])
+            if vce < vce_min
+              let vce_min = vce
+              set vce_device = "$names[$index] trim $trim level $level input $input phase $phase"
+            end
+            if vbc > vbc_max
+              let vbc_max = vbc
+              set vbc_device = "$names[$index] trim $trim level $level input $input phase $phase"
+            end
+          end
+        end
+        foreach node $lv_drains
+          let value = v($node)
+          if value > lv_max
+            let lv_max = value
+          end
+          if value < lv_min
+            let lv_min = value
+          end
+        end
+      end
+    end
+  end
+end
+echo "stack_vce_min = $&vce_min"
+echo "stack_vce_min_at = $vce_device"
+echo "stack_vbc_max = $&vbc_max"
+echo "stack_vbc_max_at = $vbc_device"
+echo "stack_lv_drain_max = $&lv_max"
+echo "stack_lv_drain_min = $&lv_min"
+alter vdif dc = 0
+alter vsckp dc = $&clock_high
+alter vsckn dc = $&clock_low
+let j = 0
+while j < 6
+  alter vtrim$&j dc = 0
+  alter vlev$&j dc = 0
+  let j = j + 1
+end
+alter vtrim5 dc = $&vhigh
 
 * Sampling instants. At cycle k the input changes 40 - (k - 2) ps before the clkp edge at 200k ps,
 * from the previous bit to the new one. A latch that still shows the previous bit has sampled
