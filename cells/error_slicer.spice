@@ -44,7 +44,7 @@ xmcu vcasx vbn vss vss sg13_lv_nmos w=2u l=0.5u
 xmbu pbias vbn vss vss sg13_lv_nmos w=2u l=0.5u
 xmbp pbias pbias vddl vddl sg13_lv_pmos w=2u l=0.5u m=3
 xmbm vunit pbias vddl vddl sg13_lv_pmos w=2u l=0.5u
-xmbd vunit vunit vss vss sg13_lv_nmos w=2u l=0.5u m=27
+xmbd vunit vunit vss vss sg13_lv_nmos w=2u l=2u m=23
 xcunit vunit vss cap_cmim w=10u l=10u
 
 * level DAC, 5 units a step steered from linep to linen
@@ -64,44 +64,44 @@ xmip0 levelb0 level0 vddl vddl sg13_lv_pmos w=1u l=0.13u
 xmin0 levelb0 level0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmlon5 linen level5 levu5 vss sg13_lv_nmos w=2u l=0.13u m=4
 xmloff5 linep levelb5 levu5 vss sg13_lv_nmos w=2u l=0.13u m=4
-xmlu5 levu5 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=160
+xmlu5 levu5 vunit vss vss sg13_lv_nmos w=2u l=2u m=160
 xmlon4 linen level4 levu4 vss sg13_lv_nmos w=2u l=0.13u m=2
 xmloff4 linep levelb4 levu4 vss sg13_lv_nmos w=2u l=0.13u m=2
-xmlu4 levu4 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=80
+xmlu4 levu4 vunit vss vss sg13_lv_nmos w=2u l=2u m=80
 xmlon3 linen level3 levu3 vss sg13_lv_nmos w=2u l=0.13u
 xmloff3 linep levelb3 levu3 vss sg13_lv_nmos w=2u l=0.13u
-xmlu3 levu3 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=40
+xmlu3 levu3 vunit vss vss sg13_lv_nmos w=2u l=2u m=40
 xmlon2 linen level2 levu2 vss sg13_lv_nmos w=1u l=0.13u
 xmloff2 linep levelb2 levu2 vss sg13_lv_nmos w=1u l=0.13u
-xmlu2 levu2 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=20
+xmlu2 levu2 vunit vss vss sg13_lv_nmos w=2u l=2u m=20
 xmlon1 linen level1 levu1 vss sg13_lv_nmos w=1u l=0.13u
 xmloff1 linep levelb1 levu1 vss sg13_lv_nmos w=1u l=0.13u
-xmlu1 levu1 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=10
+xmlu1 levu1 vunit vss vss sg13_lv_nmos w=2u l=2u m=10
 xmlon0 linen level0 levu0 vss sg13_lv_nmos w=1u l=0.13u
 xmloff0 linep levelb0 levu0 vss sg13_lv_nmos w=1u l=0.13u
-xmlu0 levu0 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=5
+xmlu0 levu0 vunit vss vss sg13_lv_nmos w=2u l=2u m=5
 
 * trim DAC into linep, 2 units (1 mV across half the degeneration) a step
 xmts5 linep trim5 trimu5 vss sg13_lv_nmos w=2u l=0.13u
-xmtu5 trimu5 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=64
+xmtu5 trimu5 vunit vss vss sg13_lv_nmos w=2u l=2u m=64
 xmts4 linep trim4 trimu4 vss sg13_lv_nmos w=1u l=0.13u
-xmtu4 trimu4 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=32
+xmtu4 trimu4 vunit vss vss sg13_lv_nmos w=2u l=2u m=32
 xmts3 linep trim3 trimu3 vss sg13_lv_nmos w=1u l=0.13u
-xmtu3 trimu3 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=16
+xmtu3 trimu3 vunit vss vss sg13_lv_nmos w=2u l=2u m=16
 xmts2 linep trim2 trimu2 vss sg13_lv_nmos w=1u l=0.13u
-xmtu2 trimu2 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=8
+xmtu2 trimu2 vunit vss vss sg13_lv_nmos w=2u l=2u m=8
 xmts1 linep trim1 trimu1 vss sg13_lv_nmos w=1u l=0.13u
-xmtu1 trimu1 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=4
+xmtu1 trimu1 vunit vss vss sg13_lv_nmos w=2u l=2u m=4
 xmts0 linep trim0 trimu0 vss sg13_lv_nmos w=1u l=0.13u
-xmtu0 trimu0 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=2
+xmtu0 trimu0 vunit vss vss sg13_lv_nmos w=2u l=2u m=2
 
 * fixed branch into linen: 63 level steps, so level code 0 is balanced, and 32 trim steps
 xmfs linen vddl fixu vss sg13_lv_nmos w=2u l=0.13u m=8
-xmfu fixu vunit vss vss sg13_lv_nmos w=2u l=0.5u m=379
+xmfu fixu vunit vss vss sg13_lv_nmos w=2u l=2u m=379
 
 * One unit pair always on keeps linep defined at level 63 with trim 0.
-xmkp linep vunit vss vss sg13_lv_nmos w=2u l=0.5u m=2
-xmkn linen vunit vss vss sg13_lv_nmos w=2u l=0.5u m=2
+xmkp linep vunit vss vss sg13_lv_nmos w=2u l=2u m=2
+xmkn linen vunit vss vss sg13_lv_nmos w=2u l=2u m=2
 
 * clock replica of the input stage
 * Split tails with a resistor between the emitters need no DC drop, because the clock sits one Vbe
@@ -179,6 +179,14 @@ xrbp vdd qp vss rppd w=2u l=3.14u
 xrbn vdd qn vss rppd w=2u l=3.14u
 xqbp qn ap sdb vss npn13G2 Nx=1 selft=0
 xqbn qp an sdb vss npn13G2 Nx=1 selft=0
+
+* second latch neutralization
+* Its data pair turns on just as the error latch starts to regenerate, with its collectors
+* still at the last decision, so it kicks ap and an by the old bit. Tied-emitter copies
+* across to the other output cancel that kick, which alone gave 3 mV of hysteresis at slow.
+xqbnp qp ap ap vss npn13G2 Nx=1 selft=0
+xqbnn qn an an vss npn13G2 Nx=1 selft=0
+
 xqblp qn qp slb vss npn13G2 Nx=1 selft=0
 xqbln qp qn slb vss npn13G2 Nx=1 selft=0
 xqbcp sdb rn tailb vss npn13G2 Nx=1 selft=0

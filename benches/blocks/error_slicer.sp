@@ -126,6 +126,7 @@ let value = 0
 let trim_rest = 0
 let level_rest = 0
 let threshold_value = 0
+let failed = 0
 op
 let vhigh = v(vddl)
 let clock_high = v(vddslc) - 0.85
@@ -139,17 +140,36 @@ let gain = (v(xdc.sp)[20] - v(xdc.sn)[20] - v(xdc.sp)[0] + v(xdc.sn)[0]) / 0.02
 echo "stage_gain = $&gain"
 
 * stage thresholds, where the stage outputs cross with the latch transparent
+* A failed meas keeps the value it was given, so 999 marks a threshold outside the sweep.
 dc vdif -0.04 0.04 0.0005
+let threshold = 999
 meas dc threshold when v(xdc.sp)=v(xdc.sn)
+if threshold = 999
+  let failed = 1
+end
 let base = threshold
 let threshold_value = 1000 * base
-echo "stage_threshold_mv = $&threshold_value"
+if failed = 1
+  echo "stage_threshold_mv = failed: a threshold fell outside its sweep"
+else
+  echo "stage_threshold_mv = $&threshold_value"
+end
+let failed = 0
 
 alter vtrim0 dc = $&vhigh
 dc vdif -0.04 0.04 0.0005
+let threshold = 999
 meas dc threshold when v(xdc.sp)=v(xdc.sn)
+if threshold = 999
+  let failed = 1
+end
 let step_one = 1000 * (base - threshold)
-echo "trim_lsb_mv = $&step_one"
+if failed = 1
+  echo "trim_lsb_mv = failed: a threshold fell outside its sweep"
+else
+  echo "trim_lsb_mv = $&step_one"
+end
+let failed = 0
 
 let j = 5
 while j >= 0
@@ -157,7 +177,11 @@ while j >= 0
   let j = j - 1
 end
 dc vdif 0 0.06 0.0005
+let threshold = 999
 meas dc threshold when v(xdc.sp)=v(xdc.sn)
+if threshold = 999
+  let failed = 1
+end
 let full = threshold
 let j = 5
 while j >= 0
@@ -165,9 +189,18 @@ while j >= 0
   let j = j - 1
 end
 dc vdif -0.06 0 0.0005
+let threshold = 999
 meas dc threshold when v(xdc.sp)=v(xdc.sn)
+if threshold = 999
+  let failed = 1
+end
 let full = 1000 * (full - threshold)
-echo "trim_range_mv = $&full"
+if failed = 1
+  echo "trim_range_mv = failed: a threshold fell outside its sweep"
+else
+  echo "trim_range_mv = $&full"
+end
+let failed = 0
 
 * level codes 1 and 63 at mid-scale trim
 let j = 4
@@ -177,18 +210,36 @@ while j >= 0
 end
 alter vlev0 dc = $&vhigh
 dc vdif -0.02 0.04 0.0005
+let threshold = 999
 meas dc threshold when v(xdc.sp)=v(xdc.sn)
+if threshold = 999
+  let failed = 1
+end
 let step_one = 1000 * (threshold - base)
-echo "level_lsb_mv = $&step_one"
+if failed = 1
+  echo "level_lsb_mv = failed: a threshold fell outside its sweep"
+else
+  echo "level_lsb_mv = $&step_one"
+end
+let failed = 0
 let j = 5
 while j >= 0
   alter vlev$&j dc = $&vhigh
   let j = j - 1
 end
-dc vdif 0.26 0.36 0.0005
+dc vdif 0.2 0.4 0.001
+let threshold = 999
 meas dc threshold when v(xdc.sp)=v(xdc.sn)
+if threshold = 999
+  let failed = 1
+end
 let full = 1000 * (threshold - base)
-echo "level_range_mv = $&full"
+if failed = 1
+  echo "level_range_mv = failed: a threshold fell outside its sweep"
+else
+  echo "level_range_mv = $&full"
+end
+let failed = 0
 dc vdif 0.30 0.32 0.01
 let gain = (v(xdc.sp)[2] - v(xdc.sn)[2] - v(xdc.sp)[0] + v(xdc.sn)[0]) / 0.02
 echo "stage_gain_top_level = $&gain"
