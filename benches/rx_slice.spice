@@ -31,8 +31,7 @@ xflopo qop qon ck5p ck5n fop fon vbn vdd vddl vss flop
 * The copy is the odd summer's dummy load, so both phases see the same capacitance and delay.
 xerror sep sen ck5p ck5n xep xen trimx5 trimx4 trimx3 trimx2 trimx1 trimx0
 + level5 level4 level3 level2 level1 level0 vbn vdd vddl vss error_slicer
-xdummy sop son ck5n ck5p yp yn vss vss vss vss vss vss
-+ vss vss vss vss vss vss vbn vdd vddl vss error_slicer
+xdummy sop son vdd vss error_replica
 
 * dividers; the second divider takes the 2.5 GHz phase that centres the retimer
 xdiv1 ck5p ck5n c2ip c2in c2qp c2qn vbn vdd vddl vss divider

@@ -11,8 +11,9 @@
 * 250 ohm against about 410 ohm of half degeneration and re gives a gain near 0.6. The whole
 * stage current, at most 1.2 mA, then drops 0.29 V in one load, which keeps forward Vbc
 * under 0.3 V with the level at its top code and the input 300 mV the other way.
-xrlp vdd sp vss rppd w=2u l=1.66u
-xrln vdd sn vss rppd w=2u l=1.66u
+* The 6 um width holds the pair's mismatch to 0.3 %; at 2 um it was 1.1 %, 2.6 mV at the input.
+xrlp vdd sp vss rppd w=6u l=5.56u
+xrln vdd sn vss rppd w=6u l=5.56u
 
 * input pair, four instances a side; sp is high when dp is above dn
 xqip1 sn dp eip vss npn13G2 Nx=1 selft=0
@@ -34,8 +35,10 @@ xrdeg eip ein vss rppd w=2u l=5.17u
 xmcp eip vcas linep vss sg13_hv_nmos w=60u l=0.45u
 xmcn ein vcas linen vss sg13_hv_nmos w=60u l=0.45u
 
-* cascode gate bias, as in the summer
-xrcas vdd vcas vss rppd w=0.5u l=19.4u
+* cascode gate bias, as in the summer but 0.1 V higher
+* The higher gate keeps the lv DAC under linen above 0.3 V with 1 mA at level 63 at slow-cold.
+* Wider cascodes would do the same, but their drain capacitance speeds up the stage's emitters.
+xrcas vdd vcas vss rppd w=0.5u l=17.4u
 xmcd vcas vcas vcasx vss sg13_hv_nmos w=10u l=0.45u
 xmcu vcasx vbn vss vss sg13_lv_nmos w=2u l=0.5u
 
@@ -125,9 +128,9 @@ xmrtp erp vbn vss vss sg13_lv_nmos w=2u l=0.5u m=7
 xmrtn ern vbn vss vss sg13_lv_nmos w=2u l=0.5u m=7
 
 * error latch, transparent while rp is above rn
-* 150 ohm at 1.2 mA gives 180 mV
-xrap vdd ap vss rppd w=2u l=0.89u
-xran vdd an vss rppd w=2u l=0.89u
+* 150 ohm at 1.2 mA gives 180 mV, 6 um wide for matching
+xrap vdd ap vss rppd w=6u l=3.22u
+xran vdd an vss rppd w=6u l=3.22u
 
 * data pair
 xqap1 an sp sda vss npn13G2 Nx=1 selft=0

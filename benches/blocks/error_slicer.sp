@@ -337,6 +337,8 @@ let lv_max = 0
 let lv_min = 99
 set vce_device = none
 set vbc_device = none
+set lv_max_node = none
+set lv_min_node = none
 foreach trim 1 62
   foreach level 0 63
     foreach input 0.3 -0.3
@@ -381,9 +383,11 @@ foreach trim 1 62
           let value = v($node)
           if value > lv_max
             let lv_max = value
+            set lv_max_node = "$node trim $trim level $level input $input phase $phase"
           end
           if value < lv_min
             let lv_min = value
+            set lv_min_node = "$node trim $trim level $level input $input phase $phase"
           end
         end
       end
@@ -395,7 +399,9 @@ echo "stack_vce_min_at = $vce_device"
 echo "stack_vbc_max = $&vbc_max"
 echo "stack_vbc_max_at = $vbc_device"
 echo "stack_lv_drain_max = $&lv_max"
+echo "stack_lv_drain_max_at = $lv_max_node"
 echo "stack_lv_drain_min = $&lv_min"
+echo "stack_lv_drain_min_at = $lv_min_node"
 alter vdif dc = 0
 alter vsckp dc = $&clock_high
 alter vsckn dc = $&clock_low

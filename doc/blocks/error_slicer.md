@@ -1,10 +1,31 @@
 # Error slicer
 
-The error slicer compares the even summer output with the level dLev and feeds the retimer. It has three parts: a degenerated input stage whose resistive loads take the trim, fixed and level currents, a CML latch on a clock that passes through a replica of that stage's delay, and a second latch on the other clock phase, so the output holds a whole clock period for the retimer.
+The error slicer compares the even summer output with the level dLev and feeds the retimer. It has three parts: a degenerated input stage that carries the level and the offset trim as currents in its emitters, a CML latch on a clock that passes through a replica of that stage's delay, and a second latch on the other clock phase, so the output holds a whole clock period for the retimer.
 
-The input stage is four separately instanced npn13G2 a side with 400 ohm of emitter degeneration each and a 1 mA tail, on 180 ohm loads. It stays linear past the top level of 320 mV, at a gain of about 0.39. The level current sinks from `sp`, so `qp` goes high only when `dp - dn` is above the level. The trim works as in the summer: units sink from `sn`, a fixed 32 units sink from `sp`, and code 32 is balanced.
+## Input stage
 
-Trim and level are stated at the slicer input (the even data latch input), where the eye and dLev are measured. One unit is 2.2 uA, which is 1 mV there because the input stage's emitter path (re plus degeneration) is about 460 ohm. A level step is five units.
+The input pair is four separately instanced npn13G2 a side with split emitters and 700 ohm between them. It has no tail of its own. Its emitter current comes from the DAC units, each of which sinks either from `eip` (the `dp` side) or from `ein` (the `dn` side) through an hv cascode. The outputs balance when the collector currents are equal, which happens where half the difference of the two emitter currents flows through the 700 ohm. The threshold is therefore that difference times 350 ohm, whatever the devices' re or the temperature, and the units come from the tail bias, which tracks the resistors.
+
+| Branch | Into | Units (1.43 uA at typical) | Threshold step |
+| --- | --- | --- | --- |
+| level DAC, code c | ein for set bits, eip for clear bits | 5 a step, 315 in all | +5 mV a code |
+| trim DAC, code k | eip | 2 a step | -1 mV a code |
+| fixed branch | ein | 379 (63 level steps and 32 trim steps) | balances level 0 and trim 32 |
+| keepers | eip and ein | 2 each | none |
+
+Because the level DAC steers its units instead of adding them, the stage current is the same at every level code (1.1 to 1.2 mA, depending on the trim code). The worst load drop is that current in one 250 ohm load, 0.29 V, with the level at its top code and the input 300 mV the other way. That sets the gain. At 0.6 the drop keeps the input pair under 0.3 V of forward Vbc, while a level current sunk from a load, as in the first design, held the gain near 0.4 (see the failure note on level-current headroom). The units were rescaled for the new stage: a unit is now 1.43 uA (1/70 of a tail unit), a level step moves 7.1 uA from one emitter to the other, and a trim step adds 2.9 uA on one side. Every unit is an `sg13_lv_nmos w=2u l=2u`, long enough that its current does not follow its drain voltage.
+
+Trim and level are stated at the slicer input (the even data latch input), where the eye and dLev are measured. Code 32 of the trim is balanced and higher codes lower the threshold, as in the summer.
+
+## Latches
+
+The error latch has 150 ohm loads and a 1.2 mA tail (180 mV swing). Its data, regeneration and clock pairs are each four separately instanced Nx=1 npn13G2 a side. The second latch is a plain 0.6 mA CML latch on the other clock phase with 440 ohm loads (264 mV).
+
+Two sets of tied-emitter npn13G2 copies cancel kickback. Four a side copy the error latch data pair's base-collector junctions across to the other output, so the latch's swing reaches `sp` and `sn` alike. One a side does the same for the second latch's data pair, which turns on just as the error latch starts to regenerate, with its collectors still at the previous decision. Without them the slicer had 4.6 mV of hysteresis at typical and 2.9 mV at slow (see the failure note on latch kickback).
+
+## Clock replica
+
+The data reaches the latch through the input stage, so the latch clock is delayed by a copy of that stage. The clock sits one Vbe lower than the data, so the replica uses split tails with 300 ohm between the emitters (no DC drop) and hangs its 170 ohm loads from a diode-connected npn13G2 that drops them to clock level. The loads and the 0.7 mA a side were tuned on the sampling-instant test of the block bench, where the clock edge is held and the data edge moves 1 ps a cycle. The four-instance latch clock pairs are a large part of the replica's load, so the replica now takes 1.4 mA.
 
 ## Ports
 
@@ -17,73 +38,77 @@ Trim and level are stated at the slicer input (the even data latch input), where
 | level5..level0 | control | dLev, about 5 mV a code |
 | vbn | bias | tail unit gate |
 
-## Clock replica
+## Odd-phase load
 
-The data reaches the latch through the input stage, about 20 ps later than it reaches the even data latch, so the latch clock is delayed by a copy of that stage. The clock sits one Vbe lower than the data, so the replica uses split tails with 300 ohm between the emitters (no DC drop) and hangs its 790 ohm loads from a diode-connected npn13G2 that drops them to clock level. The load value sets the delay. It was tuned at typical on the sampling-instant test of the block bench, where the clock edge is held and the data edge moves 1 ps a cycle: the data latch captures the new bit up to 19.5 ps before the clock edge, the error latch up to 21.5 ps before it, so the error slicer samples 2 ps early. The test resolves about 1 ps, and the error latch's own hysteresis (below) blurs its edge by a few ps.
+The odd summer carries a dummy load so that both phases see the same capacitance. That dummy used to be a whole error slicer, 3.5 mA for a capacitance. It is now `error_replica`, a leaf cell with the same four input devices a side, base and emitter tied so they carry no current, and a 2.2 by 2.2 um MIM capacitor a side for the Miller share of Cbc and the part of Cbe that the running stage does not bootstrap. It draws no current. An AC run at 5 GHz at typical gives 14.8 fF a side for the error slicer (15.0 fF with the latch holding) and 13.6 fF for the replica with a 2 um capacitor, which set the final size. The dummy no longer loads the clock, and `ck5p` and `ck5n` still see the same load from the error slicer's replica.
 
-## Results at typical
+## Results
 
-Hand run of `benches/blocks/error_slicer.sp` at tt. The data latch and flop in that run are copies with `selft=0` on every npn13G2 (see the failure note on self-heating); the error slicer and summer are the cells as committed.
+Hand runs of `benches/blocks/error_slicer.sp` at each corner, on the schematic. Offset and hysteresis come from a bisection of a DC input level to 0.25 mV with the clock running, approached once with the slicer deciding low and once deciding high (trim 32, level 0); the offset is the midpoint of the two flip points and the hysteresis half their difference, so both carry about 0.13 mV of resolution. Stage figures are DC sweeps with the latch transparent. The sampling instant is the even data latch's and the error latch's latest data edge before the clock edge that each still captures.
 
-| Figure | Value |
-| --- | --- |
-| input stage gain | 0.386 |
-| trim LSB at the input | 1.10 mV |
-| trim range (code 0 to 63) | 64.4 mV, about +-32 mV |
-| level LSB | 5.34 mV |
-| level range (code 0 to 63) | 316 mV |
-| sampling instant, error minus data latch | -2 ps (error earlier) |
-| vdd current, level 0 | 3.54 mA |
-| vdd current, level 63 | 4.21 mA |
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| stage gain, level 0 | 0.605 | 0.558 | 0.639 |
+| stage gain, level 63 | 0.604 | 0.556 | 0.639 |
+| trim LSB | 1.03 mV | 0.95 mV | 1.09 mV |
+| trim range, code 0 to 63 | 62.1 mV | 57.7 mV | 64.0 mV |
+| level LSB, code 0 to 1 | 5.13 mV | 4.73 mV | 5.34 mV |
+| level range, code 0 to 63 | 314 mV | 293 mV | 324 mV |
+| offset, no mismatch | -0.75 mV | -0.50 mV | -0.88 mV |
+| hysteresis | 0.13 mV | 0.13 mV | 0 mV |
+| sampling instant, data latch | -20.5 ps | -25.5 ps | -16.5 ps |
+| sampling instant, error latch | -19.5 ps | -24.5 ps | -15.5 ps |
+| sampling difference, error minus data | +1 ps | +1 ps | +1 ps |
+| vdd current, level 0 | 4.45 mA | 4.21 mA | 4.69 mA |
+| vdd current, level 63 | 4.44 mA | 4.18 mA | 4.68 mA |
+| CPU seconds of the run | 304 | 393 | 358 |
 
-vddl carries another 0.13 mA for the unit bias, so the block stays inside its 5 mA budget at every level code.
+The sampling test resolves 1 ps. The trim and level steps follow the tail bias, which moves them by about 8 % from slow to fast. vddl carries another 0.13 mA for the unit bias.
+
+## Current
+
+The block draws 4.45 mA at typical and 4.75 mA at fast-hot from vdd, inside its 5 mA budget, against 3.54 mA before. The extra goes to the replica (1.4 mA instead of 0.4 mA, for the four-instance clock pairs) and to the larger stage current that the emitter DACs need. The lane also loses the 3.5 mA of the old dummy, so the slice as a whole draws about 2.6 mA less at typical, about 0.65 pJ/bit.
 
 ## Stack
 
-Operating points at the crossed corners with trim codes 1 and 62, level codes 0 and 63, +-300 mV differential input around vdd - 0.19 V and both clock phases. Figures are for conducting devices (Vbe above 0.55 V). These runs had 700 ohm replica loads, before the final tuning to 790 ohm, which lowers the latch clock level by about 20 mV.
+Operating points with trim codes 1 and 62, level codes 0 and 63, +-300 mV differential input around vdd - 0.19 V and both clock phases held static (32 points a corner). A device conducts when its collector current is above 10 uA, because a latch pair whose clock device is off keeps a floating emitter with a Vbe near 0.6 V and no current (see the failure note on the stack check).
 
-| Corner | Min Vce | Max Vce | Max forward Vbc | Min Vbe | Max lv terminal difference |
-| --- | --- | --- | --- | --- | --- |
-| slow-cold (ss, 2.375 V, -40 C) | 0.34 V (latch regeneration pairs) | 1.16 V | 0.31 V (replica input pair) | 0.33 V | 1.14 V |
-| fast-hot (ff, 2.625 V, 125 C) | 0.46 V | 0.96 V | 0.27 V | 0.21 V | 1.26 V |
+| Corner | Min Vce | Max forward Vbc | lv drains |
+| --- | --- | --- | --- |
+| slow-cold (ss, 2.375 V, -40 C) | 0.61 V (replica input pair) | 0.29 V (replica input pair) | 0.29 to 0.63 V |
+| fast-hot (ff, 2.625 V, 125 C) | 0.47 V (input pair) | 0.26 V (input pair) | 0.63 to 1.15 V |
+| slow (ss, 2.375 V, 125 C) | 0.50 V (second latch regeneration pair) | 0.29 V (second latch regeneration pair) | 0.30 to 0.85 V |
+| typical | 0.58 V (input pair) | 0.27 V (second latch regeneration pair) | 0.45 to 0.83 V |
 
-The input stage keeps forward Vbc under 0.3 V at codes 1 and 62 with the top level. Two rules are missed at slow-cold and are open: the regeneration pairs of both latches fall to 0.34 V of Vce, because their swing grows with the wcs resistors, and the replica input pair reaches 0.31 V of forward Vbc. No Vce passes 1.4 V and no reverse Vbe appears in steady state. Power-up was not simulated.
+Every conducting device keeps 0.4 V of Vce or more and forward Vbc under 0.3 V at both crossed corners, and the lv drains stay under 1.32 V at fast-hot. No Vce passes 1.4 V. Power-up was not simulated, so the lv tails of the latches and the replica still see the drop of finding L4 before the bias is up.
 
 ## Offset budget
 
-At the slicer input, with the kit's 3.7 mV (27 C) and 4.9 mV (125 C) sigma for a pair of single instances:
+At the slicer input, with the kit's 3.7 mV (27 C) and 4.9 mV (125 C) sigma for a pair of single instances, so 1.85 mV and 2.45 mV for four a side. A pair at the latch input counts divided by the stage gain (0.60 at 27 C, 0.56 at 125 C).
 
 | Source | 27 C | 125 C |
 | --- | --- | --- |
-| input stage, four a side | 1.85 mV | 2.45 mV |
-| error latch data pair, four a side, 1.85 mV (2.45 mV) divided by the stage gain of 0.39 | 4.7 mV | 6.3 mV |
-| even latch offset left on the even summer output after its own trim | 1.85 mV | 2.45 mV |
-| loads and units (estimate) | about 1.3 mV | about 1.3 mV |
-| total | about 5.6 mV | about 7.3 mV |
+| input pair, four a side | 1.85 mV | 2.45 mV |
+| error latch data pair, four a side, divided by the stage gain | 3.1 mV | 4.4 mV |
+| error latch regeneration pair, four a side, divided by the stage gain and the latch's tracking gain of about 3.5 | 0.9 mV | 1.3 mV |
+| error latch clock pair, four a side | none to first order, it moves the sampling instant | |
+| second latch, all pairs | none, its input is the full latch swing | |
+| even data latch offset left on the even summer output after its own trim | 1.85 mV | 2.45 mV |
+| DAC units, 760 units at 3.9 mV of threshold sigma each in weak inversion, times 350 ohm | 1.6 mV | 1.6 mV |
+| loads (rppd, 250 ohm) | about 0.5 mV | about 0.5 mV |
+| total | about 4.4 mV | about 5.9 mV |
 
-Against the +-32 mV range that is 5.7 sigma at 27 C and 4.4 sigma at 125 C.
+Against the +-32 mV range (+-29 mV at slow) that is 7.3 sigma at 27 C and 4.9 sigma at 125 C.
 
-## Calibration
-
-Hand runs of `benches/slicer.sp` at tt, every cell with selft=0 (the CTLE, data latch and flop as copies). Residuals are read on a ramp of 2.7 mV steps at the latch input, so they carry about +-1.3 mV of quantization.
-
-| Run | Even residual | Odd residual | Error residual | Codes (even, odd, error) |
-| --- | --- | --- | --- | --- |
-| no mismatch | 4.6 mV | 0.7 mV | 12.7 mV | 31, 32, 30 |
-| 20 mismatch seeds, 16 clean | 16 of 16 within 8 mV, worst 7.3 mV | 16 of 16, worst 5.8 mV | 4 of 16, worst 15.4 mV | 22 to 39, 24 to 43, 8 to 40 |
-
-Every code stayed inside 1 to 62. Four of the 20 seeds stopped on an operating point or a 'timestep too small', so they gave no figures. The untrimmed offsets had a sigma of 5.3 mV (even), 7.1 mV (odd) and 15.3 mV (error), read on 8 mV ramp steps. One sample took 66 to 390 CPU seconds, 129 s at the median.
-
-## Hysteresis
-
-A slow ramp up and down across the threshold, with the latches running and no mismatch, shows where the error slicer's residual comes from. Through the even summer, the data latch flips at +-1 mV of summer input in the two directions, while the error slicer flips at +-6 mV, about +-8.5 mV at its own input. The search starts every step from a fresh operating point and so sees no history, while the ramp comes from a held state, which puts half the hysteresis into each error-slicer residual. A slicer alone on a 300 ohm source shows about half of that, so part of it is charge that the latch kicks back into the stage loads and that the DAC branches release slowly. This is the open item of this block and fails the residual row for the error slicer.
+MISMATCH
 
 ## Runs
 
 | Figure | Deck | Corner | Netlist |
 | --- | --- | --- | --- |
-| gain, DACs, sampling instant, current | benches/blocks/error_slicer.sp, hand run, data latch and flop with selft=0 | tt | schematic |
-| stack | operating points of the slicer alone | slow-cold, fast-hot | schematic |
-| hysteresis | slicer alone on a slow up and down ramp | tt | schematic |
-| calibration | benches/slicer.sp, hand run with selft=0 in every cell, no mismatch and seeds 1 to 20 | tt | schematic |
-| hysteresis through the summer | summer, data latch, flop and error slicer on a slow up and down ramp | tt | schematic |
+| gain, DACs, offset, hysteresis, sampling instant, current, stack | benches/blocks/error_slicer.sp, hand run | tt, slow, fast | schematic |
+| stack | operating-point part of benches/blocks/error_slicer.sp, hand run | slow-cold, fast-hot | schematic |
+| offset sigma | offset and hysteresis part of benches/blocks/error_slicer.sp with the kit's mismatch sections | tt, slow | schematic |
+| input capacitance | AC at 5 GHz, slicer and replica driven differentially at vdd - 0.19 V | tt | schematic |
+
+Not run: the slicer calibration bench and the lane with this cell (both are outside this block's files), power-up, and the stack at fast and slow-cold with mismatch.
