@@ -5,13 +5,13 @@
 
 * Every npn13G2 here runs with selft=0. With the kit's self-heating node on, the lane's
 * transients stop at random with 'timestep too small' after the model's temperature limiter
-* receives NaN. No device here dissipates more than about 0.3 mW.
+* receives NaN. The replica diode dissipates about 1.3 mW, every other device under 0.5 mW.
 
 * input stage loads
 * 250 ohm against about 410 ohm of half degeneration and re gives a gain near 0.6. The whole
 * stage current, at most 1.2 mA, then drops 0.29 V in one load, which keeps forward Vbc
 * under 0.3 V with the level at its top code and the input 300 mV the other way.
-* The 6 um width holds the pair's mismatch to 0.3 %; at 2 um it was 1.1 %, 2.6 mV at the input.
+* 6 um wide, because at 2 um the pair's 1.1 % mismatch gave 2.6 mV at the input.
 xrlp vdd sp vss rppd w=6u l=5.56u
 xrln vdd sn vss rppd w=6u l=5.56u
 
@@ -43,7 +43,7 @@ xmcd vcas vcas vcasx vss sg13_hv_nmos w=10u l=0.45u
 xmcu vcasx vbn vss vss sg13_lv_nmos w=2u l=0.5u
 
 * unit bias, 1.43 uA or about 1/70 of a tail unit
-* The units run at a higher Vds than the diode, so the diode has 27 units for a nominal 1/81.
+* 33 uA into a diode of 23 units
 xmbu pbias vbn vss vss sg13_lv_nmos w=2u l=0.5u
 xmbp pbias pbias vddl vddl sg13_lv_pmos w=2u l=0.5u m=3
 xmbm vunit pbias vddl vddl sg13_lv_pmos w=2u l=0.5u

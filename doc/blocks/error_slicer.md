@@ -13,13 +13,13 @@ The input pair is four separately instanced npn13G2 a side with split emitters a
 | fixed branch | ein | 379 (63 level steps and 32 trim steps) | balances level 0 and trim 32 |
 | keepers | eip and ein | 2 each | none |
 
-Because the level DAC steers its units instead of adding them, the stage current is the same at every level code (1.1 to 1.2 mA, depending on the trim code). The worst load drop is that current in one 250 ohm load, 0.29 V, with the level at its top code and the input 300 mV the other way. That sets the gain. At 0.6 the drop keeps the input pair under 0.3 V of forward Vbc, while a level current sunk from a load, as in the first design, held the gain near 0.4 (see the failure note on level-current headroom). The units were rescaled for the new stage: a unit is now 1.43 uA (1/70 of a tail unit), a level step moves 7.1 uA from one emitter to the other, and a trim step adds 2.9 uA on one side. Every unit is an `sg13_lv_nmos w=2u l=2u`, long enough that its current does not follow its drain voltage.
+Because the level DAC steers its units instead of adding them, the stage current is the same at every level code (1.0 to 1.2 mA, depending on the trim code). The worst load drop is that current in one 250 ohm load, 0.29 V, with the level at its top code and the input 300 mV the other way. That sets the gain. At 0.6 the drop keeps the input pair under 0.3 V of forward Vbc, while a level current sunk from a load, as in the first design, held the gain near 0.4 (see the failure note on level-current headroom). The loads are 6 um wide, because at 2 um their mismatch alone gave 2.6 mV of offset sigma (see the failure note on load resistor mismatch). The units were rescaled for the new stage: a unit is now 1.43 uA (1/70 of a tail unit), a level step moves 7.1 uA from one emitter to the other, and a trim step adds 2.9 uA on one side. Every unit is an `sg13_lv_nmos w=2u l=2u`, long enough that its current does not follow its drain voltage. The two hv cascodes are 60 um, with their gate 0.1 V above the summer's, so the lv DAC under the `ein` line keeps 0.35 V at slow-cold when that line carries 1 mA.
 
 Trim and level are stated at the slicer input (the even data latch input), where the eye and dLev are measured. Code 32 of the trim is balanced and higher codes lower the threshold, as in the summer.
 
 ## Latches
 
-The error latch has 150 ohm loads and a 1.2 mA tail (180 mV swing). Its data, regeneration and clock pairs are each four separately instanced Nx=1 npn13G2 a side. The second latch is a plain 0.6 mA CML latch on the other clock phase with 440 ohm loads (264 mV).
+The error latch has 150 ohm loads, 6 um wide for matching, and a 1.2 mA tail (180 mV swing). Its data, regeneration and clock pairs are each four separately instanced Nx=1 npn13G2 a side. The second latch is a plain 0.6 mA CML latch on the other clock phase with 440 ohm loads (264 mV).
 
 Two sets of tied-emitter npn13G2 copies cancel kickback. Four a side copy the error latch data pair's base-collector junctions across to the other output, so the latch's swing reaches `sp` and `sn` alike. One a side does the same for the second latch's data pair, which turns on just as the error latch starts to regenerate, with its collectors still at the previous decision. Without them the slicer had 4.6 mV of hysteresis at typical and 2.9 mV at slow (see the failure note on latch kickback).
 
@@ -40,34 +40,45 @@ The data reaches the latch through the input stage, so the latch clock is delaye
 
 ## Odd-phase load
 
-The odd summer carries a dummy load so that both phases see the same capacitance. That dummy used to be a whole error slicer, 3.5 mA for a capacitance. It is now `error_replica`, a leaf cell with the same four input devices a side, base and emitter tied so they carry no current, and a 2.2 by 2.2 um MIM capacitor a side for the Miller share of Cbc and the part of Cbe that the running stage does not bootstrap. It draws no current. An AC run at 5 GHz at typical gives 14.8 fF a side for the error slicer (15.0 fF with the latch holding) and 13.6 fF for the replica with a 2 um capacitor, which set the final size. The dummy no longer loads the clock, and `ck5p` and `ck5n` still see the same load from the error slicer's replica.
+The odd summer carries a dummy load so that both phases see the same capacitance. That dummy used to be a whole error slicer, 3.5 mA for a capacitance. It is now `error_replica`, a leaf cell with the same four input devices a side, base and emitter tied so they carry no current, and a 2.2 by 2.2 um MIM capacitor a side for the Miller share of Cbc and the part of Cbe that the running stage does not bootstrap. It draws no current. An AC run at 5 GHz at typical, both inputs driven differentially at vdd - 0.19 V, gives 14.7 fF a side for the error slicer (14.9 fF with the latch holding) and 14.9 fF for the replica. A 2 um capacitor gave 13.6 fF and set the final size. The dummy no longer loads the clock, and `ck5p` and `ck5n` still see the same load from the error slicer's replica.
 
 ## Results
 
-Hand runs of `benches/blocks/error_slicer.sp` at each corner, on the schematic. Offset and hysteresis come from a bisection of a DC input level to 0.25 mV with the clock running, approached once with the slicer deciding low and once deciding high (trim 32, level 0); the offset is the midpoint of the two flip points and the hysteresis half their difference, so both carry about 0.13 mV of resolution. Stage figures are DC sweeps with the latch transparent. The sampling instant is the even data latch's and the error latch's latest data edge before the clock edge that each still captures.
+Hand runs of `benches/blocks/error_slicer.sp` at each corner, on the schematic. Offset and hysteresis come from a bisection of a DC input level to 0.25 mV with the clock running, approached once with the slicer deciding low and once deciding high (trim 32, level 0). The offset is the midpoint of the two flip points and the hysteresis half their difference, so both carry about 0.13 mV of resolution. Stage figures are DC sweeps with the latch transparent. The sampling instant is the latest data edge before the clock edge that each latch still captures, for the even data latch and the error latch on the same summer output.
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
-| stage gain, level 0 | 0.605 | 0.558 | 0.639 |
-| stage gain, level 63 | 0.604 | 0.556 | 0.639 |
-| trim LSB | 1.03 mV | 0.95 mV | 1.09 mV |
-| trim range, code 0 to 63 | 62.1 mV | 57.7 mV | 64.0 mV |
-| level LSB, code 0 to 1 | 5.13 mV | 4.73 mV | 5.34 mV |
-| level range, code 0 to 63 | 314 mV | 293 mV | 324 mV |
-| offset, no mismatch | -0.75 mV | -0.50 mV | -0.88 mV |
-| hysteresis | 0.13 mV | 0.13 mV | 0 mV |
+| stage gain, level 0 | 0.612 | 0.576 | 0.634 |
+| stage gain, level 63 | 0.612 | 0.574 | 0.634 |
+| trim LSB | 1.07 mV | 0.98 mV | 1.10 mV |
+| trim range, code 0 to 63 | 63.4 mV | 59.2 mV | 64.5 mV |
+| level LSB, code 0 to 1 | 5.28 mV | 4.87 mV | 5.39 mV |
+| level range, code 0 to 63 | 321 mV | 300 mV | 327 mV |
+| offset, no mismatch | -0.75 mV | -0.63 mV | -0.88 mV |
+| hysteresis, no mismatch | 0.13 mV | 0.25 mV | 0 mV |
 | sampling instant, data latch | -20.5 ps | -25.5 ps | -16.5 ps |
-| sampling instant, error latch | -19.5 ps | -24.5 ps | -15.5 ps |
-| sampling difference, error minus data | +1 ps | +1 ps | +1 ps |
-| vdd current, level 0 | 4.45 mA | 4.21 mA | 4.69 mA |
-| vdd current, level 63 | 4.44 mA | 4.18 mA | 4.68 mA |
-| CPU seconds of the run | 304 | 393 | 358 |
+| sampling instant, error latch | -19.5 ps | -26.5 ps | -15.5 ps |
+| sampling difference, error minus data | +1 ps | -1 ps | +1 ps |
+| vdd current, level 0 | 4.47 mA | 4.23 mA | 4.70 mA |
+| vdd current, level 63 | 4.46 mA | 4.21 mA | 4.69 mA |
+| CPU seconds of the run | 377 | 387 | 275 |
 
-The sampling test resolves 1 ps. The trim and level steps follow the tail bias, which moves them by about 8 % from slow to fast. vddl carries another 0.13 mA for the unit bias.
+The sampling test resolves 1 ps. The trim and level steps follow the tail bias, which moves them by about 11 % from slow to fast. vddl carries another 0.13 mA for the unit bias.
+
+## Mismatch
+
+Eight fixed seeds (1 to 8) of the offset and hysteresis part of the block bench with the kit's mismatch sections for every device type, at trim 32 and level 0. They cover the error slicer alone. The even data latch's offset, which reaches it through the summer, is added from the budget below.
+
+| Corner | Offsets, seeds 1 to 8 | Sigma about the mean | Hysteresis |
+| --- | --- | --- | --- |
+| tt | -5.1, -0.8, 3.5, -2.4, -6.0, 2.5, -5.5, 5.9 mV | 4.5 mV | -0.38 to 0.50 mV |
+| slow | -6.4, -1.0, 4.9, -3.5, -9.0, 3.4, -6.9, 7.1 mV | 6.0 mV | -0.38 to 0.75 mV |
+
+With the even data latch's share, the untrimmed sigma is about 4.9 mV at typical and 6.5 mV at slow, 6.5 and 4.5 sigma against the trim range (+-32 mV at typical, +-30 mV at slow). Eight samples give a sigma to about +-25 %. The slow figure misses the aim of about 6 mV at 125 C by about 0.5 mV. The largest term is the error latch data pair divided by the stage gain, so the next step would be a larger data pair or more gain, and the gain is held by the headroom above. A negative hysteresis means the neutralizing copies over-cancel in that sample, so the slicer leans slightly away from its last decision. Every sample stayed within 0.75 mV of hysteresis.
 
 ## Current
 
-The block draws 4.45 mA at typical and 4.75 mA at fast-hot from vdd, inside its 5 mA budget, against 3.54 mA before. The extra goes to the replica (1.4 mA instead of 0.4 mA, for the four-instance clock pairs) and to the larger stage current that the emitter DACs need. The lane also loses the 3.5 mA of the old dummy, so the slice as a whole draws about 2.6 mA less at typical, about 0.65 pJ/bit.
+The block draws 4.47 mA at typical and 4.76 mA at fast-hot from vdd, inside its 5 mA budget, against 3.54 mA before. The extra goes to the replica (1.4 mA instead of 0.4 mA, for the four-instance clock pairs) and to the larger stage current that the emitter DACs need. The lane also loses the 3.5 mA of the old dummy, so the two together draw about 2.6 mA less at typical, which takes the analog blocks from 14.8 to about 14.1 pJ/bit.
 
 ## Stack
 
@@ -75,32 +86,32 @@ Operating points with trim codes 1 and 62, level codes 0 and 63, +-300 mV differ
 
 | Corner | Min Vce | Max forward Vbc | lv drains |
 | --- | --- | --- | --- |
-| slow-cold (ss, 2.375 V, -40 C) | 0.61 V (replica input pair) | 0.29 V (replica input pair) | 0.29 to 0.63 V |
-| fast-hot (ff, 2.625 V, 125 C) | 0.47 V (input pair) | 0.26 V (input pair) | 0.63 to 1.15 V |
-| slow (ss, 2.375 V, 125 C) | 0.50 V (second latch regeneration pair) | 0.29 V (second latch regeneration pair) | 0.30 to 0.85 V |
-| typical | 0.58 V (input pair) | 0.27 V (second latch regeneration pair) | 0.45 to 0.83 V |
+| slow-cold (ss, 2.375 V, -40 C) | 0.61 V (replica input pair) | 0.29 V (replica input pair) | 0.35 to 0.63 V |
+| fast-hot (ff, 2.625 V, 125 C) | 0.46 V (input pair) | 0.27 V (input pair) | 0.70 to 1.15 V |
+| slow (ss, 2.375 V, 125 C) | 0.50 V (second latch regeneration pair) | 0.29 V (second latch regeneration pair) | 0.35 to 0.85 V |
+| typical | 0.57 V (input pair) | 0.27 V (second latch regeneration pair) | 0.52 to 0.85 V |
 
-Every conducting device keeps 0.4 V of Vce or more and forward Vbc under 0.3 V at both crossed corners, and the lv drains stay under 1.32 V at fast-hot. No Vce passes 1.4 V. Power-up was not simulated, so the lv tails of the latches and the replica still see the drop of finding L4 before the bias is up.
+Every conducting device keeps 0.4 V of Vce or more and forward Vbc under 0.3 V at both crossed corners, and the lv drains stay between 0.3 V and 1.32 V. The lowest lv drain is the DAC line under the `ein` cascode at level 63, and the highest is the error latch tail at fast-hot. No Vce passes 1.4 V. Power-up was not simulated. The DAC lines sit under hv cascodes, but the lv tails of the latches and the replica still sit on emitter nodes and see the drop that the design review (Review of the first lane) found on every tail before the bias is up.
 
 ## Offset budget
 
-At the slicer input, with the kit's 3.7 mV (27 C) and 4.9 mV (125 C) sigma for a pair of single instances, so 1.85 mV and 2.45 mV for four a side. A pair at the latch input counts divided by the stage gain (0.60 at 27 C, 0.56 at 125 C).
+At the slicer input, with the kit's 3.7 mV (27 C) and 4.9 mV (125 C) sigma for a pair of single instances, so 1.85 mV and 2.45 mV for four a side. A pair at the latch input counts divided by the stage gain (0.61 at typical, 0.58 at slow).
 
 | Source | 27 C | 125 C |
 | --- | --- | --- |
 | input pair, four a side | 1.85 mV | 2.45 mV |
-| error latch data pair, four a side, divided by the stage gain | 3.1 mV | 4.4 mV |
-| error latch regeneration pair, four a side, divided by the stage gain and the latch's tracking gain of about 3.5 | 0.9 mV | 1.3 mV |
-| error latch clock pair, four a side | none to first order, it moves the sampling instant | |
-| second latch, all pairs | none, its input is the full latch swing | |
+| error latch data pair, four a side, over the stage gain | 3.0 mV | 4.2 mV |
+| error latch regeneration pair, four a side, over the stage gain and the latch's tracking gain of about 3.5 | 0.9 mV | 1.2 mV |
+| error latch clock pair, four a side | none, it moves the sampling instant | none |
+| second latch | none, its input is the full latch swing | none |
+| DAC units, 760 units of w=2u l=2u in weak inversion, over 350 ohm | 0.8 mV | 0.6 mV |
+| stage loads, 0.29 % pair mismatch | 0.7 mV | 0.7 mV |
+| latch loads | 0.2 mV | 0.2 mV |
+| error slicer alone | 3.8 mV | 5.1 mV |
 | even data latch offset left on the even summer output after its own trim | 1.85 mV | 2.45 mV |
-| DAC units, 760 units at 3.9 mV of threshold sigma each in weak inversion, times 350 ohm | 1.6 mV | 1.6 mV |
-| loads (rppd, 250 ohm) | about 0.5 mV | about 0.5 mV |
-| total | about 4.4 mV | about 5.9 mV |
+| total | 4.2 mV | 5.7 mV |
 
-Against the +-32 mV range (+-29 mV at slow) that is 7.3 sigma at 27 C and 4.9 sigma at 125 C.
-
-MISMATCH
+The mismatch runs read about 18 % above the budget for the error slicer alone (4.5 mV against 3.8 mV, 6.0 mV against 5.1 mV), which is inside the spread of eight samples.
 
 ## Runs
 
@@ -108,7 +119,7 @@ MISMATCH
 | --- | --- | --- | --- |
 | gain, DACs, offset, hysteresis, sampling instant, current, stack | benches/blocks/error_slicer.sp, hand run | tt, slow, fast | schematic |
 | stack | operating-point part of benches/blocks/error_slicer.sp, hand run | slow-cold, fast-hot | schematic |
-| offset sigma | offset and hysteresis part of benches/blocks/error_slicer.sp with the kit's mismatch sections | tt, slow | schematic |
+| offset sigma | offset and hysteresis part of benches/blocks/error_slicer.sp with the kit's mismatch sections, seeds 1 to 8 | tt, slow | schematic |
 | input capacitance | AC at 5 GHz, slicer and replica driven differentially at vdd - 0.19 V | tt | schematic |
 
-Not run: the slicer calibration bench and the lane with this cell (both are outside this block's files), power-up, and the stack at fast and slow-cold with mismatch.
+A mismatch run takes 40 to 65 CPU seconds and a stack run 4 to 10. Not run: the slicer calibration bench and the lane with this cell, power-up, and the stack with mismatch.
