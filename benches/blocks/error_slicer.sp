@@ -1,4 +1,4 @@
-error slicer bench: gain, trim and level DACs, and the sampling instant against the data latch
+Error slicer bench: gain, DACs, offset and hysteresis, stack, and the sampling instant against the data latch
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
