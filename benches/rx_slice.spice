@@ -27,8 +27,8 @@ xlato sop son ck5n ck5p qop qon vbn vdd vddl vss data_latch
 xflope qep qen ck5n ck5p fep fen vbn vdd vddl vss flop
 xflopo qop qon ck5p ck5n fop fon vbn vdd vddl vss flop
 
-* error slicer on the even summer, and a copy on the odd summer
-* The copy is the odd summer's dummy load, so both phases see the same capacitance and delay.
+* error slicer on the even summer, its input-capacitance replica on the odd summer
+* The replica draws no current and keeps both summers at the same load and delay.
 xerror sep sen ck5p ck5n xep xen trimx5 trimx4 trimx3 trimx2 trimx1 trimx0
 + level5 level4 level3 level2 level1 level0 vbn vdd vddl vss error_slicer
 xdummy sop son vdd vss error_replica

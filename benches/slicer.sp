@@ -13,6 +13,7 @@ slicer calibration bench: trim search through cal_zero, then flip points by DC b
 .include ../cells/data_latch.spice
 .include ../cells/flop.spice
 .include ../cells/error_slicer.spice
+.include ../cells/error_replica.spice
 
 .include slicer_circuit.sp
 .include slicer_gains.sp

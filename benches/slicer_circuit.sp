@@ -58,6 +58,6 @@ xlato sop son ck5n ck5p qop qon vbn vdd vddl 0 data_latch
 xflope qep qen ck5n ck5p fep fen vbn vdd vddl 0 flop
 xflopo qop qon ck5p ck5n fop fon vbn vdd vddl 0 flop
 
-* error slicer at level code 0, and its dummy on the odd summer
+* error slicer at level code 0, its input-capacitance replica on the odd summer
 xerror sep sen ck5p ck5n xep xen tx5 tx4 tx3 tx2 tx1 tx0 0 0 0 0 0 0 vbn vdd vddl 0 error_slicer
-xdummy sop son ck5n ck5p yp yn 0 0 0 0 0 0 0 0 0 0 0 0 vbn vdd vddl 0 error_slicer
+xdummy sop son vdd 0 error_replica
