@@ -3,22 +3,37 @@
 .subckt bias iref vbn vdd vddl vss
 
 * reference stack: iref through an HBT diode into one tail unit
-* The unit sits with its drain at its gate, as before, so vbn copies 100 uA per unit.
+* The unit has its drain at its gate, as every tail unit did in the first bias block, so a unit
+* at vbn carries the reference current. iref sits one Vbe above the unit, 1.3 to 1.6 V.
 xqref iref iref ref vss npn13G2v Nx=1 selft=0
 xmref ref ref vss vss sg13_lv_nmos w=2u l=0.5u
 
-* follower: three times the reference stack, so its Vbe cancels the reference one
-* The pull-down is three diode-connected units at vbn, the same density as the reference unit.
+* follower: three times the reference HBT into three diode-connected units at vbn
+* Both HBTs run at the same current density, so their Vbe cancel and vbn equals ref.
+* The diode on the collector keeps Vce near 1 V; npn13G2v because vdd can be up before vbn.
 xqdrop vdd vdd col vss npn13G2v Nx=3 selft=0
 xqout col iref vbn vss npn13G2v Nx=3 selft=0
 xmpull vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u m=3
 
-* decoupling
-xcbn1 vbn vss cap_cmim w=40u l=40u
+* start-up kick, 4.5 pF from vdd through an HBT diode into vbn
+* While vdd ramps the capacitor current charges the tail gates, about 0.8 of the way at the end
+* of a 0.5 ns ramp; the follower finishes from below. Sized to stay short of the final vbn at
+* the fast corners, because the follower can pull vbn up but not down.
+* The rppd discharges the kick node within about 1 ns, after which vbn reverse biases the diode
+* and the capacitor carries no current.
+xckick vdd kick cap_cmim w=55u l=55u
+xrkick kick vss vss rppd w=1u l=1u
+xqkick kick kick vbn vss npn13G2v Nx=2 selft=0
+
+* decoupling, 2.4 pF
+* Without it the follower's output, inductive above a few hundred MHz, peaks by 4 dB near 3 GHz
+* when vbn carries no tail load.
+xcbn vbn vss cap_cmim w=40u l=40u
 
 * wire-load estimates
 cwiref iref vss 20f
 cwref ref vss 10f
+cwkick kick vss 20f
 cwvbn vbn vss 50f
 
 .ends bias

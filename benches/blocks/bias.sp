@@ -1,24 +1,25 @@
-bias block bench: vbn, unit current, supply current, settling and ripple under the lane's tail load
+bias block bench: vbn, unit current, supply current, power-up settling, ripple and output impedance under the lane's tail load
 * the corner header supplies vdd, vddl and the temperature
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include ../../cells/bias.spice
+.param ramp=0.5n
 
-* supplies, the block on its own vddl source
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
-vddlbias vddlbias 0 {vddl}
+* supplies and reference from zero over one ramp; the block on its own vdd source
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vddl vddl 0 dc {vddl} pwl(0 0 {ramp} {vddl})
+vddbias vddbias 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+iref vddl iref dc 100u pwl(0 0 {ramp} 100u)
 
-* reference current, switched on at 1 ns for the settling figure
-iref vddl iref pwl(0 0 1n 0 1.1n 100u)
+xbias iref vbn vddbias vddl 0 bias
 
-xbias iref vbn vdd vddlbias 0 bias
-
-* lane load: 750 tail units whose drains move together at 5 GHz
-* all drains in phase with 100 mV is harsher than the lane, where pairs keep their tail nodes near still
-vtail tail 0 pulse(0.45 0.55 0 25p 25p 75p 200p)
+* lane load: 750 tail units, drains held at 0.5 V for settling
+* For the ripple run all drains move together by 100 mV at 5 GHz, which is harsher than the
+* lane, where pairs keep their tail nodes near still.
+vtail tail 0 dc 0.5
 xload tail vbn 0 0 sg13_lv_nmos w=2u l=0.5u m=750
 
 * probe units at 0.3 V and 0.6 V
@@ -27,27 +28,67 @@ xprobe3 probe3 vbn 0 0 sg13_lv_nmos w=2u l=0.5u
 vprobe6 probe6 0 0.6
 xprobe6 probe6 vbn 0 0 sg13_lv_nmos w=2u l=0.5u
 
+* a second block with no load but its own decoupling, for the unloaded impedance
+iref2 vddl iref2 dc 100u pwl(0 0 {ramp} 100u)
+xbias2 iref2 vbn2 vdd vddl 0 bias
+
+* small-signal test currents into vbn
+itest 0 vbn dc 0 ac 1
+itest2 0 vbn2 dc 0 ac 1
+
 .control
 set num_threads=1
-tran 5p 400n
-meas tran vbn_final avg v(vbn) from=390n to=400n
-meas tran ripple pp v(vbn) from=390n to=400n
-let target = 0.99*vbn_final
-meas tran t_settle when v(vbn)=target rise=1
-meas tran i_unit6 avg i(vprobe6) from=390n to=400n
-meas tran i_unit3 avg i(vprobe3) from=390n to=400n
-meas tran i_own avg i(vddlbias) from=390n to=400n
+
+* power-up with still drains
+tran 2p 30n
+meas tran vbn_final avg v(vbn) from=25n to=30n
+meas tran vbn2_final avg v(vbn2) from=25n to=30n
+let error = abs(v(vbn)/vbn_final - 1)
+let error2 = abs(v(vbn2)/vbn2_final - 1)
+let vce = v(xbias.col) - v(vbn)
+let reverse = v(vbn) - v(xbias.kick)
+meas tran t_settle when error=0.01 fall=last
+meas tran t_settle2 when error2=0.01 fall=last
+meas tran vbn_peak max v(vbn)
+meas tran vce_max max vce
+meas tran reverse_max max reverse
+meas tran i_unit6 avg i(vprobe6) from=25n to=30n
+meas tran i_unit3 avg i(vprobe3) from=25n to=30n
+meas tran i_own avg i(vddbias) from=25n to=30n
+
+let peak_mv = (vbn_peak - vbn_final)*1e3
 let unit_ua = -i_unit6*1e6
 let unit_low_ua = -i_unit3*1e6
-let own_ua = -i_own*1e6
-let supply_ua = own_ua + 100
-let ripple_mv = ripple*1e3
-let settle_ns = t_settle*1e9 - 1
+let supply_ua = -i_own*1e6 + 100
+let settle_ns = t_settle*1e9
+let settle_unloaded_ns = t_settle2*1e9
 echo "vbn = $&vbn_final"
 echo "unit_ua = $&unit_ua"
 echo "unit_low_ua = $&unit_low_ua"
 echo "supply_ua = $&supply_ua"
-echo "ripple_mv = $&ripple_mv"
 echo "settle_ns = $&settle_ns"
+echo "peak_mv = $&peak_mv"
+echo "settle_unloaded_ns = $&settle_unloaded_ns"
+echo "vce_max = $&vce_max"
+echo "kick_reverse_v = $&reverse_max"
+
+* ripple with all drains stepping together
+alter @vtail[pulse] = [ 0.45 0.55 0 25p 25p 75p 200p ]
+tran 2p 30n
+meas tran ripple pp v(vbn) from=25n to=30n
+let ripple_mv = ripple*1e3
+echo "ripple_mv = $&ripple_mv"
+
+* output impedance with and without the tail load; a peak above the DC value would mean ringing
+ac dec 20 1e5 1e11
+meas ac z_dc find vm(vbn) at=1e5
+meas ac z_max max vm(vbn)
+meas ac z2_dc find vm(vbn2) at=1e5
+meas ac z2_max max vm(vbn2)
+let z_peak_db = 20*log10(z_max/z_dc)
+let z2_peak_db = 20*log10(z2_max/z2_dc)
+echo "z_ohm = $&z_dc"
+echo "z_peak_db = $&z_peak_db"
+echo "z_unloaded_peak_db = $&z2_peak_db"
 .endc
 .end

@@ -1,0 +1,41 @@
+#!/usr/bin/env bash
+# Writes the ngspice listing and raw file under tests/cases/power_up that tests/test_power_up.py reads.
+set -euo pipefail
+
+here="$(cd "$(dirname "$0")" && pwd)"
+out="$here/power_up"
+work="$(mktemp -d)"
+trap 'rm -rf "$work"' EXIT
+mkdir -p "$out"
+cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/"
+
+# one lv NMOS with 1 V from drain to source, one lv PMOS with 0.7 V at most,
+# an hv NMOS with 2 V that must be left out, and vbn behind a 1 ns RC
+cat > "$work/power_up.sp" <<'DECK'
+power-up measurement case
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.subckt cell drain high step half vss
+xn drain vbn vss vss sg13_lv_nmos w=1u l=0.13u
+xp vss vbn half half sg13_lv_pmos w=1u l=0.13u
+xhv high vbn vss vss sg13_hv_nmos w=1u l=0.45u
+r1 step vbn 1k
+c1 vbn vss 1p
+.ends cell
+vdrain drain 0 pwl(0 0 1n 1)
+vhigh high 0 2
+vstep step 0 pwl(0 0 1p 0.7)
+vhalf half 0 0.5
+xrx drain high step half 0 cell
+.control
+set num_threads=1
+tran 10p 10n 0 10p
+set filetype=binary
+write power_up.raw
+listing e > power_up.lst
+.endc
+.end
+DECK
+
+(cd "$work" && PDK=ihp-sg13g2 ngspice -b power_up.sp > power_up.log 2>&1)
+cp "$work/power_up.raw" "$work/power_up.lst" "$out/"
