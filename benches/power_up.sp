@@ -65,7 +65,7 @@ cclk clk1g25 0 30f
 * every node of an sg13_lv device in the slice, and the bias nodes
 * The measurement fails if a device node is missing here.
 .save v(clk1g25) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(err) v(iref) v(vdd) v(vddl)
-+ v(xrx.vbn) v(xrx.xbias.ref) v(xrx.xc0.da) v(xrx.xc0.db) v(xrx.xc0.o1) v(xrx.xc0.o2) v(xrx.xc0.pu)
++ v(xrx.vbn) v(xrx.xbias.clamp) v(xrx.xbias.ref) v(xrx.xc0.da) v(xrx.xc0.db) v(xrx.xc0.o1) v(xrx.xc0.o2) v(xrx.xc0.pu)
 + v(xrx.xc0.t1) v(xrx.xc0.t2) v(xrx.xc1.da) v(xrx.xc1.db) v(xrx.xc1.o1) v(xrx.xc1.o2) v(xrx.xc1.pu)
 + v(xrx.xc1.t1) v(xrx.xc1.t2) v(xrx.xc2.da) v(xrx.xc2.db) v(xrx.xc2.o1) v(xrx.xc2.o2) v(xrx.xc2.pu)
 + v(xrx.xc2.t1) v(xrx.xc2.t2) v(xrx.xc3.da) v(xrx.xc3.db) v(xrx.xc3.o1) v(xrx.xc3.o2) v(xrx.xc3.pu)

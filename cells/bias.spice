@@ -15,15 +15,19 @@ xqdrop vdd vdd col vss npn13G2v Nx=3 selft=0
 xqout col iref vbn vss npn13G2v Nx=3 selft=0
 xmpull vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u m=3
 
-* start-up kick, 4.5 pF from vdd through an HBT diode into vbn
-* While vdd ramps the capacitor current charges the tail gates, about 0.8 of the way at the end
-* of a 0.5 ns ramp; the follower finishes from below. Sized to stay short of the final vbn at
-* the fast corners, because the follower can pull vbn up but not down.
-* The rppd discharges the kick node within about 1 ns, after which vbn reverse biases the diode
-* and the capacitor carries no current.
-xckick vdd kick cap_cmim w=55u l=55u
+* start-up kick, 9.6 pF from vdd through an HBT diode into vbn
+* While vdd ramps, the capacitor current charges the tail gates, so vbn rises with vdd; the
+* follower finishes from below. The clamp (an HBT diode and 500 units) takes the excess once
+* the kick node passes about one Vbe above a unit's Vgs, because the follower can pull vbn up
+* but only the three pull-down units can pull it down. The HBTs are Nx=8 for the 20 to 40 mA
+* of a 0.5 ns ramp.
+* The rppd, about 300 ohm, discharges the kick node with a 3 ns time constant, after which
+* vbn reverse biases the diode and the capacitor carries no current.
+xckick vdd kick cap_cmim w=80u l=80u
 xrkick kick vss vss rppd w=1u l=1u
-xqkick kick kick vbn vss npn13G2v Nx=2 selft=0
+xqkick kick kick vbn vss npn13G2v Nx=8 selft=0
+xqclamp kick kick clamp vss npn13G2v Nx=8 selft=0
+xmclamp clamp clamp vss vss sg13_lv_nmos w=2u l=0.5u m=500
 
 * decoupling, 2.4 pF
 * Without it the follower's output, inductive above a few hundred MHz, peaks by 4 dB near 3 GHz
