@@ -1,33 +1,81 @@
 # Bias
 
-The bias block turns the bench's 100 uA reference into vbn, the gate voltage of every tail in the lane. The reference flows into one diode-connected tail unit (sg13_lv_nmos w=2u l=0.5u), so every tail, which is the same device at the same current density, copies it without any scaling. The diode node connects to the vbn route through a short rppd strap of about 50 ohm. There is 9.6 pF of cap_cmim, half on the diode node and half on vbn.
+The bias block turns the bench's 100 uA reference into vbn, the gate voltage of every tail in the lane. The reference flows through an HBT diode (npn13G2v, Nx=1) into one diode-connected tail unit (sg13_lv_nmos w=2u l=0.5u), which sets a node called ref. An HBT follower three times the size of the diode (Nx=3) drives vbn, pulled down by three diode-connected units. The follower and the reference diode run at the same current density, so their Vbe cancel and vbn equals ref. Every tail is the same device as the reference unit, so a unit with its gate at vbn copies the reference current without any scaling, as in the first version of the block.
 
-The capacitance is split so that the diode loop stays single-pole. With all of it on the far side of the strap, the strap pole would sit inside the loop's bandwidth. With 4.8 pF on the diode node the loop crosses over near 170 Mrad/s and the strap pole is near 3 Grad/s.
+The follower gives vbn a source impedance of 64 to 121 ohm, against about 1.25 kohm for the diode alone. A diode-connected HBT on the follower's collector keeps its Vce near 1 V in steady state. vbn carries 2.4 pF of decoupling in the block. The follower's output looks inductive above a few hundred MHz, and without the decoupling an unloaded vbn would peak by 4 dB near 3 GHz.
 
-## Why a plain mirror
+## Power-up
 
-The plan asks for tails that track the load resistors, so that the CML swing holds over corners. A current that follows 1/R of rppd needs a voltage across an rppd resistor that holds still over temperature, which is a bandgap loop with its own start-up and compensation. The simple alternative, Vbe over R, falls by about 20 % between 27 C and 125 C (Vbe goes from 0.77 V to 0.67 V at 50 uA), which is a larger error than the one it removes. We kept a plain mirror instead.
+Before vbn is up, no tail carries current and every tail drain sits about one Vbe below vdd. With vdd up and vbn at 0, the summer and error slicer tails would see 2.18 V at fast-hot, against 1.32 V for sg13_lv (see the failure note on tail drains). vbn must therefore rise with vdd, which the first block could not do, because 100 uA needs 140 to 230 ns to charge the tail gates and decoupling.
 
-With a fixed tail current the swing follows rppd alone. rppd moves +10 % at wcs and -9 % at bcs and has a temperature coefficient of only 170 ppm/K, so at the slow corner (wcs, 125 C) a swing is about 11 % above typical and at the fast corner about 10 % below. Blocks size their loads for that spread, as the data latch does (250 to 277 mV).
+A start-up kick makes vbn follow the supply ramp. A 9.6 pF capacitor from vdd feeds an HBT diode into vbn, and its current charges the tail gates while vdd rises. A plain capacitor would land vbn 20 % high or low somewhere over the corners, because its charge follows vdd minus a Vbe while the final vbn follows a unit's Vgs. The kick node therefore has a clamp, an HBT diode into 500 diode-connected units, which takes the excess once the node passes about one Vbe above a unit's Vgs. vbn is then about 0.5 V at 0.4 ns into a 0.5 ns ramp and stops short of its final value, or 5 % past it at the fast corner, and the follower finishes from below. The kick stops short on purpose, because the follower can pull vbn up quickly but only the three pull-down units can pull it down.
+
+An rppd of about 300 ohm discharges the kick node with a 3 ns time constant. After that the kick diode is reverse biased by vbn (0.61 to 0.77 V, under the 1.0 V BVEBO), so in steady state the capacitor carries no current, and vdd reaches vbn only through the diode's junction capacitance, tens of femtofarads against the picofarads on vbn. A 0.5 ns ramp draws up to 45 mA from vdd for a fraction of a nanosecond, which is why the kick and clamp HBTs are Nx=8.
+
+With a slow ramp the kick does little and the follower tracks the reference as it comes up. In the power-up bench the reference current ramps with the supplies, which is the harsher case for a slow ramp.
+
+## Interface
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| iref | in | 100 uA reference current; the pin sits at 1.31 to 1.55 V |
+| vbn | out | tail bias, 0.61 to 0.77 V over the corners |
+| vdd | supply | 2.5 V, feeds the follower and the kick |
+| vddl | supply | unused |
+| vss | ground | |
+
+Note that iref now sits one Vbe above the reference unit, up to 1.55 V at slow-cold, which is above vddl. The lane's ideal 100 uA source has the compliance, but a real reference would have to be fed from vdd.
+
+## Accuracy
+
+The follower's base current is drawn from iref, so the reference unit carries 0.15 to 1.3 % less than 100 uA, the most at the slow corner where the HBT gain is lowest. vbn is 0.3 to 3.5 mV lower than with the first block, and the units follow.
+
+| Corner | vbn, first block | vbn | Unit at 0.6 V, first block | Unit at 0.6 V | Unit at 0.3 V, first block | Unit at 0.3 V |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.6813 V | 0.6803 V | 98.3 uA | 97.8 uA | 87.8 uA | 87.4 uA |
+| slow | 0.7760 V | 0.7725 V | 96.6 uA | 95.4 uA | 81.7 uA | 80.8 uA |
+| fast | 0.6111 V | 0.6109 V | 99.7 uA | 99.6 uA | 90.3 uA | 90.2 uA |
+| slow-cold (2.375 V, -40 C) | 0.7198 V | 0.7190 V | 97.5 uA | 97.0 uA | 88.6 uA | 88.2 uA |
+| fast-hot (2.625 V, 125 C) | 0.6654 V | 0.6644 V | 98.6 uA | 98.2 uA | 83.3 uA | 83.0 uA |
+
+The unit carries the reference current only with its drain at vbn. Its output conductance costs 1 to 5 % at 0.6 V and 9 to 19 % at 0.3 V, which a block with a tail drain near 0.3 V must allow for.
 
 ## Results
 
-Each probe unit has its gate at vbn and its drain held at 0.6 V or 0.3 V. The load is 750 units whose drains are all stepped together by 100 mV at 5 GHz, which is much harsher than the lane, where a pair's common emitter node barely moves. Ripple is peak to peak on vbn. Settling is from the reference switching on to 1 % of the final vbn.
+BLOCK_TABLE
 
-| Corner | vbn | Unit at 0.6 V | Unit at 0.3 V | Ripple | Settling |
+## Power-up of the slice
+
+The power-up bench runs the whole slice from zero: both supplies, the reference current, the quiet transmitter's level at the pads and the common mode of the running 5 GHz bench clock all ramp together, with no bench switch on iref. It reports the largest voltage between any two terminals of any sg13_lv device of the slice (353 of them, the bias block's own included) over the whole run, and the time from the start of the ramp until vbn stays within 1 % of its value over the last nanosecond. Note that the reference current ramps with the supplies here, while the lane's ideal source gives 100 uA from the start, so the lane's vbn comes up no later than this.
+
+With a 0.5 ns ramp, over 8 ns:
+
+| Corner | Worst lv difference | Where | Worst lv tail | vbn at 0.4 ns | vbn within 1 % |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.683 V | 99.1 uA | 88.5 uA | 9.0 mV | 176 ns |
-| slow | 0.777 V | 97.0 uA | 82.0 uA | 10.0 mV | 234 ns |
-| fast | 0.612 V | 100.5 uA | 91.0 uA | 9.0 mV | 137 ns |
-| slow-cold (2.375 V, -40 C) | 0.721 V | 98.2 uA | 89.3 uA | 8.1 mV | 168 ns |
-| fast-hot (2.625 V, 125 C) | 0.668 V | 99.4 uA | 83.9 uA | 10.9 mV | 198 ns |
+| tt | 1.217 V | cml2cmos, 2.2 ns | 1.00 V | 0.51 V | 1.92 ns |
+| slow | 1.152 V | cml2cmos, 3.8 ns | 1.06 V (summer, 0.5 ns) | 0.53 V | 3.13 ns |
+| fast | 1.276 V | cml2cmos, 3.9 ns | 1.09 V | 0.50 V | 1.81 ns |
+| slow-cold | 1.163 V | cml2cmos, 5.4 ns | 0.99 V (summer, 0.46 ns) | 0.50 V | 2.13 ns |
+| fast-hot | 1.271 V | cml2cmos, 1.8 ns | 1.23 V (divider follower, 1.6 ns) | 0.53 V | 0.50 ns |
 
-The unit carries exactly 100 uA only with its drain at vbn. Its output conductance costs 1 to 3 % at 0.6 V and 9 to 18 % at 0.3 V, which a block with a tail drain near 0.3 V must allow for. Settling is slow because 100 uA charges about 11 pF (the decoupling and the lane's tail gates), so a lane deck should start from its operating point.
+R20_TABLE
+
+Every sg13_lv device stays under 1.32 V at every corner and with both ramps. The worst difference is in the cml2cmos converters on vddl, after vbn has settled, so it belongs to that block's switching and not to power-up. With vbn held at 0 the tails would see 1.6 to 2.2 V (see the failure note on tail drains).
 
 ## Stack and supply current
 
-The block has no HBT. The largest voltage across any device is vbn itself, 0.78 V at slow, and no node of the block can rise above vddl, also during power-up. vdd and vddl are unused ports. The supply current is the 100 uA reference and nothing else, against a budget of 0.5 mA.
+SUPPLY_TEXT
 
 ## Runs
 
-Every figure comes from `benches/blocks/bias.sp` on the schematic, run by hand with the corner's model sections, supplies and temperature (tt, slow, fast, slow-cold and fast-hot).
+Every figure comes from the schematic; nothing is drawn yet. The decks were run by hand with ngspice, with the corner's model sections, supplies and temperature in place of the deck's typical ones (slow-cold and fast-hot are the ss and ff sections with the wcs and bcs ones at -40 C and 125 C). No mismatch was run.
+
+| Figures | Run |
+| --- | --- |
+| block results, stack, supply current | `benches/blocks/bias.sp` at tt, slow, fast, slow-cold and fast-hot |
+| accuracy against the first block | an operating point of the first block (as committed before the follower) and this one side by side, with the same probe units, at the five corners |
+| power-up of the slice, 0.5 ns ramp | `benches/power_up.sp` with ramp=0.5n stop=8n at the five corners, measured by `python -m kakrx.power_up` on the run's folder |
+| power-up of the slice, 20 ns ramp | the same with ramp=20n stop=30n |
+| failure notes on the kick | a scratch ramp deck (the block with 500 or 750 load units, drains held still), which is not kept, and the power-up bench at the corners named in each note |
+
+A 100 ns ramp was not run, because one run of the slice costs 12 to 16 CPU seconds per simulated nanosecond. The lane itself was not run with this block.
