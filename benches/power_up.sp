@@ -113,7 +113,8 @@ cclk clk1g25 0 30f
 .control
 set num_threads=1
 option klu
-option method=gear
+* without the tighter tolerances a 20 ns ramp stops with "timestep too small" on a converter HBT
+option method=gear reltol=1e-4 trtol=1
 run
 set filetype=binary
 write power_up.raw

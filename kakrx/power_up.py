@@ -23,6 +23,8 @@ TERMINALS = ("d", "g", "s", "b")
 # an expanded device line: "  285 : n.xrx.xbias.xmref.nsg13_lv_nmos d g s b xrx.xbias.xmref:sg13g2_lv_nmos_psp w=..."
 DEVICE_LINE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)(.*)$")
 LV_MODEL = re.compile(r":sg13g2_lv_[np]mos_psp\w*$")
+TRAN_LINE = re.compile(r"^\s*\d+\s*:\s*\.tran\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class PowerUpError(RuntimeError):
@@ -61,6 +63,21 @@ def lv_devices(listing, prefix=SLICE):
     if not found:
         raise PowerUpError(f"the listing holds no sg13_lv device under {prefix}")
     return found
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise PowerUpError(f"{text!r} is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def tran_stop(listing):
+    """Stop time of the transient, from the .tran line of the listing."""
+    found = TRAN_LINE.findall(listing)
+    if len(found) != 1:
+        raise PowerUpError(f"the listing holds {len(found)} .tran lines where one was expected")
+    return spice_number(found[0][1])
 
 
 def read_raw(path):
@@ -161,8 +178,14 @@ def measure(folder):
     for name in (LISTING, RAW):
         if not (folder / name).is_file():
             raise PowerUpError(f"{folder / name} is missing")
-    devices = lv_devices((folder / LISTING).read_text(errors="replace"))
+    listing = (folder / LISTING).read_text(errors="replace")
+    devices = lv_devices(listing)
+    stop = tran_stop(listing)
     time, voltages = read_raw(folder / RAW)
+
+    # ngspice writes what it has when a run aborts
+    if time[-1] < stop * (1 - 1e-6):
+        raise PowerUpError(f"the run ends at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     if VBN not in voltages:
         raise PowerUpError(f"no voltage saved for {VBN}")
     worst = worst_terminal(devices, time, voltages)

@@ -15,6 +15,7 @@ LISTING = """\
    300 : n.xrx.xc.xm3.nsg13_hv_nmos vdd xrx.gc 0 0 xrx.xc.xm3:sg13g2_hv_nmos_psp w=    1.0e-06
    301 : n.xother.xm4.nsg13_lv_nmos vdd xrx.gc 0 0 xother.xm4:sg13g2_lv_nmos_psp w=    1.0e-06
   1415 : n.xrx.xr.nr1 vdd 0 xrx.vcm xrx.xr.dt xrx.xr:res_rppd l=    1.7e-05
+  2651 : .tran 1p    1.000000000000000e-08     0 2p uic
 """
 
 
@@ -141,6 +142,25 @@ def test_garbled_listing_fails(tmp_path):
     (tmp_path / "power_up.lst").write_text("no devices here\n")
     with pytest.raises(PowerUpError, match="no sg13_lv device"):
         power_up.measure(tmp_path)
+
+
+def test_aborted_run_fails(tmp_path):
+    case(tmp_path)
+    listing = tmp_path / "power_up.lst"
+    listing.write_text(LISTING.replace("1.000000000000000e-08", "12n"))
+    with pytest.raises(PowerUpError, match="ends at 10.000 ns of 12.000 ns"):
+        power_up.measure(tmp_path)
+    listing.write_text(LISTING.replace("  2651 : .tran", "  2651 : * tran"))
+    with pytest.raises(PowerUpError, match="0 .tran lines"):
+        power_up.measure(tmp_path)
+
+
+def test_spice_numbers():
+    assert power_up.spice_number("8n") == pytest.approx(8e-9)
+    assert power_up.spice_number("2.5meg") == pytest.approx(2.5e6)
+    assert power_up.spice_number("1.0e-08") == pytest.approx(1e-8)
+    with pytest.raises(PowerUpError):
+        power_up.spice_number("stop")
 
 
 def test_ngspice_files():

@@ -27,9 +27,10 @@ vhigh high 0 2
 vstep step 0 pwl(0 0 1p 0.7)
 vhalf half 0 0.5
 xrx drain high step half 0 cell
+.tran 10p 10n 0 10p
 .control
 set num_threads=1
-tran 10p 10n 0 10p
+run
 set filetype=binary
 write power_up.raw
 listing e > power_up.lst
