@@ -38,11 +38,21 @@ The follower's base current is drawn from iref, so the reference unit carries 0.
 | slow-cold (2.375 V, -40 C) | 0.7198 V | 0.7190 V | 97.5 uA | 97.0 uA | 88.6 uA | 88.2 uA |
 | fast-hot (2.625 V, 125 C) | 0.6654 V | 0.6644 V | 98.6 uA | 98.2 uA | 83.3 uA | 83.0 uA |
 
-The unit carries the reference current only with its drain at vbn. Its output conductance costs 1 to 5 % at 0.6 V and 9 to 19 % at 0.3 V, which a block with a tail drain near 0.3 V must allow for.
+The unit carries the reference current only with its drain at vbn. With its output conductance and the base current, it runs 0.4 to 4.6 % low at 0.6 V and 10 to 19 % low at 0.3 V, which a block with a tail drain near 0.3 V must allow for.
 
 ## Results
 
-BLOCK_TABLE
+The block bench loads vbn with 750 tail units and ramps the supplies and the reference from zero in 0.5 ns. For settling the unit drains are held at 0.5 V. For ripple they all step together by 100 mV at 5 GHz, which is much harsher than the lane, where a pair's common emitter node barely moves. A second copy of the block has no load on vbn at all. A 1 A AC current into vbn gives the source impedance, and any peak above its low-frequency value would mean ringing. The follower is not in a feedback loop, so this peak is the stability check, with and without the tail load.
+
+| Corner | vbn | Unit at 0.6 V | Unit at 0.3 V | Supply current | Within 1 %, 750 units | Within 1 %, no load | Ripple | Impedance | Peak, 750 units | Peak, no load |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.6803 V | 97.8 uA | 87.4 uA | 399 uA | 2.41 ns | 1.67 ns | 10.9 mV | 85 ohm | 0 dB | 0.13 dB |
+| slow | 0.7725 V | 95.4 uA | 80.8 uA | 397 uA | 3.48 ns | 2.06 ns | 12.1 mV | 121 ohm | 0 dB | 0.00 dB |
+| fast | 0.6109 V | 99.6 uA | 90.2 uA | 400 uA | 1.86 ns | 1.13 ns | 10.8 mV | 64 ohm | 0 dB | 0.28 dB |
+| slow-cold (2.375 V, -40 C) | 0.7190 V | 97.0 uA | 88.2 uA | 402 uA | 2.12 ns | 1.74 ns | 10.0 mV | 68 ohm | 0 dB | 0.33 dB |
+| fast-hot (2.625 V, 125 C) | 0.6644 V | 98.2 uA | 83.0 uA | 399 uA | 2.96 ns | 1.72 ns | 13.4 mV | 111 ohm | 0 dB | 0.04 dB |
+
+Settling is timed from the start of the ramp, and vbn never passes its final value by more than 1.4 uV in this bench. The ripple is 1 to 3 mV more than with the first block's 9.6 pF, because the block now carries 2.4 pF.
 
 ## Power-up of the slice
 
@@ -58,13 +68,33 @@ With a 0.5 ns ramp, over 8 ns:
 | slow-cold | 1.163 V | cml2cmos, 5.4 ns | 0.99 V (summer, 0.46 ns) | 0.50 V | 2.13 ns |
 | fast-hot | 1.271 V | cml2cmos, 1.8 ns | 1.23 V (divider follower, 1.6 ns) | 0.53 V | 0.50 ns |
 
-R20_TABLE
+With a 20 ns ramp, over 30 ns:
+
+| Corner | Worst lv difference | Where | Worst lv tail | vbn within 1 % |
+| --- | --- | --- | --- | --- |
+| tt | 1.213 V | cml2cmos, 29.8 ns | 0.97 V | 19.33 ns |
+| slow | R20_SLOW |
+| fast | R20_FAST |
+| slow-cold | 1.180 V | cml2cmos, 21.6 ns | 0.75 V | 19.07 ns |
+| fast-hot | 1.269 V | cml2cmos, 29.3 ns | 1.22 V (divider follower, 20.0 ns) | 19.66 ns |
+
+On the slow ramp vbn follows the reference current, which ramps with the supplies, so it comes within 1 % only near the end of the ramp. The 0.5 ns rows were run before the bench's tolerances were tightened (see the failure note on the 20 ns run), with gear and the default reltol; the tt run with a 20 ns ramp gave the same figures with both settings.
 
 Every sg13_lv device stays under 1.32 V at every corner and with both ramps. The worst difference is in the cml2cmos converters on vddl, after vbn has settled, so it belongs to that block's switching and not to power-up. With vbn held at 0 the tails would see 1.6 to 2.2 V (see the failure note on tail drains).
 
 ## Stack and supply current
 
-SUPPLY_TEXT
+The supply current is 397 to 402 uA, the reference included, against a budget of 0.5 mA. The follower takes 300 uA from vdd and the kick takes none in steady state.
+
+| Device | Worst | Where |
+| --- | --- | --- |
+| follower HBT (npn13G2v), Vce in steady state | 0.82 to 1.31 V | slow-cold to fast-hot |
+| follower HBT, Vce during power-up | 1.52 V | fast-hot, 0.5 ns ramp |
+| kick diode, reverse Vbe in steady state | 0.77 V | slow, equal to vbn |
+| reference, drop and clamp HBTs | diode-connected, Vce = Vbe | |
+| sg13_lv units of the block | inside the slice figures above | |
+
+The follower's Vce passes 1.4 V only briefly while vdd is up and vbn is still rising, which is why it is an npn13G2v (BVCEO 2.2 V). Its base is the reference stack, a high impedance during power-up, so an npn13G2 would not be allowed there.
 
 ## Runs
 
@@ -74,8 +104,8 @@ Every figure comes from the schematic; nothing is drawn yet. The decks were run 
 | --- | --- |
 | block results, stack, supply current | `benches/blocks/bias.sp` at tt, slow, fast, slow-cold and fast-hot |
 | accuracy against the first block | an operating point of the first block (as committed before the follower) and this one side by side, with the same probe units, at the five corners |
-| power-up of the slice, 0.5 ns ramp | `benches/power_up.sp` with ramp=0.5n stop=8n at the five corners, measured by `python -m kakrx.power_up` on the run's folder |
-| power-up of the slice, 20 ns ramp | the same with ramp=20n stop=30n |
+| power-up of the slice, 0.5 ns ramp | `benches/power_up.sp` with ramp=0.5n stop=8n at the five corners, measured by `python -m kakrx.power_up` on the run's folder; the deck then had gear with default tolerances |
+| power-up of the slice, 20 ns ramp | the same with ramp=20n stop=30n, with the deck as committed (gear, reltol=1e-4, trtol=1) |
 | failure notes on the kick | a scratch ramp deck (the block with 500 or 750 load units, drains held still), which is not kept, and the power-up bench at the corners named in each note |
 
 A 100 ns ramp was not run, because one run of the slice costs 12 to 16 CPU seconds per simulated nanosecond. The lane itself was not run with this block.
