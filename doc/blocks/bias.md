@@ -10,7 +10,7 @@ Before vbn is up, no tail carries current and every tail drain sits about one Vb
 
 A start-up kick makes vbn follow the supply ramp. A 9.6 pF capacitor from vdd feeds an HBT diode into vbn, and its current charges the tail gates while vdd rises. A plain capacitor would land vbn 20 % high or low somewhere over the corners, because its charge follows vdd minus a Vbe while the final vbn follows a unit's Vgs. The kick node therefore has a clamp, an HBT diode into 500 diode-connected units, which takes the excess once the node passes about one Vbe above a unit's Vgs. vbn is then about 0.5 V at 0.4 ns into a 0.5 ns ramp and stops short of its final value, or 5 % past it at the fast corner, and the follower finishes from below. The kick stops short on purpose, because the follower can pull vbn up quickly but only the three pull-down units can pull it down.
 
-An rppd of about 300 ohm discharges the kick node with a 3 ns time constant. After that the kick diode is reverse biased by vbn (0.61 to 0.77 V, under the 1.0 V BVEBO), so in steady state the capacitor carries no current, and vdd reaches vbn only through the diode's junction capacitance, tens of femtofarads against the picofarads on vbn. A 0.5 ns ramp draws up to 45 mA from vdd for a fraction of a nanosecond, which is why the kick and clamp HBTs are Nx=8.
+An rppd of about 300 ohm discharges the kick node with a 3 ns time constant. After that the kick diode is reverse biased by vbn (0.61 to 0.77 V, under the 1.0 V BVEBO), so in steady state the capacitor carries no current, and vdd reaches vbn only through the diode's junction capacitance, tens of femtofarads against the picofarads on vbn. A 0.5 ns ramp draws about 40 mA from vdd for a fraction of a nanosecond, which is why the kick and clamp HBTs are Nx=8.
 
 With a slow ramp the kick does little and the follower tracks the reference as it comes up. In the power-up bench the reference current ramps with the supplies, which is the harsher case for a slow ramp.
 
@@ -106,6 +106,7 @@ Every figure comes from the schematic; nothing is drawn yet. The decks were run 
 | accuracy against the first block | an operating point of the first block (as committed before the follower) and this one side by side, with the same probe units, at the five corners |
 | power-up of the slice, 0.5 ns ramp | `benches/power_up.sp` with ramp=0.5n stop=8n at the five corners, measured by `python -m kakrx.power_up` on the run's folder; the deck then had gear with default tolerances |
 | power-up of the slice, 20 ns ramp | the same with ramp=20n stop=30n, with the deck as committed (gear, reltol=1e-4, trtol=1) |
-| failure notes on the kick | a scratch ramp deck (the block with 500 or 750 load units, drains held still), which is not kept, and the power-up bench at the corners named in each note |
+| decoupling without which vbn peaks | the block bench at tt with 0.04 and 0.6 pF in place of 2.4 pF, before the clamp was added |
+| failure notes on the kick, kick current | a scratch ramp deck (the block with 500 or 750 load units, drains held still), which is not kept, and the power-up bench at the corners named in each note |
 
 A 100 ns ramp was not run, because one run of the slice costs 12 to 16 CPU seconds per simulated nanosecond. The lane itself was not run with this block.
