@@ -74,7 +74,7 @@ With a 20 ns ramp, over 30 ns:
 | --- | --- | --- | --- | --- |
 | tt | 1.213 V | cml2cmos, 29.8 ns | 0.97 V | 19.33 ns |
 | slow | 1.150 V | cml2cmos, 20.3 ns | 0.90 V | 19.68 ns |
-| fast | R20_FAST |
+| fast | 1.276 V | cml2cmos, 21.7 ns | 1.09 V | 19.12 ns |
 | slow-cold | 1.180 V | cml2cmos, 21.6 ns | 0.75 V | 19.07 ns |
 | fast-hot | 1.269 V | cml2cmos, 29.3 ns | 1.22 V (divider follower, 20.0 ns) | 19.66 ns |
 
