@@ -78,7 +78,7 @@ With a 20 ns ramp, over 30 ns:
 | slow-cold | 1.180 V | cml2cmos, 21.6 ns | 0.75 V | 19.07 ns |
 | fast-hot | 1.269 V | cml2cmos, 29.3 ns | 1.22 V (divider follower, 20.0 ns) | 19.66 ns |
 
-On the slow ramp vbn follows the reference current, which ramps with the supplies, so it comes within 1 % only near the end of the ramp. The 0.5 ns rows were run before the bench's tolerances were tightened (see the failure note on the 20 ns run), with gear and the default reltol; the tt run with a 20 ns ramp gave the same figures with both settings.
+On the slow ramp vbn follows the reference current, which ramps with the supplies, so it comes within 1 % only near the end of the ramp. The 0.5 ns rows were run before the bench's tolerances were tightened (see the failure note on the 20 ns run), with gear and the default reltol. Rerun with the committed deck, tt gave the same worst difference and 1.86 ns instead of 1.92 ns for vbn, and the tt run with a 20 ns ramp gave the same figures with both settings.
 
 Every sg13_lv device stays under 1.32 V at every corner and with both ramps. The worst difference is in the cml2cmos converters on vddl, after vbn has settled, so it belongs to that block's switching and not to power-up. With vbn held at 0 the tails would see 1.6 to 2.2 V (see the failure note on tail drains).
 
