@@ -197,10 +197,12 @@ def lane_deck(corner, title, codes, victim_bits, clock_phase, start, stop, probe
         "",
         f"xrx {' '.join(slice_ports()[:-1]).replace('padp padn', 'fvp fvn', 1)} 0 rx_slice",
         "",
-        "* capture-stage loads: the first flop of each bit",
+        "* capture-stage loads: its clock driver's first stages and the first flop of each bit",
+        "xloadclock loadclock_n clk1g25 vcap 0 sg13g2_inv_2",
+        "xloadclock2 loadclock loadclock_n vcap 0 sg13g2_inv_8",
     ]
     for name in ("d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "err"):
-        lines.append(f"xload{name} q{name} qb{name} clk1g25 {name} vcap vcap 0 sg13g2_dfrbp_1")
+        lines.append(f"xload{name} q{name} loadclock {name} vcap vcap 0 sg13g2_dfrbpq_1")
     lines += [
         "",
         f".tran {MAX_STEP:g} {stop:.4g} 0 {MAX_STEP:g} uic",

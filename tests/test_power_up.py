@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -6,7 +7,7 @@ import pytest
 from kakrx import power_up
 from kakrx.power_up import PowerUpError
 
-CASES = Path(__file__).parent / "cases" / "power_up"
+MAKE_CASE = Path(__file__).parent / "cases" / "make_power_up.sh"
 
 LISTING = """\
      1 : power-up case
@@ -163,8 +164,9 @@ def test_spice_numbers():
         power_up.spice_number("stop")
 
 
-def test_ngspice_files():
-    devices, worst, settle, final = power_up.measure(CASES)
+def test_ngspice_files(tmp_path):
+    subprocess.run(["bash", str(MAKE_CASE), str(tmp_path)], check=True)
+    devices, worst, settle, final = power_up.measure(tmp_path)
     assert len(devices) == 2
     assert worst.device == "xrx.xn"
     assert worst.pair == ("d", "s")

@@ -1,9 +1,8 @@
 #!/usr/bin/env bash
-# Writes the ngspice listing and raw file under tests/cases/power_up that tests/test_power_up.py reads.
+# Writes the ngspice listing and raw file that tests/test_power_up.py reads, into the folder given.
 set -euo pipefail
 
-here="$(cd "$(dirname "$0")" && pwd)"
-out="$here/power_up"
+out="$1"
 work="$(mktemp -d)"
 trap 'rm -rf "$work"' EXIT
 mkdir -p "$out"
