@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added the cases S1 to S5. The table keeps each failing case, its severity, the fix and what now covers it. Severity high means a locked row or the lane would fail, medium means margin or schedule at risk.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added the cases S1 to S5. The first landed lane was reviewed in turn (L1 to L11), on its netlists, benches, notes and the logs of a whole sign-off run. The table keeps each failing case, its severity, the fix and what now covers it. Severity high means a locked row or the lane would fail, medium means margin or schedule at risk.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Timing from the converters to the capture stage is undefined, so each bench passes alone while the joined circuit corrupts words.
      - medium
      - Capture on the rising edge of clk1g25; the lane prints the earliest and latest data change after that edge, and the capture bench is driven with them.
-     - the lane's skew_early_ps and skew_late_ps (191 to 203 ps at typical); the capture bench is pending (capture_stage)
+     - the lane's skew_early_ps and skew_late_ps (191 to 203 ps at typical); the capture bench, driven with data changing 150 to 260 ps after that edge, at every corner (capture_errors, capture_words). The stage samples on the falling edge through its inverting driver (L11).
    * - S3
      - Bit order from capture to logic is undefined.
      - medium
@@ -92,3 +92,58 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - medium
      - The second divider takes the 2.5 GHz phase that centres the retimer on the 1.25 GHz Q phase (100 ps steps); the lane compares the retimed error bits with the expected ones.
      - the lane's setup_retimer_ps, hold_retimer_ps, error_position and error_mismatches; the mismatches are printed apart from lane.errors for now
+   * - L1
+     - The lane does not run at the fast corner: the calibration search stops with 'timestep too small' naming the CTLE input pair xq1a, and one fast slicer sample ends at code 63.
+     - high
+     - Traced to Newton, not to the circuit: at -40 C ngspice's junction limiting of the kit's HBT model snaps a conducting junction to about 0.69 V after any step that lowers it by 40 mV, and no CTLE node moved more than 7 mV (note on the cold junction limit). The search now runs in one paused transient from a fresh operating point and changes sources only inside it, and the lane runs the search alone. The CTLE is unchanged.
+     - prbs_errors and prbs_bits at fast: the lane runs there, 0 data errors in 144 bits (signoff sim, fast, fext -28 and -22); slicer_code at fast
+   * - L2
+     - The error slicer's untrimmed offset (11.8 mV sigma at typical) outgrows its +-32 mV trim, its budget leaves out the latch pairs, and kickback gives about +-8.5 mV of hysteresis.
+     - high
+     - Trim and level DACs steered in the input stage's emitters, stage gain 0.61 and linear to the top level code, every error-latch pair four Nx=1 instances, tied-emitter copies cancel both kickback paths. Budget with every pair counted: 4.2 mV at 27 C, 5.7 mV at 125 C; block mismatch runs gave 4.5 and 6.0 mV (8 seeds). Block hysteresis 0.13, 0.25 and 0 mV at tt, slow, fast.
+     - slicer_code, slicer_residual and slicer_hysteresis for the error slicer at every corner (20 samples); the error slicer note
+   * - L3
+     - The slicer bench reads the flip on a rising ramp on a 2.65 mV grid, which biases the residual by about 3 mV, and 7 of 60 samples give no value.
+     - high
+     - Flip points by bisection of a DC level from both sides to 0.25 mV at the latch input, offset the midpoint and hysteresis half the difference; a flip not found fails the run. Three fresh operating points a sample after a reset, sources changed only in paused transients. The cal_zero check found the even slicer's zero input inside its hysteresis band (slicer bench note).
+     - slicer_residual and slicer_hysteresis (project row, 2 mV); tests of the bisection on behavioural slicers of known offset and hysteresis, and a slicer that never flips
+   * - L4
+     - lv tail devices see up to 2.2 V before vbn is up, and the lane hides it behind an ideal switch on iref.
+     - high
+     - The bias block drives vbn from an npn13G2v follower with a start-up kick from vdd that a clamp stops short of the final value, so vbn rises with the supplies and settles within 3.13 ns of a 0.5 ns ramp at the slowest corner. The lane deck has no bench switch.
+     - power_up bench and project row power_up_lv (1.32 V at every corner; 1.22 V at tt), with its measurement's tests; the bias note's power-up table at five corners
+   * - L5
+     - Retimed error bits are wrong at slow (3 of 17) and not counted in lane.errors.
+     - high
+     - lane.errors counts data and retimed error bits; the expected error bit comes from the error slicer's own threshold measured at that corner. The redesigned error slicer still disagrees on some bits in the lane (2 of 18 at fast).
+     - prbs_errors at every corner (data_errors, error_bit_errors and both counts printed); pending lane_error_bits
+   * - L6
+     - The comparison also accepts the outputs in reverse order.
+     - medium
+     - The comparison reads d0 as the earliest bit only; the rotation is still searched.
+     - a test in which a reversed slice fails
+   * - L7
+     - The eye is read and the clock placed at the clock crossing, about 20 ps after the latch decides.
+     - medium
+     - A short deck in the lane script slides a data edge across the clock at the corner and finds the even latch's own instant (3.6 ps before the crossing at tt, 5.8 ps at slow); the eye and the bench clock use it. The block bench's 19.5 ps included the summer's delay.
+     - eye_schematic_mv and the printed latch_instant_ps
+   * - L8
+     - CI costs about 16,100 CPU s, over the cap on a 2-core machine.
+     - high
+     - The channel enters the lane deck as its far-end Thevenin source, solved from the ladder's own sections (within 1.25 mV of the whole ladder at 0.5 ps), with no breakpoints and a 5 ps step confirmed by a half-step run; a shorter start and pulse run. The lane deck costs 1.4 to 1.8 CPU s a bit. A slicer sample costs 113 to 145 CPU s and the capture bench 590 to 780 s a corner, so the whole run is still over 9,000 CPU s.
+     - cpu_s_per_bit and cpu_s_total of the lane, and the sign-off CPU seconds that CI prints; pending ci_time
+   * - L9
+     - Headroom outside the rules: summer h1 pair forward Vbc 0.39 to 0.43 V near tap 63, error latch Vce 0.34 V at slow-cold, converter tail 0.21 V at slow-cold, second divider 3.7 mA against 2 mA.
+     - medium
+     - h1 bases on an rppd divider 0.2 V below the latch output (0.21 V of Vbc at most); error latch Vce 0.61 V at slow-cold after its redesign; second divider at 1.87 mA from subcircuit parameters. The converter tail keeps 0.21 V at slow-cold, where a unit still carries 81.5 uA (converter note). Above tap 48 the summer main pair leaves the rules.
+     - the summer, error slicer, divider and converter notes; crossed corners table; pending headroom
+   * - L10
+     - The odd summer's dummy error slicer burns 3.5 mA to copy a capacitance.
+     - low
+     - A new leaf cell, error_replica, the input devices with no current and a MIM trim: 14.9 fF a side against 14.7 fF for the running slicer.
+     - energy (lane.energy_pj)
+   * - L11
+     - The clk1g25 converter is too weak for the capture clock: 211 ps rise at slow and never above 0.95 V with nine loads.
+     - medium
+     - The capture stage (sg13g2_stdcell, 36-flop shift chain, word register, Johnson divide-by-4) drives its own clock through inv_2, inv_8 and inv_16, so the converter sees one inv_2. The chain samples 400 ps plus the driver's delay after the rising edge of clk1g25, on its falling edge, because a driver of that load delays the rising edge into the data edges.
+     - capture_errors and capture_words at every corner (0 errors in 17 words), the capture bench's clock edge and high level, and the lane's clock_rise_ps and clock_high_v

@@ -14,7 +14,7 @@ Every subcircuit ends its port list with `vdd vddl vss`, whether or not it uses 
 
 ## Bias
 
-The bias block turns the bench's reference current (100 uA into `iref`) into `vbn`. One tail unit is an `sg13_lv_nmos w=2u l=0.5u` with its gate at vbn, which carries 100 uA at typical with 0.3 V or more across it. A block sets a tail with `m=` (30 units for a 3 mA tail). A block bench that runs without the bias block makes vbn the same way: 100 uA from vddl into a diode-connected unit.
+The bias block turns the bench's reference current (100 uA into `iref`) into `vbn`. The iref pin sits at 1.31 to 1.55 V over the corners, above vddl, so the reference source needs that compliance (from vdd). One tail unit is an `sg13_lv_nmos w=2u l=0.5u` with its gate at vbn, which carries 100 uA at typical with 0.3 V or more across it. A block sets a tail with `m=` (30 units for a 3 mA tail). A block bench that runs without the bias block makes vbn the same way: 100 uA from vddl into a diode-connected unit.
 
 ## Signal levels
 
@@ -46,7 +46,7 @@ Bus bits are separate ports, most significant first (`tap5 ... tap0`). A bit is 
 | clock_buffer | clkinp clkinn clkp clkn vbn | 100 ohm differential input to the bench source, drives the 5 GHz latches and the first divider |
 | cml2cmos | inp inn out vbn | out at vddl when inp is above inn, rail to rail on vddl |
 
-The slice's outputs d0 to d7 are in time order, d0 the earliest received. All eight change together, about 200 ps after the rising edge of clk1g25 at typical, and the capture stage takes them on the rising edge of clk1g25.
+The slice's outputs d0 to d7 are in time order, d0 the earliest received. All eight change together, about 200 ps after the rising edge of clk1g25 at typical. The capture stage takes them 400 ps later, on the falling edge of clk1g25 through its own inverting clock driver, which stores the same groups as the rising edge would, with the driver's 130 to 250 ps of delay kept out of the data edges.
 
 ## Loads and parasitics
 
