@@ -2,6 +2,8 @@
 
 The data latch samples the summer output at 5 GHz, half rate, and closes the 1-UI DFE loop: its output drives the flop of its own phase and the h1 pair of the other phase's summer. It is an npn13G2 CML latch on vdd with a 3 mA tail of 30 units. The data pair sits on the upper level at load level, and each side is four separately instanced npn13G2 (Nx=1), so the kit's per-instance area spread averages as it would over a larger device. The regeneration pair (Nx=4) shares the 90 ohm rppd loads with the data pair, and the clock pair (Nx=4) one Vbe lower steers the tail between them. The latch is transparent while clkp is above clkn and holds while it is below.
 
+The data pair is neutralized. Every data device has a copy (npn13G2, Nx=1, emitter tied to its base) whose collector goes to the other output, so each input sees the same base-collector capacitance to both outputs. A differential step at the output then leaves the summer node alone. Without the copies, the fall of the output from the last decision at the start of tracking kicked the 300 ohm summer node toward that decision, and the kick was still 2.6 mV when the latch closed (see the failure note on the data latch's hysteresis). The copies add a collector-substrate and a base-collector capacitance to each output, which costs about 0.9 ps of regeneration time constant at tt.
+
 The loads are sized for about 265 mV at the 3 mA tail. We did not go to 300 mV because the regeneration pair has the whole output swing as forward Vbc, and rppd runs 10 % high at slow, so 300 mV at tt would put it over 0.3 V there. The swing is 250 to 277 mV over the corners.
 
 The regeneration pair was first Nx=2, and at the slow corner its emitter resistance ate so much of the loop gain that the regeneration time constant reached 14 ps (see the failure note on the regeneration pair).
@@ -14,17 +16,46 @@ The smallest resolved input is the hardest case we could set up on the bench: a 
 
 | Corner | Clock to Q | Data to Q | Decision at 10 mV | Regeneration tau | Smallest input resolved |
 | --- | --- | --- | --- | --- | --- |
-| tt | 8.2 ps | 6.8 ps | 14.0 ps | 5.0 ps | 3 mV |
-| slow | 10.5 ps | 8.5 ps | 32.5 ps | 11.2 ps | 10 mV |
-| fast | 6.4 ps | 5.5 ps | 8.7 ps | 3.2 ps | 3 mV |
-| slow at -40 C | 8.8 ps | 7.6 ps | 15.9 ps | 5.5 ps | 5 mV |
-| fast at 125 C | 7.5 ps | 6.1 ps | 14.9 ps | 5.8 ps | 3 mV |
+| tt | 8.3 ps | 6.9 ps | 15.4 ps | 5.9 ps | 4 mV |
+| slow | 10.8 ps | 8.5 ps | 31.9 ps | 11.8 ps | 10 mV |
+| fast | 6.4 ps | 5.6 ps | 9.0 ps | 3.5 ps | 2 mV |
+| slow at -40 C | 9.1 ps | 7.7 ps | 16.6 ps | 6.2 ps | 5 mV |
+| fast at 125 C | 7.6 ps | 6.2 ps | 16.8 ps | 7.2 ps | 3 mV |
 
-The inputs tried are 150, 20, 10, 5, 4, 3, 2 and 1 mV. The slow corner is the worst, and it is the hbt_wcs parameters more than the temperature that make it so (slow at -40 C and fast at 125 C are close to tt).
+The inputs tried are 150, 20, 10, 5, 4, 3, 2 and 1 mV. The neutralizing copies load the outputs, so tt now resolves 4 mV where the first cell resolved 3 mV, and the regeneration time constant grows by 0.3 to 1.4 ps over the corners. The slow corner is the worst, and it is the hbt_wcs parameters more than the temperature that make it so (slow at -40 C and fast at 125 C are close to tt).
 
-The DFE loop must fit the latch's clock to Q, the settling of the other summer's h1 pair and the aperture of the other latch into 100 ps, with 20 ps to spare at slow. The latch's share at slow is 10.5 ps for a settled input, or 32.5 ps for a marginal 10 mV input, which leaves 47 ps for the tap settling and the aperture in the worse case.
+The DFE loop must fit the latch's clock to Q, the settling of the other summer's h1 pair and the aperture of the other latch into 100 ps, with 20 ps to spare at slow. The latch's share at slow is 10.8 ps for a settled input, or 31.9 ps for a marginal 10 mV input, which leaves 48 ps for the tap settling and the aperture in the worse case.
 
 Every full-swing bit of the 40-bit pattern and of the small-input section was decided correctly at every corner.
+
+The sampling instant did not move with the neutralization. In a hand run on the block bench's circuit we bisected the arrival of a full-swing data edge (25 ps) against the closing clock edge until the decision flipped.
+
+| Corner | First cell | Neutralized |
+| --- | --- | --- |
+| tt | 2.13 ps before the clock crossing | 2.13 ps |
+| slow | 2.64 ps | 2.68 ps |
+| fast | 1.62 ps | 1.66 ps |
+
+The bisection resolves 0.04 ps. The data source is 50 ohm here, so the summer node's own settling, which the neutralization makes faster, is not part of these figures.
+
+## Hysteresis
+
+The slicer calibration bench finds each slicer's flip point from below and from above, and its hysteresis is half the difference, at the latch input. The project holds it to 2 mV, and we aim at 1 mV so that the row has room. The table gives the data slicers' figures from `signoff sim signoff/kakrx.toml slicer --corner C -j 1 --samples 2 --seed S` on the schematic, before and after the neutralization. The earlier figures are those of the slicer bench note. Adding the copies shifts the kit's mismatch draws of every device netlisted after the latch, so the flops and error slicers of a sample number are not the same draws in the two columns.
+
+| Corner | Sample | First cell (even, odd) | Neutralized (even, odd) |
+| --- | --- | --- | --- |
+| tt | 10001 | 2.40, 2.54 mV | 1.40, 1.42 mV |
+| tt | 10002 | 2.36, 2.46 mV | 1.31, 1.35 mV |
+| slow | 10001 | 3.90, 4.05 mV | 2.05, 2.13 mV |
+| slow | 10002 | 3.86, 3.83 mV | 1.77, 1.77 mV |
+| fast | 10001 | 1.88, 2.14 mV | 0.99, 0.97 mV |
+| fast | 10002 | 1.46, 1.54 mV | no figure (operating point) |
+| fast | 30001 | 1.52, 1.63 mV | no figure (operating point) |
+| fast | 30002 | 1.67, 2.27 mV | 0.89, 1.26 mV |
+
+The neutralization halves the hysteresis, but slow still misses the 2 mV row in sample 10001 and no corner reaches 1 mV. A hand-run staircase on the slicer bench's circuit without mismatch (see the failure note) puts the rest on the latch's loads. The flop opens as the latch closes, with its collectors still at the previous bit, and its data pair's base-collector capacitance kicks the latch output toward that bit as regeneration starts. That is about 1.3 mV at tt. The same tied-emitter copies in the flop (two Nx=1 a side, for its Nx=2 data pair) bring the staircase figure at tt from 0.9 mV to 0.1 mV. The latch alone, without the flop, the error slicer and the other latch's h1 path, shows less than 0.1 mV.
+
+At fast, two of the four samples stop at the gain bench's second operating point (all node voltages NaN). Both converge when the copies are replaced by 2.5 fF capacitors or by copies with every terminal on vss, which keep the same mismatch draws, and they fail again with the copies' emitters on vdd. So it is the junction between each output and the opposite input, not the sample, that the operating point cannot get through. Capacitors from the kit in place of the copies are the next step. They have not been sized or run.
 
 ## Loads
 
@@ -38,19 +69,19 @@ Steady state is taken 10 ps before each clock edge, on the pairs that carry the 
 | --- | --- | --- |
 | data inputs | vdd - 0.3 V to vdd | vdd - 0.3 V to vdd |
 | clock inputs (bench, one Vbe under vdd) | 1.14 to 1.44 V | 1.53 to 1.83 V |
-| tail (lv drain) | 0.37 to 0.54 V | 0.92 to 1.09 V |
+| tail (lv drain) | 0.37 to 0.54 V | 0.92 to 1.08 V |
 | outputs | vdd - 0.27 V to vdd | vdd - 0.25 V to vdd |
 
 | Limit | Slow-cold | Fast-hot |
 | --- | --- | --- |
 | Vce of a conducting device, steady state | 0.65 V | 0.51 V |
 | Vce, highest at any instant | 1.25 V | 1.14 V |
-| Vce, power-up | 1.37 V | 1.24 V |
+| Vce, power-up | 1.36 V | 1.24 V |
 | forward Vbc, steady state | 0.28 V | 0.27 V |
 | forward Vbc, peak | 0.35 V | 0.33 V |
 | reverse Vbe, any instant | none (-0.46 V) | none (-0.24 V) |
 | reverse Vbe, power-up | 0.30 V | 0.34 V |
-| lv tail, steady state | 0.37 V | 1.09 V |
+| lv tail, steady state | 0.37 V | 1.08 V |
 
 The steady-state Vce of a conducting device is 0.51 V or more at every corner, the lowest being at slow (0.51 V) and fast-hot. Forward Vbc settles at the swing, 0.28 V at most, and peaks at 0.35 V for about 10 ps after each clock edge, while the regeneration pair overshoots. No device passes 1.4 V of Vce at any time. The 0.30 V of reverse Vbe at power-up is the bench data source, which sits 0.3 V below vdd while vdd is still at 0.
 
@@ -66,4 +97,4 @@ The budget is 3 mA. The tail units run a little above 100 uA at tt because their
 
 ## Runs
 
-Every figure comes from `benches/blocks/data_latch.sp` on the schematic, hand run with the corner's model sections, supplies and temperature (tt, slow, fast, and slow and fast at the crossed temperatures).
+Every figure of the timing, stack and supply tables comes from `benches/blocks/data_latch.sp` on the schematic with the neutralized cell, hand run with the corner's model sections, supplies and temperature (tt, slow, fast, and slow and fast at the crossed temperatures). The hysteresis figures come from the slicer bench runs named in its section. The staircase runs are hand runs of the slicer bench's circuit, nominal models at tt.
