@@ -53,7 +53,7 @@ The slicer calibration bench finds each slicer's flip point from below and from 
 | fast | 30001 | 1.52, 1.63 mV | no figure (operating point) |
 | fast | 30002 | 1.67, 2.27 mV | 0.89, 1.26 mV |
 
-The neutralization halves the hysteresis, but slow still misses the 2 mV row in sample 10001 and no corner reaches 1 mV. A hand-run staircase on the slicer bench's circuit without mismatch (see the failure note) puts the rest on the latch's loads. The flop opens as the latch closes, with its collectors still at the previous bit, and its data pair's base-collector capacitance kicks the latch output toward that bit as regeneration starts. That is about 1.3 mV at tt. The same tied-emitter copies in the flop (two Nx=1 a side, for its Nx=2 data pair) bring the staircase figure at tt from 0.9 mV to 0.1 mV. The latch alone, without the flop, the error slicer and the other latch's h1 path, shows less than 0.1 mV.
+The neutralization halves the hysteresis, but slow still misses the 2 mV row in sample 10001 and no corner reaches 1 mV. A hand-run staircase on the slicer bench's circuit without mismatch (see the failure note) puts the rest on the latch's loads. The flop opens as the latch closes, with its collectors still at the previous bit, and its data pair's base-collector capacitance kicks the latch output toward that bit as regeneration starts. That is about 1.3 mV at tt. The same tied-emitter copies in the flop (two Nx=1 a side, for its Nx=2 data pair) bring the staircase figure at tt from 0.9 mV to 0.1 mV, and at slow from more than 1.9 mV to 0.5 mV. The latch alone, without the flop, the error slicer and the other latch's h1 path, shows less than 0.1 mV.
 
 At fast, two of the four samples stop at the gain bench's second operating point (all node voltages NaN). Both converge when the copies are replaced by 2.5 fF capacitors or by copies with every terminal on vss, which keep the same mismatch draws, and they fail again with the copies' emitters on vdd. So it is the junction between each output and the opposite input, not the sample, that the operating point cannot get through. Capacitors from the kit in place of the copies are the next step. They have not been sized or run.
 

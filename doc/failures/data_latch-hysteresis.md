@@ -16,6 +16,8 @@ The staircase then isolated the remaining terms by removing one load at a time. 
 | the above without the flops | under 0.1 mV |
 | neutralized cell and a neutralized flop, full slicer circuit | 0.1 mV |
 
+The same staircase at slow gave more than 1.9 mV with the neutralized cell (no flip inside its range of about 1.9 mV either side) and 0.5 mV with the neutralized flop as well.
+
 The latch alone keeps no memory of its decision. What is left comes from its loads. The flop opens as the latch closes, with its collectors still at the last bit, so its data pair's base-collector capacitance kicks the latch output toward the old decision just as regeneration starts (1.3 mV). The same tied-emitter copies in the flop remove it. The error slicer on the even summer adds a few tenths of a mV, and the other latch's swing through the h1 pair moves the summer node by about 2 mV with the other phase's decision, which here happens to work against the flop's term.
 
 The flop kick cannot be cancelled inside the data latch, because no node of the latch holds the old decision when it closes, and a higher tracking gain is not available at the swing set by the Vbc limit.
