@@ -22,12 +22,12 @@ xqdn4 qp dn sd vss npn13G2 Nx=1 selft=0
 
 * neutralization
 * A kit capacitor from each output to the other side's data input copies the data pair's
-* base-collector capacitance (four devices, about 10 fF). Without it the output's fall from the
+* base-collector capacitance (four devices, about 7 fF). Without it the output's fall from the
 * last decision, early in tracking, kicks the 300 ohm summer node toward that decision, which
 * was 2.4 mV of hysteresis at tt. Tied-emitter HBT copies did the same job but left the fast
 * corner's operating point without a solution in some mismatch samples.
-xcxp qp dp cap_cmim w=2.6u l=2.6u
-xcxn qn dn cap_cmim w=2.6u l=2.6u
+xcxp qp dp cap_cmim w=2.15u l=2.15u
+xcxn qn dn cap_cmim w=2.15u l=2.15u
 
 * regeneration pair
 * Nx=4 keeps the emitter resistance low against the regeneration gm

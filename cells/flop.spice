@@ -18,10 +18,10 @@ xqdn qp dn sd vss npn13G2 Nx=2 selft=0
 * neutralization
 * The flop opens as the data latch closes, and its data pair's base-collector capacitance would
 * kick the latch output toward the previous bit as it regenerates (about 1.3 mV of hysteresis at
-* the latch input). A kit capacitor from each output to the other side's input, about 5 fF for
+* the latch input). A kit capacitor from each output to the other side's input, about 3.5 fF for
 * the Nx=2 device, cancels it.
-xcxp qp dp cap_cmim w=1.8u l=1.8u
-xcxn qn dn cap_cmim w=1.8u l=1.8u
+xcxp qp dp cap_cmim w=1.5u l=1.5u
+xcxn qn dn cap_cmim w=1.5u l=1.5u
 
 * regeneration pair
 xqlp qn qp sl vss npn13G2 Nx=2 selft=0

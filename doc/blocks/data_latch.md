@@ -2,7 +2,9 @@
 
 The data latch samples the summer output at 5 GHz, half rate, and closes the 1-UI DFE loop: its output drives the flop of its own phase and the h1 pair of the other phase's summer. It is an npn13G2 CML latch on vdd with a 3 mA tail of 30 units. The data pair sits on the upper level at load level, and each side is four separately instanced npn13G2 (Nx=1), so the kit's per-instance area spread averages as it would over a larger device. The regeneration pair (Nx=4) shares the 90 ohm rppd loads with the data pair, and the clock pair (Nx=4) one Vbe lower steers the tail between them. The latch is transparent while clkp is above clkn and holds while it is below.
 
-The data pair is neutralized. Every data device has a copy (npn13G2, Nx=1, emitter tied to its base) whose collector goes to the other output, so each input sees the same base-collector capacitance to both outputs. A differential step at the output then leaves the summer node alone. Without the copies, the fall of the output from the last decision at the start of tracking kicked the 300 ohm summer node toward that decision, and the kick was still 2.6 mV when the latch closed (see the failure note on the data latch's hysteresis). The copies add a collector-substrate and a base-collector capacitance to each output, which costs about 0.9 ps of regeneration time constant at tt.
+The data pair is neutralized. A kit capacitor (cap_cmim, 2.15 um square, about 7 fF) runs from each output to the data input of the other side, so each input sees about the same capacitance to both outputs and a differential step at the output leaves the summer node alone. Without it, the fall of the output from the last decision at the start of tracking kicked the 300 ohm summer node toward that decision, and the kick was still 2.6 mV when the latch closed (see the failure note on the data latch's hysteresis). The flop behind the latch carries the same neutralization (about 3.5 fF a side).
+
+The neutralization was first built from tied-emitter Nx=1 copies of the data devices. Those left the fast corner's operating point without a solution in two of four mismatch samples, so the copies were replaced by the capacitors, sized by the slicer bench: 10.6 fF overcompensated (about -1 mV of hysteresis at every corner), 7 fF brought it to within 0.8 mV. The timing and stack tables below were taken with the copies and were not rerun with the capacitors.
 
 The loads are sized for about 265 mV at the 3 mA tail. We did not go to 300 mV because the regeneration pair has the whole output swing as forward Vbc, and rppd runs 10 % high at slow, so 300 mV at tt would put it over 0.3 V there. The swing is 250 to 277 mV over the corners.
 
@@ -42,7 +44,7 @@ The bisection resolves 0.04 ps. The data source is 50 ohm here, so the summer no
 
 The slicer calibration bench finds each slicer's flip point from below and from above, and its hysteresis is half the difference, at the latch input. The project holds it to 2 mV, and we aim at 1 mV so that the row has room. The table gives the data slicers' figures from `signoff sim signoff/kakrx.toml slicer --corner C -j 1 --samples 2 --seed S` on the schematic, before and after the neutralization. The earlier figures are those of the slicer bench note. Adding the copies shifts the kit's mismatch draws of every device netlisted after the latch, so the flops and error slicers of a sample number are not the same draws in the two columns.
 
-| Corner | Sample | First cell (even, odd) | Neutralized (even, odd) |
+| Corner | Sample | First cell (even, odd) | Neutralized by copies (even, odd) |
 | --- | --- | --- | --- |
 | tt | 10001 | 2.40, 2.54 mV | 1.40, 1.42 mV |
 | tt | 10002 | 2.36, 2.46 mV | 1.31, 1.35 mV |
@@ -53,9 +55,15 @@ The slicer calibration bench finds each slicer's flip point from below and from 
 | fast | 30001 | 1.52, 1.63 mV | no figure (operating point) |
 | fast | 30002 | 1.67, 2.27 mV | 0.89, 1.26 mV |
 
-The neutralization halves the hysteresis, but slow still misses the 2 mV row in sample 10001 and no corner reaches 1 mV. A hand-run staircase on the slicer bench's circuit without mismatch (see the failure note) puts the rest on the latch's loads. The flop opens as the latch closes, with its collectors still at the previous bit, and its data pair's base-collector capacitance kicks the latch output toward that bit as regeneration starts. That is about 1.3 mV at tt. The same tied-emitter copies in the flop (two Nx=1 a side, for its Nx=2 data pair) bring the staircase figure at tt from 0.9 mV to 0.1 mV, and at slow from more than 1.9 mV to 0.5 mV. The latch alone, without the flop, the error slicer and the other latch's h1 path, shows less than 0.1 mV.
+With the capacitors in both the latch and the flop, the slicer bench gave these hysteresis figures (`signoff sim signoff/kakrx.toml slicer --corner C --samples 2 --seed 1`, schematic, samples 10001 and 10002, even and odd in mV). Every sample converged at every corner.
 
-At fast, two of the four samples stop at the gain bench's second operating point (all node voltages NaN). Both converge when the copies are replaced by 2.5 fF capacitors or by copies with every terminal on vss, which keep the same mismatch draws, and they fail again with the copies' emitters on vdd. So it is the junction between each output and the opposite input, not the sample, that the operating point cannot get through. Capacitors from the kit in place of the copies are the next step. They have not been sized or run.
+| Corner | 10001 (even, odd) | 10002 (even, odd) |
+| --- | --- | --- |
+| tt | -0.05, 0.03 | 0.14, 0.17 |
+| slow | 0.61, 0.34 | 0.79, 0.75 |
+| fast | 0.08, 0.05 | 0.09, 0.00 |
+
+Before the capacitors the odd residual came out positive in every sample, because the search decides from one side and so trims half the hysteresis in. With them the residuals of the data slicers lie from -0.6 to +2.3 mV in these six samples.
 
 ## Loads
 

@@ -4,6 +4,8 @@ The flop is the second latch after each data latch. The lane clocks it on the ot
 
 It has the data latch's topology at 2 mA (20 tail units) on 135 ohm rppd loads, about 270 mV. Its input is the data latch output at full swing, so matching does not matter here and the data pair is one Nx=2 device a side. The regeneration pair is Nx=2 and the clock pair Nx=3.
 
+The data pair is neutralized by a kit capacitor (cap_cmim, 1.5 um square, about 3.5 fF) from each output to the other side's input. The flop opens as its data latch closes, with its collectors still at the previous bit, and without the capacitors its data pair's base-collector capacitance kicked the latch output toward that bit as the latch regenerated, about 1.3 mV of the data slicer's hysteresis at tt (see the failure note on the data latch's hysteresis). The timing and stack tables below were taken before the capacitors and were not rerun.
+
 ## Timing
 
 On the bench the data arrives as it does in the lane, with its edges 50 ps ahead of each opening clock edge, and the output is checked at the end of every hold phase over a 24-bit pattern. Clock to Q runs from the opening clock crossing to the output crossing.

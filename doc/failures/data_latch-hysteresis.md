@@ -21,3 +21,5 @@ The same staircase at slow gave more than 1.9 mV with the neutralized cell (no f
 The latch alone keeps no memory of its decision. What is left comes from its loads. The flop opens as the latch closes, with its collectors still at the last bit, so its data pair's base-collector capacitance kicks the latch output toward the old decision just as regeneration starts (1.3 mV). The same tied-emitter copies in the flop remove it. The error slicer on the even summer adds a few tenths of a mV, and the other latch's swing through the h1 pair moves the summer node by about 2 mV with the other phase's decision, which here happens to work against the flop's term.
 
 The flop kick cannot be cancelled inside the data latch, because no node of the latch holds the old decision when it closes, and a higher tracking gain is not available at the swing set by the Vbc limit.
+
+The tied-emitter copies left the fast corner's operating point without a solution in two of four mismatch samples, at the junction between each output and the opposite input. Kit capacitors (cap_cmim) took their place in the latch and in the flop. The first size (10.6 fF and 5.1 fF) overcompensated to about -1 mV at every corner; 7 fF and 3.5 fF gave -0.05 to +0.79 mV over six samples at tt, slow and fast, with every sample converged.
