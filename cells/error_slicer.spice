@@ -43,12 +43,20 @@ xmcd vcas vcas vcasx vss sg13_hv_nmos w=10u l=0.45u
 xmcu vcasx vbn vss vss sg13_lv_nmos w=2u l=0.5u
 
 * unit bias, 1.43 uA or about 1/70 of a tail unit
-* 33 uA into a diode of 23 units
+* 330 uA into a diode of 230 units. Some 1100 unit gates load vunit, and with 33 uA into 23 units
+* it took about a microsecond from power-up, so the DACs carried no current in the lane.
 xmbu pbias vbn vss vss sg13_lv_nmos w=2u l=0.5u
 xmbp pbias pbias vddl vddl sg13_lv_pmos w=2u l=0.5u m=3
-xmbm vunit pbias vddl vddl sg13_lv_pmos w=2u l=0.5u
-xmbd vunit vunit vss vss sg13_lv_nmos w=2u l=2u m=23
+xmbm vunit pbias vddl vddl sg13_lv_pmos w=2u l=0.5u m=10
+xmbd vunit vunit vss vss sg13_lv_nmos w=2u l=2u m=230
 xcunit vunit vss cap_cmim w=10u l=10u
+
+* unit bias start-up
+* The follower charges vunit until 50 units outdraw a 66 uA copy, about 3 mV short of its
+* value, so vstart falls and the follower is off at every corner.
+xmsp vstart pbias vddl vddl sg13_lv_pmos w=2u l=0.5u m=2
+xmsn vstart vunit vss vss sg13_lv_nmos w=2u l=2u m=50
+xmsf vddl vstart vunit vss sg13_lv_nmos w=10u l=0.13u
 
 * level DAC, 5 units a step steered from linep to linen
 * Each step moves 7.1 uA from one emitter to the other, 5 mV of threshold, and the stage
@@ -209,5 +217,7 @@ cwqp qp vss 10f
 cwqn qn vss 10f
 cwerp erp vss 2f
 cwern ern vss 2f
+cwvunit vunit vss 20f
+cwvstart vstart vss 5f
 
 .ends error_slicer
