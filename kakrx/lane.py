@@ -433,6 +433,8 @@ class FrontEnd(NamedTuple):
     latch_instant: float
     error_instant: float
     threshold: float
+    latch_skew: float
+    error_skew: float
 
 
 def code_nodes(code, width, high="one", low="0"):
@@ -443,9 +445,11 @@ def front_end(corner, codes, common_mode):
     """Sampling instants against the clkp fall at the latch pins, and the error slicer's threshold.
 
     The even summer drives the even data latch, its flop and the error slicer (level 0) from a
-    data change that slides across the clock edge, as in the lane. A second error slicer with
-    the lane's trim and level codes, its latch transparent, gives the threshold from a DC sweep
-    of its input at the summer output's common mode.
+    data change that slides across the clock edge, as in the lane. Rising and falling changes
+    give an instant each, and their mean is the latch's instant (sampling.balanced_instant),
+    because an offset at speed moves them apart. A second error slicer with the lane's trim
+    and level codes, its latch transparent, gives the threshold from a DC sweep of its input
+    at the summer output's common mode.
     """
     changes = []
     for cycle in range(INSTANT_CYCLES):
@@ -534,8 +538,8 @@ def front_end(corner, codes, common_mode):
     instants = []
     for output, delay in (("latch", LATCH_READ), ("error", ERROR_READ)):
         offsets = sampling.latch_offsets(time, found["data"], found["clock"], found[output], delay)
-        instants.append(sampling.sampling_instant(offsets.offsets, offsets.captured))
-    return FrontEnd(instants[0], instants[1], threshold)
+        instants.append(sampling.balanced_instant(offsets.offsets, offsets.captured, offsets.rising))
+    return FrontEnd(instants[0].instant, instants[1].instant, threshold, instants[0].skew, instants[1].skew)
 
 
 # the lane run and its measurements
@@ -721,6 +725,7 @@ def main():
         "tap_step_mv": round(step * 1e3, 3), "level_threshold_mv": round(front.threshold * 1e3, 2),
         "latch_instant_ps": round(front.latch_instant * 1e12, 1),
         "error_instant_ps": round(front.error_instant * 1e12, 1), "clock_phase_ps": round(phase * 1e12, 1),
+        "latch_skew_ps": round(front.latch_skew * 1e12, 1), "error_skew_ps": round(front.error_skew * 1e12, 1),
     }
     for name, value in (settings | figures).items():
         print(f"{name} = {value}")

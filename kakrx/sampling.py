@@ -157,6 +157,12 @@ def place_error_samples(error_bits, expected, max_shift):
 class LatchOffsets(NamedTuple):
     offsets: np.ndarray
     captured: np.ndarray
+    rising: np.ndarray
+
+
+class Instant(NamedTuple):
+    instant: float
+    skew: float
 
 
 def latch_offsets(time, data, clock, output, read_delay):
@@ -189,7 +195,7 @@ def latch_offsets(time, data, clock, output, read_delay):
     if len(changes) == 0:
         raise ValueError("the data never changes sign")
 
-    offsets, captured = [], []
+    offsets, captured, rising = [], [], []
     for edge in edges:
         if edge + read_delay > time[-1]:
             continue
@@ -201,9 +207,10 @@ def latch_offsets(time, data, clock, output, read_delay):
         kept = measure.sample(time, output, edge + read_delay) > 0
         offsets.append(nearest - edge)
         captured.append(new == kept)
+        rising.append(new)
     if not offsets:
         raise ValueError("no clock edge has a data change near it")
-    return LatchOffsets(np.array(offsets), np.array(captured, dtype=np.int8))
+    return LatchOffsets(np.array(offsets), np.array(captured, dtype=np.int8), np.array(rising, dtype=np.int8))
 
 
 def sampling_instant(offsets, captured):
@@ -228,6 +235,32 @@ def sampling_instant(offsets, captured):
     if np.all(captured == 0):
         raise ValueError("the latch missed every change: the sweep does not reach its instant")
     return measure.flip_point(offsets, 1 - captured)
+
+
+def balanced_instant(offsets, captured, rising):
+    """Sampling instant from rising and falling changes apart, as Instant(instant, skew).
+
+    A latch with an offset at speed takes a change towards its favoured side later and one
+    away from it earlier, by the same time when the edges are alike. So the instant is the
+    mean of the two instants and skew is the rising one minus the falling one (negative
+    when the latch favours 0). Each polarity must give a clean instant of its own as in
+    sampling_instant, and both must occur.
+    """
+    offsets = measure._samples(offsets, "offsets")
+    captured = measure._bits(captured, "captured")
+    rising = measure._bits(rising, "rising")
+    if not offsets.shape == captured.shape == rising.shape:
+        raise ValueError("offsets, captured and rising differ in length")
+    found = []
+    for polarity, name in ((1, "rising"), (0, "falling")):
+        keep = rising == polarity
+        if not np.any(keep):
+            raise ValueError(f"no {name} change in the sweep")
+        try:
+            found.append(sampling_instant(offsets[keep], captured[keep]))
+        except ValueError as error:
+            raise ValueError(f"{name} changes: {error}") from None
+    return Instant(float((found[0] + found[1]) / 2), float(found[0] - found[1]))
 
 
 def threshold(stimulus, response):

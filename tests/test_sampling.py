@@ -3,6 +3,7 @@ import pytest
 
 from kakrx.sampling import (
     decision_boundary,
+    balanced_instant,
     latch_offsets,
     place_error_samples,
     sampling_instant,
@@ -241,10 +242,11 @@ PERIOD = 200e-12
 SWEEP_TIME = np.arange(0.0, 66 * PERIOD, 0.25e-12)
 
 
-def latch_run(instant, offsets, swing=0.2):
+def latch_run(instant, offsets, swing=0.2, threshold=0.0):
     """Clock falling at every period, data changing at each edge plus its offset, and an ideal latch.
 
-    The latch holds from each falling edge to the next the sign the data had at edge plus instant.
+    The latch holds from each falling edge to the next whether the data at edge plus instant
+    was above threshold.
     """
     clock_edges = PERIOD * np.arange(2, 2 + len(offsets))
     changes = clock_edges + np.asarray(offsets)
@@ -262,7 +264,7 @@ def latch_run(instant, offsets, swing=0.2):
     for edge in clock_edges:
         stop = np.searchsorted(SWEEP_TIME, edge)
         output[start:stop] = held
-        held = 0.25 if np.interp(edge + instant, SWEEP_TIME, data) > 0 else -0.25
+        held = 0.25 if np.interp(edge + instant, SWEEP_TIME, data) > threshold else -0.25
         start = stop
     output[start:] = held
     return data, clock, output
@@ -294,6 +296,44 @@ def test_sampling_instant_outside_the_sweep():
         sampling_instant(found.offsets, found.captured)
     with pytest.raises(ValueError, match="took every change"):
         sampling_instant(offsets, np.ones(len(offsets), dtype=int))
+
+
+@pytest.mark.parametrize("instant", [-20e-12, 5e-12])
+@pytest.mark.parametrize("threshold", [0.1, -0.1])
+def test_balanced_instant_known_answer(instant, threshold):
+    # 10 ps edges of 0.4 V: 0.1 V of threshold moves each polarity by 2.5 ps
+    offsets = np.arange(-40e-12, 20e-12, 1e-12)
+    data, clock, output = latch_run(instant, offsets, threshold=threshold)
+    found = latch_offsets(SWEEP_TIME, data, clock, output, 60e-12)
+    assert set(found.rising.tolist()) == {0, 1}
+    balanced = balanced_instant(found.offsets, found.captured, found.rising)
+    assert abs(balanced.instant - instant) < 1.2e-12
+    assert abs(balanced.skew - np.sign(threshold) * -5e-12) < 2.2e-12
+
+
+def test_balanced_instant_in_either_order():
+    offsets = np.arange(-40e-12, 20e-12, 1e-12)
+    rising = np.resize([1, 0], len(offsets)).astype(np.int8)
+    captured = np.where(rising == 1, offsets < -24e-12, offsets < -16e-12).astype(np.int8)
+    forward = balanced_instant(offsets, captured, rising)
+    assert balanced_instant(offsets[::-1], captured[::-1], rising[::-1]) == forward
+    assert abs(forward.instant - (-20.5e-12)) < 1e-15
+    assert abs(forward.skew - (-9e-12)) < 1e-15
+    swapped = balanced_instant(offsets, captured, 1 - rising)
+    assert abs(swapped.instant - forward.instant) < 1e-15
+    assert abs(swapped.skew + forward.skew) < 1e-15
+
+
+@pytest.mark.parametrize("offsets, captured, rising", [
+    ([-4e-12, -3e-12, -2e-12, -1e-12], [1, 1, 0, 0], [1, 1, 1, 1]),
+    (np.arange(-12e-12, 0.0, 1e-12), [1, 1, 0, 1, 1, 1, 0, 0, 1, 0, 0, 0], [1, 0] * 6),
+    ([-4e-12, -3e-12, -2e-12, -1e-12], [1, 1, 0, 0], [1, 0, 1]),
+    ([-4e-12, -3e-12, -2e-12, -1e-12], [1, 1, 0, 0], [1, 0, 2, 0]),
+    ([-4e-12, -3e-12, np.nan, -1e-12], [1, 1, 0, 0], [1, 0, 1, 0]),
+])
+def test_balanced_instant_garbled(offsets, captured, rising):
+    with pytest.raises(ValueError):
+        balanced_instant(offsets, captured, rising)
 
 
 @pytest.mark.parametrize("offsets, captured", [
