@@ -58,13 +58,14 @@ The project needs these tools on the path:
 
 The bench `lane` is one script (`python3 -m kakrx.lane`) that the sign-off command runs at each corner. It works in that order:
 
-1. A single-bit pulse through the bench transmitter, the channel and the whole slice gives the cursors at the even data latch input and the even latch's clock edge.
+1. A single-bit pulse through the bench transmitter, the channel and the whole slice gives the cursors at the even data latch input and the even latch's clock edge. The channel enters every lane deck as the Thevenin source that it presents at the victim's far end, solved from its own sections with both aggressors switching.
 2. The tap code is h1 of that pulse over the tap DAC's step, which a small deck of two summers measures at the same corner. The level code is the main cursor over the level DAC's 5 mV step. The CTLE runs at its top setting.
 3. The trim codes come from the calibration search of the slicer bench, run by the same script at that corner without mismatch. This stands in for the logic's offset SAR, which is not built yet.
-4. The bench clock is moved so that the even latch samples at the pulse peak, and the whole lane deck runs PRBS7 on the victim with both aggressors switching.
-5. The eight converter outputs are sampled in the middle of their word windows, joined into one stream at the rotation that the data shows, and compared with the bits sent.
+4. A front-end deck measures the sampling instants of the even data latch and the error latch against the clkp fall at their pins, from a data change that slides 2 ps a period across it. Rising and falling changes give an instant each and the latch's instant is their mean, because an offset at speed moves them apart. The same deck gives the error slicer's threshold at the lane's codes from a DC sweep of a second error slicer with its latch transparent.
+5. The bench clock is moved so that the even latch samples at the pulse peak, and the whole lane deck runs PRBS7 on the victim.
+6. The eight converter outputs are sampled in the middle of their word windows, joined into one stream at the rotation that the data shows, and compared with the bits sent. The retimed error bit is placed on the even samples, each compared with the threshold at the error latch's instant, and its mismatches count as errors too.
 
-Every npn13G2 instance runs with the kit's self-heating switched off (`selft=0`), because its thermal node made ngspice stop with 'timestep too small' (Block interfaces, section Self-heating). The lane deck starts from a supply ramp. A bench switch holds the bias at its settled voltage for the first 3 ns, because the bias would take 140 to 230 ns to charge its decoupling from 100 uA, and nothing is judged before 10 ns.
+Every npn13G2 instance runs with the kit's self-heating switched off (`selft=0`), because its thermal node made ngspice stop with 'timestep too small' (Block interfaces, section Self-heating). The lane deck starts from a supply ramp with no bench switch, and nothing is judged before 5 ns.
 
 ## Documents
 
