@@ -15,3 +15,5 @@ The mirror now feeds 330 uA into a diode of 230 units, which shortens the time c
 These are hand runs of the error slicer and the bias block from a supply ramp (schematic, 5 ps steps). The typical corner settles within 0.5 mV by 5 ns. At slow `vunit` is still 3 mV low at 12 ns, and at fast-hot the follower overshoots by 7 mV at 12 ns, which changes the DAC currents by about 6 % and 16 %. A faster settling needs a smaller gate load on `vunit` or a regulated gate line, and it is still open. A chip powers up for far longer than a lane run before calibration, so this matters for the bench, where the lane's first judged bit comes 5 ns after the supply ramp.
 
 In the lane at typical with the new bias (-28 dB), the error slicer's own decisions on all 74 even samples fit one threshold to within 3.2 mV (highest sample decided 0 at 202.1 mV, lowest decided 1 at 198.9 mV, DC threshold 198.3 mV), and the retimed error bits matched on 17 of 17 words.
+
+At slow the settling is still too slow for the lane. In the run at -22 dB the error slicer decided 1 on even samples of 163 and 122 mV at 5.1 and 5.5 ns against a DC threshold of 181 mV, while `vunit` was still about 15 mV low. Its later decisions scatter by about 10 mV around that threshold, and 2 of 17 retimed error bits differed. At -28 dB two placements of the error stream tied at 2 mismatches, so the run stopped there.
