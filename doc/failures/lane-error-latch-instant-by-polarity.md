@@ -11,6 +11,6 @@ A latch with an offset at speed takes a change towards its favoured side later a
 | slow, -28 dB | data latch | -4.9 ps | +1.8 ps |
 | slow, -28 dB | error latch (level 0) | -6.9 ps | -9.9 ps |
 
-The data slope at the crossing was 4.7 mV/ps at typical and 3.7 mV/ps at slow, so the error slicer at level 0 favours 0 by about 5 mV at typical and 18 mV at slow at speed, against a clocked DC offset under 1 mV in its block bench. The lane still computes the expected error bits from the DC threshold of the transparent stage, which is not the slicer's threshold at speed. At typical, -22 dB, the slicer's own decisions put it between 180.2 and 182.3 mV against 178.1 mV at DC, and one of 17 retimed error bits differed.
+The data slope at the crossing was 4.7 mV/ps at typical and 3.7 mV/ps at slow, so the error slicer at level 0 favours 0 by about 5 mV at typical and 18 mV at slow at speed, against a clocked DC offset under 1 mV in its block bench. The lane still computes the expected error bits from the DC threshold of the transparent stage, which is not the slicer's threshold at speed. At typical, -22 dB, the slicer's own decisions put it between 180.1 and 183.4 mV against 178.1 mV at DC, and one of 17 retimed error bits differed.
 
 A threshold read from a clocked error slicer on PRBS7 at the bit rate with a slow ramp under it (a PWL through 300 ohm, not through the summer) was tried in the same deck at typical. It left 7.5 mV of overlap between the lowest sample decided 1 and the highest decided 0, so it resolved the threshold no better than the DC sweep and tripled the deck's CPU time (211 s). It is not in the script. A threshold at speed that stands for the lane needs the lane's own signal at the error slicer, and it remains open.
