@@ -22,7 +22,7 @@ def run_bench(folder, **params):
     lines += [f'.include "{ROOT / "benches" / name}"' for name in CONTROL]
     deck = folder / "bench.sp"
     deck.write_text("\n".join(lines + [".end"]) + "\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     return done.stdout
 

@@ -15,6 +15,8 @@ The input pair is four separately instanced npn13G2 a side with split emitters a
 
 Because the level DAC steers its units instead of adding them, the stage current is the same at every level code (1.0 to 1.2 mA, depending on the trim code). The worst load drop is that current in one 250 ohm load, 0.29 V, with the level at its top code and the input 300 mV the other way. That sets the gain. At 0.6 the drop keeps the input pair under 0.3 V of forward Vbc, while a level current sunk from a load, as in the first design, held the gain near 0.4 (see the failure note on level-current headroom). The loads are 6 um wide, because at 2 um their mismatch alone gave 2.6 mV of offset sigma (see the failure note on load resistor mismatch). The units were rescaled for the new stage: a unit is now 1.43 uA (1/70 of a tail unit), a level step moves 7.1 uA from one emitter to the other, and a trim step adds 2.9 uA on one side. Every unit is an `sg13_lv_nmos w=2u l=2u`, long enough that its current does not follow its drain voltage. The two hv cascodes are 60 um, with their gate 0.1 V above the summer's, so the lv DAC under the `ein` line keeps 0.35 V at slow-cold when that line carries 1 mA.
 
+The units share one gate line, `vunit`, which carries the gates of about 1100 long units. It is set by a mirror of 330 uA into a diode of 230 units, and a start-up follower charges it after power-up until 50 units outdraw a 66 uA copy of the mirror current, then turns off. With the first 33 uA mirror the line took over 40 ns to come up in the lane, and the stage carried no current for the whole run (see the failure note on the unit bias start-up). The line is still slow at slow (17 mV low 5 ns after the supply ramp, 3 mV at 12 ns) and overshoots by 7 mV at fast-hot, which is open.
+
 Trim and level are stated at the slicer input (the even data latch input), where the eye and dLev are measured. Code 32 of the trim is balanced and higher codes lower the threshold, as in the summer.
 
 ## Latches
@@ -63,7 +65,7 @@ Hand runs of `benches/blocks/error_slicer.sp` at each corner, on the schematic. 
 | vdd current, level 63 | 4.46 mA | 4.21 mA | 4.69 mA |
 | CPU seconds of the run | 377 | 387 | 275 |
 
-The sampling test resolves 1 ps. The trim and level steps follow the tail bias, which moves them by about 11 % from slow to fast. vddl carries another 0.13 mA for the unit bias.
+The sampling test resolves 1 ps. The trim and level steps follow the tail bias, which moves them by about 11 % from slow to fast. vddl carries about 0.46 mA for the unit bias and its mirror. The figures of this table were taken with the first 33 uA mirror (0.13 mA on vddl) and were not rerun; the operating point moved by under 0.1 mV at five corners with the new one.
 
 ## Mismatch
 
