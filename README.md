@@ -5,13 +5,13 @@ kakrx is a 10 Gb/s NRZ receiver lane for the SerDes ports of a network switch or
 ```
  pads+ESD   100R rsil     CTLE        summer(even)+h1 --> data latch E --> flop --> 1:2 --> 2x 1:2 --> 4 bits
  padp/n --> termination --> 2 stages --+                 |  ^                                               \
-                                       |                 |  +--- h1 from latch O                             10x CML->CMOS --> d0..d7, err, clk1g25
+                                       |                 |  +--- h1 from latch O                             10x CML->CMOS --> capture --> q0..q31, e0..e3, clk312
                                        +-> summer(odd)+h1 --> data latch O --> flop --> 1:2 --> 2x 1:2 --> 4 bits /
                                        even summer --> error slicer (trim, level) --> retimer @1.25 GHz --> err
  clk5p/n --> clock buffer --> latches (5 GHz); divider /2 --> 2.5 GHz demux; divider /2 --> 1.25 GHz demux, retimer
 ```
 
-The capture stage, the logic, the lane model, the drawn block and the bring-up code are not built yet (see Open items).
+The odd summer carries a replica of the error slicer's input capacitance, which draws no current. The bias block brings vbn up with the supplies through a follower and a start-up kick, so no lv device sees more than its rating while the supplies ramp. The capture stage (sg13g2_stdcell) shifts the eight bits and the error bit through four stages on the falling edge of clk1g25 and loads a 36-bit word register every fourth clock. The logic, the lane model, the drawn block and the bring-up code are not built yet (see Open items).
 
 ## Results
 
@@ -41,7 +41,7 @@ On a fresh machine with the tools below, two commands do everything:
 | Command | What it does |
 | --- | --- |
 | `make lane` | the whole transistor lane at typical, through the sign-off command (`signoff sim signoff/kakrx.toml lane --corner tt`) |
-| `make check` | what CI runs: the Python tests, then `signoff run signoff/kakrx.toml` |
+| `make check` | what CI runs: the Python tests, then `signoff run signoff/kakrx.toml`; CI prints its wall time and the sign-off's CPU seconds |
 
 Both make a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib and pytest on first use. `make channel` regenerates the channel netlist and its plot.
 
@@ -51,7 +51,7 @@ The project needs these tools on the path:
 | --- | --- |
 | `signoff` | the project's sign-off command; only a run whose last line is SIGNOFF PASS is signed off |
 | ngspice 45 with OSDI | every simulation |
-| IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | device models and the standard cells used as capture loads |
+| IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | device models and the standard cells of the capture stage |
 | Python 3.11 or later with venv, GNU make | model, scripts, tests |
 
 ## How the lane bench runs
@@ -63,9 +63,10 @@ The bench `lane` is one script (`python3 -m kakrx.lane`) that the sign-off comma
 3. The trim codes come from the calibration search of the slicer bench, run by the same script at that corner without mismatch. This stands in for the logic's offset SAR, which is not built yet.
 4. A front-end deck measures the sampling instants of the even data latch and the error latch against the clkp fall at their pins, from a data change that slides 2 ps a period across it. Rising and falling changes give an instant each and the latch's instant is their mean, because an offset at speed moves them apart. The same deck gives the error slicer's threshold at the lane's codes from a DC sweep of a second error slicer with its latch transparent.
 5. The bench clock is moved so that the even latch samples at the pulse peak, and the whole lane deck runs PRBS7 on the victim.
-6. The eight converter outputs are sampled in the middle of their word windows, joined into one stream at the rotation that the data shows, and compared with the bits sent. The retimed error bit is placed on the even samples, each compared with the threshold at the error latch's instant, and its mismatches count as errors too.
+6. The eight converter outputs are sampled in the middle of their word windows, joined into one stream at the rotation that the data shows, and compared with the bits sent. Only d0 as the earliest bit is accepted. The retimed error bit is placed on the even samples, each compared with the threshold at the error latch's instant, and its mismatches count as errors too (`errors` is the sum of `data_errors` and `error_bit_errors`; `bits` is the data bits compared).
+7. The capture stage is simulated on the lane's own converter waveforms over one word, and its vddl power is added to the slice's for `energy_pj`. Inside the lane deck the converters carry the capture stage's input load (one inv_2 on clk1g25 and the first flop of each bit), because the whole stage would double the deck's cost.
 
-Every npn13G2 instance runs with the kit's self-heating switched off (`selft=0`), because its thermal node made ngspice stop with 'timestep too small' (Block interfaces, section Self-heating). The lane deck starts from a supply ramp with no bench switch, and nothing is judged before 5 ns.
+Every npn13G2 instance runs with the kit's self-heating switched off (`selft=0`), because its thermal node made ngspice stop with 'timestep too small' (Block interfaces, section Self-heating). The lane deck starts from a supply ramp with no bench switch, and nothing is judged before 5 ns. The channel ladder needs steps under 1 ps, which is why it enters as a source solved from its own sections (within 1.25 mV of the whole ladder run at 0.5 ps); the slice then runs at a 5 ps maximum step, confirmed against a 2.5 ps run (same errors, latch-input samples within 0.77 mV). The script prints the CPU seconds of each deck, `cpu_s_per_bit` of the lane deck and `cpu_s_total`.
 
 ## Documents
 
@@ -75,6 +76,8 @@ The documents are in doc/.
 | --- | --- |
 | Block interfaces | supplies, levels, ports and behaviour of every block |
 | one note per block | design, stack at the crossed corners, breakdown, current |
+| Slicer calibration bench | the search, the flip-point bisection from both sides, the cal_zero check |
+| Crossed corners | every block bench at slow-cold, fast-hot at low supply and passives against transistors (generated by `make crossed`, outside CI) |
 | Channel and bench transmitter | the channel ladder and the bench transmitter |
 | Design review | the review of the plan and what covers each finding |
 | design failures | one short note per failure met on the way, with cause and fix |
