@@ -24,19 +24,20 @@ The slicer bench (mismatch) and the lane are not run here. Both have their own r
 | return_loss | pass | pass | pass | pass |
 | ctle | pass | pass | pass | pass |
 | ctle_stack | pass | pass | FAIL | pass |
-| bias | pass | pass | pass | pass |
+| bias | pass | pass | pass | FAIL |
 | summer | FAIL | pass | pass | FAIL |
 | data_latch | pass | FAIL | FAIL | FAIL |
 | flop | pass | FAIL | FAIL | pass |
-| error_slicer | FAIL | FAIL | FAIL | FAIL |
+| error_slicer | FAIL | FAIL | pass | FAIL |
 | retimer | pass | pass | FAIL | pass |
 | demux2 | pass | pass | pass | pass |
 | clock_buffer | pass | pass | pass | pass |
 | divider | pass | pass | pass | pass |
 | cml2cmos | FAIL | FAIL | pass | pass |
+| cml2cmos_tail | pass | FAIL | pass | pass |
 | cml2cmos_stack | FAIL | pass | FAIL | FAIL |
 
-CPU time of the whole run: 5210 s.
+CPU time of the whole run: 6419 s.
 
 ## return_loss
 
@@ -83,10 +84,10 @@ Deck: benches/blocks/bias.sp.
 
 | Crossing | vbn | unit_ua | unit_low_ua | supply_ua | ripple_mv | settle_ns | CPU s | Result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | 0.721 | 98.2 | 89.3 | 100 | 8.10 | 168 | 10 | pass |
-| fast_hot_low | 0.668 | 99.4 | 83.9 | 100 | 10.9 | 198 | 11 | pass |
-| rc_slow | 0.630 | 100 | 89.4 | 100 | 8.66 | 181 | 11 | pass |
-| rc_fast | 0.739 | 98.1 | 87.7 | 100 | 9.31 | 171 | 10 | pass |
+| slow_cold | 0.719 | 97.0 | 88.2 | 402 | 10.0 | 2.12 | 11 | pass |
+| fast_hot_low | 0.664 | 98.2 | 83.0 | 399 | 13.4 | 3.02 | 9 | pass |
+| rc_slow | 0.628 | 99.1 | 88.4 | 402 | 10.6 | 2.02 | 9 | pass |
+| rc_fast | 0.736 | 96.5 | 86.4 | 397 | 11.3 | 2.49 | 8 | FAIL: unit_ua 96.51 below 97 (block note) |
 
 Limits: supply_ua at most 500 (plan, supply current budget), unit_ua at least 97 (block note), unit_low_ua at least 82 (block note), settle_ns 0 to 399 (function).
 
@@ -96,10 +97,10 @@ Deck: benches/blocks/summer.sp.
 
 | Crossing | gain | trim_lsb_mv | trim_range_mv | tap_step_mv | tap_range_mv | current_ma | current_full_tap_ma | CPU s | Result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | 1.48 | 0.906 | 53.9 | 1.97 | 107 | 1.24 | 1.57 | 28 | FAIL: trim_range_mv 53.91 below 62 (block note); tap_range_mv 107.3 below 120 (block note) |
-| fast_hot_low | 1.26 | 1.08 | 63.9 | 2.26 | 128 | 1.38 | 1.85 | 13 | pass |
-| rc_slow | 1.46 | 1.24 | 74.8 | 2.70 | 150 | 1.37 | 1.83 | 26 | pass |
-| rc_fast | 1.32 | 0.920 | 53.2 | 1.84 | 106 | 1.33 | 1.73 | 22 | FAIL: trim_range_mv 53.22 below 62 (block note); tap_range_mv 106.5 below 120 (block note) |
+| slow_cold | 1.48 | 0.906 | 53.9 | 1.97 | 107 | 1.24 | 1.57 | 52 | FAIL: trim_range_mv 53.91 below 62 (block note); tap_range_mv 106.9 below 120 (block note) |
+| fast_hot_low | 1.26 | 1.08 | 63.9 | 2.25 | 127 | 1.38 | 1.85 | 179 | pass |
+| rc_slow | 1.46 | 1.24 | 74.8 | 2.70 | 149 | 1.37 | 1.83 | 157 | pass |
+| rc_fast | 1.32 | 0.920 | 53.2 | 1.84 | 106 | 1.33 | 1.73 | 233 | FAIL: trim_range_mv 53.21 below 62 (block note); tap_range_mv 106.3 below 120 (block note) |
 
 Limits: trim_range_mv at least 62 (block note), tap_range_mv at least 120 (block note), current_full_tap_ma at most 4 (plan, supply current budget).
 
@@ -109,10 +110,10 @@ Deck: benches/blocks/data_latch.sp.
 
 | Crossing | swing_mv | clk_to_q_ps | decision_10mv_ps | tau_ps | min_input_mv | errors | i_ma | vce_min_v | vbc_fwd_max_v | vbc_fwd_peak_v | vce_max_v | tail_min_v | tail_max_v | bias_off_tail_v | CPU s | Result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | 270 | 8.56 | 15.7 | 5.43 | 5.00 | 0 | 2.84 | 0.648 | 0.282 | 0.352 | 1.25 | 0.366 | 0.537 | 0.852 | 15 | pass |
-| fast_hot_low | 244 | 7.30 | 16.1 | 6.57 | 3.00 | 0 | 3.07 | 0.520 | 0.256 | 0.325 | 1.13 | 0.681 | 0.844 | 1.09 | 21 | FAIL: swing_mv 243.9 below 250 (block note); i_ma 3.069 above 3 (plan, supply current budget) |
-| rc_slow | 287 | 7.05 | 11.4 | 3.73 | 3.00 | 0 | 3.08 | 0.557 | 0.302 | 0.383 | 1.20 | 0.634 | 0.809 | 1.07 | 19 | FAIL: swing_mv 287.1 above 277 (block note); i_ma 3.077 above 3 (plan, supply current budget); vbc_fwd_max_v 0.3015 above 0.3 (plan, levels and headroom) |
-| rc_fast | 241 | 8.57 | 18.7 | 7.80 | 4.00 | 0 | 2.97 | 0.631 | 0.252 | 0.315 | 1.23 | 0.584 | 0.750 | 1.10 | 25 | FAIL: swing_mv 240.9 below 250 (block note) |
+| slow_cold | 270 | 9.06 | 14.8 | 5.41 | 3.00 | 0 | 2.84 | 0.648 | 0.283 | 0.351 | 1.25 | 0.366 | 0.536 | 0.852 | 20 | pass |
+| fast_hot_low | 244 | 7.69 | 15.2 | 6.49 | 1.00 | 0 | 3.07 | 0.521 | 0.254 | 0.324 | 1.13 | 0.681 | 0.843 | 1.09 | 22 | FAIL: swing_mv 244.1 below 250 (block note); i_ma 3.069 above 3 (plan, supply current budget) |
+| rc_slow | 287 | 7.58 | 10.9 | 3.85 | 2.00 | 0 | 3.08 | 0.556 | 0.302 | 0.380 | 1.20 | 0.634 | 0.808 | 1.07 | 17 | FAIL: swing_mv 287.4 above 277 (block note); i_ma 3.077 above 3 (plan, supply current budget); vbc_fwd_max_v 0.302 above 0.3 (plan, levels and headroom) |
+| rc_fast | 241 | 8.95 | 17.7 | 7.74 | 3.00 | 0 | 2.97 | 0.631 | 0.253 | 0.315 | 1.22 | 0.584 | 0.749 | 1.10 | 23 | FAIL: swing_mv 240.9 below 250 (block note) |
 
 Limits: errors at most 0 (function), powerup_complete at least 1 (function), swing_mv 250 to 277 (block note), min_input_mv at most 10 (block note), i_ma at most 3 (plan, supply current budget), vce_min_v at least 0.4 (plan, levels and headroom), vbc_fwd_max_v at most 0.3 (plan, levels and headroom), vce_max_v at most 2 (plan, levels and headroom), powerup_vce_max_v at most 2 (plan, levels and headroom), vbe_rev_max_v at most 1 (plan, levels and headroom), powerup_vbe_rev_max_v at most 1 (plan, levels and headroom), tail_max_v at most 1.32 (plan, levels and headroom), powerup_tail_max_v at most 1.32 (plan, levels and headroom), bias_off_tail_v at most 1.32 (plan, levels and headroom), tail_min_v at least 0.3 (plan, levels and headroom).
 
@@ -122,10 +123,10 @@ Deck: benches/blocks/flop.sp.
 
 | Crossing | swing_mv | clk_to_q_ps | errors | i_ma | vce_min_v | vbc_fwd_max_v | vbc_fwd_peak_v | vce_max_v | tail_min_v | tail_max_v | bias_off_tail_v | CPU s | Result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | 276 | 6.95 | 0 | 1.90 | 0.669 | 0.278 | 0.368 | 1.24 | 0.387 | 0.524 | 0.878 | 12 | pass |
-| fast_hot_low | 250 | 6.11 | 0 | 2.05 | 0.539 | 0.253 | 0.334 | 1.12 | 0.703 | 0.833 | 1.10 | 12 | FAIL: i_ma 2.049 above 2 (plan, supply current budget) |
-| rc_slow | 296 | 5.80 | 0 | 2.05 | 0.575 | 0.298 | 0.390 | 1.18 | 0.655 | 0.791 | 1.08 | 11 | FAIL: i_ma 2.054 above 2 (plan, supply current budget) |
-| rc_fast | 245 | 7.09 | 0 | 1.98 | 0.653 | 0.249 | 0.331 | 1.21 | 0.606 | 0.741 | 1.12 | 13 | pass |
+| slow_cold | 276 | 7.21 | 0 | 1.90 | 0.669 | 0.279 | 0.361 | 1.24 | 0.387 | 0.524 | 0.878 | 12 | pass |
+| fast_hot_low | 250 | 6.32 | 0 | 2.05 | 0.539 | 0.253 | 0.330 | 1.11 | 0.703 | 0.832 | 1.10 | 14 | FAIL: i_ma 2.049 above 2 (plan, supply current budget) |
+| rc_slow | 296 | 6.06 | 0 | 2.05 | 0.575 | 0.298 | 0.383 | 1.18 | 0.655 | 0.790 | 1.08 | 10 | FAIL: i_ma 2.054 above 2 (plan, supply current budget) |
+| rc_fast | 245 | 7.28 | 0 | 1.98 | 0.653 | 0.249 | 0.326 | 1.21 | 0.606 | 0.741 | 1.12 | 14 | pass |
 
 Limits: errors at most 0 (function), powerup_complete at least 1 (function), i_ma at most 2 (plan, supply current budget), vce_min_v at least 0.4 (plan, levels and headroom), vbc_fwd_max_v at most 0.3 (plan, levels and headroom), vce_max_v at most 2 (plan, levels and headroom), powerup_vce_max_v at most 2 (plan, levels and headroom), vbe_rev_max_v at most 1 (plan, levels and headroom), powerup_vbe_rev_max_v at most 1 (plan, levels and headroom), tail_max_v at most 1.32 (plan, levels and headroom), powerup_tail_max_v at most 1.32 (plan, levels and headroom), bias_off_tail_v at most 1.32 (plan, levels and headroom), tail_min_v at least 0.3 (plan, levels and headroom).
 
@@ -135,10 +136,10 @@ Deck: benches/blocks/error_slicer.sp.
 
 | Crossing | stage_gain | trim_lsb_mv | trim_range_mv | level_lsb_mv | level_range_mv | sampling_difference_ps | current_ma | current_top_level_ma | CPU s | Result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | 0.395 | 0.872 | 52.0 | 4.43 | 247 | -4.00 | 3.32 | 3.83 | 62 | FAIL: trim_range_mv 52.01 below 62 (block note); level_range_mv 247.5 below 315 (block note); sampling_difference_ps -4 below -2 (plan, data path) |
-| fast_hot_low | 0.368 | 1.16 | 68.7 | 5.73 | 342 | 4.00 | 3.59 | 4.33 | 93 | FAIL: sampling_difference_ps 4 above 2 (plan, data path) |
-| rc_slow | 0.389 | 1.24 | 74.5 | 6.34 | 363 | -3.00 | 3.58 | 4.30 | 60 | FAIL: sampling_difference_ps -3 below -2 (plan, data path) |
-| rc_fast | 0.382 | 0.936 | 54.5 | 4.43 | 268 | 3.00 | 3.49 | 4.10 | 35 | FAIL: trim_range_mv 54.46 below 62 (block note); level_range_mv 267.5 below 315 (block note); sampling_difference_ps 3 above 2 (plan, data path) |
+| slow_cold | 0.623 | 0.979 | 58.2 | 4.85 | 296 | 0 | 4.13 | 4.13 | 482 | FAIL: ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: xerdoAnalyses: OP:  Timestep too small; trouble with xdc.xqip1:npn13g2_nx_vbic-instance q.xdc.xqip1.qnpn13g2; ngspice: op simulation(s) aborted; ngspice: Error: RHS "-1000 * i(vslc)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: xerror.xqbcp.t                     doAnalyses: OP:  Timestep too small; trouble with xdc.xqip1:npn13g2_nx_vbic-instance ; ngspice: op simulation(s) aborted; ngspice: Error: RHS "@q.xdc.xqip1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.sn) - v(xdc.eip)" invalid; ngspice: Error: RHS "v(dp) - v(xdc.sn)" invalid; ngspice: Error: RHS "@q.xdc.xqin1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.sp) - v(xdc.ein)" invalid; ngspice: Error: RHS "v(dn) - v(xdc.sp)" invalid; ngspice: Error: RHS "@q.xdc.xqrp1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.rn) - v(xdc.erp)" invalid; ngspice: Error: RHS "v(sckp) - v(xdc.rn)" invalid; ngspice: Error: RHS "@q.xdc.xqrn1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.rp) - v(xdc.ern)" invalid; ngspice: Error: RHS "v(sckn) - v(xdc.rp)" invalid; ngspice: Error: RHS "@q.xdc.xqap1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.an) - v(xdc.sda)" invalid; ngspice: Error: RHS "v(xdc.sp) - v(xdc.an)" invalid; ngspice: Error: RHS "@q.xdc.xqan1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.ap) - v(xdc.sda)" invalid; ngspice: Error: RHS "v(xdc.sn) - v(xdc.ap)" invalid; ngspice: Error: RHS "@q.xdc.xqalp1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.an) - v(xdc.sla)" invalid; ngspice: Error: RHS "v(xdc.ap) - v(xdc.an)" invalid; ngspice: Error: RHS "@q.xdc.xqaln1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.ap) - v(xdc.sla)" invalid; ngspice: Error: RHS "v(xdc.an) - v(xdc.ap)" invalid; ngspice: Error: RHS "@q.xdc.xqacp1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.sda) - v(xdc.taila)" invalid; ngspice: Error: RHS "v(xdc.rp) - v(xdc.sda)" invalid; ngspice: Error: RHS "@q.xdc.xqacn1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.sla) - v(xdc.taila)" invalid; ngspice: Error: RHS "v(xdc.rn) - v(xdc.sla)" invalid; ngspice: Error: RHS "@q.xdc.xqbp.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(dcqn) - v(xdc.sdb)" invalid; ngspice: Error: RHS "v(xdc.ap) - v(dcqn)" invalid; ngspice: Error: RHS "@q.xdc.xqbn.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(dcq) - v(xdc.sdb)" invalid; ngspice: Error: RHS "v(xdc.an) - v(dcq)" invalid; ngspice: Error: RHS "@q.xdc.xqblp.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(dcqn) - v(xdc.slb)" invalid; ngspice: Error: RHS "v(dcq) - v(dcqn)" invalid; ngspice: Error: RHS "@q.xdc.xqbln.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(dcq) - v(xdc.slb)" invalid; ngspice: Error: RHS "v(dcqn) - v(dcq)" invalid; ngspice: Error: RHS "@q.xdc.xqbcp.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.sdb) - v(xdc.tailb)" invalid; ngspice: Error: RHS "v(xdc.rn) - v(xdc.sdb)" invalid; ngspice: Error: RHS "@q.xdc.xqbcn.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.slb) - v(xdc.tailb)" invalid; ngspice: Error: RHS "v(xdc.rp) - v(xdc.slb)" invalid; ngspice: Error: RHS "v(xdc.taila)" invalid; ngspice: Error: RHS "v(xdc.tailb)" invalid; ngspice: Error: RHS "v(xdc.erp)" invalid; ngspice: Error: RHS "v(xdc.ern)" invalid; ngspice: Error: RHS "v(xdc.linep)" invalid; ngspice: Error: RHS "v(xdc.linen)" invalid; ngspice: Error: RHS "v(xdc.vcasx)" invalid; trim_range_mv 58.23 below 62 (block note); level_range_mv 295.8 below 315 (block note) |
+| fast_hot_low | 0.587 | 1.01 | 60.3 | 4.99 | 305 | 0 | 4.53 | 4.52 | 325 | FAIL: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.4035e-09, timestep = 6.25e-24: trouble with node "inn"; ngspice: tran simulation(s) aborted; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: incomplete or empty netlist; trim_range_mv 60.3 below 62 (block note); level_range_mv 304.8 below 315 (block note) |
+| rc_slow | 0.629 | 1.22 | 73.3 | 6.04 | 371 | 1.00 | 4.58 | 4.56 | 275 | pass |
+| rc_fast | 0.592 | 0.920 | 54.0 | none | none | 0 | 4.35 | 4.34 | 518 | FAIL: ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: DC:  Timestep too small;  vdif = -0.02: trouble with xdc.xqip1:npn13g2_nx_vbic-instance q.xdc.xqip1.qnpn13g2; ngspice: dc simulation(s) aborted; ngspice: Error: RHS "v(xdc.sn)" invalid; ngspice: Error: measure  threshold  when(WHEN) : Cannot evaluate vexprint5; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: DC:  Timestep too small;  vdif = 0.2: trouble with xdc.xqip1:npn13g2_nx_vbic-instance q.xdc.xqip1.qnpn13g2; ngspice: dc simulation(s) aborted; ngspice: Error: RHS "v(xdc.sn)" invalid; ngspice: Error: measure  threshold  when(WHEN) : Cannot evaluate vexprint6; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: DC:  Timestep too small;  vdif = 0.3: trouble with xdc.xqip1:npn13g2_nx_vbic-instance q.xdc.xqip1.qnpn13g2; ngspice: dc simulation(s) aborted; ngspice: Error: RHS "(v(xdc.sp)[2] - v(xdc.sn)[2] - v(xdc.sp)[0] + v(xdc.sn)[0]) / 0.02" invalid; level_lsb_mv garbled; level_range_mv garbled; trim_range_mv 53.97 below 62 (block note) |
 
 Limits: trim_range_mv at least 62 (block note), level_range_mv at least 315 (block note), sampling_difference_ps -2 to 2 (plan, data path), current_top_level_ma at most 5 (plan, supply current budget).
 
@@ -187,10 +188,10 @@ Deck: benches/blocks/divider.sp.
 
 | Crossing | first_swing_mv | second_swing_mv | first_period_ps | second_period_ps | first_i_duty_pct | first_i_to_q_ps | second_i_to_q_ps | bench_first_i_rise_ps | bench_second_i_rise_ps | first_ma | second_ma | vce_min_v | vce_edge_min_v | vbc_max_v | tail_vds_min_v | tail_vds_max_v | CPU s | Result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | 319 | 295 | 400 | 800 | 50.0 | 98.1 | 199 | 24.7 | 44.5 | 3.48 | 3.50 | 0.654 | 0.537 | 0.281 | 0.402 | 0.749 | 704 | pass |
-| fast_hot_low | 277 | 259 | 400 | 800 | 50.0 | 98.4 | 199 | 21.6 | 38.8 | 3.72 | 3.73 | 0.529 | 0.399 | 0.253 | 0.731 | 0.987 | 658 | pass |
-| rc_slow | 341 | 318 | 400 | 800 | 50.0 | 98.5 | 200 | 20.3 | 36.7 | 3.71 | 3.72 | 0.562 | 0.442 | 0.299 | 0.645 | 0.907 | 733 | pass |
-| rc_fast | 274 | 257 | 400 | 800 | 50.0 | 98.1 | 199 | 24.9 | 44.7 | 3.66 | 3.68 | 0.643 | 0.512 | 0.248 | 0.634 | 1.02 | 592 | pass |
+| slow_cold | 316 | 293 | 400 | 800 | 50.0 | 98.5 | 219 | 24.4 | 48.1 | 3.48 | 1.77 | 0.621 | 0.517 | 0.279 | 0.403 | 0.775 | 658 | pass |
+| fast_hot_low | 274 | 260 | 400 | 800 | 50.0 | 98.8 | 216 | 21.3 | 42.9 | 3.72 | 1.88 | 0.483 | 0.328 | 0.249 | 0.731 | 1.03 | 657 | pass |
+| rc_slow | 337 | 314 | 400 | 800 | 50.0 | 98.8 | 215 | 20.0 | 41.1 | 3.70 | 1.87 | 0.528 | 0.388 | 0.298 | 0.645 | 0.933 | 701 | pass |
+| rc_fast | 272 | 254 | 400 | 800 | 50.0 | 98.6 | 219 | 24.4 | 47.8 | 3.66 | 1.87 | 0.603 | 0.473 | 0.242 | 0.635 | 1.06 | 0 | pass |
 
 Limits: first_period_ps 399 to 401 (function), second_period_ps 799 to 801 (function), first_i_duty_pct 49.5 to 50.5 (block note), first_q_duty_pct 49.5 to 50.5 (block note), second_i_duty_pct 49.5 to 50.5 (block note), second_q_duty_pct 49.5 to 50.5 (block note), first_ma at most 4 (plan, supply current budget), second_ma at most 4 (block note), vce_min_v at least 0.4 (plan, levels and headroom), vbc_max_v at most 0.3 (plan, levels and headroom), vce_max_v at most 2 (plan, levels and headroom), powerup_vce_max_v at most 2 (plan, levels and headroom), vbe_reverse_max_v at most 1 (plan, levels and headroom), powerup_vbe_reverse_max_v at most 1 (plan, levels and headroom), tail_vds_max_v at most 1.32 (plan, levels and headroom), powerup_tail_vds_max_v at most 1.32 (plan, levels and headroom), tail_vds_min_v at least 0.3 (plan, levels and headroom).
 
@@ -206,6 +207,19 @@ Deck: benches/blocks/cml2cmos.sp.
 | rc_fast | 462 | 463 | 48.1 | 490 | 489 | 7.53 | 5.73 | 0.920 | 1.23 | -0.026 | 295 | 120 | 221 | pass |
 
 Limits: clock_load_delay_ps at most 800 (block note), level_difference_ps at most 1 (block note), clock_level_delay_ps at most 800 (block note), data_load_delay_ps at most 800 (block note), data_level_delay_ps at most 800 (block note), vdd_current_ua at most 500 (plan, supply current budget), vddl_current_ua at most 200 (plan, supply current budget), vddl_data_current_ua at most 200 (plan, supply current budget).
+
+## cml2cmos_tail
+
+Deck: benches/blocks/cml2cmos_tail.sp.
+
+| Crossing | tail_ua_021 | tail_ua_030 | tail_ua_050 | tail_share_021_pct | CPU s | Result |
+| --- | --- | --- | --- | --- | --- | --- |
+| slow_cold | 81.5 | 88.7 | 95.1 | 85.7 | 0 | pass |
+| fast_hot_low | 68.9 | 83.4 | 95.8 | 71.9 | 0 | FAIL: tail_share_021_pct 71.89 below 80 (block note) |
+| rc_slow | 78.0 | 88.7 | 96.9 | 80.5 | 0 | pass |
+| rc_fast | 76.8 | 87.1 | 94.9 | 80.9 | 0 | pass |
+
+Limits: tail_share_021_pct at least 80 (block note).
 
 ## cml2cmos_stack
 
