@@ -142,7 +142,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-option klu
 save v(clk1g25) v(clk312) v(xcapture.clock_shift) v(xcapture.clock_word) v(xcapture.stage1_d0) v(xcapture.stage1_err) v(xcapture.stage2_d0) v(xcapture.stage2_err) v(xcapture.stage3_d0) v(xcapture.stage3_err) v(xcapture.stage4_d0) v(xcapture.stage4_err)
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(err) v(q0) v(q1) v(q2)
 save v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)

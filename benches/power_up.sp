@@ -7,7 +7,6 @@ power-up bench: the whole slice from a supply ramp, no bench switch on iref
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt
 .param vdd=2.5 vddl=1.2
-.temp 27
 .param ramp=0.5n stop=8n
 
 .include ../cells/termination.spice

@@ -15,22 +15,25 @@ The odd summer carries a replica of the error slicer's input capacitance, which 
 
 ## Results
 
-The figures come from one whole `signoff run signoff/kakrx.toml` on 2026-12-20, on the schematic (no block is drawn yet). The lane figures are transistor-level transients of the whole slice with the channel and both aggressors switching, 144 compared bits a corner, so they prove no low error rate. Nothing here comes from a model, which is not built yet.
+The figures come from one whole `signoff run signoff/kakrx.toml` in CI on a clean clone on 2026-12-20, on the schematic (no block is drawn yet), except where a row names another run. The lane figures are transistor-level transients of the whole slice with both aggressors switching, 136 to 144 compared data bits and 17 retimed error bits a corner, so they prove no low error rate. Nothing here comes from a model, which is not built yet.
 
 | Row | Limit | Result | Status |
 | --- | --- | --- | --- |
-| prbs_errors_tt, prbs_bits_tt | 0 errors in 127 bits or more at tt | 0 errors in 144 bits | met |
-| prbs_errors, prbs_bits | the same at every corner | 0 in 144 at tt and slow; at fast the calibration search stops and the lane does not run | open |
+| prbs_errors_tt, prbs_errors | 0 errors (data and retimed error bits) | 0 data errors at every corner; 1 of 17 error bits at every corner | open |
+| prbs_bits_tt, prbs_bits | 127 bits or more | 144 at tt, 136 at slow and fast | met |
 | return_loss | 10 dB or better, DC to 5 GHz | 14.86 dB tt, 11.29 dB slow, 11.81 dB fast | met |
 | ctle_peaking_slow | 6 dB or more at top boost, slow | 9.98 dB | met |
-| slicer_residual | within 8 mV, 20 samples a corner | worst 10.0 mV even, 8.5 mV odd, 15.6 mV error; 14 of 60 samples without a flip | open |
-| slicer_code | 1 to 62 | 8 to 61, and 63 in one fast sample whose search stopped | open |
-| slicer_untrimmed (stretch) | printed | sigma 6.1, 8.0 and 11.8 mV at tt (even, odd, error) | printed |
-| eye_height_extracted_slow | 50 mV, extracted | not drawn yet; schematic eye 284 mV at slow, 272 mV at tt | open |
-| energy | 25 pJ/bit at tt, capture stage included | analog blocks alone 14.8 pJ/bit; capture not built | open |
-| capture, model, logic and flow rows | | not built | open |
+| slicer_code | 1 to 62, 20 samples a corner | 10 to 47 in 59 samples; fast sample 13 lost its operating point | open |
+| slicer_residual | within 8 mV | data slicers -1.6 to 4.2 mV; error slicer over 8 mV in 3 of 20 samples at slow (worst 13.5 mV) | open |
+| slicer_hysteresis (project row) | within 2 mV either sign | -0.55 to 0.91 mV in 59 samples | open (fast sample 13) |
+| slicer_untrimmed (stretch) | printed | -19.9 to 11.9 mV | printed |
+| energy | 25 pJ/bit at tt, capture stage included | 15.09 pJ/bit (14.79 analog, 0.30 capture) | met |
+| capture_errors, capture_words | 0 errors in 16 words or more | 0 in 17 at tt and slow; fast lost its operating point in this run and passed in a run without KLU, see below | open |
+| power_up_lv (project row) | no sg13_lv device above 1.32 V, 0.5 ns supply ramp | 1.22 V at tt; slow and fast see below | see below |
+| eye_height_extracted_slow | 50 mV, extracted | not drawn yet; schematic eye 310 mV at slow, 303 mV at tt, 264 mV at fast | open |
+| model, logic and flow rows | | not built | open |
 
-Other lane figures at typical: main cursor 184 mV at the even latch input, tap code 8 (h1 16.6 mV), level code 37, trim codes 32, 32 and 32 from the search, setup and hold of at least 90 ps at every demux stage and the retimer, and the converter outputs change 191 to 203 ps after the rising edge of clk1g25. The lane deck costs about 4 CPU seconds a bit.
+Other lane figures at typical: main cursor 195 mV at the even latch input, tap code 5, level code 39, trim codes 31, 32 and 32 from the search, the even latch sampling 3.3 ps before its clock crossing, clk1g25 at the capture stage rising in 43 ps to 1.22 V. The lane deck costs 1.1 to 1.7 CPU s a bit and a whole lane bench run 490 to 700 CPU s. The sign-off used 10,520 CPU s (CI wall time 1,749 s on 8 cores), over the 9,000 CPU s that the whole specification can afford (see Open items).
 
 ![Eye at the even data latch input, typical](doc/eye_tt.png)
 
