@@ -96,12 +96,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The lane does not run at the fast corner: the calibration search stops with 'timestep too small' naming the CTLE input pair xq1a, and one fast slicer sample ends at code 63.
      - high
      - Traced to Newton, not to the circuit: at -40 C ngspice's junction limiting of the kit's HBT model snaps a conducting junction to about 0.69 V after any step that lowers it by 40 mV, and no CTLE node moved more than 7 mV (note on the cold junction limit). The search now runs in one paused transient from a fresh operating point and changes sources only inside it, and the lane runs the search alone. The CTLE is unchanged.
-     - prbs_errors and prbs_bits at fast: the lane runs there, 0 data errors in 144 bits (signoff sim, fast, fext -28 and -22); slicer_code at fast
+     - prbs_errors and prbs_bits at fast: the lane runs there, 0 data errors in 136 bits in the CI sign-off run; open: one fast slicer sample (13 of 20) and the fast lane at -22 dB crosstalk still stop on Newton at -40 C
    * - L2
      - The error slicer's untrimmed offset (11.8 mV sigma at typical) outgrows its +-32 mV trim, its budget leaves out the latch pairs, and kickback gives about +-8.5 mV of hysteresis.
      - high
      - Trim and level DACs steered in the input stage's emitters, stage gain 0.61 and linear to the top level code, every error-latch pair four Nx=1 instances, tied-emitter copies cancel both kickback paths. Budget with every pair counted: 4.2 mV at 27 C, 5.7 mV at 125 C; block mismatch runs gave 4.5 and 6.0 mV (8 seeds). Block hysteresis 0.13, 0.25 and 0 mV at tt, slow, fast.
-     - slicer_code, slicer_residual and slicer_hysteresis for the error slicer at every corner (20 samples); the error slicer note
+     - slicer_code, slicer_residual and slicer_hysteresis for the error slicer at every corner (20 samples); open: in the CI sign-off run its residual passed 8 mV in 3 of 20 samples at slow (worst 13.5 mV), with codes 10 to 47 and hysteresis within 0.91 mV over 59 samples
    * - L3
      - The slicer bench reads the flip on a rising ramp on a 2.65 mV grid, which biases the residual by about 3 mV, and 7 of 60 samples give no value.
      - high
@@ -116,7 +116,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Retimed error bits are wrong at slow (3 of 17) and not counted in lane.errors.
      - high
      - lane.errors counts data and retimed error bits; the expected error bit comes from the error slicer's own threshold measured at that corner. The redesigned error slicer still disagrees on some bits in the lane (2 of 18 at fast).
-     - prbs_errors at every corner (data_errors, error_bit_errors and both counts printed); pending lane_error_bits
+     - prbs_errors at every corner (data_errors, error_bit_errors and both counts printed); open: 1 of 17 error bits differs at every corner in the CI sign-off run, an even sample within 2 mV of the threshold (lane_error_bits)
    * - L6
      - The comparison also accepts the outputs in reverse order.
      - medium
@@ -131,7 +131,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - CI costs about 16,100 CPU s, over the cap on a 2-core machine.
      - high
      - The channel enters the lane deck as its far-end Thevenin source, solved from the ladder's own sections (within 1.25 mV of the whole ladder at 0.5 ps), with no breakpoints and a 5 ps step confirmed by a half-step run; a shorter start and pulse run. The lane deck costs 1.4 to 1.8 CPU s a bit. A slicer sample costs 113 to 145 CPU s and the capture bench 590 to 780 s a corner, so the whole run is still over 9,000 CPU s.
-     - cpu_s_per_bit and cpu_s_total of the lane, and the sign-off CPU seconds that CI prints; pending ci_time
+     - cpu_s_per_bit and cpu_s_total of the lane, and the sign-off CPU seconds that CI prints (10,520 s in the CI run, 1,749 s of wall time on 8 cores); open: ci_time
    * - L9
      - Headroom outside the rules: summer h1 pair forward Vbc 0.39 to 0.43 V near tap 63, error latch Vce 0.34 V at slow-cold, converter tail 0.21 V at slow-cold, second divider 3.7 mA against 2 mA.
      - medium
