@@ -131,7 +131,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - CI costs about 16,100 CPU s, over the cap on a 2-core machine.
      - high
      - The channel enters the lane deck as its far-end Thevenin source, solved from the ladder's own sections (within 1.25 mV of the whole ladder at 0.5 ps), with no breakpoints and a 5 ps step confirmed by a half-step run; a shorter start and pulse run. The lane deck costs 1.4 to 1.8 CPU s a bit. A slicer sample costs 113 to 145 CPU s and the capture bench 590 to 780 s a corner, so the whole run is still over 9,000 CPU s.
-     - cpu_s_per_bit and cpu_s_total of the lane, and the sign-off CPU seconds that CI prints (10,520 s in the CI run, 1,749 s of wall time on 8 cores); open: ci_time
+     - cpu_s_per_bit and cpu_s_total of the lane, and the sign-off CPU seconds that CI prints (12,610 s in the last CI run, 1,999 s of wall time on 8 cores); open: ci_time
    * - L9
      - Headroom outside the rules: summer h1 pair forward Vbc 0.39 to 0.43 V near tap 63, error latch Vce 0.34 V at slow-cold, converter tail 0.21 V at slow-cold, second divider 3.7 mA against 2 mA.
      - medium

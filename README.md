@@ -33,7 +33,7 @@ The figures come from one whole `signoff run signoff/kakrx.toml` in CI on a clea
 | eye_height_extracted_slow | 50 mV, extracted | not drawn yet; schematic eye 310 mV at slow, 303 mV at tt, 264 mV at fast | open |
 | model, logic and flow rows | | not built | open |
 
-Other lane figures at typical: main cursor 195 mV at the even latch input, tap code 5, level code 39, trim codes 31, 32 and 32 from the search, the even latch sampling 3.3 ps before its clock crossing, clk1g25 at the capture stage rising in 43 ps to 1.22 V. The lane deck costs 1.1 to 1.7 CPU s a bit and a whole lane bench run 490 to 700 CPU s. The sign-off used 10,520 CPU s (CI wall time 1,749 s on 8 cores), over the 9,000 CPU s that the whole specification can afford (see Open items).
+Other lane figures at typical: main cursor 195 mV at the even latch input, tap code 5, level code 39, trim codes 31, 32 and 32 from the search, the even latch sampling 3.3 ps before its clock crossing, clk1g25 at the capture stage rising in 43 ps to 1.22 V. The lane deck costs 1.1 to 1.7 CPU s a bit and a whole lane bench run 490 to 700 CPU s. The sign-off used 12,610 CPU s (CI wall time 1,999 s on 8 cores), over the 9,000 CPU s that the whole specification can afford (see Open items).
 
 ![Eye at the even data latch input, typical](doc/eye_tt.png)
 
