@@ -57,6 +57,10 @@ BOOST = 7
 LEVEL_STEP = 5e-3
 LEVEL_SWEEP = 0.4
 
+# An error slicer decision within this band of its DC threshold may go either way: the
+# slicer_hysteresis row allows every slicer 2 mV, and decisions at speed follow history.
+THRESHOLD_BAND = 2e-3
+
 # the termination's centre tap sits at this share of vdd; the transmitter is DC-coupled there
 CENTRE_TAP = 0.636
 
@@ -444,13 +448,17 @@ def code_nodes(code, width, high="one", low="0"):
 def front_end(corner, codes, common_mode):
     """Sampling instants against the clkp fall at the latch pins, and the error slicer's threshold.
 
-    The even summer drives the even data latch, its flop and the error slicer (level 0) from a
-    data change that slides across the clock edge, as in the lane. Rising and falling changes
-    give an instant each, and their mean is the latch's instant (sampling.balanced_instant),
-    because an offset at speed moves them apart. A second error slicer with the lane's trim
-    and level codes, its latch transparent, gives the threshold from a DC sweep of its input
-    at the summer output's common mode.
+    A DC deck gives the error slicer's threshold at the lane's trim and level codes, its latch
+    transparent, from a sweep of its input at the summer output's common mode, and the summer
+    input that puts the summer output at that threshold. A transient deck then slides a data
+    change across the clock edge, as in the lane: one summer swings around zero into the even
+    data latch and its flop, a second one around the threshold into the error slicer at the
+    lane's codes, because the error latch's instant at its own threshold is the one that
+    matters. Rising and falling changes give an instant each, and their mean is the latch's
+    instant (sampling.balanced_instant), because an offset at speed moves them apart.
     """
+    threshold, offset = front_end_threshold(corner, codes, common_mode)
+
     changes = []
     for cycle in range(INSTANT_CYCLES):
         edge = (INSTANT_SETTLE + cycle) * CLOCK_PERIOD
@@ -461,31 +469,31 @@ def front_end(corner, codes, common_mode):
     for change, level in zip(changes, levels):
         points += [(change - 10e-12, -level), (change + 10e-12, level)]
     table = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+    shifted = " ".join(f"{time:.6e} {value + offset / 2:.6g}" for time, value in points)
 
     trim_even = code_nodes(codes.trim_even, 6)
     trim_error = code_nodes(codes.trim_error, 6)
     lines = [
-        "* kakrx sampling instants and error threshold",
+        "* kakrx sampling instants",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
         "",
         "* Some latch states leave the operating point without a solution under gmin stepping alone.",
         ".options rshunt=1e12",
         "",
-        "vvdd vdd 0 {vdd}",
-        "vvddl vddl 0 {vddl}",
-        "vone one 0 {vddl}",
-        f"iiref vddl iref {REFERENCE_CURRENT:g}",
-        "xbias iref vbn vdd vddl 0 bias",
+        *front_end_supplies(),
         "",
-        "* data at the summer input behind 50 ohm a side, h1 inputs balanced",
-        "vcm cm 0 {vdd-0.15}",
+        "* data at the summer inputs behind 50 ohm a side, h1 inputs balanced",
         f"vdatap sdp cm PWL({table})",
         f"vdatan cm sdn PWL({table})",
         "rdatap sdp inp 50",
         "rdatan sdn inn 50",
-        "vh h 0 {vdd-0.135}",
+        f"vdataxp sxp cm PWL({shifted})",
+        f"vdataxn cm sxn PWL({shifted})",
+        "rdataxp sxp inxp 50",
+        "rdataxn sxn inxn 50",
         f"xsum inp inn h h sep sen 0 0 0 0 0 0 {trim_even} vbn vdd vddl 0 summer",
+        f"xsumx inxp inxn h h sxp2 sxn2 0 0 0 0 0 0 {trim_even} vbn vdd vddl 0 summer",
         "",
         "* clock at clock level behind 50 ohm; clkp falls at every multiple of the period",
         f"vckp sckp 0 PULSE({{vdd-{PIN_CLOCK_LOW}}} {{vdd-{PIN_CLOCK_HIGH}}} {CLOCK_PERIOD / 2 - CLOCK_EDGE / 2:g} "
@@ -494,11 +502,73 @@ def front_end(corner, codes, common_mode):
         f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {CLOCK_PERIOD / 2 - CLOCK_EDGE:g} {CLOCK_PERIOD:g})",
         "rckp sckp ckp 50",
         "rckn sckn ckn 50",
+        "",
+        "* even latch, its flop and the error slicer's input load",
         "xlatch sep sen ckp ckn qp qn vbn vdd vddl 0 data_latch",
         "xflop qp qn ckn ckp fp fn vbn vdd vddl 0 flop",
-        f"xerror sep sen ckp ckn ep en {trim_error} 0 0 0 0 0 0 vbn vdd vddl 0 error_slicer",
+        "xload sep sen vdd 0 error_replica",
         "",
-        "* threshold at the lane's codes",
+        "* error slicer at the lane's codes beside a data latch, around its threshold",
+        "xlatchx sxp2 sxn2 ckp ckn qxp qxn vbn vdd vddl 0 data_latch",
+        f"xerror sxp2 sxn2 ckp ckn ep en {trim_error} {code_nodes(codes.level, 6)} vbn vdd vddl 0 error_slicer",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"tran {MAX_STEP / 2:g} {stop:.6g} 0 {MAX_STEP / 2:g}",
+        "let data = v(sep) - v(sen)",
+        "let clock = v(ckp) - v(ckn)",
+        "let latch = v(qp) - v(qn)",
+        f"let shifted = v(sxp2) - v(sxn2) - {threshold:.9g}",
+        "let error = v(ep) - v(en)",
+        "wrdata instants.dat data clock latch shifted error",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    deck = corner.folder / "front_end.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_spice(deck, corner.folder / "front_end.log")
+
+    time, found = waveform.read_wrdata(corner.folder / "instants.dat", ["data", "clock", "latch", "shifted", "error"])
+    instants = []
+    for data, output, delay in (("data", "latch", LATCH_READ), ("shifted", "error", ERROR_READ)):
+        offsets = sampling.latch_offsets(time, found[data], found["clock"], found[output], delay)
+        instants.append(sampling.balanced_instant(offsets.offsets, offsets.captured, offsets.rising))
+    return FrontEnd(instants[0].instant, instants[1].instant, threshold, instants[0].skew, instants[1].skew)
+
+
+def front_end_supplies():
+    return [
+        "vvdd vdd 0 {vdd}",
+        "vvddl vddl 0 {vddl}",
+        "vone one 0 {vddl}",
+        f"iiref vddl iref {REFERENCE_CURRENT:g}",
+        "xbias iref vbn vdd vddl 0 bias",
+        "vcm cm 0 {vdd-0.15}",
+        "vh h 0 {vdd-0.135}",
+    ]
+
+
+def front_end_threshold(corner, codes, common_mode):
+    """Error slicer threshold at the lane's codes, and the summer input that reaches it.
+
+    Returns (threshold, offset): the differential input of the error slicer where its stage
+    output passes zero, and the differential summer input at which the summer output
+    equals that threshold.
+    """
+    trim_even = code_nodes(codes.trim_even, 6)
+    trim_error = code_nodes(codes.trim_error, 6)
+    lines = [
+        "* kakrx error threshold",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        "",
+        *front_end_supplies(),
+        "",
+        "* error slicer at the lane's codes, fed at the summer output's common mode",
         f"vlevel lcm 0 {common_mode:.6g}",
         "vdif dif 0 0",
         "elp lps lcm dif 0 0.5",
@@ -509,6 +579,15 @@ def front_end(corner, codes, common_mode):
         f"vlckn lckn 0 {{vdd-{PIN_CLOCK_LOW}}}",
         f"xlevel lp ln lckp lckn lq lqn {trim_error} {code_nodes(codes.level, 6)} vbn vdd vddl 0 error_slicer",
         "",
+        "* even summer with its loads, the same sweep at its input",
+        "esp sp cm dif 0 0.5",
+        "esn cm sn dif 0 0.5",
+        "rsp sp inp 50",
+        "rsn sn inn 50",
+        f"xsum inp inn h h sep sen 0 0 0 0 0 0 {trim_even} vbn vdd vddl 0 summer",
+        "xlatch sep sen lckp lckn qp qn vbn vdd vddl 0 data_latch",
+        "xload sep sen vdd 0 error_replica",
+        "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -517,29 +596,21 @@ def front_end(corner, codes, common_mode):
         f"dc vdif {-LEVEL_SWEEP:g} {LEVEL_SWEEP:g} 1m",
         "let input = v(lp) - v(ln)",
         "let stage = v(xlevel.sp) - v(xlevel.sn)",
-        "wrdata threshold.dat input stage",
-        f"tran {MAX_STEP / 2:g} {stop:.6g} 0 {MAX_STEP / 2:g}",
-        "let data = v(sep) - v(sen)",
-        "let clock = v(ckp) - v(ckn)",
-        "let latch = v(qp) - v(qn)",
-        "let error = v(ep) - v(en)",
-        "wrdata instants.dat data clock latch error",
+        "let summer = v(sep) - v(sen)",
+        "let drive = v(inp) - v(inn)",
+        "wrdata threshold.dat input stage drive summer",
         "quit",
         ".endc",
         ".end",
     ]
-    deck = corner.folder / "front_end.sp"
+    deck = corner.folder / "front_end_dc.sp"
     deck.write_text("\n".join(lines) + "\n")
-    run_spice(deck, corner.folder / "front_end.log")
+    run_spice(deck, corner.folder / "front_end_dc.log")
 
-    sweep, found = waveform.read_wrdata(corner.folder / "threshold.dat", ["input", "stage"])
+    _, found = waveform.read_wrdata(corner.folder / "threshold.dat", ["input", "stage", "drive", "summer"])
     threshold = sampling.threshold(found["input"], found["stage"])
-    time, found = waveform.read_wrdata(corner.folder / "instants.dat", ["data", "clock", "latch", "error"])
-    instants = []
-    for output, delay in (("latch", LATCH_READ), ("error", ERROR_READ)):
-        offsets = sampling.latch_offsets(time, found["data"], found["clock"], found[output], delay)
-        instants.append(sampling.balanced_instant(offsets.offsets, offsets.captured, offsets.rising))
-    return FrontEnd(instants[0].instant, instants[1].instant, threshold, instants[0].skew, instants[1].skew)
+    offset = sampling.threshold(found["drive"], found["summer"] - threshold)
+    return threshold, offset
 
 
 # the lane run and its measurements
@@ -641,8 +712,6 @@ def analyse(corner, prep, codes, front):
     keep = (index >= 0) & (index < LANE_BITS)
     eye = measure.eye_height(values[keep], victim[index[keep]])
     error_edges, error_values, error_index = even_samples(time, data, SETTLE, prep, front.error_instant)
-    expected_error = (error_values[(error_index >= 0) & (error_index < LANE_BITS)] > front.threshold).astype(np.uint8)
-    placement = sampling.place_error_samples(bits["err"], expected_error, 3)
 
     # the error slicer's own decision on every even bit, read from its second latch
     inside = error_edges - front.error_instant + ERROR_READ < time[-1]
@@ -650,14 +719,23 @@ def analyse(corner, prep, codes, front):
                              error_edges[inside] - front.error_instant + ERROR_READ) > 0
     boundary = sampling.decision_boundary(error_values[inside], decided)
 
+    # Retimed error bits must repeat the slicer's decisions exactly, and those decisions must
+    # follow its threshold outside the hysteresis the project allows a slicer.
+    judged = (error_index[inside] >= 0) & (error_index[inside] < LANE_BITS)
+    placement = sampling.place_error_samples(bits["err"], decided[judged].astype(np.uint8), 3)
+    decisions = sampling.threshold_contradictions(error_values[inside][judged], decided[judged], front.threshold,
+                                                  THRESHOLD_BAND)
+
     margins = window_margins(time, data, SETTLE)
     clock = measure.clock_edge(time, data["v(clk1g25)"], corner.vddl, SETTLE)
     steady = time > SETTLE
     power = corner.vdd * data["ivdd"][steady].mean() + corner.vddl * data["ivddl"][steady].mean()
     figures = {
-        "errors": comparison.errors + placement.mismatches, "bits": comparison.bits,
+        "errors": comparison.errors + placement.mismatches + decisions.contradictions, "bits": comparison.bits,
         "data_errors": comparison.errors, "data_bits_compared": comparison.bits,
         "error_bit_errors": placement.mismatches, "error_bits_compared": placement.compared,
+        "error_decision_errors": decisions.contradictions, "error_decisions_judged": int(np.count_nonzero(judged)),
+        "error_decisions_in_band": decisions.inside_band,
         "rotation": comparison.rotation, "error_position": placement.offset, "error_shift": placement.shift,
         "eye_schematic_mv": round(eye * 1e3, 2),
         "error_highest_zero_mv": round(boundary.highest_zero * 1e3, 1),

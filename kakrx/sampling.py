@@ -299,3 +299,31 @@ def decision_boundary(values, decisions):
     if not np.any(decisions == 0) or not np.any(decisions == 1):
         raise ValueError("the slicer decided only one way")
     return Boundary(float(values[decisions == 0].max()), float(values[decisions == 1].min()))
+
+
+class ThresholdCheck(NamedTuple):
+    contradictions: int
+    inside_band: int
+
+
+def threshold_contradictions(values, decisions, level, band):
+    """Decisions that disagree with a threshold, outside a band around it where either is right.
+
+    A sample above level + band must be decided 1 and one below level - band must be
+    decided 0. Samples within the band count as inside_band and are judged by nothing else
+    here. Raises ValueError for a missing or garbled input or a negative band.
+    """
+    values = measure._samples(values, "values")
+    decisions = measure._bits(decisions, "decisions")
+    if values.shape != decisions.shape:
+        raise ValueError("values and decisions differ in length")
+    if len(values) == 0:
+        raise ValueError("no samples to judge")
+    level = _finite(level, "level")
+    band = _finite(band, "band")
+    if band < 0:
+        raise ValueError(f"band must not be negative, not {band!r}")
+    high = values > level + band
+    low = values < level - band
+    wrong = (high & (decisions == 0)) | (low & (decisions == 1))
+    return ThresholdCheck(int(np.count_nonzero(wrong)), int(np.count_nonzero(~high & ~low)))

@@ -8,6 +8,7 @@ from kakrx.sampling import (
     place_error_samples,
     sampling_instant,
     threshold,
+    threshold_contradictions,
     word_samples,
 )
 
@@ -424,3 +425,44 @@ def test_decision_boundary_overlap_shows():
 def test_decision_boundary_garbled(values, decisions):
     with pytest.raises(ValueError):
         decision_boundary(values, decisions)
+
+
+# decisions against a threshold with a band
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_threshold_contradictions_known_answer(order):
+    values = np.array([0.150, 0.197, 0.1985, 0.2005, 0.203, 0.250])[::order]
+    decisions = np.array([0, 1, 0, 1, 1, 1])[::order]
+    assert threshold_contradictions(values, decisions, 0.199, 0.002) == (0, 3)
+
+
+@pytest.mark.parametrize("value, decision", [(0.2015, 0), (0.1965, 1)])
+def test_threshold_contradictions_either_side(value, decision):
+    values = [0.150, value, 0.250]
+    assert threshold_contradictions(values, [0, decision, 1], 0.199, 0.002) == (1, 0)
+
+
+def test_threshold_contradictions_band_width():
+    values = [0.195, 0.203]
+    decisions = [1, 0]
+    assert threshold_contradictions(values, decisions, 0.199, 0.002).contradictions == 2
+    assert threshold_contradictions(values, decisions, 0.199, 0.005) == (0, 2)
+
+
+def test_threshold_contradictions_swapped_sign():
+    values = np.array([-0.2, -0.1, 0.1, 0.2])
+    assert threshold_contradictions(values, [1, 1, 0, 0], 0.0, 0.002) == (4, 0)
+
+
+@pytest.mark.parametrize("values, decisions, level, band", [
+    ([], [], 0.0, 0.002),
+    ([0.1, 0.2], [0, 1, 1], 0.0, 0.002),
+    ([0.1, np.nan], [0, 1], 0.0, 0.002),
+    ([0.1, 0.2], [0, 2], 0.0, 0.002),
+    ([0.1, 0.2], [0, 1], None, 0.002),
+    ([0.1, 0.2], [0, 1], 0.0, -0.001),
+    ([0.1, 0.2], [0, 1], 0.0, np.nan),
+])
+def test_threshold_contradictions_garbled(values, decisions, level, band):
+    with pytest.raises(ValueError):
+        threshold_contradictions(values, decisions, level, band)
