@@ -168,7 +168,7 @@ def slice_ports():
 def lane_deck(corner, title, codes, victim_bits, clock_phase, start, stop, probes, data_name):
     """A deck of the whole lane: channel far end, slice, capture-stage loads."""
     folder = corner.folder
-    grid, positive, negative = far_end_sources(victim_bits, start, stop, CENTRE_TAP * corner.vdd, corner.fext_db)
+    grid, positive, negative = far_end_sources(victim_bits, start, stop, 0.0, corner.fext_db)
     lines = [
         f"* {title}",
         f'.include "{corner.header}"',
@@ -180,13 +180,14 @@ def lane_deck(corner, title, codes, victim_bits, clock_phase, start, stop, probe
         f"vvdd vdd 0 PWL(0 0 {SUPPLY_RAMP:g} {{vdd}})",
         f"vvddl vddl 0 PWL(0 0 {SUPPLY_RAMP:g} {{vddl}})",
         f"vcapture vcap 0 PWL(0 0 {SUPPLY_RAMP:g} {{vddl}})",
-        f"iiref vddl iref {REFERENCE_CURRENT:g}",
+        f"iiref vddl iref PWL(0 0 {SUPPLY_RAMP:g} {REFERENCE_CURRENT:g})",
         "",
         "* Transmitter and channel, both aggressors switching, as the Thevenin source they present",
         "* at the victim's far end. The ladder needs steps under 1 ps for its 1 ns of delay, so it is",
         "* solved from its own sections in far_end_sources. A B source of time sets no breakpoints.",
-        *pwl_source("bfarp", "sfarp", grid, positive),
-        *pwl_source("bfarn", "sfarn", grid, negative),
+        "* Its common mode follows the supply ramp, as the receiver's centre tap does.",
+        *pwl_source("bfarp", "sfarp", grid, positive, f"{CENTRE_TAP:g}*v(vdd)"),
+        *pwl_source("bfarn", "sfarn", grid, negative, f"{CENTRE_TAP:g}*v(vdd)"),
         f"rfarp sfarp fvp {transmitter.SOURCE_RESISTANCE:g}",
         f"rfarn sfarn fvn {transmitter.SOURCE_RESISTANCE:g}",
         "",
@@ -230,12 +231,12 @@ def lane_deck(corner, title, codes, victim_bits, clock_phase, start, stop, probe
     return deck
 
 
-def pwl_source(name, node, times, values):
-    """A B source of time following a table, held flat beyond both ends."""
+def pwl_source(name, node, times, values, base=""):
+    """A B source of time following a table, held flat beyond both ends, on top of base."""
     points = [(-1.0, values[0]), *zip(times, values), (1.0, values[-1])]
     table = [f"+ {time:.6e}, {value:.6g}," for time, value in points]
     table[-1] = table[-1].rstrip(",")
-    return [f"{name} {node} 0 v = pwl(time,", *table, "+ )"]
+    return [f"{name} {node} 0 v = {base + ' + ' if base else ''}pwl(time,", *table, "+ )"]
 
 
 def far_end_sources(victim, start, stop, common_mode, fext_db):
@@ -281,18 +282,20 @@ def far_end_sources(victim, start, stop, common_mode, fext_db):
 
 
 def clock_source(corner, phase):
-    """Bench clock, trapezoids of CLOCK_EDGE behind 50 ohm.
+    """Bench clock, trapezoids of CLOCK_EDGE behind 50 ohm, its common mode ramped with the supplies.
 
     The clock keeps PULSE sources and their breakpoints. As B sources of time, the corners
     of its edges made Newton fail with steps under a femtosecond, and the lane stopped with
     'timestep too small'.
     """
-    high, low = CLOCK_COMMON_MODE * corner.vdd + CLOCK_AMPLITUDE, CLOCK_COMMON_MODE * corner.vdd - CLOCK_AMPLITUDE
     delay = (phase % CLOCK_PERIOD) + CLOCK_PERIOD
     width = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    swing = f"{-CLOCK_AMPLITUDE:g} {CLOCK_AMPLITUDE:g}"
     return [
-        f"vclockp sckp 0 PULSE({low:g} {high:g} {delay:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:.6g} {CLOCK_PERIOD:g})",
-        f"vclockn sckn 0 PULSE({high:g} {low:g} {delay:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:.6g} {CLOCK_PERIOD:g})",
+        f"vclockcm clockcm 0 PWL(0 0 {SUPPLY_RAMP:g} {CLOCK_COMMON_MODE * corner.vdd:g})",
+        f"vclockp sckp clockcm PULSE({swing} {delay:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:.6g} {CLOCK_PERIOD:g})",
+        f"vclockn sckn clockcm PULSE({CLOCK_AMPLITUDE:g} {-CLOCK_AMPLITUDE:g} {delay:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+        f"{width:.6g} {CLOCK_PERIOD:g})",
         "rclockp sckp clkinp 50",
         "rclockn sckn clkinn 50",
     ]

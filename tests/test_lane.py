@@ -84,3 +84,9 @@ def test_pwl_source_holds_both_ends():
     assert lines[1] == "+ -1.000000e+00, 0.2,"
     assert lines[-2] == "+ 1.000000e+00, 0.7"
     assert lines[-1] == "+ )"
+
+
+def test_pwl_source_on_a_base():
+    lines = lane.pwl_source("bx", "x", np.array([0.0, 1e-9]), np.array([0.2, 0.7]), "0.636*v(vdd)")
+    assert lines[0] == "bx x 0 v = 0.636*v(vdd) + pwl(time,"
+    assert lines[-1] == "+ )"
