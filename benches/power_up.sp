@@ -25,7 +25,7 @@ power-up bench: the whole slice from a supply ramp, no bench switch on iref
 .include rx_slice.spice
 
 * supplies and reference, all from zero over the same ramp
-* The reference follows its supply, as a real one would; the lane's ideal source starts at full current.
+* The reference follows its supply, as a real one would.
 vvdd vdd 0 pwl(0 0 {ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {ramp} {vddl})
 iiref vddl iref pwl(0 0 {ramp} 100u)
