@@ -64,12 +64,13 @@ cclk clk1g25 0 30f
 
 * every node is saved, because the measurement needs each terminal of every sg13_lv device
 
-.tran 1p {stop} 0 2p uic
+.tran 1p {stop} 0 5p uic
 .control
 set num_threads=1
 option klu
-* without the tighter tolerances a 20 ns ramp stops with "timestep too small" on a converter HBT
-option method=gear reltol=1e-4 trtol=1
+* A 20 ns ramp needs reltol=1e-4 trtol=1 and a 2 ps step, or it stops with 'timestep too small'
+* on a converter HBT. The 0.5 ns ramp gives the same figures without them at a third of the cost.
+option method=gear
 run
 set filetype=binary
 write power_up.raw

@@ -80,6 +80,8 @@ With a 20 ns ramp, over 30 ns:
 
 On the slow ramp vbn follows the reference current, which ramps with the supplies, so it comes within 1 % only near the end of the ramp. The 0.5 ns rows were run before the bench's tolerances were tightened (see the failure note on the 20 ns run), with gear and the default reltol. Rerun with the committed deck, tt gave the same worst difference and 1.86 ns instead of 1.92 ns for vbn, and the tt run with a 20 ns ramp gave the same figures with both settings.
 
+The sign-off deck now runs the 0.5 ns ramp with gear at default tolerances and a 5 ps maximum step. In `signoff sim` runs of bench power_up it gave 1.2216, 1.1606 and 1.2789 V of worst lv difference at tt, slow and fast, with vbn settled at 1.528, 3.031 and 1.990 ns, against 1.2216, 1.1607 and 1.2792 V and 1.527, 3.030 and 1.995 ns with reltol=1e-4, trtol=1 and a 2 ps step (the last CI sign-off run). One run costs about a third of the CPU time (78 s at tt on an idle core).
+
 Every sg13_lv device stays under 1.32 V at every corner and with both ramps. The worst difference is in the cml2cmos converters on vddl, after vbn has settled, so it belongs to that block's switching and not to power-up. With vbn held at 0 the tails would see 1.6 to 2.2 V (see the failure note on tail drains).
 
 ## Stack and supply current
@@ -105,7 +107,7 @@ Every figure comes from the schematic; nothing is drawn yet. The decks were run 
 | block results, stack, supply current | `benches/blocks/bias.sp` at tt, slow, fast, slow-cold and fast-hot |
 | accuracy against the first block | an operating point of the first block (as committed before the follower) and this one side by side, with the same probe units, at the five corners |
 | power-up of the slice, 0.5 ns ramp | `benches/power_up.sp` with ramp=0.5n stop=8n at the five corners, measured by `python -m kakrx.power_up` on the run's folder; the deck then had gear with default tolerances |
-| power-up of the slice, 20 ns ramp | the same with ramp=20n stop=30n, with the deck as committed (gear, reltol=1e-4, trtol=1) |
+| power-up of the slice, 20 ns ramp | the same with ramp=20n stop=30n, a 2 ps maximum step and reltol=1e-4 trtol=1 added to the gear option line, which the 0.5 ns sign-off ramp does not need |
 | decoupling without which vbn peaks | the block bench at tt with 0.04 and 0.6 pF in place of 2.4 pF, before the clamp was added |
 | failure notes on the kick, kick current | a scratch ramp deck (the block with 500 or 750 load units, drains held still), which is not kept, and the power-up bench at the corners named in each note |
 
