@@ -98,6 +98,36 @@ xmru0 trimu0 vunit vss vss sg13_lv_nmos w=2u l=0.5u
 * a few mV of h1 at tap code 0.
 xmrk trimx vunit vss vss sg13_lv_nmos w=2u l=0.5u
 
+* trim dump, the off units' current to vdd through copies of the trim resistor and cascode
+* A unit switched off with nowhere to go rests its drain at ground, and switching it back on
+* draws that charge from trimx and kicks vcas and vunit, so a code step took 600 ps to settle
+* within a unit. Steered units keep their drains near trimx. The copied resistor swings the
+* dump cascode's drain against the trim cascode's, so their gate charges cancel on vcas.
+* The keeper holds dumpx at code 63.
+xrdi vdd dumpi vss rppd w=0.5u l=7.6u
+xmdc dumpi vcas dumpx vss sg13_hv_nmos w=20u l=0.45u
+xmds5 dumpx trimb5 trimu5 vss sg13_lv_nmos w=2u l=0.13u m=2
+xmds4 dumpx trimb4 trimu4 vss sg13_lv_nmos w=2u l=0.13u
+xmds3 dumpx trimb3 trimu3 vss sg13_lv_nmos w=1u l=0.13u
+xmds2 dumpx trimb2 trimu2 vss sg13_lv_nmos w=1u l=0.13u
+xmds1 dumpx trimb1 trimu1 vss sg13_lv_nmos w=1u l=0.13u
+xmds0 dumpx trimb0 trimu0 vss sg13_lv_nmos w=1u l=0.13u
+xmdk dumpx vunit vss vss sg13_lv_nmos w=2u l=0.5u
+
+* trim bit inverters, minimum size, each driving one dump switch gate
+xmip5 trimb5 trim5 vddl vddl sg13_lv_pmos w=1u l=0.13u
+xmin5 trimb5 trim5 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmip4 trimb4 trim4 vddl vddl sg13_lv_pmos w=1u l=0.13u
+xmin4 trimb4 trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmip3 trimb3 trim3 vddl vddl sg13_lv_pmos w=1u l=0.13u
+xmin3 trimb3 trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmip2 trimb2 trim2 vddl vddl sg13_lv_pmos w=1u l=0.13u
+xmin2 trimb2 trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmip1 trimb1 trim1 vddl vddl sg13_lv_pmos w=1u l=0.13u
+xmin1 trimb1 trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmip0 trimb0 trim0 vddl vddl sg13_lv_pmos w=1u l=0.13u
+xmin0 trimb0 trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
 * fixed branch into outp, 32 units and a copy of the trim keeper, so code 32 is balanced
 xrfi outp fixi vss rppd w=0.5u l=7.6u
 xmfc fixi vcas fixx vss sg13_hv_nmos w=20u l=0.45u
