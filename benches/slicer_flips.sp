@@ -12,6 +12,8 @@ let code = vector(3)
 let code[0] = code_even
 let code[1] = code_odd
 let code[2] = code_error
+let shift = vector(3)
+let nominal = 0
 let low_up = vector(3)
 let high_up = vector(3)
 let low_down = vector(3)
@@ -22,7 +24,7 @@ let centre_down = vector(3)
 let flip_up = vector(3)
 let flip_down = vector(3)
 let centre = 0
-let width = 2
+let width = 0.5
 let step = vector(3)
 let finished = vector(3)
 let offset_up = vector(3)
@@ -41,7 +43,6 @@ let pass = 0
 let phase = 0
 let driver = 0
 let done = 0
-let started = 0
 let slots = 0
 let member = 0
 let slicer = 0
@@ -61,20 +62,35 @@ let up = 0
 let down = 0
 let trim = 0
 let now = -80p
+let started = 0
+let op_points = 0
+let clock_high = 0
+let clock_low = 0
+* The summer trim DAC is within 0.05 mV 800 ps after a 16-unit change. The error slicer's
+* takes about 2 ns (see the slicer bench note), so its decisions count from then on.
+let trim_settle = 800p
+let error_settle = 2n
+let error_from = 0
+let even_code = 0
+let odd_code = 0
+let stage_code = 0
 
 while (pass < 2) & (failed = 0)
 
   * The flips run in a transient of their own, from an operating point with cal_zero
-  * released and the boost off. A release inside the search's transient leaves the CTLE
-  * offset drifting for nanoseconds. The boost leaves every DC current as it was, but at
-  * the top boost a step at the pads is still 6 % off when the latches sample it 100 ps
-  * later.
+  * released and the boost off. A release inside the search's transient leaves the even
+  * slicer's flips drifting for nanoseconds (up to 1 mV in a hand run at typical). The boost
+  * leaves every DC current as it was, but at the top boost a step at the pads is still 6 %
+  * off when the latches sample it 100 ps later.
   if pass = 0
     reset
     alter vcal dc = 0
     alter vboost2 dc = 0
     alter vboost1 dc = 0
     alter vboost0 dc = 0
+  else
+    let error_from = now + error_settle
+    let now = now + trim_settle
   end
   let slicer = 0
   while slicer < 3
@@ -99,9 +115,9 @@ while (pass < 2) & (failed = 0)
     let slicer = slicer + 1
   end
 
-  * The untrimmed flips start from the residual ones moved by code - 32 LSB, with a first
-  * step of 0.5 mV. The error slicer also loses the even trim, since it sees the even summer
-  * output, and its flips move with the even latch's decision, so it starts with 2 mV.
+  * The untrimmed flips start from the residual ones moved by the code change, with a first
+  * step of 0.5 mV. The error slicer's flips move with the even latch's decision, so it
+  * starts with 2 mV.
   let slicer = 0
   while slicer < 3
     let low_up[slicer] = -unknown
@@ -117,12 +133,8 @@ while (pass < 2) & (failed = 0)
     let step[slicer] = 1
     if pass = 1
       let step[slicer] = 0.5
-      let centre = code[slicer] - 32
-      if slicer = 2
-        let centre = centre + code_even - 32
-      end
-      let centre_up[slicer] = flip_up[slicer] + centre
-      let centre_down[slicer] = flip_down[slicer] + centre
+      let centre_up[slicer] = flip_up[slicer] + shift[slicer]
+      let centre_down[slicer] = flip_down[slicer] + shift[slicer]
     end
     let slicer = slicer + 1
   end
@@ -219,9 +231,6 @@ while (pass < 2) & (failed = 0)
         end
         let volts = (volts / (1000 * gain[driver]) - input_zero) / ctle_gain
         alter vlevel dc = $&volts
-        if (pass = 1) & (slots = 0) & (driver = 0)
-          let now = now + 1.2n
-        end
         if phase = 0
           let instant = 200p * ceil((now + 110p) / 200p)
         else
@@ -233,6 +242,41 @@ while (pass < 2) & (failed = 0)
         if started = 0
           tran 5p 60n 0 5p
           let started = 1
+
+          * When the operating point fails, it is solved again with the bench clock starting
+          * in the other phase, the even latches tracking and the odd ones holding. The clock
+          * edges from 100 ps on are the same. A failed transient leaves no time points, so
+          * op_points keeps its 0. See the note on the slicer bench's operating point at fast.
+          let op_points = length(time)
+          if op_points = 0
+            let clock_high = @vsup[dc] - 0.85
+            let clock_low = @vsup[dc] - 1.15
+            alter @vckp[pulse] = [ $&clock_high $&clock_low 187.5p 25p 25p 75p 200p ]
+            alter @vckn[pulse] = [ $&clock_low $&clock_high 187.5p 25p 25p 75p 200p ]
+            tran 5p 60n 0 5p
+          end
+
+          * How far each flip moves from the found code to mid-scale, mV, from this operating
+          * point and the search's (code 32, zero input). The error slicer's trim sits in its
+          * input stage and is referred through that stage's gain, and the error slicer also
+          * loses the even trim. An estimate far from 1 mV a code is replaced by 1 mV a code.
+          let even_code = v(sep)[0] - v(sen)[0] - gain_even * (v(cp)[0] - v(cn)[0])
+          let odd_code = v(sop)[0] - v(son)[0] - gain_odd * (v(cp)[0] - v(cn)[0])
+          let stage_code = v(xerror.sp)[0] - v(xerror.sn)[0]
+          let shift[0] = 1000 * (even_code - even_mid32)
+          let shift[1] = 1000 * (odd_code - odd_mid32)
+          let shift[2] = 1000 * ((stage_code - stage_mid32) / gain_stage - (v(sep)[0] - v(sen)[0] - even_mid32)) + shift[0]
+          let slicer = 0
+          while slicer < 3
+            let nominal = code[slicer] - 32
+            if slicer = 2
+              let nominal = nominal + code_even - 32
+            end
+            if abs(shift[slicer] - nominal) > 0.3 * abs(nominal) + 2
+              let shift[slicer] = nominal
+            end
+            let slicer = slicer + 1
+          end
         else
           resume
         end
@@ -284,7 +328,7 @@ while (pass < 2) & (failed = 0)
           end
 
           * A decision that contradicts its bracket restarts that side from this level.
-          if (instant > 300p) & (finished[slicer] = 0) & (previous = 0)
+          if (instant > 300p) & (finished[slicer] = 0) & (previous = 0) & ((slicer < 2) | (instant > error_from))
             if decision = 1
               if value < low_up[slicer]
                 let low_up[slicer] = -unknown
@@ -303,7 +347,7 @@ while (pass < 2) & (failed = 0)
               end
             end
           end
-          if (instant > 300p) & (finished[slicer] = 0) & (previous = 1)
+          if (instant > 300p) & (finished[slicer] = 0) & (previous = 1) & ((slicer < 2) | (instant > error_from))
             if decision = 1
               if value < low_down[slicer]
                 let low_down[slicer] = -unknown

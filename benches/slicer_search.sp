@@ -16,6 +16,9 @@ let bit = 5
 let j = 0
 let level_bit = 0
 let read = 0
+let even_mid32 = 0
+let odd_mid32 = 0
+let stage_mid32 = 0
 
 * mid-scale trial codes at the start, cal_zero from the netlist
 let j = 5
@@ -27,15 +30,25 @@ while j >= 0
   let j = j - 1
 end
 
-* even and odd searches, MSB first, one step every 600 ps
-* Each step takes the third decision after a code change, 520 ps after it. A trim DAC that
-* turns on 32 units overshoots by about 40 units and is still 4 units high 590 ps later, so
-* an earlier decision can clear a bit that a settled DAC keeps. The odd steps run 100 ps
-* behind the even ones. A slicer that reads high at a trial code is trimmed too far up, so
-* that bit is cleared.
+* even and odd searches, MSB first, one step every data_step
+* Each step takes the third decision after a code change, 520 ps after it. A 16-unit step
+* of the summer trim DAC settles with a time constant of 100 to 140 ps (its cascode drain
+* behind the 4 kohm that keeps it off the summer output), so at slow a decision 320 ps after
+* the change can still be 2.5 mV off. The odd steps run 100 ps behind the even ones. A
+* slicer that reads high at a trial code is trimmed too far up, so that bit is cleared.
+* The error search has a step of its own, set by the error slicer's trim DAC (see the
+* slicer bench note). Both steps are whole clock periods of 200 ps.
+let data_step = 600p
+let error_step = 600p
 let read = 675p
 stop when time > $&read
 tran 5p 60n 0 5p
+
+* summer and error stage outputs at code 32 and zero input, where the flips start their untrimmed pass
+let even_mid32 = v(sep)[0] - v(sen)[0]
+let odd_mid32 = v(sop)[0] - v(son)[0]
+let stage_mid32 = v(xerror.sp)[0] - v(xerror.sn)[0]
+
 while bit >= 0
   meas tran even_p find v(qep) at=$&read
   meas tran even_n find v(qen) at=$&read
@@ -76,13 +89,13 @@ while bit >= 0
     let j = j - 1
   end
 
-  let read = read + 500p
+  let read = read + data_step - 100p
   delete all
   stop when time > $&read
   resume
 end
 
-* error search on the trimmed even summer, from the 4.2 ns decision on
+* error search on the trimmed even summer, from the last even decision on
 * Its first latch shows each decision 75 ps after the even clock edge.
 let bit = 5
 while bit >= 0
@@ -104,7 +117,7 @@ while bit >= 0
     let j = j - 1
   end
   if bit >= 0
-    let read = read + 600p
+    let read = read + error_step
     delete all
     stop when time > $&read
     resume
