@@ -67,7 +67,8 @@ let op_points = 0
 let clock_high = 0
 let clock_low = 0
 * The summer trim DAC is within 0.05 mV 800 ps after a 16-unit change. The error slicer's
-* takes about 2 ns (see the slicer bench note), so its decisions count from then on.
+* takes about 2 ns (see the slicer bench note), so when its code changes its decisions
+* count from then on.
 let trim_settle = 800p
 let error_settle = 2n
 let error_from = 0
@@ -89,7 +90,9 @@ while (pass < 2) & (failed = 0)
     alter vboost1 dc = 0
     alter vboost0 dc = 0
   else
-    let error_from = now + error_settle
+    if code_error <> 32
+      let error_from = now + error_settle
+    end
     let now = now + trim_settle
   end
   let slicer = 0

@@ -44,7 +44,8 @@ let read = 675p
 stop when time > $&read
 tran 5p 60n 0 5p
 
-* summer and error stage outputs at code 32 and zero input, where the flips start their untrimmed pass
+* summer and error stage outputs at code 32 and zero input, where the flips start their
+* untrimmed pass
 let even_mid32 = v(sep)[0] - v(sen)[0]
 let odd_mid32 = v(sop)[0] - v(son)[0]
 let stage_mid32 = v(xerror.sp)[0] - v(xerror.sn)[0]
