@@ -1,6 +1,6 @@
 # Slicer calibration bench
 
-The slicer bench (bench `slicer`, deck `benches/slicer.sp`) measures the offset of every slicer of the slice with the kit's mismatch models. It holds the CTLE, both summers, both data latches with their flops, the error slicer and the odd phase's dummy error slicer, fed from a 100 ohm pad source and a 5 GHz bench clock behind 50 ohm. Each run is one mismatch sample at one corner. It runs the trim search that the logic runs, through cal_zero, and then finds the flip point of each slicer at the code the search found and at mid-scale.
+The slicer bench (bench `slicer`, deck `benches/slicer.sp`) measures the offset of every slicer of the slice with the kit's mismatch models. It holds the CTLE, both summers, both data latches with their flops, the error slicer and the odd phase's dummy error slicer, fed from a 100 ohm pad source and a 5 GHz bench clock behind 50 ohm. Each run is one mismatch sample at one corner. It runs the trim search that the logic runs, through cal_zero, and then finds the flip points of each slicer at the code the search found and at mid-scale.
 
 The deck is split in four files so that the lane can run the search alone:
 
@@ -11,11 +11,28 @@ The deck is split in four files so that the lane can run the search alone:
 | `benches/slicer_search.sp` | the trim search in one transient, prints `code` three times |
 | `benches/slicer_flips.sp` | the flip points in a second transient |
 
-The lane's calibration includes the circuit and the search file with its own header and netlist, without mismatch, and takes the three codes.
+The lane's calibration includes the circuit and the search file with its own header and netlist, without mismatch, and takes the three codes. The search file also keeps the summer and error stage outputs of its first point for the flips; the lane does not use them.
+
+Note that a change to a cell changes which mismatch draws a sample number gives. The kit draws a device's mismatch in netlist order, so a device added to the summer moves the draws of every device after it (the odd summer, the latches and the error slicer). Figures of one sample number are therefore comparable only between runs of the same cells.
 
 ## Search
 
-With cal_zero high the summer inputs sit at vdd and every slicer sees zero input. The even and odd searches run together, MSB first, and the error search follows on the trimmed even summer, as in the logic. A bit is cleared when the slicer reads high at the trial code. The codes change inside one paused transient, and each step reads its decision 520 ps after the code change (600 ps steps, the odd steps 100 ps behind the even ones). The trim DAC needs that long: a code change that turns on 32 units overshoots by about 40 units and is still 4 units high 590 ps later. A latch at a fixed input repeats its first decision, so one decision a step gives what a majority of many would.
+With cal_zero high the summer inputs sit at vdd and every slicer sees zero input. The even and odd searches run together, MSB first, and the error search follows on the trimmed even summer, as in the logic. A bit is cleared when the slicer reads high at the trial code. The codes change inside one paused transient. A latch at a fixed input repeats its first decision, so one decision a step gives what a majority of many would.
+
+Each step of the even and odd searches (`data_step`, 600 ps) reads its decision 520 ps after the code change, the odd steps 100 ps behind the even ones. That time is set by the summer's trim DAC, which now settles without overshoot (see the failure note on the summer's switched-off trim units) but with a time constant of 100 ps at typical and 140 ps at slow, from its cascode drain behind the 4 kohm that keeps it off the summer output. A 16-unit step, the largest in the search, is still 2.5 mV off at slow 320 ps after the change and 0.3 mV off after 520 ps, so the steps cannot be cut to 200 ps or 400 ps with this cell.
+
+The error search has its own step, `error_step`, which stays at 600 ps. The error slicer's trim DAC needs far longer. At the even summer output, the error after a code change of today's error slicer is as follows (error stage output divided by a stage gain of 0.6, transient of the summer and its even-phase loads without mismatch, schematic):
+
+| Change | Corner | 520 ps | 1.0 ns | 1.5 ns | 1.9 ns |
+| --- | --- | --- | --- | --- | --- |
+| 31 to 32 | tt | +12.2 mV | +0.56 mV | +0.02 mV | 0.00 mV |
+| 16 to 48 | tt | +11.7 mV | +0.71 mV | +0.08 mV | +0.01 mV |
+| 31 to 32 | slow | +28.6 mV | +3.70 mV | +0.39 mV | +0.03 mV |
+| 16 to 48 | slow | +22.5 mV | +3.26 mV | +0.41 mV | +0.03 mV |
+| 32 to 16 | fast | +1.0 mV | -0.42 mV | -0.13 mV | -0.01 mV |
+| 16 to 48 | fast | +4.2 mV | +0.21 mV | +0.06 mV | +0.01 mV |
+
+With today's error slicer a step of 2 ns (the decision 1.9 ns after the change) keeps every change within 0.04 mV, and the error search would then take 12 ns instead of 3.6 ns. The error codes of this deck are therefore those of a search that decides before that DAC has settled.
 
 ## Flip points
 
@@ -26,11 +43,11 @@ Every decision is read with the decision before it (the latch's held state), so 
 - a decision that follows a low decision belongs to the flip approached from below,
 - a decision that follows a high decision belongs to the flip approached from above.
 
-Each side keeps a bracket, narrowed by every decision of that slicer. The next level is the middle of the bracket of the side the slicer is on. A side with no bracket yet moves out from its start in steps that double (1 mV first) until the bracket closes. When a side is done the slicer is sent to the other side by a level 1 mV past the finished bracket. A side is done when its bracket is 0.25 mV wide or less at the latch input. The offset is the midpoint of the two flips and the hysteresis is half their difference, so a slicer with no hysteresis shows two equal flips. The even and error slicers decide at the same edge and are measured in one phase (each decision narrows both), the odd slicer in a second phase.
+Each side keeps a bracket, narrowed by every decision of that slicer. The next level is the middle of the bracket of the side the slicer is on. A side with no bracket yet moves out from its start in steps that double (1 mV first) until the bracket closes. A residual side starts at zero input, where the search left the slicer, or, once the other side is done, twice the hysteresis of the last finished slicer past that side's flip (0.5 mV before any slicer has finished). When a side is done the slicer is sent to the other side by a level 1 mV past the finished bracket. A side is done when its bracket is 0.25 mV wide or less at the latch input. The offset is the midpoint of the two flips and the hysteresis is half their difference, so a slicer with no hysteresis shows two equal flips. The even and error slicers decide at the same edge and are measured in one phase (each decision narrows both), the odd slicer in a second phase.
 
 Offsets are referred to the latch input. We read the differential CTLE output 20 ps before the clock edge, where the latches sample it, and multiply it by the summer's gain from the gain operating points of the same run. The error slicer sees the even summer output, so its offset is referred to that same plane through the even summer's gain, and its LSB there is 1 mV as for the data slicers. Its untrimmed offset is taken with every code at mid-scale, the even code included.
 
-The untrimmed flips start from the residual ones moved by code - 32 LSB and the same bisection finishes them, so a poor estimate costs time but not accuracy. A flip that is not found within 120 mV or 40 decisions of one slicer voids the run with a failed measure named after the figure.
+The untrimmed flips follow 800 ps after the codes go to mid-scale, with a first step of 0.5 mV (2 mV for the error slicer, whose flips move with the even latch's decision), and start from the residual ones moved by the code change. That move is estimated from two operating points: the flips' own (found codes, cal_zero released) and the search's first point (code 32, zero input), with the error slicer's stage output referred through its stage gain and the even trim's move added. An estimate more than 30 % plus 2 mV away from 1 mV a code is replaced by 1 mV a code. The same bisection then finishes them, so a poor estimate costs time but not accuracy. When the error code changes, the error slicer's decisions count only from 2 ns after the change, because of its trim DAC (see Search). A flip that is not found within 120 mV or 40 decisions of one slicer voids the run with a failed measure named after the figure.
 
 | Figure | Printed | Meaning |
 | --- | --- | --- |
@@ -44,64 +61,76 @@ The untrimmed flips start from the residual ones moved by code - 32 LSB and the 
 
 ## Start-up
 
-The first bench solved an operating point before every search step and before every ramp, each from the last point of the transient before it, and 7 of 60 samples stopped there. A fresh operating point of the same sample converged at once. The bench now solves three fresh operating points a sample (the gains, the start of the search, the start of the flips, after a reset each) and changes sources only inside paused transients. The first even decision of each transient follows the state the operating point left in the latch, so it only sets the state.
+The bench solves four fresh operating points a sample: the two gain points, the start of the search and the start of the flips, the last two after a reset each. Sources change only inside paused transients. The first even decision of each transient follows the state the operating point left in the latch, so it only sets the state.
 
-The cal_zero release is done before the flip transient's operating point rather than inside a transient. Released in a running transient, it leaves the CTLE offset drifting for nanoseconds (0.24 mV over 2 ns in a hand run of sample 10002 at typical). We take this to be the idle pair's emitters charging through their weak pull-up, which has not been checked node by node.
+At fast, the flips' operating point of sample 13 failed under every homotopy (see the note on the slicer bench's operating point at fast). When the flips' transient has no time points after its operating point, the bench alters the two bench clock sources to start in the other phase and solves it again. The clock edges from 100 ps on are the same. A sample whose first operating point converges runs as before.
 
-## cal_zero check
-
-Hand run on the schematic at typical, mismatch sample 10002, codes 30, 33 and 23 from the search, ten decisions of each slicer from a fresh operating point. The flips in the last column come from the same sample's sign-off run below. With cal_zero high the input read 0.003 mV, and with cal_zero low and the pad level that brings the CTLE output to zero it read 0.057 mV.
-
-| Slicer | cal_zero high | cal_zero low, zero input | Flips at that code (below, above) |
-| --- | --- | --- | --- |
-| even | low | high | +0.79 mV, -3.93 mV |
-| odd | low | low | +6.78 mV, +1.85 mV |
-| error | low | low | +12.28 mV, +3.63 mV |
-
-The odd and error slicers decide alike. The even slicer does not, because zero input lies inside its hysteresis band, so it keeps the state that its operating point left. The decision at zero input is not a property of the slicer when the hysteresis is as large as the residual.
+Two faster start-ups were tried and are not used. Releasing cal_zero inside the search's transient saves the flips' operating point and converges in sample 13, but it leaves the even slicer's flips drifting for nanoseconds (the even residual of sample 10001 at typical read +0.02 mV 0.6 ns after the release and +0.59 mV 1 ns after it, against +1.09 mV from a fresh operating point). Measuring the odd slicer between the even edges, with the level changed every 100 ps, moved flips by up to 0.76 mV against the same bisection run one phase at a time (sample 10001 at typical), most likely because each level change reaches the other phase's latch while it decides.
 
 ## Results
 
-Sign-off runs of this deck on the schematic, `signoff sim signoff/kakrx.toml slicer --corner C -j 1 --samples 2 --seed 1` (mismatch samples 10001 and 10002) at typical, slow and fast, and with `--seed 3` (samples 30001 to 30004 at typical, 30001 and 30002 at slow and fast). Each cell gives residual / code / untrimmed / hysteresis, offsets and hysteresis in mV at the latch input. Only these 14 of the 60 samples were run.
+Every figure here comes from the schematic.
 
-| Corner | Sample | Even | Odd | Error |
-| --- | --- | --- | --- | --- |
-| tt | 10001 | +0.91 / 35 / +4.26 / 2.40 | +3.42 / 35 / +6.38 / 2.54 | +9.48 / 32 / +12.57 / 4.07 |
-| tt | 10002 | -1.57 / 30 / -3.68 / 2.36 | +4.31 / 33 / +5.39 / 2.46 | +7.95 / 23 / -14.77 / 4.33 |
-| tt | 30001 | +2.65 / 23 / -7.26 / 2.50 | +1.95 / 32 / +2.50 / 3.04 | +12.40 / 35 / +7.04 / 3.72 |
-| tt | 30002 | +4.67 / 32 / +4.76 / 2.51 | +0.19 / 27 / -4.40 / 2.55 | +14.16 / 32 / +12.85 / 4.44 |
-| tt | 30003 | +1.69 / 39 / +9.51 / 2.68 | +2.73 / 32 / +1.20 / 2.30 | +9.17 / 23 / -4.80 / 4.91 |
-| tt | 30004 | +0.65 / 28 / -1.09 / 2.25 | +4.36 / 23 / -6.50 / 2.51 | +9.77 / 35 / +9.91 / 3.48 |
-| slow | 10001 | +4.28 / 33 / +5.01 / 3.90 | +3.65 / 35 / +6.34 / 4.05 | +18.34 / 35 / +19.56 / 3.84 |
-| slow | 10002 | -3.34 / 31 / -4.46 / 3.86 | +4.44 / 32 / +4.52 / 3.83 | +6.80 / 15 / -18.51 / 7.76 |
-| slow | 30001 | -0.75 / 24 / -8.00 / 3.86 | +3.47 / 32 / +3.75 / 4.17 | +5.38 / 35 / +1.72 / 9.84 |
-| slow | 30002 | +3.27 / 39 / +10.19 / 4.05 | +1.45 / 24 / -5.93 / 4.00 | +7.88 / 32 / +15.71 / 8.02 |
-| fast | 10001 | +0.81 / 35 / +3.26 / 1.88 | +1.13 / 36 / +6.22 / 2.14 | +14.32 / 24 / -4.25 / 2.30 |
-| fast | 10002 | -1.34 / 30 / -3.38 / 1.46 | +4.34 / 33 / +5.44 / 1.54 | -9.76 / 31 / -12.51 / 2.37 |
-| fast | 30001 | +2.26 / 25 / -6.39 / 1.52 | +0.15 / 32 / +1.91 / 1.63 | +12.30 / 35 / +8.23 / 2.42 |
-| fast | 30002 | +2.37 / 32 / +2.37 / 1.67 | +1.25 / 28 / -3.47 / 2.27 | +4.63 / 32 / +5.24 / 8.79 |
+### Against the earlier deck
 
-Every sample gave all its figures, at the fast corner too. The data slicers show 2.3 to 3.0 mV of hysteresis at typical, 3.8 to 4.2 mV at slow and 1.5 to 2.3 mV at fast, and the error slicer 2.3 to 9.8 mV, so `slicer_hysteresis` fails in every sample. The bench reads hysteresis to 0.25 mV on the behavioural slicers, so these are the circuit's own. The odd residual is positive in all 14 samples (+0.2 to +4.4 mV), and the error slicer's in 13 of 14 (about +10 mV at typical), which mismatch alone would not give. The error slicer's residual reaches 18 mV. Its untrimmed flips land 7 to 11 mV below the residual ones moved by the code change whenever the even latch decides the other way at them (typical and slow, sample 10002), and within 0.1 mV (typical) and 2.8 mV (slow) of them when it does not (sample 10001), so its threshold seems to follow the even latch's decision on the input they share.
+Hand runs of this deck and of the earlier one (fresh flips operating point, first flip step 1 mV, second side 4 mV past the first, untrimmed start at 1 mV a code, 1.2 ns after the code change), both on the cells before the summer's trim DAC change, so that a sample number gives the same mismatch draws in both. The headers are those of the sign-off runs (`.option seed`, the corner's libraries, temperature and supplies), and the runs give the same figures as `signoff sim` for the same sample. The codes are equal in every sample, and the largest difference of any residual, untrimmed offset or hysteresis is given with the even, odd and error figures of this deck.
+
+| Corner | Sample | Codes | Residual, mV | Untrimmed, mV | Hysteresis, mV | Largest difference | Flip transient, earlier / this deck |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 10001 | 18, 24, 32 | +1.09, +0.10, +2.06 | -14.92, -7.95, -14.53 | -0.05, +0.03, +0.17 | 0.05 mV | 13.0 / 11.6 ns |
+| tt | 10002 | 31, 32, 21 | -0.61, +0.54, +2.34 | -2.33, +0.63, -11.41 | +0.14, +0.17, +0.18 | 0.10 mV | 15.4 / 14.0 ns |
+| slow | 10001 | 9, 19, 35 | +1.83, +0.92, +2.63 | -20.65, -10.87, -16.44 | +0.57, +0.34, +0.33 | 0.09 mV | 15.2 / 15.2 ns |
+| slow | 10002 | 28, 34, 15 | +0.92, +1.18, +5.46 | -3.15, +3.07, -14.70 | +0.79, +0.75, +0.45 | 0.14 mV | 16.6 / 15.8 ns |
+| fast | 10001 | 21, 26, 30 | +2.37, +0.40, +2.96 | -11.61, -5.98, -12.57 | +0.05, +0.05, +0.04 | 0.08 mV | 15.4 / 14.6 ns |
+| fast | 10002 | 31, 29, 24 | -0.01, +1.32, +2.10 | -1.95, -0.27, -9.31 | +0.09, +0.00, -0.05 | 0.10 mV | 16.4 / 13.8 ns |
+| fast | 13 | 23, 30, 36 | +2.01, +0.20, +3.03 | -8.23, -0.56, -3.81 | +0.10, +0.13, +0.01 | earlier deck failed | failed / 15.2 ns |
+
+The residuals and hysteresis of a sample come out the same where the bisection happens to visit the same levels, and the untrimmed offsets differ by up to 0.14 mV, inside the 0.25 mV brackets. Sample 13 at fast gave no figures with the earlier deck.
+
+A run of this deck at typical, sample 10001, with a 2.5 ps maximum step (2.5 ps also as print step) found the same codes and every figure within 0.24 mV of the 5 ps run: residuals +1.33, +0.14 and +2.10 mV, untrimmed offsets -14.72, -7.90 and -14.47 mV, hysteresis +0.11, +0.07 and +0.18 mV. The even slicer moved most. The step therefore stays at 5 ps. A 7 ps maximum step took 17 % fewer time points in the search but moved the even residual of the same sample to -0.07 mV and its untrimmed offset to -15.24 mV, and a 10 ps step under gear integration took more Newton iterations than 5 ps.
+
+### Sign-off runs
+
+Sign-off runs of this deck with the changed summer, `signoff sim signoff/kakrx.toml slicer --corner C -j 1 --samples 2 --seed 1` (mismatch samples 10001 and 10002) at typical, slow and fast, and a hand run of sample 13 at fast with the sign-off run's header. Each cell gives the even, odd and error figures, offsets and hysteresis in mV at the latch input. The summer change moved the mismatch draws, so these samples are not those of the table above.
+
+| Corner | Sample | Codes | Residual, mV | Untrimmed, mV | Hysteresis, mV |
+| --- | --- | --- | --- | --- | --- |
+| tt | 10001 | 27, 36, 23 | -0.24, +1.16, +3.02 | -5.86, +5.72, -12.82 | +0.13, +0.10, -0.15 |
+| tt | 10002 | 40, 39, 23 | -0.61, -0.14, +2.27 | +8.22, +6.76, +0.31 | +0.06, +0.07, -0.20 |
+| slow | 10001 | 28, 38, 15 | +1.62, +0.69, +3.75 | -2.82, +6.58, -16.36 | +0.59, +0.47, +0.38 |
+| slow | 10002 | 46, 42, 15 | -0.15, +0.31, +5.26 | +12.51, +9.20, +1.69 | +0.16, +0.37, +0.06 |
+| fast | 10001 | 26, 35, 30 | +1.83, -0.13, +0.16 | -6.61, +4.70, -10.53 | -0.01, +0.08, -0.04 |
+| fast | 10002 | 36, 37, 28 | +1.32, -0.57, +0.20 | +4.82, +6.26, -0.56 | -0.01, +0.02, -0.12 |
+| fast | 13 | 24, 27, 30 | +1.87, -0.14, +0.26 | -7.87, -4.87, -11.62 | +0.01, -0.03, -0.11 |
+
+Every sample gave all its figures, and every residual, code and hysteresis is inside its row. The hysteresis is at most 0.59 mV. The error slicer's residual is positive in all seven samples (+0.16 to +5.26 mV) and its code is 15 in both slow samples, which belongs to the error slicer's trim DAC (see Search). Only these 7 samples were run with the changed summer; the 20-sample rows were not run.
 
 ## CPU
 
-CPU seconds of one sample, from the user time of the sign-off runs above (two samples each, one ngspice at a time):
+CPU seconds are user plus system time of one ngspice process (`/usr/bin/time`), single thread. The machine carried a load of 9 to 11 on its 8 cores while most of these ran, which takes a Newton iteration from about 2.6 ms (typical, lightly loaded) to 5 or 6 ms, so decks are compared by runs made side by side and by ngspice's own counts (`rusage`).
 
-| Corner | CPU s a sample |
-| --- | --- |
-| tt | 113 (samples 10001, 10002), 130 (30001 to 30004) |
-| slow | 115 (10001, 10002), 145 (30001, 30002) |
-| fast | 134 (10001, 10002), 139 (30001, 30002) |
+| Run | Search transient | Flip transient | CPU s |
+| --- | --- | --- | --- |
+| earlier deck, tt 10001, hand, lightly loaded | 2017 points, 7157 iterations, 19.0 s | 3498 points, 12462 iterations, 32.2 s | 79.5 |
+| this deck, tt 10001, hand, earlier summer | 2017 points, 7157 iterations | 3124 points, 11113 iterations | 104.3 (loaded) |
+| earlier deck, fast 10002, hand, side by side | 2032 points, 8820 iterations, 50.4 s | 4417 points, 18155 iterations, 71.4 s | 148.7 |
+| this deck, fast 10002, hand, side by side | 2032 points, 8820 iterations | 3730 points, 15604 iterations, 57.5 s | 129.1 |
 
-A hand run of sample 10002 at typical splits it as follows: 4 s for the gain points, 28 s for the search (its operating point and 7.2 ns of transient), and about 80 s for the flips (an operating point and about 18 ns of transient, some 90 decisions). The cost is set by transient time, about 3 CPU s a nanosecond at a 5 ps maximum step. A 10 ps maximum step took more CPU time, not less (183 s for sample 10002 at typical), and its search ended at codes 31, 32 and 0, so the step stays at 5 ps. A hand run of sample 10002 at typical with a 2.5 ps maximum step (178 CPU s) found the same codes and every figure within 0.17 mV of the 5 ps run, inside the 0.25 mV brackets. The target of 70 s a sample is not met (see below).
+| Sign-off run, this deck and summer, samples 10001 and 10002, loaded | CPU s for both samples (user + system) | a sample |
+| --- | --- | --- |
+| tt | 308.9 | 154 |
+| slow | 306.9 | 153 |
+| fast | 328.2 | 164 |
+
+In the lightly loaded run of the earlier deck, 19 s of the 79 s went to the search's 7.3 ns of transient, 32 s to the flips' 13 ns, and the rest to four operating points, two resets and reloads of the circuit, and the control loop's pauses (0.1 to 0.2 s each, one for every decision). This deck's flip transients are 0 to 16 % shorter (table of Results), its flips took 11 % and 14 % fewer Newton iterations in the two runs counted, and its search is unchanged, so a sample still costs well over 70 CPU s. The search is fixed by the trim DACs: 3.6 ns for the data slicers, which the summer's settling does not let shorten, and 3.6 ns for the error slicer, whose DAC would need 12 ns to decide settled. The flips take 45 to 70 decisions of 200 ps each, and the two ways found to overlap them, measuring the odd slicer between the even edges and releasing cal_zero inside the search's transient, both moved the flips by more than the 0.25 mV allowed (see Start-up).
 
 ## Tests
 
-`tests/test_slicer_bench.py` runs the gains, search and flip files unchanged on the behavioural slicers of `tests/cases/slicer_behavioural.sp`: clocked comparators whose threshold is a known offset less (code - 32) mV, with a known hysteresis on the side of the last decision. Every residual, untrimmed offset and hysteresis must come back within 0.25 mV, for offsets of +3.3, -5.4 and +6.6 mV with 1, 0 and 2 mV of hysteresis, and for -4.6, +2.7 and -9.2 mV with 0, 1.5 and 0.5 mV. An error slicer 1 V off never flips, and the run must print the failed measure and no residual. The lane's calibration is tested for three whole codes and for its failure on a missing or end code.
+`tests/test_slicer_bench.py` runs the gains, search and flip files unchanged on the behavioural slicers of `tests/cases/slicer_behavioural.sp`: clocked comparators whose threshold is a known offset less (code - 32) mV, with a known hysteresis on the side of the last decision. Every residual, untrimmed offset and hysteresis must come back within 0.25 mV, for offsets of +3.3, -5.4 and +6.6 mV with 1, 0 and 2 mV of hysteresis, and for -4.6, +2.7 and -9.2 mV with 0, 1.5 and 0.5 mV. An error slicer 1 V off never flips, and the run must print the failed measure and no residual. The lane's calibration is tested for three whole codes and for its failure on a missing or end code. The behavioural summers do not move with the code, so there the untrimmed flips start from the 1 mV a code estimate. The operating point never fails on the behavioural slicers, so the clock-phase retry has no test of its own.
 
 ## Open items
 
-- The CPU time is 113 to 145 s a sample against 70 s, so 60 samples cost about 7,800 s where the budget allows 4,200. The search needs its 600 ps steps until the trim DAC's overshoot is mended in the summer and the error slicer, which would bring it to about 12 s. The flips spend nearly half their decisions on the error slicer, whose untrimmed flips cannot be predicted from its residual ones.
-- Only 14 of the 60 samples have been run with this deck.
-- `slicer_hysteresis` fails at every corner, and the error slicer's residual exceeds 8 mV in 9 of 14 samples. These belong to the data latch and the error slicer.
-- The one-signed residuals of the odd and error slicers are not explained yet. For the error slicer the dependence on the even latch's decision would do it, since the search sees the even latch in whatever state zero input leaves it. The cal_zero check shows no difference for the odd slicer at zero input, but its down flip there lies 1.85 mV above zero.
+- A sample costs more than the 70 CPU s allowed (see CPU). With the search fixed by the trim DACs and the flips by their decision count, the target needs either a cheaper circuit per time point or fewer figures measured by bisection, and neither was done here.
+- The error search decides 520 ps after each code change, where today's error slicer trim DAC is still 1 to 29 mV off, so the error codes are those of an unsettled search. With that DAC, `error_step` would have to be 2 ns.
+- The even slicer's flips depend on the state the circuit starts from: an operating point solved with the latch inputs 30 mV low instead of at the first level moved the even residual of sample 10001 at typical by 0.33 mV, and a release of cal_zero in the running transient by up to 1.07 mV. With a fresh operating point at the first level, reruns with other bisection paths and the half step agree within 0.24 mV.
+- Only the samples above have been run with this deck, 7 on the earlier summer and those of the sign-off runs on the new one.
