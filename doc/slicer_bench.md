@@ -73,7 +73,7 @@ Every figure here comes from the schematic.
 
 ### Against the earlier deck
 
-Hand runs of this deck and of the earlier one (fresh flips operating point, first flip step 1 mV, second side 4 mV past the first, untrimmed start at 1 mV a code, 1.2 ns after the code change), both on the cells before the summer's trim DAC change, so that a sample number gives the same mismatch draws in both. The headers are those of the sign-off runs (`.option seed`, the corner's libraries, temperature and supplies), and the runs give the same figures as `signoff sim` for the same sample. The codes are equal in every sample, and the largest difference of any residual, untrimmed offset or hysteresis is given with the even, odd and error figures of this deck.
+Hand runs of this deck and of the earlier one, both on the cells before the summer's trim DAC change, so that a sample number gives the same mismatch draws in both. The headers are those of the sign-off runs (`.option seed`, the corner's libraries, temperature and supplies), and the runs give the same figures as `signoff sim` for the same sample. The earlier deck started a second flip side 4 mV past the first side's flip, started the untrimmed flips at 1 mV a code 1.2 ns after the code change, counted every error slicer decision and had no retry of a failed operating point. The codes are equal in every sample, and the largest difference of any residual, untrimmed offset or hysteresis is given with the even, odd and error figures of this deck.
 
 | Corner | Sample | Codes | Residual, mV | Untrimmed, mV | Hysteresis, mV | Largest difference | Flip transient, earlier / this deck |
 | --- | --- | --- | --- | --- | --- | --- | --- |
