@@ -91,7 +91,7 @@ A run of this deck at typical, sample 10001, with a 2.5 ps maximum step (2.5 ps 
 
 ### Sign-off runs
 
-Sign-off runs of this deck with the changed summer, `signoff sim signoff/kakrx.toml slicer --corner C -j 1 --samples 2 --seed 1` (mismatch samples 10001 and 10002) at typical, slow and fast, and a hand run of sample 13 at fast with the sign-off run's header. Each cell gives the even, odd and error figures, offsets and hysteresis in mV at the latch input. The summer change moved the mismatch draws, so these samples are not those of the table above.
+Sign-off runs of this deck with the changed summer, `signoff sim signoff/kakrx.toml slicer --corner C -j 1 --samples 2 --seed 1` (mismatch samples 10001 and 10002) at typical, slow and fast, and at fast with `--samples 13 --seed 0` (samples 1 to 13), of which sample 13 is shown. Each cell gives the even, odd and error figures, offsets and hysteresis in mV at the latch input. The summer change moved the mismatch draws, so these samples are not those of the table above.
 
 | Corner | Sample | Codes | Residual, mV | Untrimmed, mV | Hysteresis, mV |
 | --- | --- | --- | --- | --- | --- |
@@ -103,7 +103,7 @@ Sign-off runs of this deck with the changed summer, `signoff sim signoff/kakrx.t
 | fast | 10002 | 36, 37, 28 | +1.32, -0.57, +0.20 | +4.82, +6.26, -0.56 | -0.01, +0.02, -0.12 |
 | fast | 13 | 24, 27, 30 | +1.87, -0.14, +0.26 | -7.87, -4.87, -11.62 | +0.01, -0.03, -0.11 |
 
-Every sample gave all its figures, and every residual, code and hysteresis is inside its row. The hysteresis is at most 0.59 mV. The error slicer's residual is positive in all seven samples (+0.16 to +5.26 mV) and its code is 15 in both slow samples, which belongs to the error slicer's trim DAC (see Search). Only these 7 samples were run with the changed summer; the 20-sample rows were not run.
+Every sample gave all its figures, and every residual, code and hysteresis is inside its row. The hysteresis is at most 0.59 mV. In the 13 fast samples of the second fast run no operating point failed, the residuals lie between -1.10 and +2.97 mV, the codes between 20 and 40 and the hysteresis between -0.51 and +0.65 mV. The error slicer's residual is positive in all seven samples (+0.16 to +5.26 mV) and its code is 15 in both slow samples, which belongs to the error slicer's trim DAC (see Search). Only these 19 samples were run with the changed summer (2 at typical, 2 at slow, 15 at fast); the 20-sample rows were not run at typical and slow, and at fast 15 of the 20 were run.
 
 ## CPU
 
@@ -116,11 +116,12 @@ CPU seconds are user plus system time of one ngspice process (`/usr/bin/time`), 
 | earlier deck, fast 10002, hand, side by side | 2032 points, 8820 iterations, 50.4 s | 4417 points, 18155 iterations, 71.4 s | 148.7 |
 | this deck, fast 10002, hand, side by side | 2032 points, 8820 iterations | 3730 points, 15604 iterations, 57.5 s | 129.1 |
 
-| Sign-off run, this deck and summer, samples 10001 and 10002, loaded | CPU s for both samples (user + system) | a sample |
+| Sign-off run, this deck and summer, samples 10001 and 10002 unless noted, loaded | CPU s for all its samples (user + system) | a sample |
 | --- | --- | --- |
 | tt | 308.9 | 154 |
 | slow | 306.9 | 153 |
 | fast | 328.2 | 164 |
+| fast, samples 1 to 13, `-j 2` | 1878 for 13 samples | 144 |
 
 In the lightly loaded run of the earlier deck, 19 s of the 79 s went to the search's 7.3 ns of transient, 32 s to the flips' 13 ns, and the rest to four operating points, two resets and reloads of the circuit, and the control loop's pauses (0.1 to 0.2 s each, one for every decision). This deck's flip transients are 0 to 16 % shorter (table of Results), its flips took 11 % and 14 % fewer Newton iterations in the two runs counted, and its search is unchanged, so a sample still costs well over 70 CPU s. The search is fixed by the trim DACs: 3.6 ns for the data slicers, which the summer's settling does not let shorten, and 3.6 ns for the error slicer, whose DAC would need 12 ns to decide settled. The flips take 45 to 70 decisions of 200 ps each, and the two ways found to overlap them, measuring the odd slicer between the even edges and releasing cal_zero inside the search's transient, both moved the flips by more than the 0.25 mV allowed (see Start-up).
 
