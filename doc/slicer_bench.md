@@ -103,7 +103,7 @@ Sign-off runs of this deck with the changed summer, `signoff sim signoff/kakrx.t
 | fast | 10002 | 36, 37, 28 | +1.32, -0.57, +0.20 | +4.82, +6.26, -0.56 | -0.01, +0.02, -0.12 |
 | fast | 13 | 24, 27, 30 | +1.87, -0.14, +0.26 | -7.87, -4.87, -11.62 | +0.01, -0.03, -0.11 |
 
-Every sample gave all its figures, and every residual, code and hysteresis is inside its row. The hysteresis is at most 0.59 mV. In the 13 fast samples of the second fast run no operating point failed, the residuals lie between -1.10 and +2.97 mV, the codes between 20 and 40 and the hysteresis between -0.51 and +0.65 mV. The error slicer's residual is positive in all seven samples (+0.16 to +5.26 mV) and its code is 15 in both slow samples, which belongs to the error slicer's trim DAC (see Search). Only these 19 samples were run with the changed summer (2 at typical, 2 at slow, 15 at fast); the 20-sample rows were not run at typical and slow, and at fast 15 of the 20 were run.
+Every sample gave all its figures, and every residual, code and hysteresis is inside its row. The hysteresis is at most 0.59 mV. In the 13 fast samples of the second fast run no operating point failed, the residuals lie between -1.10 and +2.97 mV, the codes between 20 and 40 and the hysteresis between -0.51 and +0.65 mV. The error slicer's residual is positive in all seven samples (+0.16 to +5.26 mV) and its code is 15 in both slow samples, which belongs to the error slicer's trim DAC (see Search). Only these 19 samples were run with the changed summer (2 at typical, 2 at slow, 15 at fast), and no 20-sample row was run.
 
 ## CPU
 
