@@ -66,6 +66,7 @@ let started = 0
 let op_points = 0
 let clock_high = 0
 let clock_low = 0
+
 * The summer trim DAC is within 0.05 mV 800 ps after a 16-unit change. The error slicer's
 * takes about 2 ns (see the slicer bench note), so when its code changes its decisions
 * count from then on.
