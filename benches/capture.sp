@@ -19,8 +19,11 @@ iref vconverter vbn 100u
 xmref vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u
 
 * 1.25 GHz CML clock at clock level, as the second divider gives it: 300 mV a side behind
-* 50 ohm, 25 ps edges, then bench emitter followers at 0.5 mA
-vclock clock 0 pulse(0 1 0.3875n 25p 25p 375p 800p)
+* 50 ohm, 25 ps edges, then bench emitter followers at 0.5 mA.
+* Clock and data are B sources of time with tanh edges, as fast from 20 to 80 % as a 25 ps
+* ramp. A PULSE or PWL source puts a breakpoint on every corner, where ngspice cuts its step
+* to a tenth, and a B source with corners made Newton fail near the end of the run.
+bclock clock 0 v = 0+0.5*(1+tanh((time-0.4000n)*9.24196e+10))-0.5*(1+tanh((time-0.8000n)*9.24196e+10))+0.5*(1+tanh((time-1.2000n)*9.24196e+10))-0.5*(1+tanh((time-1.6000n)*9.24196e+10))+0.5*(1+tanh((time-2.0000n)*9.24196e+10))-0.5*(1+tanh((time-2.4000n)*9.24196e+10))+0.5*(1+tanh((time-2.8000n)*9.24196e+10))-0.5*(1+tanh((time-3.2000n)*9.24196e+10))+0.5*(1+tanh((time-3.6000n)*9.24196e+10))-0.5*(1+tanh((time-4.0000n)*9.24196e+10))+0.5*(1+tanh((time-4.4000n)*9.24196e+10))-0.5*(1+tanh((time-4.8000n)*9.24196e+10))+0.5*(1+tanh((time-5.2000n)*9.24196e+10))-0.5*(1+tanh((time-5.6000n)*9.24196e+10))+0.5*(1+tanh((time-6.0000n)*9.24196e+10))-0.5*(1+tanh((time-6.4000n)*9.24196e+10))+0.5*(1+tanh((time-6.8000n)*9.24196e+10))-0.5*(1+tanh((time-7.2000n)*9.24196e+10))+0.5*(1+tanh((time-7.6000n)*9.24196e+10))-0.5*(1+tanh((time-8.0000n)*9.24196e+10))+0.5*(1+tanh((time-8.4000n)*9.24196e+10))-0.5*(1+tanh((time-8.8000n)*9.24196e+10))+0.5*(1+tanh((time-9.2000n)*9.24196e+10))-0.5*(1+tanh((time-9.6000n)*9.24196e+10))+0.5*(1+tanh((time-10.0000n)*9.24196e+10))-0.5*(1+tanh((time-10.4000n)*9.24196e+10))+0.5*(1+tanh((time-10.8000n)*9.24196e+10))-0.5*(1+tanh((time-11.2000n)*9.24196e+10))+0.5*(1+tanh((time-11.6000n)*9.24196e+10))-0.5*(1+tanh((time-12.0000n)*9.24196e+10))+0.5*(1+tanh((time-12.4000n)*9.24196e+10))-0.5*(1+tanh((time-12.8000n)*9.24196e+10))+0.5*(1+tanh((time-13.2000n)*9.24196e+10))-0.5*(1+tanh((time-13.6000n)*9.24196e+10))+0.5*(1+tanh((time-14.0000n)*9.24196e+10))-0.5*(1+tanh((time-14.4000n)*9.24196e+10))+0.5*(1+tanh((time-14.8000n)*9.24196e+10))-0.5*(1+tanh((time-15.2000n)*9.24196e+10))+0.5*(1+tanh((time-15.6000n)*9.24196e+10))-0.5*(1+tanh((time-16.0000n)*9.24196e+10))+0.5*(1+tanh((time-16.4000n)*9.24196e+10))-0.5*(1+tanh((time-16.8000n)*9.24196e+10))+0.5*(1+tanh((time-17.2000n)*9.24196e+10))-0.5*(1+tanh((time-17.6000n)*9.24196e+10))+0.5*(1+tanh((time-18.0000n)*9.24196e+10))-0.5*(1+tanh((time-18.4000n)*9.24196e+10))+0.5*(1+tanh((time-18.8000n)*9.24196e+10))-0.5*(1+tanh((time-19.2000n)*9.24196e+10))+0.5*(1+tanh((time-19.6000n)*9.24196e+10))-0.5*(1+tanh((time-20.0000n)*9.24196e+10))+0.5*(1+tanh((time-20.4000n)*9.24196e+10))-0.5*(1+tanh((time-20.8000n)*9.24196e+10))+0.5*(1+tanh((time-21.2000n)*9.24196e+10))-0.5*(1+tanh((time-21.6000n)*9.24196e+10))+0.5*(1+tanh((time-22.0000n)*9.24196e+10))-0.5*(1+tanh((time-22.4000n)*9.24196e+10))+0.5*(1+tanh((time-22.8000n)*9.24196e+10))-0.5*(1+tanh((time-23.2000n)*9.24196e+10))+0.5*(1+tanh((time-23.6000n)*9.24196e+10))-0.5*(1+tanh((time-24.0000n)*9.24196e+10))+0.5*(1+tanh((time-24.4000n)*9.24196e+10))-0.5*(1+tanh((time-24.8000n)*9.24196e+10))+0.5*(1+tanh((time-25.2000n)*9.24196e+10))-0.5*(1+tanh((time-25.6000n)*9.24196e+10))+0.5*(1+tanh((time-26.0000n)*9.24196e+10))-0.5*(1+tanh((time-26.4000n)*9.24196e+10))+0.5*(1+tanh((time-26.8000n)*9.24196e+10))-0.5*(1+tanh((time-27.2000n)*9.24196e+10))+0.5*(1+tanh((time-27.6000n)*9.24196e+10))-0.5*(1+tanh((time-28.0000n)*9.24196e+10))+0.5*(1+tanh((time-28.4000n)*9.24196e+10))-0.5*(1+tanh((time-28.8000n)*9.24196e+10))+0.5*(1+tanh((time-29.2000n)*9.24196e+10))-0.5*(1+tanh((time-29.6000n)*9.24196e+10))+0.5*(1+tanh((time-30.0000n)*9.24196e+10))-0.5*(1+tanh((time-30.4000n)*9.24196e+10))+0.5*(1+tanh((time-30.8000n)*9.24196e+10))-0.5*(1+tanh((time-31.2000n)*9.24196e+10))+0.5*(1+tanh((time-31.6000n)*9.24196e+10))-0.5*(1+tanh((time-32.0000n)*9.24196e+10))+0.5*(1+tanh((time-32.4000n)*9.24196e+10))-0.5*(1+tanh((time-32.8000n)*9.24196e+10))+0.5*(1+tanh((time-33.2000n)*9.24196e+10))-0.5*(1+tanh((time-33.6000n)*9.24196e+10))+0.5*(1+tanh((time-34.0000n)*9.24196e+10))-0.5*(1+tanh((time-34.4000n)*9.24196e+10))+0.5*(1+tanh((time-34.8000n)*9.24196e+10))-0.5*(1+tanh((time-35.2000n)*9.24196e+10))+0.5*(1+tanh((time-35.6000n)*9.24196e+10))-0.5*(1+tanh((time-36.0000n)*9.24196e+10))+0.5*(1+tanh((time-36.4000n)*9.24196e+10))-0.5*(1+tanh((time-36.8000n)*9.24196e+10))+0.5*(1+tanh((time-37.2000n)*9.24196e+10))-0.5*(1+tanh((time-37.6000n)*9.24196e+10))+0.5*(1+tanh((time-38.0000n)*9.24196e+10))-0.5*(1+tanh((time-38.4000n)*9.24196e+10))+0.5*(1+tanh((time-38.8000n)*9.24196e+10))-0.5*(1+tanh((time-39.2000n)*9.24196e+10))+0.5*(1+tanh((time-39.6000n)*9.24196e+10))-0.5*(1+tanh((time-40.0000n)*9.24196e+10))+0.5*(1+tanh((time-40.4000n)*9.24196e+10))-0.5*(1+tanh((time-40.8000n)*9.24196e+10))+0.5*(1+tanh((time-41.2000n)*9.24196e+10))-0.5*(1+tanh((time-41.6000n)*9.24196e+10))+0.5*(1+tanh((time-42.0000n)*9.24196e+10))-0.5*(1+tanh((time-42.4000n)*9.24196e+10))+0.5*(1+tanh((time-42.8000n)*9.24196e+10))-0.5*(1+tanh((time-43.2000n)*9.24196e+10))+0.5*(1+tanh((time-43.6000n)*9.24196e+10))-0.5*(1+tanh((time-44.0000n)*9.24196e+10))+0.5*(1+tanh((time-44.4000n)*9.24196e+10))-0.5*(1+tanh((time-44.8000n)*9.24196e+10))+0.5*(1+tanh((time-45.2000n)*9.24196e+10))-0.5*(1+tanh((time-45.6000n)*9.24196e+10))+0.5*(1+tanh((time-46.0000n)*9.24196e+10))-0.5*(1+tanh((time-46.4000n)*9.24196e+10))+0.5*(1+tanh((time-46.8000n)*9.24196e+10))-0.5*(1+tanh((time-47.2000n)*9.24196e+10))+0.5*(1+tanh((time-47.6000n)*9.24196e+10))-0.5*(1+tanh((time-48.0000n)*9.24196e+10))+0.5*(1+tanh((time-48.4000n)*9.24196e+10))-0.5*(1+tanh((time-48.8000n)*9.24196e+10))+0.5*(1+tanh((time-49.2000n)*9.24196e+10))-0.5*(1+tanh((time-49.6000n)*9.24196e+10))+0.5*(1+tanh((time-50.0000n)*9.24196e+10))-0.5*(1+tanh((time-50.4000n)*9.24196e+10))+0.5*(1+tanh((time-50.8000n)*9.24196e+10))-0.5*(1+tanh((time-51.2000n)*9.24196e+10))+0.5*(1+tanh((time-51.6000n)*9.24196e+10))-0.5*(1+tanh((time-52.0000n)*9.24196e+10))+0.5*(1+tanh((time-52.4000n)*9.24196e+10))-0.5*(1+tanh((time-52.8000n)*9.24196e+10))+0.5*(1+tanh((time-53.2000n)*9.24196e+10))-0.5*(1+tanh((time-53.6000n)*9.24196e+10))+0.5*(1+tanh((time-54.0000n)*9.24196e+10))-0.5*(1+tanh((time-54.4000n)*9.24196e+10))+0.5*(1+tanh((time-54.8000n)*9.24196e+10))-0.5*(1+tanh((time-55.2000n)*9.24196e+10))+0.5*(1+tanh((time-55.6000n)*9.24196e+10))-0.5*(1+tanh((time-56.0000n)*9.24196e+10))+0.5*(1+tanh((time-56.4000n)*9.24196e+10))-0.5*(1+tanh((time-56.8000n)*9.24196e+10))+0.5*(1+tanh((time-57.2000n)*9.24196e+10))-0.5*(1+tanh((time-57.6000n)*9.24196e+10))+0.5*(1+tanh((time-58.0000n)*9.24196e+10))-0.5*(1+tanh((time-58.4000n)*9.24196e+10))+0.5*(1+tanh((time-58.8000n)*9.24196e+10))-0.5*(1+tanh((time-59.2000n)*9.24196e+10))+0.5*(1+tanh((time-59.6000n)*9.24196e+10))-0.5*(1+tanh((time-60.0000n)*9.24196e+10))
 bclockp clockp 0 v = {vdd} - 0.3 + 0.3*v(clock)
 bclockn clockn 0 v = {vdd} - 0.3*v(clock)
 rclockp clockp clockbp 50
@@ -34,16 +37,16 @@ xconverterclock clockcp clockcn clk1g25 vbn vdd vconverter 0 cml2cmos
 * Data at load level, PRBS7 in groups of eight (d0 earliest) and PRBS9 on err. Bit i of
 * group g changes 150 or 260 ps after the CML clock edge, alternating with g + i. The
 * converters are alike, so the outputs keep that skew; the lane shows 191 to 203 ps at tt.
-* The PWL lines are written by kakrx.capture.stimulus_lines, whose bits the check compares.
-vbitd0 bitd0 0 pwl(0.0000n 0 3.0475n 0 3.0725n 1 3.7375n 1 3.7625n 0 4.6475n 0 4.6725n 1 5.3375n 1 5.3625n 0 7.8475n 0 7.8725n 1 11.0475n 1 11.0725n 0 12.6475n 0 12.6725n 1 13.3375n 1 13.3625n 0 15.8475n 0 15.8725n 1 16.5375n 1 16.5625n 0 17.4475n 0 17.4725n 1 19.0475n 1 19.0725n 0 20.6475n 0 20.6725n 1 22.9375n 1 22.9625n 0 23.8475n 0 23.8725n 1 24.5375n 1 24.5625n 0 25.4475n 0 25.4725n 1 26.1375n 1 26.1625n 0 27.7375n 0 27.7625n 1 31.8475n 1 31.8725n 0 32.5375n 0 32.5625n 1 33.4475n 1 33.4725n 0 36.6475n 0 36.6725n 1 38.9375n 1 38.9625n 0 41.4475n 0 41.4725n 1 42.1375n 1 42.1625n 0 43.7375n 0 43.7625n 1 44.6475n 1 44.6725n 0 46.2475n 0 46.2725n 1 47.8475n 1 47.8725n 0 48.5375n 0 48.5625n 1 50.1375n 1 50.1625n 0 51.0475n 0 51.0725n 1 51.7375n 1 51.7625n 0 52.6475n 0 52.6725n 1 54.2475n 1 54.2725n 0 54.9375n 0 54.9625n 1 58.1375n 1 58.1625n 0 59.0475n 0 59.0725n 1 60.6475n 1 60.6725n 0)
-vbitd1 bitd1 0 pwl(0.0000n 0 2.9375n 0 2.9625n 1 3.8475n 1 3.8725n 0 4.5375n 0 4.5625n 1 6.1375n 1 6.1625n 0 7.7375n 0 7.7625n 1 10.2475n 1 10.2725n 0 10.9375n 0 10.9625n 1 11.8475n 1 11.8725n 0 12.5375n 0 12.5625n 1 13.4475n 1 13.4725n 0 15.0475n 0 15.0725n 1 18.9375n 1 18.9625n 0 19.8475n 0 19.8725n 1 20.5375n 1 20.5625n 0 23.7375n 0 23.7625n 1 26.2475n 1 26.2725n 0 28.5375n 0 28.5625n 1 29.4475n 1 29.4725n 0 31.0475n 0 31.0725n 1 31.7375n 1 31.7625n 0 33.3375n 0 33.3625n 1 34.9375n 1 34.9625n 0 35.8475n 0 35.8725n 1 37.4475n 1 37.4725n 0 38.1375n 0 38.1625n 1 39.0475n 1 39.0725n 0 39.7375n 0 39.7625n 1 41.3375n 1 41.3625n 0 42.2475n 0 42.2725n 1 45.4475n 1 45.4725n 0 46.1375n 0 46.1625n 1 47.7375n 1 47.7625n 0 50.2475n 0 50.2725n 1 51.8475n 1 51.8725n 0 52.5375n 0 52.5625n 1 53.4475n 1 53.4725n 0 55.0475n 0 55.0725n 1 55.7375n 1 55.7625n 0 56.6475n 0 56.6725n 1 58.9375n 1 58.9625n 0 59.8475n 0 59.8725n 1)
-vbitd2 bitd2 0 pwl(0.0000n 0 2.1375n 0 2.1625n 1 6.2475n 1 6.2725n 0 6.9375n 0 6.9625n 1 7.8475n 1 7.8725n 0 11.0475n 0 11.0725n 1 13.3375n 1 13.3625n 0 15.8475n 0 15.8725n 1 16.5375n 1 16.5625n 0 18.1375n 0 18.1625n 1 19.0475n 1 19.0725n 0 20.6475n 0 20.6725n 1 22.2475n 1 22.2725n 0 22.9375n 0 22.9625n 1 24.5375n 1 24.5625n 0 25.4475n 0 25.4725n 1 26.1375n 1 26.1625n 0 27.0475n 0 27.0725n 1 28.6475n 1 28.6725n 0 29.3375n 0 29.3625n 1 32.5375n 1 32.5625n 0 33.4475n 0 33.4725n 1 35.0475n 1 35.0725n 0 37.3375n 0 37.3625n 1 38.9375n 1 38.9625n 0 39.8475n 0 39.8725n 1 40.5375n 1 40.5625n 0 42.1375n 0 42.1625n 1 43.0475n 1 43.0725n 0 43.7375n 0 43.7625n 1 46.2475n 1 46.2725n 0 46.9375n 0 46.9625n 1 49.4475n 1 49.4725n 0 51.0475n 0 51.0725n 1 52.6475n 1 52.6725n 0 54.2475n 0 54.2725n 1 54.9375n 1 54.9625n 0 55.8475n 0 55.8725n 1 56.5375n 1 56.5625n 0 57.4475n 0 57.4725n 1 58.1375n 1 58.1625n 0 59.0475n 0 59.0725n 1)
-vbitd3 bitd3 0 pwl(0.0000n 0 2.9375n 0 2.9625n 1 3.8475n 1 3.8725n 0 5.4475n 0 5.4725n 1 6.1375n 1 6.1625n 0 7.7375n 0 7.7625n 1 9.3375n 1 9.3625n 0 10.2475n 0 10.2725n 1 11.8475n 1 11.8725n 0 12.5375n 0 12.5625n 1 13.4475n 1 13.4725n 0 14.1375n 0 14.1625n 1 15.7375n 1 15.7625n 0 16.6475n 0 16.6725n 1 19.8475n 1 19.8725n 0 20.5375n 0 20.5625n 1 22.1375n 1 22.1625n 0 24.6475n 0 24.6725n 1 26.2475n 1 26.2725n 0 26.9375n 0 26.9625n 1 27.8475n 1 27.8725n 0 29.4475n 0 29.4725n 1 30.1375n 1 30.1625n 0 31.0475n 0 31.0725n 1 33.3375n 1 33.3625n 0 34.2475n 0 34.2725n 1 36.5375n 1 36.5625n 0 38.1375n 0 38.1625n 1 39.7375n 1 39.7625n 0 41.3375n 0 41.3625n 1 42.2475n 1 42.2725n 0 42.9375n 0 42.9625n 1 43.8475n 1 43.8725n 0 44.5375n 0 44.5625n 1 45.4475n 1 45.4725n 0 46.1375n 0 46.1625n 1 51.8475n 1 51.8725n 0 56.6475n 0 56.6725n 1 57.3375n 1 57.3625n 0)
-vbitd4 bitd4 0 pwl(0.0000n 0 1.4475n 0 1.4725n 1 3.0475n 1 3.0725n 0 3.7375n 0 3.7625n 1 6.9375n 1 6.9625n 0 7.8475n 0 7.8725n 1 9.4475n 1 9.4725n 0 11.7375n 0 11.7625n 1 13.3375n 1 13.3625n 0 14.2475n 0 14.2725n 1 14.9375n 1 14.9625n 0 16.5375n 0 16.5625n 1 17.4475n 1 17.4725n 0 18.1375n 0 18.1625n 1 20.6475n 1 20.6725n 0 21.3375n 0 21.3625n 1 23.8475n 1 23.8725n 0 25.4475n 0 25.4725n 1 27.0475n 1 27.0725n 0 28.6475n 0 28.6725n 1 29.3375n 1 29.3625n 0 30.2475n 0 30.2725n 1 30.9375n 1 30.9625n 0 31.8475n 0 31.8725n 1 32.5375n 1 32.5625n 0 33.4475n 0 33.4725n 1 38.9375n 1 38.9625n 0 43.7375n 0 43.7625n 1 44.6475n 1 44.6725n 0 48.5375n 0 48.5625n 1 50.1375n 1 50.1625n 0 53.3375n 0 53.3625n 1 54.2475n 1 54.2725n 0 54.9375n 0 54.9625n 1 55.8475n 1 55.8725n 0 58.1375n 0 58.1625n 1)
-vbitd5 bitd5 0 pwl(0.0000n 0 1.3375n 0 1.3625n 1 2.2475n 1 2.2725n 0 3.8475n 0 3.8725n 1 4.5375n 1 4.5625n 0 5.4475n 0 5.4725n 1 7.7375n 1 7.7625n 0 8.6475n 0 8.6725n 1 10.9375n 1 10.9625n 0 12.5375n 0 12.5625n 1 14.1375n 1 14.1625n 0 15.7375n 0 15.7625n 1 16.6475n 1 16.6725n 0 17.3375n 0 17.3625n 1 18.2475n 1 18.2725n 0 18.9375n 0 18.9625n 1 19.8475n 1 19.8725n 0 20.5375n 0 20.5625n 1 26.2475n 1 26.2725n 0 31.0475n 0 31.0725n 1 31.7375n 1 31.7625n 0 35.8475n 0 35.8725n 1 37.4475n 1 37.4725n 0 40.6475n 0 40.6725n 1 41.3375n 1 41.3625n 0 42.2475n 0 42.2725n 1 42.9375n 1 42.9625n 0 45.4475n 0 45.4725n 1 48.6475n 1 48.6725n 0 50.2475n 0 50.2725n 1 50.9375n 1 50.9625n 0 53.4475n 0 53.4725n 1 54.1375n 1 54.1625n 0 55.0475n 0 55.0725n 1 56.6475n 1 56.6725n 0 58.2475n 0 58.2725n 1 60.5375n 1 60.5625n 0)
-vbitd6 bitd6 0 pwl(0.0000n 0 0.5375n 0 0.5625n 1 1.4475n 1 1.4725n 0 3.0475n 0 3.0725n 1 3.7375n 1 3.7625n 0 4.6475n 0 4.6725n 1 5.3375n 1 5.3625n 0 6.2475n 0 6.2725n 1 6.9375n 1 6.9625n 0 7.8475n 0 7.8725n 1 13.3375n 1 13.3625n 0 18.1375n 0 18.1625n 1 19.0475n 1 19.0725n 0 22.9375n 0 22.9625n 1 24.5375n 1 24.5625n 0 27.7375n 0 27.7625n 1 28.6475n 1 28.6725n 0 29.3375n 0 29.3625n 1 30.2475n 1 30.2725n 0 32.5375n 0 32.5625n 1 35.7375n 1 35.7625n 0 37.3375n 0 37.3625n 1 38.2475n 1 38.2725n 0 40.5375n 0 40.5625n 1 41.4475n 1 41.4725n 0 42.1375n 0 42.1625n 1 43.7375n 1 43.7625n 0 45.3375n 0 45.3625n 1 47.8475n 1 47.8725n 0 48.5375n 0 48.5625n 1 49.4475n 1 49.4725n 0 50.1375n 0 50.1625n 1 51.0475n 1 51.0725n 0 52.6475n 0 52.6725n 1 56.5375n 1 56.5625n 0 57.4475n 0 57.4725n 1 58.1375n 1 58.1625n 0)
-vbitd7 bitd7 0 pwl(0.0000n 0 5.4475n 0 5.4725n 1 6.1375n 1 6.1625n 0 10.2475n 0 10.2725n 1 11.8475n 1 11.8725n 0 15.0475n 0 15.0725n 1 15.7375n 1 15.7625n 0 16.6475n 0 16.6725n 1 17.3375n 1 17.3625n 0 19.8475n 0 19.8725n 1 23.0475n 1 23.0725n 0 24.6475n 0 24.6725n 1 25.3375n 1 25.3625n 0 27.8475n 0 27.8725n 1 28.5375n 1 28.5625n 0 29.4475n 0 29.4725n 1 31.0475n 1 31.0725n 0 32.6475n 0 32.6725n 1 34.9375n 1 34.9625n 0 35.8475n 0 35.8725n 1 36.5375n 1 36.5625n 0 37.4475n 0 37.4725n 1 38.1375n 1 38.1625n 0 39.7375n 0 39.7625n 1 43.8475n 1 43.8725n 0 44.5375n 0 44.5625n 1 45.4475n 1 45.4725n 0 48.6475n 0 48.6725n 1 50.9375n 1 50.9625n 0 53.4475n 0 53.4725n 1 54.1375n 1 54.1625n 0 55.7375n 0 55.7625n 1 56.6475n 1 56.6725n 0 58.2475n 0 58.2725n 1 59.8475n 1 59.8725n 0 60.5375n 0 60.5625n 1)
-vbiterr biterr 0 pwl(0.0000n 0 0.5375n 0 0.5625n 1 2.1375n 1 2.1625n 0 3.0475n 0 3.0725n 1 3.7375n 1 3.7625n 0 4.6475n 0 4.6725n 1 5.3375n 1 5.3625n 0 7.8475n 0 7.8725n 1 8.5375n 1 8.5625n 0 10.1375n 0 10.1625n 1 11.0475n 1 11.0725n 0 14.2475n 0 14.2725n 1 15.8475n 1 15.8725n 0 17.4475n 0 17.4725n 1 19.7375n 1 19.7625n 0 22.9375n 0 22.9625n 1 23.8475n 1 23.8725n 0 24.5375n 0 24.5625n 1 27.7375n 1 27.7625n 0 28.6475n 0 28.6725n 1 30.2475n 1 30.2725n 0 30.9375n 0 30.9625n 1 32.5375n 1 32.5625n 0 34.1375n 0 34.1625n 1 35.7375n 1 35.7625n 0 36.6475n 0 36.6725n 1 37.3375n 1 37.3625n 0 40.5375n 0 40.5625n 1 43.0475n 1 43.0725n 0 43.7375n 0 43.7625n 1 46.9375n 1 46.9625n 0 50.1375n 0 50.1625n 1 57.4475n 1 57.4725n 0)
+* The source lines are written by kakrx.capture.stimulus_lines, whose bits the check compares.
+bbitd0 bitd0 0 v = 0+0.5*(1+tanh((time-3.0600n)*9.24196e+10))-0.5*(1+tanh((time-3.7500n)*9.24196e+10))+0.5*(1+tanh((time-4.6600n)*9.24196e+10))-0.5*(1+tanh((time-5.3500n)*9.24196e+10))+0.5*(1+tanh((time-7.8600n)*9.24196e+10))-0.5*(1+tanh((time-11.0600n)*9.24196e+10))+0.5*(1+tanh((time-12.6600n)*9.24196e+10))-0.5*(1+tanh((time-13.3500n)*9.24196e+10))+0.5*(1+tanh((time-15.8600n)*9.24196e+10))-0.5*(1+tanh((time-16.5500n)*9.24196e+10))+0.5*(1+tanh((time-17.4600n)*9.24196e+10))-0.5*(1+tanh((time-19.0600n)*9.24196e+10))+0.5*(1+tanh((time-20.6600n)*9.24196e+10))-0.5*(1+tanh((time-22.9500n)*9.24196e+10))+0.5*(1+tanh((time-23.8600n)*9.24196e+10))-0.5*(1+tanh((time-24.5500n)*9.24196e+10))+0.5*(1+tanh((time-25.4600n)*9.24196e+10))-0.5*(1+tanh((time-26.1500n)*9.24196e+10))+0.5*(1+tanh((time-27.7500n)*9.24196e+10))-0.5*(1+tanh((time-31.8600n)*9.24196e+10))+0.5*(1+tanh((time-32.5500n)*9.24196e+10))-0.5*(1+tanh((time-33.4600n)*9.24196e+10))+0.5*(1+tanh((time-36.6600n)*9.24196e+10))-0.5*(1+tanh((time-38.9500n)*9.24196e+10))+0.5*(1+tanh((time-41.4600n)*9.24196e+10))-0.5*(1+tanh((time-42.1500n)*9.24196e+10))+0.5*(1+tanh((time-43.7500n)*9.24196e+10))-0.5*(1+tanh((time-44.6600n)*9.24196e+10))+0.5*(1+tanh((time-46.2600n)*9.24196e+10))-0.5*(1+tanh((time-47.8600n)*9.24196e+10))+0.5*(1+tanh((time-48.5500n)*9.24196e+10))-0.5*(1+tanh((time-50.1500n)*9.24196e+10))+0.5*(1+tanh((time-51.0600n)*9.24196e+10))-0.5*(1+tanh((time-51.7500n)*9.24196e+10))+0.5*(1+tanh((time-52.6600n)*9.24196e+10))-0.5*(1+tanh((time-54.2600n)*9.24196e+10))+0.5*(1+tanh((time-54.9500n)*9.24196e+10))-0.5*(1+tanh((time-58.1500n)*9.24196e+10))+0.5*(1+tanh((time-59.0600n)*9.24196e+10))-0.5*(1+tanh((time-60.6600n)*9.24196e+10))
+bbitd1 bitd1 0 v = 0+0.5*(1+tanh((time-2.9500n)*9.24196e+10))-0.5*(1+tanh((time-3.8600n)*9.24196e+10))+0.5*(1+tanh((time-4.5500n)*9.24196e+10))-0.5*(1+tanh((time-6.1500n)*9.24196e+10))+0.5*(1+tanh((time-7.7500n)*9.24196e+10))-0.5*(1+tanh((time-10.2600n)*9.24196e+10))+0.5*(1+tanh((time-10.9500n)*9.24196e+10))-0.5*(1+tanh((time-11.8600n)*9.24196e+10))+0.5*(1+tanh((time-12.5500n)*9.24196e+10))-0.5*(1+tanh((time-13.4600n)*9.24196e+10))+0.5*(1+tanh((time-15.0600n)*9.24196e+10))-0.5*(1+tanh((time-18.9500n)*9.24196e+10))+0.5*(1+tanh((time-19.8600n)*9.24196e+10))-0.5*(1+tanh((time-20.5500n)*9.24196e+10))+0.5*(1+tanh((time-23.7500n)*9.24196e+10))-0.5*(1+tanh((time-26.2600n)*9.24196e+10))+0.5*(1+tanh((time-28.5500n)*9.24196e+10))-0.5*(1+tanh((time-29.4600n)*9.24196e+10))+0.5*(1+tanh((time-31.0600n)*9.24196e+10))-0.5*(1+tanh((time-31.7500n)*9.24196e+10))+0.5*(1+tanh((time-33.3500n)*9.24196e+10))-0.5*(1+tanh((time-34.9500n)*9.24196e+10))+0.5*(1+tanh((time-35.8600n)*9.24196e+10))-0.5*(1+tanh((time-37.4600n)*9.24196e+10))+0.5*(1+tanh((time-38.1500n)*9.24196e+10))-0.5*(1+tanh((time-39.0600n)*9.24196e+10))+0.5*(1+tanh((time-39.7500n)*9.24196e+10))-0.5*(1+tanh((time-41.3500n)*9.24196e+10))+0.5*(1+tanh((time-42.2600n)*9.24196e+10))-0.5*(1+tanh((time-45.4600n)*9.24196e+10))+0.5*(1+tanh((time-46.1500n)*9.24196e+10))-0.5*(1+tanh((time-47.7500n)*9.24196e+10))+0.5*(1+tanh((time-50.2600n)*9.24196e+10))-0.5*(1+tanh((time-51.8600n)*9.24196e+10))+0.5*(1+tanh((time-52.5500n)*9.24196e+10))-0.5*(1+tanh((time-53.4600n)*9.24196e+10))+0.5*(1+tanh((time-55.0600n)*9.24196e+10))-0.5*(1+tanh((time-55.7500n)*9.24196e+10))+0.5*(1+tanh((time-56.6600n)*9.24196e+10))-0.5*(1+tanh((time-58.9500n)*9.24196e+10))+0.5*(1+tanh((time-59.8600n)*9.24196e+10))
+bbitd2 bitd2 0 v = 0+0.5*(1+tanh((time-2.1500n)*9.24196e+10))-0.5*(1+tanh((time-6.2600n)*9.24196e+10))+0.5*(1+tanh((time-6.9500n)*9.24196e+10))-0.5*(1+tanh((time-7.8600n)*9.24196e+10))+0.5*(1+tanh((time-11.0600n)*9.24196e+10))-0.5*(1+tanh((time-13.3500n)*9.24196e+10))+0.5*(1+tanh((time-15.8600n)*9.24196e+10))-0.5*(1+tanh((time-16.5500n)*9.24196e+10))+0.5*(1+tanh((time-18.1500n)*9.24196e+10))-0.5*(1+tanh((time-19.0600n)*9.24196e+10))+0.5*(1+tanh((time-20.6600n)*9.24196e+10))-0.5*(1+tanh((time-22.2600n)*9.24196e+10))+0.5*(1+tanh((time-22.9500n)*9.24196e+10))-0.5*(1+tanh((time-24.5500n)*9.24196e+10))+0.5*(1+tanh((time-25.4600n)*9.24196e+10))-0.5*(1+tanh((time-26.1500n)*9.24196e+10))+0.5*(1+tanh((time-27.0600n)*9.24196e+10))-0.5*(1+tanh((time-28.6600n)*9.24196e+10))+0.5*(1+tanh((time-29.3500n)*9.24196e+10))-0.5*(1+tanh((time-32.5500n)*9.24196e+10))+0.5*(1+tanh((time-33.4600n)*9.24196e+10))-0.5*(1+tanh((time-35.0600n)*9.24196e+10))+0.5*(1+tanh((time-37.3500n)*9.24196e+10))-0.5*(1+tanh((time-38.9500n)*9.24196e+10))+0.5*(1+tanh((time-39.8600n)*9.24196e+10))-0.5*(1+tanh((time-40.5500n)*9.24196e+10))+0.5*(1+tanh((time-42.1500n)*9.24196e+10))-0.5*(1+tanh((time-43.0600n)*9.24196e+10))+0.5*(1+tanh((time-43.7500n)*9.24196e+10))-0.5*(1+tanh((time-46.2600n)*9.24196e+10))+0.5*(1+tanh((time-46.9500n)*9.24196e+10))-0.5*(1+tanh((time-49.4600n)*9.24196e+10))+0.5*(1+tanh((time-51.0600n)*9.24196e+10))-0.5*(1+tanh((time-52.6600n)*9.24196e+10))+0.5*(1+tanh((time-54.2600n)*9.24196e+10))-0.5*(1+tanh((time-54.9500n)*9.24196e+10))+0.5*(1+tanh((time-55.8600n)*9.24196e+10))-0.5*(1+tanh((time-56.5500n)*9.24196e+10))+0.5*(1+tanh((time-57.4600n)*9.24196e+10))-0.5*(1+tanh((time-58.1500n)*9.24196e+10))+0.5*(1+tanh((time-59.0600n)*9.24196e+10))
+bbitd3 bitd3 0 v = 0+0.5*(1+tanh((time-2.9500n)*9.24196e+10))-0.5*(1+tanh((time-3.8600n)*9.24196e+10))+0.5*(1+tanh((time-5.4600n)*9.24196e+10))-0.5*(1+tanh((time-6.1500n)*9.24196e+10))+0.5*(1+tanh((time-7.7500n)*9.24196e+10))-0.5*(1+tanh((time-9.3500n)*9.24196e+10))+0.5*(1+tanh((time-10.2600n)*9.24196e+10))-0.5*(1+tanh((time-11.8600n)*9.24196e+10))+0.5*(1+tanh((time-12.5500n)*9.24196e+10))-0.5*(1+tanh((time-13.4600n)*9.24196e+10))+0.5*(1+tanh((time-14.1500n)*9.24196e+10))-0.5*(1+tanh((time-15.7500n)*9.24196e+10))+0.5*(1+tanh((time-16.6600n)*9.24196e+10))-0.5*(1+tanh((time-19.8600n)*9.24196e+10))+0.5*(1+tanh((time-20.5500n)*9.24196e+10))-0.5*(1+tanh((time-22.1500n)*9.24196e+10))+0.5*(1+tanh((time-24.6600n)*9.24196e+10))-0.5*(1+tanh((time-26.2600n)*9.24196e+10))+0.5*(1+tanh((time-26.9500n)*9.24196e+10))-0.5*(1+tanh((time-27.8600n)*9.24196e+10))+0.5*(1+tanh((time-29.4600n)*9.24196e+10))-0.5*(1+tanh((time-30.1500n)*9.24196e+10))+0.5*(1+tanh((time-31.0600n)*9.24196e+10))-0.5*(1+tanh((time-33.3500n)*9.24196e+10))+0.5*(1+tanh((time-34.2600n)*9.24196e+10))-0.5*(1+tanh((time-36.5500n)*9.24196e+10))+0.5*(1+tanh((time-38.1500n)*9.24196e+10))-0.5*(1+tanh((time-39.7500n)*9.24196e+10))+0.5*(1+tanh((time-41.3500n)*9.24196e+10))-0.5*(1+tanh((time-42.2600n)*9.24196e+10))+0.5*(1+tanh((time-42.9500n)*9.24196e+10))-0.5*(1+tanh((time-43.8600n)*9.24196e+10))+0.5*(1+tanh((time-44.5500n)*9.24196e+10))-0.5*(1+tanh((time-45.4600n)*9.24196e+10))+0.5*(1+tanh((time-46.1500n)*9.24196e+10))-0.5*(1+tanh((time-51.8600n)*9.24196e+10))+0.5*(1+tanh((time-56.6600n)*9.24196e+10))-0.5*(1+tanh((time-57.3500n)*9.24196e+10))
+bbitd4 bitd4 0 v = 0+0.5*(1+tanh((time-1.4600n)*9.24196e+10))-0.5*(1+tanh((time-3.0600n)*9.24196e+10))+0.5*(1+tanh((time-3.7500n)*9.24196e+10))-0.5*(1+tanh((time-6.9500n)*9.24196e+10))+0.5*(1+tanh((time-7.8600n)*9.24196e+10))-0.5*(1+tanh((time-9.4600n)*9.24196e+10))+0.5*(1+tanh((time-11.7500n)*9.24196e+10))-0.5*(1+tanh((time-13.3500n)*9.24196e+10))+0.5*(1+tanh((time-14.2600n)*9.24196e+10))-0.5*(1+tanh((time-14.9500n)*9.24196e+10))+0.5*(1+tanh((time-16.5500n)*9.24196e+10))-0.5*(1+tanh((time-17.4600n)*9.24196e+10))+0.5*(1+tanh((time-18.1500n)*9.24196e+10))-0.5*(1+tanh((time-20.6600n)*9.24196e+10))+0.5*(1+tanh((time-21.3500n)*9.24196e+10))-0.5*(1+tanh((time-23.8600n)*9.24196e+10))+0.5*(1+tanh((time-25.4600n)*9.24196e+10))-0.5*(1+tanh((time-27.0600n)*9.24196e+10))+0.5*(1+tanh((time-28.6600n)*9.24196e+10))-0.5*(1+tanh((time-29.3500n)*9.24196e+10))+0.5*(1+tanh((time-30.2600n)*9.24196e+10))-0.5*(1+tanh((time-30.9500n)*9.24196e+10))+0.5*(1+tanh((time-31.8600n)*9.24196e+10))-0.5*(1+tanh((time-32.5500n)*9.24196e+10))+0.5*(1+tanh((time-33.4600n)*9.24196e+10))-0.5*(1+tanh((time-38.9500n)*9.24196e+10))+0.5*(1+tanh((time-43.7500n)*9.24196e+10))-0.5*(1+tanh((time-44.6600n)*9.24196e+10))+0.5*(1+tanh((time-48.5500n)*9.24196e+10))-0.5*(1+tanh((time-50.1500n)*9.24196e+10))+0.5*(1+tanh((time-53.3500n)*9.24196e+10))-0.5*(1+tanh((time-54.2600n)*9.24196e+10))+0.5*(1+tanh((time-54.9500n)*9.24196e+10))-0.5*(1+tanh((time-55.8600n)*9.24196e+10))+0.5*(1+tanh((time-58.1500n)*9.24196e+10))
+bbitd5 bitd5 0 v = 0+0.5*(1+tanh((time-1.3500n)*9.24196e+10))-0.5*(1+tanh((time-2.2600n)*9.24196e+10))+0.5*(1+tanh((time-3.8600n)*9.24196e+10))-0.5*(1+tanh((time-4.5500n)*9.24196e+10))+0.5*(1+tanh((time-5.4600n)*9.24196e+10))-0.5*(1+tanh((time-7.7500n)*9.24196e+10))+0.5*(1+tanh((time-8.6600n)*9.24196e+10))-0.5*(1+tanh((time-10.9500n)*9.24196e+10))+0.5*(1+tanh((time-12.5500n)*9.24196e+10))-0.5*(1+tanh((time-14.1500n)*9.24196e+10))+0.5*(1+tanh((time-15.7500n)*9.24196e+10))-0.5*(1+tanh((time-16.6600n)*9.24196e+10))+0.5*(1+tanh((time-17.3500n)*9.24196e+10))-0.5*(1+tanh((time-18.2600n)*9.24196e+10))+0.5*(1+tanh((time-18.9500n)*9.24196e+10))-0.5*(1+tanh((time-19.8600n)*9.24196e+10))+0.5*(1+tanh((time-20.5500n)*9.24196e+10))-0.5*(1+tanh((time-26.2600n)*9.24196e+10))+0.5*(1+tanh((time-31.0600n)*9.24196e+10))-0.5*(1+tanh((time-31.7500n)*9.24196e+10))+0.5*(1+tanh((time-35.8600n)*9.24196e+10))-0.5*(1+tanh((time-37.4600n)*9.24196e+10))+0.5*(1+tanh((time-40.6600n)*9.24196e+10))-0.5*(1+tanh((time-41.3500n)*9.24196e+10))+0.5*(1+tanh((time-42.2600n)*9.24196e+10))-0.5*(1+tanh((time-42.9500n)*9.24196e+10))+0.5*(1+tanh((time-45.4600n)*9.24196e+10))-0.5*(1+tanh((time-48.6600n)*9.24196e+10))+0.5*(1+tanh((time-50.2600n)*9.24196e+10))-0.5*(1+tanh((time-50.9500n)*9.24196e+10))+0.5*(1+tanh((time-53.4600n)*9.24196e+10))-0.5*(1+tanh((time-54.1500n)*9.24196e+10))+0.5*(1+tanh((time-55.0600n)*9.24196e+10))-0.5*(1+tanh((time-56.6600n)*9.24196e+10))+0.5*(1+tanh((time-58.2600n)*9.24196e+10))-0.5*(1+tanh((time-60.5500n)*9.24196e+10))
+bbitd6 bitd6 0 v = 0+0.5*(1+tanh((time-0.5500n)*9.24196e+10))-0.5*(1+tanh((time-1.4600n)*9.24196e+10))+0.5*(1+tanh((time-3.0600n)*9.24196e+10))-0.5*(1+tanh((time-3.7500n)*9.24196e+10))+0.5*(1+tanh((time-4.6600n)*9.24196e+10))-0.5*(1+tanh((time-5.3500n)*9.24196e+10))+0.5*(1+tanh((time-6.2600n)*9.24196e+10))-0.5*(1+tanh((time-6.9500n)*9.24196e+10))+0.5*(1+tanh((time-7.8600n)*9.24196e+10))-0.5*(1+tanh((time-13.3500n)*9.24196e+10))+0.5*(1+tanh((time-18.1500n)*9.24196e+10))-0.5*(1+tanh((time-19.0600n)*9.24196e+10))+0.5*(1+tanh((time-22.9500n)*9.24196e+10))-0.5*(1+tanh((time-24.5500n)*9.24196e+10))+0.5*(1+tanh((time-27.7500n)*9.24196e+10))-0.5*(1+tanh((time-28.6600n)*9.24196e+10))+0.5*(1+tanh((time-29.3500n)*9.24196e+10))-0.5*(1+tanh((time-30.2600n)*9.24196e+10))+0.5*(1+tanh((time-32.5500n)*9.24196e+10))-0.5*(1+tanh((time-35.7500n)*9.24196e+10))+0.5*(1+tanh((time-37.3500n)*9.24196e+10))-0.5*(1+tanh((time-38.2600n)*9.24196e+10))+0.5*(1+tanh((time-40.5500n)*9.24196e+10))-0.5*(1+tanh((time-41.4600n)*9.24196e+10))+0.5*(1+tanh((time-42.1500n)*9.24196e+10))-0.5*(1+tanh((time-43.7500n)*9.24196e+10))+0.5*(1+tanh((time-45.3500n)*9.24196e+10))-0.5*(1+tanh((time-47.8600n)*9.24196e+10))+0.5*(1+tanh((time-48.5500n)*9.24196e+10))-0.5*(1+tanh((time-49.4600n)*9.24196e+10))+0.5*(1+tanh((time-50.1500n)*9.24196e+10))-0.5*(1+tanh((time-51.0600n)*9.24196e+10))+0.5*(1+tanh((time-52.6600n)*9.24196e+10))-0.5*(1+tanh((time-56.5500n)*9.24196e+10))+0.5*(1+tanh((time-57.4600n)*9.24196e+10))-0.5*(1+tanh((time-58.1500n)*9.24196e+10))
+bbitd7 bitd7 0 v = 0+0.5*(1+tanh((time-5.4600n)*9.24196e+10))-0.5*(1+tanh((time-6.1500n)*9.24196e+10))+0.5*(1+tanh((time-10.2600n)*9.24196e+10))-0.5*(1+tanh((time-11.8600n)*9.24196e+10))+0.5*(1+tanh((time-15.0600n)*9.24196e+10))-0.5*(1+tanh((time-15.7500n)*9.24196e+10))+0.5*(1+tanh((time-16.6600n)*9.24196e+10))-0.5*(1+tanh((time-17.3500n)*9.24196e+10))+0.5*(1+tanh((time-19.8600n)*9.24196e+10))-0.5*(1+tanh((time-23.0600n)*9.24196e+10))+0.5*(1+tanh((time-24.6600n)*9.24196e+10))-0.5*(1+tanh((time-25.3500n)*9.24196e+10))+0.5*(1+tanh((time-27.8600n)*9.24196e+10))-0.5*(1+tanh((time-28.5500n)*9.24196e+10))+0.5*(1+tanh((time-29.4600n)*9.24196e+10))-0.5*(1+tanh((time-31.0600n)*9.24196e+10))+0.5*(1+tanh((time-32.6600n)*9.24196e+10))-0.5*(1+tanh((time-34.9500n)*9.24196e+10))+0.5*(1+tanh((time-35.8600n)*9.24196e+10))-0.5*(1+tanh((time-36.5500n)*9.24196e+10))+0.5*(1+tanh((time-37.4600n)*9.24196e+10))-0.5*(1+tanh((time-38.1500n)*9.24196e+10))+0.5*(1+tanh((time-39.7500n)*9.24196e+10))-0.5*(1+tanh((time-43.8600n)*9.24196e+10))+0.5*(1+tanh((time-44.5500n)*9.24196e+10))-0.5*(1+tanh((time-45.4600n)*9.24196e+10))+0.5*(1+tanh((time-48.6600n)*9.24196e+10))-0.5*(1+tanh((time-50.9500n)*9.24196e+10))+0.5*(1+tanh((time-53.4600n)*9.24196e+10))-0.5*(1+tanh((time-54.1500n)*9.24196e+10))+0.5*(1+tanh((time-55.7500n)*9.24196e+10))-0.5*(1+tanh((time-56.6600n)*9.24196e+10))+0.5*(1+tanh((time-58.2600n)*9.24196e+10))-0.5*(1+tanh((time-59.8600n)*9.24196e+10))+0.5*(1+tanh((time-60.5500n)*9.24196e+10))
+bbiterr biterr 0 v = 0+0.5*(1+tanh((time-0.5500n)*9.24196e+10))-0.5*(1+tanh((time-2.1500n)*9.24196e+10))+0.5*(1+tanh((time-3.0600n)*9.24196e+10))-0.5*(1+tanh((time-3.7500n)*9.24196e+10))+0.5*(1+tanh((time-4.6600n)*9.24196e+10))-0.5*(1+tanh((time-5.3500n)*9.24196e+10))+0.5*(1+tanh((time-7.8600n)*9.24196e+10))-0.5*(1+tanh((time-8.5500n)*9.24196e+10))+0.5*(1+tanh((time-10.1500n)*9.24196e+10))-0.5*(1+tanh((time-11.0600n)*9.24196e+10))+0.5*(1+tanh((time-14.2600n)*9.24196e+10))-0.5*(1+tanh((time-15.8600n)*9.24196e+10))+0.5*(1+tanh((time-17.4600n)*9.24196e+10))-0.5*(1+tanh((time-19.7500n)*9.24196e+10))+0.5*(1+tanh((time-22.9500n)*9.24196e+10))-0.5*(1+tanh((time-23.8600n)*9.24196e+10))+0.5*(1+tanh((time-24.5500n)*9.24196e+10))-0.5*(1+tanh((time-27.7500n)*9.24196e+10))+0.5*(1+tanh((time-28.6600n)*9.24196e+10))-0.5*(1+tanh((time-30.2600n)*9.24196e+10))+0.5*(1+tanh((time-30.9500n)*9.24196e+10))-0.5*(1+tanh((time-32.5500n)*9.24196e+10))+0.5*(1+tanh((time-34.1500n)*9.24196e+10))-0.5*(1+tanh((time-35.7500n)*9.24196e+10))+0.5*(1+tanh((time-36.6600n)*9.24196e+10))-0.5*(1+tanh((time-37.3500n)*9.24196e+10))+0.5*(1+tanh((time-40.5500n)*9.24196e+10))-0.5*(1+tanh((time-43.0600n)*9.24196e+10))+0.5*(1+tanh((time-43.7500n)*9.24196e+10))-0.5*(1+tanh((time-46.9500n)*9.24196e+10))+0.5*(1+tanh((time-50.1500n)*9.24196e+10))-0.5*(1+tanh((time-57.4600n)*9.24196e+10))
 bd0p d0sp 0 v = {vdd} - 0.3 + 0.3*v(bitd0)
 bd0n d0sn 0 v = {vdd} - 0.3*v(bitd0)
 rd0p d0sp d0ip 50
@@ -135,7 +138,9 @@ cloade2 e2 0 13f
 cloade3 e3 0 13f
 cloadclk312 clk312 0 125f
 
-.option method=gear
+* Gear, reltol 3e-3 and a 40 ps maximum step: the capture note's Runs section compares
+* them with a run at half the step
+.option method=gear klu reltol=3e-3
 
 .control
 set num_threads=1
@@ -147,7 +152,7 @@ save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(err) v(q0) v(q1) v(q2)
 save v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
 save v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26)
 save v(q27) v(q28) v(q29) v(q30) v(q31) v(e0) v(e1) v(e2) v(e3) i(vcapture)
-tran 20p 59.6n
+tran 20p 59.6n 0 40p
 let ivddl = -i(vcapture)
 wrdata capture.dat v(clk1g25) v(clk312) ivddl v(xcapture.clock_shift) v(xcapture.clock_word) v(xcapture.stage1_d0) v(xcapture.stage1_err) v(xcapture.stage2_d0) v(xcapture.stage2_err) v(xcapture.stage3_d0) v(xcapture.stage3_err) v(xcapture.stage4_d0) v(xcapture.stage4_err) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(err) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(e0) v(e1) v(e2) v(e3)
 rusage all

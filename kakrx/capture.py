@@ -64,26 +64,50 @@ def skew(group, bit):
     return SKEW_EARLY if (group + bit) % 2 == 0 else SKEW_LATE
 
 
-def bit_pwl(bits, bit):
-    """PWL points (0 or 1) of one line: each group's value from its own skew after the clock."""
-    points = [(0.0, 0)]
+def edge_constant():
+    """tanh time constant of an edge with the 20-80 % time of a CML_EDGE linear ramp."""
+    return 0.6 * CML_EDGE / (2 * np.arctanh(0.6))
+
+
+def bit_changes(bits, bit):
+    """(time, +1 or -1) of each change of one line, centred its own skew after the clock."""
+    changes = []
     level = 0
-    for group, value in enumerate(bits):
-        if value == level:
-            continue
-        change = CLOCK_START + group * CLOCK_PERIOD + skew(group, bit)
-        points += [(change - CML_EDGE / 2, level), (change + CML_EDGE / 2, value)]
-        level = value
-    return " ".join(f"{time * 1e9:.4f}n {value}" for time, value in points)
+    for group, value in enumerate(int(value) for value in bits):
+        if value != level:
+            changes.append((CLOCK_START + group * CLOCK_PERIOD + skew(group, bit), value - level))
+            level = value
+    return changes
+
+
+def clock_changes(stop=STOP):
+    """(time, +1 or -1) of the CML clock, rising at CLOCK_START + k * CLOCK_PERIOD, 50 % duty."""
+    changes = []
+    rising = CLOCK_START
+    while rising - 2 * CML_EDGE < stop:
+        changes += [(rising, +1), (rising + CLOCK_PERIOD / 2, -1)]
+        rising += CLOCK_PERIOD
+    return changes
+
+
+def edge_sum(changes):
+    """B-source expression of a unit-level line starting at 0, one tanh step a change."""
+    rate = 1 / edge_constant()
+    terms = [f"{'+' if step > 0 else '-'}0.5*(1+tanh((time-{time * 1e9:.4f}n)*{rate:.6g}))" for time, step in changes]
+    return "0" + "".join(terms)
 
 
 def stimulus_lines():
-    """Unit-level PWL sources of the bench's nine lines, as written into the deck."""
+    """Unit-level sources of the bench's clock and nine lines, as written into the deck.
+
+    They are B sources of time with tanh edges. A PULSE or PWL source puts a breakpoint on
+    every corner, and a B source with corners made Newton fail near the end of the run.
+    """
     data, error = bench_bits()
-    lines = []
+    lines = [f"bclock clock 0 v = {edge_sum(clock_changes())}"]
     for bit, name in enumerate(DATA_NAMES):
         bits = error if name == "err" else data[:, bit]
-        lines.append(f"vbit{name} bit{name} 0 pwl({bit_pwl(bits, bit)})")
+        lines.append(f"bbit{name} bit{name} 0 v = {edge_sum(bit_changes(bits, bit))}")
     return lines
 
 
@@ -311,16 +335,21 @@ OUTPUT_LOAD = 13e-15
 CLOCK312_LOAD = 125e-15
 POWER_WORDS = 2
 POWER_SETTLE = 2 * CLOCK_PERIOD
+POWER_TAIL = 50e-12
 PWL_STEP = 5e-12
 PWL_TOLERANCE = 5e-3
+STDCELL_SUBCKT = re.compile(r"(?im)^\.subckt\s+sg13g2_dfrbpq_1\s")
+
+# replay settings; the capture note's Runs section gives the check at half the step
+POWER_OPTIONS = ".option method=gear klu reltol=3e-3 noopiter"
+POWER_MAX_STEP = 40e-12
 
 
 def simplify(time, values, step=PWL_STEP, tolerance=PWL_TOLERANCE):
     """A short PWL of a recorded waveform, within tolerance of it on a uniform grid.
 
-    Every PWL point is a breakpoint for ngspice, so replaying the lane's own time steps
-    would cost several times the deck itself. Each segment is stretched as far as the
-    grid samples under it stay within tolerance.
+    Each segment is stretched as far as the grid samples under it stay within tolerance,
+    which keeps the replay's source tables short.
     """
     grid = np.arange(time[0], time[-1], step)
     level = np.interp(grid, time, values)
@@ -343,45 +372,76 @@ def capture_ports():
     return (DATA_NAMES + ["clk1g25"] + WORD_NAMES + ["clk312", "vdd", "vddl", "0"])
 
 
-def power_deck(corner_header, netlist, time, outputs, words=POWER_WORDS):
+def defines_stdcells(netlist):
+    """Whether the netlist carries the kit cells, as the sign-off netlist does and the bare schematic does not."""
+    path = Path(netlist)
+    return path.is_file() and bool(STDCELL_SUBCKT.search(path.read_text()))
+
+
+def power_window(time, clock, threshold, words):
+    """Start and stop of the replay: the last words * 4 clock cycles that end inside the waveforms,
+    with POWER_SETTLE before them and POWER_TAIL after them."""
+    cycles = words * GROUPS_PER_WORD
+    edges = waveform.crossings(time, clock, threshold, +1)
+    edges = edges[(edges - POWER_SETTLE >= time[0]) & (edges + POWER_TAIL <= time[-1])]
+    if len(edges) < cycles + 1:
+        raise ValueError(f"the waveforms hold {len(edges)} usable rising clk1g25 edges, {cycles + 1} needed")
+    return edges[-cycles - 1] - POWER_SETTLE, edges[-1] + POWER_TAIL
+
+
+def replay_source(name, time, values):
+    """A B source of time for one replayed waveform.
+
+    A PWL voltage source puts a breakpoint on every point, and ngspice cuts its step to a tenth
+    of the gap at each one, so the replay took several times the points of the deck itself.
+    A B source of time sets no breakpoints.
+    """
+    points = ", ".join(f"{t:.6e}, {v:.5f}" for t, v in zip(time, values))
+    return f"bsource{name} {name} 0 v = pwl(time, {points})"
+
+
+def power_deck(corner_header, netlist, time, outputs, vddl, words=POWER_WORDS):
     """A deck of the capture cell driven by recorded converter outputs over the last words."""
     missing = [name for name in DATA_NAMES + ["clk1g25"] if name not in outputs]
     if missing:
         raise ValueError(f"no waveform for {', '.join(missing)}")
     time = np.asarray(time, dtype=float)
-    length = POWER_SETTLE + words * WORD_PERIOD + 2 * CLOCK_PERIOD
-    if time[-1] - time[0] < length:
-        raise ValueError(f"the waveforms span {time[-1] - time[0]:g} s, less than {length:g} s")
-    start = time[-1] - length
-    keep = time >= start
-    lines = [
-        "* kakrx capture stage power",
-        f'.include "{corner_header}"',
-        f'.include "{netlist}"',
-        f'.include "{STDCELLS}"',
-        "vvddl vddl 0 {vddl}",
-        "vvdd vdd 0 {vdd}",
-    ]
     for name in DATA_NAMES + ["clk1g25"]:
         values = np.asarray(outputs[name], dtype=float)
         if values.shape != time.shape or not np.all(np.isfinite(values)):
             raise ValueError(f"waveform {name} does not match the time axis")
-        points = " ".join(f"{t - start:.6e} {v:.5f}" for t, v in zip(*simplify(time[keep], values[keep])))
-        lines.append(f"vsource{name} {name} 0 pwl({points})")
+    start, stop = power_window(time, np.asarray(outputs["clk1g25"], dtype=float), vddl / 2, words)
+    first = max(np.searchsorted(time, start, side="right") - 1, 0)
+    last = min(np.searchsorted(time, stop, side="left") + 1, len(time))
+    keep = slice(first, last)
+
+    lines = [
+        "* kakrx capture stage power",
+        f'.include "{corner_header}"',
+        f'.include "{netlist}"',
+    ]
+    if not defines_stdcells(netlist):
+        lines.append(f'.include "{STDCELLS}"')
+    lines += ["vvddl vddl 0 {vddl}", "vvdd vdd 0 {vdd}"]
+    for name in DATA_NAMES + ["clk1g25"]:
+        values = np.asarray(outputs[name], dtype=float)
+        points_time, points_value = simplify(time[keep], values[keep])
+        lines.append(replay_source(name, points_time - start, points_value))
     lines.append(f"xcapture {' '.join(capture_ports())} capture")
     for name in WORD_NAMES:
         lines.append(f"cload{name} {name} 0 {OUTPUT_LOAD:g}")
     lines.append(f"cloadclk312 clk312 0 {CLOCK312_LOAD:g}")
     lines += [
-        ".option method=gear",
+        POWER_OPTIONS,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        f"tran 20p {length - 2 * PWL_STEP:.6e}",
+        f"tran 20p {stop - start:.6e} 0 {POWER_MAX_STEP:g}",
         "let ivddl = -i(vvddl)",
         "wrdata capture_power.dat v(clk1g25) ivddl",
+        "rusage all",
         "quit",
         ".endc",
         ".end",
@@ -398,7 +458,7 @@ def capture_power_w(corner_header, netlist, folder, time, outputs, vddl, words=P
     """
     folder = Path(folder)
     deck = folder / "capture_power.sp"
-    deck.write_text(power_deck(corner_header, netlist, time, outputs, words))
+    deck.write_text(power_deck(corner_header, netlist, time, outputs, vddl, words))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     (folder / "capture_power.log").write_text(done.stdout + done.stderr)
     failure = SPICE_FAILURES.search(done.stdout + done.stderr)
@@ -407,7 +467,7 @@ def capture_power_w(corner_header, netlist, folder, time, outputs, vddl, words=P
         raise CaptureError(f"ngspice failed on {deck.name} ({reason})")
     run_time, vectors = waveform.read_wrdata(folder / "capture_power.dat", ["v(clk1g25)", "ivddl"])
     edges = waveform.crossings(run_time, vectors["v(clk1g25)"], vddl / 2, +1)
-    edges = edges[edges > POWER_SETTLE]
+    edges = edges[edges > POWER_SETTLE - CLOCK_PERIOD / 2]
     cycles = words * GROUPS_PER_WORD
     if len(edges) < cycles + 1:
         raise CaptureError(f"clk1g25 has {len(edges)} rising edges in the power run, {cycles + 1} needed")

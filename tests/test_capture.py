@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -177,28 +178,120 @@ def test_missing_or_incomplete_bench_data_fails(tmp_path):
 
 # deck
 
+def evaluate(expression, time):
+    """Value of a generated source expression, read back from its text."""
+    text = re.sub(r"([0-9.]+)n\b", r"(\1e-9)", expression)
+    assert re.fullmatch(r"[-+*/().0-9e time tanh]+", text)
+    return eval(text, {"__builtins__": {}}, {"tanh": np.tanh, "time": time})
+
+
+def test_clock_source_is_the_cml_clock():
+    time = np.arange(0.0, 3e-9, 0.1e-12)
+    level = evaluate(capture.edge_sum(capture.clock_changes(stop=3e-9)), time)
+    rising = capture.waveform.crossings(time, level, 0.5, +1)
+    falling = capture.waveform.crossings(time, level, 0.5, -1)
+    assert rising == pytest.approx(capture.CLOCK_START + capture.CLOCK_PERIOD * np.arange(len(rising)), abs=0.05e-12)
+    assert falling == pytest.approx(rising[:len(falling)] + capture.CLOCK_PERIOD / 2, abs=0.05e-12)
+    assert len(falling) == len(rising) - 1
+    assert rising[-1] > 3e-9 - capture.CLOCK_PERIOD
+    # levels settle between edges, and the 20-80 % time is that of the 25 ps ramp
+    assert np.interp([0.2e-9, 0.6e-9, 1.0e-9], time, level) == pytest.approx([0, 1, 0], abs=1e-6)
+    low = capture.waveform.crossings(time, level, 0.2, +1)[0]
+    high = capture.waveform.crossings(time, level, 0.8, +1)[0]
+    assert high - low == pytest.approx(0.6 * capture.CML_EDGE, abs=0.2e-12)
+
+
+def test_bit_sources_change_at_both_skews():
+    bits = np.array([1, 0, 0, 1, 1, 0, 1], dtype=np.uint8)
+    time = np.arange(0.0, 6.5e-9, 0.1e-12)
+    for line in (0, 1):
+        level = evaluate(capture.edge_sum(capture.bit_changes(bits, line)), time)
+        changes = capture.waveform.crossings(time, level, 0.5, 0)
+        groups = [group for group in range(len(bits)) if bits[group] != (bits[group - 1] if group else 0)]
+        expected = [capture.CLOCK_START + group * capture.CLOCK_PERIOD + capture.skew(group, line) for group in groups]
+        assert changes == pytest.approx(expected, abs=0.05e-12)
+        middle = capture.CLOCK_START + np.arange(len(bits)) * capture.CLOCK_PERIOD + 0.6e-9
+        assert np.interp(middle, time, level) == pytest.approx(bits, abs=1e-6)
+    assert capture.skew(0, 0) == capture.SKEW_EARLY and capture.skew(0, 1) == capture.SKEW_LATE
+
+
 def test_deck_holds_the_generated_stimulus():
     deck = (ROOT / "benches" / "capture.sp").read_text().splitlines()
     for line in capture.stimulus_lines():
         assert line in deck
 
 
+def lane_clock(time, first=0.4e-9):
+    """A 1.25 GHz converter clock rising at first + k * 800 ps."""
+    changes = np.arange(first, time[-1], capture.CLOCK_PERIOD / 2)
+    return trace(time, changes, np.resize([HIGH, 0.0], len(changes)))
+
+
+def lane_outputs(stop=12e-9):
+    time = np.arange(0.0, stop, 10e-12)
+    outputs = {name: np.zeros_like(time) for name in capture.DATA_NAMES}
+    outputs["clk1g25"] = lane_clock(time)
+    return time, outputs
+
+
 def test_power_deck_needs_every_waveform():
-    time = np.arange(0.0, 10e-9, 10e-12)
-    outputs = {name: np.zeros_like(time) for name in capture.DATA_NAMES + ["clk1g25"]}
-    text = capture.power_deck("header.spice", "cells.spice", time, outputs)
+    time, outputs = lane_outputs()
+    text = capture.power_deck("header.spice", "cells.spice", time, outputs, HIGH)
     assert "xcapture d0 d1 d2 d3 d4 d5 d6 d7 err clk1g25 q0" in text
-    assert text.count("pwl(") == 10
+    assert text.count("v = pwl(time, ") == 10
+    assert " pwl(" not in text.replace("v = pwl(time, ", "")
     del outputs["err"]
     with pytest.raises(ValueError):
-        capture.power_deck("header.spice", "cells.spice", time, outputs)
+        capture.power_deck("header.spice", "cells.spice", time, outputs, HIGH)
 
 
 def test_power_deck_needs_enough_time():
-    time = np.arange(0.0, 3e-9, 10e-12)
-    outputs = {name: np.zeros_like(time) for name in capture.DATA_NAMES + ["clk1g25"]}
+    time, outputs = lane_outputs(stop=3e-9)
     with pytest.raises(ValueError):
-        capture.power_deck("header.spice", "cells.spice", time, outputs)
+        capture.power_deck("header.spice", "cells.spice", time, outputs, HIGH)
+
+
+def test_power_deck_needs_clock_edges():
+    time, outputs = lane_outputs()
+    outputs["clk1g25"] = np.full_like(time, HIGH)
+    with pytest.raises(ValueError):
+        capture.power_deck("header.spice", "cells.spice", time, outputs, HIGH)
+
+
+def test_power_window_takes_the_last_whole_cycles():
+    time = np.arange(0.0, 12e-9, 1e-12)
+    start, stop = capture.power_window(time, lane_clock(time), THRESHOLD, 1)
+    # edges at 0.4 + 0.8k ns; the last one with its tail inside is 11.6 ns
+    assert start == pytest.approx(8.4e-9 - capture.POWER_SETTLE, abs=1e-12)
+    assert stop == pytest.approx(11.6e-9 + capture.POWER_TAIL, abs=1e-12)
+    start, stop = capture.power_window(time, lane_clock(time, first=0.79e-9), THRESHOLD, 2)
+    # an edge 20 ps before the end has no room for its tail, so the window ends an edge earlier
+    assert stop == pytest.approx(11.19e-9 + capture.POWER_TAIL, abs=1e-12)
+    assert start == pytest.approx(11.19e-9 - 8 * capture.CLOCK_PERIOD - capture.POWER_SETTLE, abs=1e-12)
+
+
+def test_power_deck_runs_over_the_window():
+    time, outputs = lane_outputs()
+    text = capture.power_deck("header.spice", "cells.spice", time, outputs, HIGH, words=1)
+    length = capture.POWER_SETTLE + 4 * capture.CLOCK_PERIOD + capture.POWER_TAIL
+    stop = [line for line in text.splitlines() if line.startswith("tran ")][0].split()[2]
+    assert float(stop) == pytest.approx(length, rel=1e-4)
+    clock = [line for line in text.splitlines() if line.startswith("bsourceclk1g25 ")][0]
+    values = [float(item) for item in clock.split("pwl(time, ")[1].rstrip(")").split(", ")]
+    points_time, points_value = np.array(values[0::2]), np.array(values[1::2])
+    # replay time 0 is POWER_SETTLE before a rising edge, so the edge sits at POWER_SETTLE
+    edges = capture.waveform.crossings(points_time, points_value, THRESHOLD, +1)
+    assert np.any(np.abs(edges - capture.POWER_SETTLE) < 2e-12)
+
+
+def test_power_deck_includes_the_kit_cells_only_when_missing(tmp_path):
+    time, outputs = lane_outputs()
+    bare = tmp_path / "capture.spice"
+    bare.write_text(".subckt capture d0\n.ends\n")
+    full = tmp_path / "cells.spice"
+    full.write_text(".subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS\n.ends\n")
+    assert str(capture.STDCELLS) in capture.power_deck("header.spice", bare, time, outputs, HIGH)
+    assert str(capture.STDCELLS) not in capture.power_deck("header.spice", full, time, outputs, HIGH)
 
 
 class FakeRun:
@@ -217,11 +310,6 @@ class FakeRun:
             stdout = self.text
             stderr = ""
         return Done()
-
-
-def lane_outputs():
-    time = np.arange(0.0, 12e-9, 10e-12)
-    return time, {name: np.zeros_like(time) for name in capture.DATA_NAMES + ["clk1g25"]}
 
 
 def test_capture_power_known_current(tmp_path, monkeypatch):
