@@ -138,8 +138,8 @@ cloade2 e2 0 13f
 cloade3 e3 0 13f
 cloadclk312 clk312 0 125f
 
-* Gear, reltol 3e-3 and a 40 ps maximum step: the capture note's Runs section compares
-* them with a run at half the step
+* Gear, reltol 3e-3 and a 40 ps maximum step: the capture note's Simulation cost section
+* compares them with runs at half the step
 .option method=gear klu reltol=3e-3
 
 .control

@@ -340,7 +340,7 @@ PWL_STEP = 5e-12
 PWL_TOLERANCE = 5e-3
 STDCELL_SUBCKT = re.compile(r"(?im)^\.subckt\s+sg13g2_dfrbpq_1\s")
 
-# replay settings; the capture note's Runs section gives the check at half the step
+# replay settings; the capture note's Power section compares them with runs at half the step
 POWER_OPTIONS = ".option method=gear klu reltol=3e-3 noopiter"
 POWER_MAX_STEP = 40e-12
 
