@@ -72,7 +72,7 @@ Almost all of the bench's time is device evaluation. Each Newton iteration loads
 | slow, half the step | 2988 (0) | 13,469 | 435 s |
 | fast, half the step | 2997 (25) | 16,342 | 508 s |
 
-The CPU column is user time of the run on a machine shared with seven other ngspice runs, which made every iteration 20 to 40 % dearer than on an idle one. The last CI sign-off spent 648, 578 and 818 s of ngspice time on the old deck at tt, slow and fast. At tt the sign-off setting takes 48 % of the old deck's iterations, and at slow 66 % of those at half its step, but at fast 89 %: the sharper edges there make Newton fail at the 40 ps step 436 times, and its operating point took 1011 iterations on KLU against 133 at tt. The 150 s aimed at a corner is not met. It would need about 6000 iterations, and neither a looser reltol (1e-2) nor trapezoidal integration saved more than 16 % in a 10 ns deck.
+The CPU column is user time of the run on a machine shared with seven other ngspice runs, which made every iteration 20 to 40 % dearer than on an idle one. The last CI sign-off spent 648, 578 and 818 s of ngspice time on the old deck at tt, slow and fast. At tt the sign-off setting takes 48 % of the old deck's iterations, and at slow 66 % of those at half its step, but at fast 89 %: the sharper edges there make Newton fail at the 40 ps step 436 times, and its operating point took 1011 iterations on KLU against 133 at tt. A 30 ps step at fast took 15,033 iterations, no fewer. The 150 s aimed at a corner is not met. It would need about 6000 iterations, and neither a looser reltol (1e-2) nor trapezoidal integration saved more than 16 % in a 10 ns deck.
 
 ## Power
 
@@ -90,4 +90,4 @@ The sign-off setting reads 1.2 % above the run at half its step and 1.7 % above 
 
 ## Runs
 
-Every figure above comes from the schematic. The 40 ps rows are `signoff sim signoff/kakrx.toml capture --corner C -j 1` at tt, slow and fast (one sample, no mismatch), the sign-off setting. The 20 ps rows are the same decks, copied from those runs with only the maximum step halved and run by hand. The old deck's tt figures are a `signoff sim` run of the bench before this change. The 10 ns comparisons in the failure notes are hand runs of the tt deck cut at 10 ns. The replay figures come from `kakrx.lane.capture_stage_power` called by a short script on the folder of one `signoff sim signoff/kakrx.toml lane --corner tt -j 1` run, and from the deck it wrote with only the settings changed, and the lane figures from one more lane run at tt after the change. The replay was not run at slow or fast. The stage was not run at slow-cold or fast-hot, and nothing of it is drawn.
+Every figure above comes from the schematic. The 40 ps rows are `signoff sim signoff/kakrx.toml capture --corner C -j 1` at tt, slow and fast (one sample, no mismatch), the sign-off setting. The 20 ps rows are the same decks, copied from those runs with only the maximum step halved and run by hand. The old deck's tt figures are a `signoff sim` run of the bench before this change, and the 30 ps run at fast is the fast deck with its maximum step changed. The 10 ns comparisons in the failure notes are hand runs of the tt deck cut at 10 ns. The replay figures come from `kakrx.lane.capture_stage_power` called by a short script on the folder of one `signoff sim signoff/kakrx.toml lane --corner tt -j 1` run, and from the deck it wrote with only the settings changed, and the lane figures from one more lane run at tt after the change. The replay was not run at slow or fast. The stage was not run at slow-cold or fast-hot, and nothing of it is drawn.
