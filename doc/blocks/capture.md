@@ -72,7 +72,7 @@ Almost all of the bench's time is device evaluation. Each Newton iteration loads
 | slow, half the step | 2988 (0) | 13,469 | 435 s |
 | fast, half the step | 2997 (25) | 16,342 | 508 s |
 
-The CPU column is user time of the run on a machine shared with seven other ngspice runs, which made every iteration 20 to 40 % dearer than on an idle one. The last CI sign-off spent 648, 578 and 818 s of ngspice time on the old deck at tt, slow and fast. At tt the sign-off setting takes 48 % of the old deck's iterations, and at slow 66 % of those at half its step, but at fast 89 %: the sharper edges there make Newton fail at the 40 ps step 436 times, and its operating point took 1011 iterations on KLU against 133 at tt. A 30 ps step at fast took 15,033 iterations, no fewer. The 150 s aimed at a corner is not met. It would need about 6000 iterations, and neither a looser reltol (1e-2) nor trapezoidal integration saved more than 16 % in a 10 ns deck.
+The CPU column is user time of the run on a machine shared with seven other ngspice runs, which made every iteration 20 to 40 % dearer than on an idle one. The last CI sign-off spent 648, 578 and 818 s of ngspice time on the old deck at tt, slow and fast. At tt the sign-off setting takes 48 % of the old deck's iterations, and at slow 66 % of those at half its step, but at fast 89 %: with its sharper edges the 40 ps run has 436 steps rejected for truncation error and 8 iterations a point, and its operating point took 1011 iterations on KLU against 133 at tt. A 30 ps step at fast took 15,033 iterations, no fewer. The 150 s aimed at a corner is not met. It would need about 6000 iterations, and neither a looser reltol (1e-2) nor trapezoidal integration saved more than 16 % in a 10 ns deck.
 
 ## Power
 
