@@ -64,8 +64,7 @@ THRESHOLD_BAND = 2e-3
 # the termination's centre tap sits at this share of vdd; the transmitter is DC-coupled there
 CENTRE_TAP = 0.636
 
-# Capture stage power: the replayed inputs stay within REPLAY_TOLERANCE of the lane's converter
-# outputs, and one word (four clk1g25 cycles) is averaged, because two took 240 CPU s at typical.
+# capture stage power: replay within REPLAY_TOLERANCE of the converter outputs, one word averaged
 REPLAY_TOLERANCE = 10e-3
 CAPTURE_WORDS = 1
 CAPTURE_TAIL = 0.6e-9
@@ -779,8 +778,7 @@ def capture_stage_power(corner, time, outputs):
     time = time[inside]
     outputs = {name: np.asarray(values)[inside] for name, values in outputs.items()}
 
-    # Each replayed sample is a PWL breakpoint, so the outputs are thinned to the samples
-    # that keep every one within REPLAY_TOLERANCE of the run before they go to the deck.
+    # thinned to keep the replay deck short
     kept = waveform.simplify(time, list(outputs.values()), REPLAY_TOLERANCE)
     outputs = {name: np.asarray(values)[kept] for name, values in outputs.items()}
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
