@@ -25,6 +25,12 @@ xqmln masterp mastern mhold vss npn13G2 Nx=1 selft=0
 xqmcp mdata clkp mtail vss npn13G2 Nx=1 selft=0
 xqmcn mhold clkn mtail vss npn13G2 Nx=1 selft=0
 xmmt mtail vbn vss vss sg13_lv_nmos w=2u l=0.5u m={latch}
+* While a pair is off its emitters drift up behind the rising base, and at the next clock edge
+* the pair turns on with too little Vce until the tail pulls them back. A resistor from each
+* emitter node to the tail keeps about 12 % of the tail in the idle pair, which holds the drift
+* to about 70 mV and costs no supply current.
+xrkmd mdata mtail vss rppd w=0.5u l={(60000/latch - 140)/508*1u}
+xrkmh mhold mtail vss rppd w=0.5u l={(60000/latch - 140)/508*1u}
 
 * slave loads
 xrsp vdd slavep vss rppd w=1u l={(2530/latch - 70)/257*1u}
@@ -38,6 +44,8 @@ xqsln slavep slaven shold vss npn13G2 Nx=1 selft=0
 xqscp sdata clkn stail vss npn13G2 Nx=1 selft=0
 xqscn shold clkp stail vss npn13G2 Nx=1 selft=0
 xmst stail vbn vss vss sg13_lv_nmos w=2u l=0.5u m={latch}
+xrksd sdata stail vss rppd w=0.5u l={(60000/latch - 140)/508*1u}
+xrksh shold stail vss rppd w=0.5u l={(60000/latch - 140)/508*1u}
 
 * output followers
 xqfip vdd masterp ip vss npn13G2 Nx=1 selft=0
