@@ -8,9 +8,18 @@
 * input pair, 100 uA
 xq1 xa inp e1 vss npn13G2 Nx=1 selft=0
 xq2 xb inn e1 vss npn13G2 Nx=1 selft=0
-* wide hv cascode keeps Vgs near Vth, so the unit below keeps 0.3 V at slow-cold
-xmc1 t1 vddl e1 vss sg13_hv_nmos w=20u l=0.45u
+* wide hv cascode keeps Vgs near Vth
+xmc1 t1 vcg e1 vss sg13_hv_nmos w=20u l=0.45u
 xmt1 t1 vbn vss vss sg13_lv_nmos w=2u l=0.5u
+
+* cascode gate, one hv Vgs above 0.33 V at slow-cold
+* With the gate at vddl the tail kept only 0.21 V at slow-cold with a clock-level input,
+* because the hv Vgs there is 0.93 V. A diode at the cascode's current density sits on a
+* resistor divider from vdd, so the tail stays between 0.32 V (slow-cold) and 0.5 V (fast-hot).
+xrcg1 vdd vcg vss rppd w=0.5u l=107.6u
+xmcg vcg vcg vcgx vss sg13_hv_nmos w=4u l=0.45u
+xrcg2 vcgx vss vss rppd w=0.5u l=36.1u
+xccg vcg vss cap_cmim w=5u l=5u
 
 * folded collectors: each load resistor feeds 120 to 180 uA, and an hv PMOS passes what the pair leaves down to an lv diode
 * the PMOS source holds the collector near vdd - 0.2 V at any input level, so Vbc stays under 0.3 V at load level
@@ -27,7 +36,7 @@ xmsb db vbn vss vss sg13_lv_nmos w=1.6u l=0.5u
 * replica at one sixth sets vg so the collectors sit where the load resistors put them with the pair off
 xrr vdd xr vss rppd w=2u l=69u
 xpr vg vg xr vdd sg13_hv_pmos w=2u l=0.4u
-xmc2 vg vddl t2 vss sg13_hv_nmos w=8u l=0.45u
+xmc2 vg vcg t2 vss sg13_hv_nmos w=8u l=0.45u
 xmt2 t2 vbn vss vss sg13_lv_nmos w=0.5u l=0.5u
 
 * current comparator at twice the diode currents: the copy of db pulls o1 up, the copy of da pulls it down

@@ -45,6 +45,8 @@ let vce_steady = max(vce_off_l[length(time)-1], vce_off_c[length(time)-1])
 let vce_min_steady = min(vce_on_l[length(time)-1], vce_on_c[length(time)-1])
 let vbc_steady = max(vbc_l[length(time)-1], vbc_c[length(time)-1])
 let tail_min_steady = min(vds_tail_l[length(time)-1], vds_tail_c[length(time)-1])
+* the replica's own unit as well
+let tail_min_steady = min(tail_min_steady, min(v(xload.t2)[length(time)-1], v(xclock.t2)[length(time)-1]))
 let vce_powerup = max(vecmax(vce_off_l), vecmax(vce_off_c))
 let vbc_powerup = max(vecmax(vbc_l), vecmax(vbc_c))
 let vbe_rev_powerup = max(vecmax(vbe_rev_l), vecmax(vbe_rev_c))
