@@ -77,6 +77,29 @@ xmtu2 tapu2 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=8
 xmtu1 tapu1 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=4
 xmtu0 tapu0 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=2
 
+* tap common-mode return
+* The tap current lowers both outputs by half its differential step, and above tap code 48
+* the main pair at fast-hot passes 0.3 V of forward Vbc. A quarter-scale replica of the tap
+* DAC (tap0 left out) sets a PMOS mirror that feeds about 0.36 of the tap current back into
+* each load, so the low side rises by that much while the step is kept.
+xmjc pinj vcas injx vss sg13_hv_nmos w=10u l=0.45u
+xmjs5 injx tap5 inju5 vss sg13_lv_nmos w=2u l=0.13u
+xmjs4 injx tap4 inju4 vss sg13_lv_nmos w=1u l=0.13u
+xmjs3 injx tap3 inju3 vss sg13_lv_nmos w=1u l=0.13u
+xmjs2 injx tap2 inju2 vss sg13_lv_nmos w=1u l=0.13u
+xmjs1 injx tap1 inju1 vss sg13_lv_nmos w=1u l=0.13u
+xmju5 inju5 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=16
+xmju4 inju4 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=8
+xmju3 inju3 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=4
+xmju2 inju2 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=2
+xmju1 inju1 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=1
+* one unit always on, so the mirror never rests on leakage at tap code 0
+xmjk injx vunit vss vss sg13_lv_nmos w=2u l=0.5u
+* 1 : 1.2 into each output; two fingers halve the drain capacitance on the fast nodes
+xmjd pinj pinj vdd vdd sg13_lv_pmos w=5u l=0.2u ng=2
+xmjp outp pinj vdd vdd sg13_lv_pmos w=6u l=0.2u ng=2
+xmjn outn pinj vdd vdd sg13_lv_pmos w=6u l=0.2u ng=2
+
 * trim DAC into outn, 3.33 uA (1 mV) a step
 xrri outn trimi vss rppd w=0.5u l=7.6u
 xmrc trimi vcas trimx vss sg13_hv_nmos w=20u l=0.45u

@@ -62,6 +62,21 @@ xlatch outp outn ckp ckn qp qn vbn vdd vddl 0 data_latch
 xflop qp qn ckn ckp fp fn vbn vdd vddl 0 flop
 xerror outp outn ckp ckn ep en vddl 0 0 0 0 0 0 0 0 0 0 0 vbn vdd vddl 0 error_slicer
 
+* h1 step: a second summer at tap code 20 and mid-scale trim, inputs at vdd - 0.15 V, its h1
+* input from a latch-like source (0.27 V through 90 ohm and 10 fF, 15 ps edges), 30 fF a side
+vstepin stepin 0 {vdd-0.15}
+vstep stepdrive 0 pulse(0 0.27 1n 15p 15p 1n 2.2n)
+bstepp stepps 0 v = {vdd} - v(stepdrive)
+bstepn stepns 0 v = {vdd} - 0.27 + v(stepdrive)
+rstepp stepps stephp 90
+rstepn stepns stephn 90
+cstepp stephp 0 10f
+cstepn stephn 0 10f
+xstep stepin stepin stephp stephn stepop stepon 0 vddl 0 vddl 0 0 vddl 0 0 0 0 0
++ vbn vdd vddl 0 summer
+cstepop stepop 0 30f
+cstepon stepon 0 30f
+
 .control
 set num_threads=1
 let vhigh = 0
@@ -153,10 +168,10 @@ let const.latchlow = v(vdd) - 0.27
 set collectors = ( outn outp outp outn )
 set bases = ( inp inn xdut.basep xdut.basen )
 set emitters = ( xdut.emp xdut.emn xdut.etap xdut.etap )
-set drains = ( xdut.tailr xdut.vcasx xdut.pbias xdut.pbias xdut.vunit xdut.vunit xdut.tapx xdut.tapx xdut.tapx xdut.tapx xdut.tapx xdut.tapx xdut.trimx xdut.trimx xdut.trimx xdut.trimx xdut.trimx xdut.trimx xdut.fixx xdut.tapu5 xdut.trimu5 xdut.fixu xdut.trimx xdut.fixx )
-set gates = ( vbn vbn vbn xdut.pbias xdut.pbias xdut.vunit tap5 tap4 tap3 tap2 tap1 tap0 trim5 trim4 trim3 trim2 trim1 trim0 vddl xdut.vunit xdut.vunit xdut.vunit xdut.vunit xdut.vunit )
-set sources = ( vss vss vss vddl vddl vss xdut.tapu5 xdut.tapu4 xdut.tapu3 xdut.tapu2 xdut.tapu1 xdut.tapu0 xdut.trimu5 xdut.trimu4 xdut.trimu3 xdut.trimu2 xdut.trimu1 xdut.trimu0 xdut.fixu vss vss vss vss vss )
-set bulks = ( vss vss vss vddl vddl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss )
+set drains = ( xdut.tailr xdut.vcasx xdut.pbias xdut.pbias xdut.vunit xdut.vunit xdut.tapx xdut.tapx xdut.tapx xdut.tapx xdut.tapx xdut.tapx xdut.trimx xdut.trimx xdut.trimx xdut.trimx xdut.trimx xdut.trimx xdut.fixx xdut.tapu5 xdut.trimu5 xdut.fixu xdut.trimx xdut.fixx xdut.pinj outp outn xdut.injx xdut.inju5 )
+set gates = ( vbn vbn vbn xdut.pbias xdut.pbias xdut.vunit tap5 tap4 tap3 tap2 tap1 tap0 trim5 trim4 trim3 trim2 trim1 trim0 vddl xdut.vunit xdut.vunit xdut.vunit xdut.vunit xdut.vunit xdut.pinj xdut.pinj xdut.pinj tap5 xdut.vunit )
+set sources = ( vss vss vss vddl vddl vss xdut.tapu5 xdut.tapu4 xdut.tapu3 xdut.tapu2 xdut.tapu1 xdut.tapu0 xdut.trimu5 xdut.trimu4 xdut.trimu3 xdut.trimu2 xdut.trimu1 xdut.trimu0 xdut.fixu vss vss vss vss vss vddsum vddsum vddsum xdut.inju5 vss )
+set bulks = ( vss vss vss vddl vddl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vddsum vddsum vddsum vss vss )
 foreach tapcode 0 32 48 63
   let const.mainvbc = -10
   let const.mainvce = 10
@@ -241,7 +256,7 @@ foreach tapcode 0 32 48 63
 
         * lv devices: the widest spread of their four terminals
         let k = 1
-        repeat 24
+        repeat 29
           set d = $drains[$&k]
           set g = $gates[$&k]
           set src = $sources[$&k]
@@ -271,6 +286,34 @@ end
 echo "vce_max_v = $&const.vcemax"
 echo "vbe_min_v = $&const.vbemin"
 echo "lv_spread_max_v = $&const.lvmax"
+
+* h1 step through the second summer, each edge timed from the h1 input crossing
+tran 0.2p 3.2n
+let stepdiff = v(stepop) - v(stepon)
+meas tran before avg stepdiff from=0.8n to=0.99n
+meas tran after avg stepdiff from=1.9n to=2.0n
+meas tran back avg stepdiff from=3.0n to=3.19n
+meas tran crossfirst when v(stephp)=v(stephn) cross=1
+meas tran crosssecond when v(stephp)=v(stephn) cross=2
+let level50 = before + 0.5*(after - before)
+let level90 = before + 0.9*(after - before)
+meas tran first50 when stepdiff=level50 cross=1 from=1n
+meas tran first90 when stepdiff=level90 cross=1 from=1n
+let level50 = after + 0.5*(back - after)
+let level90 = after + 0.9*(back - after)
+meas tran second50 when stepdiff=level50 cross=1 from=2n
+meas tran second90 when stepdiff=level90 cross=1 from=2n
+* hp falls first, so outp - outn steps up and then back down
+let h1_step_mv = 1000*(after - before)
+let h1_up_50_ps = 1e12*(first50 - crossfirst)
+let h1_up_90_ps = 1e12*(first90 - crossfirst)
+let h1_down_50_ps = 1e12*(second50 - crosssecond)
+let h1_down_90_ps = 1e12*(second90 - crosssecond)
+echo "h1_step_mv = $&h1_step_mv"
+echo "h1_up_50_ps = $&h1_up_50_ps"
+echo "h1_up_90_ps = $&h1_up_90_ps"
+echo "h1_down_50_ps = $&h1_down_50_ps"
+echo "h1_down_90_ps = $&h1_down_90_ps"
 .endc
 
 .end
