@@ -60,7 +60,9 @@ xmbm vunit pbias vddl vddl sg13_lv_pmos w=2u l=0.5u
 xmbd vunit vunit vss vss sg13_lv_nmos w=2u l=0.5u m=10
 xcunit vunit vss cap_cmim w=10u l=10u
 
-* tap DAC, 6.67 uA (2 mV) a step
+* tap DAC, 7 uA (about 2.2 mV) a step
+* The units are 5 % wider than the trim units, which makes up the range that the
+* common-mode return below takes at high tap codes.
 * Each DAC cascode hangs behind a resistor, so its drain capacitance stays off the fast node.
 xrti etap etapi vss rppd w=1u l=3.62u
 xmtc etapi vcas tapx vss sg13_hv_nmos w=40u l=0.45u
@@ -70,12 +72,12 @@ xmts3 tapx tap3 tapu3 vss sg13_lv_nmos w=2u l=0.13u
 xmts2 tapx tap2 tapu2 vss sg13_lv_nmos w=1u l=0.13u
 xmts1 tapx tap1 tapu1 vss sg13_lv_nmos w=1u l=0.13u
 xmts0 tapx tap0 tapu0 vss sg13_lv_nmos w=1u l=0.13u
-xmtu5 tapu5 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=64
-xmtu4 tapu4 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=32
-xmtu3 tapu3 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=16
-xmtu2 tapu2 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=8
-xmtu1 tapu1 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=4
-xmtu0 tapu0 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=2
+xmtu5 tapu5 vunit vss vss sg13_lv_nmos w=2.1u l=0.5u m=64
+xmtu4 tapu4 vunit vss vss sg13_lv_nmos w=2.1u l=0.5u m=32
+xmtu3 tapu3 vunit vss vss sg13_lv_nmos w=2.1u l=0.5u m=16
+xmtu2 tapu2 vunit vss vss sg13_lv_nmos w=2.1u l=0.5u m=8
+xmtu1 tapu1 vunit vss vss sg13_lv_nmos w=2.1u l=0.5u m=4
+xmtu0 tapu0 vunit vss vss sg13_lv_nmos w=2.1u l=0.5u m=2
 
 * tap common-mode return
 * The tap current lowers both outputs by half its differential step, and above tap code 48
@@ -88,11 +90,11 @@ xmjs4 injx tap4 inju4 vss sg13_lv_nmos w=1u l=0.13u
 xmjs3 injx tap3 inju3 vss sg13_lv_nmos w=1u l=0.13u
 xmjs2 injx tap2 inju2 vss sg13_lv_nmos w=1u l=0.13u
 xmjs1 injx tap1 inju1 vss sg13_lv_nmos w=1u l=0.13u
-xmju5 inju5 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=16
-xmju4 inju4 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=8
-xmju3 inju3 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=4
-xmju2 inju2 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=2
-xmju1 inju1 vunit vss vss sg13_lv_nmos w=2u l=0.5u m=1
+xmju5 inju5 vunit vss vss sg13_lv_nmos w=2.1u l=0.5u m=16
+xmju4 inju4 vunit vss vss sg13_lv_nmos w=2.1u l=0.5u m=8
+xmju3 inju3 vunit vss vss sg13_lv_nmos w=2.1u l=0.5u m=4
+xmju2 inju2 vunit vss vss sg13_lv_nmos w=2.1u l=0.5u m=2
+xmju1 inju1 vunit vss vss sg13_lv_nmos w=2.1u l=0.5u m=1
 * one unit always on, so the mirror never rests on leakage at tap code 0
 xmjk injx vunit vss vss sg13_lv_nmos w=2u l=0.5u
 * 1 : 1.2 into each output; two fingers halve the drain capacitance on the fast nodes
