@@ -334,5 +334,52 @@ echo "powerup_vce_max_v = $&powerup_vce_max"
 echo "powerup_vbc_max_v = $&powerup_vbc_max"
 echo "powerup_vbe_reverse_max_v = $&powerup_vbe_reverse_max"
 echo "powerup_tail_vds_max_v = $&powerup_vds_max"
+
+* node ranges of the first divider in steady state
+let low = 10
+let high = -10
+foreach node xdivfirst.masterp xdivfirst.mastern xdivfirst.slavep xdivfirst.slaven
+  let x = v($node)
+  let low = min(low, vecmin(x*steady + 10*early))
+  let high = max(high, vecmax(x*steady - 10*early))
+end
+echo "first_collectors_low_v = $&low"
+echo "first_collectors_high_v = $&high"
+let low = 10
+let high = -10
+foreach node xdivfirst.mdata xdivfirst.mhold xdivfirst.sdata xdivfirst.shold
+  let x = v($node)
+  let low = min(low, vecmin(x*steady + 10*early))
+  let high = max(high, vecmax(x*steady - 10*early))
+end
+echo "first_emitters_low_v = $&low"
+echo "first_emitters_high_v = $&high"
+let low = 10
+let high = -10
+foreach node xdivfirst.mtail xdivfirst.stail
+  let x = v($node)
+  let low = min(low, vecmin(x*steady + 10*early))
+  let high = max(high, vecmax(x*steady - 10*early))
+end
+echo "first_tails_low_v = $&low"
+echo "first_tails_high_v = $&high"
+let low = 10
+let high = -10
+foreach node ifirstp ifirstn qfirstp qfirstn
+  let x = v($node)
+  let low = min(low, vecmin(x*steady + 10*early))
+  let high = max(high, vecmax(x*steady - 10*early))
+end
+echo "first_outputs_low_v = $&low"
+echo "first_outputs_high_v = $&high"
+let low = 10
+let high = -10
+foreach node xdivfirst.fip xdivfirst.fin xdivfirst.fqp xdivfirst.fqn
+  let x = v($node)
+  let low = min(low, vecmin(x*steady + 10*early))
+  let high = max(high, vecmax(x*steady - 10*early))
+end
+echo "first_followers_low_v = $&low"
+echo "first_followers_high_v = $&high"
 .endc
 .end
