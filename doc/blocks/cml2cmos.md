@@ -56,8 +56,8 @@ The divider's resistors track each other, and the diode tracks the cascode, so t
 | slow-cold | 307 uA | 94 uA | 43 uA |
 | fast-hot | 383 uA | 234 uA | 182 uA |
 
-The budget is 0.5 mA at 2.5 V and 0.2 mA at 1.2 V. The vdd current includes about 20 uA for the cascode gate bias. The vddl current includes the flop input that the converter drives. Most of it is the comparator's own. Its pull-up mirror carries twice what is left on the high side, so at tt a converter holding its output high draws about 130 uA and one holding it low a few tens of uA. The clock converter passes the vddl budget at fast-hot, CMPTHOT
+The budget is 0.5 mA at 2.5 V and 0.2 mA at 1.2 V. The vdd current includes about 20 uA for the cascode gate bias. The vddl current includes the flop input that the converter drives. Most of it is the comparator's own. Its pull-up mirror carries twice what is left on the high side, so at tt a converter holding its output high draws about 130 uA and one holding it low a few tens of uA. The clock converter passes the vddl budget at fast-hot (234 uA), and the data converter there draws 182 uA. That is not from the cascode gate bias: the cell with the gate at vddl draws 232 uA and 181 uA there (same bench), with delays within 1.5 ps of the new cell. The comparator's current at fast-hot is open.
 
 ## Runs
 
-The performance and current figures come from `benches/blocks/cml2cmos.sp`, the stack figures from `benches/blocks/cml2cmos_stack.sp` and the tail currents from `benches/blocks/cml2cmos_tail.sp`, a DC sweep of one tail unit on the reference's vbn. All are on the schematic, run by hand at tt, slow, fast, slow-cold and fast-hot with the corner's model sections, supplies and temperature, on the cell with the cascode gate bias. The figures for the cell with the gate at vddl are those of the earlier version of this note, from the same benches, and the stack bench at slow for that cell was run once more beside the new one.
+The performance and current figures come from `benches/blocks/cml2cmos.sp`, the stack figures from `benches/blocks/cml2cmos_stack.sp` and the tail currents from `benches/blocks/cml2cmos_tail.sp`, a DC sweep of one tail unit on the reference's vbn. All are on the schematic, run by hand at tt, slow, fast, slow-cold and fast-hot with the corner's model sections, supplies and temperature, on the cell with the cascode gate bias. The figures for the cell with the gate at vddl are those of the earlier version of this note, from the same benches. That cell was run once more in the stack bench at every corner and in the performance bench at fast-hot, beside the new one.

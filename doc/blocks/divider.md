@@ -10,11 +10,13 @@ xdiv2 c2ip c2in c1ip c1in c1qp c1qn vbn vdd vddl vss divider latch=3 follower_i=
 
 The latch loads are rppd lengths computed from the latch current so that the swing stays at 253 mV at any current (about 316 ohm at 0.8 mA, 843 ohm at 0.3 mA). The data pair of each latch is driven straight from the other latch's collectors and the regeneration pair from its own, so both see the whole swing as forward Vbc. That is why the swing is 250 mV and not 300 mV. The clock enters at clock level on the clock pairs. Four Nx=1 emitter followers take the master and slave collectors down to clock level, each over an rppd resistor sized for 0.67 V at its current and its tail units, as in the clock buffer.
 
+Each latch also has an rppd resistor from each of its two emitter nodes (data pair and hold pair) to its tail, 60 kohm divided by `latch` (20 kohm in the second divider, 7.5 kohm in the first). With about 0.7 V across it, it keeps about 12 % of the tail flowing in the pair that the clock has turned off. Without it the idle pair's current decays and its emitters follow the rising base up by 0.2 to 0.3 V, and at the next clock edge the pair turns on with too little Vce (see the failure note on the divider's Vce dip). The resistor current comes out of the tail, so the supply current does not change.
+
 ## Budget
 
 The budget is 4 mA for the first divider and 2 mA for the second. The first draws 3.7 mA and the second 1.87 mA at tt and 1.94 mA at most over the corners, so neither takes anything from the reserve. Before this change the second divider was the 3.7 mA cell, 1.7 mA over its budget.
 
-The lower current costs delay. With the slice's loads on the bench at tt, the earlier 3.7 mA second divider switched its q outputs 24.5 ps after its clock (47.1 ps after the bench clock) and the new one 39.4 ps after it (61.6 ps after the bench clock), so the 1.25 GHz demux2 and the retimer now sample about 15 ps later. The clk1g25 converter's clock (i) moved by 11 ps. The lane's 1.25 GHz stages had at least 90 ps of setup and hold at tt, and the lane has not been rerun with the new divider.
+The lower current costs delay. With the slice's loads on the bench at tt, the earlier 3.7 mA second divider switched its q outputs 24.5 ps after its clock (47.1 ps after the bench clock). The 1.87 mA one switched them 39.4 ps after it before the keep-alive resistors and 34.2 ps after it with them (54.6 ps after the bench clock), so against the bench clock the 1.25 GHz demux2 and the retimer sample about 8 ps later than with the 3.7 mA cell. The keep-alive resistors also moved the clk1g25 converter's clock (i) about 3 ps earlier at tt.
 
 ## Timing
 
@@ -22,11 +24,11 @@ Every delay runs from the input clock crossing that launches the output edge to 
 
 | Corner | First: clkp to i / q | Second: clock to i / q | Bench to first i / q | Bench to second i / q | I to Q, first / second |
 | --- | --- | --- | --- | --- | --- |
-| tt | 14.7 / 13.4 ps | 22.3 / 39.4 ps | 22.2 / 20.9 ps | 44.5 / 61.6 ps | 98.7 / 217.1 ps |
-| slow | 19.6 / 17.9 ps | 29.4 / 52.2 ps | 29.5 / 27.8 ps | 59.0 / 81.7 ps | 98.3 / 222.8 ps |
-| fast | 11.3 / 10.3 ps | 17.2 / 29.7 ps | 16.9 / 15.9 ps | 34.1 / 46.6 ps | 99.0 / 212.6 ps |
-| slow-cold | 16.1 / 14.6 ps | 23.8 / 42.5 ps | 24.4 / 22.8 ps | 48.1 / 66.9 ps | 98.5 / 218.8 ps |
-| fast-hot | 13.9 / 12.7 ps | 21.4 / 37.5 ps | 21.0 / 19.8 ps | 42.4 / 58.5 ps | 98.8 / 216.1 ps |
+| tt | 13.0 / 11.8 ps | 19.1 / 34.2 ps | 20.4 / 19.2 ps | 39.5 / 54.6 ps | 98.8 / 215.1 ps |
+| slow | 17.6 / 16.1 ps | 25.9 / 46.0 ps | 27.5 / 26.0 ps | 53.4 / 73.5 ps | 98.5 / 220.1 ps |
+| fast | 9.7 / 8.8 ps | 14.3 / 25.2 ps | 15.3 / 14.4 ps | 29.7 / 40.6 ps | 99.1 / 210.9 ps |
+| slow-cold | 14.2 / 12.8 ps | 20.3 / 37.1 ps | 22.4 / 21.1 ps | 42.8 / 59.6 ps | 98.6 / 216.8 ps |
+| fast-hot | 12.1 / 11.1 ps | 18.3 / 31.8 ps | 19.2 / 18.2 ps | 37.4 / 51.0 ps | 99.0 / 213.5 ps |
 
 ## Swing, edges and current
 
@@ -34,13 +36,15 @@ Swing is the smallest single-ended peak to peak of the four outputs of a divider
 
 | Corner | First swing | Second swing | Second q edges, rise / fall | Second i edges, rise / fall | Output common mode, first / second | First current | Second current |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 305 mV | 285 mV | 57 / 57 ps | 28 / 28 ps | 1.53 / 1.56 V | 3.68 mA | 1.87 mA |
-| slow | 312 mV | 302 mV | 74 / 74 ps | 35 / 35 ps | 1.47 / 1.51 V | 3.59 mA | 1.84 mA |
-| fast | 296 mV | 265 mV | 44 / 44 ps | 22 / 22 ps | 1.61 / 1.64 V | 3.80 mA | 1.92 mA |
-| slow-cold | 316 mV | 293 mV | 63 / 63 ps | 31 / 31 ps | 1.34 / 1.36 V | 3.48 mA | 1.77 mA |
-| fast-hot | 283 mV | 270 mV | 52 / 53 ps | 25 / 25 ps | 1.75 / 1.79 V | 3.84 mA | 1.94 mA |
+| tt | 284 mV | 272 mV | 59 / 59 ps | 31 / 31 ps | 1.52 / 1.56 V | 3.69 mA | 1.87 mA |
+| slow | 290 mV | 287 mV | 75 / 75 ps | 39 / 39 ps | 1.47 / 1.50 V | 3.60 mA | 1.84 mA |
+| fast | 273 mV | 255 mV | 47 / 47 ps | 25 / 121 ps | 1.61 / 1.64 V | 3.81 mA | 1.92 mA |
+| slow-cold | 291 mV | 280 mV | 65 / 65 ps | 34 / 34 ps | 1.34 / 1.36 V | 3.49 mA | 1.77 mA |
+| fast-hot | 263 mV | 256 mV | 55 / 55 ps | 28 / 28 ps | 1.75 / 1.79 V | 3.84 mA | 1.94 mA |
 
-The second divider's outputs keep 265 mV or more of single-ended swing at every corner. Its q outputs, which carry all the 1.25 GHz loads, switch in 74 ps or less (20 to 80 %), under 10 % of the 800 ps period. Every output runs at exactly half its input frequency with a duty cycle within 0.1 % of 50 % at every corner. Each clock pair on them sees twice that swing as differential input, several times what it needs to switch fully. That is the margin we claim for the loads. Whether the 1.25 GHz stages still sample in the middle of their windows is a lane figure, and the lane has not been rerun.
+The second divider's outputs keep 255 mV or more of single-ended swing at every corner (265 mV before the keep-alive resistors). Its q outputs, which carry all the 1.25 GHz loads, switch in 75 ps or less (20 to 80 %), under 10 % of the 800 ps period. Every output runs at exactly half its input frequency with a duty cycle within 0.1 % of 50 % at every corner. Each clock pair on them sees twice that swing as differential input, several times what it needs to switch fully. That is the margin we claim for the loads. Whether the 1.25 GHz stages still sample in the middle of their windows is a lane figure (see Runs).
+
+Each output's differential level is not flat over its phase. While its latch holds, the idle data pair's keep-alive current follows the other latch, which by then disagrees, and pulls the wrong collector. The differential output then steps down from its peak to about 64 % of it for the second half of each phase (a light deck of the second divider alone at fast: 0.236 V peak, 0.151 V while holding), and the edges start from that lower level. At fast that step falls below the 80 % level of the edge measurement, so the bench's fall figure for the second divider's i (121 ps) runs from the start of the step and not from the edge, whose crossing is as fast as the rise. The lower level still switches every 1.25 GHz clock pair fully. A weaker keep-alive on the data pairs alone (40 kohm there, 15 kohm on the hold pairs in the second divider) kept the step to 6 to 17 % with an edge Vce of 0.40 V at slow in the same light deck, but it has not been through the bench.
 
 ## Stack
 
@@ -48,29 +52,29 @@ Worst values over both dividers, with the slice's loads:
 
 | Limit | tt | slow | fast | slow-cold | fast-hot |
 | --- | --- | --- | --- | --- | --- |
-| highest Vce | 1.17 V | 1.13 V | 1.19 V | 1.22 V | 1.08 V |
-| lowest Vce, conducting, settled | 0.56 V | 0.46 V | 0.63 V | 0.62 V | 0.48 V |
-| lowest Vce, conducting, at clock edges | 0.44 V | 0.31 V | 0.53 V | 0.52 V | 0.32 V |
-| forward Vbc | 0.27 V | 0.29 V | 0.26 V | 0.28 V | 0.26 V |
+| highest Vce | 1.12 V | 1.06 V | 1.16 V | 1.19 V | 1.01 V |
+| lowest Vce, conducting, settled | 0.57 V | 0.48 V | 0.64 V | 0.63 V | 0.49 V |
+| lowest Vce, conducting, at clock edges | 0.53 V | 0.41 V | 0.61 V | 0.60 V | 0.43 V |
+| forward Vbc | 0.26 V | 0.28 V | 0.25 V | 0.27 V | 0.25 V |
 | reverse Vbe | none | none | none | none | none |
-| lv tail, lowest | 0.66 V | 0.60 V | 0.70 V | 0.40 V | 0.98 V |
-| lv tail, highest | 1.00 V | 0.90 V | 1.12 V | 0.78 V | 1.26 V |
-| power-up: highest Vce | 1.17 V | 1.13 V | 1.19 V | 1.23 V | 1.08 V |
-| power-up: forward Vbc | 0.27 V | 0.29 V | 0.27 V | 0.28 V | 0.26 V |
-| power-up: reverse Vbe | none | none | 0.01 V | 0.04 V | none |
-| power-up: lv tail, highest | 1.00 V | 0.90 V | 1.12 V | 0.78 V | 1.26 V |
+| lv tail, lowest | 0.68 V | 0.61 V | 0.72 V | 0.42 V | 0.98 V |
+| lv tail, highest | 0.99 V | 0.89 V | 1.11 V | 0.77 V | 1.25 V |
+| power-up: highest Vce | 1.13 V | 1.06 V | 1.17 V | 1.20 V | 1.01 V |
+| power-up: forward Vbc | 0.27 V | 0.28 V | 0.25 V | 0.27 V | 0.25 V |
+| power-up: reverse Vbe | 0.07 V | 0.05 V | 0.08 V | 0.11 V | 0.03 V |
+| power-up: lv tail, highest | 0.99 V | 0.90 V | 1.11 V | 0.77 V | 1.25 V |
 
-A device counts for the lowest Vce only while its pair carries the tail. The settled figure waits until the clock has switched by 0.1 V. At a clock edge the pair that was off turns on with its emitters still high, because they drift up by 0.2 to 0.3 V while the pair is off, and its on device passes through a lower Vce for a few ps. That dip now reaches 0.31 V at slow and 0.32 V at fast-hot, against 0.37 V and 0.39 V with the earlier cell (the fast-hot figure then with estimated loads). The first divider is unchanged, so the second divider's slower latches make the difference, because their emitters discharge at 0.3 mA instead of 0.8 mA. The dip lasts a few ps at each edge, the settled values are 0.46 V and 0.48 V, and it is open.
+A device counts for the lowest Vce only while its pair carries the tail. The settled figure waits until the clock has switched by 0.1 V, and the edge figure counts from the clock crossing on. At a clock edge the pair that was off turns on, and its on device passes through a lower Vce for a few ps while the tail pulls the emitters down to their level with current. Without the keep-alive resistors the idle pair's emitters drifted up by 0.2 to 0.3 V, and that dip reached 0.31 V at slow and 0.32 V at fast-hot in the second divider (0.37 V and 0.39 V in the first). With them the drift is about 70 mV, and the lowest Vce at the edges is 0.41 V at slow and 0.43 V at fast-hot, against 0.48 V and 0.49 V settled. The keep-alive current also lowers the forward Vbc of the latch pairs by a few mV, because the swing falls by about 5 %, and the latches switch 2 to 6 ps sooner.
 
-Node ranges in steady state of the first divider, from an earlier version of the bench with estimated loads (the first divider's circuit is unchanged):
+Node ranges in steady state of the first divider, from the same bench:
 
 | Node | Slow-cold (2.375 V, -40 C) | Fast-hot (2.625 V, 125 C) |
 | --- | --- | --- |
-| latch collectors | 2.07 to 2.40 V | 2.35 to 2.64 V |
-| data and hold emitters | 1.36 to 1.65 V | 1.77 to 2.09 V |
-| latch tails (lv drain) | 0.42 to 0.53 V | 0.99 to 1.09 V |
-| outputs | 1.20 to 1.48 V | 1.62 to 1.88 V |
-| follower tails (lv drain) | 0.51 to 0.75 V | 0.99 to 1.22 V |
+| latch collectors | 2.09 to 2.39 V | not run |
+| data and hold emitters | 1.38 to 1.53 V | not run |
+| latch tails (lv drain) | 0.42 to 0.53 V | not run |
+| outputs | 1.18 to 1.48 V | not run |
+| follower tails (lv drain) | 0.51 to 0.74 V | not run |
 
 ## Power-up
 
