@@ -60,4 +60,4 @@ The budget is 0.5 mA at 2.5 V and 0.2 mA at 1.2 V. The vdd current includes abou
 
 ## Runs
 
-The performance and current figures come from `benches/blocks/cml2cmos.sp`, the stack figures from `benches/blocks/cml2cmos_stack.sp` and the tail currents from `benches/blocks/cml2cmos_tail.sp`, a DC sweep of one tail unit on the reference's vbn. All are on the schematic, run by hand at tt, slow, fast, slow-cold and fast-hot with the corner's model sections, supplies and temperature, on the cell with the cascode gate bias. The figures for the cell with the gate at vddl are those of the earlier version of this note, from the same benches. That cell was run once more in the stack bench at every corner and in the performance bench at fast-hot, beside the new one.
+The performance and current figures come from `benches/blocks/cml2cmos.sp`, the stack figures from `benches/blocks/cml2cmos_stack.sp` and the tail currents from `benches/blocks/cml2cmos_tail.sp`, a DC sweep of one tail unit on the reference's vbn. All are on the schematic, run by hand at tt, slow, fast, slow-cold and fast-hot with the corner's model sections, supplies and temperature, on the cell with the cascode gate bias. The figures for the cell with the gate at vddl are those of the earlier version of this note, from the same benches. That cell was run once more in the stack bench at every corner and in the performance bench at fast-hot, beside the new one. The lane ran once at tt with this round's changes to the summer, the dividers and the converters (`signoff sim signoff/kakrx.toml lane --corner tt -j 1`, schematic): 0 data errors in 144 bits, 0 of 17 retimed error bits wrong, tap code 6 and 15.15 pJ/bit (14.84 analog, 0.30 capture), against 15.09 pJ/bit in the last sign-off.

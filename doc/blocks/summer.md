@@ -104,7 +104,7 @@ The trim does not cover the two PMOS of the common-mode return at the tap code i
 
 ## Calibration
 
-In the calibration bench at tt (hand run, every cell with selft=0, on the cell before the h1 divider), the even and odd slicers ended within 8 mV in all 16 clean runs of 20 mismatch seeds, worst 7.3 mV and 5.8 mV, with codes from 22 to 43. The summer and data latch together flip about 2 mV apart when the input ramps up and down. The error slicer note has the whole table. Calibration runs at tap code 0, where the h1 pair carries no current, and it was not rerun with the divider.
+In the calibration bench at tt (hand run, every cell with selft=0, on the cell before the h1 divider), the even and odd slicers ended within 8 mV in all 16 clean runs of 20 mismatch seeds, worst 7.3 mV and 5.8 mV, with codes from 22 to 43. The summer and data latch together flip about 2 mV apart when the input ramps up and down. The error slicer note has the whole table. Calibration runs at tap code 0, where the h1 pair carries no current and the common-mode return only its keeper unit, and it was not rerun with the h1 divider or the return.
 
 ## Runs
 
@@ -117,4 +117,4 @@ In the calibration bench at tt (hand run, every cell with selft=0, on the cell b
 | tap DAC at slow-cold, both cells | operating point, hand run, not kept | slow-cold | schematic |
 | calibration | benches/slicer.sp, hand run with selft=0 in every cell | tt | schematic |
 
-The stack and h1 step measurements in the bench's control block have no test of their own. The other figures of the previous cell are those of the earlier version of this note, from the same bench.
+The lane ran once at tt with this round's changes to the summer, the dividers and the converters (`signoff sim signoff/kakrx.toml lane --corner tt -j 1`, schematic): 0 data errors in 144 bits, 0 of 17 retimed error bits wrong, tap code 6 and 15.15 pJ/bit (14.84 analog, 0.30 capture), against 15.09 pJ/bit in the last sign-off. The stack and h1 step measurements in the bench's control block have no test of their own. The other figures of the previous cell are those of the earlier version of this note, from the same bench.
