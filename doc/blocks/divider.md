@@ -64,7 +64,7 @@ Worst values over both dividers, with the slice's loads:
 | power-up: reverse Vbe | 0.07 V | 0.05 V | 0.08 V | 0.11 V | 0.03 V |
 | power-up: lv tail, highest | 0.99 V | 0.90 V | 1.11 V | 0.77 V | 1.25 V |
 
-A device counts for the lowest Vce only while its pair carries the tail. The settled figure waits until the clock has switched by 0.1 V, and the edge figure counts from the clock crossing on. At a clock edge the pair that was off turns on, and its on device passes through a lower Vce for a few ps while the tail pulls the emitters down to their level with current. Without the keep-alive resistors the idle pair's emitters drifted up by 0.2 to 0.3 V, and that dip reached 0.31 V at slow and 0.32 V at fast-hot in the second divider (0.37 V and 0.39 V in the first). With them the drift is about 70 mV, and the lowest Vce at the edges is 0.41 V at slow and 0.43 V at fast-hot, against 0.48 V and 0.49 V settled. The keep-alive current also lowers the forward Vbc of the latch pairs by a few mV, because the swing falls by about 5 %, and the latches switch 2 to 6 ps sooner.
+A device counts for the lowest Vce only while its pair carries the tail. The settled figure waits until the clock has switched by 0.1 V, and the edge figure counts from the clock crossing on. At a clock edge the pair that was off turns on, and its on device passes through a lower Vce for a few ps while the tail pulls the emitters down to their level with current. Without the keep-alive resistors the idle pair's emitters drifted up by 0.2 to 0.3 V, and that dip reached 0.31 V at slow and 0.32 V at fast-hot in the second divider (0.37 V and 0.39 V in the first). With them the drift is about 70 mV, and the lowest Vce at the edges is 0.41 V at slow and 0.43 V at fast-hot, against 0.48 V and 0.49 V settled. The keep-alive current also lowers the forward Vbc of the latch pairs by a few mV, because the output swing falls by 4 to 8 %, and the latches switch 2 to 6 ps sooner. During the ramp the resistors let an idle pair's emitters sit up to 0.11 V above its lower base, which is the reverse Vbe in the power-up rows.
 
 Node ranges in steady state of the first divider, from the same bench:
 
