@@ -70,11 +70,11 @@ Node ranges in steady state of the first divider, from the same bench:
 
 | Node | Slow-cold (2.375 V, -40 C) | Fast-hot (2.625 V, 125 C) |
 | --- | --- | --- |
-| latch collectors | 2.09 to 2.39 V | not run |
-| data and hold emitters | 1.38 to 1.53 V | not run |
-| latch tails (lv drain) | 0.42 to 0.53 V | not run |
-| outputs | 1.18 to 1.48 V | not run |
-| follower tails (lv drain) | 0.51 to 0.74 V | not run |
+| latch collectors | 2.09 to 2.39 V | 2.36 to 2.63 V |
+| data and hold emitters | 1.38 to 1.53 V | 1.78 to 1.94 V |
+| latch tails (lv drain) | 0.42 to 0.53 V | 1.00 to 1.09 V |
+| outputs | 1.18 to 1.48 V | 1.61 to 1.88 V |
+| follower tails (lv drain) | 0.51 to 0.74 V | 0.98 to 1.21 V |
 
 ## Power-up
 
@@ -82,4 +82,4 @@ The bench ramps vdd, vddl, the reference currents and the bench clock together o
 
 ## Runs
 
-The figures come from `benches/blocks/divider.sp` on the schematic, hand run at each corner with the corner's model sections, supplies and temperature. The deck chains the bench clock, the clock buffer with its real loads and both dividers with theirs as in the slice (the first divider's i with the even 2.5 GHz demux2 and the second divider, its q with the odd one; the second divider's q with four demux2 and the retimer, its i with the clk1g25 converter and 20 fF for the capture stage's clock input), ramps up from zero and measures steady state over the last 10 ns. The comparison with the earlier 3.7 mA second divider is the same deck at tt with `latch=8 follower_i=5 follower_q=5`. The lane ran once at tt with this round's changes to the summer, the dividers and the converters (`signoff sim signoff/kakrx.toml lane --corner tt -j 1`, schematic): 0 data errors in 144 bits, 0 of 17 retimed error bits wrong, tap code 6 and 15.15 pJ/bit (14.84 analog, 0.30 capture), against 15.09 pJ/bit in the last sign-off. Its 1.25 GHz stages kept at least 74 ps of setup and hold (the retimer's hold), and clk1g25 rose in 44 ps to 1.22 V. No stack or edge figure here has a test of its own.
+The figures come from `benches/blocks/divider.sp` on the schematic, hand run at each corner with the corner's model sections, supplies and temperature. The deck chains the bench clock, the clock buffer with its real loads and both dividers with theirs as in the slice (the first divider's i with the even 2.5 GHz demux2 and the second divider, its q with the odd one; the second divider's q with four demux2 and the retimer, its i with the clk1g25 converter and 20 fF for the capture stage's clock input), ramps up from zero and measures steady state over the last 10 ns. The comparison with the earlier 3.7 mA second divider is the same deck at tt with `latch=8 follower_i=5 follower_q=5`. The bench prints the first divider's node ranges since this round, so the tt, slow and fast-hot figures come from runs before that, and the fast-hot node ranges from a second fast-hot run whose other figures agree with the first. The lane ran once at tt with this round's changes to the summer, the dividers and the converters (`signoff sim signoff/kakrx.toml lane --corner tt -j 1`, schematic): 0 data errors in 144 bits, 0 of 17 retimed error bits wrong, tap code 6 and 15.15 pJ/bit (14.84 analog, 0.30 capture), against 15.09 pJ/bit in the last sign-off. Its 1.25 GHz stages kept at least 74 ps of setup and hold (the retimer's hold), and clk1g25 rose in 44 ps to 1.22 V. No stack or edge figure here has a test of its own.
