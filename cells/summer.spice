@@ -81,9 +81,9 @@ xmtu0 tapu0 vunit vss vss sg13_lv_nmos w=2.1u l=0.5u m=2
 
 * tap common-mode return
 * The tap current lowers both outputs by half its differential step, and above tap code 48
-* the main pair at fast-hot passes 0.3 V of forward Vbc. A quarter-scale replica of the tap
-* DAC (tap0 left out) sets a PMOS mirror that feeds about 0.36 of the tap current back into
-* each load, so the low side rises by that much while the step is kept.
+* the main pair at fast-hot passed 0.3 V of forward Vbc. A quarter-scale replica of the tap
+* DAC (tap0 left out) sets a PMOS mirror that feeds about a quarter of the tap current back
+* into each load, which lifts the low side by about 40 mV at code 63 and keeps the step.
 xmjc pinj vcas injx vss sg13_hv_nmos w=10u l=0.45u
 xmjs5 injx tap5 inju5 vss sg13_lv_nmos w=2u l=0.13u
 xmjs4 injx tap4 inju4 vss sg13_lv_nmos w=1u l=0.13u
