@@ -25,7 +25,7 @@ The trim and fixed cascodes hang off the outputs through 4 kohm, and the tap cas
 
 ## Tap common-mode return
 
-The tap current leaves the summer through one load at a time, so it lowers the outputs' common mode by half its differential step. At high tap codes the output that carries the main pair's larger share, the trim or fixed branch and the whole tap current then falls far enough to put the main pair into more than 0.3 V of forward Vbc (see the failure note on the main pair's common mode). A quarter-scale copy of the tap DAC, switched by tap5 to tap1 (tap0 is left out), with one unit always on, draws its current through its own hv cascode from an lv PMOS diode on vdd. Two PMOS at 1.2 times the diode feed the same current into each output. With their drains 0.2 to 0.4 V under vdd they pass about what the diode draws, so each side gets about a quarter of the tap current (about 110 uA at code 63 at tt). At tap code 63 that raises the low output by about 40 mV. The current fed into the loads replaces load current, so the return costs only its replica branch from vdd, about 0.11 mA at code 63 and a few tens of uA at the codes the lane uses. Each PMOS keeps its terminals within 1 V of each other, with its well at vdd.
+The tap current leaves the summer through one load at a time, so it lowers the outputs' common mode by half its differential step. At high tap codes the output that carries the main pair's larger share, the trim or fixed branch and the whole tap current then falls far enough to put the main pair into more than 0.3 V of forward Vbc (see the failure note on the main pair's common mode). A quarter-scale copy of the tap DAC, switched by tap5 to tap1 (tap0 is left out), with one unit always on, draws its current through its own hv cascode from an lv PMOS diode on vdd. Two PMOS at 1.2 times the diode feed the same current into each output. With their drains 0.2 to 0.4 V under vdd they pass about what the diode draws, so each side gets about a quarter of the tap current (about 110 uA at code 63 at tt). At tap code 63 that raises the low output by about 40 mV. The current fed into the loads replaces load current, so the return costs only its replica branch from vdd, about 0.11 mA at code 63 and about 15 uA at tap code 6, where the lane ran. Each PMOS keeps its terminals within 1 V of each other, with its well at vdd.
 
 The return can't be a pure common-mode current. The output that the tap current does not pull sits only 0.1 to 0.2 V under vdd, where the PMOS into it is out of saturation and passes less than its twin on the other side. The difference works against the tap and took about 5 % off the tap range at code 63 (7 mV at tt). The tap units are 5 % wider to make that up, so the range at code 63 is within 2.5 % of the cell without the return at every corner, and the step at low codes, where the return carries little more than its keeper, is about 5 % larger. The PMOS drains add capacitance to the outputs, which slows the h1 step by about 2.5 ps to 90 % (see below). Calibration runs at tap code 0, where the return carries only its keeper unit, so the mismatch of its two PMOS is not trimmed out and adds an offset that grows with the tap code (see the offset budget).
 
