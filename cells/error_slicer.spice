@@ -43,24 +43,27 @@ xmcd vcas vcas vcasx vss sg13_hv_nmos w=10u l=0.45u
 xmcu vcasx vbn vss vss sg13_lv_nmos w=2u l=0.5u
 
 * unit bias, 1.43 uA or about 1/70 of a tail unit
-* 330 uA into a diode of 230 units. Some 1100 unit gates load vunit, and with 33 uA into 23 units
-* it took about a microsecond from power-up, so the DACs carried no current in the lane.
-xmbu pbias vbn vss vss sg13_lv_nmos w=2u l=0.5u
-xmbp pbias pbias vddl vddl sg13_lv_pmos w=2u l=0.5u m=3
-xmbm vunit pbias vddl vddl sg13_lv_pmos w=2u l=0.5u m=10
-xmbd vunit vunit vss vss sg13_lv_nmos w=2u l=2u m=230
+* 1.32 mA into a diode of 920 units. The line carries the gates of about 900 more units, and
+* its time constant is their gate capacitance over the diode's gm: 0.9 ns at slow with these
+* 1 um by 1 um units, where 2 um by 2 um units and a 330 uA diode of 230 gave 7.6 ns.
+* Four tail units feed the pmos diode, so that pbias is up by 2 ns after the supply ramp.
+xmbu pbias vbn vss vss sg13_lv_nmos w=2u l=0.5u m=4
+xmbp pbias pbias vddl vddl sg13_lv_pmos w=2u l=0.5u m=12
+xmbm vunit pbias vddl vddl sg13_lv_pmos w=2u l=0.5u m=40
+xmbd vunit vunit vss vss sg13_lv_nmos w=1u l=1u m=920
 xcunit vunit vss cap_cmim w=10u l=10u
 
 * unit bias start-up
-* The follower charges vunit until 50 units outdraw a 66 uA copy, about 3 mV short of its
-* value, so vstart falls and the follower is off at every corner.
-xmsp vstart pbias vddl vddl sg13_lv_pmos w=2u l=0.5u m=2
-xmsn vstart vunit vss vss sg13_lv_nmos w=2u l=2u m=50
-xmsf vddl vstart vunit vss sg13_lv_nmos w=10u l=0.13u
+* The follower charges vunit until 200 units outdraw a 264 uA copy, a few mV short of its
+* value, so vstart falls and the follower is off at every corner. It overshoots by up to
+* 12 mV at fast-hot and is back within 0.5 mV by 4 ns.
+xmsp vstart pbias vddl vddl sg13_lv_pmos w=2u l=0.5u m=8
+xmsn vstart vunit vss vss sg13_lv_nmos w=1u l=1u m=200
+xmsf vddl vstart vunit vss sg13_lv_nmos w=40u l=0.13u
 
 * level DAC, 5 units a step steered from linep to linen
 * Each step moves 7.1 uA from one emitter to the other, 5 mV of threshold, and the stage
-* current stays the same at every level code.
+* current stays the same at every level and trim code.
 xmip5 levelb5 level5 vddl vddl sg13_lv_pmos w=1u l=0.13u
 xmin5 levelb5 level5 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmip4 levelb4 level4 vddl vddl sg13_lv_pmos w=1u l=0.13u
@@ -75,44 +78,67 @@ xmip0 levelb0 level0 vddl vddl sg13_lv_pmos w=1u l=0.13u
 xmin0 levelb0 level0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmlon5 linen level5 levu5 vss sg13_lv_nmos w=2u l=0.13u m=4
 xmloff5 linep levelb5 levu5 vss sg13_lv_nmos w=2u l=0.13u m=4
-xmlu5 levu5 vunit vss vss sg13_lv_nmos w=2u l=2u m=160
+xmlu5 levu5 vunit vss vss sg13_lv_nmos w=1u l=1u m=160
 xmlon4 linen level4 levu4 vss sg13_lv_nmos w=2u l=0.13u m=2
 xmloff4 linep levelb4 levu4 vss sg13_lv_nmos w=2u l=0.13u m=2
-xmlu4 levu4 vunit vss vss sg13_lv_nmos w=2u l=2u m=80
+xmlu4 levu4 vunit vss vss sg13_lv_nmos w=1u l=1u m=80
 xmlon3 linen level3 levu3 vss sg13_lv_nmos w=2u l=0.13u
 xmloff3 linep levelb3 levu3 vss sg13_lv_nmos w=2u l=0.13u
-xmlu3 levu3 vunit vss vss sg13_lv_nmos w=2u l=2u m=40
+xmlu3 levu3 vunit vss vss sg13_lv_nmos w=1u l=1u m=40
 xmlon2 linen level2 levu2 vss sg13_lv_nmos w=1u l=0.13u
 xmloff2 linep levelb2 levu2 vss sg13_lv_nmos w=1u l=0.13u
-xmlu2 levu2 vunit vss vss sg13_lv_nmos w=2u l=2u m=20
+xmlu2 levu2 vunit vss vss sg13_lv_nmos w=1u l=1u m=20
 xmlon1 linen level1 levu1 vss sg13_lv_nmos w=1u l=0.13u
 xmloff1 linep levelb1 levu1 vss sg13_lv_nmos w=1u l=0.13u
-xmlu1 levu1 vunit vss vss sg13_lv_nmos w=2u l=2u m=10
+xmlu1 levu1 vunit vss vss sg13_lv_nmos w=1u l=1u m=10
 xmlon0 linen level0 levu0 vss sg13_lv_nmos w=1u l=0.13u
 xmloff0 linep levelb0 levu0 vss sg13_lv_nmos w=1u l=0.13u
-xmlu0 levu0 vunit vss vss sg13_lv_nmos w=2u l=2u m=5
+xmlu0 levu0 vunit vss vss sg13_lv_nmos w=1u l=1u m=5
 
-* trim DAC into linep, 2 units (1 mV across half the degeneration) a step
-xmts5 linep trim5 trimu5 vss sg13_lv_nmos w=2u l=0.13u
-xmtu5 trimu5 vunit vss vss sg13_lv_nmos w=2u l=2u m=64
-xmts4 linep trim4 trimu4 vss sg13_lv_nmos w=1u l=0.13u
-xmtu4 trimu4 vunit vss vss sg13_lv_nmos w=2u l=2u m=32
-xmts3 linep trim3 trimu3 vss sg13_lv_nmos w=1u l=0.13u
-xmtu3 trimu3 vunit vss vss sg13_lv_nmos w=2u l=2u m=16
-xmts2 linep trim2 trimu2 vss sg13_lv_nmos w=1u l=0.13u
-xmtu2 trimu2 vunit vss vss sg13_lv_nmos w=2u l=2u m=8
-xmts1 linep trim1 trimu1 vss sg13_lv_nmos w=1u l=0.13u
-xmtu1 trimu1 vunit vss vss sg13_lv_nmos w=2u l=2u m=4
-xmts0 linep trim0 trimu0 vss sg13_lv_nmos w=1u l=0.13u
-xmtu0 trimu0 vunit vss vss sg13_lv_nmos w=2u l=2u m=2
+* trim DAC, one unit a code steered from linen to linep
+* Steered like the level DAC, so that no unit drain falls to ground while its bit is clear.
+* Units switched off and on drew their drain charge out of linep, which moved the threshold
+* the wrong way by up to 75 mV, 200 ps after a code change at slow. The switches carry at
+* most 8 units a um, so that a unit node recovers from the switching overlap within 100 ps.
+xmtip5 trimb5 trim5 vddl vddl sg13_lv_pmos w=2u l=0.13u
+xmtin5 trimb5 trim5 vss vss sg13_lv_nmos w=1u l=0.13u
+xmton5 linep trim5 trimu5 vss sg13_lv_nmos w=2u l=0.13u m=2
+xmtoff5 linen trimb5 trimu5 vss sg13_lv_nmos w=2u l=0.13u m=2
+xmtu5 trimu5 vunit vss vss sg13_lv_nmos w=1u l=1u m=32
+xmtip4 trimb4 trim4 vddl vddl sg13_lv_pmos w=1u l=0.13u
+xmtin4 trimb4 trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmton4 linep trim4 trimu4 vss sg13_lv_nmos w=2u l=0.13u
+xmtoff4 linen trimb4 trimu4 vss sg13_lv_nmos w=2u l=0.13u
+xmtu4 trimu4 vunit vss vss sg13_lv_nmos w=1u l=1u m=16
+xmtip3 trimb3 trim3 vddl vddl sg13_lv_pmos w=1u l=0.13u
+xmtin3 trimb3 trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmton3 linep trim3 trimu3 vss sg13_lv_nmos w=1u l=0.13u
+xmtoff3 linen trimb3 trimu3 vss sg13_lv_nmos w=1u l=0.13u
+xmtu3 trimu3 vunit vss vss sg13_lv_nmos w=1u l=1u m=8
+xmtip2 trimb2 trim2 vddl vddl sg13_lv_pmos w=1u l=0.13u
+xmtin2 trimb2 trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmton2 linep trim2 trimu2 vss sg13_lv_nmos w=0.5u l=0.13u
+xmtoff2 linen trimb2 trimu2 vss sg13_lv_nmos w=0.5u l=0.13u
+xmtu2 trimu2 vunit vss vss sg13_lv_nmos w=1u l=1u m=4
+xmtip1 trimb1 trim1 vddl vddl sg13_lv_pmos w=1u l=0.13u
+xmtin1 trimb1 trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmton1 linep trim1 trimu1 vss sg13_lv_nmos w=0.5u l=0.13u
+xmtoff1 linen trimb1 trimu1 vss sg13_lv_nmos w=0.5u l=0.13u
+xmtu1 trimu1 vunit vss vss sg13_lv_nmos w=1u l=1u m=2
+xmtip0 trimb0 trim0 vddl vddl sg13_lv_pmos w=1u l=0.13u
+xmtin0 trimb0 trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmton0 linep trim0 trimu0 vss sg13_lv_nmos w=0.5u l=0.13u
+xmtoff0 linen trimb0 trimu0 vss sg13_lv_nmos w=0.5u l=0.13u
+xmtu0 trimu0 vunit vss vss sg13_lv_nmos w=1u l=1u m=1
 
-* fixed branch into linen: 63 level steps, so level code 0 is balanced, and 32 trim steps
+* fixed branch into linen: 63 level steps less the trim's own 63 units, and one more unit,
+* so that level 0 and trim 32 balance
 xmfs linen vddl fixu vss sg13_lv_nmos w=2u l=0.13u m=8
-xmfu fixu vunit vss vss sg13_lv_nmos w=2u l=2u m=379
+xmfu fixu vunit vss vss sg13_lv_nmos w=1u l=1u m=316
 
 * One unit pair always on keeps linep defined at level 63 with trim 0.
-xmkp linep vunit vss vss sg13_lv_nmos w=2u l=2u m=2
-xmkn linen vunit vss vss sg13_lv_nmos w=2u l=2u m=2
+xmkp linep vunit vss vss sg13_lv_nmos w=1u l=1u m=2
+xmkn linen vunit vss vss sg13_lv_nmos w=1u l=1u m=2
 
 * clock replica of the input stage
 * Split tails with a resistor between the emitters need no DC drop, because the clock sits one Vbe

@@ -1,0 +1,55 @@
+Error slicer power-up: unit bias line from a supply ramp, and the threshold at level 37
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=2.5 vddl=1.2
+.include ../../cells/bias.spice
+.include ../../cells/error_slicer.spice
+
+* Supplies ramp from zero in the transient and sit at their values in the operating point.
+* Supplies ramp from zero in 0.5 ns and the reference current is there from the start, as in
+* the lane. The slicer sits at trim 32 and level 37 (about 185 mV), near the lane's threshold.
+vsup vdd 0 dc {vdd} pwl(0 0 0.5n {vdd})
+vsupl vddl 0 dc {vddl} pwl(0 0 0.5n {vddl})
+iref vddl iref 100u
+xbias iref vbn vdd vddl 0 bias
+
+* input at the summer's output level behind its 300 ohm loads, clock behind 50 ohm
+vdcm dcm 0 dc {vdd-0.19} pwl(0 0 0.5n {vdd-0.19})
+rdp dcm dp 300
+rdn dcm dn 300
+vckcm ckcm 0 dc {vdd-1} pwl(0 0 0.5n {vdd-1})
+vckp ckps ckcm pulse(-0.15 0.15 87.5p 25p 25p 75p 200p)
+vckn ckns ckcm pulse(0.15 -0.15 87.5p 25p 25p 75p 200p)
+rckp ckps ckp 50
+rckn ckns ckn 50
+xerror dp dn ckp ckn ep en vddl 0 0 0 0 0 vddl 0 0 vddl 0 vddl vbn vdd vddl 0 error_slicer
+
+.control
+set num_threads=1
+let settled = 0
+let error = 0
+
+op
+let settled = v(xerror.vunit)
+let value = 1000 * settled
+echo "vunit_op_mv = $&value"
+
+tran 5p 12.5n 0 5p uic
+foreach instant 3n 4n 5n 8n 12n
+  meas tran vunit_now find v(xerror.vunit) at=$instant
+  let error = 1000 * (vunit_now - settled)
+  echo "vunit_error_mv_$instant = $&error"
+end
+meas tran vunit_high max v(xerror.vunit) from=2n to=12n
+meas tran vunit_low min v(xerror.vunit) from=4n to=12n
+let error = 1000 * (vunit_high - settled)
+echo "vunit_peak_after_2ns_mv = $&error"
+let error = 1000 * (vunit_low - settled)
+echo "vunit_dip_after_4ns_mv = $&error"
+.endc
+
+.end
