@@ -30,26 +30,53 @@ xerror dp dn ckp ckn ep en vddl 0 0 0 0 0 vddl 0 0 vddl 0 vddl vbn vdd vddl 0 er
 
 .control
 set num_threads=1
-let settled = 0
-let error = 0
+let settled = 999
+let failed = 0
+let errors = vector(5)
+let index = 0
+let value = 0
 
 op
 let settled = v(xerror.vunit)
-let value = 1000 * settled
-echo "vunit_op_mv = $&value"
+if settled = 999
+  let failed = 1
+end
 
+* error against the operating point at fixed instants, then the worst excursions
 tran 5p 12.5n 0 5p uic
 foreach instant 3n 4n 5n 8n 12n
+  let vunit_now = 999
   meas tran vunit_now find v(xerror.vunit) at=$instant
-  let error = 1000 * (vunit_now - settled)
-  echo "vunit_error_mv_$instant = $&error"
+  if vunit_now = 999
+    let failed = 1
+  end
+  let errors[index] = 1000 * (vunit_now - settled)
+  let index = index + 1
 end
+let vunit_high = 999
+let vunit_low = 999
 meas tran vunit_high max v(xerror.vunit) from=2n to=12n
 meas tran vunit_low min v(xerror.vunit) from=4n to=12n
-let error = 1000 * (vunit_high - settled)
-echo "vunit_peak_after_2ns_mv = $&error"
-let error = 1000 * (vunit_low - settled)
-echo "vunit_dip_after_4ns_mv = $&error"
+if (vunit_high = 999) | (vunit_low = 999)
+  let failed = 1
+end
+
+if failed = 1
+  echo "vunit_settling = failed: the line was not found or a measure failed"
+else
+  let value = 1000 * settled
+  echo "vunit_op_mv = $&value"
+  let index = 0
+  foreach instant 3ns 4ns 5ns 8ns 12ns
+    let value = errors[index]
+    echo "vunit_error_mv_$instant = $&value"
+    let index = index + 1
+  end
+  let value = 1000 * (vunit_high - settled)
+  echo "vunit_peak_after_2ns_mv = $&value"
+  let value = 1000 * (vunit_low - settled)
+  echo "vunit_dip_after_4ns_mv = $&value"
+end
 .endc
 
 .end

@@ -53,6 +53,7 @@ let changed_value = 0
 let settled_value = 0
 let worst = 0
 let instant = 0
+let failed = 0
 
 * stage gain at trim 32 around the input level, latch transparent
 op
@@ -61,11 +62,14 @@ alter vtrim5 dc = $&vhigh
 dc vdif 0.04 0.06 0.001
 let gain = (v(xerror.sp)[20] - v(xerror.sn)[20] - v(xerror.sp)[0] + v(xerror.sn)[0]) / 0.02
 echo "stage_gain = $&gain"
+if gain le 0
+  let failed = 1
+end
 
 * Each step runs twice, once changing the code at 1.78 ns and once at the new code throughout.
 * The difference of the stage outputs at the sampling instants (20 ps before each falling edge
 * of clkp) over the stage gain is the step's threshold disturbance; the latch's own kicks
-* are the same in both runs and drop out. A measure that fails leaves 999 V in the difference.
+* are the same in both runs and drop out.
 set olds = ( 31 32 32 16 15 47 )
 set news = ( 32 31 16 32 47 15 )
 foreach index 1 2 3 4 5 6
@@ -114,7 +118,7 @@ foreach index 1 2 3 4 5 6
   foreach after 200 400 600
     let instant = 1.78e-9 + $after * 1e-12
     let changed_value = 999
-    let settled_value = 0
+    let settled_value = 999
     setplot $stepped
     meas tran changed find stage at=$&instant
     let changed_value = changed
@@ -122,6 +126,9 @@ foreach index 1 2 3 4 5 6
     meas tran settled find stage at=$&instant
     let settled_value = settled
     setplot const
+    if (changed_value = 999) | (settled_value = 999)
+      let failed = 1
+    end
     let disturbance = 1000 * (changed_value - settled_value) / gain
     echo "step $olds[$index] to $news[$index], $after ps after: $&disturbance mV"
     if $after = 200
@@ -131,7 +138,11 @@ foreach index 1 2 3 4 5 6
     end
   end
 end
-echo "trim_step_worst_200ps_mv = $&worst"
+if failed = 1
+  echo "trim_step_worst_200ps_mv = failed: no stage gain or a stage output that a measure did not find"
+else
+  echo "trim_step_worst_200ps_mv = $&worst"
+end
 .endc
 
 .end

@@ -9,13 +9,13 @@ The input pair is four separately instanced npn13G2 a side with split emitters a
 | Branch | Into | Units (1.43 uA at typical) | Threshold step |
 | --- | --- | --- | --- |
 | level DAC, code c | ein for set bits, eip for clear bits | 5 a step, 315 in all | +5 mV a code |
-| trim DAC, code k | eip | 2 a step | -1 mV a code |
-| fixed branch | ein | 379 (63 level steps and 32 trim steps) | balances level 0 and trim 32 |
+| trim DAC, code k | eip for set bits, ein for clear bits | 1 a step, 63 in all | -1 mV a code |
+| fixed branch | ein | 316 | balances level 0 and trim 32 |
 | keepers | eip and ein | 2 each | none |
 
-Because the level DAC steers its units instead of adding them, the stage current is the same at every level code (1.0 to 1.2 mA, depending on the trim code). The worst load drop is that current in one 250 ohm load, 0.29 V, with the level at its top code and the input 300 mV the other way. That sets the gain. At 0.6 the drop keeps the input pair under 0.3 V of forward Vbc, while a level current sunk from a load, as in the first design, held the gain near 0.4 (see the failure note on level-current headroom). The loads are 6 um wide, because at 2 um their mismatch alone gave 2.6 mV of offset sigma (see the failure note on load resistor mismatch). The units were rescaled for the new stage: a unit is now 1.43 uA (1/70 of a tail unit), a level step moves 7.1 uA from one emitter to the other, and a trim step adds 2.9 uA on one side. Every unit is an `sg13_lv_nmos w=2u l=2u`, long enough that its current does not follow its drain voltage. The two hv cascodes are 60 um, with their gate 0.1 V above the summer's, so the lv DAC under the `ein` line keeps 0.35 V at slow-cold when that line carries 1 mA.
+Both DACs steer their units instead of adding them, so the stage current is 1.0 mA at every level and trim code. The worst load drop is that current in one 250 ohm load, 0.25 V, with the level at its top code and the input 300 mV the other way. That sets the gain. At 0.6 the drop keeps the input pair under 0.3 V of forward Vbc, while a level current sunk from a load, as in the first design, held the gain near 0.4 (see the failure note on level-current headroom). The loads are 6 um wide, because at 2 um their mismatch alone gave 2.6 mV of offset sigma (see the failure note on load resistor mismatch). The units were rescaled for the new stage: a unit is now 1.43 uA (1/70 of a tail unit), a level step moves 7.1 uA from one emitter to the other, and a trim step moves 1.4 uA. Every unit is an `sg13_lv_nmos w=1u l=1u`. The trim DAC used to add 2 units a step to `eip` and let them go when a bit was cleared, and each code change then pulled the drain charge of the units it turned on out of `linep`, which moved the threshold the wrong way for several hundred ps (see the failure note on trim step settling). The two hv cascodes are 60 um, with their gate 0.1 V above the summer's, so the lv DAC under the `ein` line keeps 0.35 V at slow-cold when that line carries 1 mA.
 
-The units share one gate line, `vunit`, which carries the gates of about 1100 long units. It is set by a mirror of 330 uA into a diode of 230 units, and a start-up follower charges it after power-up until 50 units outdraw a 66 uA copy of the mirror current, then turns off. With the first 33 uA mirror the line took over 40 ns to come up in the lane, and the stage carried no current for the whole run (see the failure note on the unit bias start-up). The line is still slow at slow (17 mV low 5 ns after the supply ramp, 3 mV at 12 ns) and overshoots by 7 mV at fast-hot, which is open.
+The units share one gate line, `vunit`, which carries the gates of about 900 units besides its diode. It is set by a mirror of 1.32 mA into a diode of 920 units, fed from four tail units, and a start-up follower charges it after power-up until 200 units outdraw a 264 uA copy of the mirror current, then turns off. The line's time constant is its gate capacitance over the diode's gm. With 2 um by 2 um units and a 330 uA diode of 230 units it was 7.6 ns at slow (AC impedance of the line), and the lane started judging while the DAC currents were still 30 % low (see the failure note on the unit bias start-up). The 1 um units have a quarter of the gate area at the same W/L, and with the larger diode share the line's time constant is 0.86 ns at slow, 0.64 ns at typical and 0.52 ns at fast.
 
 Trim and level are stated at the slicer input (the even data latch input), where the eye and dLev are measured. Code 32 of the trim is balanced and higher codes lower the threshold, as in the summer.
 
@@ -46,30 +46,54 @@ The odd summer carries a dummy load so that both phases see the same capacitance
 
 ## Results
 
-Hand runs of `benches/blocks/error_slicer.sp` at each corner, on the schematic. Offset and hysteresis come from a bisection of a DC input level to 0.25 mV with the clock running, approached once with the slicer deciding low and once deciding high (trim 32, level 0). The offset is the midpoint of the two flip points and the hysteresis half their difference, so both carry about 0.13 mV of resolution. Stage figures are DC sweeps with the latch transparent. The sampling instant is the latest data edge before the clock edge that each latch still captures, for the even data latch and the error latch on the same summer output.
+Hand runs of `benches/blocks/error_slicer.sp` at each corner with the steered trim DAC and the 1 um units, on the schematic. Offset and hysteresis come from a bisection of a DC input level to 0.25 mV with the clock running, approached once with the slicer deciding low and once deciding high (trim 32, level 0). The offset is the midpoint of the two flip points and the hysteresis half their difference, so both carry about 0.13 mV of resolution. Stage figures are DC sweeps with the latch transparent. The sampling instant is the latest data edge before the clock edge that each latch still captures, for the even data latch and the error latch on the same summer output.
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
-| stage gain, level 0 | 0.612 | 0.576 | 0.634 |
-| stage gain, level 63 | 0.612 | 0.574 | 0.634 |
-| trim LSB | 1.07 mV | 0.98 mV | 1.10 mV |
-| trim range, code 0 to 63 | 63.4 mV | 59.2 mV | 64.5 mV |
-| level LSB, code 0 to 1 | 5.28 mV | 4.87 mV | 5.39 mV |
-| level range, code 0 to 63 | 321 mV | 300 mV | 327 mV |
-| offset, no mismatch | -0.75 mV | -0.63 mV | -0.88 mV |
-| hysteresis, no mismatch | 0.13 mV | 0.25 mV | 0 mV |
-| sampling instant, data latch | -20.5 ps | -25.5 ps | -16.5 ps |
+| stage gain, level 0 | 0.606 | 0.568 | 0.630 |
+| stage gain, level 63 | 0.605 | 0.565 | 0.630 |
+| trim LSB | 1.07 mV | 0.97 mV | 1.11 mV |
+| trim range, code 0 to 63 | 66.1 mV | 60.5 mV | 68.0 mV |
+| level LSB, code 0 to 1 | 5.29 mV | 4.83 mV | 5.44 mV |
+| level range, code 0 to 63 | 320 mV | 295 mV | 328 mV |
+| offset, no mismatch | -0.13 mV | 0 mV | -0.13 mV |
+| hysteresis, no mismatch | 0 mV | 0.38 mV | 0 mV |
+| sampling instant, data latch | -19.5 ps | -24.5 ps | -16.5 ps |
 | sampling instant, error latch | -19.5 ps | -26.5 ps | -15.5 ps |
-| sampling difference, error minus data | +1 ps | -1 ps | +1 ps |
-| vdd current, level 0 | 4.47 mA | 4.23 mA | 4.70 mA |
-| vdd current, level 63 | 4.46 mA | 4.21 mA | 4.69 mA |
-| CPU seconds of the run | 377 | 387 | 275 |
+| sampling difference, error minus data | 0 ps | -2 ps | +1 ps |
+| vdd current, level 0 | 4.38 mA | 4.15 mA | 4.61 mA |
+| vdd current, level 63 | 4.37 mA | 4.12 mA | 4.60 mA |
 
-The sampling test resolves 1 ps. The trim and level steps follow the tail bias, which moves them by about 11 % from slow to fast. vddl carries about 0.46 mA for the unit bias and its mirror. The figures of this table were taken with the first 33 uA mirror (0.13 mA on vddl) and were not rerun; the operating point moved by under 0.1 mV at five corners with the new one.
+The sampling test resolves 1 ps. The trim and level steps follow the tail bias, which moves them by about 11 % from slow to fast. The level range is 60.4 LSB at typical, 61.2 at slow and 60.3 at fast, against 63 for a linear DAC, and the gain changes by under 0.6 % from level 0 to level 63. The stage current is now the same at every trim code, 1.0 mA against 1.09 mA at trim 32 before, which lowers the gain by about 1 % and the vdd current by 0.09 mA.
+
+## Power-up and trim steps
+
+`benches/blocks/error_slicer_power_up.sp` ramps both supplies from zero in 0.5 ns with the bias block, the reference current on from the start as in the lane, and reads `vunit` against its operating point. `benches/blocks/error_slicer_trim_step.sp` changes the trim code at 1.78 ns with 20 ps edges while the clock runs and the input sits 50 mV above every threshold of the steps, and compares the stage output at each sampling instant (20 ps before a clkp fall) with a second run at the new code throughout. The difference over the stage gain is the threshold disturbance. Hand runs on the schematic.
+
+| vunit error | tt | slow | fast | slow-cold | fast-hot |
+| --- | --- | --- | --- | --- | --- |
+| at 3 ns | +1.30 mV | +1.24 mV | +0.49 mV | -2.44 mV | +3.20 mV |
+| at 4 ns | -0.11 mV | +0.18 mV | -0.22 mV | -0.64 mV | +0.46 mV |
+| at 5 ns | -0.30 mV | -0.37 mV | -0.18 mV | -0.46 mV | -0.05 mV |
+| highest after 2 ns | +7.7 mV | +2.6 mV | +6.1 mV | none above | +12.2 mV |
+| operating point | 325.5 mV | 312.0 mV | 314.0 mV | 405.6 mV | 227.0 mV |
+
+The line is within 1 mV of its operating point 4 ns after the ramp at every corner. The threshold at level 37 scales with the unit current, so each mV on the line moves it by roughly 3 to 4 mV (gm/I of the units times 185 mV), and 4 ns after the ramp it is within about 2.5 mV of its settled value at every corner.
+
+| Trim step, disturbance at 200 / 400 / 600 ps | tt | slow | fast |
+| --- | --- | --- | --- |
+| code 31 to 32 | -1.29 / -0.05 / -0.01 mV | -0.18 / +0.01 / 0.00 mV | -0.84 / -0.02 / 0.00 mV |
+| code 32 to 31 | -1.94 / -0.07 / -0.01 mV | -0.68 / -0.07 / -0.01 mV | -1.16 / -0.03 / 0.00 mV |
+| code 32 to 16 | -0.54 / -0.02 / -0.01 mV | +3.81 / +0.72 / +0.13 mV | -1.19 / -0.02 / 0.00 mV |
+| code 16 to 32 | -1.86 / -0.09 / -0.01 mV | -4.07 / -0.72 / -0.13 mV | -0.41 / -0.02 / 0.00 mV |
+| code 15 to 47 | -2.30 / -0.11 / -0.01 mV | -8.41 / -1.50 / -0.27 mV | +0.20 / -0.01 / 0.00 mV |
+| code 47 to 15 | +0.49 / +0.05 / 0.00 mV | +7.71 / +1.44 / +0.27 mV | -1.34 / -0.01 / 0.00 mV |
+
+With the trim DAC that added its units to `linep`, the same bench at slow gave 73, 75, 40, 68, 59 and 9 mV at 200 ps and still 21, 18, 11, 21, 21 and 1 mV at 600 ps. The aim of 0.25 mV 200 ps after a 16-code step is not met at slow: the steered current shifts both DAC lines, which carry the drains of about 350 units each, and they settle through their cascodes with about 110 ps (see the failure note on trim step settling). The slicer bench's search reads 520 ps after each code change, where a 16-code step is within about 0.3 mV at slow.
 
 ## Mismatch
 
-Eight fixed seeds (1 to 8) of the offset and hysteresis part of the block bench with the kit's mismatch sections for every device type, at trim 32 and level 0. They cover the error slicer alone. The even data latch's offset, which reaches it through the summer, is added from the budget below.
+Eight fixed seeds (1 to 8) of the offset and hysteresis part of the block bench with the kit's mismatch sections for every device type, at trim 32 and level 0, with the 2 um units and the trim DAC that added its units. They cover the error slicer alone and were not rerun with the 1 um units. A first run of that part alone (seed 1, typical) lost its transient operating point at two trial levels and gave no offset. The slicer bench at slow (samples 1 to 14, below) stands for the new cell, with the budget below. The even data latch's offset, which reaches it through the summer, is added from the budget below.
 
 | Corner | Offsets, seeds 1 to 8 | Sigma about the mean | Hysteresis |
 | --- | --- | --- | --- |
@@ -80,7 +104,7 @@ With the even data latch's share, the untrimmed sigma is about 4.9 mV at typical
 
 ## Current
 
-The block draws 4.47 mA at typical and 4.76 mA at fast-hot from vdd, inside its 5 mA budget, against 3.54 mA before. The extra goes to the replica (1.4 mA instead of 0.4 mA, for the four-instance clock pairs) and to the larger stage current that the emitter DACs need. The lane also loses the 3.5 mA of the old dummy, so the two together draw about 2.6 mA less at typical, which takes the analog blocks from 14.8 to about 14.1 pJ/bit.
+The block draws 4.38 mA at typical and 4.69 mA at fast-hot from vdd, inside its 5 mA budget, against 3.54 mA before the emitter DACs. The extra goes to the replica (1.4 mA instead of 0.4 mA, for the four-instance clock pairs) and to the stage current that the emitter DACs need. The lane also loses the 3.5 mA of the old dummy. From vddl the block draws 1.86 mA at typical, of which 1.32 mA is the unit diode, 0.40 mA the pmos diode and 0.26 mA the start-up copy. That is 1.4 mA more than the first unit bias, about 0.17 pJ/bit.
 
 ## Stack
 
@@ -88,16 +112,16 @@ Operating points with trim codes 1 and 62, level codes 0 and 63, +-300 mV differ
 
 | Corner | Min Vce | Max forward Vbc | lv drains |
 | --- | --- | --- | --- |
-| slow-cold (ss, 2.375 V, -40 C) | 0.61 V (replica input pair) | 0.29 V (replica input pair) | 0.35 to 0.63 V |
-| fast-hot (ff, 2.625 V, 125 C) | 0.46 V (input pair) | 0.27 V (input pair) | 0.70 to 1.15 V |
+| slow-cold (ss, 2.375 V, -40 C) | 0.61 V (replica input pair) | 0.29 V (replica input pair) | 0.35 to 0.64 V |
+| fast-hot (ff, 2.625 V, 125 C) | 0.49 V (input pair) | 0.26 V (second latch regeneration pair) | 0.70 to 1.15 V |
 | slow (ss, 2.375 V, 125 C) | 0.50 V (second latch regeneration pair) | 0.29 V (second latch regeneration pair) | 0.35 to 0.85 V |
-| typical | 0.57 V (input pair) | 0.27 V (second latch regeneration pair) | 0.52 to 0.85 V |
+| typical | 0.59 V (second latch regeneration pair) | 0.27 V (second latch regeneration pair) | 0.52 to 0.86 V |
 
-Every conducting device keeps 0.4 V of Vce or more and forward Vbc under 0.3 V at both crossed corners, and the lv drains stay between 0.3 V and 1.32 V. The lowest lv drain is the DAC line under the `ein` cascode at level 63, and the highest is the error latch tail at fast-hot. No Vce passes 1.4 V. Power-up was not simulated. The DAC lines sit under hv cascodes, but the lv tails of the latches and the replica still sit on emitter nodes and see the drop that the design review (Review of the first lane) found on every tail before the bias is up.
+Every conducting device keeps 0.4 V of Vce or more and forward Vbc under 0.3 V at both crossed corners, and the lv drains stay between 0.3 V and 1.32 V. The lowest lv drain is the DAC line under the `ein` cascode at level 63, and the highest is the error latch tail at fast-hot. No Vce passes 1.4 V. These are the stack parts of the same hand runs as the results, with the steered trim DAC and the 1 um units. Power-up was simulated for the unit bias line only (above). The DAC lines sit under hv cascodes, but the lv tails of the latches and the replica still sit on emitter nodes and see the drop that the design review (Review of the first lane) found on every tail before the bias is up.
 
 ## Offset budget
 
-At the slicer input, with the kit's 3.7 mV (27 C) and 4.9 mV (125 C) sigma for a pair of single instances, so 1.85 mV and 2.45 mV for four a side. A pair at the latch input counts divided by the stage gain (0.61 at typical, 0.58 at slow).
+At the slicer input, with the kit's 3.7 mV (27 C) and 4.9 mV (125 C) sigma for a pair of single instances, so 1.85 mV and 2.45 mV for four a side. A pair at the latch input counts divided by the stage gain (0.61 at typical, 0.57 at slow). The kit draws one threshold shift for each DAC instance, 3.9 mV over the square root of its gate area in um^2, so a 1 um by 1 um unit varies by 11.6 % at 27 C and 8.7 % at 125 C in weak inversion (gm/I of 1/(1.3 kT/q)), twice the figure of the 2 um by 2 um units before.
 
 | Source | 27 C | 125 C |
 | --- | --- | --- |
@@ -106,22 +130,25 @@ At the slicer input, with the kit's 3.7 mV (27 C) and 4.9 mV (125 C) sigma for a
 | error latch regeneration pair, four a side, over the stage gain and the latch's tracking gain of about 3.5 | 0.9 mV | 1.2 mV |
 | error latch clock pair, four a side | none, it moves the sampling instant | none |
 | second latch | none, its input is the full latch swing | none |
-| DAC units, 760 units of w=2u l=2u in weak inversion, over 350 ohm | 0.8 mV | 0.6 mV |
+| DAC units, 698 units of w=1u l=1u in weak inversion, over 350 ohm | 1.5 mV | 1.2 mV |
 | stage loads, 0.29 % pair mismatch | 0.7 mV | 0.7 mV |
 | latch loads | 0.2 mV | 0.2 mV |
-| error slicer alone | 3.8 mV | 5.1 mV |
+| error slicer alone | 4.0 mV | 5.2 mV |
 | even data latch offset left on the even summer output after its own trim | 1.85 mV | 2.45 mV |
-| total | 4.2 mV | 5.7 mV |
+| total | 4.4 mV | 5.7 mV |
 
-The mismatch runs read about 18 % above the budget for the error slicer alone (4.5 mV against 3.8 mV, 6.0 mV against 5.1 mV), which is inside the spread of eight samples.
+The smaller units add 0.2 mV at 27 C and 0.1 mV at 125 C to the error slicer's sigma. They matter more for the trim DAC's steps than for the offset. The worst step is the one from code 31 to 32, where 32 units go to `eip` and 31 go to `ein`, and its error has a sigma of 2 x 1.43 uA x 11.6 % x sqrt(63) times 350 ohm, 0.92 mV at 27 C and 0.69 mV at 125 C, or 0.9 and 0.7 LSB. A binary search on a DAC with that DNL ends within about 1 LSB plus the DNL of its found code, so three sigma leave about 3.8 mV of residual at 27 C, inside the +-8 mV limit with room for the hysteresis. The level DAC's worst step (code 31 to 32, 160 units against 155) has a sigma of 2.1 mV at 27 C, 0.4 of its 5 mV step. The earlier mismatch runs of this block read about 18 % above the budget for the error slicer alone (4.5 mV against 3.8 mV, 6.0 mV against 5.1 mV), inside the spread of eight samples.
 
 ## Runs
 
 | Figure | Deck | Corner | Netlist |
 | --- | --- | --- | --- |
 | gain, DACs, offset, hysteresis, sampling instant, current, stack | benches/blocks/error_slicer.sp, hand run | tt, slow, fast | schematic |
-| stack | operating-point part of benches/blocks/error_slicer.sp, hand run | slow-cold, fast-hot | schematic |
-| offset sigma | offset and hysteresis part of benches/blocks/error_slicer.sp with the kit's mismatch sections, seeds 1 to 8 | tt, slow | schematic |
+| stack | benches/blocks/error_slicer.sp, hand run | slow-cold, fast-hot | schematic |
+| unit bias power-up | benches/blocks/error_slicer_power_up.sp, hand run | tt, slow, fast, slow-cold, fast-hot | schematic |
+| trim steps | benches/blocks/error_slicer_trim_step.sp, hand run | tt, slow, fast | schematic |
+| unit bias time constant | AC impedance of `vunit` in the power-up deck's operating point | tt, slow, fast | schematic |
+| offset sigma | offset and hysteresis part of benches/blocks/error_slicer.sp with the kit's mismatch sections, seeds 1 to 8 | tt, slow | schematic, 2 um units |
 | input capacitance | AC at 5 GHz, slicer and replica driven differentially at vdd - 0.19 V | tt | schematic |
 
-A mismatch run takes 40 to 65 CPU seconds and a stack run 4 to 10. Not run: the slicer calibration bench and the lane with this cell, power-up, and the stack with mismatch.
+The CPU time of the whole block bench runs was not recorded. A power-up run took 17 to 21 CPU seconds and a trim-step run 66 to 82. The slicer calibration bench and the lane with this cell are in the failure notes on trim step settling and on the unit bias start-up. Not run: the block mismatch runs with the 1 um units, and the stack with mismatch.

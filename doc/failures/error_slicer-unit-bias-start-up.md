@@ -4,16 +4,18 @@ With the emitter DACs, every current of the error slicer's input stage comes fro
 
 So the input stage had almost no current through the whole lane run. Its loads sat at vdd, and the stage output was within 10 mV of zero for ±250 mV at its input. The latch then decided on that residue and on its own last state, which no threshold explains (the highest even sample decided 0 was +223 mV and the lowest decided 1 was -228 mV at typical, -28 dB). The retimed error bits matched the expected ones at no placement, and the lane stopped with four offsets tied at 6 mismatches.
 
-The mirror now feeds 330 uA into a diode of 230 units, which shortens the time constant of `vunit` about fivefold. A follower from vddl charges `vunit` at power-up until 50 units outdraw a 66 uA copy of the mirror current, about 3 mV short of the final value, and then turns off. The operating point is unchanged to 0.1 mV at five corners, and vddl carries another 0.33 mA.
+The mirror then fed 330 uA into a diode of 230 units, and a follower from vddl charged `vunit` at power-up until 50 units outdrew a 66 uA copy of the mirror current. That was still too slow at slow. In hand runs of the error slicer and the bias block from a supply ramp (schematic, 5 ps steps) `vunit` was 17.5 mV low 5 ns after the ramp and 2.8 mV low at 12 ns, and the line's AC impedance gave a time constant of 7.6 ns at slow (5.6 ns at typical, 4.6 ns at fast). The line carries about 30 pF of gate capacitance, and the diode's gm sets how fast it settles once the follower is off. At slow the follower itself was late, because its gate (`vstart`) and the mirror's own gate (`pbias`) came up slowly from a single tail unit. In the lane at slow with -28 dB crosstalk the error slicer's decisions on even samples overlapped by 35 mV (highest sample decided 0 at 189.6 mV, lowest decided 1 at 155.0 mV, DC threshold 184.3 mV), and 1 of 17 retimed error bits differed.
 
-| Corner | vunit, operating point | at 5 ns | at 10 ns | at 12 ns |
-| --- | --- | --- | --- | --- |
-| typical | 299.4 mV | 299.7 mV | 299.4 mV | 299.3 mV |
-| slow | 279.5 mV | 262.0 mV | 276.1 mV | 276.7 mV |
-| fast-hot | 208.9 mV | 230.0 mV | 218.4 mV | 216.0 mV |
+Every unit and the diode are now 1 um by 1 um at the same W/L, a quarter of the gate area for the same gm, and the diode is 920 units fed 1.32 mA. Four tail units feed the pmos diode, and the follower (40 um) stops where 200 units outdraw a 264 uA copy. The line's time constant is now 0.86 ns at slow, 0.64 ns at typical and 0.52 ns at fast (AC impedance of `vunit`). vddl carries 1.4 mA more (1.86 mA against 0.47 mA at typical), about 0.17 pJ/bit. The smaller units double the DAC's mismatch, which the block note's offset budget covers.
 
-These are hand runs of the error slicer and the bias block from a supply ramp (schematic, 5 ps steps). The typical corner settles within 0.5 mV by 5 ns. At slow `vunit` is still 3 mV low at 12 ns, and at fast-hot the follower overshoots by 7 mV at 12 ns, which changes the DAC currents by about 6 % and 16 %. A faster settling needs a smaller gate load on `vunit` or a regulated gate line, and it is still open. A chip powers up for far longer than a lane run before calibration, so this matters for the bench, where the lane's first judged bit comes 5 ns after the supply ramp.
+| Corner | vunit, operating point | at 3 ns | at 4 ns | at 5 ns | at 12 ns | peak after 2 ns |
+| --- | --- | --- | --- | --- | --- | --- |
+| typical | 325.5 mV | +1.30 mV | -0.11 mV | -0.30 mV | -0.02 mV | +7.7 mV |
+| slow | 312.0 mV | +1.24 mV | +0.18 mV | -0.37 mV | -0.05 mV | +2.6 mV |
+| fast | 314.0 mV | +0.49 mV | -0.22 mV | -0.18 mV | -0.01 mV | +6.1 mV |
+| slow-cold | 405.6 mV | -2.44 mV | -0.64 mV | -0.46 mV | -0.03 mV | none |
+| fast-hot | 227.0 mV | +3.20 mV | +0.46 mV | -0.05 mV | -0.01 mV | +12.2 mV |
 
-In the lane at typical with the new bias (-28 dB), the error slicer's own decisions on all 74 even samples fit one threshold to within 3.2 mV (highest sample decided 0 at 202.1 mV, lowest decided 1 at 198.9 mV, DC threshold 198.3 mV), and the retimed error bits matched on 17 of 17 words.
+These are hand runs of `benches/blocks/error_slicer_power_up.sp` (bias block and error slicer, supplies ramped in 0.5 ns from zero, reference current on from the start, trim 32, level 37), schematic, errors against the operating point. The line is within 1 mV of its operating point by 4 ns at all five corners. The follower still overshoots, by up to 12 mV at fast-hot near 2.5 ns, and is back within 0.5 mV by 4 ns. What is left after 4 ns at slow comes mostly from `vbn`, which is still about 1 mV low at 4 ns (the bias block's kick node discharging), and moves `vunit` by roughly half as much.
 
-At slow the settling is still too slow for the lane. In the run at -22 dB the error slicer decided 1 on even samples of 163 and 122 mV at 5.1 and 5.5 ns against a DC threshold of 181 mV, while `vunit` was still about 15 mV low. Its later decisions scatter by about 10 mV around that threshold, and 2 of 17 retimed error bits differed. At -28 dB two placements of the error stream tied at 2 mismatches, so the run stopped there.
+In the lane at slow with -28 dB crosstalk (sign-off run of bench `lane`, schematic, level code 40, trim 32), the error slicer's own decisions on the even samples now fit one threshold from the first judged bit at 5.1 ns on: the highest sample decided 0 was 196.5 mV and the lowest decided 1 was 197.9 mV. The DC threshold of the lane's front-end deck is 186.6 mV, about 10 mV lower, so 2 of 17 retimed error bits still differ (0 of 136 data bits). Those two are samples between the DC threshold and the threshold at speed, the open item of the failure note on the error slicer's threshold at speed. A clocked bisection at level 40 in the block bench at slow gives 187.6 mV against 187.3 mV at DC, so the gap needs the lane's own signal and is not the unit bias. At -22 dB the decisions overlap by 20 mV (193.3 mV decided 0, 173.3 mV decided 1, DC threshold 167.8 mV, 2 of 14 error bits differ), and the near-threshold decisions scatter through the whole run rather than at its start.
