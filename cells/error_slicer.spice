@@ -99,7 +99,7 @@ xmlu0 levu0 vunit vss vss sg13_lv_nmos w=1u l=1u m=5
 * Steered like the level DAC, so that no unit drain falls to ground while its bit is clear.
 * Units switched off and on drew their drain charge out of linep, which moved the threshold
 * the wrong way by up to 75 mV, 200 ps after a code change at slow. The switches carry at
-* most 8 units a um, so that a unit node recovers from the switching overlap within 100 ps.
+* most 8 units a um, because the MSB's node recovered too slowly with 32 units on 1 um.
 xmtip5 trimb5 trim5 vddl vddl sg13_lv_pmos w=2u l=0.13u
 xmtin5 trimb5 trim5 vss vss sg13_lv_nmos w=1u l=0.13u
 xmton5 linep trim5 trimu5 vss sg13_lv_nmos w=2u l=0.13u m=2
