@@ -16,6 +16,18 @@ Every unit and the diode are now 1 um by 1 um at the same W/L, a quarter of the 
 | slow-cold | 405.6 mV | -2.44 mV | -0.64 mV | -0.46 mV | -0.03 mV | none |
 | fast-hot | 227.0 mV | +3.20 mV | +0.46 mV | -0.05 mV | -0.01 mV | +12.2 mV |
 
+The variants on the way, each a hand run of the same deck (vunit error 4 ns after the ramp):
+
+| Variant | slow | fast-hot |
+| --- | --- | --- |
+| 1 um units, diode of 920 at 1.32 mA, one tail unit into the pmos diode, 10 um follower, 200 units against 264 uA | -32.3 mV | -18.2 mV |
+| the same with four tail units into the pmos diode | -2.6 mV | -0.4 mV |
+| and a 40 um follower (kept) | +0.2 mV | +0.5 mV, 12 mV overshoot at 2.5 ns |
+| diode of 1840 at 2.64 mA instead | -1.7 mV | -1.1 mV |
+| diode of 1840, 400 units against 528 uA, eight tail units | -0.9 mV | -0.4 mV, 7 mV overshoot |
+
+With one tail unit the pmos diode's gate (`pbias`) took about 6 ns to come down at slow, which held the follower's gate and the mirror back. A larger diode adds its own gate capacitance, so beyond 920 units it buys little.
+
 These are hand runs of `benches/blocks/error_slicer_power_up.sp` (bias block and error slicer, supplies ramped in 0.5 ns from zero, reference current on from the start, trim 32, level 37), schematic, errors against the operating point. The line is within 1 mV of its operating point by 4 ns at all five corners. The follower still overshoots, by up to 12 mV at fast-hot near 2.5 ns, and is back within 0.5 mV by 4 ns. What is left after 4 ns at slow comes mostly from `vbn`, which is still about 1 mV low at 4 ns (the bias block's kick node discharging), and moves `vunit` by roughly half as much.
 
 In the lane at slow with -28 dB crosstalk (sign-off run of bench `lane`, schematic, level code 40, trim 32), the error slicer's own decisions on the even samples now fit one threshold from the first judged bit at 5.1 ns on: the highest sample decided 0 was 196.5 mV and the lowest decided 1 was 197.9 mV. The DC threshold of the lane's front-end deck is 186.6 mV, about 10 mV lower, so 2 of 17 retimed error bits still differ (0 of 136 data bits). Those two are samples between the DC threshold and the threshold at speed, the open item of the failure note on the error slicer's threshold at speed. A clocked bisection at level 40 in the block bench at slow gives 187.6 mV against 187.3 mV at DC, so the gap needs the lane's own signal and is not the unit bias. At -22 dB the decisions overlap by 20 mV (193.3 mV decided 0, 173.3 mV decided 1, DC threshold 167.8 mV, 2 of 14 error bits differ), and the near-threshold decisions scatter through the whole run rather than at its start.
