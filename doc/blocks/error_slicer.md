@@ -93,7 +93,7 @@ With the trim DAC that added its units to `linep`, the same bench at slow gave 7
 
 ## Mismatch
 
-Eight fixed seeds (1 to 8) of the offset and hysteresis part of the block bench with the kit's mismatch sections for every device type, at trim 32 and level 0, with the 2 um units and the trim DAC that added its units. They cover the error slicer alone and were not rerun with the 1 um units. A first run of that part alone (seed 1, typical) lost its transient operating point at two trial levels and gave no offset. The slicer bench at slow (samples 1 to 14, below) stands for the new cell, with the budget below. The even data latch's offset, which reaches it through the summer, is added from the budget below.
+Eight fixed seeds (1 to 8) of the offset and hysteresis part of the block bench with the kit's mismatch sections for every device type, at trim 32 and level 0, with the 2 um units and the trim DAC that added its units. They cover the error slicer alone and were not rerun with the 1 um units. A cut-down deck with that part alone lost its transient operating point at two trial levels (seed 1, typical) with the old cell as well, so these runs need the whole bench. The slicer bench at slow (samples 1 to 14, below) stands for the new cell, with the budget below. The even data latch's offset, which reaches it through the summer, is added from the budget below.
 
 | Corner | Offsets, seeds 1 to 8 | Sigma about the mean | Hysteresis |
 | --- | --- | --- | --- |
