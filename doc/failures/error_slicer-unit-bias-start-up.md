@@ -32,4 +32,4 @@ These are hand runs of `benches/blocks/error_slicer_power_up.sp` (bias block and
 
 In the lane at slow with -28 dB crosstalk (sign-off run of bench `lane`, schematic, level code 40, trim 32), the error slicer's own decisions on the even samples now fit one threshold from the first judged bit at 5.1 ns on: the highest sample decided 0 was 196.5 mV and the lowest decided 1 was 197.9 mV. The DC threshold of the lane's front-end deck is 186.6 mV, about 10 mV lower, so 2 of 17 retimed error bits still differ (0 of 136 data bits). Those two are samples between the DC threshold and the threshold at speed, the open item of the failure note on the error slicer's threshold at speed. A clocked bisection at level 40 in the block bench at slow gives 187.6 mV against 187.3 mV at DC, so the gap needs the lane's own signal and is not the unit bias. At -22 dB the decisions overlap by 20 mV (193.3 mV decided 0, 173.3 mV decided 1, DC threshold 167.8 mV, 2 of 14 error bits differ), and the near-threshold decisions scatter through the whole run rather than at its start.
 
-At typical with -28 dB (sign-off run of bench `lane`, level code 39, trim 33) the decisions fit one threshold between 197.7 and 198.0 mV against 196.6 mV at DC, and all 17 retimed error bits match (0 of 144 data bits wrong). The lane's energy is 15.23 pJ/bit at typical.
+At typical with -28 dB (sign-off run of bench `lane`, level code 39, trim 33) the decisions fit one threshold between 197.7 and 198.0 mV against 196.6 mV at DC, and all 17 retimed error bits match (0 of 144 data bits wrong). With -22 dB (level 35) they fit between 175.9 and 177.3 mV against 176.5 mV at DC, again with all 17 matching. The lane's energy is 15.23 pJ/bit at typical.
