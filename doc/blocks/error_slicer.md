@@ -93,7 +93,7 @@ With the trim DAC that added its units to `linep`, the same bench at slow gave 7
 
 ## Mismatch
 
-Eight fixed seeds (1 to 8) of the offset and hysteresis part of the block bench with the kit's mismatch sections for every device type, at trim 32 and level 0, with the 2 um units and the trim DAC that added its units. They cover the error slicer alone and were not rerun with the 1 um units. A cut-down deck with that part alone lost its transient operating point at two trial levels (seed 1, typical) with the old cell as well, so these runs need the whole bench. The slicer bench at slow (samples 1 to 14, below) stands for the new cell, with the budget below. The even data latch's offset, which reaches it through the summer, is added from the budget below.
+Eight fixed seeds (1 to 8) of the offset and hysteresis part of the block bench with the kit's mismatch sections for every device type, at trim 32 and level 0, with the 2 um units and the trim DAC that added its units. They cover the error slicer alone and were not rerun with the 1 um units. A cut-down deck with that part alone lost its transient operating point at two trial levels (seed 1, typical) with the old cell as well, so these runs need the whole bench. Two whole-bench runs with the 1 um units at slow, seeds 1 and 2, gave offsets of -5.0 and +2.4 mV with 0.38 and 0.50 mV of hysteresis. The draws differ from those of the table, since the cell's device list changed. The slicer bench at slow (samples 1 to 14, in the failure note on trim step settling) and the budget below stand for the rest. The even data latch's offset, which reaches it through the summer, is added from the budget below.
 
 | Corner | Offsets, seeds 1 to 8 | Sigma about the mean | Hysteresis |
 | --- | --- | --- | --- |
@@ -149,6 +149,7 @@ The smaller units add 0.2 mV at 27 C and 0.1 mV at 125 C to the error slicer's s
 | trim steps | benches/blocks/error_slicer_trim_step.sp, hand run | tt, slow, fast | schematic |
 | unit bias time constant | AC impedance of `vunit` in the power-up deck's operating point | tt, slow, fast | schematic |
 | offset sigma | offset and hysteresis part of benches/blocks/error_slicer.sp with the kit's mismatch sections, seeds 1 to 8 | tt, slow | schematic, 2 um units |
+| offset, 1 um units | benches/blocks/error_slicer.sp with the kit's mismatch sections, seeds 1 and 2, hand run | slow | schematic |
 | input capacitance | AC at 5 GHz, slicer and replica driven differentially at vdd - 0.19 V | tt | schematic |
 
-The CPU time of the whole block bench runs was not recorded. A power-up run took 17 to 21 CPU seconds and a trim-step run 66 to 82. The slicer calibration bench and the lane with this cell are in the failure notes on trim step settling and on the unit bias start-up. Not run: the block mismatch runs with the 1 um units, and the stack with mismatch.
+The CPU time of the whole block bench runs was not recorded. A power-up run took 17 to 21 CPU seconds and a trim-step run 66 to 82. The slicer calibration bench and the lane with this cell are in the failure notes on trim step settling and on the unit bias start-up. Not run: the block mismatch runs with the 1 um units beyond seeds 1 and 2 at slow, and the stack with mismatch.
