@@ -21,6 +21,8 @@ The h1 bases do not sit on the latch outputs themselves. Each one hangs on an rp
 
 Every trim unit is an `sg13_lv_nmos w=2u l=0.5u`, the same device as the tail unit, run at 1/30 of its current from a local gate bias (`vunit`). That bias is one tail unit mirrored 3:1 on vddl into a diode of ten units, so the trim LSB in mV follows the load current over corners. A tap unit is two trim units made 5 % wider (`w=2.1u`, 7 uA, about 2.2 mV at tt), for the reason given under the common-mode return. Each DAC switch is an lv device behind one shared hv cascode, whose gate (`vcas`) sits one hv Vgs above a 100 uA unit; vddl alone gives the hv device too little drive at slow-cold.
 
+The trim DAC steers. Each binary group goes into the trim cascode when its bit is set and into a dump branch when it is clear. The dump branch is a copy of the trim resistor and cascode to vdd (xrdi, xmdc) with one keeper unit, and minimum inverters on vddl drive the dump switches. The units never switch off, so a code change kicks neither `vcas` nor `vunit` (see the failure note on the summer's switched-off trim units).
+
 The trim and fixed cascodes hang off the outputs through 4 kohm, and the tap cascode off the h1 emitter through 1 kohm, so their drain capacitance stays off the fast nodes. The trim DAC node has one unit always on, matched by one extra unit in the fixed branch, so the operating point never rests on leakage. The tap DAC has no such unit on purpose (see the failure note on the h1 keeper).
 
 ## Tap common-mode return
@@ -43,7 +45,7 @@ Hand runs of `benches/blocks/summer.sp` at each corner, loads as in the even pha
 | vdd current, tap 0, trim 32 | 1.35 mA | 1.28 mA | 1.43 mA | 1.24 mA | 1.45 mA |
 | vdd current, tap 63 | 1.92 mA | 1.74 mA | 2.09 mA | 1.69 mA | 2.15 mA |
 
-vddl carries another 0.13 mA for the unit bias, and the h1 dividers about 80 uA from the latch outputs. Against the 4 mA budget the summer draws under 2.3 mA.
+The vdd currents in the table were measured before the trim dump branch was added. The dump carries the off trim units' current to vdd, about 0.1 mA more: on the merged cell at tt the bench gives 1.47 mA at tap 0 and trim 32 and 2.03 mA at tap 63, with gain, trim and tap figures unchanged within 0.01 mV and the h1 step's 90 % point at 46.4 ps (hand run of `benches/blocks/summer.sp` at tt; the other corners were not rerun). On the cell before the common-mode return the dump raised the tap-0 current from 1.35 to 1.46, 1.28 to 1.37 and 1.43 to 1.56 mA at tt, slow and fast. vddl carries another 0.13 mA for the unit bias, and the h1 dividers about 80 uA from the latch outputs. Against the 4 mA budget the summer draws under 2.4 mA.
 
 Against the cell before the common-mode return (same bench, previous cell), the gain, trim LSB and trim range are unchanged within 0.01, 0.01 mV and 0.1 mV. The tap range at code 63 moved by -3.4 to +1.8 mV, and the tap step at code 1 grew by 0.12 to 0.13 mV (5 to 6 %). The trim range at slow and slow-cold is short of +-32 mV (+-27 to +-28 mV), and the tap range at slow and slow-cold short of 120 mV (111.4 and 108.7 mV). Both were short before the return too. The unit currents do not follow the load resistance over temperature as closely as planned. We have not looked for the cause, and it is open.
 
