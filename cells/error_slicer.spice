@@ -27,13 +27,20 @@ xqin4 sp dn ein vss npn13G2 Nx=1 selft=0
 
 * degeneration between the split emitters
 * 700 ohm: moving one 7.1 uA level step from eip to ein raises the threshold by 5 mV
+* The capacitor's zero (about 10 ps) cancels the error latch's tracking pole, so the stage and
+* latch together stay flat with a flat group delay to 8 GHz. Without it the slicer averaged the
+* top of the eye over some 10 ps and decided 0 up to 12 mV above its DC threshold at fast.
 xrdeg eip ein vss rppd w=2u l=5.17u
+xcdeg eip ein cap_cmim w=3u l=3u
 
 * emitter current lines
 * The stage has no tail of its own. Its current is the trim and level units, so the
 * threshold shift is their difference times the degeneration, whatever the level code.
-xmcp eip vcas linep vss sg13_hv_nmos w=60u l=0.45u
-xmcn ein vcas linen vss sg13_hv_nmos w=60u l=0.45u
+* Four fingers share their drains. As one finger, the drain junction put some 40 fF of
+* nonlinear capacitance on each emitter, which led the stage by 5 ps on rises out of a 0 bit
+* and lagged it on falls.
+xmcp eip vcas linep vss sg13_hv_nmos w=60u l=0.45u ng=4
+xmcn ein vcas linen vss sg13_hv_nmos w=60u l=0.45u ng=4
 
 * cascode gate bias, as in the summer but 0.1 V higher
 * The higher gate keeps the lv DAC under linen above 0.3 V with 1 mA at level 63 at slow-cold.
@@ -132,6 +139,8 @@ xqrn2 rp clkn ern vss npn13G2 Nx=1 selft=0
 xqrn3 rp clkn ern vss npn13G2 Nx=1 selft=0
 xqrn4 rp clkn ern vss npn13G2 Nx=1 selft=0
 xrrd erp ern vss rppd w=2u l=2.05u
+* the input stage's zero, scaled to 300 ohm, so the clock keeps pace with the faster data
+xcrd erp ern cap_cmim w=4u l=4u
 xmrtp erp vbn vss vss sg13_lv_nmos w=2u l=0.5u m=7
 xmrtn ern vbn vss vss sg13_lv_nmos w=2u l=0.5u m=7
 

@@ -28,8 +28,11 @@ SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 LATCH_READ = 60e-12
 ERROR_READ = 160e-12
 
-# the first 2 ns carry the bias settling and the first bits of the pattern
-SETTLE = 2e-9
+# The deck slides data steps across the clock edge until STEPS_END, then sends PRBS7 from
+# PATTERN_START. The first nanosecond of each part is left out.
+STEPS_START = 1e-9
+STEPS_END = 9.4e-9
+PATTERN_START = 11e-9
 
 # instants searched, against the clkp fall
 INSTANT_SPAN = (-30e-12, 10e-12)
@@ -133,8 +136,8 @@ def code_nodes(code, width=6):
     return " ".join("one" if (code >> bit) & 1 else "0" for bit in reversed(range(width)))
 
 
-def write_deck(corner, folder, level, trim, amplitude, slicer=None):
-    """The bench deck at a corner, with the error slicer at the given codes and pattern amplitude.
+def write_deck(corner, folder, level, trim, slicer=None):
+    """The bench deck at a corner, with the error slicer at the given codes.
 
     slicer names another error_slicer cell file to try in place of the project's.
     """
@@ -150,9 +153,6 @@ def write_deck(corner, folder, level, trim, amplitude, slicer=None):
                           rf"\1 {code_nodes(trim)} {code_nodes(level)} \2", text)
     if count != 1:
         raise SpeedError("the bench's error slicer line was not found")
-    text, count = re.subn(r"swing_end=\S+", f"swing_end={amplitude:g}", text)
-    if count != 1:
-        raise SpeedError("the bench's amplitude parameter was not found")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.read_text())
     deck = folder / "error_slicer_speed.sp"
@@ -173,20 +173,33 @@ def run(deck):
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
+def step_instant(time, data, clock, output):
+    """The error latch's instant from the step part, as the lane script finds it.
+
+    data is the slicer input less its DC threshold, so the steps cross zero.
+    """
+    keep = (time > STEPS_START) & (time < STEPS_END)
+    found = sampling.latch_offsets(time[keep], data[keep], clock[keep], output[keep], ERROR_READ)
+    return sampling.balanced_instant(found.offsets, found.captured, found.rising)
+
+
 def analyse(folder, instant=None):
     """Figures of one run from its speed_dc.dat and speed.dat.
 
-    The threshold at speed is read at the instant that fits the decisions best and, when
-    instant is given, at that instant too (the lane's error latch instant, say).
+    The slicer's PRBS decisions are judged at the error latch's instant from the steps, at the
+    instant that fits them best and, when instant is given, at that instant too.
     """
     _, swept = waveform.read_wrdata(folder / "speed_dc.dat", ["input", "stage"])
     threshold = sampling.threshold(swept["input"], swept["stage"])
     time, found = waveform.read_wrdata(folder / "speed.dat", ["data", "clock", "decision"])
-    fit = best_instant(time, found["data"], found["clock"], found["decision"], ERROR_READ, SETTLE)
-    figures = {"dc_threshold_mv": round(threshold * 1e3, 2)}
-    readings = [("", fit.instant)] + ([("given_", instant)] if instant is not None else [])
+    steps = step_instant(time, found["data"] - threshold, found["clock"], found["decision"])
+    fit = best_instant(time, found["data"], found["clock"], found["decision"], ERROR_READ, PATTERN_START)
+    figures = {"dc_threshold_mv": round(threshold * 1e3, 2), "step_skew_ps": round(steps.skew * 1e12, 2)}
+    readings = [("step_", steps.instant), ("fit_", fit.instant)]
+    if instant is not None:
+        readings.append(("given_", instant))
     for prefix, at in readings:
-        taken = clock_samples(time, found["data"], found["clock"], found["decision"], at, ERROR_READ, SETTLE)
+        taken = clock_samples(time, found["data"], found["clock"], found["decision"], at, ERROR_READ, PATTERN_START)
         boundary = sampling.decision_boundary(taken.values, taken.decisions)
         check = sampling.threshold_contradictions(taken.values, taken.decisions, threshold, BAND)
         figures |= {
@@ -207,14 +220,12 @@ def main(argv=None):
     parser.add_argument("corner", choices=sorted(CORNERS))
     parser.add_argument("--level", type=int, default=35)
     parser.add_argument("--trim", type=int, default=29)
-    parser.add_argument("--amplitude", type=float, default=0.18)
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--instant", type=float, help="a further instant to read at, in ps against the clkp fall")
     parser.add_argument("--slicer", type=Path, help="an error_slicer cell file to try")
     options = parser.parse_args(argv)
     folder = options.folder or ROOT / "build/error_speed" / f"{options.corner}_l{options.level}_t{options.trim}"
-    deck = write_deck(options.corner, folder, options.level, options.trim, options.amplitude,
-                      options.slicer)
+    deck = write_deck(options.corner, folder, options.level, options.trim, options.slicer)
     try:
         cpu = run(deck)
         figures = analyse(folder, None if options.instant is None else options.instant * 1e-12)

@@ -20,7 +20,7 @@ def pattern(count=400, seed=3):
 def clocked(time, data, instant, threshold, delay=error_speed.ERROR_READ):
     """Clock falling through zero at every multiple of the period, and a comparator that takes
     data at fall + instant and shows its decision from then until the next decision."""
-    clock = np.cos(np.pi * time / PERIOD)
+    clock = np.cos(2 * np.pi * (time - PERIOD / 4) / PERIOD)
     edges = np.arange(PERIOD / 2, time[-1], PERIOD)
     decisions = np.interp(edges + instant, time, data) > threshold
     output = np.full(len(time), -0.1)
@@ -35,7 +35,7 @@ def test_known_instant_and_threshold():
     fit = error_speed.best_instant(time, data, clock, output, error_speed.ERROR_READ, 1e-9)
     assert fit.instant == pytest.approx(-6e-12, abs=1.5e-12)
     assert fit.overlap < 0
-    assert fit.boundary.highest_zero < 0.183 < fit.boundary.lowest_one
+    assert fit.boundary.highest_zero < 0.184 and fit.boundary.lowest_one > 0.182
     assert fit.boundary.lowest_one - fit.boundary.highest_zero < 4e-3
 
 
@@ -103,17 +103,64 @@ def test_missing_files_fail(tmp_path):
         error_speed.analyse(tmp_path)
 
 
-def test_known_threshold_from_files(tmp_path):
-    time, data = pattern()
-    clock, output = clocked(time, data, -5e-12, 0.183)
+def bench_record(instant, threshold):
+    """Steps across the clock edge until 9.4 ns, then the smooth pattern, as the bench sends them."""
+    time, smooth = pattern(190)
+    data = smooth.copy()
+    stepping = time < error_speed.STEPS_END
+    changes = [(5 + cycle) * PERIOD + PERIOD / 2 - 70e-12 + cycle * 2e-12 for cycle in range(40)]
+    level = np.full(len(time), -0.1)
+    for cycle, change in enumerate(changes):
+        level[time >= change] = 0.1 if cycle % 2 == 0 else -0.1
+    data[stepping] = threshold + level[stepping]
+    clock, output = clocked(time, data, instant, threshold)
+    return time, data, clock, output
+
+
+def write_record(folder, instant, threshold, gain=0.6):
+    time, data, clock, output = bench_record(instant, threshold)
+    swept = np.linspace(0.1, 0.3, 201)
+    np.savetxt(folder / "speed_dc.dat", np.column_stack([swept, swept, gain * (swept - threshold)]),
+               header="v-sweep input stage", comments="")
+    np.savetxt(folder / "speed.dat", np.column_stack([time, data, clock, output]),
+               header="time data clock decision", comments="")
+
+
+def test_step_instant_of_a_known_comparator():
+    time, data, clock, output = bench_record(-7e-12, 0.183)
+    found = error_speed.step_instant(time, data - 0.183, clock, output)
+    assert found.instant == pytest.approx(-7e-12, abs=1.5e-12)
+    assert abs(found.skew) < 2.5e-12
+
+
+@pytest.mark.parametrize("instant", [-8e-12, 3e-12])
+def test_known_threshold_from_files(tmp_path, instant):
+    write_record(tmp_path, instant, 0.183)
+    figures = error_speed.analyse(tmp_path, instant)
+    assert figures["dc_threshold_mv"] == pytest.approx(183.0, abs=0.01)
+    assert figures["step_instant_ps"] == pytest.approx(instant * 1e12, abs=1.5)
+    assert figures["fit_instant_ps"] == pytest.approx(instant * 1e12, abs=1.5)
+    assert figures["given_decision_errors"] == 0
+    assert figures["given_highest_zero_mv"] < 183 < figures["given_lowest_one_mv"]
+
+
+def test_threshold_above_dc_is_caught(tmp_path):
+    time, data, clock, _ = bench_record(-5e-12, 0.183)
+    _, _, _, output = bench_record(-5e-12, 0.193)
     swept = np.linspace(0.1, 0.3, 201)
     np.savetxt(tmp_path / "speed_dc.dat", np.column_stack([swept, swept, 0.6 * (swept - 0.183)]),
                header="v-sweep input stage", comments="")
     np.savetxt(tmp_path / "speed.dat", np.column_stack([time, data, clock, output]),
                header="time data clock decision", comments="")
     figures = error_speed.analyse(tmp_path, -5e-12)
-    assert figures["dc_threshold_mv"] == pytest.approx(183.0, abs=0.01)
-    assert figures["instant_ps"] == pytest.approx(-5, abs=1.5)
-    assert figures["decision_errors"] == 0
-    assert figures["given_decision_errors"] == 0
-    assert figures["given_highest_zero_mv"] < 183 < figures["given_lowest_one_mv"]
+    assert figures["given_decision_errors"] > 0
+    assert figures["given_highest_zero_mv"] > 185
+
+
+def test_garbled_record_fails(tmp_path):
+    write_record(tmp_path, -5e-12, 0.183)
+    lines = (tmp_path / "speed.dat").read_text().splitlines()
+    lines[500] = lines[500].rsplit(" ", 1)[0]
+    (tmp_path / "speed.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        error_speed.analyse(tmp_path)

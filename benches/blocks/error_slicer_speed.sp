@@ -14,8 +14,9 @@ Error slicer at speed: PRBS7 through the even summer into the error slicer at th
 .include ../../cells/flop.spice
 .include ../../cells/error_slicer.spice
 
-* pattern amplitude at the summer input, ramped over the run, and its first-order filter
-.param swing_start=0.1 swing_end=0.18 tau=25p
+* pattern amplitude at the summer input against the input that meets the threshold, ramped
+* over the pattern, and its first-order filter
+.param swing_start=0.9 swing_end=1.15 tau=25p
 
 * Some latch states leave the operating point without a solution under gmin stepping alone.
 .options rshunt=1e12
@@ -29,48 +30,73 @@ xbias iref vbn vdd vddl 0 bias
 vcm cm 0 {vdd-0.15}
 vh h 0 {vdd-0.135}
 
-* PRBS7 (x^7 + x^6 + 1, seed 0x7f), two periods from 1 ns, 100 ps bits with 20 ps edges.
+* Until 9.4 ns, steps of +-0.1 V around the summer input that meets the threshold, sliding
+* 2 ps a clock period across the clkp fall, as the lane script finds the error latch's
+* instant. The control block sets vlevel to that input after the DC sweep.
+vsteps steps 0 pwl(
++ 0p -0.05 920p -0.05 940p 0.05 1122p 0.05 1142p -0.05 1324p -0.05
++ 1344p 0.05 1526p 0.05 1546p -0.05 1728p -0.05 1748p 0.05 1930p 0.05
++ 1950p -0.05 2132p -0.05 2152p 0.05 2334p 0.05 2354p -0.05 2536p -0.05
++ 2556p 0.05 2738p 0.05 2758p -0.05 2940p -0.05 2960p 0.05 3142p 0.05
++ 3162p -0.05 3344p -0.05 3364p 0.05 3546p 0.05 3566p -0.05 3748p -0.05
++ 3768p 0.05 3950p 0.05 3970p -0.05 4152p -0.05 4172p 0.05 4354p 0.05
++ 4374p -0.05 4556p -0.05 4576p 0.05 4758p 0.05 4778p -0.05 4960p -0.05
++ 4980p 0.05 5162p 0.05 5182p -0.05 5364p -0.05 5384p 0.05 5566p 0.05
++ 5586p -0.05 5768p -0.05 5788p 0.05 5970p 0.05 5990p -0.05 6172p -0.05
++ 6192p 0.05 6374p 0.05 6394p -0.05 6576p -0.05 6596p 0.05 6778p 0.05
++ 6798p -0.05 6980p -0.05 7000p 0.05 7182p 0.05 7202p -0.05 7384p -0.05
++ 7404p 0.05 7586p 0.05 7606p -0.05 7788p -0.05 7808p 0.05 7990p 0.05
++ 8010p -0.05 8192p -0.05 8212p 0.05 8394p 0.05 8414p -0.05 8596p -0.05
++ 8616p 0.05 8798p 0.05 8818p -0.05 9400p -0.05 9500p 0
++ )
+vlevel level 0 0
+vwindow window 0 pwl(0 1 9.4n 1 9.5n 0)
+
+* PRBS7 (x^7 + x^6 + 1, seed 0x7f), two periods from 10 ns, 100 ps bits with 20 ps edges.
 * The RC gives the summer output some ISI, and the ramp moves every pattern's samples across
-* the threshold. vdif adds the DC sweep's input.
+* the threshold, whatever the corner.
 vprbs pattern 0 pwl(
-+ 0p 0 980p 0 1000p -1 1590p -1 1610p 1 1690p 1 1710p -1 2190p -1
-+ 2210p 1 2390p 1 2410p -1 2790p -1 2810p 1 2890p 1 2910p -1 2990p -1
-+ 3010p 1 3090p 1 3110p -1 3390p -1 3410p 1 3790p 1 3810p -1 3990p -1
-+ 4010p 1 4090p 1 4110p -1 4390p -1 4410p 1 4490p 1 4510p -1 4590p -1
-+ 4610p 1 4790p 1 4810p -1 4990p -1 5010p 1 5290p 1 5310p -1 5390p -1
-+ 5410p 1 5490p 1 5510p -1 5590p -1 5610p 1 5690p 1 5710p -1 5890p -1
-+ 5910p 1 6390p 1 6410p -1 6490p -1 6510p 1 6590p 1 6610p -1 6990p -1
-+ 7010p 1 7290p 1 7310p -1 7590p -1 7610p 1 7690p 1 7710p -1 7890p -1
-+ 7910p 1 7990p 1 8010p -1 8190p -1 8210p 1 8390p 1 8410p -1 8490p -1
-+ 8510p 1 8690p 1 8710p -1 8790p -1 8810p 1 8890p 1 8910p -1 8990p -1
-+ 9010p 1 9190p 1 9210p -1 9290p -1 9310p 1 9690p 1 9710p -1 9790p -1
-+ 9810p 1 9990p 1 10010p -1 10290p -1 10310p 1 10490p 1 10510p -1 10590p -1
-+ 10610p 1 10690p 1 10710p -1 10890p -1 10910p 1 10990p 1 11010p -1 11090p -1
-+ 11110p 1 11390p 1 11410p -1 11490p -1 11510p 1 11790p 1 11810p -1 11990p -1
-+ 12010p 1 12190p 1 12210p -1 12390p -1 12410p 1 12490p 1 12510p -1 12590p -1
-+ 12610p 1 12690p 1 12710p -1 12790p -1 12810p 1 12890p 1 12910p -1 12990p -1
-+ 13010p 1 13690p 1 13710p -1 14290p -1 14310p 1 14390p 1 14410p -1 14890p -1
-+ 14910p 1 15090p 1 15110p -1 15490p -1 15510p 1 15590p 1 15610p -1 15690p -1
-+ 15710p 1 15790p 1 15810p -1 16090p -1 16110p 1 16490p 1 16510p -1 16690p -1
-+ 16710p 1 16790p 1 16810p -1 17090p -1 17110p 1 17190p 1 17210p -1 17290p -1
-+ 17310p 1 17490p 1 17510p -1 17690p -1 17710p 1 17990p 1 18010p -1 18090p -1
-+ 18110p 1 18190p 1 18210p -1 18290p -1 18310p 1 18390p 1 18410p -1 18590p -1
-+ 18610p 1 19090p 1 19110p -1 19190p -1 19210p 1 19290p 1 19310p -1 19690p -1
-+ 19710p 1 19990p 1 20010p -1 20290p -1 20310p 1 20390p 1 20410p -1 20590p -1
-+ 20610p 1 20690p 1 20710p -1 20890p -1 20910p 1 21090p 1 21110p -1 21190p -1
-+ 21210p 1 21390p 1 21410p -1 21490p -1 21510p 1 21590p 1 21610p -1 21690p -1
-+ 21710p 1 21890p 1 21910p -1 21990p -1 22010p 1 22390p 1 22410p -1 22490p -1
-+ 22510p 1 22690p 1 22710p -1 22990p -1 23010p 1 23190p 1 23210p -1 23290p -1
-+ 23310p 1 23390p 1 23410p -1 23590p -1 23610p 1 23690p 1 23710p -1 23790p -1
-+ 23810p 1 24090p 1 24110p -1 24190p -1 24210p 1 24490p 1 24510p -1 24690p -1
-+ 24710p 1 24890p 1 24910p -1 25090p -1 25110p 1 25190p 1 25210p -1 25290p -1
-+ 25310p 1 25390p 1 25410p -1 25490p -1 25510p 1 25590p 1 25610p -1 25690p -1
-+ 25710p 1 26390p 1 26410p -1 26990p -1 27010p 1 27090p 1 27110p -1 27200p -1
++ 0p 0 9980p 0 10000p -1 10590p -1 10610p 1 10690p 1 10710p -1 11190p -1
++ 11210p 1 11390p 1 11410p -1 11790p -1 11810p 1 11890p 1 11910p -1 11990p -1
++ 12010p 1 12090p 1 12110p -1 12390p -1 12410p 1 12790p 1 12810p -1 12990p -1
++ 13010p 1 13090p 1 13110p -1 13390p -1 13410p 1 13490p 1 13510p -1 13590p -1
++ 13610p 1 13790p 1 13810p -1 13990p -1 14010p 1 14290p 1 14310p -1 14390p -1
++ 14410p 1 14490p 1 14510p -1 14590p -1 14610p 1 14690p 1 14710p -1 14890p -1
++ 14910p 1 15390p 1 15410p -1 15490p -1 15510p 1 15590p 1 15610p -1 15990p -1
++ 16010p 1 16290p 1 16310p -1 16590p -1 16610p 1 16690p 1 16710p -1 16890p -1
++ 16910p 1 16990p 1 17010p -1 17190p -1 17210p 1 17390p 1 17410p -1 17490p -1
++ 17510p 1 17690p 1 17710p -1 17790p -1 17810p 1 17890p 1 17910p -1 17990p -1
++ 18010p 1 18190p 1 18210p -1 18290p -1 18310p 1 18690p 1 18710p -1 18790p -1
++ 18810p 1 18990p 1 19010p -1 19290p -1 19310p 1 19490p 1 19510p -1 19590p -1
++ 19610p 1 19690p 1 19710p -1 19890p -1 19910p 1 19990p 1 20010p -1 20090p -1
++ 20110p 1 20390p 1 20410p -1 20490p -1 20510p 1 20790p 1 20810p -1 20990p -1
++ 21010p 1 21190p 1 21210p -1 21390p -1 21410p 1 21490p 1 21510p -1 21590p -1
++ 21610p 1 21690p 1 21710p -1 21790p -1 21810p 1 21890p 1 21910p -1 21990p -1
++ 22010p 1 22690p 1 22710p -1 23290p -1 23310p 1 23390p 1 23410p -1 23890p -1
++ 23910p 1 24090p 1 24110p -1 24490p -1 24510p 1 24590p 1 24610p -1 24690p -1
++ 24710p 1 24790p 1 24810p -1 25090p -1 25110p 1 25490p 1 25510p -1 25690p -1
++ 25710p 1 25790p 1 25810p -1 26090p -1 26110p 1 26190p 1 26210p -1 26290p -1
++ 26310p 1 26490p 1 26510p -1 26690p -1 26710p 1 26990p 1 27010p -1 27090p -1
++ 27110p 1 27190p 1 27210p -1 27290p -1 27310p 1 27390p 1 27410p -1 27590p -1
++ 27610p 1 28090p 1 28110p -1 28190p -1 28210p 1 28290p 1 28310p -1 28690p -1
++ 28710p 1 28990p 1 29010p -1 29290p -1 29310p 1 29390p 1 29410p -1 29590p -1
++ 29610p 1 29690p 1 29710p -1 29890p -1 29910p 1 30090p 1 30110p -1 30190p -1
++ 30210p 1 30390p 1 30410p -1 30490p -1 30510p 1 30590p 1 30610p -1 30690p -1
++ 30710p 1 30890p 1 30910p -1 30990p -1 31010p 1 31390p 1 31410p -1 31490p -1
++ 31510p 1 31690p 1 31710p -1 31990p -1 32010p 1 32190p 1 32210p -1 32290p -1
++ 32310p 1 32390p 1 32410p -1 32590p -1 32610p 1 32690p 1 32710p -1 32790p -1
++ 32810p 1 33090p 1 33110p -1 33190p -1 33210p 1 33490p 1 33510p -1 33690p -1
++ 33710p 1 33890p 1 33910p -1 34090p -1 34110p 1 34190p 1 34210p -1 34290p -1
++ 34310p 1 34390p 1 34410p -1 34490p -1 34510p 1 34590p 1 34610p -1 34690p -1
++ 34710p 1 35390p 1 35410p -1 35990p -1 36010p 1 36090p 1 36110p -1 36200p -1
 + )
 rfilter pattern filtered 1k
 cfilter filtered 0 {tau/1k}
+
+* summer input; vdif carries the DC sweep
 vdif dif 0 0
-bdrive drive 0 v = v(filtered) * ({swing_start} + ({swing_end} - {swing_start}) * max(time - 1n, 0) / 26n) + v(dif)
+bdrive drive 0 v = v(filtered) * v(level) * ({swing_start} + ({swing_end} - {swing_start}) * max(time - 10n, 0) / 26n)
++ + v(window) * (2 * v(steps) + v(level)) + v(dif)
 edp sdp cm drive 0 0.5
 edn cm sdn drive 0 0.5
 rdp sdp inp 50
@@ -98,13 +124,22 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* DC threshold: the summer output where the slicer's stage output passes zero, latches transparent
+* DC threshold: the summer output where the slicer's stage output passes zero, latches
+* transparent, and the summer input that reaches it
 dc vdif -0.3 0.3 0.5m
 let input = v(sep) - v(sen)
 let stage = v(xerror.sp) - v(xerror.sn)
-wrdata speed_dc.dat input stage
+let drive = v(drive)
+wrdata speed_dc.dat input stage drive
+let reach = 999
+meas dc reach find v(drive) when v(xerror.sp)=v(xerror.sn)
+if reach = 999
+  echo "threshold_sweep = failed: the stage output does not pass zero"
+  quit 1
+end
+alter vlevel dc = $&reach
 
-tran 1p 27.4n 0 2.5p
+tran 1p 36.4n 0 2.5p
 let data = v(sep) - v(sen)
 let clock = v(ckp) - v(ckn)
 let decision = v(ep) - v(en)
