@@ -115,6 +115,66 @@ At the slicer input, with the kit's 3.7 mV (27 C) and 4.9 mV (125 C) sigma for a
 
 The mismatch runs read about 18 % above the budget for the error slicer alone (4.5 mV against 3.8 mV, 6.0 mV against 5.1 mV), which is inside the spread of eight samples.
 
+## Threshold at speed
+
+The error slicer has to decide against its DC threshold on the lane's own signal, not only on a held input, because SS-LMS adapts on its decisions. The lane judges every decision whose sample, at the error latch's instant, lies more than 2 mV from the DC threshold. The speed bench (`benches/blocks/error_slicer_speed.sp`, run by `python -m kakrx.error_speed CORNER`) drives the even summer, loaded as in the lane by the data latch, its flop and the error slicer at the lane's fast codes (trim 29, level 35), from 50 ohm with the bench clock of the lane script's latch deck. A DC sweep with the latches transparent first gives the DC threshold at the summer output and the summer input that reaches it. Until 9.4 ns the input then steps +-0.1 V around that input, sliding 2 ps a clock period across the clkp fall, and the error latch's instant comes from those steps exactly as the lane script finds it (rising and falling changes apart, their mean). From 10 ns two periods of PRBS7 follow, 100 ps bits through a 25 ps RC, with their amplitude ramped from 0.9 to 1.15 times the threshold's input so that every pattern's 1 bits cross the threshold somewhere. The summer output then swings about +-190 mV like the lane's. The script reads the slicer's own decision from its second latch 160 ps after each clkp fall and the summer output at the instant, and gives the highest sample decided 0, the lowest decided 1, and the decisions outside the 2 mV band that disagree with the DC threshold. It also searches the instant (-30 to +10 ps) at which one threshold explains every decision.
+
+We changed three things in the cell, all in the input stage and the replica:
+
+| Device | Before | Now | Why |
+| --- | --- | --- | --- |
+| xcdeg, across the 700 ohm degeneration | none | cap_cmim 3 by 3 um | its zero cancels the error latch's tracking pole |
+| xmcp, xmcn, the emitter cascodes | 60 um, one finger | 60 um, ng=4 | less nonlinear drain capacitance on the emitters |
+| xcrd, across the replica's 300 ohm degeneration | none | cap_cmim 4 by 4 um | the replica keeps the stage's delay |
+
+From the slicer input to the error latch output, latch tracking, at the lane's fast codes and the threshold (AC, 300 ohm source):
+
+| Corner | Gain at DC | Gain at 8 GHz, before / now | Group delay 1 to 8 GHz, before / now |
+| --- | --- | --- | --- |
+| fast | 2.17 | 2.13 / 2.16 | 11.9 to 15.2 ps / 9.3 to 11.2 ps |
+| tt | 1.75 | 1.58 / 1.64 | 16.2 to 17.7 ps / 13.7 to 14.1 ps |
+| slow | 1.36 | 1.05 / 1.14 | 23.2 to 19.9 ps / 20.3 to 17.3 ps |
+
+The response is flat at fast and still falls by 6 % at typical and 16 % at slow, because the latch's tracking pole moves with temperature and the capacitor's zero does not. The input capacitance at 5 GHz is 14.71 fF a side against 14.74 fF before, so the odd-phase replica still matches.
+
+Speed bench, schematic, fixed pattern (no seed), samples at the error latch's instant from the steps:
+
+| Corner | Cell | Instant | DC threshold | Highest decided 0 | Lowest decided 1 | Disagreeing, of 127 |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | before | -3.9 ps | 180.2 mV | 182.2 mV | 182.7 mV | 0 |
+| tt | now | -5.6 ps | 180.9 mV | 183.3 mV | 183.0 mV | 1 |
+| fast | before | -2.7 ps | 183.4 mV | 183.1 mV | 186.2 mV | 0 |
+| fast | now | -2.6 ps | 183.7 mV | 183.3 mV | 186.4 mV | 0 |
+| slow | before | -8.0 ps | 167.9 mV | 170.1 mV | 166.4 mV | 1 |
+| slow | now | -7.8 ps | 168.9 mV | 171.0 mV | 167.4 mV | 1 |
+| slow-cold | now | -7.2 ps | 167.4 mV | 168.8 mV | 167.5 mV | 0 |
+| fast-hot | now | -3.6 ps | 188.7 mV | 191.3 mV | 189.1 mV | 1 |
+
+Every disagreeing decision is the same sample (20.8 ns, the third of three 1 bits before a 0), decided 0 at 2.1 to 2.5 mV above the DC threshold. So on this bench the threshold at speed lies 1.5 to 2.5 mV above the DC one at every corner, before and now, and the bench does not tell the two cells apart. Only 13 to 22 samples fall within 10 mV of the threshold, which resolves it to about 1 mV. The bench does not reproduce the 7 to 12 mV that the lane found at fast: its RC-filtered pattern has gentler tops than the channel's pulse after the CTLE. An earlier form of the bench, with the amplitude ramped over a fixed 0.12 to 0.152 V, gave 2 disagreeing decisions at fast with the cell before the change (the sample decided 0 at 187.0 mV against 183.4 mV) and none with the capacitor and eight-finger cascodes (183.9 and 184.1 mV, the boundary within 0.3 mV of the DC threshold). Eight fingers stopped the block bench's sampling run at typical with 'timestep too small', so the cell has four, which was not run on that form of the bench.
+
+So the goal of a threshold at speed within 2 mV of the DC one is met on this bench at fast and slow-cold and missed by up to 0.5 mV at typical, slow and fast-hot. The lane at fast is the judge of the change (see Runs).
+
+Block bench after the change (benches/blocks/error_slicer.sp, hand runs, schematic):
+
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| stage gain, level 0 | 0.612 | 0.576 | 0.634 |
+| stage gain, level 63 | 0.612 | 0.574 | 0.634 |
+| trim LSB | 1.08 mV | 0.99 mV | 1.10 mV |
+| trim range | 63.7 mV | 59.5 mV | 64.5 mV |
+| level LSB | 5.31 mV | 4.91 mV | 5.39 mV |
+| level range | 322 mV | 302 mV | 327 mV |
+| offset, no mismatch | -0.75 mV | -0.63 mV | -0.88 mV |
+| hysteresis, no mismatch | -0.13 mV | 0 mV | 0 mV |
+| sampling instant, data / error latch | -19.5 / -20.5 ps | -25.5 / -27.5 ps | -16.5 / -16.5 ps |
+| sampling difference | -1 ps | -2 ps | 0 ps |
+| vdd current, level 0 / 63 | 4.47 / 4.46 mA | 4.23 / 4.21 mA | 4.70 / 4.70 mA |
+| stack min Vce, max forward Vbc | 0.57 V, 0.27 V | 0.50 V, 0.29 V | 0.62 V, 0.26 V |
+| lv drains | 0.54 to 0.87 V | 0.36 to 0.85 V | 0.70 to 1.04 V |
+| CPU seconds | 429 | 412 | 409 |
+
+Gain, DACs, offset, hysteresis and current are those of the Results table within 0.1 mV and 0.01 mA. The error latch now samples 0 to 2 ps ahead of the data latch, against 1 ps behind before (Results), and slow sits on the 2 ps limit. The offset budget is unchanged, because no matched device changed. The mismatch runs and the crossed-corner stack were not rerun.
+
 ## Runs
 
 | Figure | Deck | Corner | Netlist |
