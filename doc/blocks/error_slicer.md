@@ -152,7 +152,20 @@ Speed bench, schematic, fixed pattern (no seed), samples at the error latch's in
 
 Every disagreeing decision is the same sample (20.8 ns, the third of three 1 bits before a 0), decided 0 at 2.1 to 2.5 mV above the DC threshold. So on this bench the threshold at speed lies 1.5 to 2.5 mV above the DC one at every corner, before and now, and the bench does not tell the two cells apart. Only 13 to 22 samples fall within 10 mV of the threshold, which resolves it to about 1 mV. The bench does not reproduce the 7 to 12 mV that the lane found at fast: its RC-filtered pattern has gentler tops than the channel's pulse after the CTLE. An earlier form of the bench, with the amplitude ramped over a fixed 0.12 to 0.152 V, gave 2 disagreeing decisions at fast with the cell before the change (the sample decided 0 at 187.0 mV against 183.4 mV) and none with the capacitor and eight-finger cascodes (183.9 and 184.1 mV, the boundary within 0.3 mV of the DC threshold). Eight fingers stopped the block bench's sampling run at typical with 'timestep too small', so the cell has four, which was not run on that form of the bench.
 
-So the goal of a threshold at speed within 2 mV of the DC one is met on this bench at fast and slow-cold and missed by up to 0.5 mV at typical, slow and fast-hot. The lane at fast is the judge of the change (see Runs).
+So the goal of a threshold at speed within 2 mV of the DC one is met on this bench at fast and slow-cold and missed by up to 0.5 mV at typical, slow and fast-hot.
+
+The lane at fast (-28 dB) with the changed cell, from the sign-off command on the schematic, calibrated the error trim to 32 and the level to code 36, a DC threshold of 185.7 mV. At the error latch's instant from its steps (-3.7 ps) 2 of 74 decisions disagree with it (4 before), the highest sample decided 0 is 195.7 mV and the lowest decided 1 is 189.2 mV (before, at level 35: 195.8 and 190.5 mV against 183.4 mV). The same lane data read at later instants show where the rest comes from:
+
+| Instant read | Highest decided 0 | Lowest decided 1 | Disagreeing |
+| --- | --- | --- | --- |
+| -3.7 ps (the lane's) | 195.7 mV | 189.2 mV | 2 |
+| 0 ps | 190.4 mV | 188.6 mV | 1 |
+| +2 ps | 187.4 mV | 183.9 mV | 0 |
+| +4 ps | 183.8 mV | 179.2 mV | 1 |
+
+At +2 ps every decision outside the 2 mV band agrees with the DC threshold, and no single threshold fits closer than 3.5 mV at any instant. So the slicer now decides close to its DC threshold, but about 6 ps later on the lane's eye top than the steps of the lane script's latch deck say. Those steps cross the threshold at mid-swing with a steep edge, while the samples near the threshold sit at the top of a 1 bit, and a latch with a finite aperture takes the two at different instants. The clock at the lane's latch pins has the bench clock's swing and edge (+-0.305 V, 0.031 V/ps), so the clock is not the cause.
+
+A speed-bench run takes 96 to 138 CPU seconds.
 
 Block bench after the change (benches/blocks/error_slicer.sp, hand runs, schematic):
 
@@ -183,5 +196,9 @@ Gain, DACs, offset, hysteresis and current are those of the Results table within
 | stack | operating-point part of benches/blocks/error_slicer.sp, hand run | slow-cold, fast-hot | schematic |
 | offset sigma | offset and hysteresis part of benches/blocks/error_slicer.sp with the kit's mismatch sections, seeds 1 to 8 | tt, slow | schematic |
 | input capacitance | AC at 5 GHz, slicer and replica driven differentially at vdd - 0.19 V | tt | schematic |
+| threshold at speed | benches/blocks/error_slicer_speed.sp through `python -m kakrx.error_speed`, trim 29, level 35 | tt, slow, fast (both cells), slow-cold, fast-hot (changed cell) | schematic |
+| block figures after the change | benches/blocks/error_slicer.sp, hand run | tt, slow, fast | schematic |
+| response to 8 GHz, input capacitance after the change | AC, latch tracking, at the threshold of level 35 / at 5 GHz as above | fast, tt, slow / tt | schematic |
+| lane decisions | `signoff sim signoff/kakrx.toml lane --corner fast -j 1` | fast, -28 dB | schematic |
 
 A mismatch run takes 40 to 65 CPU seconds and a stack run 4 to 10. Not run: the slicer calibration bench and the lane with this cell, power-up, and the stack with mismatch.
