@@ -165,6 +165,8 @@ The lane at fast (-28 dB) with the changed cell, from the sign-off command on th
 
 At +2 ps every decision outside the 2 mV band agrees with the DC threshold, and no single threshold fits closer than 3.5 mV at any instant. So the slicer now decides close to its DC threshold, but about 6 ps later on the lane's eye top than the steps of the lane script's latch deck say. Those steps cross the threshold at mid-swing with a steep edge, while the samples near the threshold sit at the top of a 1 bit, and a latch with a finite aperture takes the two at different instants. The clock at the lane's latch pins has the bench clock's swing and edge (+-0.305 V, 0.031 V/ps), so the clock is not the cause.
 
+With -22 dB of crosstalk (same run, level code 32, DC threshold 165.0 mV) 2 of 74 decisions disagree at the lane's instant (-3.6 ps), with samples up to 181.1 mV decided 0 and down to 173.6 mV decided 1 (before: 181.6 mV decided 0 against 167.5 mV). Here no instant from -6 to +10 ps leaves fewer than 2 decisions against the DC threshold (at +2 ps, 169.7 mV decided 0 and 157.1 mV decided 1), so the crosstalk's faster wiggles on the eye top still reach the slicer's decisions through its remaining aperture. The change does not meet the goal in the lane: error_decision_errors is 2 at fast with either crosstalk level, against 4 before at -28 dB.
+
 A speed-bench run takes 96 to 138 CPU seconds.
 
 Block bench after the change (benches/blocks/error_slicer.sp, hand runs, schematic):
@@ -186,7 +188,7 @@ Block bench after the change (benches/blocks/error_slicer.sp, hand runs, schemat
 | lv drains | 0.54 to 0.87 V | 0.36 to 0.85 V | 0.70 to 1.04 V |
 | CPU seconds | 429 | 412 | 409 |
 
-Gain, DACs, offset, hysteresis and current are those of the Results table within 0.1 mV and 0.01 mA. The error latch now samples 0 to 2 ps ahead of the data latch, against 1 ps behind before (Results), and slow sits on the 2 ps limit. The offset budget is unchanged, because no matched device changed. The mismatch runs and the crossed-corner stack were not rerun.
+The gains, offsets and currents equal those of the Results table, the DAC steps lie within 0.04 mV and the ranges within 2 mV of it (that table predates the 330 uA unit mirror), and the hysteresis stays within 0.26 mV of zero. The error latch now samples 0 to 2 ps ahead of the data latch, against 1 ps behind before (Results), and slow sits on the 2 ps limit. The offset budget is unchanged, because no matched device changed. The mismatch runs and the crossed-corner stack were not rerun.
 
 ## Runs
 
@@ -199,6 +201,6 @@ Gain, DACs, offset, hysteresis and current are those of the Results table within
 | threshold at speed | benches/blocks/error_slicer_speed.sp through `python -m kakrx.error_speed`, trim 29, level 35 | tt, slow, fast (both cells), slow-cold, fast-hot (changed cell) | schematic |
 | block figures after the change | benches/blocks/error_slicer.sp, hand run | tt, slow, fast | schematic |
 | response to 8 GHz, input capacitance after the change | AC, latch tracking, at the threshold of level 35 / at 5 GHz as above | fast, tt, slow / tt | schematic |
-| lane decisions | `signoff sim signoff/kakrx.toml lane --corner fast -j 1` | fast, -28 dB | schematic |
+| lane decisions | `signoff sim signoff/kakrx.toml lane --corner fast -j 1` (757 CPU seconds at -28 dB, 1577 for both crosstalk levels) | fast, -28 dB and -22 dB | schematic |
 
 A mismatch run takes 40 to 65 CPU seconds and a stack run 4 to 10. Not run: the slicer calibration bench and the lane with this cell, power-up, and the stack with mismatch.

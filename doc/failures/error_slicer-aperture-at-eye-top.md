@@ -16,4 +16,4 @@ Two regeneration devices a side with 110 ohm latch loads were also tried. They s
 
 What is left: the zero does not follow the latch's pole over temperature, so the response still falls by 6 % at 8 GHz at typical and 16 % at slow. The speed bench resolves the threshold at speed to about 1 mV and puts it 1.5 to 2.5 mV above the DC one at every corner with both cells, so it confirms neither the fault's size nor the fix.
 
-The lane at fast with the changed cell still has 2 of 74 decisions against the DC threshold (4 before), with a sample 10 mV above it decided 0 at the lane's error instant. Read 6 ps later, its decisions all agree with the DC threshold outside the 2 mV band. The instant that the lane script takes from steady steps across the threshold is therefore early for samples on the top of the eye, and that part is open. The block note (Threshold at speed) has the figures.
+The lane at fast with the changed cell still has 2 of 74 decisions against the DC threshold (4 before), with a sample 10 mV above it decided 0 at the lane's error instant. Read 6 ps later, its decisions all agree with the DC threshold outside the 2 mV band. The instant that the lane script takes from steady steps across the threshold is therefore early for samples on the top of the eye. With -22 dB of crosstalk 2 decisions still disagree at the lane's instant, and at every instant from -6 to +10 ps, so the slicer's remaining aperture still lets the eye top's faster wiggles through. Both parts are open. The block note (Threshold at speed) has the figures.
