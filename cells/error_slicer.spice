@@ -27,9 +27,9 @@ xqin4 sp dn ein vss npn13G2 Nx=1 selft=0
 
 * degeneration between the split emitters
 * 700 ohm: moving one 7.1 uA level step from eip to ein raises the threshold by 5 mV
-* The capacitor's zero (about 10 ps) cancels the error latch's tracking pole, so the stage and
-* latch together stay flat with a flat group delay to 8 GHz. Without it the slicer averaged the
-* top of the eye over some 10 ps and decided 0 up to 12 mV above its DC threshold at fast.
+* The capacitor's zero (about 10 ps) cancels the error latch's tracking pole at fast, where
+* stage and latch together are then flat to 8 GHz. It narrows the time over which the slicer
+* averages the top of the eye, which made it decide 0 well above its DC threshold.
 xrdeg eip ein vss rppd w=2u l=5.17u
 xcdeg eip ein cap_cmim w=3u l=3u
 
