@@ -188,7 +188,9 @@ Block bench after the change (benches/blocks/error_slicer.sp, hand runs, schemat
 | lv drains | 0.54 to 0.87 V | 0.36 to 0.85 V | 0.70 to 1.04 V |
 | CPU seconds | 429 | 412 | 409 |
 
-The gains, offsets and currents equal those of the Results table, the DAC steps lie within 0.04 mV and the ranges within 2 mV of it (that table predates the 330 uA unit mirror), and the hysteresis stays within 0.26 mV of zero. The error latch now samples 0 to 2 ps ahead of the data latch, against 1 ps behind before (Results), and slow sits on the 2 ps limit. The offset budget is unchanged, because no matched device changed. The mismatch runs and the crossed-corner stack were not rerun.
+The gains, offsets and currents equal those of the Results table, the DAC steps lie within 0.04 mV and the ranges within 2 mV of it (that table predates the 330 uA unit mirror), and the hysteresis stays within 0.26 mV of zero. The error latch now samples 0 to 2 ps ahead of the data latch, against 1 ps behind before (Results), and slow sits on the 2 ps limit. The offset budget is unchanged, because no matched device changed. The mismatch runs were not rerun.
+
+The same bench at the crossed corners gives a stack of 0.61 V minimum Vce and 0.29 V forward Vbc (replica input pair) with lv drains from 0.37 to 0.65 V at slow-cold, and 0.46 V and 0.27 V (input pair) with lv drains from 0.71 to 1.15 V at fast-hot, as before the change. At slow-cold the error latch samples 2 ps ahead of the data latch (-23.5 and -25.5 ps), on the limit. At fast-hot the sampling run stops with 'timestep too small' at 0.6 ns (node inp, the summer input), with the cell before the change as well, so the sampling instant there is not measured (421 and 548 CPU seconds).
 
 ## Runs
 
@@ -199,7 +201,7 @@ The gains, offsets and currents equal those of the Results table, the DAC steps 
 | offset sigma | offset and hysteresis part of benches/blocks/error_slicer.sp with the kit's mismatch sections, seeds 1 to 8 | tt, slow | schematic |
 | input capacitance | AC at 5 GHz, slicer and replica driven differentially at vdd - 0.19 V | tt | schematic |
 | threshold at speed | benches/blocks/error_slicer_speed.sp through `python -m kakrx.error_speed`, trim 29, level 35 | tt, slow, fast (both cells), slow-cold, fast-hot (changed cell) | schematic |
-| block figures after the change | benches/blocks/error_slicer.sp, hand run | tt, slow, fast | schematic |
+| block figures after the change | benches/blocks/error_slicer.sp, hand run | tt, slow, fast, slow-cold, fast-hot | schematic |
 | response to 8 GHz, input capacitance after the change | AC, latch tracking, at the threshold of level 35 / at 5 GHz as above | fast, tt, slow / tt | schematic |
 | lane decisions | `signoff sim signoff/kakrx.toml lane --corner fast -j 1` (757 CPU seconds at -28 dB, 1577 for both crosstalk levels) | fast, -28 dB and -22 dB | schematic |
 
