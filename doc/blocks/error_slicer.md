@@ -139,6 +139,83 @@ At the slicer input, with the kit's 3.7 mV (27 C) and 4.9 mV (125 C) sigma for a
 
 The smaller units add 0.2 mV at 27 C and 0.1 mV at 125 C to the error slicer's sigma. They matter more for the trim DAC's steps than for the offset. The worst step is the one from code 31 to 32, where 32 units go to `eip` and 31 go to `ein`, and its error has a sigma of 2 x 1.43 uA x 11.6 % x sqrt(63) times 350 ohm, 0.92 mV at 27 C and 0.69 mV at 125 C, or 0.9 and 0.7 LSB. A binary search on a DAC with that DNL ends within about 1 LSB plus the DNL of its found code, so three sigma leave about 3.8 mV of residual at 27 C, inside the +-8 mV limit with room for the hysteresis. The level DAC's worst step (code 31 to 32, 160 units against 155) has a sigma of 2.1 mV at 27 C, 0.4 of its 5 mV step. The earlier mismatch runs of this block read about 18 % above the budget for the error slicer alone (4.5 mV against 3.8 mV, 6.0 mV against 5.1 mV), inside the spread of eight samples.
 
+## Threshold at speed
+
+The error slicer has to decide against its DC threshold on the lane's own signal, not only on a held input, because SS-LMS adapts on its decisions. The lane judges every decision whose sample, at the error latch's instant, lies more than 2 mV from the DC threshold. The speed bench (`benches/blocks/error_slicer_speed.sp`, run by `python -m kakrx.error_speed CORNER`) drives the even summer, loaded as in the lane by the data latch, its flop and the error slicer at the lane's fast codes (trim 29, level 35), from 50 ohm with the bench clock of the lane script's latch deck. A DC sweep with the latches transparent first gives the DC threshold at the summer output and the summer input that reaches it. Until 9.4 ns the input then steps +-0.1 V around that input, sliding 2 ps a clock period across the clkp fall, and the error latch's instant comes from those steps exactly as the lane script finds it (rising and falling changes apart, their mean). From 10 ns two periods of PRBS7 follow, 100 ps bits through a 25 ps RC, with their amplitude ramped from 0.9 to 1.15 times the threshold's input so that every pattern's 1 bits cross the threshold somewhere. The summer output then swings about +-190 mV like the lane's. The script reads the slicer's own decision from its second latch 160 ps after each clkp fall and the summer output at the instant, and gives the highest sample decided 0, the lowest decided 1, and the decisions outside the 2 mV band that disagree with the DC threshold. It also searches the instant (-30 to +10 ps) at which one threshold explains every decision.
+
+We changed three things in the cell, all in the input stage and the replica:
+
+| Device | Before | Now | Why |
+| --- | --- | --- | --- |
+| xcdeg, across the 700 ohm degeneration | none | cap_cmim 3 by 3 um | its zero cancels the error latch's tracking pole |
+| xmcp, xmcn, the emitter cascodes | 60 um, one finger | 60 um, ng=4 | less nonlinear drain capacitance on the emitters |
+| xcrd, across the replica's 300 ohm degeneration | none | cap_cmim 4 by 4 um | the replica keeps the stage's delay |
+
+From the slicer input to the error latch output, latch tracking, at the lane's fast codes and the threshold (AC, 300 ohm source):
+
+| Corner | Gain at DC | Gain at 8 GHz, before / now | Group delay 1 to 8 GHz, before / now |
+| --- | --- | --- | --- |
+| fast | 2.17 | 2.13 / 2.16 | 11.9 to 15.2 ps / 9.3 to 11.2 ps |
+| tt | 1.75 | 1.58 / 1.64 | 16.2 to 17.7 ps / 13.7 to 14.1 ps |
+| slow | 1.36 | 1.05 / 1.14 | 23.2 to 19.9 ps / 20.3 to 17.3 ps |
+
+The response is flat at fast and still falls by 6 % at typical and 16 % at slow, because the latch's tracking pole moves with temperature and the capacitor's zero does not. The input capacitance at 5 GHz is 14.71 fF a side against 14.74 fF before, so the odd-phase replica still matches.
+
+Speed bench, schematic, fixed pattern (no seed), samples at the error latch's instant from the steps:
+
+| Corner | Cell | Instant | DC threshold | Highest decided 0 | Lowest decided 1 | Disagreeing, of 127 |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | before | -3.9 ps | 180.2 mV | 182.2 mV | 182.7 mV | 0 |
+| tt | now | -5.6 ps | 180.9 mV | 183.3 mV | 183.0 mV | 1 |
+| fast | before | -2.7 ps | 183.4 mV | 183.1 mV | 186.2 mV | 0 |
+| fast | now | -2.6 ps | 183.7 mV | 183.3 mV | 186.4 mV | 0 |
+| slow | before | -8.0 ps | 167.9 mV | 170.1 mV | 166.4 mV | 1 |
+| slow | now | -7.8 ps | 168.9 mV | 171.0 mV | 167.4 mV | 1 |
+| slow-cold | now | -7.2 ps | 167.4 mV | 168.8 mV | 167.5 mV | 0 |
+| fast-hot | now | -3.6 ps | 188.7 mV | 191.3 mV | 189.1 mV | 1 |
+
+Every disagreeing decision is the same sample (20.8 ns, the third of three 1 bits before a 0), decided 0 at 2.1 to 2.5 mV above the DC threshold. So on this bench the threshold at speed lies 1.5 to 2.5 mV above the DC one at every corner, before and now, and the bench does not tell the two cells apart. Only 13 to 22 samples fall within 10 mV of the threshold, which resolves it to about 1 mV. The bench does not reproduce the 7 to 12 mV that the lane found at fast: its RC-filtered pattern has gentler tops than the channel's pulse after the CTLE. An earlier form of the bench, with the amplitude ramped over a fixed 0.12 to 0.152 V, gave 2 disagreeing decisions at fast with the cell before the change (the sample decided 0 at 187.0 mV against 183.4 mV) and none with the capacitor and eight-finger cascodes (183.9 and 184.1 mV, the boundary within 0.3 mV of the DC threshold). Eight fingers stopped the block bench's sampling run at typical with 'timestep too small', so the cell has four, which was not run on that form of the bench.
+
+So the goal of a threshold at speed within 2 mV of the DC one is met on this bench at fast and slow-cold and missed by up to 0.5 mV at typical, slow and fast-hot.
+
+The lane at fast (-28 dB) with the changed cell, from the sign-off command on the schematic, calibrated the error trim to 32 and the level to code 36, a DC threshold of 185.7 mV. At the error latch's instant from its steps (-3.7 ps) 2 of 74 decisions disagree with it (4 before), the highest sample decided 0 is 195.7 mV and the lowest decided 1 is 189.2 mV (before, at level 35: 195.8 and 190.5 mV against 183.4 mV). The same lane data read at later instants show where the rest comes from:
+
+| Instant read | Highest decided 0 | Lowest decided 1 | Disagreeing |
+| --- | --- | --- | --- |
+| -3.7 ps (the lane's) | 195.7 mV | 189.2 mV | 2 |
+| 0 ps | 190.4 mV | 188.6 mV | 1 |
+| +2 ps | 187.4 mV | 183.9 mV | 0 |
+| +4 ps | 183.8 mV | 179.2 mV | 1 |
+
+At +2 ps every decision outside the 2 mV band agrees with the DC threshold, and no single threshold fits closer than 3.5 mV at any instant. So the slicer now decides close to its DC threshold, but about 6 ps later on the lane's eye top than the steps of the lane script's latch deck say. Those steps cross the threshold at mid-swing with a steep edge, while the samples near the threshold sit at the top of a 1 bit, and a latch with a finite aperture takes the two at different instants. The clock at the lane's latch pins has the bench clock's swing and edge (+-0.305 V, 0.031 V/ps), so the clock is not the cause.
+
+With -22 dB of crosstalk (same run, level code 32, DC threshold 165.0 mV) 2 of 74 decisions disagree at the lane's instant (-3.6 ps), with samples up to 181.1 mV decided 0 and down to 173.6 mV decided 1 (before: 181.6 mV decided 0 against 167.5 mV). Here no instant from -6 to +10 ps leaves fewer than 2 decisions against the DC threshold (at +2 ps, 169.7 mV decided 0 and 157.1 mV decided 1), so the crosstalk's faster wiggles on the eye top still reach the slicer's decisions through its remaining aperture. The change does not meet the goal in the lane: error_decision_errors is 2 at fast with either crosstalk level, against 4 before at -28 dB.
+
+A speed-bench run takes 96 to 138 CPU seconds.
+
+Block bench after the change (benches/blocks/error_slicer.sp, hand runs, schematic):
+
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| stage gain, level 0 | 0.612 | 0.576 | 0.634 |
+| stage gain, level 63 | 0.612 | 0.574 | 0.634 |
+| trim LSB | 1.08 mV | 0.99 mV | 1.10 mV |
+| trim range | 63.7 mV | 59.5 mV | 64.5 mV |
+| level LSB | 5.31 mV | 4.91 mV | 5.39 mV |
+| level range | 322 mV | 302 mV | 327 mV |
+| offset, no mismatch | -0.75 mV | -0.63 mV | -0.88 mV |
+| hysteresis, no mismatch | -0.13 mV | 0 mV | 0 mV |
+| sampling instant, data / error latch | -19.5 / -20.5 ps | -25.5 / -27.5 ps | -16.5 / -16.5 ps |
+| sampling difference | -1 ps | -2 ps | 0 ps |
+| vdd current, level 0 / 63 | 4.47 / 4.46 mA | 4.23 / 4.21 mA | 4.70 / 4.70 mA |
+| stack min Vce, max forward Vbc | 0.57 V, 0.27 V | 0.50 V, 0.29 V | 0.62 V, 0.26 V |
+| lv drains | 0.54 to 0.87 V | 0.36 to 0.85 V | 0.70 to 1.04 V |
+| CPU seconds | 429 | 412 | 409 |
+
+The gains, offsets and currents equal those of the Results table, the DAC steps lie within 0.04 mV and the ranges within 2 mV of it (that table predates the 330 uA unit mirror), and the hysteresis stays within 0.26 mV of zero. The error latch now samples 0 to 2 ps ahead of the data latch, against 1 ps behind before (Results), and slow sits on the 2 ps limit. The offset budget is unchanged, because no matched device changed. The mismatch runs were not rerun.
+
+The same bench at the crossed corners gives a stack of 0.61 V minimum Vce and 0.29 V forward Vbc (replica input pair) with lv drains from 0.37 to 0.65 V at slow-cold, and 0.46 V and 0.27 V (input pair) with lv drains from 0.71 to 1.15 V at fast-hot, as before the change. At slow-cold the error latch samples 2 ps ahead of the data latch (-23.5 and -25.5 ps), on the limit. At fast-hot the sampling run stops with 'timestep too small' at 0.6 ns (node inp, the summer input), with the cell before the change as well, so the sampling instant there is not measured (421 and 548 CPU seconds).
+
 ## Runs
 
 | Figure | Deck | Corner | Netlist |
@@ -151,5 +228,9 @@ The smaller units add 0.2 mV at 27 C and 0.1 mV at 125 C to the error slicer's s
 | offset sigma | offset and hysteresis part of benches/blocks/error_slicer.sp with the kit's mismatch sections, seeds 1 to 8 | tt, slow | schematic, 2 um units |
 | offset, 1 um units | benches/blocks/error_slicer.sp with the kit's mismatch sections, seeds 1 and 2, hand run | slow | schematic |
 | input capacitance | AC at 5 GHz, slicer and replica driven differentially at vdd - 0.19 V | tt | schematic |
+| threshold at speed | benches/blocks/error_slicer_speed.sp through `python -m kakrx.error_speed`, trim 29, level 35 | tt, slow, fast (both cells), slow-cold, fast-hot (changed cell) | schematic |
+| block figures after the change | benches/blocks/error_slicer.sp, hand run | tt, slow, fast, slow-cold, fast-hot | schematic |
+| response to 8 GHz, input capacitance after the change | AC, latch tracking, at the threshold of level 35 / at 5 GHz as above | fast, tt, slow / tt | schematic |
+| lane decisions | `signoff sim signoff/kakrx.toml lane --corner fast -j 1` (757 CPU seconds at -28 dB, 1577 for both crosstalk levels) | fast, -28 dB and -22 dB | schematic |
 
 The CPU time of the whole block bench runs was not recorded. A power-up run took 17 to 21 CPU seconds and a trim-step run 66 to 82. The slicer calibration bench and the lane with this cell are in the failure notes on trim step settling and on the unit bias start-up. Not run: the block mismatch runs with the 1 um units beyond seeds 1 and 2 at slow, and the stack with mismatch.
