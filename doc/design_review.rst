@@ -96,11 +96,11 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The lane does not run at the fast corner: the calibration search stops with 'timestep too small' naming the CTLE input pair xq1a, and one fast slicer sample ends at code 63.
      - high
      - Traced to Newton, not to the circuit: at -40 C ngspice's junction limiting of the kit's HBT model snaps a conducting junction to about 0.69 V after any step that lowers it by 40 mV, and no CTLE node moved more than 7 mV (note on the cold junction limit). The search now runs in one paused transient from a fresh operating point and changes sources only inside it, and the lane runs the search alone. The CTLE is unchanged.
-     - prbs_errors and prbs_bits at fast: the lane runs there, 0 data errors in 136 bits in the CI sign-off run; open: one fast slicer sample (13 of 20) and the fast lane at -22 dB crosstalk still stop on Newton at -40 C
+     - prbs_errors and prbs_bits at fast: the lane runs there, 0 data errors in 136 bits in the CI sign-off run; fast slicer sample 13 now solves its flips' operating point with the bench clock in the other phase when the first one fails (slicer bench note), and the fast lane at -22 dB runs since its transmitter and clock ramp with the supplies
    * - L2
      - The error slicer's untrimmed offset (11.8 mV sigma at typical) outgrows its +-32 mV trim, its budget leaves out the latch pairs, and kickback gives about +-8.5 mV of hysteresis.
      - high
-     - Trim and level DACs steered in the input stage's emitters, stage gain 0.61 and linear to the top level code, every error-latch pair four Nx=1 instances, tied-emitter copies cancel both kickback paths. Budget with every pair counted: 4.2 mV at 27 C, 5.7 mV at 125 C; block mismatch runs gave 4.5 and 6.0 mV (8 seeds). Block hysteresis 0.13, 0.25 and 0 mV at tt, slow, fast.
+     - Trim and level DACs steered in the input stage's emitters, stage gain 0.61 and linear to the top level code, every error-latch pair four Nx=1 instances, tied-emitter copies cancel both kickback paths. The trim DAC is steered too, so no unit drain falls to ground when a bit clears (75 mV of wrong-way threshold 200 ps after a code step at slow before), and the unit bias line is a quarter of its gate area with four times the diode share (time constant 0.86 ns at slow, was 7.6 ns). Budget with every pair counted: 4.4 mV at 27 C, 5.7 mV at 125 C.
      - slicer_code, slicer_residual and slicer_hysteresis for the error slicer at every corner (20 samples); open: in the CI sign-off run its residual passed 8 mV in 3 of 20 samples at slow (worst 13.5 mV), with codes 10 to 47 and hysteresis within 0.91 mV over 59 samples
    * - L3
      - The slicer bench reads the flip on a rising ramp on a 2.65 mV grid, which biases the residual by about 3 mV, and 7 of 60 samples give no value.
