@@ -115,8 +115,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - L5
      - Retimed error bits are wrong at slow (3 of 17) and not counted in lane.errors.
      - high
-     - lane.errors counts data and retimed error bits; the expected error bit comes from the error slicer's own threshold measured at that corner. The redesigned error slicer still disagrees on some bits in the lane (2 of 18 at fast).
-     - prbs_errors at every corner (data_errors, error_bit_errors and both counts printed); open: 1 of 17 error bits differs at every corner in the CI sign-off run, an even sample within 2 mV of the threshold (lane_error_bits)
+     - lane.errors counts data bits, retimed error bits against the error slicer's own decisions, and decisions that disagree with the slicer's DC threshold by more than the 2 mV that the project allows a slicer's hysteresis (failure note on the expected error bits). The error slicer's unit bias settles within 1 mV by 4 ns at every corner and its trim DAC steers.
+     - prbs_errors at every corner (data_errors, error_bit_errors, error_decision_errors and their counts printed); in the CI sign-off run every retimed error bit equalled the slicer's decision and its decisions fit one threshold at every corner, but that threshold lay 4 mV (tt) and 11 mV (slow) above the DC one and 2.5 mV below at fast, so 1 and 7 of 74 decisions count as errors; open: lane_error_bits
    * - L6
      - The comparison also accepts the outputs in reverse order.
      - medium
@@ -135,8 +135,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - L9
      - Headroom outside the rules: summer h1 pair forward Vbc 0.39 to 0.43 V near tap 63, error latch Vce 0.34 V at slow-cold, converter tail 0.21 V at slow-cold, second divider 3.7 mA against 2 mA.
      - medium
-     - h1 bases on an rppd divider 0.2 V below the latch output (0.21 V of Vbc at most); error latch Vce 0.61 V at slow-cold after its redesign; second divider at 1.87 mA from subcircuit parameters. The converter tail keeps 0.21 V at slow-cold, where a unit still carries 81.5 uA (converter note). Above tap 48 the summer main pair leaves the rules.
-     - the summer, error slicer, divider and converter notes; crossed corners table; pending headroom
+     - h1 bases on an rppd divider 0.2 V below the latch output (0.21 V of Vbc at most); error latch Vce 0.61 V at slow-cold after its redesign; second divider at 1.87 mA from subcircuit parameters, with emitter keep-alive resistors that hold the idle pair's emitters (lowest Vce at clock edges 0.41 V at slow, was 0.31 V); the converter's cascode gate from a diode on a divider from vdd (tail 0.32 V at slow-cold, was 0.21 V); a tap common-mode return into the summer loads (main pair at tap 63 at fast-hot 0.292 V of Vbc and 0.415 V of Vce, was 0.33 V and 0.38 V).
+     - the summer, error slicer, divider and converter notes at tt, slow, fast, slow-cold and fast-hot; crossed corners table; pending headroom for the divider's output level while it holds and the converter's vddl current at fast-hot
    * - L10
      - The odd summer's dummy error slicer burns 3.5 mA to copy a capacitance.
      - low
