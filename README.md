@@ -15,25 +15,25 @@ The odd summer carries a replica of the error slicer's input capacitance, which 
 
 ## Results
 
-The figures come from one whole `signoff run signoff/kakrx.toml` in CI on a clean clone on 2026-12-20, on the schematic (no block is drawn yet), except where a row names another run. The lane figures are transistor-level transients of the whole slice with both aggressors switching, 136 to 144 compared data bits and 17 retimed error bits a corner, so they prove no low error rate. Nothing here comes from a model, which is not built yet.
+The figures come from the whole `signoff run signoff/kakrx.toml` of CI on a clean clone on 2026-12-21, on the schematic (no block is drawn yet), except where a row names another run. The lane figures are transistor-level transients of the whole slice with both aggressors switching, 136 to 144 compared data bits and 17 or 18 retimed error bits a corner, so they prove no low error rate. Nothing here comes from a model, which is not built yet.
 
 | Row | Limit | Result | Status |
 | --- | --- | --- | --- |
-| prbs_errors_tt, prbs_errors | 0 errors (data and retimed error bits) | 0 data errors at every corner; 1 of 17 error bits at every corner | open |
-| prbs_bits_tt, prbs_bits | 127 bits or more | 144 at tt, 136 at slow and fast | met |
+| prbs_errors_tt, prbs_errors | 0 errors (data bits, retimed error bits, error slicer decisions outside 2 mV of its threshold) | 0 data errors and 0 retimed error bits wrong at every corner; error slicer decisions against its DC threshold: 1 of 74 at tt, 7 at slow, 0 at fast | open |
+| prbs_bits_tt, prbs_bits | 127 bits or more | 144 at tt and fast, 136 at slow | met |
 | return_loss | 10 dB or better, DC to 5 GHz | 14.86 dB tt, 11.29 dB slow, 11.81 dB fast | met |
 | ctle_peaking_slow | 6 dB or more at top boost, slow | 9.98 dB | met |
-| slicer_code | 1 to 62, 20 samples a corner | 10 to 47 in 59 samples; fast sample 13 lost its operating point | open |
-| slicer_residual | within 8 mV | data slicers -1.6 to 4.2 mV; error slicer over 8 mV in 3 of 20 samples at slow (worst 13.5 mV) | open |
-| slicer_hysteresis (project row) | within 2 mV either sign | -0.55 to 0.91 mV in 59 samples | open (fast sample 13) |
-| slicer_untrimmed (stretch) | printed | -19.9 to 11.9 mV | printed |
-| energy | 25 pJ/bit at tt, capture stage included | 15.09 pJ/bit (14.79 analog, 0.30 capture) | met |
-| capture_errors, capture_words | 0 errors in 16 words or more | 0 in 17 at tt and slow; at fast 0 in 17 in a `signoff sim` run on the default solver, after this run's KLU solver lost the operating point there | met |
-| power_up_lv (project row) | no sg13_lv device above 1.32 V, 0.5 ns supply ramp | 1.22 V tt, 1.16 V slow, 1.28 V fast; vbn settled in 1.5 to 3.0 ns (`signoff sim` of bench power_up after the CI run, which had the deck's own temperature at slow and fast) | met |
-| eye_height_extracted_slow | 50 mV, extracted | not drawn yet; schematic eye 310 mV at slow, 303 mV at tt, 264 mV at fast | open |
+| slicer_code | 1 to 62, 20 samples a corner | 10 to 53 in all 60 samples | met |
+| slicer_residual | within 8 mV | -1.4 to 2.4 mV in 59 samples; fast sample 16 stopped on Newton at -40 C in its flips | open |
+| slicer_hysteresis (project row) | within 2 mV either sign | -0.43 to 1.33 mV in 59 samples | open (fast sample 16) |
+| slicer_untrimmed (stretch) | printed | -20.3 to 19.6 mV | printed |
+| energy | 25 pJ/bit at tt, capture stage included | 15.32 pJ/bit (15.02 analog, 0.30 capture) | met |
+| capture_errors, capture_words | 0 errors in 16 words or more | 0 in 17 at every corner | met |
+| power_up_lv (project row) | no sg13_lv device above 1.32 V, 0.5 ns supply ramp | 1.22 V tt, 1.16 V slow, 1.28 V fast; vbn settled in 1.8 to 3.0 ns | met |
+| eye_height_extracted_slow | 50 mV, extracted | not drawn yet; schematic eye 309 mV at slow, 302 mV at tt, 260 mV at fast | open |
 | model, logic and flow rows | | not built | open |
 
-Other lane figures at typical: main cursor 195 mV at the even latch input, tap code 5, level code 39, trim codes 31, 32 and 32 from the search, the even latch sampling 3.3 ps before its clock crossing, clk1g25 at the capture stage rising in 43 ps to 1.22 V. The lane deck costs 1.1 to 1.7 CPU s a bit and a whole lane bench run 490 to 700 CPU s. The sign-off used 12,610 CPU s (CI wall time 1,999 s on 8 cores), over the 9,000 CPU s that the whole specification can afford (see Open items).
+Other lane figures at typical: main cursor 194 mV at the even latch input, tap code 5, level code 39, trim codes 32, 31 and 31 from the search, the even latch sampling 3.7 ps before its clock crossing, clk1g25 at the capture stage rising in 44 ps to 1.22 V. The lane deck costs 1.5 to 2.2 CPU s a bit and a whole lane bench run 490 to 690 CPU s. CI_CPU_LINE
 
 ![Eye at the even data latch input, typical](doc/eye_tt.png)
 
