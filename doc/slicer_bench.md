@@ -32,7 +32,7 @@ The error search has its own step, `error_step`, which stays at 600 ps. The erro
 | 32 to 16 | fast | +1.0 mV | -0.42 mV | -0.13 mV | -0.01 mV |
 | 16 to 48 | fast | +4.2 mV | +0.21 mV | +0.06 mV | +0.01 mV |
 
-With today's error slicer a step of 2 ns (the decision 1.9 ns after the change) keeps every change within 0.04 mV, and the error search would then take 12 ns instead of 3.6 ns. The error codes of this deck are therefore those of a search that decides before that DAC has settled.
+These figures are of the error slicer before its trim DAC was steered. With that cell a step of 2 ns would have been needed. The error slicer now steers its trim units between its emitter lines, and its note gives about 0.3 mV left 520 ps after a 16-code step at slow (trim-step bench), so the 600 ps step stands for it too.
 
 ## Flip points
 
@@ -123,7 +123,7 @@ CPU seconds are user plus system time of one ngspice process (`/usr/bin/time`), 
 | fast | 328.2 | 164 |
 | fast, samples 1 to 13, `-j 2` | 1878 for 13 samples | 144 |
 
-In the lightly loaded run of the earlier deck, 19 s of the 79 s went to the search's 7.3 ns of transient, 32 s to the flips' 13 ns, and the rest to four operating points, two resets and reloads of the circuit, and the control loop's pauses (0.1 to 0.2 s each, one for every decision). This deck's flip transients are 0 to 16 % shorter (table of Results), its flips took 11 % and 14 % fewer Newton iterations in the two runs counted, and its search is unchanged, so a sample still costs well over 70 CPU s. The search is fixed by the trim DACs: 3.6 ns for the data slicers, which the summer's settling does not let shorten, and 3.6 ns for the error slicer, whose DAC would need 12 ns to decide settled. The flips take 45 to 70 decisions of 200 ps each, and the two ways found to overlap them, measuring the odd slicer between the even edges and releasing cal_zero inside the search's transient, both moved the flips by more than the 0.25 mV allowed (see Start-up).
+In the lightly loaded run of the earlier deck, 19 s of the 79 s went to the search's 7.3 ns of transient, 32 s to the flips' 13 ns, and the rest to four operating points, two resets and reloads of the circuit, and the control loop's pauses (0.1 to 0.2 s each, one for every decision). This deck's flip transients are 0 to 16 % shorter (table of Results), its flips took 11 % and 14 % fewer Newton iterations in the two runs counted, and its search is unchanged, so a sample still costs well over 70 CPU s. The search is fixed by the trim DACs: 3.6 ns for the data slicers, which the summer's settling does not let shorten, and 3.6 ns for the error slicer. The flips take 45 to 70 decisions of 200 ps each, and the two ways found to overlap them, measuring the odd slicer between the even edges and releasing cal_zero inside the search's transient, both moved the flips by more than the 0.25 mV allowed (see Start-up).
 
 ## Tests
 

@@ -34,3 +34,7 @@ As a check of the other samples, the flips' operating point (codes 32, zero CTLE
 | forms of the operating point | short decks of the slicer circuit by hand at fast, seed 13, with the codes and levels above |
 | release inside the transient | the bench by hand at typical, seed 10001, release 0.6 ns and 1 ns before the flips |
 | samples 1 to 13 | a short deck of the gain points and the flips' operating point at fast, seeds 1 to 13, each clock phase |
+
+## Sample 16 of the merged cells
+
+In the CI sign-off run after the error slicer, summer, divider and converter changes, fast sample 16 (`.option seed=16`) failed in the same way with a different cause. Its first operating point needed the transient op and failed there (log line 301), a second one stopped on the bias block's reference HBT (xbias.xqref), and after the search had printed its codes (35, 29 and 21) the flips' transient stopped at 4.89 ns with 'timestep too small' on the CTLE input device xctle.xq1a, after the retry in the other clock phase. That is the cold junction limit of the CTLE failure note again. It is open, and the sample gives none of its figures.
