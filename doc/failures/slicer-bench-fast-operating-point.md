@@ -37,4 +37,4 @@ As a check of the other samples, the flips' operating point (codes 32, zero CTLE
 
 ## Sample 16 of the merged cells
 
-In the CI sign-off run after the error slicer, summer, divider and converter changes, fast sample 16 (`.option seed=16`) failed in the same way with a different cause. Its first operating point needed the transient op and failed there (log line 301), a second one stopped on the bias block's reference HBT (xbias.xqref), and after the search had printed its codes (35, 29 and 21) the flips' transient stopped at 4.89 ns with 'timestep too small' on the CTLE input device xctle.xq1a, after the retry in the other clock phase. That is the cold junction limit of the CTLE failure note again. It is open, and the sample gives none of its figures.
+In the CI sign-off run after the error slicer, summer, divider and converter changes, fast sample 16 (`.option seed=16`) failed in the same way with a different cause. Its log shows a transient op that failed, an operating point that stopped on the bias block's reference HBT (xbias.xqref), the search's codes (35, 29 and 21), and a transient that stopped at 4.89 ns with 'timestep too small' on the CTLE input device xctle.xq1a. ngspice's messages and the printed lines are not in one order in the log, and we have not yet traced which step each failure belongs to or whether the retry in the other clock phase ran. That is the cold junction limit of the CTLE failure note again. It is open, and the sample gives none of its figures.
