@@ -130,8 +130,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - L8
      - CI costs about 16,100 CPU s, over the cap on a 2-core machine.
      - high
-     - The channel enters the lane deck as its far-end Thevenin source, solved from the ladder's own sections (within 1.25 mV of the whole ladder at 0.5 ps), with no breakpoints and a 5 ps step confirmed by a half-step run; a shorter start and pulse run. The lane deck costs 1.4 to 1.8 CPU s a bit. A slicer sample costs 113 to 145 CPU s and the capture bench 590 to 780 s a corner, so the whole run is still over 9,000 CPU s.
-     - cpu_s_per_bit and cpu_s_total of the lane, and the sign-off CPU seconds that CI prints (12,610 s in the last CI run, 1,999 s of wall time on 8 cores); open: ci_time
+     - The channel enters the lane deck as its far-end Thevenin source, solved from the ladder's own sections (within 1.25 mV of the whole ladder at 0.5 ps), with no breakpoints and a 5 ps step confirmed by a half-step run; a shorter start and pulse run. The capture bench and the lane's capture power replay use B sources without breakpoints and KLU (replay 30 to 40 CPU s, was 195 s), the power-up bench runs at default tolerances (a third of the CPU time, same figures), and the sign-off runs at most four jobs. A slicer sample still costs about 120 CPU s, because its search steps are set by the trim DACs' settling.
+     - cpu_s_per_bit and cpu_s_total of the lane, and the sign-off CPU seconds that CI prints (12,711 s in the last CI run, 3,419 s of wall time); open: ci_time
    * - L9
      - Headroom outside the rules: summer h1 pair forward Vbc 0.39 to 0.43 V near tap 63, error latch Vce 0.34 V at slow-cold, converter tail 0.21 V at slow-cold, second divider 3.7 mA against 2 mA.
      - medium
