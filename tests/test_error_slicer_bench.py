@@ -1,10 +1,10 @@
 """The error slicer bench's offset and hysteresis bisection, run on a comparator of known thresholds."""
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_run import figure, run
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "blocks" / "error_slicer.sp"
 
@@ -41,20 +41,6 @@ def comparator_deck(offset, hysteresis, output="state", drive=True):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def run(folder, deck):
-    assert shutil.which("ngspice"), "ngspice is not installed"
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, (result.stdout + result.stderr)[-2000:]
-    return result.stdout
-
-
-def figure(log, name):
-    found = re.findall(rf"(?m)^{name} = (\S+)$", log)
-    assert len(found) == 1, f"{name} printed {len(found)} times"
-    return float(found[0])
 
 
 @pytest.mark.parametrize("offset, hysteresis", [(0.003, 0.0015), (-0.005, 0.0005)])

@@ -1,11 +1,11 @@
 """The error slicer's power-up and trim-step measurements, run on stand-ins of known settling."""
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_run import figure, run
 
 BLOCKS = Path(__file__).resolve().parent.parent / "benches" / "blocks"
 
@@ -13,20 +13,6 @@ BLOCKS = Path(__file__).resolve().parent.parent / "benches" / "blocks"
 def control(name):
     text = (BLOCKS / name).read_text()
     return text[text.index(".control"):text.index(".endc") + len(".endc")]
-
-
-def run(folder, deck):
-    assert shutil.which("ngspice"), "ngspice is not installed"
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, (result.stdout + result.stderr)[-2000:]
-    return result.stdout
-
-
-def figure(log, name):
-    found = re.findall(rf"(?m)^{name} = (\S+)$", log)
-    assert len(found) == 1, f"{name} printed {len(found)} times"
-    return float(found[0])
 
 
 # power-up: a gate line that follows a known piecewise-linear path to 300 mV
