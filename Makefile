@@ -24,14 +24,10 @@ lane: $(BIN)/.installed
 test: $(BIN)/.installed
 	$(BIN)/python -m pytest -q
 
-# At most four jobs. With all eight cores running ngspice, a run took about 1.5 times the CPU
-# seconds it takes alone (a slicer sample at typical: 79.5 s alone, 113 to 130 s in CI).
-JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
-
 # The shell's own accounting of its children gives the sign-off's CPU seconds for CI.
 signoff: $(BIN)/.installed
 	@mkdir -p build
-	@bash -c 'signoff run signoff/kakrx.toml -j $(JOBS); status=$$?; times > build/signoff.times; exit $$status'
+	@bash -c 'signoff run signoff/kakrx.toml; status=$$?; times > build/signoff.times; exit $$status'
 
 # what CI runs
 check: test signoff

@@ -33,7 +33,7 @@ The figures come from the whole `signoff run signoff/kakrx.toml` of CI on a clea
 | eye_height_extracted_slow | 50 mV, extracted | not drawn yet; schematic eye 309 mV at slow, 302 mV at tt, 260 mV at fast | open |
 | model, logic and flow rows | | not built | open |
 
-Other lane figures at typical: main cursor 194 mV at the even latch input, tap code 5, level code 39, trim codes 32, 31 and 31 from the search, the even latch sampling 3.7 ps before its clock crossing, clk1g25 at the capture stage rising in 44 ps to 1.22 V. The lane deck costs 1.2 to 2.1 CPU s a bit and a whole lane bench run 400 to 710 CPU s. The sign-off used 12,711 CPU s (CI wall time 3,419 s on 8 cores, four jobs at a time), over the 9,000 CPU s that the whole specification can afford (see Open items).
+Other lane figures at typical: main cursor 194 mV at the even latch input, tap code 5, level code 39, trim codes 32, 31 and 31 from the search, the even latch sampling 3.7 ps before its clock crossing, clk1g25 at the capture stage rising in 44 ps to 1.22 V. The lane deck costs 1.2 to 2.1 CPU s a bit and a whole lane bench run 400 to 710 CPU s. The sign-off used 12,711 CPU s (CI wall time 3,419 s on 8 cores, four jobs at a time; the sign-off now runs on every core again, since four jobs saved no CPU time), over the 9,000 CPU s that the whole specification can afford (see Open items).
 
 ![Eye at the even data latch input, typical](doc/eye_tt.png)
 
