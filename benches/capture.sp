@@ -35,18 +35,19 @@ iclockn clockcn 0 0.5m
 xconverterclock clockcp clockcn clk1g25 vbn vdd vconverter 0 cml2cmos
 
 * Data at load level, PRBS7 in groups of eight (d0 earliest) and PRBS9 on err. Bit i of
-* group g changes 150 or 260 ps after the CML clock edge, alternating with g + i. The
-* converters are alike, so the outputs keep that skew; the lane shows 191 to 203 ps at tt.
+* group g changes 190 or 330 ps after the CML clock edge, alternating with g + i. The lane
+* prints 216.7 to 302.3 ps over its corners, so one window covers every corner with more
+* than 25 ps to spare at each end.
 * The source lines are written by kakrx.capture.stimulus_lines, whose bits the check compares.
-bbitd0 bitd0 0 v = 0+0.5*(1+tanh((time-3.0600n)*9.24196e+10))-0.5*(1+tanh((time-3.7500n)*9.24196e+10))+0.5*(1+tanh((time-4.6600n)*9.24196e+10))-0.5*(1+tanh((time-5.3500n)*9.24196e+10))+0.5*(1+tanh((time-7.8600n)*9.24196e+10))-0.5*(1+tanh((time-11.0600n)*9.24196e+10))+0.5*(1+tanh((time-12.6600n)*9.24196e+10))-0.5*(1+tanh((time-13.3500n)*9.24196e+10))+0.5*(1+tanh((time-15.8600n)*9.24196e+10))-0.5*(1+tanh((time-16.5500n)*9.24196e+10))+0.5*(1+tanh((time-17.4600n)*9.24196e+10))-0.5*(1+tanh((time-19.0600n)*9.24196e+10))+0.5*(1+tanh((time-20.6600n)*9.24196e+10))-0.5*(1+tanh((time-22.9500n)*9.24196e+10))+0.5*(1+tanh((time-23.8600n)*9.24196e+10))-0.5*(1+tanh((time-24.5500n)*9.24196e+10))+0.5*(1+tanh((time-25.4600n)*9.24196e+10))-0.5*(1+tanh((time-26.1500n)*9.24196e+10))+0.5*(1+tanh((time-27.7500n)*9.24196e+10))-0.5*(1+tanh((time-31.8600n)*9.24196e+10))+0.5*(1+tanh((time-32.5500n)*9.24196e+10))-0.5*(1+tanh((time-33.4600n)*9.24196e+10))+0.5*(1+tanh((time-36.6600n)*9.24196e+10))-0.5*(1+tanh((time-38.9500n)*9.24196e+10))+0.5*(1+tanh((time-41.4600n)*9.24196e+10))-0.5*(1+tanh((time-42.1500n)*9.24196e+10))+0.5*(1+tanh((time-43.7500n)*9.24196e+10))-0.5*(1+tanh((time-44.6600n)*9.24196e+10))+0.5*(1+tanh((time-46.2600n)*9.24196e+10))-0.5*(1+tanh((time-47.8600n)*9.24196e+10))+0.5*(1+tanh((time-48.5500n)*9.24196e+10))-0.5*(1+tanh((time-50.1500n)*9.24196e+10))+0.5*(1+tanh((time-51.0600n)*9.24196e+10))-0.5*(1+tanh((time-51.7500n)*9.24196e+10))+0.5*(1+tanh((time-52.6600n)*9.24196e+10))-0.5*(1+tanh((time-54.2600n)*9.24196e+10))+0.5*(1+tanh((time-54.9500n)*9.24196e+10))-0.5*(1+tanh((time-58.1500n)*9.24196e+10))+0.5*(1+tanh((time-59.0600n)*9.24196e+10))-0.5*(1+tanh((time-60.6600n)*9.24196e+10))
-bbitd1 bitd1 0 v = 0+0.5*(1+tanh((time-2.9500n)*9.24196e+10))-0.5*(1+tanh((time-3.8600n)*9.24196e+10))+0.5*(1+tanh((time-4.5500n)*9.24196e+10))-0.5*(1+tanh((time-6.1500n)*9.24196e+10))+0.5*(1+tanh((time-7.7500n)*9.24196e+10))-0.5*(1+tanh((time-10.2600n)*9.24196e+10))+0.5*(1+tanh((time-10.9500n)*9.24196e+10))-0.5*(1+tanh((time-11.8600n)*9.24196e+10))+0.5*(1+tanh((time-12.5500n)*9.24196e+10))-0.5*(1+tanh((time-13.4600n)*9.24196e+10))+0.5*(1+tanh((time-15.0600n)*9.24196e+10))-0.5*(1+tanh((time-18.9500n)*9.24196e+10))+0.5*(1+tanh((time-19.8600n)*9.24196e+10))-0.5*(1+tanh((time-20.5500n)*9.24196e+10))+0.5*(1+tanh((time-23.7500n)*9.24196e+10))-0.5*(1+tanh((time-26.2600n)*9.24196e+10))+0.5*(1+tanh((time-28.5500n)*9.24196e+10))-0.5*(1+tanh((time-29.4600n)*9.24196e+10))+0.5*(1+tanh((time-31.0600n)*9.24196e+10))-0.5*(1+tanh((time-31.7500n)*9.24196e+10))+0.5*(1+tanh((time-33.3500n)*9.24196e+10))-0.5*(1+tanh((time-34.9500n)*9.24196e+10))+0.5*(1+tanh((time-35.8600n)*9.24196e+10))-0.5*(1+tanh((time-37.4600n)*9.24196e+10))+0.5*(1+tanh((time-38.1500n)*9.24196e+10))-0.5*(1+tanh((time-39.0600n)*9.24196e+10))+0.5*(1+tanh((time-39.7500n)*9.24196e+10))-0.5*(1+tanh((time-41.3500n)*9.24196e+10))+0.5*(1+tanh((time-42.2600n)*9.24196e+10))-0.5*(1+tanh((time-45.4600n)*9.24196e+10))+0.5*(1+tanh((time-46.1500n)*9.24196e+10))-0.5*(1+tanh((time-47.7500n)*9.24196e+10))+0.5*(1+tanh((time-50.2600n)*9.24196e+10))-0.5*(1+tanh((time-51.8600n)*9.24196e+10))+0.5*(1+tanh((time-52.5500n)*9.24196e+10))-0.5*(1+tanh((time-53.4600n)*9.24196e+10))+0.5*(1+tanh((time-55.0600n)*9.24196e+10))-0.5*(1+tanh((time-55.7500n)*9.24196e+10))+0.5*(1+tanh((time-56.6600n)*9.24196e+10))-0.5*(1+tanh((time-58.9500n)*9.24196e+10))+0.5*(1+tanh((time-59.8600n)*9.24196e+10))
-bbitd2 bitd2 0 v = 0+0.5*(1+tanh((time-2.1500n)*9.24196e+10))-0.5*(1+tanh((time-6.2600n)*9.24196e+10))+0.5*(1+tanh((time-6.9500n)*9.24196e+10))-0.5*(1+tanh((time-7.8600n)*9.24196e+10))+0.5*(1+tanh((time-11.0600n)*9.24196e+10))-0.5*(1+tanh((time-13.3500n)*9.24196e+10))+0.5*(1+tanh((time-15.8600n)*9.24196e+10))-0.5*(1+tanh((time-16.5500n)*9.24196e+10))+0.5*(1+tanh((time-18.1500n)*9.24196e+10))-0.5*(1+tanh((time-19.0600n)*9.24196e+10))+0.5*(1+tanh((time-20.6600n)*9.24196e+10))-0.5*(1+tanh((time-22.2600n)*9.24196e+10))+0.5*(1+tanh((time-22.9500n)*9.24196e+10))-0.5*(1+tanh((time-24.5500n)*9.24196e+10))+0.5*(1+tanh((time-25.4600n)*9.24196e+10))-0.5*(1+tanh((time-26.1500n)*9.24196e+10))+0.5*(1+tanh((time-27.0600n)*9.24196e+10))-0.5*(1+tanh((time-28.6600n)*9.24196e+10))+0.5*(1+tanh((time-29.3500n)*9.24196e+10))-0.5*(1+tanh((time-32.5500n)*9.24196e+10))+0.5*(1+tanh((time-33.4600n)*9.24196e+10))-0.5*(1+tanh((time-35.0600n)*9.24196e+10))+0.5*(1+tanh((time-37.3500n)*9.24196e+10))-0.5*(1+tanh((time-38.9500n)*9.24196e+10))+0.5*(1+tanh((time-39.8600n)*9.24196e+10))-0.5*(1+tanh((time-40.5500n)*9.24196e+10))+0.5*(1+tanh((time-42.1500n)*9.24196e+10))-0.5*(1+tanh((time-43.0600n)*9.24196e+10))+0.5*(1+tanh((time-43.7500n)*9.24196e+10))-0.5*(1+tanh((time-46.2600n)*9.24196e+10))+0.5*(1+tanh((time-46.9500n)*9.24196e+10))-0.5*(1+tanh((time-49.4600n)*9.24196e+10))+0.5*(1+tanh((time-51.0600n)*9.24196e+10))-0.5*(1+tanh((time-52.6600n)*9.24196e+10))+0.5*(1+tanh((time-54.2600n)*9.24196e+10))-0.5*(1+tanh((time-54.9500n)*9.24196e+10))+0.5*(1+tanh((time-55.8600n)*9.24196e+10))-0.5*(1+tanh((time-56.5500n)*9.24196e+10))+0.5*(1+tanh((time-57.4600n)*9.24196e+10))-0.5*(1+tanh((time-58.1500n)*9.24196e+10))+0.5*(1+tanh((time-59.0600n)*9.24196e+10))
-bbitd3 bitd3 0 v = 0+0.5*(1+tanh((time-2.9500n)*9.24196e+10))-0.5*(1+tanh((time-3.8600n)*9.24196e+10))+0.5*(1+tanh((time-5.4600n)*9.24196e+10))-0.5*(1+tanh((time-6.1500n)*9.24196e+10))+0.5*(1+tanh((time-7.7500n)*9.24196e+10))-0.5*(1+tanh((time-9.3500n)*9.24196e+10))+0.5*(1+tanh((time-10.2600n)*9.24196e+10))-0.5*(1+tanh((time-11.8600n)*9.24196e+10))+0.5*(1+tanh((time-12.5500n)*9.24196e+10))-0.5*(1+tanh((time-13.4600n)*9.24196e+10))+0.5*(1+tanh((time-14.1500n)*9.24196e+10))-0.5*(1+tanh((time-15.7500n)*9.24196e+10))+0.5*(1+tanh((time-16.6600n)*9.24196e+10))-0.5*(1+tanh((time-19.8600n)*9.24196e+10))+0.5*(1+tanh((time-20.5500n)*9.24196e+10))-0.5*(1+tanh((time-22.1500n)*9.24196e+10))+0.5*(1+tanh((time-24.6600n)*9.24196e+10))-0.5*(1+tanh((time-26.2600n)*9.24196e+10))+0.5*(1+tanh((time-26.9500n)*9.24196e+10))-0.5*(1+tanh((time-27.8600n)*9.24196e+10))+0.5*(1+tanh((time-29.4600n)*9.24196e+10))-0.5*(1+tanh((time-30.1500n)*9.24196e+10))+0.5*(1+tanh((time-31.0600n)*9.24196e+10))-0.5*(1+tanh((time-33.3500n)*9.24196e+10))+0.5*(1+tanh((time-34.2600n)*9.24196e+10))-0.5*(1+tanh((time-36.5500n)*9.24196e+10))+0.5*(1+tanh((time-38.1500n)*9.24196e+10))-0.5*(1+tanh((time-39.7500n)*9.24196e+10))+0.5*(1+tanh((time-41.3500n)*9.24196e+10))-0.5*(1+tanh((time-42.2600n)*9.24196e+10))+0.5*(1+tanh((time-42.9500n)*9.24196e+10))-0.5*(1+tanh((time-43.8600n)*9.24196e+10))+0.5*(1+tanh((time-44.5500n)*9.24196e+10))-0.5*(1+tanh((time-45.4600n)*9.24196e+10))+0.5*(1+tanh((time-46.1500n)*9.24196e+10))-0.5*(1+tanh((time-51.8600n)*9.24196e+10))+0.5*(1+tanh((time-56.6600n)*9.24196e+10))-0.5*(1+tanh((time-57.3500n)*9.24196e+10))
-bbitd4 bitd4 0 v = 0+0.5*(1+tanh((time-1.4600n)*9.24196e+10))-0.5*(1+tanh((time-3.0600n)*9.24196e+10))+0.5*(1+tanh((time-3.7500n)*9.24196e+10))-0.5*(1+tanh((time-6.9500n)*9.24196e+10))+0.5*(1+tanh((time-7.8600n)*9.24196e+10))-0.5*(1+tanh((time-9.4600n)*9.24196e+10))+0.5*(1+tanh((time-11.7500n)*9.24196e+10))-0.5*(1+tanh((time-13.3500n)*9.24196e+10))+0.5*(1+tanh((time-14.2600n)*9.24196e+10))-0.5*(1+tanh((time-14.9500n)*9.24196e+10))+0.5*(1+tanh((time-16.5500n)*9.24196e+10))-0.5*(1+tanh((time-17.4600n)*9.24196e+10))+0.5*(1+tanh((time-18.1500n)*9.24196e+10))-0.5*(1+tanh((time-20.6600n)*9.24196e+10))+0.5*(1+tanh((time-21.3500n)*9.24196e+10))-0.5*(1+tanh((time-23.8600n)*9.24196e+10))+0.5*(1+tanh((time-25.4600n)*9.24196e+10))-0.5*(1+tanh((time-27.0600n)*9.24196e+10))+0.5*(1+tanh((time-28.6600n)*9.24196e+10))-0.5*(1+tanh((time-29.3500n)*9.24196e+10))+0.5*(1+tanh((time-30.2600n)*9.24196e+10))-0.5*(1+tanh((time-30.9500n)*9.24196e+10))+0.5*(1+tanh((time-31.8600n)*9.24196e+10))-0.5*(1+tanh((time-32.5500n)*9.24196e+10))+0.5*(1+tanh((time-33.4600n)*9.24196e+10))-0.5*(1+tanh((time-38.9500n)*9.24196e+10))+0.5*(1+tanh((time-43.7500n)*9.24196e+10))-0.5*(1+tanh((time-44.6600n)*9.24196e+10))+0.5*(1+tanh((time-48.5500n)*9.24196e+10))-0.5*(1+tanh((time-50.1500n)*9.24196e+10))+0.5*(1+tanh((time-53.3500n)*9.24196e+10))-0.5*(1+tanh((time-54.2600n)*9.24196e+10))+0.5*(1+tanh((time-54.9500n)*9.24196e+10))-0.5*(1+tanh((time-55.8600n)*9.24196e+10))+0.5*(1+tanh((time-58.1500n)*9.24196e+10))
-bbitd5 bitd5 0 v = 0+0.5*(1+tanh((time-1.3500n)*9.24196e+10))-0.5*(1+tanh((time-2.2600n)*9.24196e+10))+0.5*(1+tanh((time-3.8600n)*9.24196e+10))-0.5*(1+tanh((time-4.5500n)*9.24196e+10))+0.5*(1+tanh((time-5.4600n)*9.24196e+10))-0.5*(1+tanh((time-7.7500n)*9.24196e+10))+0.5*(1+tanh((time-8.6600n)*9.24196e+10))-0.5*(1+tanh((time-10.9500n)*9.24196e+10))+0.5*(1+tanh((time-12.5500n)*9.24196e+10))-0.5*(1+tanh((time-14.1500n)*9.24196e+10))+0.5*(1+tanh((time-15.7500n)*9.24196e+10))-0.5*(1+tanh((time-16.6600n)*9.24196e+10))+0.5*(1+tanh((time-17.3500n)*9.24196e+10))-0.5*(1+tanh((time-18.2600n)*9.24196e+10))+0.5*(1+tanh((time-18.9500n)*9.24196e+10))-0.5*(1+tanh((time-19.8600n)*9.24196e+10))+0.5*(1+tanh((time-20.5500n)*9.24196e+10))-0.5*(1+tanh((time-26.2600n)*9.24196e+10))+0.5*(1+tanh((time-31.0600n)*9.24196e+10))-0.5*(1+tanh((time-31.7500n)*9.24196e+10))+0.5*(1+tanh((time-35.8600n)*9.24196e+10))-0.5*(1+tanh((time-37.4600n)*9.24196e+10))+0.5*(1+tanh((time-40.6600n)*9.24196e+10))-0.5*(1+tanh((time-41.3500n)*9.24196e+10))+0.5*(1+tanh((time-42.2600n)*9.24196e+10))-0.5*(1+tanh((time-42.9500n)*9.24196e+10))+0.5*(1+tanh((time-45.4600n)*9.24196e+10))-0.5*(1+tanh((time-48.6600n)*9.24196e+10))+0.5*(1+tanh((time-50.2600n)*9.24196e+10))-0.5*(1+tanh((time-50.9500n)*9.24196e+10))+0.5*(1+tanh((time-53.4600n)*9.24196e+10))-0.5*(1+tanh((time-54.1500n)*9.24196e+10))+0.5*(1+tanh((time-55.0600n)*9.24196e+10))-0.5*(1+tanh((time-56.6600n)*9.24196e+10))+0.5*(1+tanh((time-58.2600n)*9.24196e+10))-0.5*(1+tanh((time-60.5500n)*9.24196e+10))
-bbitd6 bitd6 0 v = 0+0.5*(1+tanh((time-0.5500n)*9.24196e+10))-0.5*(1+tanh((time-1.4600n)*9.24196e+10))+0.5*(1+tanh((time-3.0600n)*9.24196e+10))-0.5*(1+tanh((time-3.7500n)*9.24196e+10))+0.5*(1+tanh((time-4.6600n)*9.24196e+10))-0.5*(1+tanh((time-5.3500n)*9.24196e+10))+0.5*(1+tanh((time-6.2600n)*9.24196e+10))-0.5*(1+tanh((time-6.9500n)*9.24196e+10))+0.5*(1+tanh((time-7.8600n)*9.24196e+10))-0.5*(1+tanh((time-13.3500n)*9.24196e+10))+0.5*(1+tanh((time-18.1500n)*9.24196e+10))-0.5*(1+tanh((time-19.0600n)*9.24196e+10))+0.5*(1+tanh((time-22.9500n)*9.24196e+10))-0.5*(1+tanh((time-24.5500n)*9.24196e+10))+0.5*(1+tanh((time-27.7500n)*9.24196e+10))-0.5*(1+tanh((time-28.6600n)*9.24196e+10))+0.5*(1+tanh((time-29.3500n)*9.24196e+10))-0.5*(1+tanh((time-30.2600n)*9.24196e+10))+0.5*(1+tanh((time-32.5500n)*9.24196e+10))-0.5*(1+tanh((time-35.7500n)*9.24196e+10))+0.5*(1+tanh((time-37.3500n)*9.24196e+10))-0.5*(1+tanh((time-38.2600n)*9.24196e+10))+0.5*(1+tanh((time-40.5500n)*9.24196e+10))-0.5*(1+tanh((time-41.4600n)*9.24196e+10))+0.5*(1+tanh((time-42.1500n)*9.24196e+10))-0.5*(1+tanh((time-43.7500n)*9.24196e+10))+0.5*(1+tanh((time-45.3500n)*9.24196e+10))-0.5*(1+tanh((time-47.8600n)*9.24196e+10))+0.5*(1+tanh((time-48.5500n)*9.24196e+10))-0.5*(1+tanh((time-49.4600n)*9.24196e+10))+0.5*(1+tanh((time-50.1500n)*9.24196e+10))-0.5*(1+tanh((time-51.0600n)*9.24196e+10))+0.5*(1+tanh((time-52.6600n)*9.24196e+10))-0.5*(1+tanh((time-56.5500n)*9.24196e+10))+0.5*(1+tanh((time-57.4600n)*9.24196e+10))-0.5*(1+tanh((time-58.1500n)*9.24196e+10))
-bbitd7 bitd7 0 v = 0+0.5*(1+tanh((time-5.4600n)*9.24196e+10))-0.5*(1+tanh((time-6.1500n)*9.24196e+10))+0.5*(1+tanh((time-10.2600n)*9.24196e+10))-0.5*(1+tanh((time-11.8600n)*9.24196e+10))+0.5*(1+tanh((time-15.0600n)*9.24196e+10))-0.5*(1+tanh((time-15.7500n)*9.24196e+10))+0.5*(1+tanh((time-16.6600n)*9.24196e+10))-0.5*(1+tanh((time-17.3500n)*9.24196e+10))+0.5*(1+tanh((time-19.8600n)*9.24196e+10))-0.5*(1+tanh((time-23.0600n)*9.24196e+10))+0.5*(1+tanh((time-24.6600n)*9.24196e+10))-0.5*(1+tanh((time-25.3500n)*9.24196e+10))+0.5*(1+tanh((time-27.8600n)*9.24196e+10))-0.5*(1+tanh((time-28.5500n)*9.24196e+10))+0.5*(1+tanh((time-29.4600n)*9.24196e+10))-0.5*(1+tanh((time-31.0600n)*9.24196e+10))+0.5*(1+tanh((time-32.6600n)*9.24196e+10))-0.5*(1+tanh((time-34.9500n)*9.24196e+10))+0.5*(1+tanh((time-35.8600n)*9.24196e+10))-0.5*(1+tanh((time-36.5500n)*9.24196e+10))+0.5*(1+tanh((time-37.4600n)*9.24196e+10))-0.5*(1+tanh((time-38.1500n)*9.24196e+10))+0.5*(1+tanh((time-39.7500n)*9.24196e+10))-0.5*(1+tanh((time-43.8600n)*9.24196e+10))+0.5*(1+tanh((time-44.5500n)*9.24196e+10))-0.5*(1+tanh((time-45.4600n)*9.24196e+10))+0.5*(1+tanh((time-48.6600n)*9.24196e+10))-0.5*(1+tanh((time-50.9500n)*9.24196e+10))+0.5*(1+tanh((time-53.4600n)*9.24196e+10))-0.5*(1+tanh((time-54.1500n)*9.24196e+10))+0.5*(1+tanh((time-55.7500n)*9.24196e+10))-0.5*(1+tanh((time-56.6600n)*9.24196e+10))+0.5*(1+tanh((time-58.2600n)*9.24196e+10))-0.5*(1+tanh((time-59.8600n)*9.24196e+10))+0.5*(1+tanh((time-60.5500n)*9.24196e+10))
-bbiterr biterr 0 v = 0+0.5*(1+tanh((time-0.5500n)*9.24196e+10))-0.5*(1+tanh((time-2.1500n)*9.24196e+10))+0.5*(1+tanh((time-3.0600n)*9.24196e+10))-0.5*(1+tanh((time-3.7500n)*9.24196e+10))+0.5*(1+tanh((time-4.6600n)*9.24196e+10))-0.5*(1+tanh((time-5.3500n)*9.24196e+10))+0.5*(1+tanh((time-7.8600n)*9.24196e+10))-0.5*(1+tanh((time-8.5500n)*9.24196e+10))+0.5*(1+tanh((time-10.1500n)*9.24196e+10))-0.5*(1+tanh((time-11.0600n)*9.24196e+10))+0.5*(1+tanh((time-14.2600n)*9.24196e+10))-0.5*(1+tanh((time-15.8600n)*9.24196e+10))+0.5*(1+tanh((time-17.4600n)*9.24196e+10))-0.5*(1+tanh((time-19.7500n)*9.24196e+10))+0.5*(1+tanh((time-22.9500n)*9.24196e+10))-0.5*(1+tanh((time-23.8600n)*9.24196e+10))+0.5*(1+tanh((time-24.5500n)*9.24196e+10))-0.5*(1+tanh((time-27.7500n)*9.24196e+10))+0.5*(1+tanh((time-28.6600n)*9.24196e+10))-0.5*(1+tanh((time-30.2600n)*9.24196e+10))+0.5*(1+tanh((time-30.9500n)*9.24196e+10))-0.5*(1+tanh((time-32.5500n)*9.24196e+10))+0.5*(1+tanh((time-34.1500n)*9.24196e+10))-0.5*(1+tanh((time-35.7500n)*9.24196e+10))+0.5*(1+tanh((time-36.6600n)*9.24196e+10))-0.5*(1+tanh((time-37.3500n)*9.24196e+10))+0.5*(1+tanh((time-40.5500n)*9.24196e+10))-0.5*(1+tanh((time-43.0600n)*9.24196e+10))+0.5*(1+tanh((time-43.7500n)*9.24196e+10))-0.5*(1+tanh((time-46.9500n)*9.24196e+10))+0.5*(1+tanh((time-50.1500n)*9.24196e+10))-0.5*(1+tanh((time-57.4600n)*9.24196e+10))
+bbitd0 bitd0 0 v = 0+0.5*(1+tanh((time-3.1300n)*9.24196e+10))-0.5*(1+tanh((time-3.7900n)*9.24196e+10))+0.5*(1+tanh((time-4.7300n)*9.24196e+10))-0.5*(1+tanh((time-5.3900n)*9.24196e+10))+0.5*(1+tanh((time-7.9300n)*9.24196e+10))-0.5*(1+tanh((time-11.1300n)*9.24196e+10))+0.5*(1+tanh((time-12.7300n)*9.24196e+10))-0.5*(1+tanh((time-13.3900n)*9.24196e+10))+0.5*(1+tanh((time-15.9300n)*9.24196e+10))-0.5*(1+tanh((time-16.5900n)*9.24196e+10))+0.5*(1+tanh((time-17.5300n)*9.24196e+10))-0.5*(1+tanh((time-19.1300n)*9.24196e+10))+0.5*(1+tanh((time-20.7300n)*9.24196e+10))-0.5*(1+tanh((time-22.9900n)*9.24196e+10))+0.5*(1+tanh((time-23.9300n)*9.24196e+10))-0.5*(1+tanh((time-24.5900n)*9.24196e+10))+0.5*(1+tanh((time-25.5300n)*9.24196e+10))-0.5*(1+tanh((time-26.1900n)*9.24196e+10))+0.5*(1+tanh((time-27.7900n)*9.24196e+10))-0.5*(1+tanh((time-31.9300n)*9.24196e+10))+0.5*(1+tanh((time-32.5900n)*9.24196e+10))-0.5*(1+tanh((time-33.5300n)*9.24196e+10))+0.5*(1+tanh((time-36.7300n)*9.24196e+10))-0.5*(1+tanh((time-38.9900n)*9.24196e+10))+0.5*(1+tanh((time-41.5300n)*9.24196e+10))-0.5*(1+tanh((time-42.1900n)*9.24196e+10))+0.5*(1+tanh((time-43.7900n)*9.24196e+10))-0.5*(1+tanh((time-44.7300n)*9.24196e+10))+0.5*(1+tanh((time-46.3300n)*9.24196e+10))-0.5*(1+tanh((time-47.9300n)*9.24196e+10))+0.5*(1+tanh((time-48.5900n)*9.24196e+10))-0.5*(1+tanh((time-50.1900n)*9.24196e+10))+0.5*(1+tanh((time-51.1300n)*9.24196e+10))-0.5*(1+tanh((time-51.7900n)*9.24196e+10))+0.5*(1+tanh((time-52.7300n)*9.24196e+10))-0.5*(1+tanh((time-54.3300n)*9.24196e+10))+0.5*(1+tanh((time-54.9900n)*9.24196e+10))-0.5*(1+tanh((time-58.1900n)*9.24196e+10))+0.5*(1+tanh((time-59.1300n)*9.24196e+10))-0.5*(1+tanh((time-60.7300n)*9.24196e+10))
+bbitd1 bitd1 0 v = 0+0.5*(1+tanh((time-2.9900n)*9.24196e+10))-0.5*(1+tanh((time-3.9300n)*9.24196e+10))+0.5*(1+tanh((time-4.5900n)*9.24196e+10))-0.5*(1+tanh((time-6.1900n)*9.24196e+10))+0.5*(1+tanh((time-7.7900n)*9.24196e+10))-0.5*(1+tanh((time-10.3300n)*9.24196e+10))+0.5*(1+tanh((time-10.9900n)*9.24196e+10))-0.5*(1+tanh((time-11.9300n)*9.24196e+10))+0.5*(1+tanh((time-12.5900n)*9.24196e+10))-0.5*(1+tanh((time-13.5300n)*9.24196e+10))+0.5*(1+tanh((time-15.1300n)*9.24196e+10))-0.5*(1+tanh((time-18.9900n)*9.24196e+10))+0.5*(1+tanh((time-19.9300n)*9.24196e+10))-0.5*(1+tanh((time-20.5900n)*9.24196e+10))+0.5*(1+tanh((time-23.7900n)*9.24196e+10))-0.5*(1+tanh((time-26.3300n)*9.24196e+10))+0.5*(1+tanh((time-28.5900n)*9.24196e+10))-0.5*(1+tanh((time-29.5300n)*9.24196e+10))+0.5*(1+tanh((time-31.1300n)*9.24196e+10))-0.5*(1+tanh((time-31.7900n)*9.24196e+10))+0.5*(1+tanh((time-33.3900n)*9.24196e+10))-0.5*(1+tanh((time-34.9900n)*9.24196e+10))+0.5*(1+tanh((time-35.9300n)*9.24196e+10))-0.5*(1+tanh((time-37.5300n)*9.24196e+10))+0.5*(1+tanh((time-38.1900n)*9.24196e+10))-0.5*(1+tanh((time-39.1300n)*9.24196e+10))+0.5*(1+tanh((time-39.7900n)*9.24196e+10))-0.5*(1+tanh((time-41.3900n)*9.24196e+10))+0.5*(1+tanh((time-42.3300n)*9.24196e+10))-0.5*(1+tanh((time-45.5300n)*9.24196e+10))+0.5*(1+tanh((time-46.1900n)*9.24196e+10))-0.5*(1+tanh((time-47.7900n)*9.24196e+10))+0.5*(1+tanh((time-50.3300n)*9.24196e+10))-0.5*(1+tanh((time-51.9300n)*9.24196e+10))+0.5*(1+tanh((time-52.5900n)*9.24196e+10))-0.5*(1+tanh((time-53.5300n)*9.24196e+10))+0.5*(1+tanh((time-55.1300n)*9.24196e+10))-0.5*(1+tanh((time-55.7900n)*9.24196e+10))+0.5*(1+tanh((time-56.7300n)*9.24196e+10))-0.5*(1+tanh((time-58.9900n)*9.24196e+10))+0.5*(1+tanh((time-59.9300n)*9.24196e+10))
+bbitd2 bitd2 0 v = 0+0.5*(1+tanh((time-2.1900n)*9.24196e+10))-0.5*(1+tanh((time-6.3300n)*9.24196e+10))+0.5*(1+tanh((time-6.9900n)*9.24196e+10))-0.5*(1+tanh((time-7.9300n)*9.24196e+10))+0.5*(1+tanh((time-11.1300n)*9.24196e+10))-0.5*(1+tanh((time-13.3900n)*9.24196e+10))+0.5*(1+tanh((time-15.9300n)*9.24196e+10))-0.5*(1+tanh((time-16.5900n)*9.24196e+10))+0.5*(1+tanh((time-18.1900n)*9.24196e+10))-0.5*(1+tanh((time-19.1300n)*9.24196e+10))+0.5*(1+tanh((time-20.7300n)*9.24196e+10))-0.5*(1+tanh((time-22.3300n)*9.24196e+10))+0.5*(1+tanh((time-22.9900n)*9.24196e+10))-0.5*(1+tanh((time-24.5900n)*9.24196e+10))+0.5*(1+tanh((time-25.5300n)*9.24196e+10))-0.5*(1+tanh((time-26.1900n)*9.24196e+10))+0.5*(1+tanh((time-27.1300n)*9.24196e+10))-0.5*(1+tanh((time-28.7300n)*9.24196e+10))+0.5*(1+tanh((time-29.3900n)*9.24196e+10))-0.5*(1+tanh((time-32.5900n)*9.24196e+10))+0.5*(1+tanh((time-33.5300n)*9.24196e+10))-0.5*(1+tanh((time-35.1300n)*9.24196e+10))+0.5*(1+tanh((time-37.3900n)*9.24196e+10))-0.5*(1+tanh((time-38.9900n)*9.24196e+10))+0.5*(1+tanh((time-39.9300n)*9.24196e+10))-0.5*(1+tanh((time-40.5900n)*9.24196e+10))+0.5*(1+tanh((time-42.1900n)*9.24196e+10))-0.5*(1+tanh((time-43.1300n)*9.24196e+10))+0.5*(1+tanh((time-43.7900n)*9.24196e+10))-0.5*(1+tanh((time-46.3300n)*9.24196e+10))+0.5*(1+tanh((time-46.9900n)*9.24196e+10))-0.5*(1+tanh((time-49.5300n)*9.24196e+10))+0.5*(1+tanh((time-51.1300n)*9.24196e+10))-0.5*(1+tanh((time-52.7300n)*9.24196e+10))+0.5*(1+tanh((time-54.3300n)*9.24196e+10))-0.5*(1+tanh((time-54.9900n)*9.24196e+10))+0.5*(1+tanh((time-55.9300n)*9.24196e+10))-0.5*(1+tanh((time-56.5900n)*9.24196e+10))+0.5*(1+tanh((time-57.5300n)*9.24196e+10))-0.5*(1+tanh((time-58.1900n)*9.24196e+10))+0.5*(1+tanh((time-59.1300n)*9.24196e+10))
+bbitd3 bitd3 0 v = 0+0.5*(1+tanh((time-2.9900n)*9.24196e+10))-0.5*(1+tanh((time-3.9300n)*9.24196e+10))+0.5*(1+tanh((time-5.5300n)*9.24196e+10))-0.5*(1+tanh((time-6.1900n)*9.24196e+10))+0.5*(1+tanh((time-7.7900n)*9.24196e+10))-0.5*(1+tanh((time-9.3900n)*9.24196e+10))+0.5*(1+tanh((time-10.3300n)*9.24196e+10))-0.5*(1+tanh((time-11.9300n)*9.24196e+10))+0.5*(1+tanh((time-12.5900n)*9.24196e+10))-0.5*(1+tanh((time-13.5300n)*9.24196e+10))+0.5*(1+tanh((time-14.1900n)*9.24196e+10))-0.5*(1+tanh((time-15.7900n)*9.24196e+10))+0.5*(1+tanh((time-16.7300n)*9.24196e+10))-0.5*(1+tanh((time-19.9300n)*9.24196e+10))+0.5*(1+tanh((time-20.5900n)*9.24196e+10))-0.5*(1+tanh((time-22.1900n)*9.24196e+10))+0.5*(1+tanh((time-24.7300n)*9.24196e+10))-0.5*(1+tanh((time-26.3300n)*9.24196e+10))+0.5*(1+tanh((time-26.9900n)*9.24196e+10))-0.5*(1+tanh((time-27.9300n)*9.24196e+10))+0.5*(1+tanh((time-29.5300n)*9.24196e+10))-0.5*(1+tanh((time-30.1900n)*9.24196e+10))+0.5*(1+tanh((time-31.1300n)*9.24196e+10))-0.5*(1+tanh((time-33.3900n)*9.24196e+10))+0.5*(1+tanh((time-34.3300n)*9.24196e+10))-0.5*(1+tanh((time-36.5900n)*9.24196e+10))+0.5*(1+tanh((time-38.1900n)*9.24196e+10))-0.5*(1+tanh((time-39.7900n)*9.24196e+10))+0.5*(1+tanh((time-41.3900n)*9.24196e+10))-0.5*(1+tanh((time-42.3300n)*9.24196e+10))+0.5*(1+tanh((time-42.9900n)*9.24196e+10))-0.5*(1+tanh((time-43.9300n)*9.24196e+10))+0.5*(1+tanh((time-44.5900n)*9.24196e+10))-0.5*(1+tanh((time-45.5300n)*9.24196e+10))+0.5*(1+tanh((time-46.1900n)*9.24196e+10))-0.5*(1+tanh((time-51.9300n)*9.24196e+10))+0.5*(1+tanh((time-56.7300n)*9.24196e+10))-0.5*(1+tanh((time-57.3900n)*9.24196e+10))
+bbitd4 bitd4 0 v = 0+0.5*(1+tanh((time-1.5300n)*9.24196e+10))-0.5*(1+tanh((time-3.1300n)*9.24196e+10))+0.5*(1+tanh((time-3.7900n)*9.24196e+10))-0.5*(1+tanh((time-6.9900n)*9.24196e+10))+0.5*(1+tanh((time-7.9300n)*9.24196e+10))-0.5*(1+tanh((time-9.5300n)*9.24196e+10))+0.5*(1+tanh((time-11.7900n)*9.24196e+10))-0.5*(1+tanh((time-13.3900n)*9.24196e+10))+0.5*(1+tanh((time-14.3300n)*9.24196e+10))-0.5*(1+tanh((time-14.9900n)*9.24196e+10))+0.5*(1+tanh((time-16.5900n)*9.24196e+10))-0.5*(1+tanh((time-17.5300n)*9.24196e+10))+0.5*(1+tanh((time-18.1900n)*9.24196e+10))-0.5*(1+tanh((time-20.7300n)*9.24196e+10))+0.5*(1+tanh((time-21.3900n)*9.24196e+10))-0.5*(1+tanh((time-23.9300n)*9.24196e+10))+0.5*(1+tanh((time-25.5300n)*9.24196e+10))-0.5*(1+tanh((time-27.1300n)*9.24196e+10))+0.5*(1+tanh((time-28.7300n)*9.24196e+10))-0.5*(1+tanh((time-29.3900n)*9.24196e+10))+0.5*(1+tanh((time-30.3300n)*9.24196e+10))-0.5*(1+tanh((time-30.9900n)*9.24196e+10))+0.5*(1+tanh((time-31.9300n)*9.24196e+10))-0.5*(1+tanh((time-32.5900n)*9.24196e+10))+0.5*(1+tanh((time-33.5300n)*9.24196e+10))-0.5*(1+tanh((time-38.9900n)*9.24196e+10))+0.5*(1+tanh((time-43.7900n)*9.24196e+10))-0.5*(1+tanh((time-44.7300n)*9.24196e+10))+0.5*(1+tanh((time-48.5900n)*9.24196e+10))-0.5*(1+tanh((time-50.1900n)*9.24196e+10))+0.5*(1+tanh((time-53.3900n)*9.24196e+10))-0.5*(1+tanh((time-54.3300n)*9.24196e+10))+0.5*(1+tanh((time-54.9900n)*9.24196e+10))-0.5*(1+tanh((time-55.9300n)*9.24196e+10))+0.5*(1+tanh((time-58.1900n)*9.24196e+10))
+bbitd5 bitd5 0 v = 0+0.5*(1+tanh((time-1.3900n)*9.24196e+10))-0.5*(1+tanh((time-2.3300n)*9.24196e+10))+0.5*(1+tanh((time-3.9300n)*9.24196e+10))-0.5*(1+tanh((time-4.5900n)*9.24196e+10))+0.5*(1+tanh((time-5.5300n)*9.24196e+10))-0.5*(1+tanh((time-7.7900n)*9.24196e+10))+0.5*(1+tanh((time-8.7300n)*9.24196e+10))-0.5*(1+tanh((time-10.9900n)*9.24196e+10))+0.5*(1+tanh((time-12.5900n)*9.24196e+10))-0.5*(1+tanh((time-14.1900n)*9.24196e+10))+0.5*(1+tanh((time-15.7900n)*9.24196e+10))-0.5*(1+tanh((time-16.7300n)*9.24196e+10))+0.5*(1+tanh((time-17.3900n)*9.24196e+10))-0.5*(1+tanh((time-18.3300n)*9.24196e+10))+0.5*(1+tanh((time-18.9900n)*9.24196e+10))-0.5*(1+tanh((time-19.9300n)*9.24196e+10))+0.5*(1+tanh((time-20.5900n)*9.24196e+10))-0.5*(1+tanh((time-26.3300n)*9.24196e+10))+0.5*(1+tanh((time-31.1300n)*9.24196e+10))-0.5*(1+tanh((time-31.7900n)*9.24196e+10))+0.5*(1+tanh((time-35.9300n)*9.24196e+10))-0.5*(1+tanh((time-37.5300n)*9.24196e+10))+0.5*(1+tanh((time-40.7300n)*9.24196e+10))-0.5*(1+tanh((time-41.3900n)*9.24196e+10))+0.5*(1+tanh((time-42.3300n)*9.24196e+10))-0.5*(1+tanh((time-42.9900n)*9.24196e+10))+0.5*(1+tanh((time-45.5300n)*9.24196e+10))-0.5*(1+tanh((time-48.7300n)*9.24196e+10))+0.5*(1+tanh((time-50.3300n)*9.24196e+10))-0.5*(1+tanh((time-50.9900n)*9.24196e+10))+0.5*(1+tanh((time-53.5300n)*9.24196e+10))-0.5*(1+tanh((time-54.1900n)*9.24196e+10))+0.5*(1+tanh((time-55.1300n)*9.24196e+10))-0.5*(1+tanh((time-56.7300n)*9.24196e+10))+0.5*(1+tanh((time-58.3300n)*9.24196e+10))-0.5*(1+tanh((time-60.5900n)*9.24196e+10))
+bbitd6 bitd6 0 v = 0+0.5*(1+tanh((time-0.5900n)*9.24196e+10))-0.5*(1+tanh((time-1.5300n)*9.24196e+10))+0.5*(1+tanh((time-3.1300n)*9.24196e+10))-0.5*(1+tanh((time-3.7900n)*9.24196e+10))+0.5*(1+tanh((time-4.7300n)*9.24196e+10))-0.5*(1+tanh((time-5.3900n)*9.24196e+10))+0.5*(1+tanh((time-6.3300n)*9.24196e+10))-0.5*(1+tanh((time-6.9900n)*9.24196e+10))+0.5*(1+tanh((time-7.9300n)*9.24196e+10))-0.5*(1+tanh((time-13.3900n)*9.24196e+10))+0.5*(1+tanh((time-18.1900n)*9.24196e+10))-0.5*(1+tanh((time-19.1300n)*9.24196e+10))+0.5*(1+tanh((time-22.9900n)*9.24196e+10))-0.5*(1+tanh((time-24.5900n)*9.24196e+10))+0.5*(1+tanh((time-27.7900n)*9.24196e+10))-0.5*(1+tanh((time-28.7300n)*9.24196e+10))+0.5*(1+tanh((time-29.3900n)*9.24196e+10))-0.5*(1+tanh((time-30.3300n)*9.24196e+10))+0.5*(1+tanh((time-32.5900n)*9.24196e+10))-0.5*(1+tanh((time-35.7900n)*9.24196e+10))+0.5*(1+tanh((time-37.3900n)*9.24196e+10))-0.5*(1+tanh((time-38.3300n)*9.24196e+10))+0.5*(1+tanh((time-40.5900n)*9.24196e+10))-0.5*(1+tanh((time-41.5300n)*9.24196e+10))+0.5*(1+tanh((time-42.1900n)*9.24196e+10))-0.5*(1+tanh((time-43.7900n)*9.24196e+10))+0.5*(1+tanh((time-45.3900n)*9.24196e+10))-0.5*(1+tanh((time-47.9300n)*9.24196e+10))+0.5*(1+tanh((time-48.5900n)*9.24196e+10))-0.5*(1+tanh((time-49.5300n)*9.24196e+10))+0.5*(1+tanh((time-50.1900n)*9.24196e+10))-0.5*(1+tanh((time-51.1300n)*9.24196e+10))+0.5*(1+tanh((time-52.7300n)*9.24196e+10))-0.5*(1+tanh((time-56.5900n)*9.24196e+10))+0.5*(1+tanh((time-57.5300n)*9.24196e+10))-0.5*(1+tanh((time-58.1900n)*9.24196e+10))
+bbitd7 bitd7 0 v = 0+0.5*(1+tanh((time-5.5300n)*9.24196e+10))-0.5*(1+tanh((time-6.1900n)*9.24196e+10))+0.5*(1+tanh((time-10.3300n)*9.24196e+10))-0.5*(1+tanh((time-11.9300n)*9.24196e+10))+0.5*(1+tanh((time-15.1300n)*9.24196e+10))-0.5*(1+tanh((time-15.7900n)*9.24196e+10))+0.5*(1+tanh((time-16.7300n)*9.24196e+10))-0.5*(1+tanh((time-17.3900n)*9.24196e+10))+0.5*(1+tanh((time-19.9300n)*9.24196e+10))-0.5*(1+tanh((time-23.1300n)*9.24196e+10))+0.5*(1+tanh((time-24.7300n)*9.24196e+10))-0.5*(1+tanh((time-25.3900n)*9.24196e+10))+0.5*(1+tanh((time-27.9300n)*9.24196e+10))-0.5*(1+tanh((time-28.5900n)*9.24196e+10))+0.5*(1+tanh((time-29.5300n)*9.24196e+10))-0.5*(1+tanh((time-31.1300n)*9.24196e+10))+0.5*(1+tanh((time-32.7300n)*9.24196e+10))-0.5*(1+tanh((time-34.9900n)*9.24196e+10))+0.5*(1+tanh((time-35.9300n)*9.24196e+10))-0.5*(1+tanh((time-36.5900n)*9.24196e+10))+0.5*(1+tanh((time-37.5300n)*9.24196e+10))-0.5*(1+tanh((time-38.1900n)*9.24196e+10))+0.5*(1+tanh((time-39.7900n)*9.24196e+10))-0.5*(1+tanh((time-43.9300n)*9.24196e+10))+0.5*(1+tanh((time-44.5900n)*9.24196e+10))-0.5*(1+tanh((time-45.5300n)*9.24196e+10))+0.5*(1+tanh((time-48.7300n)*9.24196e+10))-0.5*(1+tanh((time-50.9900n)*9.24196e+10))+0.5*(1+tanh((time-53.5300n)*9.24196e+10))-0.5*(1+tanh((time-54.1900n)*9.24196e+10))+0.5*(1+tanh((time-55.7900n)*9.24196e+10))-0.5*(1+tanh((time-56.7300n)*9.24196e+10))+0.5*(1+tanh((time-58.3300n)*9.24196e+10))-0.5*(1+tanh((time-59.9300n)*9.24196e+10))+0.5*(1+tanh((time-60.5900n)*9.24196e+10))
+bbiterr biterr 0 v = 0+0.5*(1+tanh((time-0.5900n)*9.24196e+10))-0.5*(1+tanh((time-2.1900n)*9.24196e+10))+0.5*(1+tanh((time-3.1300n)*9.24196e+10))-0.5*(1+tanh((time-3.7900n)*9.24196e+10))+0.5*(1+tanh((time-4.7300n)*9.24196e+10))-0.5*(1+tanh((time-5.3900n)*9.24196e+10))+0.5*(1+tanh((time-7.9300n)*9.24196e+10))-0.5*(1+tanh((time-8.5900n)*9.24196e+10))+0.5*(1+tanh((time-10.1900n)*9.24196e+10))-0.5*(1+tanh((time-11.1300n)*9.24196e+10))+0.5*(1+tanh((time-14.3300n)*9.24196e+10))-0.5*(1+tanh((time-15.9300n)*9.24196e+10))+0.5*(1+tanh((time-17.5300n)*9.24196e+10))-0.5*(1+tanh((time-19.7900n)*9.24196e+10))+0.5*(1+tanh((time-22.9900n)*9.24196e+10))-0.5*(1+tanh((time-23.9300n)*9.24196e+10))+0.5*(1+tanh((time-24.5900n)*9.24196e+10))-0.5*(1+tanh((time-27.7900n)*9.24196e+10))+0.5*(1+tanh((time-28.7300n)*9.24196e+10))-0.5*(1+tanh((time-30.3300n)*9.24196e+10))+0.5*(1+tanh((time-30.9900n)*9.24196e+10))-0.5*(1+tanh((time-32.5900n)*9.24196e+10))+0.5*(1+tanh((time-34.1900n)*9.24196e+10))-0.5*(1+tanh((time-35.7900n)*9.24196e+10))+0.5*(1+tanh((time-36.7300n)*9.24196e+10))-0.5*(1+tanh((time-37.3900n)*9.24196e+10))+0.5*(1+tanh((time-40.5900n)*9.24196e+10))-0.5*(1+tanh((time-43.1300n)*9.24196e+10))+0.5*(1+tanh((time-43.7900n)*9.24196e+10))-0.5*(1+tanh((time-46.9900n)*9.24196e+10))+0.5*(1+tanh((time-50.1900n)*9.24196e+10))-0.5*(1+tanh((time-57.5300n)*9.24196e+10))
 bd0p d0sp 0 v = {vdd} - 0.3 + 0.3*v(bitd0)
 bd0n d0sn 0 v = {vdd} - 0.3*v(bitd0)
 rd0p d0sp d0ip 50

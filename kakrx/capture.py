@@ -32,8 +32,8 @@ ERROR_PATTERN = (9, 0x0F5)
 # Bench timing. The CML clock rises at CLOCK_START + k * CLOCK_PERIOD, and bit i of group g
 # changes SKEW_EARLY or SKEW_LATE after it, alternating with g + i, so every bit meets both.
 CLOCK_START = 0.4e-9
-SKEW_EARLY = 150e-12
-SKEW_LATE = 260e-12
+SKEW_EARLY = 190e-12
+SKEW_LATE = 330e-12
 CML_EDGE = 25e-12
 GROUP_COUNT = 76
 STOP = 59.6e-9
@@ -260,6 +260,38 @@ def average_power(time, current, supply, start, stop):
     if keep.sum() < 2:
         raise ValueError("fewer than two samples in the averaging window")
     return supply * np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+
+
+def edge_shift(first, second, names, threshold, start):
+    """Largest time between matching threshold crossings of two runs of the same deck.
+
+    first and second are (time, vectors) pairs. Every named vector must cross the threshold
+    the same number of times after start, in the same directions, or the runs disagree and
+    ValueError is raised. Returns (seconds, name) of the largest shift.
+    """
+    worst, where = 0.0, None
+    for name in names:
+        found = []
+        for time, vectors in (first, second):
+            values = vectors[name]
+            rising = waveform.crossings(time, values, threshold, +1)
+            falling = waveform.crossings(time, values, threshold, -1)
+            changes = np.concatenate([rising, falling])
+            order = np.argsort(changes)
+            directions = np.concatenate([np.ones(len(rising)), -np.ones(len(falling))])[order]
+            changes = changes[order]
+            keep = changes > start
+            found.append((changes[keep], directions[keep]))
+        (times_a, directions_a), (times_b, directions_b) = found
+        if len(times_a) != len(times_b) or np.any(directions_a != directions_b):
+            raise ValueError(f"{name} changes {len(times_a)} and {len(times_b)} times in the two runs")
+        if len(times_a):
+            shift = np.max(np.abs(times_a - times_b))
+            if where is None or shift > worst:
+                worst, where = shift, name
+    if where is None:
+        raise ValueError("no vector changes in either run")
+    return worst, where
 
 
 ELAPSED_LINE = re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)")

@@ -331,3 +331,34 @@ def test_simplified_pwl_follows_the_waveform_with_few_points():
     points_t, points_v = capture.simplify(time, clock)
     assert len(points_t) < 150
     assert np.max(np.abs(np.interp(time[:-10], points_t, points_v) - clock[:-10])) < 0.01
+
+
+# run comparison
+
+def shifted_runs(delay):
+    time = np.arange(0.0, 6e-9, STEP)
+    changes = np.arange(1, 14) * 0.4e-9
+    levels = np.resize([HIGH, 0.0], 13)
+    first = {"v(clk1g25)": trace(time, changes, levels), "v(d0)": trace(time, changes + 0.2e-9, levels)}
+    second = {"v(clk1g25)": trace(time, changes, levels), "v(d0)": trace(time, changes + 0.2e-9 + delay, levels)}
+    return (time, first), (time, second)
+
+
+def test_edge_shift_finds_the_moved_line_in_both_orders():
+    first, second = shifted_runs(3e-12)
+    shift, name = capture.edge_shift(first, second, ["v(clk1g25)", "v(d0)"], THRESHOLD, 0.0)
+    assert (shift, name) == (pytest.approx(3e-12, abs=0.2e-12), "v(d0)")
+    assert capture.edge_shift(second, first, ["v(d0)", "v(clk1g25)"], THRESHOLD, 0.0)[0] == pytest.approx(shift)
+
+
+def test_edge_shift_refuses_runs_that_differ():
+    first, second = shifted_runs(0.0)
+    time, vectors = second
+    vectors["v(d0)"] = HIGH - vectors["v(d0)"]
+    with pytest.raises(ValueError):
+        capture.edge_shift(first, second, ["v(d0)"], THRESHOLD, 0.0)
+    vectors["v(d0)"] = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        capture.edge_shift(first, second, ["v(d0)"], THRESHOLD, 0.0)
+    with pytest.raises(ValueError):
+        capture.edge_shift(second, second, ["v(d0)"], THRESHOLD, 0.0)
