@@ -139,6 +139,21 @@ cloade2 e2 0 13f
 cloade3 e3 0 13f
 cloadclk312 clk312 0 125f
 
+* Operating-point hints for the converters' analog nodes, at their typical values. Without
+* them the operating point at fast fails direct Newton and both gmin steppings, and source
+* stepping takes about 3300 iterations, a fifth of the run.
+.nodeset v(clockcp)={vdd-1.15} v(clockcn)={vdd-0.85}
+.nodeset v(xconverterclock.xa)={vdd-0.19} v(xconverterclock.e1)=0.86 v(xconverterclock.xb)={vdd-0.27} v(xconverterclock.t1)=0.39 v(xconverterclock.vcg)=1.28 v(xconverterclock.vcgx)=0.41 v(xconverterclock.da)=0.55 v(xconverterclock.vg)=1.13 v(xconverterclock.db)=0.41 v(xconverterclock.xr)={vdd-0.20} v(xconverterclock.t2)=0.44
+.nodeset v(xconverterd0.xa)={vdd-0.19} v(xconverterd0.e1)={vdd-0.79} v(xconverterd0.xb)={vdd-0.27} v(xconverterd0.t1)=0.41 v(xconverterd0.vcg)=1.28 v(xconverterd0.vcgx)=0.41 v(xconverterd0.da)=0.55 v(xconverterd0.vg)=1.13 v(xconverterd0.db)=0.41 v(xconverterd0.xr)={vdd-0.20} v(xconverterd0.t2)=0.44
+.nodeset v(xconverterd1.xa)={vdd-0.19} v(xconverterd1.e1)={vdd-0.79} v(xconverterd1.xb)={vdd-0.27} v(xconverterd1.t1)=0.41 v(xconverterd1.vcg)=1.28 v(xconverterd1.vcgx)=0.41 v(xconverterd1.da)=0.55 v(xconverterd1.vg)=1.13 v(xconverterd1.db)=0.41 v(xconverterd1.xr)={vdd-0.20} v(xconverterd1.t2)=0.44
+.nodeset v(xconverterd2.xa)={vdd-0.19} v(xconverterd2.e1)={vdd-0.79} v(xconverterd2.xb)={vdd-0.27} v(xconverterd2.t1)=0.41 v(xconverterd2.vcg)=1.28 v(xconverterd2.vcgx)=0.41 v(xconverterd2.da)=0.55 v(xconverterd2.vg)=1.13 v(xconverterd2.db)=0.41 v(xconverterd2.xr)={vdd-0.20} v(xconverterd2.t2)=0.44
+.nodeset v(xconverterd3.xa)={vdd-0.19} v(xconverterd3.e1)={vdd-0.79} v(xconverterd3.xb)={vdd-0.27} v(xconverterd3.t1)=0.41 v(xconverterd3.vcg)=1.28 v(xconverterd3.vcgx)=0.41 v(xconverterd3.da)=0.55 v(xconverterd3.vg)=1.13 v(xconverterd3.db)=0.41 v(xconverterd3.xr)={vdd-0.20} v(xconverterd3.t2)=0.44
+.nodeset v(xconverterd4.xa)={vdd-0.19} v(xconverterd4.e1)={vdd-0.79} v(xconverterd4.xb)={vdd-0.27} v(xconverterd4.t1)=0.41 v(xconverterd4.vcg)=1.28 v(xconverterd4.vcgx)=0.41 v(xconverterd4.da)=0.55 v(xconverterd4.vg)=1.13 v(xconverterd4.db)=0.41 v(xconverterd4.xr)={vdd-0.20} v(xconverterd4.t2)=0.44
+.nodeset v(xconverterd5.xa)={vdd-0.19} v(xconverterd5.e1)={vdd-0.79} v(xconverterd5.xb)={vdd-0.27} v(xconverterd5.t1)=0.41 v(xconverterd5.vcg)=1.28 v(xconverterd5.vcgx)=0.41 v(xconverterd5.da)=0.55 v(xconverterd5.vg)=1.13 v(xconverterd5.db)=0.41 v(xconverterd5.xr)={vdd-0.20} v(xconverterd5.t2)=0.44
+.nodeset v(xconverterd6.xa)={vdd-0.19} v(xconverterd6.e1)={vdd-0.79} v(xconverterd6.xb)={vdd-0.27} v(xconverterd6.t1)=0.41 v(xconverterd6.vcg)=1.28 v(xconverterd6.vcgx)=0.41 v(xconverterd6.da)=0.55 v(xconverterd6.vg)=1.13 v(xconverterd6.db)=0.41 v(xconverterd6.xr)={vdd-0.20} v(xconverterd6.t2)=0.44
+.nodeset v(xconverterd7.xa)={vdd-0.19} v(xconverterd7.e1)={vdd-0.79} v(xconverterd7.xb)={vdd-0.27} v(xconverterd7.t1)=0.41 v(xconverterd7.vcg)=1.28 v(xconverterd7.vcgx)=0.41 v(xconverterd7.da)=0.55 v(xconverterd7.vg)=1.13 v(xconverterd7.db)=0.41 v(xconverterd7.xr)={vdd-0.20} v(xconverterd7.t2)=0.44
+.nodeset v(xconvertererr.xa)={vdd-0.19} v(xconvertererr.e1)={vdd-0.79} v(xconvertererr.xb)={vdd-0.27} v(xconvertererr.t1)=0.41 v(xconvertererr.vcg)=1.28 v(xconvertererr.vcgx)=0.41 v(xconvertererr.da)=0.55 v(xconvertererr.vg)=1.13 v(xconvertererr.db)=0.41 v(xconvertererr.xr)={vdd-0.20} v(xconvertererr.t2)=0.44
+
 * Gear, reltol 3e-3 and a 40 ps maximum step: the capture note's Simulation cost section
 * compares them with runs at half the step
 .option method=gear klu reltol=3e-3

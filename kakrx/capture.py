@@ -262,11 +262,11 @@ def average_power(time, current, supply, start, stop):
     return supply * np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0])
 
 
-def edge_shift(first, second, names, threshold, start):
+def edge_shift(first, second, names, threshold, start, stop):
     """Largest time between matching threshold crossings of two runs of the same deck.
 
     first and second are (time, vectors) pairs. Every named vector must cross the threshold
-    the same number of times after start, in the same directions, or the runs disagree and
+    the same number of times between start and stop, in the same directions, or the runs disagree and
     ValueError is raised. Returns (seconds, name) of the largest shift.
     """
     worst, where = 0.0, None
@@ -280,7 +280,7 @@ def edge_shift(first, second, names, threshold, start):
             order = np.argsort(changes)
             directions = np.concatenate([np.ones(len(rising)), -np.ones(len(falling))])[order]
             changes = changes[order]
-            keep = changes > start
+            keep = (changes > start) & (changes < stop)
             found.append((changes[keep], directions[keep]))
         (times_a, directions_a), (times_b, directions_b) = found
         if len(times_a) != len(times_b) or np.any(directions_a != directions_b):

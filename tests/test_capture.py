@@ -346,9 +346,9 @@ def shifted_runs(delay):
 
 def test_edge_shift_finds_the_moved_line_in_both_orders():
     first, second = shifted_runs(3e-12)
-    shift, name = capture.edge_shift(first, second, ["v(clk1g25)", "v(d0)"], THRESHOLD, 0.0)
+    shift, name = capture.edge_shift(first, second, ["v(clk1g25)", "v(d0)"], THRESHOLD, 0.0, 6e-9)
     assert (shift, name) == (pytest.approx(3e-12, abs=0.2e-12), "v(d0)")
-    assert capture.edge_shift(second, first, ["v(d0)", "v(clk1g25)"], THRESHOLD, 0.0)[0] == pytest.approx(shift)
+    assert capture.edge_shift(second, first, ["v(d0)", "v(clk1g25)"], THRESHOLD, 0.0, 6e-9)[0] == pytest.approx(shift)
 
 
 def test_edge_shift_refuses_runs_that_differ():
@@ -356,9 +356,9 @@ def test_edge_shift_refuses_runs_that_differ():
     time, vectors = second
     vectors["v(d0)"] = HIGH - vectors["v(d0)"]
     with pytest.raises(ValueError):
-        capture.edge_shift(first, second, ["v(d0)"], THRESHOLD, 0.0)
+        capture.edge_shift(first, second, ["v(d0)"], THRESHOLD, 0.0, 6e-9)
     vectors["v(d0)"] = np.zeros_like(time)
     with pytest.raises(ValueError):
-        capture.edge_shift(first, second, ["v(d0)"], THRESHOLD, 0.0)
+        capture.edge_shift(first, second, ["v(d0)"], THRESHOLD, 0.0, 6e-9)
     with pytest.raises(ValueError):
-        capture.edge_shift(second, second, ["v(d0)"], THRESHOLD, 0.0)
+        capture.edge_shift(second, second, ["v(d0)"], THRESHOLD, 0.0, 6e-9)
