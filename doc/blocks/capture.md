@@ -130,4 +130,4 @@ The sign-off setting reads 1.2 % above the run at half its step and 1.7 % above 
 
 ## Runs
 
-Every figure above comes from the schematic. The 40 ps rows are `signoff sim signoff/kakrx.toml capture --corner C -j 1` at tt, slow and fast (one sample, no mismatch), the sign-off setting, and the tt row's iterations and CPU come from the same deck run by hand, which printed the same figures. The 20 ps rows and the 10 ps run at slow are the same decks with only the maximum step changed, run by hand. The old deck's figures are the capture runs of the last CI sign-off. The 10 ns decks of the cost study and of the failure notes are the tt deck of that sign-off cut at 10 ns, started from uic and changed only as their rows say, and the operating-point tries are the fast deck stopped after its first 20 ps. The lane's skews and their cause come from the lane logs and waveforms of the same CI sign-off (-28 dB runs at tt, slow and fast, and the -22 dB runs for the printed extremes). The replay figures come from `kakrx.lane.capture_stage_power` called by a short script on the folder of one `signoff sim signoff/kakrx.toml lane --corner tt -j 1` run, and from the deck it wrote with only the settings changed, and the lane figures from one more lane run at tt after that change. The replay was not run at slow or fast. The stage was not run at slow-cold or fast-hot, and nothing of it is drawn.
+Every figure above comes from the schematic. The 40 ps rows are `signoff sim signoff/kakrx.toml capture --corner C -j 1` at tt, slow and fast (one sample, no mismatch), the sign-off setting, and the tt row's iterations and CPU come from the same deck run by hand, which printed the same figures. The 20 ps rows and the 10 ps run at slow are the same decks with only the maximum step changed, run by hand. The old deck's figures are the capture runs of the last CI sign-off. The 10 ns decks of the cost study and of the failure notes are the tt deck of that sign-off cut at 10 ns, started from uic and changed only as their rows say, and the operating-point tries are the fast deck stopped after its first 20 ps. The lane's skews and their cause come from the lane logs and waveforms of the same CI sign-off (-28 dB runs at tt, slow and fast, and the -22 dB runs for the printed extremes). The replay figures come from `kakrx.lane.capture_stage_power` called by a short script on the folder of one `signoff sim signoff/kakrx.toml lane --corner tt -j 1` run, and from the deck it wrote with only the settings changed, and the lane figures from one more lane run at tt after that change. The replay was not run at slow or fast. At slow-cold and fast-hot only the bench's operating point was run (the slow and fast decks at -40 and 125 C, stopped after 20 ps), and it took 317 and 342 iterations. The stage was not simulated further there, and nothing of it is drawn.
