@@ -24,7 +24,9 @@ let centre_down = vector(3)
 let flip_up = vector(3)
 let flip_down = vector(3)
 let centre = 0
-let width = 0.5
+let width = 0.25
+let spread = 0
+let first = 0
 let step = vector(3)
 let finished = vector(3)
 let offset_up = vector(3)
@@ -67,15 +69,17 @@ let op_points = 0
 let clock_high = 0
 let clock_low = 0
 
-* The summer trim DAC is within 0.05 mV 800 ps after a 16-unit change. The error slicer's
-* takes about 2 ns (see the slicer bench note), so when its code changes its decisions
-* count from then on.
+* The summer trim DAC is within 0.05 mV 800 ps after a 16-unit change, and the error
+* slicer's steered trim DAC within 0.3 mV 600 ps after a 32-code change at slow.
 let trim_settle = 800p
-let error_settle = 2n
-let error_from = 0
 let even_code = 0
 let odd_code = 0
 let stage_code = 0
+
+* gains from the gain points, without which no level can be aimed
+if gains_found = 0
+  let failed = 1
+end
 
 while (pass < 2) & (failed = 0)
 
@@ -91,9 +95,6 @@ while (pass < 2) & (failed = 0)
     alter vboost1 dc = 0
     alter vboost0 dc = 0
   else
-    if code_error <> 32
-      let error_from = now + error_settle
-    end
     let now = now + trim_settle
   end
   let slicer = 0
@@ -168,25 +169,33 @@ while (pass < 2) & (failed = 0)
       else
 
         * next level for the side the driver last decided on
-        * A side starts at its centre, or twice the last slicer's hysteresis past the other
-        * side's flip once that is known. Each new bracket end moves out from there in steps
-        * that double from the first (1 mV) until the bracket closes, then the bracket is
-        * halved. A slicer whose side is done is sent to the other side by a level 1 mV past
-        * that side's bracket.
+        * A side starts at its centre. Each new bracket end moves out from there in steps that
+        * double from the first until the bracket closes, then the bracket is halved. Once the
+        * other side is done, a side starts twice the hysteresis past that side's flip, with a
+        * first step of 0.25 mV, taking the hysteresis of this slicer at its found code in the
+        * untrimmed pass and that of the last finished slicer before. A slicer whose side is
+        * done is sent to the other side by a level 1 mV past that side's bracket.
         let previous = state[driver]
+        let spread = width
+        if pass = 1
+          let spread = hysteresis[driver]
+        end
+        let first = step[driver]
         if previous = 0
           let low = low_up[driver]
           let high = high_up[driver]
           let centre = centre_up[driver]
-          if (high_down[driver] - low_down[driver] le resolution) & (pass = 0)
-            let centre = (low_down[driver] + high_down[driver]) / 2 + 2 * width
+          if high_down[driver] - low_down[driver] le resolution
+            let centre = (low_down[driver] + high_down[driver]) / 2 + 2 * spread
+            let first = resolution
           end
         else
           let low = low_down[driver]
           let high = high_down[driver]
           let centre = centre_down[driver]
-          if (high_up[driver] - low_up[driver] le resolution) & (pass = 0)
-            let centre = (low_up[driver] + high_up[driver]) / 2 - 2 * width
+          if high_up[driver] - low_up[driver] le resolution
+            let centre = (low_up[driver] + high_up[driver]) / 2 - 2 * spread
+            let first = resolution
           end
         end
         let aimed = high - low gt resolution
@@ -196,13 +205,13 @@ while (pass < 2) & (failed = 0)
             let target = (low + high) / 2
           else
             if low > -unknown
-              let target = low + step[driver] + (low - centre + abs(low - centre)) / 2
+              let target = low + first + (low - centre + abs(low - centre)) / 2
               if centre > target
                 let target = centre
               end
             else
               if high < unknown
-                let target = high - step[driver] - (centre - high + abs(centre - high)) / 2
+                let target = high - first - (centre - high + abs(centre - high)) / 2
                 if centre < target
                   let target = centre
                 end
@@ -332,7 +341,7 @@ while (pass < 2) & (failed = 0)
           end
 
           * A decision that contradicts its bracket restarts that side from this level.
-          if (instant > 300p) & (finished[slicer] = 0) & (previous = 0) & ((slicer < 2) | (instant > error_from))
+          if (instant > 300p) & (finished[slicer] = 0) & (previous = 0)
             if decision = 1
               if value < low_up[slicer]
                 let low_up[slicer] = -unknown
@@ -351,7 +360,7 @@ while (pass < 2) & (failed = 0)
               end
             end
           end
-          if (instant > 300p) & (finished[slicer] = 0) & (previous = 1) & ((slicer < 2) | (instant > error_from))
+          if (instant > 300p) & (finished[slicer] = 0) & (previous = 1)
             if decision = 1
               if value < low_down[slicer]
                 let low_down[slicer] = -unknown
@@ -399,8 +408,10 @@ while (pass < 2) & (failed = 0)
 end
 
 * A flip that was never found voids the run through a failed measure of its figure.
-if failed = 1
+if (failed = 1) & (gains_found = 1)
   echo "slicer $&driver found no flip within 120 mV in $&slots decisions"
+end
+if failed = 1
   if pass = 0
     meas tran residual_mv find v(cp) at=-1
   else

@@ -63,6 +63,16 @@ def test_slicer_that_never_flips_fails(tmp_path):
     assert not figures(text, "residual_mv")
 
 
+def test_unsolved_gain_point_voids_the_run(tmp_path):
+    text = run_bench(tmp_path, unsolvable="1")
+    assert "gain points not solved" in text
+    assert re.search(r"(?m)^\s*meas dc summer_gain .* failed!", text), text[-3000:]
+    assert re.search(r"(?m)^\s*meas tran residual_mv .* failed!", text)
+    assert not figures(text, "summer_gain")
+    assert not figures(text, "residual_mv")
+    assert "found no flip" not in text
+
+
 # the lane's calibration runs the search alone
 
 def corner(folder):

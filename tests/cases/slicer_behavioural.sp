@@ -6,6 +6,7 @@
 .param offset_even=3.3m hysteresis_even=1m
 .param offset_odd=-5.4m hysteresis_odd=0
 .param offset_error=6.6m hysteresis_error=2m
+.param unsolvable=0
 
 vsup vdd 0 {vdd}
 vsupl vddl 0 {vddl}
@@ -75,3 +76,8 @@ bsn sn 0 v = 2.3 - 0.2 * (v(dp) - v(dn))
 xlatch dp dn clock ap an tx5 tx4 tx3 tx2 tx1 tx0 slicer offset={offset} hysteresis={hysteresis}
 .ends error_model
 xerror sep sen clocke tx5 tx4 tx3 tx2 tx1 tx0 error_model offset={offset_error} hysteresis={hysteresis_error}
+
+* With unsolvable=1 no operating point exists while cal_zero is released, as when a gain
+* point fails to converge.
+bfault fault 0 v = (v(cal_zero) < 0.6 ? {unsolvable} : 0) * (v(fault) > 0 ? -1 : 1)
+rfault fault 0 1k
