@@ -24,9 +24,7 @@ let centre_down = vector(3)
 let flip_up = vector(3)
 let flip_down = vector(3)
 let centre = 0
-let width = 0.25
-let spread = 0
-let first = 0
+let width = 0.5
 let step = vector(3)
 let finished = vector(3)
 let offset_up = vector(3)
@@ -66,8 +64,6 @@ let trim = 0
 let now = -80p
 let started = 0
 let op_points = 0
-let clock_high = 0
-let clock_low = 0
 
 * The summer trim DAC is within 0.05 mV 800 ps after a 16-unit change, and the error
 * slicer's steered trim DAC within 0.3 mV 600 ps after a 32-code change at slow.
@@ -169,33 +165,25 @@ while (pass < 2) & (failed = 0)
       else
 
         * next level for the side the driver last decided on
-        * A side starts at its centre. Each new bracket end moves out from there in steps that
-        * double from the first until the bracket closes, then the bracket is halved. Once the
-        * other side is done, a side starts twice the hysteresis past that side's flip, with a
-        * first step of 0.25 mV, taking the hysteresis of this slicer at its found code in the
-        * untrimmed pass and that of the last finished slicer before. A slicer whose side is
-        * done is sent to the other side by a level 1 mV past that side's bracket.
+        * A side starts at its centre, or twice the last slicer's hysteresis past the other
+        * side's flip once that is known. Each new bracket end moves out from there in steps
+        * that double from the first (1 mV) until the bracket closes, then the bracket is
+        * halved. A slicer whose side is done is sent to the other side by a level 1 mV past
+        * that side's bracket.
         let previous = state[driver]
-        let spread = width
-        if pass = 1
-          let spread = hysteresis[driver]
-        end
-        let first = step[driver]
         if previous = 0
           let low = low_up[driver]
           let high = high_up[driver]
           let centre = centre_up[driver]
-          if high_down[driver] - low_down[driver] le resolution
-            let centre = (low_down[driver] + high_down[driver]) / 2 + 2 * spread
-            let first = resolution
+          if (high_down[driver] - low_down[driver] le resolution) & (pass = 0)
+            let centre = (low_down[driver] + high_down[driver]) / 2 + 2 * width
           end
         else
           let low = low_down[driver]
           let high = high_down[driver]
           let centre = centre_down[driver]
-          if high_up[driver] - low_up[driver] le resolution
-            let centre = (low_up[driver] + high_up[driver]) / 2 - 2 * spread
-            let first = resolution
+          if (high_up[driver] - low_up[driver] le resolution) & (pass = 0)
+            let centre = (low_up[driver] + high_up[driver]) / 2 - 2 * width
           end
         end
         let aimed = high - low gt resolution
@@ -205,13 +193,13 @@ while (pass < 2) & (failed = 0)
             let target = (low + high) / 2
           else
             if low > -unknown
-              let target = low + first + (low - centre + abs(low - centre)) / 2
+              let target = low + step[driver] + (low - centre + abs(low - centre)) / 2
               if centre > target
                 let target = centre
               end
             else
               if high < unknown
-                let target = high - first - (centre - high + abs(centre - high)) / 2
+                let target = high - step[driver] - (centre - high + abs(centre - high)) / 2
                 if centre < target
                   let target = centre
                 end
@@ -262,10 +250,7 @@ while (pass < 2) & (failed = 0)
           * op_points keeps its 0. See the note on the slicer bench's operating point at fast.
           let op_points = length(time)
           if op_points = 0
-            let clock_high = @vsup[dc] - 0.85
-            let clock_low = @vsup[dc] - 1.15
-            alter @vckp[pulse] = [ $&clock_high $&clock_low 187.5p 25p 25p 75p 200p ]
-            alter @vckn[pulse] = [ $&clock_low $&clock_high 187.5p 25p 25p 75p 200p ]
+            alter vclockstart dc = 1
             tran 5p 60n 0 5p
           end
 

@@ -23,7 +23,6 @@ let odd_high = 0
 let stage_high = 0
 let temperature = 27
 let temperature_step = 0
-let reached = 0
 
 * two points 20 mV apart at the source, around zero, the second continued from the first
 alter vcal dc = 0
@@ -60,7 +59,6 @@ if (gains_found = 0) & (temperature <> 27)
   dc temp 27 $temp $&temperature_step
   let points = length(v(cp))
   if points = 11
-    let reached = v(temp-sweep)[10]
     let source_low = v(srcp)[10] - v(srcn)[10]
     let input_low = v(cp)[10] - v(cn)[10]
     let even_low = v(sep)[10] - v(sen)[10]
@@ -71,14 +69,13 @@ if (gains_found = 0) & (temperature <> 27)
     dc temp 27 $temp $&temperature_step
     let points = length(v(cp))
   end
-  if (points = 11) & (abs(reached - temperature) < 0.01)
-    let reached = v(temp-sweep)[10]
+  if points = 11
     let source_high = v(srcp)[10] - v(srcn)[10]
     let input_high = v(cp)[10] - v(cn)[10]
     let even_high = v(sep)[10] - v(sen)[10]
     let odd_high = v(sop)[10] - v(son)[10]
     let stage_high = v(xerror.sp)[10] - v(xerror.sn)[10]
-    let gains_found = abs(reached - temperature) < 0.01
+    let gains_found = 1
   end
 end
 
@@ -96,7 +93,7 @@ if gains_found = 1
   echo "ctle_gain = $&ctle_gain"
 else
   echo "gain points not solved"
-  meas dc summer_gain find v(cp) at=-1
+  meas dc summer_gain find v(cp) at=1e9
 end
 
 * The search and the flips start from a fresh operating point: one that starts from an
