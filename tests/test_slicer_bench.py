@@ -15,10 +15,12 @@ LSB_MV = 1.0
 TOLERANCE_MV = 0.25
 
 
-def run_bench(folder, **params):
+def run_bench(folder, temperature=None, **params):
     """The bench's gains, search and flips on the behavioural slicers; params override the case's."""
     lines = ["* behavioural slicer bench", f'.include "{CASE}"']
     lines += [f".param {name}={value}" for name, value in params.items()]
+    if temperature is not None:
+        lines.append(f".temp {temperature}")
     lines += [f'.include "{ROOT / "benches" / name}"' for name in CONTROL]
     deck = folder / "bench.sp"
     deck.write_text("\n".join(lines + [".end"]) + "\n")
@@ -63,8 +65,10 @@ def test_slicer_that_never_flips_fails(tmp_path):
     assert not figures(text, "residual_mv")
 
 
-def test_unsolved_gain_point_voids_the_run(tmp_path):
-    text = run_bench(tmp_path, unsolvable="1")
+@pytest.mark.parametrize("temperature", [None, -40])
+def test_unsolved_gain_point_voids_the_run(tmp_path, temperature):
+    text = run_bench(tmp_path, temperature, unsolvable="1")
+    assert ("continued from 27 C" in text) == (temperature is not None)
     assert "gain points not solved" in text
     assert re.search(r"(?m)^\s*meas dc summer_gain .* failed!", text), text[-3000:]
     assert re.search(r"(?m)^\s*meas tran residual_mv .* failed!", text)
