@@ -30,20 +30,16 @@ while j >= 0
   let j = j - 1
 end
 
-* even and odd searches, MSB first
-* A step takes the third decision after a code change, 520 ps after it. A 16-unit step
+* even and odd searches, MSB first, one step every data_step
+* Each step takes the third decision after a code change, 520 ps after it. A 16-unit step
 * of the summer trim DAC settles with a time constant of 100 to 140 ps (its cascode drain
 * behind the 4 kohm that keeps it off the summer output), so at slow a decision 320 ps after
-* the change can still be 2.5 mV off. The last two bits change the code by 2 and 1 units,
-* which are within 0.3 mV after 320 ps, so they take the second decision (short_step).
-* The odd steps run 100 ps behind the even ones. A slicer that reads high at a trial code
-* is trimmed too far up, so that bit is cleared. The error search has steps of its own, set
-* by the error slicer's trim DAC in the same way (see the slicer bench note). Every step is
-* a whole number of clock periods of 200 ps.
+* the change can still be 2.5 mV off. The odd steps run 100 ps behind the even ones. A
+* slicer that reads high at a trial code is trimmed too far up, so that bit is cleared.
+* The error search has a step of its own, set by the error slicer's trim DAC (see the
+* slicer bench note). Both steps are whole clock periods of 200 ps.
 let data_step = 600p
 let error_step = 600p
-let short_step = 400p
-let wait = 0
 
 * The first even decision follows the state that the operating point left in the latch, so
 * the first step reads the second one.
@@ -97,11 +93,7 @@ while bit >= 0
     let j = j - 1
   end
 
-  let wait = data_step
-  if bit < 2
-    let wait = short_step
-  end
-  let read = read + wait - 100p
+  let read = read + data_step - 100p
   delete all
   stop when time > $&read
   resume
@@ -129,11 +121,7 @@ while bit >= 0
     let j = j - 1
   end
   if bit >= 0
-    let wait = error_step
-    if bit < 2
-      let wait = short_step
-    end
-    let read = read + wait
+    let read = read + error_step
     delete all
     stop when time > $&read
     resume
