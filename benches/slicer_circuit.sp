@@ -22,16 +22,9 @@ xctle padp padn cp cn boost2 boost1 boost0 cal_zero vbn vdd vddl 0 ctle
 
 * 5 GHz bench clock at clock level behind 50 ohm, in place of the clock buffer
 * ck5p falls at every multiple of 200 ps, where the even latches decide, and the odd latch
-* decides 100 ps later. The trapezoid (25 ps edges) is an expression of time rather than a
-* pulse source, because ngspice restarts with a tenth of its step after every breakpoint,
-* and a pulse's corners cost a fifth of the time points that way. With clock_start at 1
-* the clock starts in the other phase, high where it is low, and has the same edges from
-* 112.5 ps on.
-.func clock_phase(t) {t - 87.5p - 200p * floor((t - 87.5p) / 200p)}
-.func clock_wave(t) {t > 87.5p ? max(0, min(1, min(clock_phase(t) / 25p, (125p - clock_phase(t)) / 25p))) : 0}
-vclockstart clock_start 0 0
-bckp ckps 0 v = {vdd-1.15} + 0.3 * (time < 112.5p ? max(v(clock_start), clock_wave(time)) : clock_wave(time))
-bckn ckns 0 v = {vdd-0.85} - 0.3 * (time < 112.5p ? max(v(clock_start), clock_wave(time)) : clock_wave(time))
+* decides 100 ps later.
+vckp ckps 0 pulse({vdd-1.15} {vdd-0.85} 87.5p 25p 25p 75p 200p)
+vckn ckns 0 pulse({vdd-0.85} {vdd-1.15} 87.5p 25p 25p 75p 200p)
 rckp ckps ck5p 50
 rckn ckns ck5n 50
 

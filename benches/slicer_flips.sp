@@ -64,6 +64,8 @@ let trim = 0
 let now = -80p
 let started = 0
 let op_points = 0
+let clock_high = 0
+let clock_low = 0
 
 * The summer trim DAC is within 0.05 mV 800 ps after a 16-unit change, and the error
 * slicer's steered trim DAC within 0.3 mV 600 ps after a 32-code change at slow.
@@ -250,7 +252,10 @@ while (pass < 2) & (failed = 0)
           * op_points keeps its 0. See the note on the slicer bench's operating point at fast.
           let op_points = length(time)
           if op_points = 0
-            alter vclockstart dc = 1
+            let clock_high = @vsup[dc] - 0.85
+            let clock_low = @vsup[dc] - 1.15
+            alter @vckp[pulse] = [ $&clock_high $&clock_low 187.5p 25p 25p 75p 200p ]
+            alter @vckn[pulse] = [ $&clock_low $&clock_high 187.5p 25p 25p 75p 200p ]
             tran 5p 60n 0 5p
           end
 

@@ -45,8 +45,8 @@ end
 * At -40 C a fresh operating point can fail in some samples, because ngspice's junction
 * limiting on the kit's HBT model acts below the conducting Vbe there (see the note on the
 * CTLE's cold junction limit). Each point is then solved at 27 C and carried to the corner's
-* temperature in ten steps, each starting from the one before. A failed analysis leaves its
-* last iterate behind as the next one's start, so the circuit is reloaded first.
+* temperature in ten steps, each starting from the one before. A failed analysis can leave its
+* last iterate as the next one's start, so the circuit is reloaded first.
 if (gains_found = 0) & $?temp
   let temperature = $temp
 end

@@ -99,37 +99,3 @@ def test_calibrate_fails_on_a_missing_or_end_code(tmp_path, monkeypatch, printed
     with pytest.raises(lane.LaneError):
         lane.calibrate(corner(tmp_path))
 
-
-# the bench clock is an expression of time, so that it sets no breakpoints
-
-def clock_deck(folder, start):
-    """The bench's clock lines beside the pulse sources they replace, sampled every 1 ps."""
-    circuit = (ROOT / "benches" / "slicer_circuit.sp").read_text().splitlines()
-    clock = [line for line in circuit if line.startswith((".func clock_", "vclockstart", "bckp", "bckn"))]
-    assert len(clock) == 5, clock
-    if start:
-        pulses = ["vrefp refp 0 pulse({vdd-0.85} {vdd-1.15} 187.5p 25p 25p 75p 200p)",
-                  "vrefn refn 0 pulse({vdd-1.15} {vdd-0.85} 187.5p 25p 25p 75p 200p)"]
-        clock = [line.replace("clock_start 0 0", "clock_start 0 1") for line in clock]
-    else:
-        pulses = ["vrefp refp 0 pulse({vdd-1.15} {vdd-0.85} 87.5p 25p 25p 75p 200p)",
-                  "vrefn refn 0 pulse({vdd-0.85} {vdd-1.15} 87.5p 25p 25p 75p 200p)"]
-    lines = ["* bench clock against pulse sources", ".param vdd=2.5", *clock, *pulses,
-             "rckp ckps 0 1k", "rckn ckns 0 1k", "rrefp refp 0 1k", "rrefn refn 0 1k",
-             ".control", "tran 1p 1n 0 1p",
-             "let worst = vecmax(abs(v(ckps) - v(refp))) + vecmax(abs(v(ckns) - v(refn)))",
-             "let low = vecmin(v(ckps))", "let high = vecmax(v(ckps))",
-             'echo "worst = $&worst"', 'echo "low = $&low"', 'echo "high = $&high"', ".endc", ".end"]
-    deck = folder / "clock.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return done.stdout
-
-
-@pytest.mark.parametrize("start", [0, 1])
-def test_clock_matches_the_pulse_sources(tmp_path, start):
-    text = clock_deck(tmp_path, start)
-    assert figures(text, "worst") and figures(text, "worst")[0] < 1e-3, text[-2000:]
-    assert figures(text, "low")[0] == pytest.approx(1.35, abs=1e-6)
-    assert figures(text, "high")[0] == pytest.approx(1.65, abs=1e-6)

@@ -22,7 +22,7 @@ A release of cal_zero inside the running transient avoids the released operating
 
 ## Fix
 
-The flips keep their fresh operating point. When the transient's operating point fails, the flips alter the two bench clock sources to start in the other phase (high where they were low) and solve it again. From 100 ps on the clock edges are the same, and the first even decision of a transient only sets the state in either case. A sample whose first operating point converges runs as before. In sample 13 (before the summer's trim DAC change, which moves the later devices' mismatch draws) the second operating point converges with dynamic gmin stepping and every figure is printed: codes 23, 30 and 36, residuals +2.01, +0.20 and +3.03 mV, untrimmed offsets -8.23, -0.56 and -3.81 mV, hysteresis 0.10, 0.13 and 0.01 mV (even, odd, error). The failed first attempt costs about 13 CPU s.
+The flips keep their fresh operating point. When the transient's operating point fails, the flips set the bench clock to start in the other phase (high where it was low) and solve it again. From 100 ps on the clock edges are the same, and the first even decision of a transient only sets the state in either case. A sample whose first operating point converges runs as before. In sample 13 (before the summer's trim DAC change, which moves the later devices' mismatch draws) the second operating point converges with dynamic gmin stepping and every figure is printed: codes 23, 30 and 36, residuals +2.01, +0.20 and +3.03 mV, untrimmed offsets -8.23, -0.56 and -3.81 mV, hysteresis 0.10, 0.13 and 0.01 mV (even, odd, error). The failed first attempt costs about 13 CPU s.
 
 As a check of the other samples, the flips' operating point (codes 32, zero CTLE output) was solved at fast in both clock phases for samples 1 to 13: all converged in both phases. Dynamic gmin stepping failed, and a later homotopy succeeded, in six samples in the bench's phase and in one sample in the other.
 
@@ -37,4 +37,4 @@ As a check of the other samples, the flips' operating point (codes 32, zero CTLE
 
 ## Sample 16 of the merged cells
 
-In the CI sign-off run after the error slicer, summer, divider and converter changes, fast sample 16 (`.option seed=16`) failed in the same way with a different cause. Its log shows a transient op that failed, an operating point that stopped on the bias block's reference HBT (xbias.xqref), the search's codes (35, 29 and 21), and a transient that stopped at 4.89 ns with 'timestep too small' on the CTLE input device xctle.xq1a. ngspice's messages and the printed lines are not in one order in the log, and we have not yet traced which step each failure belongs to or whether the retry in the other clock phase ran. That is the cold junction limit of the CTLE failure note again. It is open, and the sample gives none of its figures.
+In the CI sign-off run after the error slicer, summer, divider and converter changes, fast sample 16 (`.option seed=16`) gave no figures either, with a stop on the CTLE input device xctle.xq1a in the flips' transient. Its cause was a failed gain point, whose zero gains the flips used to aim their levels, and not the flips' operating point (see the note on the slicer bench's gain point at fast).
