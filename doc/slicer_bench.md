@@ -7,7 +7,7 @@ The deck is split in four files so that the lane can run the search alone:
 | File | Contents |
 | --- | --- |
 | `benches/slicer_circuit.sp` | sources and instances |
-| `benches/slicer_gains.sp` | DC gains with cal_zero released, then a reset |
+| `benches/slicer_gains.sp` | DC gains with cal_zero released, from one sweep of the pad level (a temperature sweep when it fails), then a reset |
 | `benches/slicer_search.sp` | the trim search in one transient, prints `code` three times |
 | `benches/slicer_flips.sp` | the flip points in a second transient |
 
@@ -19,20 +19,9 @@ Note that a change to a cell changes which mismatch draws a sample number gives.
 
 With cal_zero high the summer inputs sit at vdd and every slicer sees zero input. The even and odd searches run together, MSB first, and the error search follows on the trimmed even summer, as in the logic. A bit is cleared when the slicer reads high at the trial code. The codes change inside one paused transient. A latch at a fixed input repeats its first decision, so one decision a step gives what a majority of many would.
 
-Each step of the even and odd searches (`data_step`, 600 ps) reads its decision 520 ps after the code change, the odd steps 100 ps behind the even ones. That time is set by the summer's trim DAC, which now settles without overshoot (see the failure note on the summer's switched-off trim units) but with a time constant of 100 ps at typical and 140 ps at slow, from its cascode drain behind the 4 kohm that keeps it off the summer output. A 16-unit step, the largest in the search, is still 2.5 mV off at slow 320 ps after the change and 0.3 mV off after 520 ps, so the steps cannot be cut to 200 ps or 400 ps with this cell.
+Each step of the even and odd searches (`data_step`, 600 ps) reads its decision 520 ps after the code change, the odd steps 100 ps behind the even ones. That time is set by the summer's trim DAC, which settles without overshoot (see the failure note on the summer's switched-off trim units) but with a time constant of 100 ps at typical and 140 ps at slow, from its cascode drain behind the 4 kohm that keeps it off the summer output. A 16-unit step, the largest in the search, is still 2.5 mV off at slow 320 ps after the change and 0.3 mV off after 520 ps. The error search has its own step, `error_step`, also 600 ps, where the error slicer's steered trim DAC is within 0.13 mV of a 16-code step at slow (its note, trim-step bench). The first even decision follows the state that the operating point left in the latch, so the search reads the second one (the 400 ps edge), as the flips do. The search takes 7.075 ns of transient.
 
-The error search has its own step, `error_step`, which stays at 600 ps. The error slicer's trim DAC needs far longer. At the even summer output, the error after a code change of today's error slicer is as follows (error stage output divided by a stage gain of 0.6, transient of the summer and its even-phase loads without mismatch, schematic):
-
-| Change | Corner | 520 ps | 1.0 ns | 1.5 ns | 1.9 ns |
-| --- | --- | --- | --- | --- | --- |
-| 31 to 32 | tt | +12.2 mV | +0.56 mV | +0.02 mV | 0.00 mV |
-| 16 to 48 | tt | +11.7 mV | +0.71 mV | +0.08 mV | +0.01 mV |
-| 31 to 32 | slow | +28.6 mV | +3.70 mV | +0.39 mV | +0.03 mV |
-| 16 to 48 | slow | +22.5 mV | +3.26 mV | +0.41 mV | +0.03 mV |
-| 32 to 16 | fast | +1.0 mV | -0.42 mV | -0.13 mV | -0.01 mV |
-| 16 to 48 | fast | +4.2 mV | +0.21 mV | +0.06 mV | +0.01 mV |
-
-These figures are of the error slicer before its trim DAC was steered. With that cell a step of 2 ns would have been needed. The error slicer now steers its trim units between its emitter lines, and its note gives about 0.3 mV left 520 ps after a 16-code step at slow (trim-step bench), so the 600 ps step stands for it too.
+The small code changes of the last bits do not settle faster, most likely because a change of one or two units switches several binary units on and off, so their steps stay at 600 ps (see Faster forms that are not used).
 
 ## Flip points
 
@@ -43,11 +32,11 @@ Every decision is read with the decision before it (the latch's held state), so 
 - a decision that follows a low decision belongs to the flip approached from below,
 - a decision that follows a high decision belongs to the flip approached from above.
 
-Each side keeps a bracket, narrowed by every decision of that slicer. The next level is the middle of the bracket of the side the slicer is on. A side with no bracket yet moves out from its start in steps that double (1 mV first) until the bracket closes. A residual side starts at zero input, where the search left the slicer, or, once the other side is done, twice the hysteresis of the last finished slicer past that side's flip (0.5 mV before any slicer has finished). When a side is done the slicer is sent to the other side by a level 1 mV past the finished bracket. A side is done when its bracket is 0.25 mV wide or less at the latch input. The offset is the midpoint of the two flips and the hysteresis is half their difference, so a slicer with no hysteresis shows two equal flips. The even and error slicers decide at the same edge and are measured in one phase (each decision narrows both), the odd slicer in a second phase.
+Each side keeps a bracket, narrowed by every decision of that slicer. The next level is the middle of the bracket of the side the slicer is on. A side with no bracket yet moves out from its start in steps that double (1 mV first) until the bracket closes. A residual side starts at zero input, where the search left the slicer, or, once the other side is done, twice the hysteresis of the last finished slicer past that side's flip (1 mV before any slicer has finished). When a side is done the slicer is sent to the other side by a level 1 mV past the finished bracket. A side is done when its bracket is 0.25 mV wide or less at the latch input. The offset is the midpoint of the two flips and the hysteresis is half their difference, so a slicer with no hysteresis shows two equal flips. The even and error slicers decide at the same edge and are measured in one phase (each decision narrows both), the odd slicer in a second phase.
 
-Offsets are referred to the latch input. We read the differential CTLE output 20 ps before the clock edge, where the latches sample it, and multiply it by the summer's gain from the gain operating points of the same run. The error slicer sees the even summer output, so its offset is referred to that same plane through the even summer's gain, and its LSB there is 1 mV as for the data slicers. Its untrimmed offset is taken with every code at mid-scale, the even code included.
+Offsets are referred to the latch input. We read the differential CTLE output 20 ps before the clock edge, where the latches sample it, and multiply it by the summer's gain from the gain points of the same run. The error slicer sees the even summer output, so its offset is referred to that same plane through the even summer's gain, and its LSB there is 1 mV as for the data slicers. Its untrimmed offset is taken with every code at mid-scale, the even code included.
 
-The untrimmed flips follow 800 ps after the codes go to mid-scale, with a first step of 0.5 mV (2 mV for the error slicer, whose flips move with the even latch's decision), and start from the residual ones moved by the code change. That move is estimated from two operating points: the flips' own (found codes, cal_zero released) and the search's first point (code 32, zero input), with the error slicer's stage output referred through its stage gain and the even trim's move added. An estimate more than 30 % plus 2 mV away from 1 mV a code is replaced by 1 mV a code. The same bisection then finishes them, so a poor estimate costs time but not accuracy. When the error code changes, the error slicer's decisions count only from 2 ns after the change, because of its trim DAC (see Search). A flip that is not found within 120 mV or 40 decisions of one slicer voids the run with a failed measure named after the figure.
+The untrimmed flips follow 800 ps after the codes go to mid-scale, where the summer's trim DAC is within 0.05 mV of a 16-unit step and the error slicer's within 0.3 mV of a 32-code step at slow. Their first step is 0.5 mV (2 mV for the error slicer, whose flips move with the even latch's decision), and they start from the residual ones moved by the code change. That move is estimated from two operating points: the flips' own (found codes, cal_zero released) and the search's first point (code 32, zero input), with the error slicer's stage output referred through its stage gain and the even trim's move added. An estimate more than 30 % plus 2 mV away from 1 mV a code is replaced by 1 mV a code. The same bisection then finishes them, so a poor estimate costs time but not accuracy. A flip that is not found within 120 mV or 40 decisions of one slicer voids the run with a failed measure named after the figure.
 
 | Figure | Printed | Meaning |
 | --- | --- | --- |
@@ -61,11 +50,26 @@ The untrimmed flips follow 800 ps after the codes go to mid-scale, with a first 
 
 ## Start-up
 
-The bench solves four fresh operating points a sample: the two gain points, the start of the search and the start of the flips, the last two after a reset each. Sources change only inside paused transients. The first even decision of each transient follows the state the operating point left in the latch, so it only sets the state.
+The bench solves three fresh operating points a sample: the first gain point, the start of the search and the start of the flips, the last two after a reset each. The gain points are one DC sweep of the pad level (-10 and +10 mV with cal_zero released), so the second continues from the first. Sources change only inside paused transients. The first even decision of each transient follows the state the operating point left in the latch, so it only sets the state.
 
-At fast, the flips' operating point of sample 13 failed under every homotopy (see the note on the slicer bench's operating point at fast). When the flips' transient has no time points after its operating point, the bench alters the two bench clock sources to start in the other phase and solves it again. The clock edges from 100 ps on are the same. A sample whose first operating point converges runs as before.
+At -40 C a fresh operating point can fail in some samples (see the note on the CTLE's cold junction limit). When the gain sweep fails, the circuit is reloaded and each gain point is solved at 27 C and carried to the corner's temperature in ten steps of a temperature sweep, each starting from the one before. A gain that is still not solved voids the run with a failed `summer_gain` and `residual_mv`, because every level of the flips is aimed through the gains (see the note on the slicer bench's gain point at fast). When the flips' transient has no time points after its operating point, the bench alters the two bench clock sources to start in the other phase and solves it again (see the note on the slicer bench's operating point at fast). The clock edges from 100 ps on are the same. A sample whose first operating point converges runs as before.
 
-Two faster start-ups were tried and are not used. Releasing cal_zero inside the search's transient saves the flips' operating point and converges in sample 13, but it leaves the even slicer's flips drifting for nanoseconds (the even residual of sample 10001 at typical read +0.02 mV 0.6 ns after the release and +0.59 mV 1 ns after it, against +1.09 mV from a fresh operating point). Measuring the odd slicer between the even edges, with the level changed every 100 ps, moved flips by up to 0.76 mV against the same bisection run one phase at a time (sample 10001 at typical), most likely because each level change reaches the other phase's latch while it decides.
+## Faster forms that are not used
+
+Each of these was run on the same cells and samples as the deck it would replace, and dropped because it moved a code or a figure by more than the bisection's 0.25 mV, or saved nothing.
+
+| Form | Saving | Effect on the figures | Runs |
+| --- | --- | --- | --- |
+| release of cal_zero inside the search's transient, no flips' operating point | one operating point | even residual +0.02 mV 0.6 ns after the release and +0.59 mV 1 ns after it, +1.09 mV from a fresh operating point | tt 10001, earlier cells |
+| odd slicer measured between the even edges, level changed every 100 ps | up to half the flips | flips moved by up to 0.76 mV, most likely because each level change reaches the other phase's latch while it decides | tt 10001, earlier cells |
+| bits 1 and 0 of each search, and the first error decision, read 320 ps after their code change | 1.0 ns of search | even code of slow sample 2 from 26 to 27 and error code from 35 to 33, with either clock; 600 ps steps give 26 and 35 with either | tt 1 to 3, slow 1 to 3 |
+| even and error codes to mid-scale as soon as their residual flips are found, so that they settle while the odd slicer is measured | the 800 ps wait | odd residual moved by 0.69 mV (tt sample 1) and 0.49 mV (fast sample 16), both runs with the expression clock below | tt 1, fast 16 |
+| second flip side started twice the slicer's own hysteresis past the first, with a 0.25 mV first step | none in tt sample 1 (64 decisions either way) | up to 0.07 mV | tt 1 |
+| bench clock written as an expression of time (no breakpoints at its corners) | 14 to 24 % less CPU time than the earlier deck at typical and slow, side by side (with the gain sweep, and the short search steps in five of the six), none at fast | up to 0.28 mV at slow (odd residual, sample 3) and 0.73 mV at fast (error untrimmed offset, sample 3) | tt, slow and fast 1 to 3, fast 16 |
+| 7 ps maximum step, clock as an expression | 15 % fewer time points in the search, but 5.8 Newton iterations a point instead of 3.7 | error residual moved by 0.50 mV | tt 1 |
+| 10 ps maximum step | 1712 time points in the search instead of 2007, but 6.2 iterations a point and 46 % more in all | not finished | tt 1 |
+
+Breakpoints make the pulse clock costly. A pulse source sets one at each of its four corners a period, and ngspice takes a tenth of its last step after each one, so the search takes 55 time points a clock period where the 5 ps limit alone would give 40. The expression clock took 44. Those short steps fall on the clock edges, where the latches regenerate, and without them the decisions near a flip are integrated more coarsely, which is most likely why the figures moved at slow and fast. At fast the expression clock also took as long as the pulse sources or longer (141.6 and 159.4 CPU s for samples 2 and 1 with pulses, 135.3 and 166.1 with the expression, 111.5 against 143.4 for sample 3).
 
 ## Results
 
@@ -73,25 +77,29 @@ Every figure here comes from the schematic.
 
 ### Against the earlier deck
 
-Hand runs of this deck and of the earlier one, both on the cells before the summer's trim DAC change, so that a sample number gives the same mismatch draws in both. The headers are those of the sign-off runs (`.option seed`, the corner's libraries, temperature and supplies), and the runs give the same figures as `signoff sim` for the same sample. The earlier deck started a second flip side 4 mV past the first side's flip, started the untrimmed flips at 1 mV a code 1.2 ns after the code change, counted every error slicer decision and had no retry of a failed operating point. The codes are equal in every sample, and the largest difference of any residual, untrimmed offset or hysteresis is given with the even, odd and error figures of this deck.
+Hand runs of this deck and of the earlier one (before the gain sweep) on the same cells, so that a sample number gives the same mismatch draws in both. Each run has the header of a sign-off run: `.option seed` set to the sample number, the corner's mismatch libraries, temperature and supplies. Both decks give the same figures by hand as `signoff sim signoff/kakrx.toml slicer --corner fast -j 1 --samples 2 --seed 0` for fast samples 1 and 2. Each cell gives the even, odd and error figures of this deck, in mV at the latch input, and the largest difference of any residual, untrimmed offset or hysteresis from the earlier deck.
 
-| Corner | Sample | Codes | Residual, mV | Untrimmed, mV | Hysteresis, mV | Largest difference | Flip transient, earlier / this deck |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 10001 | 18, 24, 32 | +1.09, +0.10, +2.06 | -14.92, -7.95, -14.53 | -0.05, +0.03, +0.17 | 0.05 mV | 13.0 / 11.6 ns |
-| tt | 10002 | 31, 32, 21 | -0.61, +0.54, +2.34 | -2.33, +0.63, -11.41 | +0.14, +0.17, +0.18 | 0.10 mV | 15.4 / 14.0 ns |
-| slow | 10001 | 9, 19, 35 | +1.83, +0.92, +2.63 | -20.65, -10.87, -16.44 | +0.57, +0.34, +0.33 | 0.09 mV | 15.2 / 15.2 ns |
-| slow | 10002 | 28, 34, 15 | +0.92, +1.18, +5.46 | -3.15, +3.07, -14.70 | +0.79, +0.75, +0.45 | 0.14 mV | 16.6 / 15.8 ns |
-| fast | 10001 | 21, 26, 30 | +2.37, +0.40, +2.96 | -11.61, -5.98, -12.57 | +0.05, +0.05, +0.04 | 0.08 mV | 15.4 / 14.6 ns |
-| fast | 10002 | 31, 29, 24 | -0.01, +1.32, +2.10 | -1.95, -0.27, -9.31 | +0.09, +0.00, -0.05 | 0.10 mV | 16.4 / 13.8 ns |
-| fast | 13 | 23, 30, 36 | +2.01, +0.20, +3.03 | -8.23, -0.56, -3.81 | +0.10, +0.13, +0.01 | earlier deck failed | failed / 15.2 ns |
+| Corner | Sample | Codes | Residual, mV | Untrimmed, mV | Hysteresis, mV | Largest difference |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 1 | 34, 26, 35 | +0.12, +0.89, +0.92 | +2.95, -5.45, +6.98 | +0.01, +0.02, -0.09 | under 0.01 mV |
+| tt | 2 | 27, 21, 33 | +0.46, +1.70, +0.93 | -4.82, -9.38, -3.15 | -0.09, -0.04, +0.14 | under 0.01 mV |
+| tt | 3 | 29, 29, 31 | +0.89, +0.27, -0.05 | -2.54, -3.07, -4.50 | +0.06, -0.08, +0.11 | 0.06 mV (untrimmed offset error) |
+| slow | 1 | 33, 25, 39 | +0.81, +0.65, +0.64 | +1.74, -5.29, +9.00 | +0.61, +0.61, +0.96 | 0.03 mV (untrimmed offset odd) |
+| slow | 2 | 26, 20, 35 | +1.87, +1.04, +0.92 | -4.58, -9.31, -2.14 | +0.51, +0.32, +1.00 | under 0.01 mV |
+| slow | 3 | 30, 30, 28 | -0.18, +0.50, -0.30 | -2.20, -1.64, -6.45 | +0.52, +0.60, +0.64 | 0.03 mV (untrimmed offset error) |
+| fast | 1 | 34, 27, 34 | +0.90, -0.45, +0.84 | +3.33, -5.21, +5.45 | +0.02, +0.09, +0.08 | 0.06 mV (untrimmed offset error) |
+| fast | 2 | 27, 22, 33 | +0.66, +2.10, +1.18 | -4.75, -8.71, -3.53 | -0.05, -0.01, +0.66 | under 0.01 mV |
+| fast | 3 | 29, 30, 32 | +1.27, -1.00, +1.08 | -2.90, -3.76, -2.43 | +0.07, -0.06, +0.00 | under 0.01 mV |
 
-The residuals and hysteresis of a sample come out the same where the bisection happens to visit the same levels, and the untrimmed offsets differ by up to 0.14 mV, inside the 0.25 mV brackets. Sample 13 at fast gave no figures with the earlier deck.
+The codes are equal in every sample. The two decks differ only in their gain points, whose second point now continues from the first (the gains agree within 2e-5 of their value), in the search's first read and in when the error slicer's untrimmed decisions begin to count, so the figures agree to 0.03 mV. The error slicer's untrimmed offset moved by 0.06 mV in typical sample 3 and fast sample 1, where its decisions in the first 2 ns after the code change now count and the bisection took another path.
 
-A run of this deck at typical, sample 10001, with a 2.5 ps maximum step (2.5 ps also as print step) found the same codes and every figure within 0.24 mV of the 5 ps run: residuals +1.33, +0.14 and +2.10 mV, untrimmed offsets -14.72, -7.90 and -14.47 mV, hysteresis +0.11, +0.07 and +0.18 mV. The even slicer moved most. The step therefore stays at 5 ps. A 7 ps maximum step took 17 % fewer time points in the search but moved the even residual of the same sample to -0.07 mV and its untrimmed offset to -15.24 mV, and a 10 ps step under gear integration took more Newton iterations than 5 ps.
+Fast sample 16 gave no figures with the earlier deck (see the note on the slicer bench's gain point at fast). This deck gives all of them: codes 35, 29 and 21, residuals +0.68, +2.05 and +0.87 mV, untrimmed offsets +5.08, -2.66 and -7.93 mV, hysteresis -0.06, +0.04 and -0.07 mV (even, odd, error). Its gain sweep failed and the temperature sweeps gave the gains.
 
-### Sign-off runs
+A run of the earlier deck at typical, sample 1, with a 2.5 ps maximum step (2.5 ps also as print step) found the same codes and every figure within 0.094 mV of the 5 ps run (even residual +0.20 against +0.12 mV, untrimmed offset +3.04 against +2.95 mV, hysteresis +0.11 against +0.01 mV, the odd and error figures within 0.03 mV). This deck keeps the same step and clock, so that check stands for it.
 
-Sign-off runs of this deck with the changed summer, `signoff sim signoff/kakrx.toml slicer --corner C -j 1 --samples 2 --seed 1` (mismatch samples 10001 and 10002) at typical, slow and fast, and at fast with `--samples 13 --seed 0` (samples 1 to 13), of which sample 13 is shown. Each cell gives the even, odd and error figures, offsets and hysteresis in mV at the latch input. The summer change moved the mismatch draws, so these samples are not those of the table above.
+### Sign-off runs of the earlier deck
+
+Sign-off runs before the gain sweep, `signoff sim signoff/kakrx.toml slicer --corner C -j 1 --samples 2 --seed 1` (mismatch samples 10001 and 10002) at typical, slow and fast, and at fast with `--samples 13 --seed 0` (samples 1 to 13), of which sample 13 is shown. Each cell gives the even, odd and error figures, offsets and hysteresis in mV at the latch input. The cells have changed since (error slicer, summer, divider and converter), so these draws are not those of the table above.
 
 | Corner | Sample | Codes | Residual, mV | Untrimmed, mV | Hysteresis, mV |
 | --- | --- | --- | --- | --- | --- |
@@ -103,35 +111,46 @@ Sign-off runs of this deck with the changed summer, `signoff sim signoff/kakrx.t
 | fast | 10002 | 36, 37, 28 | +1.32, -0.57, +0.20 | +4.82, +6.26, -0.56 | -0.01, +0.02, -0.12 |
 | fast | 13 | 24, 27, 30 | +1.87, -0.14, +0.26 | -7.87, -4.87, -11.62 | +0.01, -0.03, -0.11 |
 
-Every sample gave all its figures, and every residual, code and hysteresis is inside its row. The hysteresis is at most 0.59 mV. In the 13 fast samples of the second fast run no operating point failed, the residuals lie between -1.10 and +2.97 mV, the codes between 20 and 40 and the hysteresis between -0.51 and +0.65 mV. The error slicer's residual is positive in all seven samples (+0.16 to +5.26 mV) and its code is 15 in both slow samples, which belongs to the error slicer's trim DAC (see Search). Only these 19 samples were run with the changed summer (2 at typical, 2 at slow, 15 at fast), and no 20-sample row was run.
+Every sample gave all its figures, and every residual, code and hysteresis was inside its row. No 20-sample row has been run.
 
 ## CPU
 
-CPU seconds are user plus system time of one ngspice process (`/usr/bin/time`), single thread. The machine carried a load of 9 to 11 on its 8 cores while most of these ran, which takes a Newton iteration from about 2.6 ms (typical, lightly loaded) to 5 or 6 ms, so decks are compared by runs made side by side and by ngspice's own counts (`rusage`).
+CPU seconds are user plus system time of one ngspice process (`/usr/bin/time`), single thread. The machine carried a load of 7 to 8 on its 8 cores while these ran, so decks are compared by runs made side by side and by ngspice's own counts (`rusage`).
 
-| Run | Search transient | Flip transient | CPU s |
-| --- | --- | --- | --- |
-| earlier deck, tt 10001, hand, lightly loaded | 2017 points, 7157 iterations, 19.0 s | 3498 points, 12462 iterations, 32.2 s | 79.5 |
-| this deck, tt 10001, hand, earlier summer | 2017 points, 7157 iterations | 3124 points, 11113 iterations | 104.3 (loaded) |
-| earlier deck, fast 10002, hand, side by side | 2032 points, 8820 iterations, 50.4 s | 4417 points, 18155 iterations, 71.4 s | 148.7 |
-| this deck, fast 10002, hand, side by side | 2032 points, 8820 iterations | 3730 points, 15604 iterations, 57.5 s | 129.1 |
+Where the time of a sample goes, typical sample 1, counted by `rusage` in instrumented copies of both decks (the counts do not change the figures):
 
-| Sign-off run, this deck and summer, samples 10001 and 10002 unless noted, loaded | CPU s for all its samples (user + system) | a sample |
+| Part | Earlier deck | This deck |
 | --- | --- | --- |
-| tt | 308.9 | 154 |
-| slow | 306.9 | 153 |
-| fast | 328.2 | 164 |
-| fast, samples 1 to 13, `-j 2` | 1878 for 13 samples | 144 |
+| gain points | two operating points, 2408 iterations, 11.9 s | one operating point and one continued point, 1000 iterations, 4.3 s |
+| search's operating point | 707 iterations | 707 iterations |
+| search's transient | 7.275 ns, 2007 time points (276 a ns), 7114 iterations | 7.075 ns, 1955 time points, 6933 iterations |
+| flips' operating point | 2011 iterations | 2011 iterations |
+| flips' transient | 13.98 ns, 64 decisions, 3772 time points (270 a ns), 13221 iterations | the same |
+| whole sample | 25461 iterations, 167 s of analysis, 175.1 CPU s | 23872 iterations, 140 s of analysis, 151.5 CPU s |
 
-In the lightly loaded run of the earlier deck, 19 s of the 79 s went to the search's 7.3 ns of transient, 32 s to the flips' 13 ns, and the rest to four operating points, two resets and reloads of the circuit, and the control loop's pauses (0.1 to 0.2 s each, one for every decision). This deck's flip transients are 0 to 16 % shorter (table of Results), its flips took 11 % and 14 % fewer Newton iterations in the two runs counted, and its search is unchanged, so a sample still costs well over 70 CPU s. The search is fixed by the trim DACs: 3.6 ns for the data slicers, which the summer's settling does not let shorten, and 3.6 ns for the error slicer. The flips take 45 to 70 decisions of 200 ps each, and the two ways found to overlap them, measuring the odd slicer between the even edges and releasing cal_zero inside the search's transient, both moved the flips by more than the 0.25 mV allowed (see Start-up).
+Both runs used the same cells, an hour apart, so their counts compare better than their CPU seconds. Nine tenths of the flips' transient time is spent loading the device models (67 of 74 s), so the linear solver is not where the time goes. Every transient runs at about 3.5 Newton iterations a time point and about 55 time points a 200 ps clock period: 40 from the 5 ps maximum step and the rest from the restarts after the clock's breakpoints (see Faster forms that are not used). The search's length is set by the trim DACs and the flips' by their decisions, 45 to 70 of one clock period each, so a sample costs about 24,000 Newton iterations at typical and more at fast.
+
+| CPU s, earlier deck / this deck | Side by side | Apart |
+| --- | --- | --- |
+| tt, sample 1 | 117.9 / 115.0 | 158.5 / 151.5 |
+| tt, samples 2 and 3 | | 143.1 / 154.9, 139.5 / 144.8 |
+| slow, samples 1 to 3 | | 134.0 / 171.9, 137.0 / 165.7, 125.4 / 136.2 |
+| fast, sample 2 | 149.8 / 148.5 | 141.6 / 195.2 |
+| fast, samples 1 and 3 | | 159.4 / 153.9, 111.5 / 163.3 |
+| `signoff sim ... slicer --corner fast -j 1 --samples 2 --seed 0`, two samples | | 357.0 / 280.0 |
+
+The runs apart were made up to an hour apart, the later ones while the lane bench ran beside them, and they show how far the machine's load moves a sample's CPU time: fast sample 2 took 148.5 and 195.2 CPU s in two runs of this deck. Side by side the deck saves 1 to 3 % of a sample's CPU time, less than the 6 % of its Newton iterations.
+
+Fast sample 16 cost 365.4 CPU s with this deck, over twice a normal fast sample, mostly in its failed fresh gain point, whose transient fallback runs for about 100 s before it gives up, and in the two temperature sweeps.
 
 ## Tests
 
-`tests/test_slicer_bench.py` runs the gains, search and flip files unchanged on the behavioural slicers of `tests/cases/slicer_behavioural.sp`: clocked comparators whose threshold is a known offset less (code - 32) mV, with a known hysteresis on the side of the last decision. Every residual, untrimmed offset and hysteresis must come back within 0.25 mV, for offsets of +3.3, -5.4 and +6.6 mV with 1, 0 and 2 mV of hysteresis, and for -4.6, +2.7 and -9.2 mV with 0, 1.5 and 0.5 mV. An error slicer 1 V off never flips, and the run must print the failed measure and no residual. The lane's calibration is tested for three whole codes and for its failure on a missing or end code. The behavioural summers do not move with the code, so there the untrimmed flips start from the 1 mV a code estimate. The operating point never fails on the behavioural slicers, so the clock-phase retry has no test of its own.
+`tests/test_slicer_bench.py` runs the gains, search and flip files unchanged on the behavioural slicers of `tests/cases/slicer_behavioural.sp`: clocked comparators whose threshold is a known offset less (code - 32) mV, with a known hysteresis on the side of the last decision. Every residual, untrimmed offset and hysteresis must come back within 0.25 mV, for offsets of +3.3, -5.4 and +6.6 mV with 1, 0 and 2 mV of hysteresis, and for -4.6, +2.7 and -9.2 mV with 0, 1.5 and 0.5 mV. An error slicer 1 V off never flips, and the run must print the failed measure and no residual. A case with no DC solution while cal_zero is released, at 27 C and at -40 C (where the temperature sweep is tried and fails as well), must print the failed `summer_gain` and `residual_mv` measures and no gain or residual. The lane's calibration is tested for three whole codes and for its failure on a missing or end code. The behavioural summers do not move with the code, so there the untrimmed flips start from the 1 mV a code estimate. No test has a gain point that fails fresh and converges in the temperature sweep, or a flips' operating point that fails in one clock phase only, so the successful paths of both are shown by transistor samples alone (fast sample 16 for the first, fast sample 13 on earlier cells for the second).
 
 ## Open items
 
-- A sample costs more than the 70 CPU s allowed (see CPU). With the search fixed by the trim DACs and the flips by their decision count, the target needs either a cheaper circuit per time point or fewer figures measured by bisection, and neither was done here.
-- The error search decides 520 ps after each code change, where today's error slicer trim DAC is still 1 to 29 mV off, so the error codes are those of an unsettled search. With that DAC, `error_step` would have to be 2 ns.
-- The even slicer's flips depend on the state the circuit starts from: an operating point solved with the latch inputs 30 mV low instead of at the first level moved the even residual of sample 10001 at typical by 0.33 mV, and a release of cal_zero in the running transient by up to 1.07 mV. With a fresh operating point at the first level, reruns with other bisection paths and the half step agree within 0.24 mV.
-- Only the samples above have been run with this deck, 7 on the earlier summer and those of the sign-off runs on the new one.
+- A sample costs about 24,000 Newton iterations at typical, 6 % fewer than before the gain sweep, and 115 to 195 CPU s on this machine under the other benches' load, against the 80 CPU s asked for. The target is not met. The flips are two thirds of a sample and their decisions are set by the 0.25 mV resolution, the operating points about a sixth (each one fails its direct Newton iteration and finishes by gmin stepping), and the search is set by the trim DACs. The one form found that saves a fifth at typical and slow, the clock without breakpoints, moved figures by up to 0.73 mV at fast and saved nothing there.
+- The error slicer's flips move with the even latch's decision at the same edge, so its residual and hysteresis depend on the order in which the bisection visits levels. With the expression clock, which changes the path, they moved by up to 0.16 mV at typical, against at most 0.11 mV for any even or odd figure.
+- The even slicer's flips depend on the state the circuit starts from: an operating point solved with the latch inputs 30 mV low instead of at the first level moved the even residual of sample 10001 at typical (earlier cells) by 0.33 mV, and a release of cal_zero in the running transient by up to 1.07 mV.
+- A fresh operating point that fails costs about 100 CPU s before its transient fallback gives up, which a failed gain point at fast adds to its sample.
+- The 2.5 ps step check was run at typical sample 1 only, and only the samples above have been run with this deck. No 20-sample row has been run since the cells changed.
