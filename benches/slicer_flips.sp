@@ -67,15 +67,17 @@ let op_points = 0
 let clock_high = 0
 let clock_low = 0
 
-* The summer trim DAC is within 0.05 mV 800 ps after a 16-unit change. The error slicer's
-* takes about 2 ns (see the slicer bench note), so when its code changes its decisions
-* count from then on.
+* The summer trim DAC is within 0.05 mV 800 ps after a 16-unit change, and the error
+* slicer's steered trim DAC within 0.3 mV 600 ps after a 32-code change at slow.
 let trim_settle = 800p
-let error_settle = 2n
-let error_from = 0
 let even_code = 0
 let odd_code = 0
 let stage_code = 0
+
+* gains from the gain points, without which no level can be aimed
+if gains_found = 0
+  let failed = 1
+end
 
 while (pass < 2) & (failed = 0)
 
@@ -91,9 +93,6 @@ while (pass < 2) & (failed = 0)
     alter vboost1 dc = 0
     alter vboost0 dc = 0
   else
-    if code_error <> 32
-      let error_from = now + error_settle
-    end
     let now = now + trim_settle
   end
   let slicer = 0
@@ -332,7 +331,7 @@ while (pass < 2) & (failed = 0)
           end
 
           * A decision that contradicts its bracket restarts that side from this level.
-          if (instant > 300p) & (finished[slicer] = 0) & (previous = 0) & ((slicer < 2) | (instant > error_from))
+          if (instant > 300p) & (finished[slicer] = 0) & (previous = 0)
             if decision = 1
               if value < low_up[slicer]
                 let low_up[slicer] = -unknown
@@ -351,7 +350,7 @@ while (pass < 2) & (failed = 0)
               end
             end
           end
-          if (instant > 300p) & (finished[slicer] = 0) & (previous = 1) & ((slicer < 2) | (instant > error_from))
+          if (instant > 300p) & (finished[slicer] = 0) & (previous = 1)
             if decision = 1
               if value < low_down[slicer]
                 let low_down[slicer] = -unknown
@@ -399,8 +398,10 @@ while (pass < 2) & (failed = 0)
 end
 
 * A flip that was never found voids the run through a failed measure of its figure.
-if failed = 1
+if (failed = 1) & (gains_found = 1)
   echo "slicer $&driver found no flip within 120 mV in $&slots decisions"
+end
+if failed = 1
   if pass = 0
     meas tran residual_mv find v(cp) at=-1
   else

@@ -40,7 +40,10 @@ end
 * slicer bench note). Both steps are whole clock periods of 200 ps.
 let data_step = 600p
 let error_step = 600p
-let read = 675p
+
+* The first even decision follows the state that the operating point left in the latch, so
+* the first step reads the second one.
+let read = 475p
 stop when time > $&read
 tran 5p 60n 0 5p
 
