@@ -27,11 +27,12 @@ xqin4 sp dn ein vss npn13G2 Nx=1 selft=0
 
 * degeneration between the split emitters
 * 700 ohm: moving one 7.1 uA level step from eip to ein raises the threshold by 5 mV
-* The capacitor's zero (about 10 ps) cancels the error latch's tracking pole at fast, where
-* stage and latch together are then flat to 8 GHz. It narrows the time over which the slicer
-* averages the top of the eye, which made it decide 0 well above its DC threshold.
+* The capacitor's zero (about 9 ps) cancels most of the error latch's tracking pole. It narrows
+* the time over which the slicer averages the top of the eye, which made it decide 0 well above
+* its DC threshold. Sized against the faster latch: at 3 um a rise out of a 0 bit was decided 1
+* below the threshold at typical, and at 2.6 um the slow corner lost what the faster latch gained.
 xrdeg eip ein vss rppd w=2u l=5.17u
-xcdeg eip ein cap_cmim w=3u l=3u
+xcdeg eip ein cap_cmim w=2.8u l=2.8u
 
 * emitter current lines
 * The stage has no tail of its own. Its current is the trim and level units, so the
@@ -171,9 +172,12 @@ xmrtp erp vbn vss vss sg13_lv_nmos w=2u l=0.5u m=7
 xmrtn ern vbn vss vss sg13_lv_nmos w=2u l=0.5u m=7
 
 * error latch, transparent while rp is above rn
-* 150 ohm at 1.2 mA gives 180 mV, 6 um wide for matching
-xrap vdd ap vss rppd w=6u l=3.22u
-xran vdd an vss rppd w=6u l=3.22u
+* 115 ohm at 1.6 mA gives 184 mV, 6 um wide for matching. The low load is for tracking speed.
+* With 150 ohm at 1.2 mA the latch, on an eye top after a 0, still sat near its last decision
+* when its clock switched, while the h1 tap and the next bit were already pulling the summer
+* output down, so the lane saw a threshold up to 11 mV high at slow.
+xrap vdd ap vss rppd w=6u l=2.39u
+xran vdd an vss rppd w=6u l=2.39u
 
 * data pair
 xqap1 an sp sda vss npn13G2 Nx=1 selft=0
@@ -217,12 +221,13 @@ xqacn2 sla rn taila vss npn13G2 Nx=1 selft=0
 xqacn3 sla rn taila vss npn13G2 Nx=1 selft=0
 xqacn4 sla rn taila vss npn13G2 Nx=1 selft=0
 
-xmta taila vbn vss vss sg13_lv_nmos w=2u l=0.5u m=12
+xmta taila vbn vss vss sg13_lv_nmos w=2u l=0.5u m=16
 
 * second latch on the other clock phase
-* 440 ohm at 0.6 mA gives 264 mV
-xrbp vdd qp vss rppd w=2u l=3.14u
-xrbn vdd qn vss rppd w=2u l=3.14u
+* 660 ohm at 0.4 mA gives 264 mV. The 0.2 mA it gave up pays for half of the error latch's
+* extra current, and its smaller data pair loads ap and an less.
+xrbp vdd qp vss rppd w=2u l=4.84u
+xrbn vdd qn vss rppd w=2u l=4.84u
 xqbp qn ap sdb vss npn13G2 Nx=1 selft=0
 xqbn qp an sdb vss npn13G2 Nx=1 selft=0
 
@@ -237,7 +242,7 @@ xqblp qn qp slb vss npn13G2 Nx=1 selft=0
 xqbln qp qn slb vss npn13G2 Nx=1 selft=0
 xqbcp sdb rn tailb vss npn13G2 Nx=1 selft=0
 xqbcn slb rp tailb vss npn13G2 Nx=1 selft=0
-xmtb tailb vbn vss vss sg13_lv_nmos w=2u l=0.5u m=6
+xmtb tailb vbn vss vss sg13_lv_nmos w=2u l=0.5u m=4
 
 * wire-load estimates
 cwsp sp vss 10f
