@@ -21,7 +21,7 @@ Trim and level are stated at the slicer input (the even data latch input), where
 
 ## Latches
 
-The error latch has 150 ohm loads, 6 um wide for matching, and a 1.2 mA tail (180 mV swing). Its data, regeneration and clock pairs are each four separately instanced Nx=1 npn13G2 a side. The second latch is a plain 0.6 mA CML latch on the other clock phase with 440 ohm loads (264 mV).
+The error latch has 115 ohm loads, 6 um wide for matching, and a 1.6 mA tail (184 mV swing). Its data, regeneration and clock pairs are each four separately instanced Nx=1 npn13G2 a side. The second latch is a plain 0.4 mA CML latch on the other clock phase with 660 ohm loads (264 mV). The error latch used to have 150 ohm at 1.2 mA and the second latch 0.6 mA. On an eye top after a 0 bit that latch was still coming out of its last decision when its clock switched, so the h1 step and the next bit reached its decision (see the failure note on latch tracking lag).
 
 Two sets of tied-emitter npn13G2 copies cancel kickback. Four a side copy the error latch data pair's base-collector junctions across to the other output, so the latch's swing reaches `sp` and `sn` alike. One a side does the same for the second latch's data pair, which turns on just as the error latch starts to regenerate, with its collectors still at the previous decision. Without them the slicer had 4.6 mV of hysteresis at typical and 2.9 mV at slow (see the failure note on latch kickback).
 
@@ -104,7 +104,7 @@ With the even data latch's share, the untrimmed sigma is about 4.9 mV at typical
 
 ## Current
 
-The block draws 4.38 mA at typical and 4.69 mA at fast-hot from vdd, inside its 5 mA budget, against 3.54 mA before the emitter DACs. The extra goes to the replica (1.4 mA instead of 0.4 mA, for the four-instance clock pairs) and to the stage current that the emitter DACs need. The lane also loses the 3.5 mA of the old dummy. From vddl the block draws 1.86 mA at typical, of which 1.32 mA is the unit diode, 0.40 mA the pmos diode and 0.26 mA the start-up copy. That is 1.4 mA more than the first unit bias, about 0.17 pJ/bit.
+The block draws 4.59 mA at typical and 4.90 mA at fast-hot from vdd, inside its 5 mA budget, against 3.54 mA before the emitter DACs. The faster error latch (Threshold at speed) added 0.12 mA at typical and 0.21 mA at fast-hot. The extra goes to the replica (1.4 mA instead of 0.4 mA, for the four-instance clock pairs) and to the stage current that the emitter DACs need. The lane also loses the 3.5 mA of the old dummy. From vddl the block draws 1.86 mA at typical, of which 1.32 mA is the unit diode, 0.40 mA the pmos diode and 0.26 mA the start-up copy. That is 1.4 mA more than the first unit bias, about 0.17 pJ/bit.
 
 ## Stack
 
@@ -193,6 +193,48 @@ With -22 dB of crosstalk (same run, level code 32, DC threshold 165.0 mV) 2 of 7
 
 A speed-bench run takes 96 to 138 CPU seconds.
 
+The lane sign-off on the schematic at commit e8b7b91 still had 1 (tt) and 7 (slow) of 74 decisions more than 2 mV on the wrong side of the DC threshold, all decided 0, and at slow they fit one threshold 11 mV above it. The speed bench does not show this, because its h1 inputs are held and its pattern has gentler tops. The cause, found in a probed copy of the lane deck, was the error latch's tracking: on an eye top after a 0 bit the latch was still coming out of its last decision when its clock switched, and it kept tracking for about 15 ps after the clkp fall, by which time the odd latch had moved h1 and the next bit had begun (see the failure note on latch tracking lag). We changed these devices:
+
+| Device | Before | Now | Why |
+| --- | --- | --- | --- |
+| xrap, xran, error latch loads | 150 ohm (l=3.22u) | 115 ohm (l=2.39u) | faster tracking |
+| xmta, error latch tail | 12 units, 1.2 mA | 16 units, 1.6 mA | keeps 184 mV of swing |
+| xrbp, xrbn and xmtb, second latch | 440 ohm, 0.6 mA | 660 ohm, 0.4 mA | pays for half the extra current, less load on `ap` and `an` |
+| xcdeg, across the degeneration | 3 by 3 um | 2.8 by 2.8 um | the faster latch needs less of the zero |
+
+Lane after the change, from the sign-off command on the schematic (`signoff sim signoff/kakrx.toml lane --corner CORNER -j 1`):
+
+| Corner | Crosstalk | Level, error trim | DC threshold | Error latch instant (data latch) | Highest decided 0 | Lowest decided 1 | Against the threshold, before / now | CPU s |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | -28 dB | 39, 33 | 197.5 mV | -4.3 ps (-3.7 ps) | 199.7 mV | 194.5 mV | 1 / 2 | 530 |
+| slow | -28 dB | 39, 32 | 183.4 mV | -6.3 ps (-6.2 ps) | 188.3 mV | 187.0 mV | 7 / 3 | 493 |
+| fast | -28 dB | 35, 31 | 183.8 mV | -3.0 ps (-4.6 ps) | 182.9 mV | 181.9 mV | 0 / 0 | 697 |
+| tt | -22 dB | 35, 33 | 177.3 mV | -4.2 ps (-3.7 ps) | 177.0 mV | 177.1 mV | 1 / 0 | 437 |
+| slow | -22 dB | 35, 32 | 164.7 mV | -6.2 ps (-6.2 ps) | 173.2 mV | 173.5 mV | 1 / 1 | 401 |
+| fast | -22 dB | 32, 31 | 167.7 mV | -3.0 ps (-4.6 ps) | 168.0 mV | 171.8 mV | 0 / 0 | 727 |
+
+No data bit and no retimed error bit is wrong in any of the six runs. The change takes the decisions against the DC threshold from 10 to 6 over the six runs and from 7 to 3 at slow with -28 dB, but it does not reach the goal of none. At slow every one left is a falling eye top (a 1 before a 0, 2 to 2.7 mV/ps at the instant) decided 0 up to 8.5 mV above the threshold, and read 2 to 3 ps later they agree with it. The lane script's steps give the same instant at 0.5 ps as at 2 ps a period (-6.2 ps at slow, a local run of its deck), so this is the aperture that is left, not the steps' resolution. At typical with -28 dB one is a falling eye top decided 0 at 199.7 mV and the other a rise out of a 0 bit decided 1 at 194.5 mV, 3 mV below the threshold, because the stage's zero does not follow the latch's pole over temperature (failure note on latch tracking lag).
+
+Block bench after the tracking change (benches/blocks/error_slicer.sp, hand runs, schematic):
+
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| stage gain, level 0 / 63 | 0.605 / 0.605 | 0.565 / 0.563 | 0.630 / 0.629 |
+| trim LSB | 1.08 mV | 0.98 mV | 1.11 mV |
+| trim range | 66.5 mV | 61.0 mV | 68.1 mV |
+| level LSB | 5.32 mV | 4.87 mV | 5.45 mV |
+| level range | 321 mV | 297 mV | 329 mV |
+| offset, no mismatch | -0.13 mV | 0 mV | -0.13 mV |
+| hysteresis, no mismatch | 0 mV | -0.13 mV | 0 mV |
+| sampling instant, data / error latch | -20.5 / -20.5 ps | -25.5 / -26.5 ps | -16.5 / -15.5 ps |
+| sampling difference | 0 ps | -1 ps | +1 ps |
+| vdd current, level 0 / 63 | 4.59 / 4.58 mA | 4.35 / 4.33 mA | 4.82 / 4.82 mA |
+| stack min Vce, max forward Vbc | 0.57 V, 0.27 V | 0.47 V, 0.29 V | 0.62 V, 0.26 V |
+| lv drains | 0.54 to 0.88 V | 0.37 to 0.84 V | 0.70 to 1.05 V |
+| CPU seconds | 506 | 793 | 676 |
+
+The DAC steps and ranges stay within 0.05 mV and 3 mV of the table before the change, the offset and hysteresis within 0.13 mV of zero, and the gain within 2 %. The sampling difference is now 0 to 1 ps either way, inside the 2 ps that the architecture allows. The block draws 0.12 mA more at every corner. At slow the lowest Vce and the highest forward Vbc are now on the second latch's data pair (0.47 V and 0.29 V), where its regeneration pair had 0.50 V and 0.29 V before, inside the 0.4 V and 0.3 V limits. At fast-hot the block draws 4.90 mA (4.89 mA at level 63), 0.1 mA inside its 5 mA budget, with 0.48 V minimum Vce, 0.26 V forward Vbc and lv drains from 0.71 to 1.14 V. Its sampling run stops there with 'timestep too small' at 1.4 ns (node inp), as it did with the cell before, so the sampling instant at fast-hot is not measured (666 CPU seconds). The input capacitance with the 2.8 um capacitor was not measured again, so the odd-phase replica was not checked against it, and the mismatch runs, the speed bench and the crossed corners other than fast-hot were not rerun.
+
 Block bench after the change (benches/blocks/error_slicer.sp, hand runs, schematic):
 
 | Figure | tt | slow | fast |
@@ -230,6 +272,9 @@ The same bench at the crossed corners gives a stack of 0.61 V minimum Vce and 0.
 | input capacitance | AC at 5 GHz, slicer and replica driven differentially at vdd - 0.19 V | tt | schematic |
 | threshold at speed | benches/blocks/error_slicer_speed.sp through `python -m kakrx.error_speed`, trim 29, level 35 | tt, slow, fast (both cells), slow-cold, fast-hot (changed cell) | schematic |
 | block figures after the change | benches/blocks/error_slicer.sp, hand run | tt, slow, fast, slow-cold, fast-hot | schematic |
+| block figures after the tracking change | benches/blocks/error_slicer.sp, hand run (505, 793, 676 and 666 CPU seconds) | tt, slow, fast, fast-hot | schematic |
+| lane decisions after the tracking change | `signoff sim signoff/kakrx.toml lane --corner CORNER -j 1`, both crosstalk levels | tt, slow, fast | schematic |
+| cause and candidates | probed copies of the slow lane deck, and the error slicer alone driven by a lane run's recorded summer output and clocks (failure note on latch tracking lag) | tt, slow, fast | schematic |
 | response to 8 GHz, input capacitance after the change | AC, latch tracking, at the threshold of level 35 / at 5 GHz as above | fast, tt, slow / tt | schematic |
 | lane decisions | `signoff sim signoff/kakrx.toml lane --corner fast -j 1` (757 CPU seconds at -28 dB, 1577 for both crosstalk levels) | fast, -28 dB and -22 dB | schematic |
 

@@ -13,3 +13,5 @@ Every mismatch is an even bit whose sample lies between the error slicer's thres
 | slow, -22 dB | 32 | 155.3 mV | 126.0 mV | 136.9 mV |
 
 So the slicer decides 12 to 60 mV below its DC threshold, while the retimer and the converter pass its decisions on unchanged. The sampling instants do not explain it. In the lane script's own latch deck the data latch takes a change up to 3.6 ps before its clock crossing at typical and 5.8 ps at slow, and the error latch up to 1.6 to 3.6 ps at typical and 0.1 ps at slow, so at slow the error latch samples 5.7 ps after the data latch, outside the 2 ps that the architecture allows. The cause lies in the error slicer itself, most likely a higher gain of its degenerated input stage at the bit rate than at DC, and it remains open.
+
+A third attempt found the error latch's tracking too slow for the eye top after a 0 bit, so that the h1 step and the next bit reached its decision. Faster latch loads with a smaller stage zero took the slow corner from 7 to 3 decisions against the DC threshold at -28 dB, but left 2 at typical, where a rise out of a 0 bit is now decided 1 about 3 mV below the threshold (see the failure note on latch tracking lag, which has every attempt with its figures).
