@@ -4,7 +4,7 @@ In the lane on the schematic (commit e8b7b91, level code 39, DC threshold 183.4 
 
 ## Cause
 
-We copied the slow lane deck and added probes inside the error slicer and on the odd latch output that drives the even summer's h1 pair. On the worst sample (13.54 ns, a 1 after two 0s, 191 mV at the instant, 8 mV above the DC threshold) the stage output was +13 mV at the clkp fall, but the error latch output was still -96 mV 24 ps before the fall and -10 mV at it. The latch had been clipped at its last decision for the whole 0 bit and came out of it about 20 ps behind its input (stage output through zero 14 ps before the fall, latch output 7 ps after). Its clock from the replica crosses zero 6 ps after the clkp fall and falls at only 13 mV/ps, so the latch kept tracking until about 15 ps after the fall. By then the odd latch, transparent from the same fall, had switched h1 (its output crosses zero 12 ps after the fall) and the next 0 bit had started, and the summer output was 20 mV lower. The latch ended at +1 to +4 mV and fell to 0.
+We copied the slow lane deck and added probes inside the error slicer and on the odd latch output that drives the even summer's h1 pair. On the worst sample (13.54 ns, a 1 after two 0s, 191 mV at the instant, 8 mV above the DC threshold) the stage output was +13 mV at the clkp fall, but the error latch output was still -96 mV 24 ps before the fall and -10 mV at it. The latch had been clipped at its last decision for the whole 0 bit and came out of it about 20 ps behind its input (stage output through zero 14 ps before the fall, latch output 7 ps after). Its clock from the replica crosses zero 6 ps after the clkp fall and falls at only 13 mV/ps, so the latch kept tracking until about 15 ps after the fall. By then the odd latch, transparent from the same fall, had switched h1 (its output crosses zero 12 ps after the fall) and the next 0 bit had started, so the summer output was 24 mV lower 12 ps after the fall. The latch ended at +1 to +4 mV and fell to 0.
 
 Copies of the lane deck and a replay of its signal tell the candidate causes apart (slow, -28 dB):
 
@@ -28,13 +28,13 @@ Candidates were screened with the recorded lane signal (the stiff-source replay 
 | 150 ohm, 1.2 mA | 440 ohm, 0.6 mA | 3 um | 1 (-6.2 ps) | 7 (-8.4 ps) | not run | as before |
 | 105 ohm, 1.8 mA | 440 ohm, 0.6 mA | 3 um | not run | 0 (-4.4 ps) | not run | +0.6 mA |
 | 105 ohm, 1.2 mA (126 mV) | 440 ohm, 0.6 mA | 3 um | not run | 9 at -8.4 ps, at least 1 at every instant | not run | as before |
-| 150 ohm, 1.2 mA, replica 120 ohm at 1.0 mA a side | 440 ohm, 0.6 mA | 3 um | not run | 2 at -8.4 ps, at least 2 at every instant | not run | +0.6 mA |
+| 150 ohm, 1.2 mA, replica loads about 120 ohm at 1.0 mA a side | 440 ohm, 0.6 mA | 3 um | not run | 2 at -8.4 ps, at least 2 at every instant | not run | +0.6 mA |
 | 125 ohm, 1.5 mA | 880 ohm, 0.3 mA | 3 um | 0 (-4.2 ps) | 3 (-6.2 ps) | not run | as before |
 | 115 ohm, 1.6 mA | 660 ohm, 0.4 mA | 3 um | 1 (-2.2 ps) | 0 (-4.4 ps) | not run | +0.2 mA |
 | 115 ohm, 1.6 mA | 660 ohm, 0.4 mA | 2.6 um | 0 (-4.3 ps) | 7 (-6.3 ps) | not run | +0.2 mA |
 | 115 ohm, 1.6 mA | 660 ohm, 0.4 mA | 2.8 um | 0 (-4.3 ps) | 3 (-6.3 ps) | 0 (-3.0 ps) | +0.2 mA |
 
-Each entry counts decisions more than 2 mV on the wrong side at that corner's error latch instant from the steps, which is in parentheses. The 105 ohm latch at 1.8 mA met the goal at slow but puts the block over its 5 mA budget. A faster replica clock alone moved the instant earlier and left the rises out of a 0 wrong at every instant. With less swing the latch gets worse. The 125 ohm latch was also run in the lane at typical (1 decision against the threshold at -28 dB), but at slow both crosstalk levels stopped in the lane script's threshold and instant decks on a 'singular matrix' warning during gmin stepping (node xsum.tail, in the summer), which the script counts as a failure. The same DC deck with the original cell, or at the common mode of the earlier run 10 uV away, gives no warning.
+Each entry counts decisions more than 2 mV on the wrong side at that corner's error latch instant from the steps, which is in parentheses. The 105 ohm latch at 1.8 mA met the goal at slow in the replay but puts the block over its 5 mA budget. A faster replica clock alone moved the instant earlier and left the rises out of a 0 wrong at every instant. With less swing the latch gets worse. The 125 ohm latch was also run in the lane at typical (1 decision against the threshold at -28 dB), but at slow both crosstalk levels stopped in the lane script's threshold and instant decks on a 'singular matrix' warning during gmin stepping (node xsum.tail, in the summer), which the script counts as a failure. The same DC deck with the original cell, or at the common mode of the earlier run 10 uV away, gives no warning.
 
 ## What is left
 
