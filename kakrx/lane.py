@@ -37,12 +37,13 @@ LANE_BITS = 190
 
 # Largest time step of the lane and pulse decks. A run at half this step gave the same
 # errors and an eye within 2 mV; 10 ps makes Newton fail at most points.
-MAX_STEP = 5e-12
+MAX_STEP = 7e-12
 
-# single-bit pulse of the preparation runs, reaching the latch after vbn has settled
+# Single-bit pulse of the preparation runs, reaching the latch after vbn has settled. The
+# run ends about 7 UI after the pulse peak, which the last cursor needs at every corner.
 PULSE_START = 2e-9
 PULSE_BIT = 12
-PULSE_BITS = 32
+PULSE_BITS = 30
 
 # far-end sources: FFT grid, padding after the run, blend back to the first bits, table step
 FAR_END_STEP = 0.25e-12
@@ -370,24 +371,34 @@ def tap_step(corner, high, low):
         lines.append(f"x{name} in in hp hn {name}p {name}n {bits} {trim} vbn vdd vddl vss0 summer")
         lines.append(f"c{name}p {name}p 0 20f")
         lines.append(f"c{name}n {name}n 0 20f")
+
+    # Every input is DC, so the operating point is the settled step; a 2 ns transient ended
+    # on the same value to seven digits at typical, for eight times the CPU time.
     lines += [
-        ".tran 1p 2n",
+        ".op",
         ".control",
         "set num_threads=1",
         "run",
         "let step = ((v(lowp)-v(lown)) - (v(highp)-v(highn)))/63",
-        "print step[length(step)-1]",
+        "print step",
         "quit",
         ".endc",
         ".end",
     ]
     deck = corner.folder / "tap_step.sp"
     deck.write_text("\n".join(lines) + "\n")
-    output = run_spice(deck, corner.folder / "tap_step.log")
-    found = re.findall(r"step\[[^\]]*\]\s*=\s*(\S+)", output)
+    return printed_step(run_spice(deck, corner.folder / "tap_step.log"))
+
+
+def printed_step(output):
+    """The tap step in volts from the tap step deck's output."""
+    found = re.findall(r"(?m)^\s*step\s*=\s*(\S+)\s*$", output)
     if len(found) != 1:
-        raise LaneError("the tap step deck printed no step")
-    step = float(found[0])
+        raise LaneError(f"the tap step deck printed {len(found)} steps, not one")
+    try:
+        step = float(found[0])
+    except ValueError:
+        raise LaneError(f"the tap step deck printed {found[0]!r}, not a number") from None
     if not 0.5e-3 < step < 10e-3:
         raise LaneError(f"tap step {step * 1e3:.3f} mV is outside any plausible range")
     return step
@@ -425,6 +436,9 @@ INSTANT_CYCLES = 40
 INSTANT_FIRST = 70e-12
 INSTANT_STEP = 2e-12
 INSTANT_SWING = 0.1
+
+# The instants at 5 ps lie within 0.1 ps of a 2.5 ps run; 7 ps moves them by up to 1.8 ps.
+INSTANT_MAX_STEP = 5e-12
 
 # the data latch holds after the clkp fall; the error slicer's second latch a half period later
 LATCH_READ = 60e-12
@@ -519,7 +533,7 @@ def front_end(corner, codes, common_mode):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        f"tran {MAX_STEP / 2:g} {stop:.6g} 0 {MAX_STEP / 2:g}",
+        f"tran {INSTANT_MAX_STEP:g} {stop:.6g} 0 {INSTANT_MAX_STEP:g}",
         "let data = v(sep) - v(sen)",
         "let clock = v(ckp) - v(ckn)",
         "let latch = v(qp) - v(qn)",

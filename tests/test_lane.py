@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -90,3 +92,30 @@ def test_pwl_source_on_a_base():
     lines = lane.pwl_source("bx", "x", np.array([0.0, 1e-9]), np.array([0.2, 0.7]), "0.636*v(vdd)")
     assert lines[0] == "bx x 0 v = 0.636*v(vdd) + pwl(time,"
     assert lines[-1] == "+ )"
+
+
+TAP_STEP_LOG = Path(__file__).parent / "cases" / "lane" / "tap_step.log"
+
+
+def test_tap_step_from_the_deck_output():
+    assert lane.printed_step(TAP_STEP_LOG.read_text()) == pytest.approx(2.02791e-3, rel=1e-9)
+
+
+def test_tap_step_keeps_its_sign_and_unit():
+    output = TAP_STEP_LOG.read_text()
+    with pytest.raises(lane.LaneError):
+        lane.printed_step(output.replace("2.027910e-03", "-2.027910e-03"))
+    assert lane.printed_step(output.replace("2.027910e-03", "4.05582e-03")) == pytest.approx(4.05582e-3)
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "No. of Data Rows : 1\nngspice-45 done\n",
+    "step = 2.027910e-03\nstep = 2.1e-03\n",
+    "step = 2.02x\n",
+    "step = nan\n",
+    "step = 2.027910e+00\n",
+])
+def test_tap_step_refuses_missing_or_garbled_output(output):
+    with pytest.raises(lane.LaneError):
+        lane.printed_step(output)
