@@ -36,8 +36,9 @@ SETTLE = 5e-9
 LANE_BITS = 190
 
 # Largest time step of the lane and pulse decks. A run at half this step gave the same
-# errors and an eye within 2 mV; 10 ps makes Newton fail at most points.
-MAX_STEP = 7e-12
+# errors and an eye within 2 mV. At 7 ps the eye with -22 dB crosstalk moved by 2.4 mV
+# against a 3.5 ps run, and 10 ps makes Newton fail at most points.
+MAX_STEP = 5e-12
 
 # Single-bit pulse of the preparation runs, reaching the latch after vbn has settled. The
 # run ends about 7 UI after the pulse peak, which the last cursor needs at every corner.
