@@ -438,8 +438,9 @@ INSTANT_FIRST = 70e-12
 INSTANT_STEP = 2e-12
 INSTANT_SWING = 0.1
 
-# The instants at 5 ps lie within 0.1 ps of a 2.5 ps run; 7 ps moves them by up to 1.8 ps.
-INSTANT_MAX_STEP = 5e-12
+# At 5 ps the instants stayed within 0.1 ps of this step at tt, slow and fast, but moved by
+# 2.1 ps at fast with -22 dB of crosstalk.
+INSTANT_MAX_STEP = 2.5e-12
 
 # the data latch holds after the clkp fall; the error slicer's second latch a half period later
 LATCH_READ = 60e-12
