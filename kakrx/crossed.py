@@ -179,6 +179,12 @@ BENCHES = [
            Check("level_range_mv", low=315, source=NOTE),
            Check("sampling_difference_ps", low=-2, high=2, source=PLAN),
            Check("current_top_level_ma", high=5, source=BUDGET))),
+    Bench("error_slicer_power_up", "benches/blocks/error_slicer_power_up.sp",
+          ("vunit_error_mv_3ns", "vunit_error_mv_4ns", "vunit_error_mv_8ns"),
+          (Check("vunit_error_mv_4ns", low=-1, high=1, source=NOTE),)),
+    Bench("error_slicer_trim_step", "benches/blocks/error_slicer_trim_step.sp",
+          ("stage_gain", "trim_step_worst_200ps_mv", "trim_step_worst_520ps_mv"),
+          (Check("trim_step_worst_520ps_mv", low=-0.5, high=0.5, source=NOTE),)),
     Bench("retimer", "benches/blocks/retimer.sp",
           ("swing_mv", "clk_to_q_ps", "errors", "i_ma") + LATCH_STACK,
           (Check("errors", high=0, source=FUNCTION),
@@ -245,9 +251,16 @@ BENCHES = [
 ]
 
 
+# block benches that are driven by a script of their own and are not run here, with the reason
+NOT_RUN = {
+    "benches/blocks/error_slicer_speed.sp": "run through kakrx.error_speed, which writes its own corner "
+                                            "header and judges the decisions; its figure is the lane's",
+}
+
+
 def bench_list(root=ROOT):
     """The benches above, then any block bench that has no limits here yet, which always fails."""
-    listed = {bench.deck for bench in BENCHES}
+    listed = {bench.deck for bench in BENCHES} | set(NOT_RUN)
     found = sorted(f"benches/blocks/{path.name}" for path in (root / "benches/blocks").glob("*.sp"))
     names = {bench.name for bench in BENCHES}
     extra = []
@@ -477,6 +490,7 @@ def write_table(results, benches, crossings, path, cpu_total, command="make cros
                   f"here: {_words(own_supplies)}.", ""]
     lines += ["The slicer bench (mismatch) and the lane are not run here. Both have their own rows in the "
               "sign-off.", ""]
+    lines += [f"Not run here: {deck}, {reason}." for deck, reason in NOT_RUN.items()] + [""]
 
     by_bench = {}
     for result in results:

@@ -179,10 +179,19 @@ def test_crossings_are_the_four_asked_for():
                      ("ff", "wcs", "wcs", "bcs", 2.5, 1.2, 27), ("ss", "bcs", "bcs", "wcs", 2.5, 1.2, 27)}
 
 
-def test_every_block_bench_is_run():
+def test_every_block_bench_is_run_or_given_a_reason():
     decks = {bench.deck for bench in crossed.bench_list()}
     blocks = {f"benches/blocks/{path.name}" for path in (crossed.ROOT / "benches" / "blocks").glob("*.sp")}
-    assert blocks | {"benches/ctle.sp", "benches/return_loss.sp"} <= decks
+    assert blocks | {"benches/ctle.sp", "benches/return_loss.sp"} <= decks | set(crossed.NOT_RUN)
+    assert not decks & set(crossed.NOT_RUN)
+    assert all(reason.strip() for reason in crossed.NOT_RUN.values())
+
+
+def test_table_names_the_benches_not_run(tmp_path):
+    table = tmp_path / "table.md"
+    crossed.write_table([], crossed.BENCHES[:1], crossed.CROSSINGS, table, 0.0)
+    for deck in crossed.NOT_RUN:
+        assert f"Not run here: {deck}" in table.read_text()
 
 
 def test_bench_without_limits_is_run_and_fails(tmp_path):

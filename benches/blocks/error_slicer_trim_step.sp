@@ -52,6 +52,7 @@ let disturbance = 0
 let changed_value = 0
 let settled_value = 0
 let worst = 0
+let worst_read = 0
 let instant = 0
 let failed = 0
 
@@ -115,7 +116,7 @@ foreach index 1 2 3 4 5 6
   tran 2p 2.8n 0 2p
   let stage = v(xerror.sp) - v(xerror.sn)
   set stepped = $curplot
-  foreach after 200 400 600
+  foreach after 200 400 520 600
     let instant = 1.78e-9 + $after * 1e-12
     let changed_value = 999
     let settled_value = 999
@@ -136,12 +137,20 @@ foreach index 1 2 3 4 5 6
         let worst = disturbance
       end
     end
+    * the slicer bench's search reads its decision 520 ps after a code change
+    if $after = 520
+      if abs(disturbance) > abs(worst_read)
+        let worst_read = disturbance
+      end
+    end
   end
 end
 if failed = 1
   echo "trim_step_worst_200ps_mv = failed: no stage gain or a stage output that a measure did not find"
+  echo "trim_step_worst_520ps_mv = failed: no stage gain or a stage output that a measure did not find"
 else
   echo "trim_step_worst_200ps_mv = $&worst"
+  echo "trim_step_worst_520ps_mv = $&worst_read"
 end
 .endc
 
