@@ -6,6 +6,10 @@ Error slicer power-up: unit bias line from a supply ramp, and the threshold at l
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=2.5 vddl=1.2
+
+* The default reltol stopped the ramp at 0.6 ns with 'timestep too small' on the second latch
+* at rc_slow (hbt bcs, res and cap wcs). A tighter one runs there and moves nothing at tt.
+.options reltol=1e-4
 .include ../../cells/bias.spice
 .include ../../cells/error_slicer.spice
 
