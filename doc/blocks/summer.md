@@ -108,6 +108,17 @@ The trim does not cover the two PMOS of the common-mode return at the tap code i
 
 In the calibration bench at tt (hand run, every cell with selft=0, on the cell before the h1 divider), the even and odd slicers ended within 8 mV in all 16 clean runs of 20 mismatch seeds, worst 7.3 mV and 5.8 mV, with codes from 22 to 43. The summer and data latch together flip about 2 mV apart when the input ramps up and down. The error slicer note has the whole table. Calibration runs at tap code 0, where the h1 pair carries no current and the common-mode return only its keeper unit, and it was not rerun with the h1 divider or the return.
 
+## Crossed corner rc_slow
+
+At rc_slow (mos ff, res and cap wcs, hbt bcs, 2.5 V, 1.2 V, 27 C) the bench does not run through. Its operating points fail on the error slicer that loads the outputs, and once one has failed every later one fails too (see the failure note on the summer bench's operating points at rc_slow). Only two figures were measured, both from the schematic:
+
+| Figure | rc_slow | Run |
+| --- | --- | --- |
+| gain around zero input | 1.456 | the crossed summer bench, unchanged bench |
+| trim LSB (code 32 to 33) | 1.242 mV | short deck of the bench circuit without rshunt, code 33 reached by a dc sweep from code 32 |
+
+The trim range, tap step and range, the vdd currents, the stack and the h1 step at rc_slow are not measured. The crossed run fails, and its limits on the trim range (62 mV) and tap range (120 mV) are not decided. The harness's other crossings (rc_fast, slow_cold and fast_hot_low) were not run for this bench.
+
 ## Runs
 
 | Figure | Deck | Corner | Netlist |
