@@ -27,7 +27,7 @@ At tt the bench was already close to the edge. In the crossed harness's tt run o
 
 ## Status
 
-Open. No bench change is committed, because none of the forms tried converged at every operating point of the deck at rc_slow. The direction that worked in short decks is to reach each DAC code by a dc sweep from the balanced codes (trim 32, tap 0), so that each point starts from a neighbouring solution. That still needs one cold first point per sweep, which converges or not depending on the deck's history. A deck that sweeps every configuration of the bench in one dc sweep would need one cold point only, with its stimuli decoded from the sweep source, and that form has not been tried.
+Open. No bench change is committed, because none of the forms tried converged at every operating point of the deck at rc_slow. The direction that worked in short decks is to reach each DAC code by a dc sweep from the balanced codes (trim 32, tap 0), so that each point starts from a neighbouring solution. That still needs one cold first point per sweep, which converges or not depending on the deck's history. A deck that reaches every DAC code in one dc sweep needs one cold point only. We tried it in a short deck at rc_slow, with the codes decoded by B sources from the sweep source, and its first point failed under every homotopy (118 CPU s), with the bits at the parameter vddl and with the bits scaled by v(vddl), which follows source stepping. So the open question is the cold operating point itself. The next step we would take is to find which of the error slicer's loops stops it, with the error slicer's own bench at rc_slow, which is outside this bench.
 
 ## Runs
 
@@ -37,5 +37,6 @@ Open. No bench change is committed, because none of the forms tried converged at
 | first operating points, parts taken out, rshunt, iteration limits, nodesets | short decks of the bench circuit at rc_slow (tt for the tt row), hand run, not kept |
 | history, reset and trim code 33 | short decks of the bench circuit at rc_slow without rshunt, hand run, not kept |
 | B-source code bits | the crossed summer bench at rc_slow with that change, stopped after the failure |
+| one sweep for every DAC code | short deck of the bench circuit at rc_slow, rshunt kept, hand run, not kept |
 | keepers and ideal replica loads | first operating point at rc_slow with a changed copy of the error slicer, hand run, not kept |
 | tt homotopies | the crossed summer bench at tt (`python -m kakrx.crossed --crossing tt --bench summer`), unchanged bench |
