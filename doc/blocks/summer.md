@@ -115,7 +115,7 @@ At rc_slow (mos ff, res and cap wcs, hbt bcs, 2.5 V, 1.2 V, 27 C) the bench does
 | Figure | rc_slow | Run |
 | --- | --- | --- |
 | gain around zero input | 1.456 | the crossed summer bench, unchanged bench |
-| trim LSB (code 32 to 33) | 1.242 mV | short deck of the bench circuit without rshunt, code 33 reached by a dc sweep from code 32 |
+| trim LSB (code 32 to 33) | 1.243 mV | short deck of the bench circuit without rshunt, code 33 reached by a dc sweep from code 32 |
 
 The trim range, tap step and range, the vdd currents, the stack and the h1 step at rc_slow are not measured. The crossed run fails, and its limits on the trim range (62 mV) and tap range (120 mV) are not decided. The harness's other crossings (rc_fast, slow_cold and fast_hot_low) were not run for this bench.
 

@@ -19,7 +19,7 @@ The summer alone is not the problem. The error slicer on the outputs is. Short d
 
 Newton does not converge from ngspice's initial guess with 400 or 2000 iterations either, so it oscillates rather than crawls. With rshunt=1e12 the solution has both held latches of the loads (the error slicer's second latch and the flop) on their balanced point (ep = en = 2.350 V). Without rshunt the error slicer's latch resolves (ep = 2.201 V), outp moves by 1 uV, and dynamic gmin stepping finishes.
 
-The outcome also depends on what ngspice solved before. The same operating point converged as the first analysis of the deck and failed after the gain sweep. After a `reset` it converged again, but a fresh operating point at trim code 33 failed under every homotopy, while a dc sweep from code 32 to 33 reached it (trim LSB 1.242 mV). Bench changes that should not matter move the failure around. With the code bits decoded by B sources from one source for each DAC (every bit voltage the same), rshunt removed and the codes reached by dc sweeps, the first operating point failed outright, although removing rshunt alone had made it easier. Nodesets did not help. Every node set to the source-stepped solution gave true gmin stepping, and the error slicer's nodes alone, or the latch outputs set to a decided state, made the operating point fail outright.
+The outcome also depends on what ngspice solved before. The same operating point converged as the first analysis of the deck and failed after the gain sweep. After a `reset` it converged again, but a fresh operating point at trim code 33 failed under every homotopy, while a dc sweep from code 32 to 33 reached it (trim LSB 1.243 mV). Bench changes that should not matter move the failure around. With the code bits decoded by B sources from one source for each DAC (every bit voltage the same), rshunt removed and the codes reached by dc sweeps, the first operating point failed outright, although removing rshunt alone had made it easier. Nodesets did not help. Every node set to the source-stepped solution gave true gmin stepping, and the error slicer's nodes alone, or the latch outputs set to a decided state, made the operating point fail outright.
 
 Two changes to copies of the error slicer, made only to find the cause, did not help either. A 10 Mohm resistor from each held latch's floating emitter node (sla, sdb) to ground left the first operating point on source stepping (6.5 CPU s), and ideal 170 ohm resistors in place of the replica's rppd loads (xrrp, xrrn, the only devices that warn of vmax during the iterations) made it fail outright (127 CPU s). So we have not found one node or loop to blame. The solve fails somewhere in the error slicer, and whether it fails depends on the numerical path.
 
