@@ -97,16 +97,20 @@ def test_trim_step_known_lag(tmp_path, rising_tau, falling_tau):
     log = run(tmp_path, trim_step_deck(rising_tau, falling_tau))
     assert figure(log, "stage_gain") == pytest.approx(0.6, rel=1e-3)
     steps = re.findall(r"(?m)^step (\d+) to (\d+), (\d+) ps after: (\S+) mV$", log)
-    assert len(steps) == 18
+    assert len(steps) == 24
     for old, new, after, value in steps:
         want = expected(int(old), int(new), rising_tau, falling_tau, int(after) * 1e-12)
         assert float(value) == pytest.approx(want, rel=0.12, abs=0.002)
     worst = max((expected(old, new, rising_tau, falling_tau) for old, new in
                  ((31, 32), (32, 31), (32, 16), (16, 32), (15, 47), (47, 15))), key=abs)
     assert figure(log, "trim_step_worst_200ps_mv") == pytest.approx(worst, rel=0.12)
+    worst_read = max((expected(old, new, rising_tau, falling_tau, 520e-12) for old, new in
+                      ((31, 32), (32, 31), (32, 16), (16, 32), (15, 47), (47, 15))), key=abs)
+    assert figure(log, "trim_step_worst_520ps_mv") == pytest.approx(worst_read, rel=0.12, abs=0.002)
 
 
 def test_trim_step_without_stage_fails(tmp_path):
     log = run(tmp_path, trim_step_deck(50e-12, 100e-12, stage=False))
     assert "trim_step_worst_200ps_mv = failed" in log
-    assert not re.search(r"(?m)^trim_step_worst_200ps_mv = [-+0-9.]", log)
+    assert "trim_step_worst_520ps_mv = failed" in log
+    assert not re.search(r"(?m)^trim_step_worst_(200|520)ps_mv = [-+0-9.]", log)
