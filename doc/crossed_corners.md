@@ -13,9 +13,11 @@ These runs put each block bench at the corners that the specification's ranges a
 
 A run fails on any ngspice error, a time step too small, a missing or garbled figure, or a figure outside its limit. The limits are the locked rows (return loss at least 10 dB, CTLE peaking at least 6 dB at top boost), the plan's headroom rules and supply current budgets, each block note's own stated ranges, and the bench's function (no bit errors, a finished power-up, the divided periods).
 
-These decks set vdd and vddl in their own .param line, which the crossing's header replaces here: benches/return_loss.sp, benches/ctle.sp, benches/blocks/ctle_stack.sp, benches/blocks/data_latch.sp, benches/blocks/flop.sp, benches/blocks/retimer.sp, benches/blocks/demux2.sp, benches/blocks/clock_buffer.sp and benches/blocks/divider.sp.
+These decks set vdd and vddl in their own .param line, which the crossing's header replaces here: benches/return_loss.sp, benches/ctle.sp, benches/blocks/ctle_stack.sp, benches/blocks/data_latch.sp, benches/blocks/flop.sp, benches/blocks/error_slicer_power_up.sp, benches/blocks/error_slicer_trim_step.sp, benches/blocks/retimer.sp, benches/blocks/demux2.sp, benches/blocks/clock_buffer.sp and benches/blocks/divider.sp.
 
 The slicer bench (mismatch) and the lane are not run here. Both have their own rows in the sign-off.
+
+Not run here: benches/blocks/error_slicer_speed.sp, run through kakrx.error_speed, which writes its own corner header and judges the decisions; its figure is the lane's.
 
 ## Summary
 
@@ -25,19 +27,21 @@ The slicer bench (mismatch) and the lane are not run here. Both have their own r
 | ctle | pass | pass | pass | pass |
 | ctle_stack | pass | pass | FAIL | pass |
 | bias | pass | pass | pass | FAIL |
-| summer | FAIL | pass | pass | FAIL |
+| summer | FAIL | pass | FAIL | FAIL |
 | data_latch | pass | FAIL | FAIL | FAIL |
 | flop | pass | FAIL | FAIL | pass |
 | error_slicer | FAIL | FAIL | pass | FAIL |
+| error_slicer_power_up | pass | pass | pass | pass |
+| error_slicer_trim_step | pass | pass | pass | pass |
 | retimer | pass | pass | FAIL | pass |
 | demux2 | pass | pass | pass | pass |
 | clock_buffer | pass | pass | pass | pass |
 | divider | pass | pass | pass | pass |
 | cml2cmos | FAIL | FAIL | pass | pass |
 | cml2cmos_tail | pass | FAIL | pass | pass |
-| cml2cmos_stack | FAIL | pass | FAIL | FAIL |
+| cml2cmos_stack | pass | pass | FAIL | pass |
 
-CPU time of the whole run: 6419 s.
+CPU time of the whole run: 14619 s.
 
 ## return_loss
 
@@ -97,10 +101,10 @@ Deck: benches/blocks/summer.sp.
 
 | Crossing | gain | trim_lsb_mv | trim_range_mv | tap_step_mv | tap_range_mv | current_ma | current_full_tap_ma | CPU s | Result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | 1.48 | 0.906 | 53.9 | 1.97 | 107 | 1.24 | 1.57 | 52 | FAIL: trim_range_mv 53.91 below 62 (block note); tap_range_mv 106.9 below 120 (block note) |
-| fast_hot_low | 1.26 | 1.08 | 63.9 | 2.25 | 127 | 1.38 | 1.85 | 179 | pass |
-| rc_slow | 1.46 | 1.24 | 74.8 | 2.70 | 149 | 1.37 | 1.83 | 157 | pass |
-| rc_fast | 1.32 | 0.920 | 53.2 | 1.84 | 106 | 1.33 | 1.73 | 233 | FAIL: trim_range_mv 53.21 below 62 (block note); tap_range_mv 106.3 below 120 (block note) |
+| slow_cold | 1.47 | 0.905 | 53.9 | 2.09 | 109 | 1.33 | 1.77 | 348 | FAIL: trim_range_mv 53.86 below 62 (block note); tap_range_mv 108.7 below 120 (block note) |
+| fast_hot_low | 1.26 | 1.08 | 63.8 | 2.37 | 125 | 1.51 | 2.12 | 612 | pass |
+| rc_slow | 1.46 | 0 | 0 | 0 | 148 | 1.49 | 2.10 | 3175 | FAIL: ngspice: OSDI(debug) n.xdut.xrln.nr1: WARNING: V(i1,c) voltage is greatError: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtridoAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut.xqmp1.qnpn13g2; ngspice: op simulation(s) aborted; ngspice: Error: RHS "1000 * (v(outp) - v(outn) - base)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim2#branch               doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut; ngspice: op simulation(s) aborted; ngspice: Error: RHS "1000 * (v(outp) - v(outn) - out_low)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim2#branch               doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut; ngspice: op simulation(s) aborted; ngspice: Error: RHS "1000 * (base - v(outp) + v(outn))" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: xstep.trimb2                                    nan        doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vdd)" invalid; ngspice: Error: RHS "v(vdd) - 0.15" invalid; ngspice: Error: RHS "v(vdd) - 0.27" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim2#branch               doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vstepin#branch                           doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-in; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim2#branch               doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vstepin#branch                           doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-in; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim0#branch              doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut.; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vstepin#branch                           doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-in; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim2#branch               doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vstepin#branch                           doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-in; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim0#branch           doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut.xqm; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vstepin#branch                           doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-in; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim2#branch               doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vstepin#branch                           doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-in; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim0#branch           doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut.xqm; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vstepin#branch                           doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-in; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim2#branch               doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vstepin#branch                           doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-in; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut.xqmp1.; ngspice: tran simulation(s) aborted; ngspice: Error: RHS "v(stepop) - v(stepon)" invalid; ngspice: Error: measure  before  avg(TRIG) : no such vector as 'stepdiff'; ngspice: Error: measure  after  avg(TRIG) : no such vector as 'stepdiff'; ngspice: Error: measure  back  avg(TRIG) : no such vector as 'stepdiff'; ngspice: Error: RHS "v(stephn)" invalid; ngspice: Error: measure  crossfirst  when(WHEN) : Cannot evaluate vexprint1; ngspice: Error: RHS "v(stephn)" invalid; ngspice: Error: measure  crosssecond  when(WHEN) : Cannot evaluate vexprint2; ngspice: Error: RHS "before + 0.5*(after - before)" invalid; ngspice: Error: RHS "before + 0.9*(after - before)" invalid; ngspice: Error: measure  first50  when(WHEN) : Cannot evaluate level50; ngspice: Error: measure  first90  when(WHEN) : Cannot evaluate level90; ngspice: Error: RHS "after + 0.5*(back - after)" invalid; ngspice: Error: RHS "after + 0.9*(back - after)" invalid; ngspice: Error: measure  second50  when(WHEN) : Cannot evaluate level50; ngspice: Error: measure  second90  when(WHEN) : Cannot evaluate level90; ngspice: Error: RHS "1000*(after - before)" invalid; ngspice: Error: RHS "1e12*(first50 - crossfirst)" invalid; ngspice: Error: RHS "1e12*(first90 - crossfirst)" invalid; ngspice: Error: RHS "1e12*(second50 - crosssecond)" invalid; ngspice: Error: RHS "1e12*(second90 - crosssecond)" invalid; ngspice: Error: &h1_step_mv: no such variable.; ngspice: Error: &h1_up_50_ps: no such variable.; ngspice: Error: &h1_up_90_ps: no such variable.; ngspice: Error: &h1_down_50_ps: no such variable.; ngspice: Error: &h1_down_90_ps: no such variable.; ngspice: Error: incomplete or empty netlist; trim_range_mv 0 below 62 (block note) |
+| rc_fast | 1.31 | 0.919 | 53.2 | 0.919 | 53.2 | 1.44 | 1.44 | 2485 | FAIL: ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim2#branch               doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut; ngspice: op simulation(s) aborted; ngspice: Error: RHS "1000 * (base - v(outp) + v(outn))" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: xstep.trimb3                                    nan   doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13; ngspice: op simulation(s) aborted; ngspice: Error: RHS "1000 * (base - v(outp) + v(outn))" invalid; ngspice: Error: RHS "-1000 * i(vsum)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: xstep.inju4                                    -nadoAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_n; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vdd)" invalid; ngspice: Error: RHS "v(vdd) - 0.15" invalid; ngspice: Error: RHS "v(vdd) - 0.27" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim5#branch                     doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance ; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: xstep.fixidoAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut.xqmp1.qnpn13g2; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim2#branch               doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: xstedoAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut.xqmp1.qnpn13g2; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim0#branch              doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut.; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: xstdoAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut.xqmp1.qnpn13g2; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim2#branch               doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: xstedoAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut.xqmp1.qnpn13g2; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim0#branch           doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut.xqm; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut.xqmp1.qnpn13g2; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim2#branch               doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: xstedoAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut.xqmp1.qnpn13g2; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim0#branch           doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut.xqm; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut.xqmp1.qnpn13g2; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim2#branch               doAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: xstedoAnalyses: OP:  Timestep too small; trouble with xdut.xqmp1:npn13g2_nx_vbic-instance q.xdut.xqmp1.qnpn13g2; ngspice: op simulation(s) aborted; ngspice: Error: RHS "v(inp) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inp) - v(xdut.emp)" invalid; ngspice: Error: RHS "v(inn) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(inn) - v(xdut.emn)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(outp)" invalid; ngspice: Error: RHS "v(outp) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basep) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(outn)" invalid; ngspice: Error: RHS "v(outn) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.basen) - v(xdut.etap)" invalid; ngspice: Error: RHS "v(xdut.tailr)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.vcasx)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vbn)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.pbias)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap4)" invalid; ngspice: Error: RHS "v(xdut.tapu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap3)" invalid; ngspice: Error: RHS "v(xdut.tapu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap2)" invalid; ngspice: Error: RHS "v(xdut.tapu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap1)" invalid; ngspice: Error: RHS "v(xdut.tapu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapx)" invalid; ngspice: Error: RHS "v(tap0)" invalid; ngspice: Error: RHS "v(xdut.tapu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim5)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim4)" invalid; ngspice: Error: RHS "v(xdut.trimu4)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim3)" invalid; ngspice: Error: RHS "v(xdut.trimu3)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim2)" invalid; ngspice: Error: RHS "v(xdut.trimu2)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim1)" invalid; ngspice: Error: RHS "v(xdut.trimu1)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(trim0)" invalid; ngspice: Error: RHS "v(xdut.trimu0)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(vddl)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.tapu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimu5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixu)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.trimx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.fixx)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outp)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(outn)" invalid; ngspice: Error: RHS "v(xdut.pinj)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(vddsum)" invalid; ngspice: Error: RHS "v(xdut.injx)" invalid; ngspice: Error: RHS "v(tap5)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(xdut.inju5)" invalid; ngspice: Error: RHS "v(xdut.vunit)" invalid; ngspice: Error: RHS "v(vss)" invalid; ngspice: Error: RHS "v(vss)" invalid; trim_range_mv 53.15 below 62 (block note); tap_range_mv 53.15 below 120 (block note) |
 
 Limits: trim_range_mv at least 62 (block note), tap_range_mv at least 120 (block note), current_full_tap_ma at most 4 (plan, supply current budget).
 
@@ -136,12 +140,38 @@ Deck: benches/blocks/error_slicer.sp.
 
 | Crossing | stage_gain | trim_lsb_mv | trim_range_mv | level_lsb_mv | level_range_mv | sampling_difference_ps | current_ma | current_top_level_ma | CPU s | Result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | 0.623 | 0.979 | 58.2 | 4.85 | 296 | 0 | 4.13 | 4.13 | 482 | FAIL: ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: xerdoAnalyses: OP:  Timestep too small; trouble with xdc.xqip1:npn13g2_nx_vbic-instance q.xdc.xqip1.qnpn13g2; ngspice: op simulation(s) aborted; ngspice: Error: RHS "-1000 * i(vslc)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: xerror.xqbcp.t                     doAnalyses: OP:  Timestep too small; trouble with xdc.xqip1:npn13g2_nx_vbic-instance ; ngspice: op simulation(s) aborted; ngspice: Error: RHS "@q.xdc.xqip1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.sn) - v(xdc.eip)" invalid; ngspice: Error: RHS "v(dp) - v(xdc.sn)" invalid; ngspice: Error: RHS "@q.xdc.xqin1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.sp) - v(xdc.ein)" invalid; ngspice: Error: RHS "v(dn) - v(xdc.sp)" invalid; ngspice: Error: RHS "@q.xdc.xqrp1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.rn) - v(xdc.erp)" invalid; ngspice: Error: RHS "v(sckp) - v(xdc.rn)" invalid; ngspice: Error: RHS "@q.xdc.xqrn1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.rp) - v(xdc.ern)" invalid; ngspice: Error: RHS "v(sckn) - v(xdc.rp)" invalid; ngspice: Error: RHS "@q.xdc.xqap1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.an) - v(xdc.sda)" invalid; ngspice: Error: RHS "v(xdc.sp) - v(xdc.an)" invalid; ngspice: Error: RHS "@q.xdc.xqan1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.ap) - v(xdc.sda)" invalid; ngspice: Error: RHS "v(xdc.sn) - v(xdc.ap)" invalid; ngspice: Error: RHS "@q.xdc.xqalp1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.an) - v(xdc.sla)" invalid; ngspice: Error: RHS "v(xdc.ap) - v(xdc.an)" invalid; ngspice: Error: RHS "@q.xdc.xqaln1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.ap) - v(xdc.sla)" invalid; ngspice: Error: RHS "v(xdc.an) - v(xdc.ap)" invalid; ngspice: Error: RHS "@q.xdc.xqacp1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.sda) - v(xdc.taila)" invalid; ngspice: Error: RHS "v(xdc.rp) - v(xdc.sda)" invalid; ngspice: Error: RHS "@q.xdc.xqacn1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.sla) - v(xdc.taila)" invalid; ngspice: Error: RHS "v(xdc.rn) - v(xdc.sla)" invalid; ngspice: Error: RHS "@q.xdc.xqbp.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(dcqn) - v(xdc.sdb)" invalid; ngspice: Error: RHS "v(xdc.ap) - v(dcqn)" invalid; ngspice: Error: RHS "@q.xdc.xqbn.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(dcq) - v(xdc.sdb)" invalid; ngspice: Error: RHS "v(xdc.an) - v(dcq)" invalid; ngspice: Error: RHS "@q.xdc.xqblp.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(dcqn) - v(xdc.slb)" invalid; ngspice: Error: RHS "v(dcq) - v(dcqn)" invalid; ngspice: Error: RHS "@q.xdc.xqbln.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(dcq) - v(xdc.slb)" invalid; ngspice: Error: RHS "v(dcqn) - v(dcq)" invalid; ngspice: Error: RHS "@q.xdc.xqbcp.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.sdb) - v(xdc.tailb)" invalid; ngspice: Error: RHS "v(xdc.rn) - v(xdc.sdb)" invalid; ngspice: Error: RHS "@q.xdc.xqbcn.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.slb) - v(xdc.tailb)" invalid; ngspice: Error: RHS "v(xdc.rp) - v(xdc.slb)" invalid; ngspice: Error: RHS "v(xdc.taila)" invalid; ngspice: Error: RHS "v(xdc.tailb)" invalid; ngspice: Error: RHS "v(xdc.erp)" invalid; ngspice: Error: RHS "v(xdc.ern)" invalid; ngspice: Error: RHS "v(xdc.linep)" invalid; ngspice: Error: RHS "v(xdc.linen)" invalid; ngspice: Error: RHS "v(xdc.vcasx)" invalid; trim_range_mv 58.23 below 62 (block note); level_range_mv 295.8 below 315 (block note) |
-| fast_hot_low | 0.587 | 1.01 | 60.3 | 4.99 | 305 | 0 | 4.53 | 4.52 | 325 | FAIL: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.4035e-09, timestep = 6.25e-24: trouble with node "inn"; ngspice: tran simulation(s) aborted; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: incomplete or empty netlist; trim_range_mv 60.3 below 62 (block note); level_range_mv 304.8 below 315 (block note) |
-| rc_slow | 0.629 | 1.22 | 73.3 | 6.04 | 371 | 1.00 | 4.58 | 4.56 | 275 | pass |
-| rc_fast | 0.592 | 0.920 | 54.0 | none | none | 0 | 4.35 | 4.34 | 518 | FAIL: ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: DC:  Timestep too small;  vdif = -0.02: trouble with xdc.xqip1:npn13g2_nx_vbic-instance q.xdc.xqip1.qnpn13g2; ngspice: dc simulation(s) aborted; ngspice: Error: RHS "v(xdc.sn)" invalid; ngspice: Error: measure  threshold  when(WHEN) : Cannot evaluate vexprint5; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: DC:  Timestep too small;  vdif = 0.2: trouble with xdc.xqip1:npn13g2_nx_vbic-instance q.xdc.xqip1.qnpn13g2; ngspice: dc simulation(s) aborted; ngspice: Error: RHS "v(xdc.sn)" invalid; ngspice: Error: measure  threshold  when(WHEN) : Cannot evaluate vexprint6; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: DC:  Timestep too small;  vdif = 0.3: trouble with xdc.xqip1:npn13g2_nx_vbic-instance q.xdc.xqip1.qnpn13g2; ngspice: dc simulation(s) aborted; ngspice: Error: RHS "(v(xdc.sp)[2] - v(xdc.sn)[2] - v(xdc.sp)[0] + v(xdc.sn)[0]) / 0.02" invalid; level_lsb_mv garbled; level_range_mv garbled; trim_range_mv 53.97 below 62 (block note) |
+| slow_cold | 0.616 | 0.972 | 60.0 | 4.80 | 290 | 0 | 4.23 | 4.21 | 750 | FAIL: trim_range_mv 60.03 below 62 (block note); level_range_mv 290.2 below 315 (block note) |
+| fast_hot_low | 0.580 | 1.03 | 63.7 | 5.09 | 309 | 0 | 4.67 | 4.65 | 518 | FAIL: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.205e-09, timestep = 6.25e-24: trouble with node "dp"; ngspice: tran simulation(s) aborted; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: measure  data_p  find(AT) : out of interval; ngspice: Error: measure  data_n  find(AT) : out of interval; ngspice: Error: measure  error_p  find(AT) : out of interval; ngspice: Error: measure  error_n  find(AT) : out of interval; ngspice: Error: incomplete or empty netlist; level_range_mv 308.7 below 315 (block note) |
+| rc_slow | 0.624 | 1.24 | 77.0 | 6.15 | 374 | 2.00 | 4.71 | 4.69 | 513 | pass |
+| rc_fast | 0 | none | none | none | none | none | 4.46 | 4.46 | 0 | FAIL: ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: DC:  Timestep too small;  vdif = -0.01: trouble with xdc.xqip1:npn13g2_nx_vbic-instance q.xdc.xqip1.qnpn13g2; ngspice: dc simulation(s) aborted; ngspice: Error: RHS "(v(xdc.sp)[20] - v(xdc.sn)[20] - v(xdc.sp)[0] + v(xdc.sn)[0]) / 0.02" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: DC:  Timestep too small;  vdif = -0.04: trouble with xdc.xqip1:npn13g2_nx_vbic-instance q.xdc.xqip1.qnpn13g2; ngspice: dc simulation(s) aborted; ngspice: Error: RHS "v(xdc.sn)" invalid; ngspice: Error: measure  threshold  when(WHEN) : Cannot evaluate vexprint1; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: DC:  Timestep too small;  vdif = -0.04: trouble with xdc.xqip1:npn13g2_nx_vbic-instance q.xdc.xqip1.qnpn13g2; ngspice: dc simulation(s) aborted; ngspice: Error: RHS "v(xdc.sn)" invalid; ngspice: Error: measure  threshold  when(WHEN) : Cannot evaluate vexprint2; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: DC:  Timestep too small;  vdif = 0: trouble with xdc.xqip1:npn13g2_nx_vbic-instance q.xdc.xqip1.qnpn13g2; ngspice: dc simulation(s) aborted; ngspice: Error: RHS "v(xdc.sn)" invalid; ngspice: Error: measure  threshold  when(WHEN) : Cannot evaluate vexprint3; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: DC:  Timestep too small;  vdif = -0.06: trouble with xdc.xqip1:npn13g2_nx_vbic-instance q.xdc.xqip1.qnpn13g2; ngspice: dc simulation(s) aborted; ngspice: Error: RHS "v(xdc.sn)" invalid; ngspice: Error: measure  threshold  when(WHEN) : Cannot evaluate vexprint4; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: DC:  Timestep too small;  vdif = -0.02: trouble with xdc.xqip1:npn13g2_nx_vbic-instance q.xdc.xqip1.qnpn13g2; ngspice: dc simulation(s) aborted; ngspice: Error: RHS "v(xdc.sn)" invalid; ngspice: Error: measure  threshold  when(WHEN) : Cannot evaluate vexprint5; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: DC:  Timestep too small;  vdif = 0.2: trouble with xdc.xqip1:npn13g2_nx_vbic-instance q.xdc.xqip1.qnpn13g2; ngspice: dc simulation(s) aborted; ngspice: Error: RHS "v(xdc.sn)" invalid; ngspice: Error: measure  threshold  when(WHEN) : Cannot evaluate vexprint6; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: DC:  Timestep too small;  vdif = 0.3: trouble with xdc.xqip1:npn13g2_nx_vbic-instance q.xdc.xqip1.qnpn13g2; ngspice: dc simulation(s) aborted; ngspice: Error: RHS "(v(xdc.sp)[2] - v(xdc.sn)[2] - v(xdc.sp)[0] + v(xdc.sn)[0]) / 0.02" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: xerror.xqacn4.t                       doAnalyses: OP:  Timestep too small; trouble with xdc.xqip1:npn13g2_nx_vbic-instan; ngspice: op simulation(s) aborted; ngspice: Error: RHS "-1000 * i(vslc)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xlatch.xqcp:npn13g2_nx_vbic-instance q.xlatch.xqc; ngspice: tran simulation(s) aborted; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: RHS "decision_p - decision_n" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xlatch.xqcp:npn13g2_nx_vbic-instance q.xlatch.xqc; ngspice: tran simulation(s) aborted; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: RHS "decision_p - decision_n" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xlatch.xqcp:npn13g2_nx_vbic-instance q.xlatch.xqc; ngspice: tran simulation(s) aborted; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: RHS "decision_p - decision_n" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xlatch.xqcp:npn13g2_nx_vbic-instance q.xlatch.xqc; ngspice: tran simulation(s) aborted; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: RHS "decision_p - decision_n" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xlatch.xqcp:npn13g2_nx_vbic-instance q.xlatch.xqc; ngspice: tran simulation(s) aborted; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: RHS "decision_p - decision_n" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xdc.xqrp2:npn13g2_nx_vbic-instance q.xdc.xqrp2.qn; ngspice: tran simulation(s) aborted; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: RHS "decision_p - decision_n" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xdc.xqrp2:npn13g2_nx_vbic-instance q.xdc.xqrp2.qn; ngspice: tran simulation(s) aborted; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: RHS "decision_p - decision_n" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xdc.xqrp2:npn13g2_nx_vbic-instance q.xdc.xqrp2.qn; ngspice: tran simulation(s) aborted; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: RHS "decision_p - decision_n" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xdc.xqrp2:npn13g2_nx_vbic-instance q.xdc.xqrp2.qn; ngspice: tran simulation(s) aborted; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: RHS "decision_p - decision_n" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xdc.xqrp2:npn13g2_nx_vbic-instance q.xdc.xqrp2.qn; ngspice: tran simulation(s) aborted; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: RHS "decision_p - decision_n" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xdc.xqrp2:npn13g2_nx_vbic-instance q.xdc.xqrp2.qn; ngspice: tran simulation(s) aborted; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: scale vector time, frequency or dc has no data.; ngspice: Error: RHS "decision_p - decision_n" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim4#branch       doAnalyses: OP:  Timestep too small; trouble with xdc.xqip1:npn13g2_nx_vbic-instance q.xdc.xqip1.qnp; ngspice: op simulation(s) aborted; ngspice: Error: RHS "@q.xdc.xqip1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqin1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqrp1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqrn1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqap1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqan1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqalp1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqaln1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqacp1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqacn1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqbp.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqbn.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqblp.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqbln.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqbcp.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqbcn.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.taila)" invalid; ngspice: Error: RHS "v(xdc.tailb)" invalid; ngspice: Error: RHS "v(xdc.erp)" invalid; ngspice: Error: RHS "v(xdc.ern)" invalid; ngspice: Error: RHS "v(xdc.linep)" invalid; ngspice: Error: RHS "v(xdc.linen)" invalid; ngspice: Error: RHS "v(xdc.vcasx)" invalid; ngspice: OSDI(debug) n.xdc.xrln.nr1: WARNING: V(i2,c) voltage is greater than specified Error: Transient op failed, timestep too ; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vlev5#branch                                    nan    doAnalyses: OP:  Timestep too small; trouble with xdc.xqip1:npn13; ngspice: op simulation(s) aborted; ngspice: Error: RHS "@q.xdc.xqip1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqin1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqrp1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqrn1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqap1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqan1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqalp1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqaln1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqacp1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqacn1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqbp.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqbn.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqblp.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqbln.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqbcp.qnpn13g2[ic]" invalid; ngspice: Error: RHS "@q.xdc.xqbcn.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.taila)" invalid; ngspice: Error: RHS "v(xdc.tailb)" invalid; ngspice: Error: RHS "v(xdc.erp)" invalid; ngspice: Error: RHS "v(xdc.ern)" invalid; ngspice: Error: RHS "v(xdc.linep)" invalid; ngspice: Error: RHS "v(xdc.linen)" invalid; ngspice: Error: RHS "v(xdc.vcasx)" invalid; ngspice: Error: Transient op failed, timestep too small; ngspice: Error: The operating point could not be simulated successfully.; ngspice: vtrim0#branch                               doAnalyses: OP:  Timestep too small; trouble with xdc.xqip1:npn13g2_nx_vbic-; ngspice: op simulation(s) aborted; ngspice: Error: RHS "@q.xdc.xqip1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.sn) - v(xdc.eip)" invalid; ngspice: Error: RHS "v(dp) - v(xdc.sn)" invalid; ngspice: Error: RHS "@q.xdc.xqin1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.sp) - v(xdc.ein)" invalid; ngspice: Error: RHS "v(dn) - v(xdc.sp)" invalid; ngspice: Error: RHS "@q.xdc.xqrp1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.rn) - v(xdc.erp)" invalid; ngspice: Error: RHS "v(sckp) - v(xdc.rn)" invalid; ngspice: Error: RHS "@q.xdc.xqrn1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.rp) - v(xdc.ern)" invalid; ngspice: Error: RHS "v(sckn) - v(xdc.rp)" invalid; ngspice: Error: RHS "@q.xdc.xqap1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.an) - v(xdc.sda)" invalid; ngspice: Error: RHS "v(xdc.sp) - v(xdc.an)" invalid; ngspice: Error: RHS "@q.xdc.xqan1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.ap) - v(xdc.sda)" invalid; ngspice: Error: RHS "v(xdc.sn) - v(xdc.ap)" invalid; ngspice: Error: RHS "@q.xdc.xqalp1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.an) - v(xdc.sla)" invalid; ngspice: Error: RHS "v(xdc.ap) - v(xdc.an)" invalid; ngspice: Error: RHS "@q.xdc.xqaln1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.ap) - v(xdc.sla)" invalid; ngspice: Error: RHS "v(xdc.an) - v(xdc.ap)" invalid; ngspice: Error: RHS "@q.xdc.xqacp1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.sda) - v(xdc.taila)" invalid; ngspice: Error: RHS "v(xdc.rp) - v(xdc.sda)" invalid; ngspice: Error: RHS "@q.xdc.xqacn1.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.sla) - v(xdc.taila)" invalid; ngspice: Error: RHS "v(xdc.rn) - v(xdc.sla)" invalid; ngspice: Error: RHS "@q.xdc.xqbp.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(dcqn) - v(xdc.sdb)" invalid; ngspice: Error: RHS "v(xdc.ap) - v(dcqn)" invalid; ngspice: Error: RHS "@q.xdc.xqbn.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(dcq) - v(xdc.sdb)" invalid; ngspice: Error: RHS "v(xdc.an) - v(dcq)" invalid; ngspice: Error: RHS "@q.xdc.xqblp.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(dcqn) - v(xdc.slb)" invalid; ngspice: Error: RHS "v(dcq) - v(dcqn)" invalid; ngspice: Error: RHS "@q.xdc.xqbln.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(dcq) - v(xdc.slb)" invalid; ngspice: Error: RHS "v(dcqn) - v(dcq)" invalid; ngspice: Error: RHS "@q.xdc.xqbcp.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.sdb) - v(xdc.tailb)" invalid; ngspice: Error: RHS "v(xdc.rn) - v(xdc.sdb)" invalid; ngspice: Error: RHS "@q.xdc.xqbcn.qnpn13g2[ic]" invalid; ngspice: Error: RHS "v(xdc.slb) - v(xdc.tailb)" invalid; ngspice: Error: RHS "v(xdc.rp) - v(xdc.slb)" invalid; ngspice: Error: RHS "v(xdc.taila)" invalid; ngspice: Error: RHS "v(xdc.tailb)" invalid; ngspice: Error: RHS "v(xdc.erp)" invalid; ngspice: Error: RHS "v(xdc.ern)" invalid; ngspice: Error: RHS "v(xdc.linep)" invalid; ngspice: Error: RHS "v(xdc.linen)" invalid; ngspice: Error: RHS "v(xdc.vcasx)" invalid; ngspice: Warning: singular matrix:  check node q.xflop.xqln.qnpn13g2#collector; ngspice: Warning: singular matrix:  check node q.xflop.xqln.qnpn13g2#collector; trim_lsb_mv garbled; trim_range_mv garbled; level_lsb_mv garbled; level_range_mv garbled; sampling_difference_ps missing |
 
 Limits: trim_range_mv at least 62 (block note), level_range_mv at least 315 (block note), sampling_difference_ps -2 to 2 (plan, data path), current_top_level_ma at most 5 (plan, supply current budget).
+
+## error_slicer_power_up
+
+Deck: benches/blocks/error_slicer_power_up.sp.
+
+| Crossing | vunit_error_mv_3ns | vunit_error_mv_4ns | vunit_error_mv_8ns | CPU s | Result |
+| --- | --- | --- | --- | --- | --- |
+| slow_cold | -2.50 | -0.752 | -0.142 | 23 | pass |
+| fast_hot_low | 2.03 | 0.105 | -0.077 | 25 | pass |
+| rc_slow | 3.16 | 0.481 | -0.059 | 21 | pass |
+| rc_fast | -0.451 | -0.838 | -0.155 | 20 | pass |
+
+Limits: vunit_error_mv_4ns -1 to 1 (block note).
+
+## error_slicer_trim_step
+
+Deck: benches/blocks/error_slicer_trim_step.sp.
+
+| Crossing | stage_gain | trim_step_worst_200ps_mv | trim_step_worst_520ps_mv | CPU s | Result |
+| --- | --- | --- | --- | --- | --- |
+| slow_cold | 0.615 | -3.94 | -0.103 | 63 | pass |
+| fast_hot_low | 0.579 | -3.51 | -0.085 | 67 | pass |
+| rc_slow | 0.624 | -4.31 | -0.078 | 85 | pass |
+| rc_fast | 0.582 | -2.85 | -0.028 | 79 | pass |
+
+Limits: trim_step_worst_520ps_mv -0.5 to 0.5 (block note).
 
 ## retimer
 
@@ -188,10 +218,10 @@ Deck: benches/blocks/divider.sp.
 
 | Crossing | first_swing_mv | second_swing_mv | first_period_ps | second_period_ps | first_i_duty_pct | first_i_to_q_ps | second_i_to_q_ps | bench_first_i_rise_ps | bench_second_i_rise_ps | first_ma | second_ma | vce_min_v | vce_edge_min_v | vbc_max_v | tail_vds_min_v | tail_vds_max_v | CPU s | Result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | 316 | 293 | 400 | 800 | 50.0 | 98.5 | 219 | 24.4 | 48.1 | 3.48 | 1.77 | 0.621 | 0.517 | 0.279 | 0.403 | 0.775 | 658 | pass |
-| fast_hot_low | 274 | 260 | 400 | 800 | 50.0 | 98.8 | 216 | 21.3 | 42.9 | 3.72 | 1.88 | 0.483 | 0.328 | 0.249 | 0.731 | 1.03 | 657 | pass |
-| rc_slow | 337 | 314 | 400 | 800 | 50.0 | 98.8 | 215 | 20.0 | 41.1 | 3.70 | 1.87 | 0.528 | 0.388 | 0.298 | 0.645 | 0.933 | 701 | pass |
-| rc_fast | 272 | 254 | 400 | 800 | 50.0 | 98.6 | 219 | 24.4 | 47.8 | 3.66 | 1.87 | 0.603 | 0.473 | 0.242 | 0.635 | 1.06 | 0 | pass |
+| slow_cold | 291 | 280 | 400 | 800 | 50.0 | 98.6 | 217 | 22.4 | 42.8 | 3.49 | 1.77 | 0.627 | 0.595 | 0.268 | 0.424 | 0.770 | 840 | pass |
+| fast_hot_low | 253 | 247 | 400 | 800 | 50.0 | 99.0 | 213 | 19.4 | 37.8 | 3.72 | 1.88 | 0.499 | 0.441 | 0.242 | 0.754 | 1.02 | 783 | pass |
+| rc_slow | 313 | 302 | 400 | 800 | 50.0 | 98.9 | 214 | 18.6 | 36.8 | 3.71 | 1.87 | 0.535 | 0.497 | 0.295 | 0.646 | 0.929 | 830 | pass |
+| rc_fast | 253 | 241 | 400 | 800 | 50.0 | 98.8 | 216 | 22.4 | 42.2 | 3.67 | 1.87 | 0.613 | 0.568 | 0.234 | 0.660 | 1.05 | 1007 | pass |
 
 Limits: first_period_ps 399 to 401 (function), second_period_ps 799 to 801 (function), first_i_duty_pct 49.5 to 50.5 (block note), first_q_duty_pct 49.5 to 50.5 (block note), second_i_duty_pct 49.5 to 50.5 (block note), second_q_duty_pct 49.5 to 50.5 (block note), first_ma at most 4 (plan, supply current budget), second_ma at most 4 (block note), vce_min_v at least 0.4 (plan, levels and headroom), vbc_max_v at most 0.3 (plan, levels and headroom), vce_max_v at most 2 (plan, levels and headroom), powerup_vce_max_v at most 2 (plan, levels and headroom), vbe_reverse_max_v at most 1 (plan, levels and headroom), powerup_vbe_reverse_max_v at most 1 (plan, levels and headroom), tail_vds_max_v at most 1.32 (plan, levels and headroom), powerup_tail_vds_max_v at most 1.32 (plan, levels and headroom), tail_vds_min_v at least 0.3 (plan, levels and headroom).
 
@@ -201,10 +231,10 @@ Deck: benches/blocks/cml2cmos.sp.
 
 | Crossing | clock_load_delay_ps | clock_level_delay_ps | clock_level_duty_pct | data_load_delay_ps | data_level_delay_ps | data_load_jitter_ps | data_level_jitter_ps | level_difference_ps | out_high_v | out_low_v | vdd_current_ua | vddl_current_ua | CPU s | Result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | 506 | 504 | 48.1 | 614 | 608 | 53.5 | 52.2 | 5.65 | 1.18 | -0.044 | 271 | 81.8 | 262 | FAIL: level_difference_ps 5.65 above 1 (block note) |
-| fast_hot_low | 361 | 361 | 50.5 | 370 | 369 | 8.05 | 7.44 | 0.510 | 1.15 | -0.010 | 339 | 202 | 238 | FAIL: vddl_current_ua 201.6 above 200 (plan, supply current budget) |
-| rc_slow | 334 | 333 | 51.2 | 343 | 343 | 13.7 | 13.4 | 0.530 | 1.22 | -0.016 | 338 | 183 | 222 | pass |
-| rc_fast | 462 | 463 | 48.1 | 490 | 489 | 7.53 | 5.73 | 0.920 | 1.23 | -0.026 | 295 | 120 | 221 | pass |
+| slow_cold | 472 | 471 | 49.4 | 547 | 544 | 40.2 | 38.9 | 3.04 | 1.19 | -0.044 | 307 | 93.8 | 261 | FAIL: level_difference_ps 3.04 above 1 (block note) |
+| fast_hot_low | 356 | 356 | 50.1 | 362 | 362 | 4.98 | 4.48 | 0.620 | 1.15 | -0.010 | 369 | 208 | 280 | FAIL: vddl_current_ua 207.6 above 200 (plan, supply current budget) |
+| rc_slow | 331 | 331 | 51.1 | 340 | 340 | 12.8 | 12.6 | 0.550 | 1.22 | -0.016 | 362 | 186 | 314 | pass |
+| rc_fast | 444 | 443 | 47.9 | 461 | 461 | 5.11 | 5.76 | 0.275 | 1.23 | -0.026 | 333 | 133 | 276 | pass |
 
 Limits: clock_load_delay_ps at most 800 (block note), level_difference_ps at most 1 (block note), clock_level_delay_ps at most 800 (block note), data_load_delay_ps at most 800 (block note), data_level_delay_ps at most 800 (block note), vdd_current_ua at most 500 (plan, supply current budget), vddl_current_ua at most 200 (plan, supply current budget), vddl_data_current_ua at most 200 (plan, supply current budget).
 
@@ -227,9 +257,9 @@ Deck: benches/blocks/cml2cmos_stack.sp.
 
 | Crossing | vce_min_steady | vce_max_steady | vbc_max_steady | tail_vds_min | vce_max_powerup | vbe_reverse_max | lv_node_max | out_load | out_clock | CPU s | Result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | 0.611 | 1.59 | 0.246 | 0.206 | 1.73 | 0.666 | 0.588 | 1.14 | 1.14 | 4 | FAIL: tail_vds_min 0.2056 below 0.3 (plan, levels and headroom) |
-| fast_hot_low | 0.422 | 1.24 | 0.256 | 0.367 | 1.37 | 0.747 | 0.743 | 1.14 | 1.14 | 4 | pass |
-| rc_slow | 0.482 | 1.39 | 0.301 | 0.386 | 1.57 | 0.807 | 0.737 | 1.20 | 1.20 | 3 | FAIL: vbc_max_steady 0.3007 above 0.3 (plan, levels and headroom) |
-| rc_fast | 0.573 | 1.50 | 0.222 | 0.272 | 1.61 | 0.741 | 0.645 | 1.20 | 1.20 | 4 | FAIL: tail_vds_min 0.272 below 0.3 (plan, levels and headroom) |
+| slow_cold | 0.597 | 1.58 | 0.262 | 0.320 | 1.73 | 0.666 | 0.680 | 1.14 | 1.14 | 3 | pass |
+| fast_hot_low | 0.418 | 1.24 | 0.261 | 0.405 | 1.37 | 0.747 | 0.788 | 1.14 | 1.14 | 5 | pass |
+| rc_slow | 0.480 | 1.39 | 0.303 | 0.408 | 1.57 | 0.807 | 0.772 | 1.20 | 1.20 | 5 | FAIL: vbc_max_steady 0.3029 above 0.3 (plan, levels and headroom) |
+| rc_fast | 0.563 | 1.49 | 0.234 | 0.380 | 1.61 | 0.741 | 0.768 | 1.20 | 1.20 | 4 | pass |
 
 Limits: vce_min_steady at least 0.4 (plan, levels and headroom), vce_max_steady at most 2 (plan, levels and headroom), vce_max_powerup at most 2 (plan, levels and headroom), vbc_max_steady at most 0.3 (plan, levels and headroom), vbe_reverse_max at most 1 (plan, levels and headroom), tail_vds_min at least 0.3 (plan, levels and headroom), lv_node_max at most 1.32 (plan, levels and headroom), out_load at least 1 (function), out_clock at least 1 (function).
