@@ -119,6 +119,10 @@ Operating points with trim codes 1 and 62, level codes 0 and 63, +-300 mV differ
 
 Every conducting device keeps 0.4 V of Vce or more and forward Vbc under 0.3 V at both crossed corners, and the lv drains stay between 0.3 V and 1.32 V. The lowest lv drain is the DAC line under the `ein` cascode at level 63, and the highest is the error latch tail at fast-hot. No Vce passes 1.4 V. These are the stack parts of the same hand runs as the results, with the steered trim DAC and the 1 um units. Power-up was simulated for the unit bias line only (above). The DAC lines sit under hv cascodes, but the lv tails of the latches and the replica still sit on emitter nodes and see the drop that the design review (Review of the first lane) found on every tail before the bias is up.
 
+### Fast-hot at low supply
+
+At fast-hot with 2.375 V (ff, bcs, 125 C, the crossed corners' fast_hot_low) the block bench's sampling run stops with 'timestep too small' on the data input at 1.2 ns at the default reltol. The same deck at reltol 1e-4 completes (hand run, schematic, 650 CPU s, cell with the 115 ohm error latch): offset -0.13 mV, no hysteresis, data and error instants -17.5 and -16.5 ps (sampling difference 1 ps), 4.67 mA, lowest Vce 0.49 V and highest forward Vbc 0.25 V (second latch regeneration pair), lv drains 0.54 to 0.95 V. The trim range is 63.7 mV, but the level range is 308.7 mV, short of 315 mV, because the level DAC's unit current falls with the low supply. The crossed corners table keeps the default-tolerance run.
+
 ## Offset budget
 
 At the slicer input, with the kit's 3.7 mV (27 C) and 4.9 mV (125 C) sigma for a pair of single instances, so 1.85 mV and 2.45 mV for four a side. A pair at the latch input counts divided by the stage gain (0.61 at typical, 0.57 at slow). The kit draws one threshold shift for each DAC instance, 3.9 mV over the square root of its gate area in um^2, so a 1 um by 1 um unit varies by 11.6 % at 27 C and 8.7 % at 125 C in weak inversion (gm/I of 1/(1.3 kT/q)), twice the figure of the 2 um by 2 um units before.
