@@ -121,7 +121,7 @@ Every conducting device keeps 0.4 V of Vce or more and forward Vbc under 0.3 V a
 
 ### Fast-hot at low supply
 
-At fast-hot with 2.375 V (ff, bcs, 125 C, the crossed corners' fast_hot_low) the block bench's sampling run stops with 'timestep too small' on the data input at 1.2 ns at the default reltol. The same deck at reltol 1e-4 completes (hand run, schematic, 650 CPU s, cell with the 115 ohm error latch): offset -0.13 mV, no hysteresis, data and error instants -17.5 and -16.5 ps (sampling difference 1 ps), 4.67 mA, lowest Vce 0.49 V and highest forward Vbc 0.25 V (second latch regeneration pair), lv drains 0.54 to 0.95 V. The trim range is 63.7 mV, but the level range is 308.7 mV, short of 315 mV, because the level DAC's unit current falls with the low supply. The crossed corners table keeps the default-tolerance run.
+At fast-hot with 2.375 V (ff, bcs, 125 C, the crossed corners' fast_hot_low) the block bench's sampling run stops with 'timestep too small' on the data input at 1.2 ns at the default reltol. The same deck at reltol 1e-4 completes (hand run, schematic, 650 CPU s, cell with the 115 ohm error latch): offset -0.13 mV, no hysteresis, data and error instants -17.5 and -16.5 ps (sampling difference 1 ps), 4.67 mA, lowest Vce 0.49 V and highest forward Vbc 0.25 V (second latch regeneration pair), lv drains 0.54 to 0.95 V. The trim range is 63.7 mV, but the level range is 308.7 mV, short of 315 mV, as at slow-cold (290 mV), whose cause has not been traced. The crossed corners table keeps the default-tolerance run.
 
 ## Offset budget
 
