@@ -24,10 +24,21 @@ let stage_high = 0
 let temperature = 27
 let temperature_step = 0
 
+* At -40 C a fresh operating point fails in some samples, because ngspice's junction limiting
+* on the kit's HBT model acts below the conducting Vbe there (see the note on the CTLE's cold
+* junction limit). Below 27 C each point is therefore solved at 27 C and carried to the
+* corner's temperature in ten steps, each starting from the one before. Trying the fresh point
+* first would leave its errors in the log of a run that then succeeds.
+if $?temp
+  let temperature = $temp
+end
+
 * two points 20 mV apart at the source, around zero, the second continued from the first
-alter vcal dc = 0
-dc vlevel -0.01 0.01 0.02
-let points = length(v(cp))
+if temperature >= 27
+  alter vcal dc = 0
+  dc vlevel -0.01 0.01 0.02
+  let points = length(v(cp))
+end
 if points = 2
   let source_low = v(srcp)[0] - v(srcn)[0]
   let input_low = v(cp)[0] - v(cn)[0]
@@ -42,16 +53,10 @@ if points = 2
   let gains_found = 1
 end
 
-* At -40 C a fresh operating point can fail in some samples, because ngspice's junction
-* limiting on the kit's HBT model acts below the conducting Vbe there (see the note on the
-* CTLE's cold junction limit). Each point is then solved at 27 C and carried to the corner's
-* temperature in ten steps, each starting from the one before. A failed analysis can leave its
-* last iterate as the next one's start, so the circuit is reloaded first.
-if (gains_found = 0) & $?temp
-  let temperature = $temp
-end
+* Above 27 C the fresh points come first and this path is the fallback. A failed analysis can
+* leave its last iterate as the next one's start, so the circuit is reloaded first.
 if (gains_found = 0) & (temperature <> 27)
-  echo "gain points: fresh operating point failed, continued from 27 C"
+  echo "gain points: solved at 27 C and continued from 27 C to the corner's temperature"
   let temperature_step = (temperature - 27) / 10
   reset
   alter vcal dc = 0
