@@ -96,17 +96,17 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The lane does not run at the fast corner: the calibration search stops with 'timestep too small' naming the CTLE input pair xq1a, and one fast slicer sample ends at code 63.
      - high
      - Traced to Newton, not to the circuit: at -40 C ngspice's junction limiting of the kit's HBT model snaps a conducting junction to about 0.69 V after any step that lowers it by 40 mV, and no CTLE node moved more than 7 mV (note on the cold junction limit). The search now runs in one paused transient from a fresh operating point and changes sources only inside it, and the lane runs the search alone. The CTLE is unchanged.
-     - prbs_errors and prbs_bits at fast: the lane runs there, 0 data errors in 136 bits in the CI sign-off run; fast slicer sample 13 now solves its flips' operating point with the bench clock in the other phase when the first one fails (slicer bench note), and the fast lane at -22 dB runs since its transmitter and clock ramp with the supplies
+     - prbs_errors and prbs_bits at fast: the lane runs there, 0 data errors in 144 bits at fast in the CI sign-off run; fast slicer sample 13 solves its flips' operating point with the bench clock in the other phase when the first one fails, and every gain point below 27 C is solved at 27 C and carried to the corner's temperature, which fast samples 12 and 16 needed (slicer bench note, failure note on the gain point at fast); the fast lane at -22 dB runs since its transmitter and clock ramp with the supplies
    * - L2
      - The error slicer's untrimmed offset (11.8 mV sigma at typical) outgrows its +-32 mV trim, its budget leaves out the latch pairs, and kickback gives about +-8.5 mV of hysteresis.
      - high
      - Trim and level DACs steered in the input stage's emitters, stage gain 0.61 and linear to the top level code, every error-latch pair four Nx=1 instances, tied-emitter copies cancel both kickback paths. The trim DAC is steered too, so no unit drain falls to ground when a bit clears (75 mV of wrong-way threshold 200 ps after a code step at slow before), and the unit bias line is a quarter of its gate area with four times the diode share (time constant 0.86 ns at slow, was 7.6 ns). Budget with every pair counted: 4.4 mV at 27 C, 5.7 mV at 125 C.
-     - slicer_code, slicer_residual and slicer_hysteresis for the error slicer at every corner (20 samples); open: in the CI sign-off run its residual passed 8 mV in 3 of 20 samples at slow (worst 13.5 mV), with codes 10 to 47 and hysteresis within 0.91 mV over 59 samples
+     - slicer_code, slicer_residual and slicer_hysteresis for the error slicer at every corner (20 samples); in the CI sign-off run the 60 samples of all three slicers gave codes 8 to 53, residuals -1.4 to 2.7 mV and hysteresis -0.69 to 1.24 mV
    * - L3
      - The slicer bench reads the flip on a rising ramp on a 2.65 mV grid, which biases the residual by about 3 mV, and 7 of 60 samples give no value.
      - high
      - Flip points by bisection of a DC level from both sides to 0.25 mV at the latch input, offset the midpoint and hysteresis half the difference; a flip not found fails the run. Three fresh operating points a sample after a reset, sources changed only in paused transients. The cal_zero check found the even slicer's zero input inside its hysteresis band (slicer bench note).
-     - slicer_residual and slicer_hysteresis (project row, 2 mV); tests of the bisection on behavioural slicers of known offset and hysteresis, and a slicer that never flips
+     - slicer_residual and slicer_hysteresis (project row, 2 mV), every one of the 60 samples with every flip found in the CI sign-off run; tests of the bisection on behavioural slicers of known offset and hysteresis, a slicer that never flips, and an unsolvable gain point at 27 C and at -40 C that must void the run
    * - L4
      - lv tail devices see up to 2.2 V before vbn is up, and the lane hides it behind an ideal switch on iref.
      - high
@@ -116,7 +116,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Retimed error bits are wrong at slow (3 of 17) and not counted in lane.errors.
      - high
      - lane.errors counts data bits, retimed error bits against the error slicer's own decisions, and decisions that disagree with the slicer's DC threshold by more than the 2 mV that the project allows a slicer's hysteresis (failure note on the expected error bits). The error slicer's unit bias settles within 1 mV by 4 ns at every corner and its trim DAC steers.
-     - prbs_errors at every corner (data_errors, error_bit_errors, error_decision_errors and their counts printed); in the CI sign-off run every retimed error bit equalled the slicer's decision and its decisions fit one threshold at every corner, but that threshold lay 4 mV (tt) and 11 mV (slow) above the DC one and 2.5 mV below at fast, so 1 and 7 of 74 decisions count as errors; open: lane_error_bits
+     - prbs_errors at every corner (data_errors, error_bit_errors, error_decision_errors and their counts printed); in the CI sign-off run every retimed error bit equalled the slicer's decision at every corner, but 2 (tt) and 4 (slow) of 74 decisions lay more than 2 mV on the wrong side of the DC threshold, falling eye tops decided 0 at slow (0 at fast; 1 at slow with -22 dB). The error latch's tracking lag was found and shortened (115 ohm loads at 1.6 mA, failure note on the latch's tracking lag), which took these decisions from 10 to 7 over the six lane runs; open after three recorded attempts: prbs_errors, prbs_errors_tt, lane_error_bits
    * - L6
      - The comparison also accepts the outputs in reverse order.
      - medium
@@ -130,13 +130,13 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - L8
      - CI costs about 16,100 CPU s, over the cap on a 2-core machine.
      - high
-     - The channel enters the lane deck as its far-end Thevenin source, solved from the ladder's own sections (within 1.25 mV of the whole ladder at 0.5 ps), with no breakpoints and a 5 ps step confirmed by a half-step run; a shorter start and pulse run. The capture bench and the lane's capture power replay use B sources without breakpoints and KLU (replay 30 to 40 CPU s, was 195 s), the power-up bench runs at default tolerances (a third of the CPU time, same figures), and the sign-off runs at most four jobs. A slicer sample still costs about 120 CPU s, because its search steps are set by the trim DACs' settling.
-     - cpu_s_per_bit and cpu_s_total of the lane, and the sign-off CPU seconds that CI prints (12,711 s in the last CI run, 3,419 s of wall time); open: ci_time
+     - The channel enters the lane deck as its far-end Thevenin source, solved from the ladder's own sections (within 1.25 mV of the whole ladder at 0.5 ps), with no breakpoints and a 5 ps step confirmed by a half-step run; a shorter start and pulse run. The capture bench and the lane's capture power replay use B sources without breakpoints and KLU (replay 30 to 40 CPU s, was 195 s), the power-up bench runs at default tolerances (a third of the CPU time, same figures), and the sign-off runs at most four jobs. A slicer sample still costs about 120 CPU s, because its search steps are set by the trim DACs' settling and its flips by the 0.25 mV resolution; the tap step now comes from an operating point and the pulse run is two bits shorter. A 7 ps lane step, a bench clock without breakpoints, shorter search steps and a coarser capture step each failed their half-step or equal-code check (failure notes on the lane's CPU per bit and on the capture bench's step accuracy).
+     - cpu_s_per_bit and cpu_s_total of the lane, and the sign-off CPU seconds that CI prints (13,247 s and 2,136 s of wall time in the CI run before the last slicer-bench change, over the 12,000 s that 2 cores allow in 100 minutes); open: ci_time
    * - L9
      - Headroom outside the rules: summer h1 pair forward Vbc 0.39 to 0.43 V near tap 63, error latch Vce 0.34 V at slow-cold, converter tail 0.21 V at slow-cold, second divider 3.7 mA against 2 mA.
      - medium
      - h1 bases on an rppd divider 0.2 V below the latch output (0.21 V of Vbc at most); error latch Vce 0.61 V at slow-cold after its redesign; second divider at 1.87 mA from subcircuit parameters, with emitter keep-alive resistors that hold the idle pair's emitters (lowest Vce at clock edges 0.41 V at slow, was 0.31 V); the converter's cascode gate from a diode on a divider from vdd (tail 0.32 V at slow-cold, was 0.21 V); a tap common-mode return into the summer loads (main pair at tap 63 at fast-hot 0.292 V of Vbc and 0.415 V of Vce, was 0.33 V and 0.38 V).
-     - the summer, error slicer, divider and converter notes at tt, slow, fast, slow-cold and fast-hot; crossed corners table; pending headroom for the divider's output level while it holds and the converter's vddl current at fast-hot
+     - the summer, error slicer, divider and converter notes at tt, slow, fast, slow-cold and fast-hot; crossed corners table (18 of 68 runs miss, listed in pending crossed_corners); pending headroom for the divider's output level while it holds and the converter's vddl current at fast-hot
    * - L10
      - The odd summer's dummy error slicer burns 3.5 mA to copy a capacitance.
      - low
@@ -146,4 +146,4 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The clk1g25 converter is too weak for the capture clock: 211 ps rise at slow and never above 0.95 V with nine loads.
      - medium
      - The capture stage (sg13g2_stdcell, 36-flop shift chain, word register, Johnson divide-by-4) drives its own clock through inv_2, inv_8 and inv_16, so the converter sees one inv_2. The chain samples 400 ps plus the driver's delay after the rising edge of clk1g25, on its falling edge, because a driver of that load delays the rising edge into the data edges.
-     - capture_errors and capture_words at every corner (0 errors in 17 words), the capture bench's clock edge and high level, and the lane's clock_rise_ps and clock_high_v
+     - capture_errors and capture_words at every corner (0 errors in 17 words, data driven 190 to 330 ps after the clk1g25 rise, which covers the lane's 216.7 to 302.3 ps with 27 ps to spare either side), the capture bench's clock edge and high level, and the lane's clock_rise_ps, clock_high_v and its skew from the fifth judged word (217.3 to 234.2 ps in the CI run); open: capture_timing for the chain's setup against the kit's Liberty at 1.08 V

@@ -19,21 +19,21 @@ The figures come from the whole `signoff run signoff/kakrx.toml` of CI on a clea
 
 | Row | Limit | Result | Status |
 | --- | --- | --- | --- |
-| prbs_errors_tt, prbs_errors | 0 errors (data bits, retimed error bits, error slicer decisions outside 2 mV of its threshold) | 0 data errors and 0 retimed error bits wrong at every corner; error slicer decisions against its DC threshold: 1 of 74 at tt, 7 at slow, 0 at fast | open |
+| prbs_errors_tt, prbs_errors | 0 errors (data bits, retimed error bits, error slicer decisions outside 2 mV of its threshold) | 0 data errors and 0 retimed error bits wrong at every corner; error slicer decisions against its DC threshold: 2 of 74 at tt, 4 at slow, 0 at fast | open |
 | prbs_bits_tt, prbs_bits | 127 bits or more | 144 at tt and fast, 136 at slow | met |
 | return_loss | 10 dB or better, DC to 5 GHz | 14.86 dB tt, 11.29 dB slow, 11.81 dB fast | met |
 | ctle_peaking_slow | 6 dB or more at top boost, slow | 9.98 dB | met |
-| slicer_code | 1 to 62, 20 samples a corner | 10 to 53 in all 60 samples | met |
-| slicer_residual | within 8 mV | -1.4 to 2.4 mV in 59 samples; fast sample 16 stopped on Newton at -40 C in its flips | open |
-| slicer_hysteresis (project row) | within 2 mV either sign | -0.43 to 1.33 mV in 59 samples | open (fast sample 16) |
-| slicer_untrimmed (stretch) | printed | -20.3 to 19.6 mV | printed |
-| energy | 25 pJ/bit at tt, capture stage included | 15.32 pJ/bit (15.02 analog, 0.30 capture) | met |
-| capture_errors, capture_words | 0 errors in 16 words or more | 0 in 17 at every corner | met |
+| slicer_code | 1 to 62, 20 samples a corner | 8 to 53 in all 60 samples | met |
+| slicer_residual | within 8 mV | -1.4 to 2.7 mV in all 60 samples | met |
+| slicer_hysteresis (project row) | within 2 mV either sign | -0.69 to 1.24 mV in all 60 samples | met |
+| slicer_untrimmed (stretch) | printed | -21.8 to 20.4 mV | printed |
+| energy | 25 pJ/bit at tt, capture stage included | 15.38 pJ/bit (15.07 analog, 0.31 capture) | met |
+| capture_errors, capture_words | 0 errors in 16 words or more | 0 in 17 at every corner, data 190 to 330 ps after the clk1g25 rise | met |
 | power_up_lv (project row) | no sg13_lv device above 1.32 V, 0.5 ns supply ramp | 1.22 V tt, 1.16 V slow, 1.28 V fast; vbn settled in 1.8 to 3.0 ns | met |
-| eye_height_extracted_slow | 50 mV, extracted | not drawn yet; schematic eye 309 mV at slow, 302 mV at tt, 260 mV at fast | open |
+| eye_height_extracted_slow | 50 mV, extracted | not drawn yet; schematic eye 309 mV at slow, 301 mV at tt, 260 mV at fast | open |
 | model, logic and flow rows | | not built | open |
 
-Other lane figures at typical: main cursor 194 mV at the even latch input, tap code 5, level code 39, trim codes 32, 31 and 31 from the search, the even latch sampling 3.7 ps before its clock crossing, clk1g25 at the capture stage rising in 44 ps to 1.22 V. The lane deck costs 1.2 to 2.1 CPU s a bit and a whole lane bench run 400 to 710 CPU s. The sign-off used 12,711 CPU s (CI wall time 3,419 s on 8 cores, four jobs at a time; the sign-off now runs on every core again, since four jobs saved no CPU time), over the 9,000 CPU s that the whole specification can afford (see Open items).
+Other lane figures at typical: main cursor 194 mV at the even latch input, tap code 5, level code 39, trim codes 31, 32 and 33 from the search, the even latch sampling 3.7 ps before its clock crossing, clk1g25 at the capture stage rising in 44 ps to 1.22 V, output skew 223.6 to 230.7 ps after its rise (217.3 to 234.2 ps over every corner). The lane deck costs 1.3 to 2.4 CPU s a compared bit and a whole lane bench run 450 to 721 CPU s. The sign-off used 13,247 CPU s (CI wall time 2,136 s on 8 cores), over both the 9,000 CPU s that the whole specification can afford and the 12,000 s that fit 100 minutes on 2 cores (see Open items).
 
 ![Eye at the even data latch input, typical](doc/eye_tt.png)
 
