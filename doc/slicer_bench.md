@@ -7,7 +7,7 @@ The deck is split in four files so that the lane can run the search alone:
 | File | Contents |
 | --- | --- |
 | `benches/slicer_circuit.sp` | sources and instances |
-| `benches/slicer_gains.sp` | DC gains with cal_zero released, from one sweep of the pad level (a temperature sweep when it fails), then a reset |
+| `benches/slicer_gains.sp` | DC gains with cal_zero released, from one sweep of the pad level (from 27 C by a temperature sweep below 27 C, or when the sweep fails), then a reset |
 | `benches/slicer_search.sp` | the trim search in one transient, prints `code` three times |
 | `benches/slicer_flips.sp` | the flip points in a second transient |
 
@@ -52,7 +52,7 @@ The untrimmed flips follow 800 ps after the codes go to mid-scale, where the sum
 
 The bench solves three fresh operating points a sample: the first gain point, the start of the search and the start of the flips, the last two after a reset each. The gain points are one DC sweep of the pad level (-10 and +10 mV with cal_zero released), so the second continues from the first. Sources change only inside paused transients. The first even decision of each transient follows the state the operating point left in the latch, so it only sets the state.
 
-At -40 C a fresh operating point can fail in some samples (see the note on the CTLE's cold junction limit). When the gain sweep fails, the circuit is reloaded and each gain point is solved at 27 C and carried to the corner's temperature in ten steps of a temperature sweep, each starting from the one before. A gain that is still not solved voids the run with a failed `summer_gain` and `residual_mv`, because every level of the flips is aimed through the gains (see the note on the slicer bench's gain point at fast). When the flips' transient has no time points after its operating point, the bench alters the two bench clock sources to start in the other phase and solves it again (see the note on the slicer bench's operating point at fast). The clock edges from 100 ps on are the same. A sample whose first operating point converges runs as before.
+At -40 C a fresh operating point can fail in some samples (see the note on the CTLE's cold junction limit). Below 27 C each gain point is therefore solved at 27 C and carried to the corner's temperature in ten steps of a temperature sweep, each starting from the one before, and no fresh point is tried, since a failed attempt would leave its errors in the log of a run that succeeds. Above 27 C the fresh sweep comes first, and the circuit is reloaded for the temperature path only when it fails. A gain that is still not solved voids the run with a failed `summer_gain` and `residual_mv`, because every level of the flips is aimed through the gains (see the note on the slicer bench's gain point at fast). When the flips' transient has no time points after its operating point, the bench alters the two bench clock sources to start in the other phase and solves it again (see the note on the slicer bench's operating point at fast). The clock edges from 100 ps on are the same. A sample whose first operating point converges runs as before.
 
 ## Faster forms that are not used
 

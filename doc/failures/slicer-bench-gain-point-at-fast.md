@@ -23,3 +23,9 @@ The gain points are now one `dc vlevel -0.01 0.01 0.02` sweep, so the second poi
 With the fix, sample 16 gives every figure: codes 35, 29 and 21, residuals +0.68, +2.05 and +0.87 mV, untrimmed offsets +5.08, -2.66 and -7.93 mV, hysteresis -0.06, +0.04 and -0.07 mV (even, odd, error), with gains of 1.495 and 1.475 (summers), 0.629 (error stage) and 0.305 (CTLE). The gain sweep's first point failed under every homotopy, its transient fallback stopped on xbias.xqref as before, and both temperature sweeps converged. The run cost 365 CPU s on a loaded machine, against 112 to 159 CPU s for fast samples 1 to 3, most of the difference in the failed fresh point and its transient fallback.
 
 Note that the first form of the failure measure, `find v(cp) at=-1`, succeeded inside the temperature sweep (which passes -1 C) and printed a value named `summer_gain`. The measure now asks for a point at 1e9, which no sweep of the bench reaches.
+
+## Second fix
+
+In the next CI sign-off run fast sample 12 took the same fallback and printed every figure, but the sign-off voided the run, because the failed fresh sweep had left its ngspice errors ('Transient op failed, timestep too small') in the log. A run that succeeds must not leave a failed analysis behind. Below 27 C the bench now goes straight to the points solved at 27 C and carried to the corner's temperature, and tries no fresh point there. Above 27 C the fresh sweep still comes first, because it never failed at 125 C.
+
+Hand runs of the gains alone on the 20 fast samples of that run (the sign-off decks with the search and flips left out, schematic) all converged with no error in the log, and the gains agree with the fresh points of the 19 samples that had converged within 1e-4 of their value (sample 1: even summer 1.47819 against 1.4781, CTLE 0.304726 against 0.304708).
