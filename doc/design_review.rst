@@ -131,7 +131,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - CI costs about 16,100 CPU s, over the cap on a 2-core machine.
      - high
      - The channel enters the lane deck as its far-end Thevenin source, solved from the ladder's own sections (within 1.25 mV of the whole ladder at 0.5 ps), with no breakpoints and a 5 ps step confirmed by a half-step run; a shorter start and pulse run. The capture bench and the lane's capture power replay use B sources without breakpoints and KLU (replay 30 to 40 CPU s, was 195 s), the power-up bench runs at default tolerances (a third of the CPU time, same figures), and the sign-off runs at most four jobs. A slicer sample still costs about 120 CPU s, because its search steps are set by the trim DACs' settling and its flips by the 0.25 mV resolution; the tap step now comes from an operating point and the pulse run is two bits shorter. A 7 ps lane step, a bench clock without breakpoints, shorter search steps and a coarser capture step each failed their half-step or equal-code check (failure notes on the lane's CPU per bit and on the capture bench's step accuracy).
-     - cpu_s_per_bit and cpu_s_total of the lane, and the sign-off CPU seconds that CI prints (13,247 s and 2,136 s of wall time in the CI run before the last slicer-bench change, over the 12,000 s that 2 cores allow in 100 minutes); open: ci_time
+     - cpu_s_per_bit and cpu_s_total of the lane, and the sign-off CPU seconds that CI prints (14,814 s and 2,305 s of wall time in the last CI run, over the 12,000 s that 2 cores allow in 100 minutes); open: ci_time
    * - L9
      - Headroom outside the rules: summer h1 pair forward Vbc 0.39 to 0.43 V near tap 63, error latch Vce 0.34 V at slow-cold, converter tail 0.21 V at slow-cold, second divider 3.7 mA against 2 mA.
      - medium

@@ -15,7 +15,7 @@ The odd summer carries a replica of the error slicer's input capacitance, which 
 
 ## Results
 
-The figures come from the whole `signoff run signoff/kakrx.toml` of CI on a clean clone on 2026-12-21, on the schematic (no block is drawn yet), except where a row names another run. The lane figures are transistor-level transients of the whole slice with both aggressors switching, 136 to 144 compared data bits and 17 or 18 retimed error bits a corner, so they prove no low error rate. Nothing here comes from a model, which is not built yet.
+The figures come from the whole `signoff run signoff/kakrx.toml` of CI on a clean clone on 2026-12-21 (SIGNOFF OPEN, 471 tests passed), on the schematic (no block is drawn yet), except where a row names another run. The lane figures are transistor-level transients of the whole slice with both aggressors switching, 136 to 144 compared data bits and 17 or 18 retimed error bits a corner, so they prove no low error rate. Nothing here comes from a model, which is not built yet.
 
 | Row | Limit | Result | Status |
 | --- | --- | --- | --- |
@@ -33,7 +33,7 @@ The figures come from the whole `signoff run signoff/kakrx.toml` of CI on a clea
 | eye_height_extracted_slow | 50 mV, extracted | not drawn yet; schematic eye 309 mV at slow, 301 mV at tt, 260 mV at fast | open |
 | model, logic and flow rows | | not built | open |
 
-Other lane figures at typical: main cursor 194 mV at the even latch input, tap code 5, level code 39, trim codes 31, 32 and 33 from the search, the even latch sampling 3.7 ps before its clock crossing, clk1g25 at the capture stage rising in 44 ps to 1.22 V, output skew 223.6 to 230.7 ps after its rise (217.3 to 234.2 ps over every corner). The lane deck costs 1.3 to 2.4 CPU s a compared bit and a whole lane bench run 450 to 721 CPU s. The sign-off used 13,247 CPU s (CI wall time 2,136 s on 8 cores), over both the 9,000 CPU s that the whole specification can afford and the 12,000 s that fit 100 minutes on 2 cores (see Open items).
+Other lane figures at typical: main cursor 194 mV at the even latch input, tap code 5, level code 39, trim codes 31, 32 and 33 from the search, the even latch sampling 3.7 ps before its clock crossing, clk1g25 at the capture stage rising in 44 ps to 1.22 V, output skew 223.6 to 230.7 ps after its rise (217.3 to 234.2 ps over every corner). The lane deck costs 1.6 to 2.3 CPU s a compared bit and a whole lane bench run 541 to 724 CPU s. The sign-off used 14,814 CPU s (CI wall time 2,305 s on 8 cores; 13,247 s in the run before, whose fast slicer samples still tried a fresh gain point first), over both the 9,000 CPU s that the whole specification can afford and the 12,000 s that fit 100 minutes on 2 cores (see Open items).
 
 ![Eye at the even data latch input, typical](doc/eye_tt.png)
 
