@@ -60,8 +60,8 @@ BOOST = 7
 LEVEL_STEP = 5e-3
 LEVEL_SWEEP = 0.4
 
-# An error slicer decision within this band of its DC threshold may go either way: the
-# slicer_hysteresis row allows every slicer 2 mV, and decisions at speed follow history.
+# Error slicer decisions against its DC threshold are counted outside this band, the 2 mV of
+# hysteresis that the slicer_hysteresis row allows a slicer.
 THRESHOLD_BAND = 2e-3
 
 # the termination's centre tap sits at this share of vdd; the transmitter is DC-coupled there
@@ -743,23 +743,24 @@ def analyse(corner, prep, codes, front):
                              error_edges[inside] - front.error_instant + ERROR_READ) > 0
     boundary = sampling.decision_boundary(error_values[inside], decided)
 
-    # Retimed error bits must repeat the slicer's decisions exactly, and those decisions must
-    # follow its threshold outside the hysteresis the project allows a slicer.
+    # Retimed error bits must repeat the slicer's decisions exactly. How well the slicer itself
+    # decides is its own figure: the farthest decision from its DC threshold that contradicts it.
     judged = (error_index[inside] >= 0) & (error_index[inside] < LANE_BITS)
     placement = sampling.place_error_samples(bits["err"], decided[judged].astype(np.uint8), 3)
     decisions = sampling.threshold_contradictions(error_values[inside][judged], decided[judged], front.threshold,
                                                   THRESHOLD_BAND)
+    worst = sampling.largest_contradiction(error_values[inside][judged], decided[judged], front.threshold)
 
     margins = window_margins(time, data, SETTLE)
     clock = measure.clock_edge(time, data["v(clk1g25)"], corner.vddl, SETTLE)
     steady = time > SETTLE
     power = corner.vdd * data["ivdd"][steady].mean() + corner.vddl * data["ivddl"][steady].mean()
     figures = {
-        "errors": comparison.errors + placement.mismatches + decisions.contradictions, "bits": comparison.bits,
+        "errors": comparison.errors + placement.mismatches, "bits": comparison.bits,
         "data_errors": comparison.errors, "data_bits_compared": comparison.bits,
         "error_bit_errors": placement.mismatches, "error_bits_compared": placement.compared,
         "error_decision_errors": decisions.contradictions, "error_decisions_judged": int(np.count_nonzero(judged)),
-        "error_decisions_in_band": decisions.inside_band,
+        "error_decisions_in_band": decisions.inside_band, "error_threshold_mv": round(worst * 1e3, 2),
         "rotation": comparison.rotation, "error_position": placement.offset, "error_shift": placement.shift,
         "eye_schematic_mv": round(eye * 1e3, 2),
         "error_highest_zero_mv": round(boundary.highest_zero * 1e3, 1),

@@ -327,3 +327,21 @@ def threshold_contradictions(values, decisions, level, band):
     low = values < level - band
     wrong = (high & (decisions == 0)) | (low & (decisions == 1))
     return ThresholdCheck(int(np.count_nonzero(wrong)), int(np.count_nonzero(~high & ~low)))
+
+
+def largest_contradiction(values, decisions, level):
+    """Largest distance from a threshold of a decision that disagrees with it, 0 when none does.
+
+    A sample above level decided 0, or one below it decided 1, disagrees. Raises ValueError
+    for a missing or garbled input.
+    """
+    values = measure._samples(values, "values")
+    decisions = measure._bits(decisions, "decisions")
+    if values.shape != decisions.shape:
+        raise ValueError("values and decisions differ in length")
+    if len(values) == 0:
+        raise ValueError("no samples to judge")
+    level = _finite(level, "level")
+    distance = values - level
+    wrong = ((distance > 0) & (decisions == 0)) | ((distance < 0) & (decisions == 1))
+    return float(np.abs(distance[wrong]).max()) if wrong.any() else 0.0

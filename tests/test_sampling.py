@@ -4,6 +4,7 @@ import pytest
 from kakrx.sampling import (
     decision_boundary,
     balanced_instant,
+    largest_contradiction,
     latch_offsets,
     place_error_samples,
     sampling_instant,
@@ -466,3 +467,43 @@ def test_threshold_contradictions_swapped_sign():
 def test_threshold_contradictions_garbled(values, decisions, level, band):
     with pytest.raises(ValueError):
         threshold_contradictions(values, decisions, level, band)
+
+
+# largest distance of a contradicting decision from the threshold
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_contradiction_known_answer(order):
+    values = np.array([0.150, 0.1965, 0.1985, 0.2005, 0.2040, 0.250])[::order]
+    decisions = np.array([0, 1, 1, 0, 0, 1])[::order]
+    assert largest_contradiction(values, decisions, 0.199) == pytest.approx(0.005)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_contradiction_picks_the_worst_side(order):
+    values = np.array([0.1960, 0.2010])[::order]
+    decisions = np.array([1, 0])[::order]
+    assert largest_contradiction(values, decisions, 0.199) == pytest.approx(0.003)
+
+
+def test_largest_contradiction_none():
+    values = [0.150, 0.1985, 0.2005, 0.250]
+    assert largest_contradiction(values, [0, 0, 1, 1], 0.199) == 0.0
+
+
+def test_largest_contradiction_swapped_sign():
+    values = [-0.2, -0.1, 0.1, 0.2]
+    assert largest_contradiction(values, [1, 1, 0, 0], 0.0) == pytest.approx(0.2)
+    assert largest_contradiction(values, [0, 0, 1, 1], 0.0) == 0.0
+
+
+@pytest.mark.parametrize("values, decisions, level", [
+    ([], [], 0.0),
+    ([0.1, 0.2], [0, 1, 1], 0.0),
+    ([0.1, np.nan], [0, 1], 0.0),
+    ([0.1, 0.2], [0, 2], 0.0),
+    ([0.1, 0.2], [0, 1], None),
+    ([0.1, 0.2], [0, 1], np.inf),
+])
+def test_largest_contradiction_garbled(values, decisions, level):
+    with pytest.raises(ValueError):
+        largest_contradiction(values, decisions, level)
