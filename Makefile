@@ -22,7 +22,7 @@ $(BIN)/.installed: pyproject.toml
 lane: $(BIN)/.installed
 	@mkdir -p build
 	signoff sim signoff/kakrx.toml lane --corner tt --out build/lane | tee build/lane.txt
-	@$(BIN)/python -m kakrx.summary build/lane.txt build/lane/spec/lane/tt/run.log
+	@$(BIN)/python -m kakrx.summary build/lane.txt build/lane/spec/lane
 
 test: $(BIN)/.installed
 	$(BIN)/python -m pytest -q

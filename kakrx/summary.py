@@ -1,9 +1,9 @@
 """One-line summary of a `signoff sim` run of the lane bench, for `make lane`.
 
-Usage: python -m kakrx.summary SIM_OUTPUT RUN_LOG
+Usage: python -m kakrx.summary SIM_OUTPUT RUNS
 
-SIM_OUTPUT is what `signoff sim` printed, RUN_LOG the lane script's own output in its run
-folder. Exits 0 when the lane ran and printed its figures, whatever the rows say, and 1 when
+SIM_OUTPUT is what `signoff sim` printed and RUNS its folder of lane runs, which must hold
+exactly one run with the lane script's own output (command.log). Exits 0 when the lane ran and printed its figures, whatever the rows say, and 1 when
 it did not run or printed no figures.
 """
 
@@ -62,13 +62,21 @@ def summary(output, log):
     return "; ".join(parts)
 
 
+def run_log(runs):
+    """The lane script's output in the one run folder under runs."""
+    logs = sorted(Path(runs).glob("*/command.log"))
+    if len(logs) != 1:
+        raise SummaryError(f"{len(logs)} lane runs in {runs}, not one")
+    return logs[0].read_text()
+
+
 def main(arguments):
     if len(arguments) != 2:
-        print("usage: python -m kakrx.summary SIM_OUTPUT RUN_LOG", file=sys.stderr)
+        print("usage: python -m kakrx.summary SIM_OUTPUT RUNS", file=sys.stderr)
         return 2
     try:
-        output, log = (Path(argument).read_text() for argument in arguments)
-        print(summary(output, log))
+        output = Path(arguments[0]).read_text()
+        print(summary(output, run_log(arguments[1])))
     except (OSError, SummaryError) as error:
         print(f"lane did not run or printed no figures: {error}", file=sys.stderr)
         return 1

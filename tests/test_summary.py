@@ -49,10 +49,22 @@ def test_summary_refuses_output_without_rows():
 
 
 def test_main_status(tmp_path):
-    output, log = tmp_path / "sim.txt", tmp_path / "run.log"
+    output, runs = tmp_path / "sim.txt", tmp_path / "lane"
     output.write_text(OUTPUT)
+    (runs / "tt_fext_db_-28.0").mkdir(parents=True)
+    log = runs / "tt_fext_db_-28.0" / "command.log"
     log.write_text(LOG)
-    assert main([str(output), str(log)]) == 0
+    assert main([str(output), str(runs)]) == 0
     log.write_text("lane: the slicer search printed the codes []\n")
-    assert main([str(output), str(log)]) == 1
-    assert main([str(output), str(tmp_path / "missing.log")]) == 1
+    assert main([str(output), str(runs)]) == 1
+    log.unlink()
+    assert main([str(output), str(runs)]) == 1
+
+
+def test_main_refuses_two_runs(tmp_path):
+    output, runs = tmp_path / "sim.txt", tmp_path / "lane"
+    output.write_text(OUTPUT)
+    for name in ("tt_fext_db_-28.0", "tt_fext_db_-22.0"):
+        (runs / name).mkdir(parents=True)
+        (runs / name / "command.log").write_text(LOG)
+    assert main([str(output), str(runs)]) == 1
