@@ -20,4 +20,11 @@ slicer calibration bench: trim search through cal_zero, then flip points by DC b
 .include slicer_search.sp
 .include slicer_flips.sp
 
+* CPU seconds of this run, user and system, as a figure
+* ngspice's rusage gives elapsed time in this OpenMP build, so the count is read from the
+* kernel's record of the process, the same one that getrusage returns.
+.control
+shell python3 -c "import sys; f = open(sys.argv[1]).read().rsplit(chr(41), 1)[1].split(); print(sys.argv[2], chr(61), round((int(f[11]) + int(f[12])) / 100, 1))" /proc/$$/stat cpu_s
+.endc
+
 .end

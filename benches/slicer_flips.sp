@@ -12,8 +12,9 @@ let code = vector(3)
 let code[0] = code_even
 let code[1] = code_odd
 let code[2] = code_error
-let shift = vector(3)
+let move = vector(3)
 let nominal = 0
+let moved = 0
 let low_up = vector(3)
 let high_up = vector(3)
 let low_down = vector(3)
@@ -21,8 +22,6 @@ let high_down = vector(3)
 let state = vector(3)
 let centre_up = vector(3)
 let centre_down = vector(3)
-let flip_up = vector(3)
-let flip_down = vector(3)
 let centre = 0
 let width = 0.5
 let step = vector(3)
@@ -39,7 +38,6 @@ let unknown = 1000
 let span = 120
 let slot_limit = 40
 let failed = 0
-let pass = 0
 let phase = 0
 let driver = 0
 let done = 0
@@ -66,10 +64,6 @@ let started = 0
 let op_points = 0
 let clock_high = 0
 let clock_low = 0
-
-* The summer trim DAC is within 0.05 mV 800 ps after a 16-unit change, and the error
-* slicer's steered trim DAC within 0.3 mV 600 ps after a 32-code change at slow.
-let trim_settle = 800p
 let even_code = 0
 let odd_code = 0
 let stage_code = 0
@@ -79,28 +73,21 @@ if gains_found = 0
   let failed = 1
 end
 
-while (pass < 2) & (failed = 0)
+if failed = 0
 
   * The flips run in a transient of their own, from an operating point with cal_zero
   * released and the boost off. A release inside the search's transient leaves the even
   * slicer's flips drifting for nanoseconds (up to 1 mV in a hand run at typical). The boost
   * leaves every DC current as it was, but at the top boost a step at the pads is still 6 %
   * off when the latches sample it 100 ps later.
-  if pass = 0
-    reset
-    alter vcal dc = 0
-    alter vboost2 dc = 0
-    alter vboost1 dc = 0
-    alter vboost0 dc = 0
-  else
-    let now = now + trim_settle
-  end
+  reset
+  alter vcal dc = 0
+  alter vboost2 dc = 0
+  alter vboost1 dc = 0
+  alter vboost0 dc = 0
   let slicer = 0
   while slicer < 3
     let trim = code[slicer]
-    if pass = 1
-      let trim = 32
-    end
     let j = 5
     while j >= 0
       let level_bit = vhigh * (floor(trim / 2^j) - 2 * floor(trim / 2^(j+1)))
@@ -118,9 +105,6 @@ while (pass < 2) & (failed = 0)
     let slicer = slicer + 1
   end
 
-  * The untrimmed flips start from the residual ones moved by the code change, with a first
-  * step of 0.5 mV. The error slicer's flips move with the even latch's decision, so it
-  * starts with 2 mV.
   let slicer = 0
   while slicer < 3
     let low_up[slicer] = -unknown
@@ -134,15 +118,7 @@ while (pass < 2) & (failed = 0)
     let centre_up[slicer] = 0
     let centre_down[slicer] = 0
     let step[slicer] = 1
-    if pass = 1
-      let step[slicer] = 0.5
-      let centre_up[slicer] = flip_up[slicer] + shift[slicer]
-      let centre_down[slicer] = flip_down[slicer] + shift[slicer]
-    end
     let slicer = slicer + 1
-  end
-  if pass = 1
-    let step[2] = 2
   end
 
   * phases: the even and error slicers at every even clock edge, each leading in turn,
@@ -177,14 +153,14 @@ while (pass < 2) & (failed = 0)
           let low = low_up[driver]
           let high = high_up[driver]
           let centre = centre_up[driver]
-          if (high_down[driver] - low_down[driver] le resolution) & (pass = 0)
+          if high_down[driver] - low_down[driver] le resolution
             let centre = (low_down[driver] + high_down[driver]) / 2 + 2 * width
           end
         else
           let low = low_down[driver]
           let high = high_down[driver]
           let centre = centre_down[driver]
-          if (high_up[driver] - low_up[driver] le resolution) & (pass = 0)
+          if high_up[driver] - low_up[driver] le resolution
             let centre = (low_up[driver] + high_up[driver]) / 2 - 2 * width
           end
         end
@@ -259,27 +235,16 @@ while (pass < 2) & (failed = 0)
             tran 5p 60n 0 5p
           end
 
-          * How far each flip moves from the found code to mid-scale, mV, from this operating
-          * point and the search's (code 32, zero input). The error slicer's trim sits in its
-          * input stage and is referred through that stage's gain, and the error slicer also
-          * loses the even trim. An estimate far from 1 mV a code is replaced by 1 mV a code.
+          * move of each offset from the found code to mid-scale, mV at the latch input
+          * This operating point (found codes) and the gain points (code 32) are both DC with
+          * cal_zero released. The error slicer's trim sits in its input stage and is referred
+          * through that stage's gain, and the error slicer also loses the even trim.
           let even_code = v(sep)[0] - v(sen)[0] - gain_even * (v(cp)[0] - v(cn)[0])
           let odd_code = v(sop)[0] - v(son)[0] - gain_odd * (v(cp)[0] - v(cn)[0])
-          let stage_code = v(xerror.sp)[0] - v(xerror.sn)[0]
-          let shift[0] = 1000 * (even_code - even_mid32)
-          let shift[1] = 1000 * (odd_code - odd_mid32)
-          let shift[2] = 1000 * ((stage_code - stage_mid32) / gain_stage - (v(sep)[0] - v(sen)[0] - even_mid32)) + shift[0]
-          let slicer = 0
-          while slicer < 3
-            let nominal = code[slicer] - 32
-            if slicer = 2
-              let nominal = nominal + code_even - 32
-            end
-            if abs(shift[slicer] - nominal) > 0.3 * abs(nominal) + 2
-              let shift[slicer] = nominal
-            end
-            let slicer = slicer + 1
-          end
+          let stage_code = v(xerror.sp)[0] - v(xerror.sn)[0] - gain_stage * (v(sep)[0] - v(sen)[0])
+          let move[0] = 1000 * (even_code - even_zero)
+          let move[1] = 1000 * (odd_code - odd_zero)
+          let move[2] = 1000 * (stage_code - stage_zero) / gain_stage + move[0]
         else
           resume
         end
@@ -383,17 +348,11 @@ while (pass < 2) & (failed = 0)
     while slicer < 3
       let up = (low_up[slicer] + high_up[slicer]) / 2
       let down = (low_down[slicer] + high_down[slicer]) / 2
-      if pass = 0
-        let flip_up[slicer] = up
-        let flip_down[slicer] = down
-        let residual[slicer] = (up + down) / 2
-        let hysteresis[slicer] = (up - down) / 2
-      else
-        let untrimmed[slicer] = (up + down) / 2
-      end
+      let residual[slicer] = (up + down) / 2
+      let hysteresis[slicer] = (up - down) / 2
+      let untrimmed[slicer] = residual[slicer] + move[slicer]
       let slicer = slicer + 1
     end
-    let pass = pass + 1
   end
 end
 
@@ -402,27 +361,48 @@ if (failed = 1) & (gains_found = 1)
   echo "slicer $&driver found no flip within 120 mV in $&slots decisions"
 end
 if failed = 1
-  if pass = 0
-    meas tran residual_mv find v(cp) at=-1
-  else
+  meas tran residual_mv find v(cp) at=-1
+end
+
+* A DC move far from the trim DAC's 1 mV a code points at a wrong operating point, and
+* voids the untrimmed offsets through a failed measure.
+if failed = 0
+  let slicer = 0
+  while slicer < 3
+    let nominal = code[slicer] - 32
+    if slicer = 2
+      let nominal = nominal + code_even - 32
+    end
+    if abs(move[slicer] - nominal) > 0.3 * abs(nominal) + 2
+      let moved = move[slicer]
+      echo "slicer $&slicer moves by $&moved mV from its code to mid-scale at DC"
+      let failed = 2
+    end
+    let slicer = slicer + 1
+  end
+  if failed = 2
     meas tran untrimmed_mv find v(cp) at=-1
   end
 end
 
 * figures, each in the order even, odd, error
-if failed = 0
+if failed <> 1
   let slicer = 0
   while slicer < 3
     let value = residual[slicer]
     echo "residual_mv = $&value"
     let slicer = slicer + 1
   end
+end
+if failed = 0
   let slicer = 0
   while slicer < 3
     let value = untrimmed[slicer]
     echo "untrimmed_mv = $&value"
     let slicer = slicer + 1
   end
+end
+if failed <> 1
   let slicer = 0
   while slicer < 3
     let value = hysteresis[slicer]

@@ -23,6 +23,10 @@ let odd_high = 0
 let stage_high = 0
 let temperature = 27
 let temperature_step = 0
+let even_zero = 0
+let odd_zero = 0
+let stage_zero = 0
+let vhigh = @vsupl[dc]
 
 * At -40 C a fresh operating point fails in some samples, because ngspice's junction limiting
 * on the kit's HBT model acts below the conducting Vbe there (see the note on the CTLE's cold
@@ -34,8 +38,13 @@ if $?temp
 end
 
 * two points 20 mV apart at the source, around zero, the second continued from the first
+* Every trim code is at mid-scale (32), so that the points also give the summer and error
+* stage outputs there, from which the untrimmed offsets are derived.
 if temperature >= 27
   alter vcal dc = 0
+  alter vte5 dc = $&vhigh
+  alter vto5 dc = $&vhigh
+  alter vtx5 dc = $&vhigh
   dc vlevel -0.01 0.01 0.02
   let points = length(v(cp))
 end
@@ -60,6 +69,9 @@ if (gains_found = 0) & (temperature <> 27)
   let temperature_step = (temperature - 27) / 10
   reset
   alter vcal dc = 0
+  alter vte5 dc = $&vhigh
+  alter vto5 dc = $&vhigh
+  alter vtx5 dc = $&vhigh
   alter vlevel dc = -0.01
   dc temp 27 $temp $&temperature_step
   let points = length(v(cp))
@@ -92,6 +104,9 @@ if gains_found = 1
   let gain_odd = (odd_high - odd_low) / (input_high - input_low)
   let gain_stage = (stage_high - stage_low) / (even_high - even_low)
   let input_zero = (input_high + input_low) / 2
+  let even_zero = (even_high + even_low) / 2 - gain_even * input_zero
+  let odd_zero = (odd_high + odd_low) / 2 - gain_odd * input_zero
+  let stage_zero = (stage_high + stage_low) / 2 - gain_stage * (even_high + even_low) / 2
   echo "summer_gain = $&gain_even"
   echo "summer_gain = $&gain_odd"
   echo "error_stage_gain = $&gain_stage"

@@ -41,6 +41,9 @@ def check(text, offsets, hystereses):
     assert len(codes) == len(residual) == len(untrimmed) == len(hysteresis) == 3, text[-3000:]
     for slicer in range(3):
         expected = offsets[slicer] - (codes[slicer] - 32) * LSB_MV
+        if slicer == 2:
+            # the error slicer sees the trimmed even summer
+            expected -= (codes[0] - 32) * LSB_MV
         assert residual[slicer] == pytest.approx(expected, abs=TOLERANCE_MV), slicer
         assert untrimmed[slicer] == pytest.approx(offsets[slicer], abs=TOLERANCE_MV), slicer
         assert hysteresis[slicer] == pytest.approx(hystereses[slicer], abs=TOLERANCE_MV), slicer
@@ -58,11 +61,32 @@ def test_other_signs_and_order(tmp_path):
     check(text, (-4.6, 2.7, -9.2), (0.0, 1.5, 0.5))
 
 
+def test_offset_moved_by_cal_zero_release(tmp_path):
+    # the search runs with cal_zero high and finds the codes of the unmoved offsets, and the flips
+    # must follow the slicers to where the release puts them, 3 mV past the first guess
+    still = tmp_path / "still"
+    moved = tmp_path / "moved"
+    still.mkdir()
+    moved.mkdir()
+    codes = figures(run_bench(still), "code")
+    text = run_bench(moved, moved_even="3m", moved_error="-3m")
+    assert figures(text, "code") == codes
+    check(text, (6.3, -5.4, 3.6), (1.0, 0.0, 2.0))
+
+
 def test_slicer_that_never_flips_fails(tmp_path):
     text = run_bench(tmp_path, offset_error="1")
     assert re.search(r"(?m)^\s*meas tran residual_mv .* failed!", text)
     assert "found no flip" in text
     assert not figures(text, "residual_mv")
+
+
+def test_trim_step_far_from_an_lsb_voids_the_untrimmed_offsets(tmp_path):
+    text = run_bench(tmp_path, trim_step="3m")
+    assert re.search(r"(?m)^\s*meas tran untrimmed_mv .* failed!", text), text[-3000:]
+    assert "to mid-scale at DC" in text
+    assert not figures(text, "untrimmed_mv")
+    assert len(figures(text, "residual_mv")) == len(figures(text, "hysteresis_mv")) == 3
 
 
 @pytest.mark.parametrize("temperature", [None, -40])

@@ -1,11 +1,15 @@
 * behavioural slicers of known offset and hysteresis, under the slicer bench's control blocks
 
 * Every slicer decides at its clock edge by the sign of its latch input less a threshold,
-* offset less (code - 32) mV, and the hysteresis on the side of the last decision.
+* its offset and the hysteresis on the side of the last decision. The offset moves by a
+* further moved while cal_zero is released, which the search never sees. Each trim code adds
+* (code - 32) trim steps to its summer's output, or as much referred to the summer output for
+* the error slicer's stage, so that a DC point sees the trim as in the transistor bench.
 .param vdd=2.5 vddl=1.2
 .param offset_even=3.3m hysteresis_even=1m
 .param offset_odd=-5.4m hysteresis_odd=0
 .param offset_error=6.6m hysteresis_error=2m
+.param moved_even=0 moved_odd=0 moved_error=0 trim_step=1m
 .param unsolvable=0
 
 vsup vdd 0 {vdd}
@@ -46,15 +50,16 @@ vtx2 tx2 0 0
 vtx1 tx1 0 0
 vtx0 tx0 0 0
 
-* summers, gains 1.4 and 1.37
-bsep sep 0 v = 2.3 + 0.7 * (v(cp) - v(cn))
-bsen sen 0 v = 2.3 - 0.7 * (v(cp) - v(cn))
-bsop sop 0 v = 2.3 + 0.685 * (v(cp) - v(cn))
-bson son 0 v = 2.3 - 0.685 * (v(cp) - v(cn))
+* summers, gains 1.4 and 1.37, with their trim
+.func trim(c5, c4, c3, c2, c1, c0) {((32 * c5 + 16 * c4 + 8 * c3 + 4 * c2 + 2 * c1 + c0) / vddl - 32) * trim_step / 2}
+bsep sep 0 v = 2.3 + 0.7 * (v(cp) - v(cn)) + trim(v(te5), v(te4), v(te3), v(te2), v(te1), v(te0))
+bsen sen 0 v = 2.3 - 0.7 * (v(cp) - v(cn)) - trim(v(te5), v(te4), v(te3), v(te2), v(te1), v(te0))
+bsop sop 0 v = 2.3 + 0.685 * (v(cp) - v(cn)) + trim(v(to5), v(to4), v(to3), v(to2), v(to1), v(to0))
+bson son 0 v = 2.3 - 0.685 * (v(cp) - v(cn)) - trim(v(to5), v(to4), v(to3), v(to2), v(to1), v(to0))
 
-.subckt slicer dp dn clock qp qn c5 c4 c3 c2 c1 c0 offset=0 hysteresis=0
-bcode code 0 v = (32 * v(c5) + 16 * v(c4) + 8 * v(c3) + 4 * v(c2) + 2 * v(c1) + v(c0)) / {vddl}
-bdecide decide 0 v = (v(dp) - v(dn) > {offset} - (v(code) - 32) * 1m + {hysteresis} * (v(qp) > v(qn) ? -1 : 1)) ? 1 : 0
+.subckt slicer dp dn clock qp qn cal offset=0 hysteresis=0 moved=0
+bthreshold threshold 0 v = {offset} + (v(cal) < 0.6 ? {moved} : 0)
+bdecide decide 0 v = (v(dp) - v(dn) > v(threshold) + {hysteresis} * (v(qp) > v(qn) ? -1 : 1)) ? 1 : 0
 adata [decide clock] [data edge] digital
 .model digital adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-13 fall_delay=1e-13)
 alatch data edge null null state statebar latch
@@ -66,16 +71,17 @@ aout [state statebar] [qp qn] analog
 * The clock input is the one whose rising edge is the decision: ck5n for the even slicers.
 bclocke clocke 0 v = v(ck5n) > 1.5 ? 1 : 0
 bclocko clocko 0 v = v(ck5p) > 1.5 ? 1 : 0
-xlate sep sen clocke qep qen te5 te4 te3 te2 te1 te0 slicer offset={offset_even} hysteresis={hysteresis_even}
-xlato sop son clocko qop qon to5 to4 to3 to2 to1 to0 slicer offset={offset_odd} hysteresis={hysteresis_odd}
+xlate sep sen clocke qep qen cal_zero slicer offset={offset_even} hysteresis={hysteresis_even} moved={moved_even}
+xlato sop son clocko qop qon cal_zero slicer offset={offset_odd} hysteresis={hysteresis_odd} moved={moved_odd}
 
-* error slicer: input stage of gain 0.4 on the even summer, then its latch
-.subckt error_model dp dn clock tx5 tx4 tx3 tx2 tx1 tx0 offset=0 hysteresis=0
-bsp sp 0 v = 2.3 + 0.2 * (v(dp) - v(dn))
-bsn sn 0 v = 2.3 - 0.2 * (v(dp) - v(dn))
-xlatch dp dn clock ap an tx5 tx4 tx3 tx2 tx1 tx0 slicer offset={offset} hysteresis={hysteresis}
+* error slicer: input stage of gain 0.4 and its trim on the even summer, then its latch
+.subckt error_model dp dn clock tx5 tx4 tx3 tx2 tx1 tx0 cal offset=0 hysteresis=0 moved=0
+bsp sp 0 v = 2.3 + 0.2 * (v(dp) - v(dn)) + 0.4 * trim(v(tx5), v(tx4), v(tx3), v(tx2), v(tx1), v(tx0))
+bsn sn 0 v = 2.3 - 0.2 * (v(dp) - v(dn)) - 0.4 * trim(v(tx5), v(tx4), v(tx3), v(tx2), v(tx1), v(tx0))
+xlatch sp sn clock ap an cal slicer offset={0.4 * offset} hysteresis={0.4 * hysteresis} moved={0.4 * moved}
 .ends error_model
-xerror sep sen clocke tx5 tx4 tx3 tx2 tx1 tx0 error_model offset={offset_error} hysteresis={hysteresis_error}
+xerror sep sen clocke tx5 tx4 tx3 tx2 tx1 tx0 cal_zero error_model offset={offset_error} hysteresis={hysteresis_error}
++ moved={moved_error}
 
 * With unsolvable=1 no operating point exists while cal_zero is released, as when a gain
 * point fails to converge.
