@@ -23,8 +23,6 @@ let odd_high = 0
 let stage_high = 0
 let temperature = 27
 let temperature_step = 0
-let temperature_steps = 5
-let last = 0
 let even_zero = 0
 let odd_zero = 0
 let stage_zero = 0
@@ -33,7 +31,7 @@ let vhigh = @vsupl[dc]
 * At -40 C a fresh operating point fails in some samples, because ngspice's junction limiting
 * on the kit's HBT model acts below the conducting Vbe there (see the note on the CTLE's cold
 * junction limit). Below 27 C each point is therefore solved at 27 C and carried to the
-* corner's temperature in five steps, each starting from the one before. Trying the fresh point
+* corner's temperature in ten steps, each starting from the one before. Trying the fresh point
 * first would leave its errors in the log of a run that then succeeds.
 if $?temp
   let temperature = $temp
@@ -68,7 +66,7 @@ end
 * leave its last iterate as the next one's start, so the circuit is reloaded first.
 if (gains_found = 0) & (temperature <> 27)
   echo "gain points: solved at 27 C and continued from 27 C to the corner's temperature"
-  let temperature_step = (temperature - 27) / temperature_steps
+  let temperature_step = (temperature - 27) / 10
   reset
   alter vcal dc = 0
   alter vte5 dc = $&vhigh
@@ -77,24 +75,23 @@ if (gains_found = 0) & (temperature <> 27)
   alter vlevel dc = -0.01
   dc temp 27 $temp $&temperature_step
   let points = length(v(cp))
-  let last = temperature_steps
-  if points = temperature_steps + 1
-    let source_low = v(srcp)[last] - v(srcn)[last]
-    let input_low = v(cp)[last] - v(cn)[last]
-    let even_low = v(sep)[last] - v(sen)[last]
-    let odd_low = v(sop)[last] - v(son)[last]
-    let stage_low = v(xerror.sp)[last] - v(xerror.sn)[last]
+  if points = 11
+    let source_low = v(srcp)[10] - v(srcn)[10]
+    let input_low = v(cp)[10] - v(cn)[10]
+    let even_low = v(sep)[10] - v(sen)[10]
+    let odd_low = v(sop)[10] - v(son)[10]
+    let stage_low = v(xerror.sp)[10] - v(xerror.sn)[10]
     alter vlevel dc = 0.01
     let points = 0
     dc temp 27 $temp $&temperature_step
     let points = length(v(cp))
   end
-  if points = temperature_steps + 1
-    let source_high = v(srcp)[last] - v(srcn)[last]
-    let input_high = v(cp)[last] - v(cn)[last]
-    let even_high = v(sep)[last] - v(sen)[last]
-    let odd_high = v(sop)[last] - v(son)[last]
-    let stage_high = v(xerror.sp)[last] - v(xerror.sn)[last]
+  if points = 11
+    let source_high = v(srcp)[10] - v(srcn)[10]
+    let input_high = v(cp)[10] - v(cn)[10]
+    let even_high = v(sep)[10] - v(sen)[10]
+    let odd_high = v(sop)[10] - v(son)[10]
+    let stage_high = v(xerror.sp)[10] - v(xerror.sn)[10]
     let gains_found = 1
   end
 end
