@@ -1,4 +1,5 @@
-* flip points of every slicer with cal_zero released, by bisection of a DC input level
+* flip points of every slicer with cal_zero released, by bisection of a DC input level, and
+* the untrimmed offsets from the trim's DC move
 
 .control
 setplot const

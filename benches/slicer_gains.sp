@@ -104,9 +104,12 @@ if gains_found = 1
   let gain_odd = (odd_high - odd_low) / (input_high - input_low)
   let gain_stage = (stage_high - stage_low) / (even_high - even_low)
   let input_zero = (input_high + input_low) / 2
+
+  * summer outputs at zero CTLE output, stage output at zero summer output, all at code 32
   let even_zero = (even_high + even_low) / 2 - gain_even * input_zero
   let odd_zero = (odd_high + odd_low) / 2 - gain_odd * input_zero
   let stage_zero = (stage_high + stage_low) / 2 - gain_stage * (even_high + even_low) / 2
+
   echo "summer_gain = $&gain_even"
   echo "summer_gain = $&gain_odd"
   echo "error_stage_gain = $&gain_stage"

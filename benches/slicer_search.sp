@@ -16,9 +16,6 @@ let bit = 5
 let j = 0
 let level_bit = 0
 let read = 0
-let even_mid32 = 0
-let odd_mid32 = 0
-let stage_mid32 = 0
 
 * mid-scale trial codes at the start, cal_zero from the netlist
 let j = 5
@@ -46,12 +43,6 @@ let error_step = 600p
 let read = 475p
 stop when time > $&read
 tran 5p 60n 0 5p
-
-* summer and error stage outputs at code 32 and zero input, where the flips start their
-* untrimmed pass
-let even_mid32 = v(sep)[0] - v(sen)[0]
-let odd_mid32 = v(sop)[0] - v(son)[0]
-let stage_mid32 = v(xerror.sp)[0] - v(xerror.sn)[0]
 
 while bit >= 0
   meas tran even_p find v(qep) at=$&read

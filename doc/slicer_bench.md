@@ -1,17 +1,17 @@
 # Slicer calibration bench
 
-The slicer bench (bench `slicer`, deck `benches/slicer.sp`) measures the offset of every slicer of the slice with the kit's mismatch models. It holds the CTLE, both summers, both data latches with their flops, the error slicer and the odd phase's dummy error slicer, fed from a 100 ohm pad source and a 5 GHz bench clock behind 50 ohm. Each run is one mismatch sample at one corner. It runs the trim search that the logic runs, through cal_zero, and then finds the flip points of each slicer at the code the search found and at mid-scale.
+The slicer bench (bench `slicer`, deck `benches/slicer.sp`) measures the offset of every slicer of the slice with the kit's mismatch models. It holds the CTLE, both summers, both data latches with their flops, the error slicer and the odd phase's dummy error slicer, fed from a 100 ohm pad source and a 5 GHz bench clock behind 50 ohm. Each run is one mismatch sample at one corner. It runs the trim search that the logic runs, through cal_zero, then finds the flip points of each slicer at the code the search found, and derives each slicer's untrimmed offset from its flips and the DC move of its trim in the same sample.
 
 The deck is split in four files so that the lane can run the search alone:
 
 | File | Contents |
 | --- | --- |
 | `benches/slicer_circuit.sp` | sources and instances |
-| `benches/slicer_gains.sp` | DC gains with cal_zero released, from one sweep of the pad level (from 27 C by a temperature sweep below 27 C, or when the sweep fails), then a reset |
+| `benches/slicer_gains.sp` | DC gains, and the summer and error stage outputs at code 32, with cal_zero released, from one sweep of the pad level (from 27 C by a temperature sweep below 27 C, or when the sweep fails), then a reset |
 | `benches/slicer_search.sp` | the trim search in one transient, prints `code` three times |
-| `benches/slicer_flips.sp` | the flip points in a second transient |
+| `benches/slicer_flips.sp` | the flip points in a second transient, and the untrimmed offsets |
 
-The lane's calibration includes the circuit and the search file with its own header and netlist, without mismatch, and takes the three codes. The search file also keeps the summer and error stage outputs of its first point for the flips; the lane does not use them.
+The top deck, `benches/slicer.sp`, includes the four and prints the run's CPU seconds last. The lane's calibration includes the circuit and the search file with its own header and netlist, without mismatch, and takes the three codes.
 
 Note that a change to a cell changes which mismatch draws a sample number gives. The kit draws a device's mismatch in netlist order, so a device added to the summer moves the draws of every device after it (the odd summer, the latches and the error slicer). Figures of one sample number are therefore comparable only between runs of the same cells.
 
@@ -34,29 +34,42 @@ Every decision is read with the decision before it (the latch's held state), so 
 
 Each side keeps a bracket, narrowed by every decision of that slicer. The next level is the middle of the bracket of the side the slicer is on. A side with no bracket yet moves out from its start in steps that double (1 mV first) until the bracket closes. A residual side starts at zero input, where the search left the slicer, or, once the other side is done, twice the hysteresis of the last finished slicer past that side's flip (1 mV before any slicer has finished). When a side is done the slicer is sent to the other side by a level 1 mV past the finished bracket. A side is done when its bracket is 0.25 mV wide or less at the latch input. The offset is the midpoint of the two flips and the hysteresis is half their difference, so a slicer with no hysteresis shows two equal flips. The even and error slicers decide at the same edge and are measured in one phase (each decision narrows both), the odd slicer in a second phase.
 
-Offsets are referred to the latch input. We read the differential CTLE output 20 ps before the clock edge, where the latches sample it, and multiply it by the summer's gain from the gain points of the same run. The error slicer sees the even summer output, so its offset is referred to that same plane through the even summer's gain, and its LSB there is 1 mV as for the data slicers. Its untrimmed offset is taken with every code at mid-scale, the even code included.
+Offsets are referred to the latch input. We read the differential CTLE output 20 ps before the clock edge, where the latches sample it, and multiply it by the summer's gain from the gain points of the same run. The error slicer sees the even summer output, so its offset is referred to that same plane through the even summer's gain, and its LSB there is 1 mV as for the data slicers.
 
-The untrimmed flips follow 800 ps after the codes go to mid-scale, where the summer's trim DAC is within 0.05 mV of a 16-unit step and the error slicer's within 0.3 mV of a 32-code step at slow. Their first step is 0.5 mV (2 mV for the error slicer, whose flips move with the even latch's decision), and they start from the residual ones moved by the code change. That move is estimated from two operating points: the flips' own (found codes, cal_zero released) and the search's first point (code 32, zero input), with the error slicer's stage output referred through its stage gain and the even trim's move added. An estimate more than 30 % plus 2 mV away from 1 mV a code is replaced by 1 mV a code. The same bisection then finishes them, so a poor estimate costs time but not accuracy. A flip that is not found within 120 mV or 40 decisions of one slicer voids the run with a failed measure named after the figure.
+A flip that is not found within 120 mV or 40 decisions of one slicer voids the run with a failed measure named after the figure.
+
+## Untrimmed offsets
+
+The untrimmed offset of a slicer is its offset with every trim code at mid-scale (32), the even code included for the error slicer. It is the residual plus the move of the offset from the found code to code 32, and that move is measured at DC in the same sample, with cal_zero released at both ends:
+
+- the gain points are solved with every code at 32,
+- the flips' own operating point is solved with the found codes.
+
+A data slicer's move is the change of its summer's output at zero CTLE output (summer output less summer gain times CTLE output) from code 32 to the found code. The error slicer's trim sits in its input stage, so its move is the change of the stage output at zero summer output, divided by the stage gain, plus the even summer's move. Every move is in mV at the latch input, and `untrimmed_mv` is `residual_mv` plus the move. A move more than 30 % plus 2 mV away from 1 mV a code (the error slicer's including the even code) points at a wrong operating point. It voids the untrimmed offsets with a failed `untrimmed_mv` measure, and the residuals and hysteresis are still printed. When the flips' operating point is solved with the clock in the other phase (see Start-up), the move comes from that point.
+
+The earlier deck measured the untrimmed offsets with a second bisection at code 32, 800 ps after the codes changed, in the same transient. The derived figure differs from that measurement by up to 1.24 mV in the nine samples below, with either sign. A hand run of the flips at code 32 from a fresh operating point (typical sample 1) gave the second pass's figures within 0.07 mV, so the second pass had settled, and the DC move is not the cause alone. Most likely the difference comes from the other phase's latch, which each summer sees through its h1 pair at tap code 0. In a hand run of typical sample 1 the odd summer's output, sampled 20 ps before each even edge during the even phase, took one of two values about 0.6 mV apart. At mid-scale the slicers' flips lie several millivolts apart, so while one slicer is measured the other latch keeps one decision. The residual flips lie within about 2 mV of each other, and the other latch changes its decision while they are measured.
 
 | Figure | Printed | Meaning |
 | --- | --- | --- |
 | `residual_mv` | even, odd, error | offset at the found code, mV at the latch input |
 | `code` | even, odd, error | code found by the search |
-| `untrimmed_mv` | even, odd, error | offset at code 32 |
+| `untrimmed_mv` | even, odd, error | offset with every code at 32, derived as above |
 | `hysteresis_mv` | even, odd, error | half the difference of the two flips at the found code |
-| `summer_gain`, `error_stage_gain`, `ctle_gain` | once each | DC gains used to refer the offsets |
+| `summer_gain` | even, odd | DC gain used to refer the offsets, at code 32 |
+| `error_stage_gain`, `ctle_gain` | once each | DC gains, at code 32 |
+| `cpu_s` | once | CPU seconds of the run, user and system |
 
 `slicer_hysteresis` is a project row beside the locked slicer rows (max 2 mV, 20 samples at every corner).
 
 ## Start-up
 
-The bench solves three fresh operating points a sample: the first gain point, the start of the search and the start of the flips, the last two after a reset each. The gain points are one DC sweep of the pad level (-10 and +10 mV with cal_zero released), so the second continues from the first. Sources change only inside paused transients. The first even decision of each transient follows the state the operating point left in the latch, so it only sets the state.
+The bench solves three fresh operating points a sample: the first gain point, the start of the search and the start of the flips, the last two after a reset each. The gain points are one DC sweep of the pad level (-10 and +10 mV with cal_zero released and every code at 32), so the second continues from the first. At code 32 the sweep took 1028 Newton iterations in typical sample 2, against 2019 at code 0. Sources change only inside paused transients. The first even decision of each transient follows the state the operating point left in the latch, so it only sets the state.
 
 At -40 C a fresh operating point can fail in some samples (see the note on the CTLE's cold junction limit). Below 27 C each gain point is therefore solved at 27 C and carried to the corner's temperature in ten steps of a temperature sweep, each starting from the one before, and no fresh point is tried, since a failed attempt would leave its errors in the log of a run that succeeds. Above 27 C the fresh sweep comes first, and the circuit is reloaded for the temperature path only when it fails. A gain that is still not solved voids the run with a failed `summer_gain` and `residual_mv`, because every level of the flips is aimed through the gains (see the note on the slicer bench's gain point at fast). When the flips' transient has no time points after its operating point, the bench alters the two bench clock sources to start in the other phase and solves it again (see the note on the slicer bench's operating point at fast). The clock edges from 100 ps on are the same. A sample whose first operating point converges runs as before.
 
 ## Faster forms that are not used
 
-Each of these was run on the same cells and samples as the deck it would replace, and dropped because it moved a code or a figure by more than the bisection's 0.25 mV, or saved nothing.
+Each of these was run on the same cells and samples as the deck it would replace, and dropped because it moved a code or a figure by more than the bisection's 0.25 mV, or saved nothing. Note that a residual or hysteresis figure can move by a millivolt when the sequence of levels changes at all, even through gains 1e-4 apart (see the note on flips started from the search's bracket).
 
 | Form | Saving | Effect on the figures | Runs |
 | --- | --- | --- | --- |
@@ -68,6 +81,10 @@ Each of these was run on the same cells and samples as the deck it would replace
 | bench clock written as an expression of time (no breakpoints at its corners) | 14 to 24 % less CPU time than the earlier deck at typical and slow, side by side (with the gain sweep, and the short search steps in five of the six), none at fast | up to 0.28 mV at slow (odd residual, sample 3) and 0.73 mV at fast (error untrimmed offset, sample 3) | tt, slow and fast 1 to 3, fast 16 |
 | 7 ps maximum step, clock as an expression | 15 % fewer time points in the search, but 5.8 Newton iterations a point instead of 3.7 | error residual moved by 0.50 mV | tt 1 |
 | 10 ps maximum step | 1712 time points in the search instead of 2007, but 6.2 iterations a point and 46 % more in all | not finished | tt 1 |
+| the search's last decisions as the first guess of each flip's bracket, every finished bracket with a decision at each end | none: 71 flip decisions against 64 (tt 2) and 66 against 56 (fast 1), 50 against 67 (slow 2) | even residual -0.80 mV and hysteresis -0.89 mV (slow 2), error residual -0.56 mV (tt 2), see the note on flips started from the search's bracket | tt 2, slow 2, fast 1 |
+| gain points at cold corners carried in five temperature steps instead of ten | 5,650 Newton iterations for the gain points on average against 7,000 (gain points alone, fast samples 1 to 10, 12 and 16) | gains within 3e-4 of their value, but fast sample 2's error hysteresis -0.63 mV instead of +0.68 mV | fast 1 to 3 |
+| both gain points in one DC sweep of the pad level nested in the temperature sweep | none: 10,770 Newton iterations against 9,046 with ten steps, 6,818 against 6,154 with five | gains within 1e-4 | fast 1 |
+| untrimmed move from the summer outputs sampled 20 ps before each edge in the flips' transient | the whole second pass | even move +1.24 mV against +2.83 mV by the second pass and +2.17 mV at DC | tt 1 |
 
 Breakpoints make the pulse clock costly. A pulse source sets one at each of its four corners a period, and ngspice takes a tenth of its last step after each one, so the search takes 55 time points a clock period where the 5 ps limit alone would give 40. The expression clock took 44. Those short steps fall on the clock edges, where the latches regenerate, and without them the decisions near a flip are integrated more coarsely, which is most likely why the figures moved at slow and fast. At fast the expression clock also took as long as the pulse sources or longer (141.6 and 159.4 CPU s for samples 2 and 1 with pulses, 135.3 and 166.1 with the expression, 111.5 against 143.4 for sample 3).
 
@@ -75,31 +92,42 @@ Breakpoints make the pulse clock costly. A pulse source sets one at each of its 
 
 Every figure here comes from the schematic.
 
-### Against the earlier deck
+### Against the deck with the second pass
 
-Hand runs of this deck and of the earlier one (before the gain sweep) on the same cells, so that a sample number gives the same mismatch draws in both. Each run has the header of a sign-off run: `.option seed` set to the sample number, the corner's mismatch libraries, temperature and supplies. Both decks give the same figures by hand as `signoff sim signoff/kakrx.toml slicer --corner fast -j 1 --samples 2 --seed 0` for fast samples 1 and 2. Each cell gives the even, odd and error figures of this deck, in mV at the latch input, and the largest difference of any residual, untrimmed offset or hysteresis from the earlier deck.
+Sign-off runs of this deck and of the one before it (untrimmed offsets from a second bisection at code 32, gain points at code 0), made afresh on the same cells, so that a sample number gives the same mismatch draws in both: `signoff sim signoff/kakrx.toml slicer --corner C -j 1 --samples 3 --seed 0` at typical, slow and fast, each deck from its own tree. Each cell gives the even, odd and error figures in mV at the latch input, and the gains in the order they are printed.
 
-| Corner | Sample | Codes | Residual, mV | Untrimmed, mV | Hysteresis, mV | Largest difference |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 | 34, 26, 35 | +0.12, +0.89, +0.92 | +2.95, -5.45, +6.98 | +0.01, +0.02, -0.09 | under 0.01 mV |
-| tt | 2 | 27, 21, 33 | +0.46, +1.70, +0.93 | -4.82, -9.38, -3.15 | -0.09, -0.04, +0.14 | under 0.01 mV |
-| tt | 3 | 29, 29, 31 | +0.89, +0.27, -0.05 | -2.54, -3.07, -4.50 | +0.06, -0.08, +0.11 | 0.06 mV (untrimmed offset error) |
-| slow | 1 | 33, 25, 39 | +0.81, +0.65, +0.64 | +1.74, -5.29, +9.00 | +0.61, +0.61, +0.96 | 0.03 mV (untrimmed offset odd) |
-| slow | 2 | 26, 20, 35 | +1.87, +1.04, +0.92 | -4.58, -9.31, -2.14 | +0.51, +0.32, +1.00 | under 0.01 mV |
-| slow | 3 | 30, 30, 28 | -0.18, +0.50, -0.30 | -2.20, -1.64, -6.45 | +0.52, +0.60, +0.64 | 0.03 mV (untrimmed offset error) |
-| fast | 1 | 34, 27, 34 | +0.90, -0.45, +0.84 | +3.33, -5.21, +5.45 | +0.02, +0.09, +0.08 | 0.06 mV (untrimmed offset error) |
-| fast | 2 | 27, 22, 33 | +0.66, +2.10, +1.18 | -4.75, -8.71, -3.53 | -0.05, -0.01, +0.66 | under 0.01 mV |
-| fast | 3 | 29, 30, 32 | +1.27, -1.00, +1.08 | -2.90, -3.76, -2.43 | +0.07, -0.06, +0.00 | under 0.01 mV |
+| Corner | Sample | Deck | Codes | Residual, mV | Untrimmed, mV | Hysteresis, mV | Gains (summers, error stage, CTLE) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1 | second pass | 34, 26, 35 | +0.11, +0.94, +0.94 | +2.94, -5.45, +7.09 | +0.01, -0.04, -0.26 | 1.4219, 1.3756, 0.6030, 0.3337 |
+| tt | 1 | this deck | 34, 26, 35 | +0.12, +0.94, +0.94 | +2.30, -4.65, +6.54 | +0.01, -0.04, -0.26 | 1.4220, 1.3724, 0.6059, 0.3337 |
+| tt | 2 | second pass | 27, 21, 33 | +0.50, +1.75, +1.36 | -4.81, -9.45, -2.87 | -0.05, +0.04, -0.39 | 1.4152, 1.4126, 0.6095, 0.3379 |
+| tt | 2 | this deck | 27, 21, 33 | +0.50, +1.75, +1.36 | -5.53, -8.51, -3.53 | -0.05, +0.04, -0.39 | 1.4153, 1.4103, 0.6117, 0.3379 |
+| tt | 3 | second pass | 29, 29, 30 | +0.89, +0.27, +1.31 | -2.53, -3.07, -5.04 | +0.06, -0.08, -0.04 | 1.4071, 1.4149, 0.6056, 0.3394 |
+| tt | 3 | this deck | 29, 29, 30 | +0.89, +0.27, +1.31 | -2.43, -3.08, -4.24 | +0.06, -0.08, -0.04 | 1.4071, 1.4127, 0.6076, 0.3394 |
+| slow | 1 | second pass | 33, 25, 40 | +0.77, +0.72, +0.18 | +1.84, -5.27, +9.11 | +0.64, +0.63, +0.35 | 1.3401, 1.2691, 0.5694, 0.3476 |
+| slow | 1 | this deck | 33, 25, 40 | +0.78, +0.72, +0.18 | +1.76, -5.18, +8.93 | +0.58, +0.63, +0.35 | 1.3393, 1.2651, 0.5727, 0.3476 |
+| slow | 2 | second pass | 26, 20, 35 | +2.29, +1.00, +1.41 | -4.51, -9.29, -2.06 | +0.93, +0.39, +0.54 | 1.3335, 1.3021, 0.5752, 0.3522 |
+| slow | 2 | this deck | 26, 20, 35 | +2.29, +1.01, +1.41 | -4.01, -9.23, -1.89 | +0.93, +0.39, +0.54 | 1.3335, 1.2995, 0.5777, 0.3522 |
+| slow | 3 | second pass | 30, 30, 27 | -0.18, +0.60, -0.32 | -2.20, -1.60, -7.32 | +0.52, +0.51, +0.39 | 1.3276, 1.3037, 0.5719, 0.3539 |
+| slow | 3 | this deck | 30, 30, 27 | -0.18, +0.61, -0.32 | -2.11, -1.48, -7.35 | +0.53, +0.51, +0.39 | 1.3275, 1.3014, 0.5742, 0.3539 |
+| fast | 1 | second pass | 34, 27, 34 | +0.92, -0.45, +0.35 | +3.23, -5.24, +5.53 | +0.04, +0.09, +0.74 | 1.4782, 1.4430, 0.6241, 0.3047 |
+| fast | 1 | this deck | 34, 27, 34 | +0.92, -0.45, +0.35 | +3.26, -5.15, +4.96 | +0.04, +0.09, +0.74 | 1.4784, 1.4411, 0.6266, 0.3047 |
+| fast | 2 | second pass | 27, 22, 33 | +0.66, +2.10, +1.15 | -4.75, -8.71, -3.43 | -0.05, -0.01, +0.68 | 1.4711, 1.4816, 0.6308, 0.3087 |
+| fast | 2 | this deck | 27, 22, 33 | +0.66, +2.13, +1.15 | -5.83, -7.47, -4.14 | -0.05, +0.02, +0.68 | 1.4712, 1.4802, 0.6327, 0.3087 |
+| fast | 3 | second pass | 29, 30, 32 | +1.32, -0.97, +0.89 | -2.83, -3.70, -3.33 | -0.07, -0.09, -0.03 | 1.4614, 1.4842, 0.6263, 0.3098 |
+| fast | 3 | this deck | 29, 30, 32 | +1.33, -1.00, +0.89 | -2.25, -3.73, -2.69 | -0.00, -0.06, +0.00 | 1.4615, 1.4829, 0.6281, 0.3098 |
 
-The codes are equal in every sample. The two decks differ only in their gain points, whose second point now continues from the first (the gains agree within 2e-5 of their value), in the search's first read and in when the error slicer's untrimmed decisions begin to count, so the figures agree to 0.03 mV. The error slicer's untrimmed offset moved by 0.06 mV in typical sample 3 and fast sample 1, where its decisions in the first 2 ns after the code change now count and the bisection took another path.
+The codes are equal in every sample. Every residual is within 0.03 mV of the earlier deck and every hysteresis within 0.07 mV, because the flips visit the same levels. What remains of a difference comes from the gains, now taken at code 32: the error stage gain is up to 0.57 % higher, the odd summer's up to 0.31 % lower, the even summer's and the CTLE's within 0.06 %. The untrimmed offsets differ by up to 1.24 mV (fast sample 2, odd slicer), as described under Untrimmed offsets.
 
-Fast sample 16 gave no figures with the earlier deck (see the note on the slicer bench's gain point at fast). This deck gives all of them: codes 35, 29 and 21, residuals +0.68, +2.05 and +0.87 mV, untrimmed offsets +5.08, -2.66 and -7.93 mV, hysteresis -0.06, +0.04 and -0.07 mV (even, odd, error). Its gain sweep failed and the temperature sweeps gave the gains.
+### Earlier checks
 
-A run of the earlier deck at typical, sample 1, with a 2.5 ps maximum step (2.5 ps also as print step) found the same codes and every figure within 0.094 mV of the 5 ps run (even residual +0.20 against +0.12 mV, untrimmed offset +3.04 against +2.95 mV, hysteresis +0.11 against +0.01 mV, the odd and error figures within 0.03 mV). This deck keeps the same step and clock, so that check stands for it.
+Fast sample 16 gave no figures with the deck before the gain sweep (see the note on the slicer bench's gain point at fast). The deck with the gain sweep and the second pass gave all of them: codes 35, 29 and 21, residuals +0.68, +2.05 and +0.87 mV, untrimmed offsets +5.08, -2.66 and -7.93 mV, hysteresis -0.06, +0.04 and -0.07 mV (even, odd, error). Its gain sweep failed and the temperature sweeps gave the gains. That sample has not been run with this deck.
 
-### Sign-off runs of the earlier deck
+A run of the deck before the gain sweep at typical, sample 1, with a 2.5 ps maximum step (2.5 ps also as print step) found the same codes and every figure within 0.094 mV of the 5 ps run (even residual +0.20 against +0.12 mV, untrimmed offset +3.04 against +2.95 mV, hysteresis +0.11 against +0.01 mV, the odd and error figures within 0.03 mV). This deck keeps the same step and clock, so that check stands for its residuals and hysteresis.
 
-Sign-off runs before the gain sweep, `signoff sim signoff/kakrx.toml slicer --corner C -j 1 --samples 2 --seed 1` (mismatch samples 10001 and 10002) at typical, slow and fast, and at fast with `--samples 13 --seed 0` (samples 1 to 13), of which sample 13 is shown. Each cell gives the even, odd and error figures, offsets and hysteresis in mV at the latch input. The cells have changed since (error slicer, summer, divider and converter), so these draws are not those of the table above.
+### Sign-off runs before the gain sweep
+
+Sign-off runs of the deck before the gain sweep, `signoff sim signoff/kakrx.toml slicer --corner C -j 1 --samples 2 --seed 1` (mismatch samples 10001 and 10002) at typical, slow and fast, and at fast with `--samples 13 --seed 0` (samples 1 to 13), of which sample 13 is shown. Each cell gives the even, odd and error figures, offsets and hysteresis in mV at the latch input. The cells have changed since (error slicer, summer, divider and converter), so these draws are not those of the table above.
 
 | Corner | Sample | Codes | Residual, mV | Untrimmed, mV | Hysteresis, mV |
 | --- | --- | --- | --- | --- | --- |
@@ -145,12 +173,21 @@ Fast sample 16 cost 365.4 CPU s with this deck, over twice a normal fast sample,
 
 ## Tests
 
-`tests/test_slicer_bench.py` runs the gains, search and flip files unchanged on the behavioural slicers of `tests/cases/slicer_behavioural.sp`: clocked comparators whose threshold is a known offset less (code - 32) mV, with a known hysteresis on the side of the last decision. Every residual, untrimmed offset and hysteresis must come back within 0.25 mV, for offsets of +3.3, -5.4 and +6.6 mV with 1, 0 and 2 mV of hysteresis, and for -4.6, +2.7 and -9.2 mV with 0, 1.5 and 0.5 mV. An error slicer 1 V off never flips, and the run must print the failed measure and no residual. A case with no DC solution while cal_zero is released, at 27 C and at -40 C (where the temperature sweep is tried and fails as well), must print the failed `summer_gain` and `residual_mv` measures and no gain or residual. The lane's calibration is tested for three whole codes and for its failure on a missing or end code. The behavioural summers do not move with the code, so there the untrimmed flips start from the 1 mV a code estimate. No test has a gain point that fails fresh and converges in the temperature sweep, or a flips' operating point that fails in one clock phase only, so the successful paths of both are shown by transistor samples alone (fast sample 16 for the first, fast sample 13 on earlier cells for the second).
+`tests/test_slicer_bench.py` runs the gains, search and flip files unchanged on the behavioural slicers of `tests/cases/slicer_behavioural.sp`: clocked comparators whose threshold is a known offset, with a known hysteresis on the side of the last decision. Each trim code moves its summer's output, or the error slicer's stage output, by 1 mV a code referred to the summer output, so that the DC points see the trim as in the transistor bench, and the error slicer sees the trimmed even summer. Every residual, untrimmed offset and hysteresis must come back within 0.25 mV:
+
+| Case | Offsets, mV (even, odd, error) | Hysteresis, mV |
+| --- | --- | --- |
+| known offsets | +3.3, -5.4, +6.6 | 1, 0, 2 |
+| other signs and order | -4.6, +2.7, -9.2 | 0, 1.5, 0.5 |
+| offsets that cal_zero moves | +3.3, -5.4, +6.6, moved by +3, 0 and -3 mV while it is released | 1, 0, 2 |
+
+In the last case the search must find the codes of the unmoved offsets, and the flips must come back at the moved ones (+6.3, -5.4 and +3.6 mV). The untrimmed offsets of every case have a known answer only if the DC move is added with the right sign and size, and a run with the sign reversed fails three of the tests. An error slicer 1 V off never flips, and the run must print the failed measure and no residual. A trim step of 3 mV a code must void the untrimmed offsets with a failed `untrimmed_mv` measure and still print the residuals and hysteresis. A case with no DC solution while cal_zero is released, at 27 C and at -40 C (where the temperature sweep is tried and fails as well), must print the failed `summer_gain` and `residual_mv` measures and no gain or residual. The lane's calibration is tested for three whole codes and for its failure on a missing or end code. No test has a gain point that fails fresh and converges in the temperature sweep, or a flips' operating point that fails in one clock phase only, so the successful paths of both are shown by transistor samples alone (fast sample 16 for the first, fast sample 13 on earlier cells for the second).
 
 ## Open items
 
-- A sample costs about 24,000 Newton iterations at typical, 6 % fewer than before the gain sweep, and 115 to 195 CPU s on this machine under the other benches' load, against the 80 CPU s asked for. The target is not met. The flips are two thirds of a sample and their decisions are set by the 0.25 mV resolution, the operating points about a sixth (each one fails its direct Newton iteration and finishes by gmin stepping), and the search is set by the trim DACs. The one form found that saves a fifth at typical and slow, the clock without breakpoints, moved figures by up to 0.73 mV at fast and saved nothing there.
-- The error slicer's flips move with the even latch's decision at the same edge, so its residual and hysteresis depend on the order in which the bisection visits levels. With the expression clock, which changes the path, they moved by up to 0.16 mV at typical, against at most 0.11 mV for any even or odd figure.
+- The untrimmed offsets differ from the earlier deck's second bisection pass by up to 1.24 mV, most likely through the other phase's latch, which the DC move does not see. `slicer_untrimmed` is a printed stretch row.
+- A residual or hysteresis figure can move by about a millivolt when the bisection visits other levels, mostly the error slicer's (its flips move with the even latch's decision at the same edge) and the even slicer's (it sees the odd latch through the h1 pair at tap code 0). Gains 1e-4 apart were enough to move fast sample 2's error hysteresis from +0.68 to -0.63 mV. The figures of this deck keep the earlier deck's levels and agree with it, but neither is closer to the slicer's offset than that.
 - The even slicer's flips depend on the state the circuit starts from: an operating point solved with the latch inputs 30 mV low instead of at the first level moved the even residual of sample 10001 at typical (earlier cells) by 0.33 mV, and a release of cal_zero in the running transient by up to 1.07 mV.
+- At fast the gain points, carried from 27 C in ten temperature steps, take a third of a sample's Newton iterations (9,046 of 28,367 in sample 1).
 - A fresh operating point that fails costs about 100 CPU s before its transient fallback gives up, which a failed gain point at fast adds to its sample.
 - The 2.5 ps step check was run at typical sample 1 only, and only the samples above have been run with this deck. No 20-sample row has been run since the cells changed.
