@@ -85,6 +85,7 @@ Each of these was run on the same cells and samples as the deck it would replace
 | gain points at cold corners carried in five temperature steps instead of ten | 5,650 Newton iterations for the gain points on average against 7,000 (gain points alone, fast samples 1 to 10, 12 and 16) | gains within 3e-4 of their value, but fast sample 2's error hysteresis -0.63 mV instead of +0.68 mV | fast 1 to 3 |
 | both gain points in one DC sweep of the pad level nested in the temperature sweep | none: 10,770 Newton iterations against 9,046 with ten steps, 6,818 against 6,154 with five | gains within 1e-4 | fast 1 |
 | untrimmed move from the summer outputs sampled 20 ps before each edge in the flips' transient | the whole second pass | even move +1.24 mV against +2.83 mV by the second pass and +2.17 mV at DC | tt 1 |
+| only the nodes that the bench reads kept (`save`) | none: 51.5 against 46.8 CPU s side by side | none, the solution is the same | tt 2 |
 
 Breakpoints make the pulse clock costly. A pulse source sets one at each of its four corners a period, and ngspice takes a tenth of its last step after each one, so the search takes 55 time points a clock period where the 5 ps limit alone would give 40. The expression clock took 44. Those short steps fall on the clock edges, where the latches regenerate, and without them the decisions near a flip are integrated more coarsely, which is most likely why the figures moved at slow and fast. At fast the expression clock also took as long as the pulse sources or longer (141.6 and 159.4 CPU s for samples 2 and 1 with pulses, 135.3 and 166.1 with the expression, 111.5 against 143.4 for sample 3).
 
@@ -117,7 +118,7 @@ Sign-off runs of this deck and of the one before it (untrimmed offsets from a se
 | fast | 3 | second pass | 29, 30, 32 | +1.32, -0.97, +0.89 | -2.83, -3.70, -3.33 | -0.07, -0.09, -0.03 | 1.4614, 1.4842, 0.6263, 0.3098 |
 | fast | 3 | this deck | 29, 30, 32 | +1.33, -1.00, +0.89 | -2.25, -3.73, -2.69 | -0.00, -0.06, +0.00 | 1.4615, 1.4829, 0.6281, 0.3098 |
 
-The codes are equal in every sample. Every residual is within 0.03 mV of the earlier deck and every hysteresis within 0.07 mV, because the flips visit the same levels. What remains of a difference comes from the gains, now taken at code 32: the error stage gain is up to 0.57 % higher, the odd summer's up to 0.31 % lower, the even summer's and the CTLE's within 0.06 %. The untrimmed offsets differ by up to 1.24 mV (fast sample 2, odd slicer), as described under Untrimmed offsets.
+The codes are equal in every sample. Every residual is within 0.03 mV of the earlier deck and every hysteresis within 0.07 mV, because the flips follow the same sequence of levels, moved only through the gains. The gains are now taken at code 32: the error stage gain is up to 0.57 % higher, the odd summer's up to 0.31 % lower, the even summer's and the CTLE's within 0.06 %. The untrimmed offsets differ by up to 1.24 mV (fast sample 2, odd slicer), as described under Untrimmed offsets.
 
 ### Earlier checks
 
@@ -143,33 +144,34 @@ Every sample gave all its figures, and every residual, code and hysteresis was i
 
 ## CPU
 
-CPU seconds are user plus system time of one ngspice process (`/usr/bin/time`), single thread. The machine carried a load of 7 to 8 on its 8 cores while these ran, so decks are compared by runs made side by side and by ngspice's own counts (`rusage`).
+Each sample prints its CPU seconds as `cpu_s`, the user and system time of its ngspice process (single thread) when the deck ends. ngspice's `rusage` command reports elapsed time in this OpenMP build, so the deck reads the process's own counts from /proc, the same ones that getrusage returns. The machine carried other benches while these ran (a load of 5 to 7 on its 8 cores), which inflates a sample's CPU time by up to about a fifth, so decks are compared by runs made side by side and by ngspice's Newton iteration counts.
 
-Where the time of a sample goes, typical sample 1, counted by `rusage` in instrumented copies of both decks (the counts do not change the figures):
+Hand runs of both decks on the sign-off runs' headers and cells, two at a time, the earlier deck beside this one (user and system time from `/usr/bin/time`, which agrees with `cpu_s` within 0.3 s):
 
-| Part | Earlier deck | This deck |
+| Corner, sample | Earlier deck, CPU s | This deck, CPU s |
 | --- | --- | --- |
-| gain points | two operating points, 2408 iterations, 11.9 s | one operating point and one continued point, 1000 iterations, 4.3 s |
-| search's operating point | 707 iterations | 707 iterations |
-| search's transient | 7.275 ns, 2007 time points (276 a ns), 7114 iterations | 7.075 ns, 1955 time points, 6933 iterations |
-| flips' operating point | 2011 iterations | 2011 iterations |
-| flips' transient | 13.98 ns, 64 decisions, 3772 time points (270 a ns), 13221 iterations | the same |
-| whole sample | 25461 iterations, 167 s of analysis, 175.1 CPU s | 23872 iterations, 140 s of analysis, 151.5 CPU s |
+| tt 1 | 83.1 | 59.5 |
+| tt 2 | 89.0 | 52.6 |
+| slow 1 | 71.3 | 52.1 |
+| slow 2 | 92.8 | 68.8 |
+| fast 1 | 91.0 | 70.9 |
+| fast 2 | 86.3 | 57.1 |
+| fast 3 | 77.7 | 52.8 |
 
-Both runs used the same cells, an hour apart, so their counts compare better than their CPU seconds. Nine tenths of the flips' transient time is spent loading the device models (67 of 74 s), so the linear solver is not where the time goes. Every transient runs at about 3.5 Newton iterations a time point and about 55 time points a 200 ps clock period: 40 from the 5 ps maximum step and the rest from the restarts after the clock's breakpoints (see Faster forms that are not used). The search's length is set by the trim DACs and the flips' by their decisions, 45 to 70 of one clock period each, so a sample costs about 24,000 Newton iterations at typical and more at fast.
+The sign-off runs of the results table, three at a time beside other benches, printed `cpu_s` of 44.0 to 58.1 at typical, 53.3 to 67.1 at slow and 74.9 to 96.3 at fast.
 
-| CPU s, earlier deck / this deck | Side by side | Apart |
-| --- | --- | --- |
-| tt, sample 1 | 117.9 / 115.0 | 158.5 / 151.5 |
-| tt, samples 2 and 3 | | 143.1 / 154.9, 139.5 / 144.8 |
-| slow, samples 1 to 3 | | 134.0 / 171.9, 137.0 / 165.7, 125.4 / 136.2 |
-| fast, sample 2 | 149.8 / 148.5 | 141.6 / 195.2 |
-| fast, samples 1 and 3 | | 159.4 / 153.9, 111.5 / 163.3 |
-| `signoff sim ... slicer --corner fast -j 1 --samples 2 --seed 0`, two samples | | 357.0 / 280.0 |
+Where the time of a sample goes, counted by `rusage` in instrumented copies of both decks (the counts do not change the figures):
 
-The runs apart were made up to an hour apart, the later ones while the lane bench ran beside them, and they show how far the machine's load moves a sample's CPU time: fast sample 2 took 148.5 and 195.2 CPU s in two runs of this deck. Side by side the deck saves 1 to 3 % of a sample's CPU time, less than the 6 % of its Newton iterations.
+| Part | tt 2, earlier deck | tt 2, this deck | fast 1, earlier deck | fast 1, this deck |
+| --- | --- | --- | --- | --- |
+| gain points | 2019 | 1028 | 8262 (temperature sweeps) | 9046 (temperature sweeps) |
+| search's operating point | 1115 | 1115 | 2234 | 2234 |
+| search's transient, 7.075 ns | 6812 | 6812 | 7826 | 7826 |
+| flips' operating point | 655 | 655 | 2164 | 2164 |
+| flips' transient | 13202 (13.98 ns, 64 decisions) | 6210 (6.58 ns, 32 decisions) | 13665 (12.38 ns, 56 decisions) | 7097 (6.38 ns, 31 decisions) |
+| whole sample | 23803, 74.1 CPU s | 15820, 40.7 CPU s | 34151, 94.4 CPU s | 28367, 76.6 CPU s |
 
-Fast sample 16 cost 365.4 CPU s with this deck, over twice a normal fast sample, mostly in its failed fresh gain point, whose transient fallback runs for about 100 s before it gives up, and in the two temperature sweeps.
+The fast pair ran side by side, the typical pair at different times. The saving is the second bisection pass and its 800 ps wait, about half of the flips' transient, and at typical half of the gain points' iterations, which converged faster with every code at 32. The search is unchanged. At fast the gain points are carried from 27 C in two temperature sweeps of ten steps, and with the search they make up two thirds of a sample.
 
 ## Tests
 
