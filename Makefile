@@ -8,7 +8,7 @@ export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export MPLCONFIGDIR := $(abspath build/matplotlib)
 
-.PHONY: all lane check test signoff channel plots crossed clean
+.PHONY: all lane check test signoff channel capture-stimulus plots crossed clean
 
 all: check
 
@@ -34,6 +34,10 @@ check: test signoff
 
 channel: $(BIN)/.installed
 	$(BIN)/python -m kakrx.channel --write benches/channel.spice --plot doc/channel.png
+
+# clock and data sources of the capture bench, written into its deck
+capture-stimulus: $(BIN)/.installed
+	$(BIN)/python -m kakrx.capture --stimulus benches/capture.sp
 
 # block benches at the crossed corners, outside CI; writes doc/crossed_corners.md
 crossed: $(BIN)/.installed

@@ -23,7 +23,7 @@ xmref vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u
 * Clock and data are B sources of time with tanh edges, as fast from 20 to 80 % as a 25 ps
 * ramp. A PULSE or PWL source puts a breakpoint on every corner, where ngspice cuts its step
 * to a tenth, and a B source with corners made Newton fail near the end of the run.
-bclock clock 0 v = 0+0.5*(1+tanh((time-0.4000n)*9.24196e+10))-0.5*(1+tanh((time-0.8000n)*9.24196e+10))+0.5*(1+tanh((time-1.2000n)*9.24196e+10))-0.5*(1+tanh((time-1.6000n)*9.24196e+10))+0.5*(1+tanh((time-2.0000n)*9.24196e+10))-0.5*(1+tanh((time-2.4000n)*9.24196e+10))+0.5*(1+tanh((time-2.8000n)*9.24196e+10))-0.5*(1+tanh((time-3.2000n)*9.24196e+10))+0.5*(1+tanh((time-3.6000n)*9.24196e+10))-0.5*(1+tanh((time-4.0000n)*9.24196e+10))+0.5*(1+tanh((time-4.4000n)*9.24196e+10))-0.5*(1+tanh((time-4.8000n)*9.24196e+10))+0.5*(1+tanh((time-5.2000n)*9.24196e+10))-0.5*(1+tanh((time-5.6000n)*9.24196e+10))+0.5*(1+tanh((time-6.0000n)*9.24196e+10))-0.5*(1+tanh((time-6.4000n)*9.24196e+10))+0.5*(1+tanh((time-6.8000n)*9.24196e+10))-0.5*(1+tanh((time-7.2000n)*9.24196e+10))+0.5*(1+tanh((time-7.6000n)*9.24196e+10))-0.5*(1+tanh((time-8.0000n)*9.24196e+10))+0.5*(1+tanh((time-8.4000n)*9.24196e+10))-0.5*(1+tanh((time-8.8000n)*9.24196e+10))+0.5*(1+tanh((time-9.2000n)*9.24196e+10))-0.5*(1+tanh((time-9.6000n)*9.24196e+10))+0.5*(1+tanh((time-10.0000n)*9.24196e+10))-0.5*(1+tanh((time-10.4000n)*9.24196e+10))+0.5*(1+tanh((time-10.8000n)*9.24196e+10))-0.5*(1+tanh((time-11.2000n)*9.24196e+10))+0.5*(1+tanh((time-11.6000n)*9.24196e+10))-0.5*(1+tanh((time-12.0000n)*9.24196e+10))+0.5*(1+tanh((time-12.4000n)*9.24196e+10))-0.5*(1+tanh((time-12.8000n)*9.24196e+10))+0.5*(1+tanh((time-13.2000n)*9.24196e+10))-0.5*(1+tanh((time-13.6000n)*9.24196e+10))+0.5*(1+tanh((time-14.0000n)*9.24196e+10))-0.5*(1+tanh((time-14.4000n)*9.24196e+10))+0.5*(1+tanh((time-14.8000n)*9.24196e+10))-0.5*(1+tanh((time-15.2000n)*9.24196e+10))+0.5*(1+tanh((time-15.6000n)*9.24196e+10))-0.5*(1+tanh((time-16.0000n)*9.24196e+10))+0.5*(1+tanh((time-16.4000n)*9.24196e+10))-0.5*(1+tanh((time-16.8000n)*9.24196e+10))+0.5*(1+tanh((time-17.2000n)*9.24196e+10))-0.5*(1+tanh((time-17.6000n)*9.24196e+10))+0.5*(1+tanh((time-18.0000n)*9.24196e+10))-0.5*(1+tanh((time-18.4000n)*9.24196e+10))+0.5*(1+tanh((time-18.8000n)*9.24196e+10))-0.5*(1+tanh((time-19.2000n)*9.24196e+10))+0.5*(1+tanh((time-19.6000n)*9.24196e+10))-0.5*(1+tanh((time-20.0000n)*9.24196e+10))+0.5*(1+tanh((time-20.4000n)*9.24196e+10))-0.5*(1+tanh((time-20.8000n)*9.24196e+10))+0.5*(1+tanh((time-21.2000n)*9.24196e+10))-0.5*(1+tanh((time-21.6000n)*9.24196e+10))+0.5*(1+tanh((time-22.0000n)*9.24196e+10))-0.5*(1+tanh((time-22.4000n)*9.24196e+10))+0.5*(1+tanh((time-22.8000n)*9.24196e+10))-0.5*(1+tanh((time-23.2000n)*9.24196e+10))+0.5*(1+tanh((time-23.6000n)*9.24196e+10))-0.5*(1+tanh((time-24.0000n)*9.24196e+10))+0.5*(1+tanh((time-24.4000n)*9.24196e+10))-0.5*(1+tanh((time-24.8000n)*9.24196e+10))+0.5*(1+tanh((time-25.2000n)*9.24196e+10))-0.5*(1+tanh((time-25.6000n)*9.24196e+10))+0.5*(1+tanh((time-26.0000n)*9.24196e+10))-0.5*(1+tanh((time-26.4000n)*9.24196e+10))+0.5*(1+tanh((time-26.8000n)*9.24196e+10))-0.5*(1+tanh((time-27.2000n)*9.24196e+10))+0.5*(1+tanh((time-27.6000n)*9.24196e+10))-0.5*(1+tanh((time-28.0000n)*9.24196e+10))+0.5*(1+tanh((time-28.4000n)*9.24196e+10))-0.5*(1+tanh((time-28.8000n)*9.24196e+10))+0.5*(1+tanh((time-29.2000n)*9.24196e+10))-0.5*(1+tanh((time-29.6000n)*9.24196e+10))+0.5*(1+tanh((time-30.0000n)*9.24196e+10))-0.5*(1+tanh((time-30.4000n)*9.24196e+10))+0.5*(1+tanh((time-30.8000n)*9.24196e+10))-0.5*(1+tanh((time-31.2000n)*9.24196e+10))+0.5*(1+tanh((time-31.6000n)*9.24196e+10))-0.5*(1+tanh((time-32.0000n)*9.24196e+10))+0.5*(1+tanh((time-32.4000n)*9.24196e+10))-0.5*(1+tanh((time-32.8000n)*9.24196e+10))+0.5*(1+tanh((time-33.2000n)*9.24196e+10))-0.5*(1+tanh((time-33.6000n)*9.24196e+10))+0.5*(1+tanh((time-34.0000n)*9.24196e+10))-0.5*(1+tanh((time-34.4000n)*9.24196e+10))+0.5*(1+tanh((time-34.8000n)*9.24196e+10))-0.5*(1+tanh((time-35.2000n)*9.24196e+10))+0.5*(1+tanh((time-35.6000n)*9.24196e+10))-0.5*(1+tanh((time-36.0000n)*9.24196e+10))+0.5*(1+tanh((time-36.4000n)*9.24196e+10))-0.5*(1+tanh((time-36.8000n)*9.24196e+10))+0.5*(1+tanh((time-37.2000n)*9.24196e+10))-0.5*(1+tanh((time-37.6000n)*9.24196e+10))+0.5*(1+tanh((time-38.0000n)*9.24196e+10))-0.5*(1+tanh((time-38.4000n)*9.24196e+10))+0.5*(1+tanh((time-38.8000n)*9.24196e+10))-0.5*(1+tanh((time-39.2000n)*9.24196e+10))+0.5*(1+tanh((time-39.6000n)*9.24196e+10))-0.5*(1+tanh((time-40.0000n)*9.24196e+10))+0.5*(1+tanh((time-40.4000n)*9.24196e+10))-0.5*(1+tanh((time-40.8000n)*9.24196e+10))+0.5*(1+tanh((time-41.2000n)*9.24196e+10))-0.5*(1+tanh((time-41.6000n)*9.24196e+10))+0.5*(1+tanh((time-42.0000n)*9.24196e+10))-0.5*(1+tanh((time-42.4000n)*9.24196e+10))+0.5*(1+tanh((time-42.8000n)*9.24196e+10))-0.5*(1+tanh((time-43.2000n)*9.24196e+10))+0.5*(1+tanh((time-43.6000n)*9.24196e+10))-0.5*(1+tanh((time-44.0000n)*9.24196e+10))+0.5*(1+tanh((time-44.4000n)*9.24196e+10))-0.5*(1+tanh((time-44.8000n)*9.24196e+10))+0.5*(1+tanh((time-45.2000n)*9.24196e+10))-0.5*(1+tanh((time-45.6000n)*9.24196e+10))+0.5*(1+tanh((time-46.0000n)*9.24196e+10))-0.5*(1+tanh((time-46.4000n)*9.24196e+10))+0.5*(1+tanh((time-46.8000n)*9.24196e+10))-0.5*(1+tanh((time-47.2000n)*9.24196e+10))+0.5*(1+tanh((time-47.6000n)*9.24196e+10))-0.5*(1+tanh((time-48.0000n)*9.24196e+10))+0.5*(1+tanh((time-48.4000n)*9.24196e+10))-0.5*(1+tanh((time-48.8000n)*9.24196e+10))+0.5*(1+tanh((time-49.2000n)*9.24196e+10))-0.5*(1+tanh((time-49.6000n)*9.24196e+10))+0.5*(1+tanh((time-50.0000n)*9.24196e+10))-0.5*(1+tanh((time-50.4000n)*9.24196e+10))+0.5*(1+tanh((time-50.8000n)*9.24196e+10))-0.5*(1+tanh((time-51.2000n)*9.24196e+10))+0.5*(1+tanh((time-51.6000n)*9.24196e+10))-0.5*(1+tanh((time-52.0000n)*9.24196e+10))+0.5*(1+tanh((time-52.4000n)*9.24196e+10))-0.5*(1+tanh((time-52.8000n)*9.24196e+10))+0.5*(1+tanh((time-53.2000n)*9.24196e+10))-0.5*(1+tanh((time-53.6000n)*9.24196e+10))+0.5*(1+tanh((time-54.0000n)*9.24196e+10))-0.5*(1+tanh((time-54.4000n)*9.24196e+10))+0.5*(1+tanh((time-54.8000n)*9.24196e+10))-0.5*(1+tanh((time-55.2000n)*9.24196e+10))+0.5*(1+tanh((time-55.6000n)*9.24196e+10))-0.5*(1+tanh((time-56.0000n)*9.24196e+10))+0.5*(1+tanh((time-56.4000n)*9.24196e+10))-0.5*(1+tanh((time-56.8000n)*9.24196e+10))+0.5*(1+tanh((time-57.2000n)*9.24196e+10))-0.5*(1+tanh((time-57.6000n)*9.24196e+10))+0.5*(1+tanh((time-58.0000n)*9.24196e+10))-0.5*(1+tanh((time-58.4000n)*9.24196e+10))+0.5*(1+tanh((time-58.8000n)*9.24196e+10))-0.5*(1+tanh((time-59.2000n)*9.24196e+10))+0.5*(1+tanh((time-59.6000n)*9.24196e+10))-0.5*(1+tanh((time-60.0000n)*9.24196e+10))
+bclock clock 0 v = 0+0.5*(1+tanh((time-0.4000n)*9.24196e+10))-0.5*(1+tanh((time-0.8000n)*9.24196e+10))+0.5*(1+tanh((time-1.2000n)*9.24196e+10))-0.5*(1+tanh((time-1.6000n)*9.24196e+10))+0.5*(1+tanh((time-2.0000n)*9.24196e+10))-0.5*(1+tanh((time-2.4000n)*9.24196e+10))+0.5*(1+tanh((time-2.8000n)*9.24196e+10))-0.5*(1+tanh((time-3.2000n)*9.24196e+10))+0.5*(1+tanh((time-3.6000n)*9.24196e+10))-0.5*(1+tanh((time-4.0000n)*9.24196e+10))+0.5*(1+tanh((time-4.4000n)*9.24196e+10))-0.5*(1+tanh((time-4.8000n)*9.24196e+10))+0.5*(1+tanh((time-5.2000n)*9.24196e+10))-0.5*(1+tanh((time-5.6000n)*9.24196e+10))+0.5*(1+tanh((time-6.0000n)*9.24196e+10))-0.5*(1+tanh((time-6.4000n)*9.24196e+10))+0.5*(1+tanh((time-6.8000n)*9.24196e+10))-0.5*(1+tanh((time-7.2000n)*9.24196e+10))+0.5*(1+tanh((time-7.6000n)*9.24196e+10))-0.5*(1+tanh((time-8.0000n)*9.24196e+10))+0.5*(1+tanh((time-8.4000n)*9.24196e+10))-0.5*(1+tanh((time-8.8000n)*9.24196e+10))+0.5*(1+tanh((time-9.2000n)*9.24196e+10))-0.5*(1+tanh((time-9.6000n)*9.24196e+10))+0.5*(1+tanh((time-10.0000n)*9.24196e+10))-0.5*(1+tanh((time-10.4000n)*9.24196e+10))+0.5*(1+tanh((time-10.8000n)*9.24196e+10))-0.5*(1+tanh((time-11.2000n)*9.24196e+10))+0.5*(1+tanh((time-11.6000n)*9.24196e+10))-0.5*(1+tanh((time-12.0000n)*9.24196e+10))+0.5*(1+tanh((time-12.4000n)*9.24196e+10))-0.5*(1+tanh((time-12.8000n)*9.24196e+10))+0.5*(1+tanh((time-13.2000n)*9.24196e+10))-0.5*(1+tanh((time-13.6000n)*9.24196e+10))+0.5*(1+tanh((time-14.0000n)*9.24196e+10))-0.5*(1+tanh((time-14.4000n)*9.24196e+10))+0.5*(1+tanh((time-14.8000n)*9.24196e+10))-0.5*(1+tanh((time-15.2000n)*9.24196e+10))+0.5*(1+tanh((time-15.6000n)*9.24196e+10))-0.5*(1+tanh((time-16.0000n)*9.24196e+10))+0.5*(1+tanh((time-16.4000n)*9.24196e+10))-0.5*(1+tanh((time-16.8000n)*9.24196e+10))+0.5*(1+tanh((time-17.2000n)*9.24196e+10))-0.5*(1+tanh((time-17.6000n)*9.24196e+10))+0.5*(1+tanh((time-18.0000n)*9.24196e+10))-0.5*(1+tanh((time-18.4000n)*9.24196e+10))+0.5*(1+tanh((time-18.8000n)*9.24196e+10))-0.5*(1+tanh((time-19.2000n)*9.24196e+10))+0.5*(1+tanh((time-19.6000n)*9.24196e+10))-0.5*(1+tanh((time-20.0000n)*9.24196e+10))+0.5*(1+tanh((time-20.4000n)*9.24196e+10))-0.5*(1+tanh((time-20.8000n)*9.24196e+10))+0.5*(1+tanh((time-21.2000n)*9.24196e+10))-0.5*(1+tanh((time-21.6000n)*9.24196e+10))+0.5*(1+tanh((time-22.0000n)*9.24196e+10))-0.5*(1+tanh((time-22.4000n)*9.24196e+10))+0.5*(1+tanh((time-22.8000n)*9.24196e+10))-0.5*(1+tanh((time-23.2000n)*9.24196e+10))+0.5*(1+tanh((time-23.6000n)*9.24196e+10))-0.5*(1+tanh((time-24.0000n)*9.24196e+10))+0.5*(1+tanh((time-24.4000n)*9.24196e+10))-0.5*(1+tanh((time-24.8000n)*9.24196e+10))+0.5*(1+tanh((time-25.2000n)*9.24196e+10))-0.5*(1+tanh((time-25.6000n)*9.24196e+10))+0.5*(1+tanh((time-26.0000n)*9.24196e+10))-0.5*(1+tanh((time-26.4000n)*9.24196e+10))+0.5*(1+tanh((time-26.8000n)*9.24196e+10))-0.5*(1+tanh((time-27.2000n)*9.24196e+10))+0.5*(1+tanh((time-27.6000n)*9.24196e+10))-0.5*(1+tanh((time-28.0000n)*9.24196e+10))+0.5*(1+tanh((time-28.4000n)*9.24196e+10))-0.5*(1+tanh((time-28.8000n)*9.24196e+10))+0.5*(1+tanh((time-29.2000n)*9.24196e+10))-0.5*(1+tanh((time-29.6000n)*9.24196e+10))+0.5*(1+tanh((time-30.0000n)*9.24196e+10))-0.5*(1+tanh((time-30.4000n)*9.24196e+10))+0.5*(1+tanh((time-30.8000n)*9.24196e+10))-0.5*(1+tanh((time-31.2000n)*9.24196e+10))+0.5*(1+tanh((time-31.6000n)*9.24196e+10))-0.5*(1+tanh((time-32.0000n)*9.24196e+10))+0.5*(1+tanh((time-32.4000n)*9.24196e+10))-0.5*(1+tanh((time-32.8000n)*9.24196e+10))+0.5*(1+tanh((time-33.2000n)*9.24196e+10))-0.5*(1+tanh((time-33.6000n)*9.24196e+10))+0.5*(1+tanh((time-34.0000n)*9.24196e+10))-0.5*(1+tanh((time-34.4000n)*9.24196e+10))+0.5*(1+tanh((time-34.8000n)*9.24196e+10))-0.5*(1+tanh((time-35.2000n)*9.24196e+10))+0.5*(1+tanh((time-35.6000n)*9.24196e+10))-0.5*(1+tanh((time-36.0000n)*9.24196e+10))+0.5*(1+tanh((time-36.4000n)*9.24196e+10))-0.5*(1+tanh((time-36.8000n)*9.24196e+10))+0.5*(1+tanh((time-37.2000n)*9.24196e+10))-0.5*(1+tanh((time-37.6000n)*9.24196e+10))+0.5*(1+tanh((time-38.0000n)*9.24196e+10))-0.5*(1+tanh((time-38.4000n)*9.24196e+10))+0.5*(1+tanh((time-38.8000n)*9.24196e+10))-0.5*(1+tanh((time-39.2000n)*9.24196e+10))+0.5*(1+tanh((time-39.6000n)*9.24196e+10))-0.5*(1+tanh((time-40.0000n)*9.24196e+10))+0.5*(1+tanh((time-40.4000n)*9.24196e+10))-0.5*(1+tanh((time-40.8000n)*9.24196e+10))+0.5*(1+tanh((time-41.2000n)*9.24196e+10))-0.5*(1+tanh((time-41.6000n)*9.24196e+10))+0.5*(1+tanh((time-42.0000n)*9.24196e+10))-0.5*(1+tanh((time-42.4000n)*9.24196e+10))+0.5*(1+tanh((time-42.8000n)*9.24196e+10))-0.5*(1+tanh((time-43.2000n)*9.24196e+10))+0.5*(1+tanh((time-43.6000n)*9.24196e+10))-0.5*(1+tanh((time-44.0000n)*9.24196e+10))+0.5*(1+tanh((time-44.4000n)*9.24196e+10))-0.5*(1+tanh((time-44.8000n)*9.24196e+10))+0.5*(1+tanh((time-45.2000n)*9.24196e+10))-0.5*(1+tanh((time-45.6000n)*9.24196e+10))+0.5*(1+tanh((time-46.0000n)*9.24196e+10))-0.5*(1+tanh((time-46.4000n)*9.24196e+10))+0.5*(1+tanh((time-46.8000n)*9.24196e+10))-0.5*(1+tanh((time-47.2000n)*9.24196e+10))+0.5*(1+tanh((time-47.6000n)*9.24196e+10))-0.5*(1+tanh((time-48.0000n)*9.24196e+10))+0.5*(1+tanh((time-48.4000n)*9.24196e+10))-0.5*(1+tanh((time-48.8000n)*9.24196e+10))+0.5*(1+tanh((time-49.2000n)*9.24196e+10))-0.5*(1+tanh((time-49.6000n)*9.24196e+10))+0.5*(1+tanh((time-50.0000n)*9.24196e+10))-0.5*(1+tanh((time-50.4000n)*9.24196e+10))+0.5*(1+tanh((time-50.8000n)*9.24196e+10))-0.5*(1+tanh((time-51.2000n)*9.24196e+10))+0.5*(1+tanh((time-51.6000n)*9.24196e+10))-0.5*(1+tanh((time-52.0000n)*9.24196e+10))+0.5*(1+tanh((time-52.4000n)*9.24196e+10))-0.5*(1+tanh((time-52.8000n)*9.24196e+10))+0.5*(1+tanh((time-53.2000n)*9.24196e+10))-0.5*(1+tanh((time-53.6000n)*9.24196e+10))+0.5*(1+tanh((time-54.0000n)*9.24196e+10))-0.5*(1+tanh((time-54.4000n)*9.24196e+10))+0.5*(1+tanh((time-54.8000n)*9.24196e+10))-0.5*(1+tanh((time-55.2000n)*9.24196e+10))+0.5*(1+tanh((time-55.6000n)*9.24196e+10))-0.5*(1+tanh((time-56.0000n)*9.24196e+10))+0.5*(1+tanh((time-56.4000n)*9.24196e+10))-0.5*(1+tanh((time-56.8000n)*9.24196e+10))
 bclockp clockp 0 v = {vdd} - 0.3 + 0.3*v(clock)
 bclockn clockn 0 v = {vdd} - 0.3*v(clock)
 rclockp clockp clockbp 50
@@ -38,7 +38,8 @@ xconverterclock clockcp clockcn clk1g25 vbn vdd vconverter 0 cml2cmos
 * group g changes 190 or 330 ps after the CML clock edge, alternating with g + i. The lane
 * prints 216.7 to 302.3 ps over its corners, so one window covers every corner with more
 * than 25 ps to spare at each end.
-* The source lines are written by kakrx.capture.stimulus_lines, whose bits the check compares.
+* The clock and bit source lines are written by `python3 -m kakrx.capture --stimulus benches/capture.sp`
+* from kakrx.capture.stimulus_lines, whose bits the check compares.
 bbitd0 bitd0 0 v = 0+0.5*(1+tanh((time-3.1300n)*9.24196e+10))-0.5*(1+tanh((time-3.7900n)*9.24196e+10))+0.5*(1+tanh((time-4.7300n)*9.24196e+10))-0.5*(1+tanh((time-5.3900n)*9.24196e+10))+0.5*(1+tanh((time-7.9300n)*9.24196e+10))-0.5*(1+tanh((time-11.1300n)*9.24196e+10))+0.5*(1+tanh((time-12.7300n)*9.24196e+10))-0.5*(1+tanh((time-13.3900n)*9.24196e+10))+0.5*(1+tanh((time-15.9300n)*9.24196e+10))-0.5*(1+tanh((time-16.5900n)*9.24196e+10))+0.5*(1+tanh((time-17.5300n)*9.24196e+10))-0.5*(1+tanh((time-19.1300n)*9.24196e+10))+0.5*(1+tanh((time-20.7300n)*9.24196e+10))-0.5*(1+tanh((time-22.9900n)*9.24196e+10))+0.5*(1+tanh((time-23.9300n)*9.24196e+10))-0.5*(1+tanh((time-24.5900n)*9.24196e+10))+0.5*(1+tanh((time-25.5300n)*9.24196e+10))-0.5*(1+tanh((time-26.1900n)*9.24196e+10))+0.5*(1+tanh((time-27.7900n)*9.24196e+10))-0.5*(1+tanh((time-31.9300n)*9.24196e+10))+0.5*(1+tanh((time-32.5900n)*9.24196e+10))-0.5*(1+tanh((time-33.5300n)*9.24196e+10))+0.5*(1+tanh((time-36.7300n)*9.24196e+10))-0.5*(1+tanh((time-38.9900n)*9.24196e+10))+0.5*(1+tanh((time-41.5300n)*9.24196e+10))-0.5*(1+tanh((time-42.1900n)*9.24196e+10))+0.5*(1+tanh((time-43.7900n)*9.24196e+10))-0.5*(1+tanh((time-44.7300n)*9.24196e+10))+0.5*(1+tanh((time-46.3300n)*9.24196e+10))-0.5*(1+tanh((time-47.9300n)*9.24196e+10))+0.5*(1+tanh((time-48.5900n)*9.24196e+10))-0.5*(1+tanh((time-50.1900n)*9.24196e+10))+0.5*(1+tanh((time-51.1300n)*9.24196e+10))-0.5*(1+tanh((time-51.7900n)*9.24196e+10))+0.5*(1+tanh((time-52.7300n)*9.24196e+10))-0.5*(1+tanh((time-54.3300n)*9.24196e+10))+0.5*(1+tanh((time-54.9900n)*9.24196e+10))-0.5*(1+tanh((time-58.1900n)*9.24196e+10))+0.5*(1+tanh((time-59.1300n)*9.24196e+10))-0.5*(1+tanh((time-60.7300n)*9.24196e+10))
 bbitd1 bitd1 0 v = 0+0.5*(1+tanh((time-2.9900n)*9.24196e+10))-0.5*(1+tanh((time-3.9300n)*9.24196e+10))+0.5*(1+tanh((time-4.5900n)*9.24196e+10))-0.5*(1+tanh((time-6.1900n)*9.24196e+10))+0.5*(1+tanh((time-7.7900n)*9.24196e+10))-0.5*(1+tanh((time-10.3300n)*9.24196e+10))+0.5*(1+tanh((time-10.9900n)*9.24196e+10))-0.5*(1+tanh((time-11.9300n)*9.24196e+10))+0.5*(1+tanh((time-12.5900n)*9.24196e+10))-0.5*(1+tanh((time-13.5300n)*9.24196e+10))+0.5*(1+tanh((time-15.1300n)*9.24196e+10))-0.5*(1+tanh((time-18.9900n)*9.24196e+10))+0.5*(1+tanh((time-19.9300n)*9.24196e+10))-0.5*(1+tanh((time-20.5900n)*9.24196e+10))+0.5*(1+tanh((time-23.7900n)*9.24196e+10))-0.5*(1+tanh((time-26.3300n)*9.24196e+10))+0.5*(1+tanh((time-28.5900n)*9.24196e+10))-0.5*(1+tanh((time-29.5300n)*9.24196e+10))+0.5*(1+tanh((time-31.1300n)*9.24196e+10))-0.5*(1+tanh((time-31.7900n)*9.24196e+10))+0.5*(1+tanh((time-33.3900n)*9.24196e+10))-0.5*(1+tanh((time-34.9900n)*9.24196e+10))+0.5*(1+tanh((time-35.9300n)*9.24196e+10))-0.5*(1+tanh((time-37.5300n)*9.24196e+10))+0.5*(1+tanh((time-38.1900n)*9.24196e+10))-0.5*(1+tanh((time-39.1300n)*9.24196e+10))+0.5*(1+tanh((time-39.7900n)*9.24196e+10))-0.5*(1+tanh((time-41.3900n)*9.24196e+10))+0.5*(1+tanh((time-42.3300n)*9.24196e+10))-0.5*(1+tanh((time-45.5300n)*9.24196e+10))+0.5*(1+tanh((time-46.1900n)*9.24196e+10))-0.5*(1+tanh((time-47.7900n)*9.24196e+10))+0.5*(1+tanh((time-50.3300n)*9.24196e+10))-0.5*(1+tanh((time-51.9300n)*9.24196e+10))+0.5*(1+tanh((time-52.5900n)*9.24196e+10))-0.5*(1+tanh((time-53.5300n)*9.24196e+10))+0.5*(1+tanh((time-55.1300n)*9.24196e+10))-0.5*(1+tanh((time-55.7900n)*9.24196e+10))+0.5*(1+tanh((time-56.7300n)*9.24196e+10))-0.5*(1+tanh((time-58.9900n)*9.24196e+10))+0.5*(1+tanh((time-59.9300n)*9.24196e+10))
 bbitd2 bitd2 0 v = 0+0.5*(1+tanh((time-2.1900n)*9.24196e+10))-0.5*(1+tanh((time-6.3300n)*9.24196e+10))+0.5*(1+tanh((time-6.9900n)*9.24196e+10))-0.5*(1+tanh((time-7.9300n)*9.24196e+10))+0.5*(1+tanh((time-11.1300n)*9.24196e+10))-0.5*(1+tanh((time-13.3900n)*9.24196e+10))+0.5*(1+tanh((time-15.9300n)*9.24196e+10))-0.5*(1+tanh((time-16.5900n)*9.24196e+10))+0.5*(1+tanh((time-18.1900n)*9.24196e+10))-0.5*(1+tanh((time-19.1300n)*9.24196e+10))+0.5*(1+tanh((time-20.7300n)*9.24196e+10))-0.5*(1+tanh((time-22.3300n)*9.24196e+10))+0.5*(1+tanh((time-22.9900n)*9.24196e+10))-0.5*(1+tanh((time-24.5900n)*9.24196e+10))+0.5*(1+tanh((time-25.5300n)*9.24196e+10))-0.5*(1+tanh((time-26.1900n)*9.24196e+10))+0.5*(1+tanh((time-27.1300n)*9.24196e+10))-0.5*(1+tanh((time-28.7300n)*9.24196e+10))+0.5*(1+tanh((time-29.3900n)*9.24196e+10))-0.5*(1+tanh((time-32.5900n)*9.24196e+10))+0.5*(1+tanh((time-33.5300n)*9.24196e+10))-0.5*(1+tanh((time-35.1300n)*9.24196e+10))+0.5*(1+tanh((time-37.3900n)*9.24196e+10))-0.5*(1+tanh((time-38.9900n)*9.24196e+10))+0.5*(1+tanh((time-39.9300n)*9.24196e+10))-0.5*(1+tanh((time-40.5900n)*9.24196e+10))+0.5*(1+tanh((time-42.1900n)*9.24196e+10))-0.5*(1+tanh((time-43.1300n)*9.24196e+10))+0.5*(1+tanh((time-43.7900n)*9.24196e+10))-0.5*(1+tanh((time-46.3300n)*9.24196e+10))+0.5*(1+tanh((time-46.9900n)*9.24196e+10))-0.5*(1+tanh((time-49.5300n)*9.24196e+10))+0.5*(1+tanh((time-51.1300n)*9.24196e+10))-0.5*(1+tanh((time-52.7300n)*9.24196e+10))+0.5*(1+tanh((time-54.3300n)*9.24196e+10))-0.5*(1+tanh((time-54.9900n)*9.24196e+10))+0.5*(1+tanh((time-55.9300n)*9.24196e+10))-0.5*(1+tanh((time-56.5900n)*9.24196e+10))+0.5*(1+tanh((time-57.5300n)*9.24196e+10))-0.5*(1+tanh((time-58.1900n)*9.24196e+10))+0.5*(1+tanh((time-59.1300n)*9.24196e+10))
@@ -154,9 +155,11 @@ cloadclk312 clk312 0 125f
 .nodeset v(xconverterd7.xa)={vdd-0.19} v(xconverterd7.e1)={vdd-0.79} v(xconverterd7.xb)={vdd-0.27} v(xconverterd7.t1)=0.41 v(xconverterd7.vcg)=1.28 v(xconverterd7.vcgx)=0.41 v(xconverterd7.da)=0.55 v(xconverterd7.vg)=1.13 v(xconverterd7.db)=0.41 v(xconverterd7.xr)={vdd-0.20} v(xconverterd7.t2)=0.44
 .nodeset v(xconvertererr.xa)={vdd-0.19} v(xconvertererr.e1)={vdd-0.79} v(xconvertererr.xb)={vdd-0.27} v(xconvertererr.t1)=0.41 v(xconvertererr.vcg)=1.28 v(xconvertererr.vcgx)=0.41 v(xconvertererr.da)=0.55 v(xconvertererr.vg)=1.13 v(xconvertererr.db)=0.41 v(xconvertererr.xr)={vdd-0.20} v(xconvertererr.t2)=0.44
 
-* Gear, reltol 3e-3 and a 40 ps maximum step: the capture note's Simulation cost section
-* compares them with runs at half the step
-.option method=gear klu reltol=3e-3
+* Trapezoidal rule with loose Newton tolerances at a 40 ps maximum step. The capture note's
+* Simulation cost section compares it with runs at half the step.
+* The run ends 0.49 ns after the 16th judged clk312 edge at slow plus the 0.8 ns the check
+* keeps clear. A counter that started one cycle later would leave 15 words.
+.option method=trap klu reltol=1e-2 vntol=1e-3 abstol=1e-8
 
 .control
 set num_threads=1
@@ -168,9 +171,13 @@ save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(err) v(q0) v(q1) v(q2)
 save v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
 save v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26)
 save v(q27) v(q28) v(q29) v(q30) v(q31) v(e0) v(e1) v(e2) v(e3) i(vcapture)
-tran 20p 59.6n 0 40p
+tran 20p 56.4n 0 40p
 let ivddl = -i(vcapture)
 wrdata capture.dat v(clk1g25) v(clk312) ivddl v(xcapture.clock_shift) v(xcapture.clock_word) v(xcapture.stage1_d0) v(xcapture.stage1_err) v(xcapture.stage2_d0) v(xcapture.stage2_err) v(xcapture.stage3_d0) v(xcapture.stage3_err) v(xcapture.stage4_d0) v(xcapture.stage4_err) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(err) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(e0) v(e1) v(e2) v(e3)
 rusage all
+* ngspice's own timers read the wall clock, so print the process's CPU ticks from /proc for the
+* post script. ngspice expands $ itself, so the shell's $PPID is spelled through a variable.
+set dollar = "$"
+shell cat /proc/{$dollar}PPID/stat
 .endc
 .end

@@ -1,8 +1,9 @@
 """Capture stage: the bench's stimulus, the word check, clock figures and the stage's power.
 
 The capture bench (benches/capture.sp) runs as a plain deck and this module is its post
-script. The lane calls capture_power_w to drive the capture cell with its own converter
-waveforms in a short deck and count the stage's supply power in its energy.
+script. With --stimulus DECK it writes the bench's clock and bit sources into the deck. The
+lane calls capture_power_w to drive the capture cell with its own converter waveforms in a
+short deck and count the stage's supply power in its energy.
 """
 
 import os
@@ -36,7 +37,7 @@ SKEW_EARLY = 190e-12
 SKEW_LATE = 330e-12
 CML_EDGE = 25e-12
 GROUP_COUNT = 76
-STOP = 59.6e-9
+STOP = 56.4e-9
 COMPARE_START = 6e-9
 
 DATA_NAMES = [f"d{index}" for index in range(GROUP)] + ["err"]
@@ -109,6 +110,23 @@ def stimulus_lines():
         bits = error if name == "err" else data[:, bit]
         lines.append(f"bbit{name} bit{name} 0 v = {edge_sum(bit_changes(bits, bit))}")
     return lines
+
+
+def write_stimulus(deck):
+    """Replace the clock and bit source lines of the bench deck with freshly generated ones."""
+    deck = Path(deck)
+    lines = deck.read_text().splitlines()
+    generated = {line.split()[0]: line for line in stimulus_lines()}
+    places = {}
+    for index, line in enumerate(lines):
+        name = line.split(maxsplit=1)[0] if line.strip() else ""
+        if name in generated:
+            places[name] = index
+    if len(places) != len(generated):
+        raise ValueError(f"{deck} holds {len(places)} of the {len(generated)} stimulus sources")
+    for name, index in places.items():
+        lines[index] = generated[name]
+    deck.write_text("\n".join(lines) + "\n")
 
 
 # measurement
@@ -295,6 +313,9 @@ def edge_shift(first, second, names, threshold, start, stop):
 
 
 ELAPSED_LINE = re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)")
+ITERATIONS_LINE = re.compile(r"(?m)^Total iterations = ([0-9]+)")
+# /proc/PID/stat of ngspice: state, then ppid ... cmajflt, utime and stime in clock ticks
+PROCESS_LINE = re.compile(r"\b[0-9]+ \(ngspice\) [A-Za-z] ((?:-?[0-9]+ ){11}-?[0-9]+)\b")
 
 
 def elapsed_seconds(log_text):
@@ -303,6 +324,28 @@ def elapsed_seconds(log_text):
     if not found:
         raise ValueError("the run log holds no elapsed time")
     return float(found[-1])
+
+
+def cpu_seconds(log_text, ticks_per_second=None):
+    """User and system CPU time of the ngspice run, from the process line its deck prints at the end.
+
+    ngspice's own timers read the wall clock, which a loaded machine stretches, so the deck
+    prints its process's /proc stat line and the ticks are counted here.
+    """
+    found = PROCESS_LINE.findall(log_text)
+    if not found:
+        raise ValueError("the run log holds no ngspice process line")
+    fields = [int(field) for field in found[-1].split()]
+    ticks = ticks_per_second or os.sysconf("SC_CLK_TCK")
+    return (fields[10] + fields[11]) / ticks
+
+
+def newton_iterations(log_text):
+    """Newton iterations of the operating point and the transient, from 'rusage all'."""
+    found = ITERATIONS_LINE.findall(log_text)
+    if not found:
+        raise ValueError("the run log holds no iteration count")
+    return int(found[-1])
 
 
 def bench_figures(folder, vddl):
@@ -354,7 +397,10 @@ def main():
     if not folder or not vddl:
         raise CaptureError("SIGNOFF_DIR or SIGNOFF_VDDL is not set")
     figures = bench_figures(folder, float(vddl))
-    figures["elapsed_s"] = elapsed_seconds((Path(folder) / "run.log").read_text())
+    log_text = (Path(folder) / "run.log").read_text()
+    figures["iterations"] = newton_iterations(log_text)
+    figures["elapsed_s"] = elapsed_seconds(log_text)
+    figures["cpu_s"] = round(cpu_seconds(log_text), 1)
     for name, value in figures.items():
         print(f"{name} = {value}")
 
@@ -508,7 +554,10 @@ def capture_power_w(corner_header, netlist, folder, time, outputs, vddl, words=P
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:2] == ["--stimulus"] and len(sys.argv) == 3:
+            write_stimulus(sys.argv[2])
+        else:
+            main()
     except (CaptureError, ValueError, FileNotFoundError) as error:
         print(f"capture: {error}", file=sys.stderr)
         sys.exit(1)

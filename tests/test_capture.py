@@ -157,6 +157,31 @@ def test_elapsed_seconds():
         capture.elapsed_seconds("simulation ended")
 
 
+PROCESS = "4242 (ngspice) R 4240 4240 6751 0 -1 4194304 91211 0 3 0 12345 655 0 0 20 0 1 0 98920 20029440 3323"
+
+
+def test_cpu_seconds_from_the_process_line():
+    # the line can follow ngspice's progress output without a line break
+    log = f"Total elapsed time (seconds) = 140.2\n Reference value :  5.9e-08{PROCESS} 18446744073709551615\n"
+    assert capture.cpu_seconds(log, ticks_per_second=100) == pytest.approx(130.0)
+    assert capture.cpu_seconds(log, ticks_per_second=1000) == pytest.approx(13.0)
+
+
+def test_cpu_seconds_refuses_a_missing_or_cut_line():
+    with pytest.raises(ValueError):
+        capture.cpu_seconds("Total elapsed time (seconds) = 140.2\n", ticks_per_second=100)
+    with pytest.raises(ValueError):
+        capture.cpu_seconds("4242 (ngspice) R 4240 4240 6751 0 -1 4194304 91211\n", ticks_per_second=100)
+    with pytest.raises(ValueError):
+        capture.cpu_seconds(PROCESS.replace("(ngspice)", "(sh)"), ticks_per_second=100)
+
+
+def test_newton_iterations():
+    assert capture.newton_iterations("Total iterations = 10838\nTransient iterations = 10593\n") == 10838
+    with pytest.raises(ValueError):
+        capture.newton_iterations("Transient iterations = 10593\n")
+
+
 def test_clock_delay_from_the_falling_edge():
     time = np.arange(0.0, 6e-9, 1e-12)
     changes = np.arange(1, 14) * 0.4e-9
@@ -219,6 +244,22 @@ def test_deck_holds_the_generated_stimulus():
     deck = (ROOT / "benches" / "capture.sp").read_text().splitlines()
     for line in capture.stimulus_lines():
         assert line in deck
+
+
+def test_deck_runs_to_the_end_of_the_stimulus():
+    deck = (ROOT / "benches" / "capture.sp").read_text()
+    stop = re.findall(r"(?m)^tran \S+ ([0-9.]+)n ", deck)
+    assert len(stop) == 1 and float(stop[0]) * 1e-9 == pytest.approx(capture.STOP)
+
+
+def test_written_stimulus_replaces_every_source(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title\n" + "\n".join(line.split(" v = ")[0] + " v = 0" for line in capture.stimulus_lines()) + "\n.end\n")
+    capture.write_stimulus(deck)
+    assert deck.read_text().splitlines()[1:-1] == capture.stimulus_lines()
+    deck.write_text("title\nbclock clock 0 v = 0\n.end\n")
+    with pytest.raises(ValueError):
+        capture.write_stimulus(deck)
 
 
 def lane_clock(time, first=0.4e-9):

@@ -29,7 +29,7 @@ The counter runs on the rising edge of clk1g25. So count1, and with it the word 
 
 ## Timing
 
-The capture bench prints the time between each change at a flop's D input and the next clock edge at its clock net (setup side), and between each clock edge and the next change (hold side), measured at vddl/2 on the schematic with the worst of all flops of a kind. The table comes from runs at half the sign-off step (20 ps), because the sign-off runs at 40 ps move the edges by up to 47 ps (see Simulation cost). A 20 ps run is itself within 14 ps of a 10 ps run, over the first 10 ns at tt and over the whole run at slow, where the 10 ps run reads the chain's setup and hold sides as 292 and 360 ps.
+The capture bench prints the time between each change at a flop's D input and the next clock edge at its clock net (setup side), and between each clock edge and the next change (hold side), measured at vddl/2 on the schematic with the worst of all flops of a kind. The table comes from Gear runs at a 20 ps step of the bench before its present setting, because that setting at 40 ps moved the edges by up to 47 ps. A 20 ps Gear run is itself within 14 ps of a 10 ps run, over the first 10 ns at tt and over the whole run at slow, where the 10 ps run reads the chain's setup and hold sides as 292 and 360 ps. The present deck at half its step (trapezoidal rule, 20 ps) reads every figure of the table within 5 ps (see Simulation cost).
 
 | Corner | Chain clock delay | Chain setup / hold side | Word register setup / hold side | q, e to clk312 setup / hold side |
 | --- | --- | --- | --- | --- |
@@ -55,18 +55,18 @@ The testbench drives the stage through ten cml2cmos converters, so every input e
 
 The window covers what the lane prints in the last CI sign-off, 216.7 to 241.8 ps after the clk1g25 rise at tt and fast and 224.0 to 302.3 ps at slow, with 26.7 ps to spare below the earliest change (fast) and 27.7 ps beyond the latest (slow). We use one window at every corner rather than one per corner. The deck is the same at every corner, and a window that spans all of them also tries the slow corner's late data at fast, where the chain's clock comes earliest, and the early data at slow, where it comes latest. The margins are set at the sources. At the converter outputs the bench's own skews spread further (table below), because the data converters add their own delay spread.
 
-The run lasts 59.6 ns. From 6 ns on, the post script (kakrx/capture.py) decides q and e at every rising clk312 crossing and compares the words with the sent groups. It searches only the group offset of the first word, so a word with its bits or groups in the wrong order, or with e0 to e3 reversed, never matches. Its tests cover those cases, a known answer, and missing or garbled input, and they read the generated clock and data sources back for their edges and levels.
+The run lasts 56.4 ns, which leaves 16 words at every corner (see Simulation cost). From 6 ns on, the post script (kakrx/capture.py) decides q and e at every rising clk312 crossing and compares the words with the sent groups. It searches only the group offset of the first word, so a word with its bits or groups in the wrong order, or with e0 to e3 reversed, never matches. Its tests cover those cases, a known answer, and missing or garbled input, and they read the generated clock and data sources back for their edges and levels.
 
 | Corner | Max step | Errors | Words | Skew early / late | clk1g25 rise / fall, high | Flop clocks rise / fall, high | Power |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 40 ps | 0 | 17 | 177 / 358 ps | 76 / 78 ps, 1.214 V | 81 / 66 ps, 1.206 V | 3.00 mW |
-| slow | 40 ps | 0 | 17 | 167 / 345 ps | 98 / 98 ps, 1.146 V | 98 / 85 ps, 1.152 V | 2.64 mW |
-| fast | 40 ps | 0 | 17 | 174 / 364 ps | 64 / 67 ps, 1.269 V | 66 / 60 ps, 1.269 V | 3.44 mW |
-| tt | 20 ps | 0 | 17 | 186 / 341 ps | 60 / 64 ps, 1.217 V | 67 / 54 ps, 1.218 V | 2.98 mW |
-| slow | 20 ps | 0 | 17 | 184 / 332 ps | 78 / 88 ps, 1.153 V | 85 / 72 ps, 1.161 V | 2.62 mW |
-| fast | 20 ps | 0 | 17 | 185 / 346 ps | 48 / 52 ps, 1.274 V | 52 / 45 ps, 1.272 V | 3.43 mW |
+| tt | 40 ps | 0 | 16 | 194 / 328 ps | 63 / 67 ps, 1.2165 V | 71 / 59 ps, 1.2110 V | 2.967 mW |
+| slow | 40 ps | 0 | 16 | 191 / 324 ps | 84 / 91 ps, 1.1511 V | 89 / 73 ps, 1.1602 V | 2.632 mW |
+| fast | 40 ps | 0 | 16 | 191 / 332 ps | 57 / 57 ps, 1.2743 V | 58 / 53 ps, 1.2696 V | 3.387 mW |
+| tt | 20 ps | 0 | 16 | 188 / 337 ps | 55 / 62 ps, 1.2192 V | 63 / 50 ps, 1.2237 V | 2.968 mW |
+| slow | 20 ps | 0 | 16 | 184 / 333 ps | 75 / 86 ps, 1.1530 V | 83 / 69 ps, 1.1620 V | 2.617 mW |
+| fast | 20 ps | 0 | 16 | 186 / 341 ps | 44 / 49 ps, 1.2760 V | 47 / 41 ps, 1.2825 V | 3.378 mW |
 
-Rise and fall times are 20 to 80 % of vddl, the slowest edge of the run. The high level is the lowest peak of any cycle. At slow clk1g25 rises in 78 ps and reaches 1.153 V, against 211 ps and under 0.95 V with nine flops in the first lane. The 40 ps rows are the sign-off setting. They find the same words as the 20 ps rows, from the same first group, but their edges move by up to 47 ps, so their skews read up to 18 ps wider and their setup and hold sides differ by up to 30 ps (see Simulation cost).
+Rise and fall times are 20 to 80 % of vddl, the slowest edge of the run. The high level is the lowest peak of any cycle. At slow clk1g25 rises in 75 ps and reaches 1.153 V in the 20 ps run, against 211 ps and under 0.95 V with nine flops in the first lane. The 40 ps rows are the sign-off setting (trapezoidal rule, reltol 1e-2). They find the same words as the 20 ps rows, from the same first group, and their skews read up to 9 ps wider, their rise and fall times up to 13 ps longer and their setup and hold sides differ by up to 17 ps (half-step check under Simulation cost).
 
 ### Late data at slow in the lane
 
@@ -76,7 +76,7 @@ The cause is the converters' start-up at slow. The divider's c1i toggles from 1.
 
 ## Simulation cost
 
-Almost all of the bench's time is Newton iterations of the capture stage. The profile below is the tt run of the last CI sign-off, with the cost of each part measured in short decks of the same circuit.
+Almost all of the bench's time is Newton iterations of the capture stage. The profile below is the tt run of the CI sign-off before the present setting (Gear, reltol 3e-3, 40 ps, 59.6 ns), with the cost of each part measured in short decks of the same circuit.
 
 | Part | tt | Note |
 | --- | --- | --- |
@@ -87,36 +87,75 @@ Almost all of the bench's time is Newton iterations of the capture stage. The pr
 | converters' share of a load | 2 ms | the ten converters alone, inputs held still |
 | tanh B sources' share | 0.06 ms | the ten sources alone, 0.2 % |
 
-So about 27 ms of every iteration is the 2388 PSP transistors of the capture stage, and the cost is their count times the iterations. The sources are cheap, and the flops' models are the kit's own. With the sources held still the deck still takes 2.9 iterations a point at the 40 ps step, 832 in 10 ns, so a 59.6 ns run costs about 5000 iterations (150 s) before any edge is simulated. Edges add about 60 iterations to every 800 ps clock cycle.
+So about 27 ms of every iteration is the 2388 PSP transistors of the capture stage, and the cost is their count times the iterations. The sources are cheap, and the flops' models are the kit's own. With the sources held still that deck still took 2.9 iterations a point at the 40 ps step, 832 in 10 ns, and edges added about 60 iterations to every 800 ps clock cycle.
 
-The operating point at fast failed direct Newton and both gmin steppings, and source stepping took 3298 iterations. The bench now gives .nodeset hints for the converters' analog nodes (failure note on the fast operating point), and the operating point takes 245, 374 and 254 iterations at tt, slow and fast.
+The operating point at fast failed direct Newton and both gmin steppings, and source stepping took 3298 iterations. The bench now gives .nodeset hints for the converters' analog nodes (failure note on the fast operating point), and the operating point took 245, 374 and 254 iterations at tt, slow and fast under the old tolerances and takes 215, 473 and 245 under the present ones.
 
-The step and the tolerances are unchanged, because no setting that saves iterations keeps the edges within 2 ps of a run at half its step, and the sign-off setting itself does not (failure note on the step accuracy). The first 10 ns of the tt deck, started without an operating point (uic) and compared over 6.1 to 9.9 ns with the same deck at a 10 ps step, give:
+The bench integrates with the trapezoidal rule at a 40 ps maximum step, with reltol 1e-2, vntol 1 mV and abstol 10 nA, and stops at 56.4 ns. Under Gear at the same step the edges came out up to 47 ps late, because nearly every step sits at the maximum and Gear integrates straight through the 15 to 80 ps edges (failure note on the step accuracy). The trapezoidal rule has the smaller error at a given step and needs fewer Newton iterations a point here. The looser tolerances end Newton sooner, and at reltol 1e-2 no time point is rejected, which keeps the trapezoidal rule's ringing to 49 mV or less, next to the rails (failure note on the trapezoidal ringing). The first 10 ns of the tt deck, started from its operating point and compared over 6.1 to 9.9 ns with the Gear deck at a 10 ps step, give:
 
-| Maximum step, settings | Iterations in 10 ns | Worst edge shift | clk1g25 shift |
-| --- | --- | --- | --- |
-| 10 ps, Gear, reltol 3e-3 | 3598 | reference | reference |
-| 20 ps, Gear, reltol 3e-3 | 2165 | 13.8 ps (q28) | 2.0 ps |
-| 40 ps, Gear, reltol 3e-3 (sign-off) | 1562 | 45.8 ps (q28) | 18.7 ps |
-| 40 ps, trapezoidal, reltol 3e-3 | 1439 | 31.3 ps | 15.9 ps |
-| 40 ps, Gear, reltol 1e-2 | 1317 | 48.9 ps | 15.2 ps |
-| 40 ps, Gear, reltol 3e-3, trtol 1 | 3182 | 16.2 ps | 9.0 ps |
-| 80 ps, Gear, reltol 3e-3 | 1523 | 92.8 ps | 54.3 ps |
-| 80 ps, Gear, reltol 1e-2 | 1123 | 76.8 ps | 54.8 ps |
-
-The whole runs at 40 and 20 ps find the same words from the same first group at every corner, but their edges differ by up to 46.9 ps, those of clk1g25 by 14 to 23 ps (table below). The slow deck at 10 ps took 21,585 iterations (695 s) and differs from the 20 ps run by up to 14.1 ps (q7) and from the 40 ps run by up to 60.9 ps (q29). The comparison is `kakrx.capture.edge_shift`, which matches every threshold crossing of the saved nodes between two runs and fails if their counts or directions differ.
-
-| Corner | Old deck: iterations (operating point), CPU | Now: iterations (operating point), CPU | 20 ps run: iterations, CPU | 40 against 20 ps: worst edge shift |
+| Method, maximum step, tolerances | Time points (rejected) | Transient iterations in 10 ns | Worst edge shift | clk1g25 shift |
 | --- | --- | --- | --- | --- |
-| tt | 10,828 (241), 351 s | 10,838 (245), 310 s | 13,934, 389 s | 34.8 ps (q1), clk1g25 17.2 ps |
-| slow | 8970 (479), 284 s | 8894 (374), 269 s | 13,486, 385 s | 46.9 ps (q29), clk1g25 22.9 ps |
-| fast | 16,811 (3298), 583 s | 13,863 (254), 400 s | 15,687, 393 s | 23.7 ps (stage4_d0), clk1g25 14.3 ps |
+| Gear, 10 ps, reltol 3e-3 | 1008 (0) | 3784 | reference | reference |
+| Gear, 40 ps, reltol 3e-3 (old setting) | 279 (48) | 1730 | 35.1 ps | 19.1 ps |
+| trapezoidal, 20 ps, reltol 3e-3 | 508 (0) | 2247 | 2.1 ps | 1.5 ps |
+| trapezoidal, 40 ps, reltol 3e-3 | 261 (5) | 1479 | 31.5 ps | 14.7 ps |
+| trapezoidal, 40 ps, reltol 3e-3, vntol 1 mV, abstol 10 nA | 261 (5) | 1325 | 23.0 ps | 12.0 ps |
+| trapezoidal, 40 ps, reltol 1e-2 | 259 (0) | 1413 | 26.0 ps | 4.4 ps |
+| trapezoidal, 40 ps, reltol 1e-2, vntol 1 mV, abstol 10 nA (sign-off) | 259 (0) | 1276 | 26.3 ps | 4.6 ps |
+| the same with xmu 0.4 | 259 (0) | 1338 | 9.9 ps | 3.2 ps |
+| trapezoidal, 40 ps, reltol 2e-2, vntol 3 mV, abstol 100 nA | 259 (0) | 1215 | 27.8 ps | 4.7 ps |
+| trapezoidal, 50 ps, reltol 3e-3 | 215 (10) | 1359 | 47.7 ps | 17.2 ps |
+| trapezoidal, 50 ps, reltol 3e-3, vntol 1 mV, abstol 10 nA | 215 (11) | 1255 | 39.0 ps | 17.6 ps |
 
-The old figures are the last CI sign-off and the new ones runs on this machine while other sessions ran six to eight ngspice processes. CPU is ngspice's own figure for a one-thread run. The iterations do not depend on the load, and they show the gain: the operating point at fast takes 3044 fewer iterations, about 90 s, and tt and slow stay where they were. The 150 s aimed at a corner is not met. It would need about 5000 iterations, which is the floor of the deck at 40 ps with no edge in it, and every way to fewer iterations found here moves the edges by tens of ps.
+In the same 10 ns at fast the sign-off setting takes 1490 transient iterations and the reltol 2e-2 row 1415. `.option bypass=1` left the Gear deck's iterations unchanged. The Gear rows of the old study, started from uic, are in the failure note on the step accuracy.
+
+The run stops at 56.4 ns instead of 59.6 ns. Judging still starts at 6 ns. At all three corners the first judged word holds groups 1 to 4, and the clk312 edge before it (3.5 to 3.9 ns) carries a word that begins before the first sent group, so the start-up cannot be shortened without moving the stimulus. The 16th judged clk312 edge comes at 54.84 ns at tt, 55.11 ns at slow and 54.67 ns at fast, and the check keeps the last 0.8 ns of the run clear, so slow has 0.49 ns to spare. The counter's phase is set by the operating point and is the same at the three corners. A counter that started one cycle later would leave 15 words, and the words row would fail.
+
+### Half-step check
+
+Each corner of the present deck was run again with only the maximum step halved (`tran 10p 56.4n 0 20p`). All six runs find 16 words with no error from the same first group (1). The edge shifts are `kakrx.capture.edge_shift` between the two runs of a corner over 6 to 55.6 ns, which matches every vddl/2 crossing of the saved nodes and fails if their counts or directions differ.
+
+| Figure | tt 40 / 20 ps | slow 40 / 20 ps | fast 40 / 20 ps | Largest difference |
+| --- | --- | --- | --- | --- |
+| skew early | 194.3 / 187.5 ps | 190.8 / 184.4 ps | 190.9 / 185.5 ps | 6.8 ps |
+| skew late | 328.2 / 336.7 ps | 323.9 / 332.6 ps | 332.0 / 341.2 ps | 9.2 ps |
+| clk1g25 rise / fall | 63.3 / 66.9, 54.9 / 61.6 ps | 84.4 / 91.2, 75.1 / 86.0 ps | 56.5 / 56.9, 43.5 / 48.5 ps | 13.0 ps |
+| clk1g25 high | 1.2165 / 1.2192 V | 1.1511 / 1.1530 V | 1.2743 / 1.2760 V | 2.7 mV |
+| flop clocks rise / fall | 71.1 / 58.5, 63.1 / 50.3 ps | 88.9 / 73.1, 82.6 / 68.5 ps | 57.5 / 52.9, 46.8 / 40.8 ps | 12.1 ps |
+| flop clocks high | 1.2110 / 1.2237 V | 1.1602 / 1.1620 V | 1.2696 / 1.2825 V | 12.9 mV |
+| chain clock delay | 189.1 / 180.9 ps | 253.3 / 249.1 ps | 135.5 / 132.2 ps | 8.2 ps |
+| chain setup / hold side | 261.9 / 404.4, 245.3 / 405.5 ps | 303.9 / 362.9, 292.6 / 358.9 ps | 215.3 / 443.6, 202.2 / 442.2 ps | 16.6 ps |
+| word register setup / hold side | 513.8 / 280.1, 513.4 / 277.3 ps | 583.2 / 209.6, 581.1 / 208.5 ps | 474.8 / 314.8, 473.2 / 323.3 ps | 8.5 ps |
+| q, e to clk312 setup / hold side | 1314.9 / 1876.1, 1319.2 / 1868.6 ps | 1212.8 / 1977.0, 1213.5 / 1972.8 ps | 1397.3 / 1802.3, 1402.9 / 1792.2 ps | 10.1 ps |
+| power | 2.967 / 2.968 mW | 2.632 / 2.617 mW | 3.387 / 3.378 mW | 0.6 % |
+| worst edge shift | 24.4 ps (q5) | 16.9 ps (q4) | 35.2 ps (e3) | |
+| clk1g25 edge shift | 3.2 ps | 3.9 ps | 4.8 ps | |
+
+Under the old setting the same check moved the edges by up to 46.9 ps, those of clk1g25 by 14 to 23 ps, the skews by up to 18 ps and the clock edges' rise and fall by up to 20 ps. The present setting moves clk1g25 by 5 ps or less. Its worst shifts are the falling edges of q and e, which fall within about 50 ps at fast and come out 30 to 35 ps late at the 40 ps step, more than 1.2 ns away from any rising clk312 edge. The 20 ps runs of the present deck read every figure of the Timing table within 5 ps, and the chain's sides at slow within 1.1 ps of the Gear run at 10 ps.
+
+### Cost
+
+| Corner | Old deck: iterations (operating point), CPU | Present deck: iterations (operating point), CPU | Half step: iterations, CPU |
+| --- | --- | --- | --- |
+| tt | 10,838 (245), 210.0 and 230.5 s | 7620 (215), 150.1 and 170.8 s | 11,469, 234.2 s |
+| slow | 8894 (374), 139.6 s | 7242 (473), 115.3 s | 10,734, 186.7 s |
+| fast | 13,863 (254), 275.3 and 262.6 s | 8885 (245), 159.4 and 159.9 s | 12,850, 247.4 s |
+
+The old deck is the bench before this setting (Gear, reltol 3e-3, 40 ps, 59.6 ns) with the CPU line added, and both decks of a corner ran side by side on this machine while other sessions ran two to five more ngspice processes. CPU is the ngspice process's own user and system time (failure note on the wall clock), and every run prints it as cpu_s with its Newton iterations as iterations. tt and fast were run as two pairs at different times, and each cell lists the two pairs in the same order. The load changed between the pairs, so an iteration cost 16 to 22 ms. The iterations fall by 30 % at tt, 19 % at slow and 36 % at fast, and the operating point at slow takes 99 more of them under the looser tolerances.
+
+The 150 s aimed at a corner is met at slow (115.3 s) and missed at fast (159.4 and 159.9 s). At tt the present deck took 150.1 s on the quieter machine and 170.8 s on the busier one. At about 18 ms an iteration the aim leaves room for about 7700 iterations after the 11 s of reading and expanding the netlist, and fast takes 8885, with 6.1 transient iterations for each of its 1419 time points. Three tries toward the aim were measured:
+
+| Try | tt: iterations, CPU | slow | fast | Taken |
+| --- | --- | --- | --- | --- |
+| trapezoidal, 40 ps, reltol 1e-2, vntol 1 mV, abstol 10 nA, 56.4 ns (present setting) | 7620, 150.1 s | 7242, 115.3 s | 8885, 159.4 s | yes |
+| the same with reltol 2e-2, vntol 3 mV, abstol 100 nA | 7251, 129.3 s | not run | 8434, 151.0 s | no |
+| trapezoidal, 50 ps, reltol 3e-3, vntol 1 mV, abstol 10 nA | 1255 in the first 10 ns against 1325 at 40 ps | not run | not run | no |
+
+The second try ran after the pairs, beside one old deck or alone, so its iterations compare better than its CPU. It finds the same 16 words, and at fast its figures lie within 0.6 ps and 0.1 % of the present run's. It saves 5 % of the iterations, which still leaves fast above the aim, and it stops Newton at a 2 % change on nodes that carry 300 mV CML swings, so it was not taken. The 50 ps step saves 5 % of the iterations and moves the edges by 39 ps, those of clk1g25 by 18 ps, so it was not taken either.
 
 ## Power
 
-The stage's vddl power, averaged over whole words in the testbench, is 2.98 mW at tt at half the bench's step (2.49 mA, or 0.30 pJ/bit), against a budget of 3 mA. For the lane's energy, `kakrx.capture.capture_power_w(header, netlist, folder, time, outputs, vddl, words)` drives the cell with the lane's own d0 to d7, err and clk1g25 waveforms and returns the vddl power averaged over the last words * 4 whole clock cycles of the waveforms (the lane asks for one word). The waveforms are replayed as B sources of time, which set no breakpoints, from two clock cycles before the averaged cycles to 50 ps after them. The replay runs on KLU with reltol=3e-3, a 40 ps maximum step and no direct Newton attempt at the operating point, which always ended in gmin stepping. It counts the stage's own supply only, because the converters' supply is in the lane's already. The kit cells are included from the PDK only when the netlist does not carry them.
+The stage's vddl power, averaged over whole words in the testbench, is 2.97 mW at tt at half the bench's step (2.47 mA, or 0.30 pJ/bit), against a budget of 3 mA. For the lane's energy, `kakrx.capture.capture_power_w(header, netlist, folder, time, outputs, vddl, words)` drives the cell with the lane's own d0 to d7, err and clk1g25 waveforms and returns the vddl power averaged over the last words * 4 whole clock cycles of the waveforms (the lane asks for one word). The waveforms are replayed as B sources of time, which set no breakpoints, from two clock cycles before the averaged cycles to 50 ps after them. The replay runs on KLU with reltol=3e-3, a 40 ps maximum step and no direct Newton attempt at the operating point, which always ended in gmin stepping. It counts the stage's own supply only, because the converters' supply is in the lane's already. The kit cells are included from the PDK only when the netlist does not carry them.
 
 | Replay of one tt lane run's waveforms | Simulated | Time points (rejected) | Newton iterations | CPU | Power |
 | --- | --- | --- | --- | --- | --- |
@@ -130,4 +169,4 @@ The sign-off setting reads 1.2 % above the run at half its step and 1.7 % above 
 
 ## Runs
 
-Every figure above comes from the schematic. The 40 ps rows are `signoff sim signoff/kakrx.toml capture --corner C -j 1` at tt, slow and fast (one sample, no mismatch), the sign-off setting, and the tt row's iterations and CPU come from the same deck run by hand, which printed the same figures. The 20 ps rows and the 10 ps run at slow are the same decks with only the maximum step changed, run by hand. The old deck's figures are the capture runs of the last CI sign-off. The 10 ns decks of the cost study and of the failure notes are the tt deck of that sign-off cut at 10 ns, started from uic and changed only as their rows say, and the operating-point tries are the fast deck stopped after its first 20 ps. The lane's skews and their cause come from the lane logs and waveforms of the same CI sign-off (-28 dB runs at tt, slow and fast, and the -22 dB runs for the printed extremes). The replay figures come from `kakrx.lane.capture_stage_power` called by a short script on the folder of one `signoff sim signoff/kakrx.toml lane --corner tt -j 1` run, and from the deck it wrote with only the settings changed, and the lane figures from one more lane run at tt after that change. The replay was not run at slow or fast. At slow-cold and fast-hot only the bench's operating point was run (the slow and fast decks at -40 and 125 C, stopped after 20 ps), and it took 317 and 342 iterations. The stage was not simulated further there, and nothing of it is drawn.
+Every figure above comes from the schematic. The 40 ps rows of the Testbench table and of the half-step check are `signoff sim signoff/kakrx.toml capture --corner C -j 1` at tt, slow and fast (one sample, no mismatch) on the present deck, and the 20 ps rows are the decks those runs wrote with only the maximum step halved, run by hand with ngspice. In the cost table each present run is paired with the deck that the same command wrote before this setting (Gear, reltol 3e-3, 59.6 ns), with the CPU line added and run by hand beside it. The Timing table and the 10 ps run at slow come from Gear runs of that older deck at 20 and 10 ps, run by hand. The 10 ns decks of the setting study are the older tt and fast decks cut at 10 ns, started from their operating point and changed only as their rows say. The Gear study in the failure notes used the tt deck of the CI sign-off before it, cut at 10 ns and started from uic, and the operating-point tries are the fast deck stopped after its first 20 ps. The lane's skews and their cause come from the lane logs and waveforms of the same CI sign-off (-28 dB runs at tt, slow and fast, and the -22 dB runs for the printed extremes). The replay figures come from `kakrx.lane.capture_stage_power` called by a short script on the folder of one `signoff sim signoff/kakrx.toml lane --corner tt -j 1` run, and from the deck it wrote with only the settings changed, and the lane figures from one more lane run at tt after that change. The replay was not run at slow or fast. At slow-cold and fast-hot only the bench's operating point was run (the slow and fast decks at -40 and 125 C, stopped after 20 ps), and it took 317 and 342 iterations. The stage was not simulated further there, and nothing of it is drawn.

@@ -20,3 +20,5 @@ The sources are now B sources of time with tanh edges (see the note on the strai
 Larger steps cost more iterations a point, and above 40 ps the saving flattens out. vntol 1e-4 and abstol 1e-9 changed the iterations by 5 % and nothing. KLU cut the factor time from 4.6 to about 1 ms an iteration.
 
 The bench now runs on KLU with reltol 3e-3 and a 40 ps maximum step, and a whole run at tt takes 10,536 iterations where it took 21,842. That is still 299 CPU s at tt, 305 s at slow and 510 s at fast on a loaded machine, two to three times the aim. Fast gains least, because its sharper edges cost 8 Newton iterations a point at the larger step. The last two rows would save another 15 %, with looser timing figures and, for the trapezoid, the risk of ringing on the flops' stiff nodes, and were not taken.
+
+The bench now runs under the trapezoidal rule with reltol 1e-2, vntol 1 mV and abstol 10 nA at the same 40 ps step, and stops at 56.4 ns, which cuts the iterations by 19 to 36 % at the three corners. The capture note's Simulation cost section has the figures.
