@@ -15,7 +15,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from kakrx import capture, channel, measure, sampling, transmitter, waveform
+from kakrx import capture, channel, measure, pulse, sampling, transmitter, waveform
 from kakrx.prbs import line_bits
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,16 +36,10 @@ SETTLE = 5e-9
 SKEW_START = 8.5e-9
 LANE_BITS = 190
 
-# Largest time step of the lane and pulse decks. A run at half this step gave the same
+# Largest time step of the lane and clock decks. A run at half this step gave the same
 # errors and an eye within 2 mV. At 7 ps the eye with -22 dB crosstalk moved by 2.4 mV
 # against a 3.5 ps run, and 10 ps makes Newton fail at most points.
 MAX_STEP = 5e-12
-
-# Single-bit pulse of the preparation runs, reaching the latch after vbn has settled. The
-# run ends about 7 UI after the pulse peak, which the last cursor needs at every corner.
-PULSE_START = 2e-9
-PULSE_BIT = 12
-PULSE_BITS = 30
 
 # far-end sources: FFT grid, padding after the run, blend back to the first bits, table step
 FAR_END_STEP = 0.25e-12
@@ -66,6 +60,11 @@ THRESHOLD_BAND = 2e-3
 
 # the termination's centre tap sits at this share of vdd; the transmitter is DC-coupled there
 CENTRE_TAP = 0.636
+
+# The energy row judges typical at -28 dB alone, so the capture stage's power is simulated
+# there and energy_pj is printed only there.
+ENERGY_CORNER = "tt"
+ENERGY_FEXT_DB = -28.0
 
 # capture stage power: replay within REPLAY_TOLERANCE of the converter outputs, one word averaged
 REPLAY_TOLERANCE = 10e-3
@@ -265,26 +264,17 @@ def far_end_sources(victim, start, stop, common_mode, fext_db):
 
     # matched far ends, near ends behind 50 ohm with the pad capacitance
     freq = np.fft.rfftfreq(len(time), FAR_END_STEP)
-    passband = freq <= 2.5 / (np.pi * channel.LINE_DELAY / channel.SECTIONS)
-    abcd = channel.ladder_abcd(freq[passband], fext_db)
-    lines = len(channel.LINES)
-    a, b = abcd[:, :lines, :lines], abcd[:, :lines, lines:]
-    c, d = abcd[:, lines:, :lines], abcd[:, lines:, lines:]
-    impedance = transmitter.SOURCE_RESISTANCE
-    pad = 1 + impedance * 2j * np.pi * freq[passband] * transmitter.PAD_CAPACITANCE
-    network = pad[:, None, None] * (a + b / impedance) + impedance * (c + d / impedance)
+    transfer = pulse.far_end_transfer(freq, fext_db)
     spectrum = np.fft.rfft(sources, axis=1)
-    far = np.zeros_like(spectrum)
-    far[:, passband] = np.linalg.solve(network, spectrum[:, passband].T[..., None])[..., 0].T
-    matched = np.fft.irfft(far[channel.NEAR["victim"]], len(time))
+    matched = np.fft.irfft((transfer.T * spectrum).sum(axis=0), len(time))
 
     grid = np.arange(0.0, stop + FAR_END_TABLE / 2, FAR_END_TABLE)
     swing = 2 * np.interp(grid, time, matched)
     return grid, common_mode + swing, common_mode - swing
 
 
-def clock_source(corner, phase):
-    """Bench clock, trapezoids of CLOCK_EDGE behind 50 ohm, its common mode ramped with the supplies.
+def clock_source(corner, phase, ramped=True):
+    """Bench clock, trapezoids of CLOCK_EDGE behind 50 ohm, its common mode ramped with the supplies or fixed.
 
     The clock keeps PULSE sources and their breakpoints. As B sources of time, the corners
     of its edges made Newton fail with steps under a femtosecond, and the lane stopped with
@@ -294,7 +284,8 @@ def clock_source(corner, phase):
     width = CLOCK_PERIOD / 2 - CLOCK_EDGE
     swing = f"{-CLOCK_AMPLITUDE:g} {CLOCK_AMPLITUDE:g}"
     return [
-        f"vclockcm clockcm 0 PWL(0 0 {SUPPLY_RAMP:g} {CLOCK_COMMON_MODE * corner.vdd:g})",
+        f"vclockcm clockcm 0 PWL(0 0 {SUPPLY_RAMP:g} {CLOCK_COMMON_MODE * corner.vdd:g})" if ramped
+        else f"vclockcm clockcm 0 {CLOCK_COMMON_MODE * corner.vdd:g}",
         f"vclockp sckp clockcm PULSE({swing} {delay:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:.6g} {CLOCK_PERIOD:g})",
         f"vclockn sckn clockcm PULSE({CLOCK_AMPLITUDE:g} {-CLOCK_AMPLITUDE:g} {delay:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
         f"{width:.6g} {CLOCK_PERIOD:g})",
@@ -312,47 +303,213 @@ def read(corner, data_name, probes):
     return time, vectors
 
 
-# preparation: pulse response, sampling phase and tap code
+# preparation: pulse response, clock edge and tap code
 
-PREP_PROBES = ["v(xrx.sep)", "v(xrx.sen)", "v(xrx.ck5p)", "v(xrx.ck5n)", "v(xrx.qop)", "v(xrx.qon)"]
-
-
-def pulse_response(corner, boost):
-    """Cursors of a single-bit pulse at the even latch input, and the even latch's clock edges."""
-    bits = np.zeros(PULSE_BITS, dtype=np.uint8)
-    bits[PULSE_BIT] = 1
-    name = f"pulse{boost}"
-    stop = PULSE_START + PULSE_BITS * UI
-    sent = PULSE_START + PULSE_BIT * UI
-    deck = lane_deck(corner, f"kakrx pulse response, boost {boost}", Codes(boost=boost), bits, 0.0, PULSE_START, stop,
-                     PREP_PROBES, name)
-    run_spice(deck, corner.folder / f"{name}.log")
-    time, data = read(corner, name, PREP_PROBES)
-    signal = differential(data, "v(xrx.sep)", "v(xrx.sen)")
-
-    # all-zero level in the 4 UI before the pulse can arrive, and the pulse as a +-1 symbol response
-    quiet = (time > sent + channel.LINE_DELAY - 6 * UI) & (time < sent + channel.LINE_DELAY - 2 * UI)
-    if not quiet.any():
-        raise LaneError("no quiet window before the pulse")
-    pulse = (signal - signal[quiet].mean()) / 2
-    peak_time, _ = measure.peak(time, pulse, sent + channel.LINE_DELAY)
-    if peak_time + 6 * UI > time[-1]:
-        raise LaneError("the pulse peak comes too late for its cursors")
-    cursors = measure.sample(time, pulse, peak_time + UI * np.arange(-2, 6))
-    edges = waveform.crossings(time, differential(data, "v(xrx.ck5p)", "v(xrx.ck5n)"), 0.0, -1)
-    if len(edges) < 4:
-        raise LaneError("the even latch clock does not toggle in the pulse run")
-    common = (data["v(xrx.sep)"][quiet] + data["v(xrx.sen)"][quiet]) / 2
-    return {
-        "peak_time": peak_time, "cursors": cursors, "edge": float(edges[-1] % CLOCK_PERIOD),
-        "latency": peak_time - sent, "common_mode": float(common.mean()),
-        "latch_high": float(max(data["v(xrx.qop)"][-1], data["v(xrx.qon)"][-1])),
-        "latch_low": float(min(data["v(xrx.qop)"][-1], data["v(xrx.qon)"][-1])),
-    }
+# DC sweep of the front end's far-end source. A run of zeros sits at -0.8 V and the main
+# cursor reaches 0.3 V; a sweep from -1.6 to 1.6 V in 10 mV steps gave the same main cursor
+# within 0.01 mV at tt, slow and fast. The sweep runs down from its top, because an
+# operating point at its bottom took true gmin stepping and twice as long.
+LARGE_SIGNAL_TOP = 0.5
+LARGE_SIGNAL_BOTTOM = -1.0
+LARGE_SIGNAL_STEP = 20e-3
 
 
-def tap_step(corner, high, low):
-    """Tap DAC step at the summer output: two summers at codes 0 and 63, h inputs at the latch levels."""
+def front_end_pulse(corner):
+    """Cursors of the victim's single-bit pulse at the even latch input, from one AC run of the front end.
+
+    The front end (termination, CTLE at its top setting, both summers with their loads, the
+    bias block) is driven differentially behind 50 ohm a side, as the channel's far end drives
+    it in the lane deck. The pulse is the channel's far-end spectrum of one victim bit times
+    the front end's transfer (kakrx.pulse). A DC sweep of the same source gives the front
+    end's static curve, through which the main cursor is taken again from the level of a run
+    of zeros, and its point at zero input gives the summer output's common mode. Returns the
+    peak's latency after the bit is sent, the cursors h-2 to h5, that main cursor and the
+    common mode.
+    """
+    frequency = pulse.frequencies()
+    lines = [
+        "* kakrx front end, AC",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        "",
+        "vvdd vdd 0 {vdd}",
+        "vvddl vddl 0 {vddl}",
+        "vone one 0 {vddl}",
+        f"iiref vddl iref {REFERENCE_CURRENT:g}",
+        "xbias iref vbn vdd vddl 0 bias",
+        "",
+        "* far-end source at the centre tap's common mode, 50 ohm a side",
+        f"vfarcm farcm 0 {{{CENTRE_TAP:g}*vdd}}",
+        "vfar far 0 dc 0 ac 1",
+        "efarp sfarp farcm far 0 0.5",
+        "efarn sfarn farcm far 0 -0.5",
+        f"rfarp sfarp fvp {transmitter.SOURCE_RESISTANCE:g}",
+        f"rfarn sfarn fvn {transmitter.SOURCE_RESISTANCE:g}",
+        "",
+        "* front end at the top boost",
+        "xterm fvp fvn vcm vdd vddl 0 termination",
+        f"xctle fvp fvn cp cn {code_nodes(BOOST, 3)} 0 vbn vdd vddl 0 ctle",
+        "",
+        "* summers at tap code 0 and mid-scale trim, h1 inputs balanced",
+        "vh h 0 {vdd-0.135}",
+        f"xsume cp cn h h sep sen {code_nodes(0, 6)} {code_nodes(32, 6)} vbn vdd vddl 0 summer",
+        f"xsumo cp cn h h sop son {code_nodes(0, 6)} {code_nodes(32, 6)} vbn vdd vddl 0 summer",
+        "",
+        "* Both data latches track, as the even latch and the error slicer's first stage do up to",
+        "* the even sample. A latch holding at zero input has no stable point to linearise about.",
+        f"vckp ckp 0 {{vdd-{PIN_CLOCK_HIGH}}}",
+        f"vckn ckn 0 {{vdd-{PIN_CLOCK_LOW}}}",
+        "xlate sep sen ckp ckn qep qen vbn vdd vddl 0 data_latch",
+        "xlato sop son ckp ckn qop qon vbn vdd vddl 0 data_latch",
+        f"xerror sep sen ckp ckn xep xen {code_nodes(32, 6)} {code_nodes(0, 6)} vbn vdd vddl 0 error_slicer",
+        "xdummy sop son vdd 0 error_replica",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "",
+        "* The direct Newton attempt at each operating point fails into gmin stepping.",
+        "option noopiter",
+        f"dc vfar {LARGE_SIGNAL_TOP:g} {LARGE_SIGNAL_BOTTOM:g} {-LARGE_SIGNAL_STEP:g}",
+        "let output = v(sep) - v(sen)",
+        "let source = v(sfarp) - v(sfarn)",
+        "let common = (v(sep) + v(sen)) / 2",
+        "wrdata front_end_curve.dat output source common",
+        f"ac lin {frequency.size} 0 {frequency[-1]:.6g}",
+        "let output = v(sep) - v(sen)",
+        "let source = v(sfarp) - v(sfarn)",
+        "wrdata front_end_ac.dat output source",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    deck = corner.folder / "front_end_ac.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_spice(deck, corner.folder / "front_end_ac.log")
+
+    grid, transfer = pulse.read_transfer(corner.folder / "front_end_ac.dat")
+    if not np.allclose(grid, frequency, rtol=1e-9, atol=1.0):
+        raise LaneError("the front end's AC run did not write the pulse's frequency grid")
+    far_end = pulse.far_end_transfer(grid, corner.fext_db)[:, channel.NEAR["victim"]]
+    time, shape = pulse.single_bit_pulse(grid, transfer, far_end)
+    found = pulse.cursors(time, shape, channel.LINE_DELAY)
+
+    # main cursor after a run of zeros, through the front end's own DC curve
+    _, curve = waveform.read_wrdata(corner.folder / "front_end_curve.dat", ["output", "source", "common"])
+    rising = np.argsort(curve["source"])
+    large = pulse.through_curve(found.values, pulse.idle_source(far_end), curve["source"][rising],
+                                curve["output"][rising], transfer[0].real)
+
+    # summer output common mode at the operating point, the sweep's zero
+    zero = np.argmin(np.abs(curve["source"]))
+    if abs(curve["source"][zero]) > LARGE_SIGNAL_STEP / 10:
+        raise LaneError("the front end's DC sweep has no point at zero input")
+    return {"latency": found.peak_time, "cursors": found.values, "level_cursor": float(large[2]),
+            "common_mode": float(curve["common"][zero])}
+
+
+def printed_value(output, name):
+    """The one number that a deck printed as 'name = number'."""
+    found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", output)
+    if len(found) != 1:
+        raise LaneError(f"the deck printed {name} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise LaneError(f"the deck printed {name} = {found[0]!r}, not a number") from None
+    if not np.isfinite(value):
+        raise LaneError(f"the deck printed {name} = {found[0]}")
+    return value
+
+
+# The clock deck starts from its operating point and reads the even latch's clock edges over
+# CLOCK_RUN periods after CLOCK_SETTLE; the last two must agree within CLOCK_AGREE. From the
+# second fall on, a 2 ns run gave the same edge within 0.006 ps at tt, slow and fast.
+CLOCK_SETTLE = 2
+CLOCK_RUN = 3
+CLOCK_AGREE = 0.2e-12
+
+
+def clock_edge(corner):
+    """The ck5p-ck5n fall at the latch pins, modulo the clock period, for the bench clock at phase 0.
+
+    The clock buffer drives the cells that the slice hangs on ck5p and ck5n: both data
+    latches, both flops, the error slicer and the first divider, whose own outputs carry the
+    clock buffer note's estimate of their loads.
+    """
+    lines = [
+        "* kakrx even clock edge",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        "",
+        "* Without it the operating point's gmin stepping meets a singular matrix at the clock",
+        "* buffer's centre tap.",
+        ".options rshunt=1e12",
+        "",
+        "vvdd vdd 0 {vdd}",
+        "vvddl vddl 0 {vddl}",
+        f"iiref vddl iref {REFERENCE_CURRENT:g}",
+        "xbias iref vbn vdd vddl 0 bias",
+        "",
+        "* bench clock, 5 GHz behind 50 ohm a side",
+        *clock_source(corner, 0.0, ramped=False),
+        "xclock clkinp clkinn ck5p ck5n vbn vdd vddl 0 clock_buffer",
+        "",
+        "* clock loads, static data",
+        "vdatap dp 0 {vdd-0.1}",
+        "vdatan dn 0 {vdd-0.2}",
+        "xlate dp dn ck5p ck5n qep qen vbn vdd vddl 0 data_latch",
+        "xlato dp dn ck5n ck5p qop qon vbn vdd vddl 0 data_latch",
+        "xflope qep qen ck5n ck5p fep fen vbn vdd vddl 0 flop",
+        "xflopo qop qon ck5p ck5n fop fon vbn vdd vddl 0 flop",
+        f"xerror dp dn ck5p ck5n xep xen {code_nodes(32, 6, 'vddl')} {code_nodes(0, 6, 'vddl')} vbn vdd vddl 0 error_slicer",
+        "xdiv1 ck5p ck5n c2ip c2in c2qp c2qn vbn vdd vddl 0 divider",
+        *[f"c{name} {name} 0 90f" for name in ("c2ip", "c2in", "c2qp", "c2qn")],
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "option method=gear",
+        f"tran {MAX_STEP:g} {(CLOCK_SETTLE + CLOCK_RUN) * CLOCK_PERIOD:.6g} 0 {MAX_STEP:g}",
+        "let clock = v(ck5p) - v(ck5n)",
+        "wrdata clock_edge.dat clock",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    deck = corner.folder / "clock_edge.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_spice(deck, corner.folder / "clock_edge.log")
+    time, found = waveform.read_wrdata(corner.folder / "clock_edge.dat", ["clock"])
+    return settled_edge(time, found["clock"], CLOCK_SETTLE * CLOCK_PERIOD)
+
+
+def settled_edge(time, clock, start):
+    """The last falling zero crossing of a differential clock after start, modulo the clock period.
+
+    The last two falls must lie one period apart within CLOCK_AGREE, or the clock has not settled.
+    """
+    edges = waveform.crossings(time, clock, 0.0, -1)
+    edges = edges[edges > start]
+    if len(edges) < 2:
+        raise LaneError(f"the even latch clock falls {len(edges)} times after {start * 1e12:.0f} ps, fewer than 2")
+    if abs(edges[-1] - edges[-2] - CLOCK_PERIOD) > CLOCK_AGREE:
+        raise LaneError(f"the even latch clock's last falls lie {(edges[-1] - edges[-2]) * 1e12:.2f} ps apart, "
+                        "not one period")
+    return float(edges[-1] % CLOCK_PERIOD)
+
+
+def tap_step(corner):
+    """Tap DAC step at the summer output, and the latch levels that drive it.
+
+    Two summers at codes 0 and 63 take their h inputs from a data latch that holds a
+    decision (tracking a large input), as the other phase's latch drives them in the slice.
+    Returns (step, latch high level, latch low level).
+    """
     lines = [
         "* kakrx tap DAC step",
         f'.include "{corner.header}"',
@@ -363,9 +520,14 @@ def tap_step(corner, high, low):
         "xbias iref vbn vdd vddl vss0 bias",
         "vss vss0 0 0",
         "vin in 0 {vdd-0.15}",
-        f"vhp hp 0 {high:.6g}",
-        f"vhn hn 0 {low:.6g}",
         "vone one 0 {vddl}",
+        "",
+        "* latch deciding 1, its clock at pin levels",
+        "vdecidep dp 0 {vdd-0.15}",
+        "vdeciden dn 0 {vdd-0.45}",
+        f"vckp ckp 0 {{vdd-{PIN_CLOCK_HIGH}}}",
+        f"vckn ckn 0 {{vdd-{PIN_CLOCK_LOW}}}",
+        "xlatch dp dn ckp ckn hp hn vbn vdd vddl vss0 data_latch",
     ]
     for name, code in (("low", 0), ("high", 63)):
         bits = " ".join("one" if (code >> bit) & 1 else "vss0" for bit in reversed(range(6)))
@@ -375,21 +537,32 @@ def tap_step(corner, high, low):
         lines.append(f"c{name}n {name}n 0 20f")
 
     # Every input is DC, so the operating point is the settled step; a 2 ns transient ended
-    # on the same value to seven digits at typical, for eight times the CPU time.
+    # on the same value to seven digits at typical, for eight times the CPU time. Without a
+    # nodeset near the latch's levels the held decision takes true gmin stepping, about nine
+    # times the iterations, for the same step and levels.
     lines += [
+        ".nodeset v(hp)={vdd-0.01} v(hn)={vdd-0.28}",
         ".op",
         ".control",
         "set num_threads=1",
         "run",
         "let step = ((v(lowp)-v(lown)) - (v(highp)-v(highn)))/63",
+        "let latch_high = v(hp)",
+        "let latch_low = v(hn)",
         "print step",
+        'echo "latch_high = $&latch_high"',
+        'echo "latch_low = $&latch_low"',
         "quit",
         ".endc",
         ".end",
     ]
     deck = corner.folder / "tap_step.sp"
     deck.write_text("\n".join(lines) + "\n")
-    return printed_step(run_spice(deck, corner.folder / "tap_step.log"))
+    output = run_spice(deck, corner.folder / "tap_step.log")
+    high, low = printed_value(output, "latch_high"), printed_value(output, "latch_low")
+    if not 0.1 < high - low < 0.6:
+        raise LaneError(f"the latch levels {high:.3f} V and {low:.3f} V are no decision")
+    return printed_step(output), high, low
 
 
 def printed_step(output):
@@ -432,10 +605,12 @@ def calibrate(corner):
 # sampling instants of the even data latch and the error latch, and the error threshold
 
 # The data change slides INSTANT_STEP a clock period across the clkp fall, from INSTANT_FIRST
-# before it, after INSTANT_SETTLE periods of start.
-INSTANT_SETTLE = 5
-INSTANT_CYCLES = 40
-INSTANT_FIRST = 70e-12
+# before it, after INSTANT_SETTLE periods from the operating point. Every instant and skew
+# lies between -15 and 0 ps. A sweep from 70 ps before the fall after 5 periods gave the
+# same instants within 0.01 ps at tt, slow and fast.
+INSTANT_SETTLE = 2
+INSTANT_CYCLES = 24
+INSTANT_FIRST = 38e-12
 INSTANT_STEP = 2e-12
 INSTANT_SWING = 0.1
 
@@ -689,20 +864,25 @@ def even_samples(time, data, start, prep, instant):
 
 def prepare(corner):
     """Codes, sampling instants and bench clock phase at this corner, before the lane run."""
-    prep = pulse_response(corner, BOOST)
-    h0, h1 = prep["cursors"][2], prep["cursors"][3]
+    prep = front_end_pulse(corner)
+    prep["edge"] = clock_edge(corner)
+    h1 = prep["cursors"][3]
 
-    # tap code from h1 over the DAC step, level code from the main cursor
-    step = tap_step(corner, prep["latch_high"], prep["latch_low"])
+    # The tap code comes from h1 of the linear pulse, because the data latch decides near zero,
+    # where the front end is linear. The level code comes from the main cursor after a run of
+    # zeros through the DC curve, because the error slicer decides at the eye top, where the
+    # summer output is compressed.
+    step, prep["latch_high"], prep["latch_low"] = tap_step(corner)
     tap = int(np.clip(np.rint(h1 / step), 0, 63))
-    level = int(np.clip(np.rint(h0 / LEVEL_STEP), 1, 62))
+    level = int(np.clip(np.rint(prep["level_cursor"] / LEVEL_STEP), 1, 62))
     trims = calibrate(corner)
     codes = Codes(boost=BOOST, tap=tap, trim_even=trims[0], trim_odd=trims[1], trim_error=trims[2], level=level)
     front = front_end(corner, codes, prep["common_mode"])
 
     # The even latch samples at its own instant, before the clkp fall; the clock source
-    # moves so that this instant meets the pulse peak.
-    phase = (prep["peak_time"] - (prep["edge"] + front.latch_instant)) % CLOCK_PERIOD
+    # moves so that this instant meets the pulse peak. Even bits leave the transmitter on
+    # whole clock periods, so the peak's latency places it within the period.
+    phase = (prep["latency"] - (prep["edge"] + front.latch_instant)) % CLOCK_PERIOD
     return prep, codes, step, front, phase
 
 
@@ -773,11 +953,17 @@ def analyse(corner, prep, codes, front):
     figures["skew_late_ps"] = round(late * 1e12, 1)
     figures["clock_rise_ps"] = round(clock.rise * 1e12, 1)
     figures["clock_high_v"] = round(clock.high, 3)
-    capture_power = capture_stage_power(corner, time, outputs | {"clk1g25": data["v(clk1g25)"]})
     figures["energy_analog_pj"] = round(measure.energy_pj(power, BIT_RATE), 3)
-    figures["energy_capture_pj"] = round(measure.energy_pj(capture_power, BIT_RATE), 3)
-    figures["energy_pj"] = round(measure.energy_pj(power + capture_power, BIT_RATE), 3)
+    if judges_energy(corner):
+        capture_power = capture_stage_power(corner, time, outputs | {"clk1g25": data["v(clk1g25)"]})
+        figures["energy_capture_pj"] = round(measure.energy_pj(capture_power, BIT_RATE), 3)
+        figures["energy_pj"] = round(measure.energy_pj(power + capture_power, BIT_RATE), 3)
     return figures
+
+
+def judges_energy(corner):
+    """Whether the energy row reads this run: typical, at the corner's own crosstalk."""
+    return corner.name == ENERGY_CORNER and corner.fext_db == ENERGY_FEXT_DB
 
 
 def capture_stage_power(corner, time, outputs):
@@ -824,6 +1010,13 @@ def main():
         "boost": codes.boost, "tap_code": codes.tap, "level_code": codes.level, "trim_even": codes.trim_even,
         "trim_odd": codes.trim_odd, "trim_error": codes.trim_error,
         "main_cursor_mv": round(prep["cursors"][2] * 1e3, 2), "h1_mv": round(prep["cursors"][3] * 1e3, 2),
+        "level_cursor_mv": round(prep["level_cursor"] * 1e3, 2),
+        **{(f"h{index}_mv" if index > 0 else f"pre{-index}_mv"): round(value * 1e3, 2)
+           for index, value in zip(range(-2, 6), prep["cursors"])
+           if index not in (0, 1)},
+        "latency_ps": round(prep["latency"] * 1e12, 1), "clock_edge_ps": round(prep["edge"] * 1e12, 2),
+        "summer_common_mode_v": round(prep["common_mode"], 4), "latch_high_v": round(prep["latch_high"], 4),
+        "latch_low_v": round(prep["latch_low"], 4),
         "tap_step_mv": round(step * 1e3, 3), "level_threshold_mv": round(front.threshold * 1e3, 2),
         "latch_instant_ps": round(front.latch_instant * 1e12, 1),
         "error_instant_ps": round(front.error_instant * 1e12, 1), "clock_phase_ps": round(phase * 1e12, 1),

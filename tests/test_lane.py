@@ -119,3 +119,73 @@ def test_tap_step_keeps_its_sign_and_unit():
 def test_tap_step_refuses_missing_or_garbled_output(output):
     with pytest.raises(lane.LaneError):
         lane.printed_step(output)
+
+
+TAP_STEP_LATCH_LOG = Path(__file__).parent / "cases" / "lane" / "tap_step_latch.log"
+
+
+def test_latch_levels_from_the_deck_output():
+    output = TAP_STEP_LATCH_LOG.read_text()
+    assert lane.printed_step(output) == pytest.approx(2.027778e-3, rel=1e-6)
+    assert lane.printed_value(output, "latch_high") == pytest.approx(2.49292)
+    assert lane.printed_value(output, "latch_low") == pytest.approx(2.22123)
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "latch_high = 2.49\nlatch_high = 2.48\n",
+    "latch_high = 2.4x\n",
+    "latch_high = nan\n",
+    "latch_highest = 2.49\n",
+])
+def test_printed_value_refuses_missing_or_garbled_output(output):
+    with pytest.raises(lane.LaneError):
+        lane.printed_value(output, "latch_high")
+
+
+def differential_clock(fall, period=200e-12, stop=2e-9, drift=0.0):
+    """A sine clock that falls through zero at fall plus whole periods, its period growing with drift."""
+    time = np.arange(0.0, stop, 0.5e-12)
+    phase = 2 * np.pi * (time - fall) / period
+    phase = phase - 2 * np.pi * drift * ((time - fall) / period) ** 2 / period
+    return time, 0.3 * np.sin(phase + np.pi)
+
+
+def test_clock_edge_known_fall():
+    time, clock = differential_clock(123.4e-12)
+    assert lane.settled_edge(time, clock, 0.6e-9) == pytest.approx(123.4e-12, abs=0.05e-12)
+
+
+def test_clock_edge_takes_the_fall_not_the_rise():
+    time, clock = differential_clock(123.4e-12)
+    assert lane.settled_edge(time, -clock, 0.6e-9) == pytest.approx(23.4e-12, abs=0.05e-12)
+    _, early = differential_clock(23.4e-12)
+    assert lane.settled_edge(time, early, 0.6e-9) == pytest.approx(23.4e-12, abs=0.05e-12)
+
+
+def test_clock_edge_of_an_unsettled_clock_fails():
+    time, clock = differential_clock(123.4e-12, drift=2e-12)
+    with pytest.raises(lane.LaneError):
+        lane.settled_edge(time, clock, 0.6e-9)
+
+
+@pytest.mark.parametrize("stop", [0.7e-9, 0.2e-9])
+def test_clock_edge_without_falls_fails(stop):
+    time, clock = differential_clock(123.4e-12, stop=stop)
+    with pytest.raises((lane.LaneError, ValueError)):
+        lane.settled_edge(time, clock, 0.6e-9)
+
+
+def test_clock_edge_refuses_a_garbled_record():
+    time, clock = differential_clock(123.4e-12)
+    clock[500] = np.nan
+    with pytest.raises(ValueError):
+        lane.settled_edge(time, clock, 0.6e-9)
+
+
+@pytest.mark.parametrize("name, fext_db, judged", [
+    ("tt", -28.0, True), ("tt", -22.0, False), ("slow", -28.0, False), ("fast", -28.0, False),
+])
+def test_energy_only_where_the_row_judges_it(name, fext_db, judged):
+    corner = lane.Corner(Path("."), Path("h"), Path("n"), name, 2.5, 1.2, fext_db)
+    assert lane.judges_energy(corner) is judged

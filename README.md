@@ -61,16 +61,16 @@ The project needs these tools on the path:
 
 The bench `lane` is one script (`python3 -m kakrx.lane`) that the sign-off command runs at each corner. It works in that order:
 
-1. A single-bit pulse through the bench transmitter, the channel and the whole slice gives the cursors at the even data latch input and the even latch's clock edge. The channel enters every lane deck as the Thevenin source that it presents at the victim's far end, solved from its own sections with both aggressors switching.
-2. The tap code is h1 of that pulse over the tap DAC's step, which a small deck of two summers measures at its operating point at the same corner. The level code is the main cursor over the level DAC's 5 mV step. The CTLE runs at its top setting.
+1. A single-bit pulse of the victim at the even data latch input gives the cursors. One AC run of the front end (termination, CTLE at its top setting, both summers with their data latches, the error slicer and its replica, the bias block), driven differentially behind 50 ohm a side, gives the front end's transfer, and the pulse is the inverse FFT of the channel's far-end spectrum of one victim bit times that transfer. The same deck sweeps its source at DC, and the point at zero input gives the summer output's common mode. A 1 ns transient of the clock buffer with the cells on its outputs, started from its operating point, gives the even latch's clock edge for the bench clock at phase 0. The channel enters every lane deck as the Thevenin source that it presents at the victim's far end, solved from its own sections with both aggressors switching, and the pulse takes the victim's part of the same solution. The lane pulse note compares this pulse with the transient pulse of the whole lane that it replaces.
+2. The tap code is h1 of that pulse over the tap DAC's step, which a small deck of two summers measures at its operating point at the same corner, their h inputs driven by a data latch holding a decision. The level code is the main cursor over the level DAC's 5 mV step, with the cursor taken from the level of a run of zeros through the front end's DC curve, because the summer output is compressed at the eye top. The CTLE runs at its top setting.
 3. The trim codes come from the calibration search of the slicer bench, run by the same script at that corner without mismatch. This stands in for the logic's offset SAR, which is not built yet.
 4. A DC deck gives the error slicer's threshold at the lane's codes, its latch transparent, and the summer input that reaches it. A front-end deck then measures the sampling instants of the even data latch and the error latch against the clkp fall at their pins, from a data change that slides 2 ps a period across it: around zero for the data latch, around the threshold for an error slicer at the lane's codes. Rising and falling changes give an instant each and the latch's instant is their mean, because an offset at speed moves them apart.
 5. The bench clock is moved so that the even latch samples at the pulse peak, and the whole lane deck runs PRBS7 on the victim.
 6. The eight converter outputs are sampled in the middle of their word windows, joined into one stream at the rotation that the data shows, and compared with the bits sent. Only d0 as the earliest bit is accepted. Every retimed error bit must equal the error slicer's own decision on its even sample (`error_bit_errors`), and every decision must agree with the DC threshold wherever the sample at the error latch's instant lies more than 2 mV from it, the hysteresis that the project allows a slicer (`error_decision_errors`; the samples inside the band are counted in `error_decisions_in_band`). `errors` is the sum of `data_errors` and both, and `bits` is the data bits compared.
    The output skew against the clk1g25 rise (`skew_early_ps`, `skew_late_ps`) is read from about the fifth judged word on, because at slow the converters' first edges after start-up come up to 70 ps late. The capture bench drives its data 190 to 330 ps after that rise at every corner.
-7. The capture stage is simulated on the lane's own converter waveforms over one word, and its vddl power is added to the slice's for `energy_pj`. Inside the lane deck the converters carry the capture stage's input load (one inv_2 on clk1g25 and the first flop of each bit), because the whole stage would double the deck's cost.
+7. At typical with -28 dB of crosstalk, the one run that the energy row judges, the capture stage is simulated on the lane's own converter waveforms over one word, and its vddl power is added to the slice's for `energy_pj`. The other runs print the slice's own energy as `energy_analog_pj` and no `energy_pj`. Inside the lane deck the converters carry the capture stage's input load (one inv_2 on clk1g25 and the first flop of each bit), because the whole stage would double the deck's cost.
 
-Every npn13G2 instance runs with the kit's self-heating switched off (`selft=0`), because its thermal node made ngspice stop with 'timestep too small' (Block interfaces, section Self-heating). The lane deck starts from a 0.5 ns supply ramp with no bench switch, the transmitter's common mode, the bench clock's and the reference current ramping with the supplies, and nothing is judged before 5 ns. The channel ladder needs steps under 1 ps, which is why it enters as a source solved from its own sections (within 1.25 mV of the whole ladder run at 0.5 ps); the slice then runs at a 5 ps maximum step, confirmed against a 2.5 ps run (same errors, latch-input samples within 0.77 mV); a 7 ps step failed the same check (the eye at tt with -22 dB moved 2.4 mV against a 3.5 ps run). The script prints the CPU seconds of each deck, `cpu_s_per_bit` of the lane deck and `cpu_s_total`.
+Every npn13G2 instance runs with the kit's self-heating switched off (`selft=0`), because its thermal node made ngspice stop with 'timestep too small' (Block interfaces, section Self-heating). The lane deck starts from a 0.5 ns supply ramp with no bench switch, the transmitter's common mode, the bench clock's and the reference current ramping with the supplies, and nothing is judged before 5 ns. The channel ladder needs steps under 1 ps, which is why it enters as a source solved from its own sections (within 1.25 mV of the whole ladder run at 0.5 ps); the slice then runs at a 5 ps maximum step, confirmed against a 2.5 ps run (same errors, latch-input samples within 0.77 mV); a 7 ps step failed the same check (the eye at tt with -22 dB moved 2.4 mV against a 3.5 ps run). The script prints the CPU seconds of each deck as `cpu_s_<deck>` (front_end_ac, clock_edge, tap_step, slicer_search, front_end_dc, front_end, lane, and capture_power where it runs), `cpu_s_per_bit` of the lane deck and `cpu_s_total`. In the lane pulse note's runs at tt, slow and fast with -28 dB on one shared machine (schematic), the decks before the lane deck and the capture replay took 65 to 84 CPU s a run, where the script before the change took 117 to 155 s, and whole runs took 234 to 292 s against 282 to 386 s.
 
 ## Documents
 
@@ -81,6 +81,7 @@ The documents are in doc/.
 | Block interfaces | supplies, levels, ports and behaviour of every block |
 | one note per block | design, stack at the crossed corners, breakdown, current |
 | Slicer calibration bench | the search, the flip-point bisection from both sides, the cal_zero check |
+| Lane pulse | the lane bench's pulse from the front end's AC run against the transient pulse of the whole lane, and what the lane gives with it |
 | Crossed corners | every block bench at slow-cold, fast-hot at low supply and passives against transistors (generated by `make crossed`, outside CI) |
 | Channel and bench transmitter | the channel ladder and the bench transmitter |
 | Design review | the review of the plan and what covers each finding |
