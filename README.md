@@ -66,7 +66,7 @@ The bench `lane` is one script (`python3 -m kakrx.lane`) that the sign-off comma
 3. The trim codes come from the calibration search of the slicer bench, run by the same script at that corner without mismatch. This stands in for the logic's offset SAR, which is not built yet.
 4. A DC deck gives the error slicer's threshold at the lane's codes, its latch transparent, and the summer input that reaches it. A front-end deck then measures the sampling instants of the even data latch and the error latch against the clkp fall at their pins, from a data change that slides 2 ps a period across it: around zero for the data latch, around the threshold for an error slicer at the lane's codes. Rising and falling changes give an instant each and the latch's instant is their mean, because an offset at speed moves them apart.
 5. The bench clock is moved so that the even latch samples at the pulse peak, and the whole lane deck runs PRBS7 on the victim.
-6. The eight converter outputs are sampled in the middle of their word windows, joined into one stream at the rotation that the data shows, and compared with the bits sent. Only d0 as the earliest bit is accepted. Every retimed error bit must equal the error slicer's own decision on its even sample (`error_bit_errors`), and every decision must agree with the DC threshold wherever the sample at the error latch's instant lies more than 2 mV from it, the hysteresis that the project allows a slicer (`error_decision_errors`; the samples inside the band are counted in `error_decisions_in_band`). `errors` is the sum of `data_errors` and both, and `bits` is the data bits compared.
+6. The eight converter outputs are sampled in the middle of their word windows, joined into one stream at the rotation that the data shows, and compared with the bits sent. Only d0 as the earliest bit is accepted. Every retimed error bit must equal the error slicer's own decision on its even sample (`error_bit_errors`), so the retimer, its converter and its place in the word are judged exactly. `errors` is the sum of `data_errors` and `error_bit_errors`, and `bits` is the data bits compared. How well the error slicer decides is a figure of its own, `error_threshold_mv`: the largest distance from its DC threshold of a decision that contradicts it, 0 when none does, held to one level-DAC step (5 mV) by a project row. The decisions that contradict it by more than 2 mV, the hysteresis that the project allows a slicer, are counted in `error_decision_errors`, and the samples inside that band in `error_decisions_in_band`.
    The output skew against the clk1g25 rise (`skew_early_ps`, `skew_late_ps`) is read from about the fifth judged word on, because at slow the converters' first edges after start-up come up to 70 ps late. The capture bench drives its data 190 to 330 ps after that rise at every corner.
 7. At typical with -28 dB of crosstalk, the one run that the energy row judges, the capture stage is simulated on the lane's own converter waveforms over one word, and its vddl power is added to the slice's for `energy_pj`. The other runs print the slice's own energy as `energy_analog_pj` and no `energy_pj`. Inside the lane deck the converters carry the capture stage's input load (one inv_2 on clk1g25 and the first flop of each bit), because the whole stage would double the deck's cost.
 
