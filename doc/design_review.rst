@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added the cases S1 to S5. The first landed lane was reviewed in turn (L1 to L11), on its netlists, benches, notes and the logs of a whole sign-off run. The table keeps each failing case, its severity, the fix and what now covers it. Severity high means a locked row or the lane would fail, medium means margin or schedule at risk.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added the cases S1 to S5. The first landed lane was reviewed in turn (L1 to L11), on its netlists, benches, notes and the logs of a whole sign-off run, and so was the corners landing (C5 and C6 here; C1 to C4 belong to the work on safe operating area and the h1 loop). The table keeps each failing case, its severity, the fix and what now covers it. Severity high means a locked row or the lane would fail, medium means margin or schedule at risk.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,13 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - medium
      - The capture stage (sg13g2_stdcell, 36-flop shift chain, word register, Johnson divide-by-4) drives its own clock through inv_2, inv_8 and inv_16, so the converter sees one inv_2. The chain samples 400 ps plus the driver's delay after the rising edge of clk1g25, on its falling edge, because a driver of that load delays the rising edge into the data edges.
      - capture_errors and capture_words at every corner (0 errors in 17 words, data driven 190 to 330 ps after the clk1g25 rise, which covers the lane's 216.7 to 302.3 ps with 27 ps to spare either side), the capture bench's clock edge and high level, and the lane's clock_rise_ps, clock_high_v and its skew from the fifth judged word (217.3 to 234.2 ps in the CI run); open: capture_timing for the chain's setup against the kit's Liberty at 1.08 V
+   * - C5
+     - prbs_errors_tt, once met, went back to pending when lane.errors began to count the error slicer's decisions against its DC threshold (2 of 74 at tt), a figure the row does not mean.
+     - high
+     - lane.errors is data_errors plus error_bit_errors, each retimed error bit against the error slicer's own decision on its even sample. The slicer's decisions get their own figure, error_threshold_mv, the largest distance from the DC threshold of a decision that contradicts it, under the project row error_threshold (5 mV, one level-DAC step, every corner at -28 dB).
+     - prbs_errors_tt and prbs_errors gate again at every corner; error_threshold CI_C5
+   * - C6
+     - The sign-off cost 14,472 CPU s, two thirds of it in the slicer bench (about 165 s a sample), over what 2 cores allow in 100 minutes.
+     - high
+     - Slicer bench: the second bisection at code 32 is gone, and the untrimmed offset is the residual plus the trim's DC move from the found code to 32 in the same sample (within 1.24 mV of the bisection in the side-by-side runs, a printed stretch row); the gain points run at mid-scale. The flips started from the search's bracket were tried and dropped, because they took no fewer decisions and moved figures by up to 0.9 mV (failure note). Lane: the pulse from one AC run of the front end and an inverse FFT, the clock edge and latch levels from small decks, the sampling-instant sweep shortened, and the capture power only at typical with -28 dB. Capture bench: trapezoidal integration with looser Newton tolerances and a 56.4 ns run, 16 words, checked at half the step. Every bench reads its CPU time from the kernel, because ngspice's rusage gives elapsed time in this build.
+     - the CPU seconds that each slicer sample, lane run and capture corner print, and the sign-off's CPU seconds that CI prints: CI_C6

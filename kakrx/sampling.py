@@ -301,6 +301,16 @@ def decision_boundary(values, decisions):
     return Boundary(float(values[decisions == 0].max()), float(values[decisions == 1].min()))
 
 
+def _decisions(values, decisions, level):
+    values = measure._samples(values, "values")
+    decisions = measure._bits(decisions, "decisions")
+    if values.shape != decisions.shape:
+        raise ValueError("values and decisions differ in length")
+    if len(values) == 0:
+        raise ValueError("no samples to judge")
+    return values, decisions, _finite(level, "level")
+
+
 class ThresholdCheck(NamedTuple):
     contradictions: int
     inside_band: int
@@ -313,13 +323,7 @@ def threshold_contradictions(values, decisions, level, band):
     decided 0. Samples within the band count as inside_band and are judged by nothing else
     here. Raises ValueError for a missing or garbled input or a negative band.
     """
-    values = measure._samples(values, "values")
-    decisions = measure._bits(decisions, "decisions")
-    if values.shape != decisions.shape:
-        raise ValueError("values and decisions differ in length")
-    if len(values) == 0:
-        raise ValueError("no samples to judge")
-    level = _finite(level, "level")
+    values, decisions, level = _decisions(values, decisions, level)
     band = _finite(band, "band")
     if band < 0:
         raise ValueError(f"band must not be negative, not {band!r}")
@@ -335,13 +339,7 @@ def largest_contradiction(values, decisions, level):
     A sample above level decided 0, or one below it decided 1, disagrees. Raises ValueError
     for a missing or garbled input.
     """
-    values = measure._samples(values, "values")
-    decisions = measure._bits(decisions, "decisions")
-    if values.shape != decisions.shape:
-        raise ValueError("values and decisions differ in length")
-    if len(values) == 0:
-        raise ValueError("no samples to judge")
-    level = _finite(level, "level")
+    values, decisions, level = _decisions(values, decisions, level)
     distance = values - level
     wrong = ((distance > 0) & (decisions == 0)) | ((distance < 0) & (decisions == 1))
     return float(np.abs(distance[wrong]).max()) if wrong.any() else 0.0
