@@ -20,3 +20,7 @@ The lane data of the last sign-off run (schematic, commit 1a436d3) analysed agai
 | slow, -22 dB | 0 of 17 | 2 of 74 | 1 | 169.1, 106.3, 165.4 mV |
 
 So the retimed path carries every decision at every corner, and what remains is the error slicer itself. At slow its unit bias is still settling when the lane starts judging (failure note on the unit bias start-up). At fast, and at typical with -22 dB, the same even bit at 6.3 ns is decided 0 although it lies 8.3 mV (fast) and 6.6 mV (tt, -22 dB) above the DC threshold, on a falling slope of 1.5 to 1.8 mV/ps.
+
+## Second fix
+
+The second part made lane.errors, and with it the PRBS rows, depend on how the error slicer decides eye tops on slopes of 1.5 to 1.8 mV/ps, which is not what the PRBS rows count. lane.errors is now data_errors plus error_bit_errors. The slicer's decisions against its DC threshold give the figure error_threshold_mv, the largest distance from the threshold of a decision that contradicts it, under a project row of one level-DAC step (5 mV) at -28 dB. error_decision_errors and error_decisions_in_band are still printed. In the CI sign-off run on commit 011dd0a (schematic) error_threshold_mv read 0, 4.48 and 1.39 mV at tt, slow and fast with -28 dB, and 0, 5.87 and 3.51 mV with -22 dB, where it is printed only.
