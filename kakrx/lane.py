@@ -82,6 +82,9 @@ CODE_BUSES = {
 }
 
 
+# first lines of every deck's control block: one thread, wrdata with one time column
+CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+
 # CPU seconds of every ngspice run of this bench, by deck
 CPU = {}
 
@@ -132,6 +135,13 @@ def run_spice(deck, log):
         reason = failure.group(0).strip() if failure else f"exit {done.returncode}"
         raise LaneError(f"ngspice failed on {deck.name} ({reason}); see {log}")
     return done.stdout
+
+
+def run_deck(corner, name, lines):
+    """Write lines as the deck name.sp in the run folder and run it; returns ngspice's output."""
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return run_spice(deck, corner.folder / f"{name}.log")
 
 
 def bus(name, code, width):
@@ -364,11 +374,7 @@ def front_end_pulse(corner):
         f"xerror sep sen ckp ckn xep xen {code_nodes(32, 6)} {code_nodes(0, 6)} vbn vdd vddl 0 error_slicer",
         "xdummy sop son vdd 0 error_replica",
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
+        *CONTROL,
         "",
         "* The direct Newton attempt at each operating point fails into gmin stepping.",
         "option noopiter",
@@ -385,9 +391,7 @@ def front_end_pulse(corner):
         ".endc",
         ".end",
     ]
-    deck = corner.folder / "front_end_ac.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    run_spice(deck, corner.folder / "front_end_ac.log")
+    run_deck(corner, "front_end_ac", lines)
 
     grid, transfer = pulse.read_transfer(corner.folder / "front_end_ac.dat")
     if not np.allclose(grid, frequency, rtol=1e-9, atol=1.0):
@@ -468,11 +472,7 @@ def clock_edge(corner):
         "xdiv1 ck5p ck5n c2ip c2in c2qp c2qn vbn vdd vddl 0 divider",
         *[f"c{name} {name} 0 90f" for name in ("c2ip", "c2in", "c2qp", "c2qn")],
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
+        *CONTROL,
         "option method=gear",
         f"tran {MAX_STEP:g} {(CLOCK_SETTLE + CLOCK_RUN) * CLOCK_PERIOD:.6g} 0 {MAX_STEP:g}",
         "let clock = v(ck5p) - v(ck5n)",
@@ -481,9 +481,7 @@ def clock_edge(corner):
         ".endc",
         ".end",
     ]
-    deck = corner.folder / "clock_edge.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    run_spice(deck, corner.folder / "clock_edge.log")
+    run_deck(corner, "clock_edge", lines)
     time, found = waveform.read_wrdata(corner.folder / "clock_edge.dat", ["clock"])
     return settled_edge(time, found["clock"], CLOCK_SETTLE * CLOCK_PERIOD)
 
@@ -556,9 +554,7 @@ def tap_step(corner):
         ".endc",
         ".end",
     ]
-    deck = corner.folder / "tap_step.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    output = run_spice(deck, corner.folder / "tap_step.log")
+    output = run_deck(corner, "tap_step", lines)
     high, low = printed_value(output, "latch_high"), printed_value(output, "latch_low")
     if not 0.1 < high - low < 0.6:
         raise LaneError(f"the latch levels {high:.3f} V and {low:.3f} V are no decision")
@@ -567,13 +563,7 @@ def tap_step(corner):
 
 def printed_step(output):
     """The tap step in volts from the tap step deck's output."""
-    found = re.findall(r"(?m)^\s*step\s*=\s*(\S+)\s*$", output)
-    if len(found) != 1:
-        raise LaneError(f"the tap step deck printed {len(found)} steps, not one")
-    try:
-        step = float(found[0])
-    except ValueError:
-        raise LaneError(f"the tap step deck printed {found[0]!r}, not a number") from None
+    step = printed_value(output, "step")
     if not 0.5e-3 < step < 10e-3:
         raise LaneError(f"tap step {step * 1e3:.3f} mV is outside any plausible range")
     return step
@@ -706,11 +696,7 @@ def front_end(corner, codes, common_mode):
         "xlatchx sxp2 sxn2 ckp ckn qxp qxn vbn vdd vddl 0 data_latch",
         f"xerror sxp2 sxn2 ckp ckn ep en {trim_error} {code_nodes(codes.level, 6)} vbn vdd vddl 0 error_slicer",
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
+        *CONTROL,
         f"tran {INSTANT_MAX_STEP:g} {stop:.6g} 0 {INSTANT_MAX_STEP:g}",
         "let data = v(sep) - v(sen)",
         "let clock = v(ckp) - v(ckn)",
@@ -722,9 +708,7 @@ def front_end(corner, codes, common_mode):
         ".endc",
         ".end",
     ]
-    deck = corner.folder / "front_end.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    run_spice(deck, corner.folder / "front_end.log")
+    run_deck(corner, "front_end", lines)
 
     time, found = waveform.read_wrdata(corner.folder / "instants.dat", ["data", "clock", "latch", "shifted", "error"])
     instants = []
@@ -782,11 +766,7 @@ def front_end_threshold(corner, codes, common_mode):
         "xlatch sep sen lckp lckn qp qn vbn vdd vddl 0 data_latch",
         "xload sep sen vdd 0 error_replica",
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
+        *CONTROL,
         f"dc vdif {-LEVEL_SWEEP:g} {LEVEL_SWEEP:g} 1m",
         "let input = v(lp) - v(ln)",
         "let stage = v(xlevel.sp) - v(xlevel.sn)",
@@ -797,9 +777,7 @@ def front_end_threshold(corner, codes, common_mode):
         ".endc",
         ".end",
     ]
-    deck = corner.folder / "front_end_dc.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    run_spice(deck, corner.folder / "front_end_dc.log")
+    run_deck(corner, "front_end_dc", lines)
 
     _, found = waveform.read_wrdata(corner.folder / "threshold.dat", ["input", "stage", "drive", "summer"])
     threshold = sampling.threshold(found["input"], found["stage"])
