@@ -2,8 +2,9 @@
 
 Usage: python -m kakrx.summary SIM_OUTPUT RUNS
 
-SIM_OUTPUT is what `signoff sim` printed and RUNS its folder of lane runs, which must hold
-exactly one run with the lane script's own output (command.log). Exits 0 when the lane ran and printed its figures, whatever the rows say, and 1 when
+SIM_OUTPUT is what `signoff sim` printed and RUNS its folder of lane runs, one folder a run
+(tt, and tt_fext_db_-22 for the crosstalk stretch row) with the lane script's own output in
+command.log. Exits 0 when the lane ran and printed its figures, whatever the rows say, and 1 when
 it did not run or printed no figures.
 """
 
@@ -49,11 +50,18 @@ def rows(output):
     return found
 
 
-def summary(output, log):
-    values = figures(log)
+def summary(output, logs):
+    """The line for make lane, from the sim output and each run's log by run folder name."""
+    if not logs:
+        raise SummaryError("no lane run")
     judged = rows(output)
-    shown = ", ".join(f"{name} {values[name]:g}" for name in SHOWN if name in values)
-    parts = [f"lane at tt: {shown}", f"rows met {len(judged['met'])}"]
+    parts = []
+    for name, log in sorted(logs.items(), key=lambda item: (len(item[0]), item[0])):
+        values = figures(log)
+        shown = ", ".join(f"{figure} {values[figure]:g}" for figure in SHOWN if figure in values)
+        where = re.sub(r"_([a-z_]+?)_(-?[0-9.]+)$", r" \1=\2", name)
+        parts.append(f"lane at {where}: {shown}")
+    parts.append(f"rows met {len(judged['met'])}")
     for status in ("missed", "not measured"):
         if judged[status]:
             parts.append(f"{status} {len(judged[status])} ({' '.join(judged[status])})")
@@ -62,12 +70,9 @@ def summary(output, log):
     return "; ".join(parts)
 
 
-def run_log(runs):
-    """The lane script's output in the one run folder under runs."""
-    logs = sorted(Path(runs).glob("*/command.log"))
-    if len(logs) != 1:
-        raise SummaryError(f"{len(logs)} lane runs in {runs}, not one")
-    return logs[0].read_text()
+def run_logs(runs):
+    """The lane script's output in every run folder under runs, by folder name."""
+    return {log.parent.name: log.read_text() for log in sorted(Path(runs).glob("*/command.log"))}
 
 
 def main(arguments):
@@ -76,7 +81,7 @@ def main(arguments):
         return 2
     try:
         output = Path(arguments[0]).read_text()
-        print(summary(output, run_log(arguments[1])))
+        print(summary(output, run_logs(arguments[1])))
     except (OSError, SummaryError) as error:
         print(f"lane did not run or printed no figures: {error}", file=sys.stderr)
         return 1

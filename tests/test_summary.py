@@ -19,15 +19,15 @@ cpu_s_total = 512.4
 
 
 def test_summary_known_answer():
-    line = summary(OUTPUT, LOG)
-    assert line.startswith("lane at tt: errors 0, bits 144, eye_schematic_mv 301.2, energy_pj 26.1")
+    line = summary(OUTPUT, {"tt": LOG})
+    assert line.startswith("lane at tt: errors 0, bits 144, eye_schematic_mv 301.2, energy_pj 26.1;")
     assert "rows met 2" in line
     assert "missed 1 (energy)" in line
     assert "not measured 1 (model_agreement)" in line
 
 
 def test_summary_counts_errors():
-    line = summary(OUTPUT, LOG.replace("errors = 0", "errors = 3"))
+    line = summary(OUTPUT, {"tt": LOG.replace("errors = 0", "errors = 3")})
     assert "errors 3," in line
 
 
@@ -40,12 +40,12 @@ def test_summary_counts_errors():
 ])
 def test_summary_refuses_a_lane_without_figures(log):
     with pytest.raises(SummaryError):
-        summary(OUTPUT, log)
+        summary(OUTPUT, {"tt": LOG, "tt_fext_db_-22": log})
 
 
 def test_summary_refuses_output_without_rows():
     with pytest.raises(SummaryError):
-        summary("lane tt: errors=0\n", LOG)
+        summary("lane tt: errors=0\n", {"tt": LOG})
 
 
 def test_main_status(tmp_path):
@@ -61,10 +61,12 @@ def test_main_status(tmp_path):
     assert main([str(output), str(runs)]) == 1
 
 
-def test_main_refuses_two_runs(tmp_path):
-    output, runs = tmp_path / "sim.txt", tmp_path / "lane"
-    output.write_text(OUTPUT)
-    for name in ("tt_fext_db_-28.0", "tt_fext_db_-22.0"):
-        (runs / name).mkdir(parents=True)
-        (runs / name / "command.log").write_text(LOG)
-    assert main([str(output), str(runs)]) == 1
+def test_summary_gives_every_run():
+    line = summary(OUTPUT, {"tt_fext_db_-22": LOG.replace("bits = 144", "bits = 136"), "tt": LOG})
+    assert line.startswith("lane at tt: errors 0, bits 144,")
+    assert "; lane at tt fext_db=-22: errors 0, bits 136," in line
+
+
+def test_summary_refuses_no_run():
+    with pytest.raises(SummaryError):
+        summary(OUTPUT, {})

@@ -57,7 +57,7 @@ On a fresh machine with the tools below, two commands do everything:
 | `make lane` | the whole transistor lane at typical, through the sign-off command (`signoff sim signoff/kakrx.toml lane --corner tt`), then a one-line summary |
 | `make check` | what CI runs: the Python tests, then `signoff run signoff/kakrx.toml`; CI prints its wall time and the sign-off's CPU seconds, and fails when those pass 9,000 |
 
-`make lane` ends with one line that gives the errors, bits, eye and energy at typical and the rows met, missed and not measured yet (the extracted eye and the model's agreement, until the layout and the model exist). Its status is 0 when the lane ran and printed its figures, whatever the rows say, and non-zero when the lane did not run or printed none. It signs nothing off: only CI's `signoff run` does, and only with a last line of SIGNOFF PASS.
+`make lane` runs the lane at typical twice, with -28 dB of crosstalk and with the -22 dB of the stretch row, and ends with one line that gives each run's errors, bits and eye, the energy, and the rows met, missed and not measured yet (the extracted eye and the model's agreement, until the layout and the model exist). Its status is 0 when the lane ran and printed its figures, whatever the rows say, and non-zero when the lane did not run or printed none. It signs nothing off: only CI's `signoff run` does, and only with a last line of SIGNOFF PASS.
 
 Both make a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib and pytest on first use. `make channel` regenerates the channel netlist and its plot.
 
