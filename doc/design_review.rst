@@ -131,7 +131,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - CI costs about 16,100 CPU s, over the cap on a 2-core machine.
      - high
      - The channel enters the lane deck as its far-end Thevenin source, solved from the ladder's own sections (within 1.25 mV of the whole ladder at 0.5 ps), with no breakpoints and a 5 ps step confirmed by a half-step run; a shorter start and pulse run. The capture bench and the lane's capture power replay use B sources without breakpoints and KLU (replay 30 to 40 CPU s, was 195 s), the power-up bench runs at default tolerances (a third of the CPU time, same figures), and the sign-off runs at most four jobs. A slicer sample still costs about 120 CPU s, because its search steps are set by the trim DACs' settling and its flips by the 0.25 mV resolution; the tap step now comes from an operating point and the pulse run is two bits shorter. A 7 ps lane step, a bench clock without breakpoints, shorter search steps and a coarser capture step each failed their half-step or equal-code check (failure notes on the lane's CPU per bit and on the capture bench's step accuracy).
-     - cpu_s_per_bit and cpu_s_total of the lane, and the sign-off CPU seconds that CI prints; 14,814 s before the work of C6, 5,225 s after it
+     - cpu_s_per_bit and cpu_s_total of the lane, and the sign-off CPU seconds that CI prints; 14,814 s before the work of C6, 5,661 s after it
    * - L9
      - Headroom outside the rules: summer h1 pair forward Vbc 0.39 to 0.43 V near tap 63, error latch Vce 0.34 V at slow-cold, converter tail 0.21 V at slow-cold, second divider 3.7 mA against 2 mA.
      - medium
@@ -151,9 +151,9 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - prbs_errors_tt, once met, went back to pending when lane.errors began to count the error slicer's decisions against its DC threshold (2 of 74 at tt), a figure the row does not mean.
      - high
      - lane.errors is data_errors plus error_bit_errors, each retimed error bit against the error slicer's own decision on its even sample. The slicer's decisions get their own figure, error_threshold_mv, the largest distance from the DC threshold of a decision that contradicts it, under the project row error_threshold (5 mV, one level-DAC step, every corner at -28 dB).
-     - prbs_errors_tt and prbs_errors, met at every corner in the CI sign-off run with every retimed error bit counted (0 of 17 or 18 wrong); the project row error_threshold, met at 0, 4.48 and 1.39 mV (tt, slow, fast), with the tests of its measurement
+     - prbs_errors_tt and prbs_errors, met at every corner in the CI sign-off runs with every retimed error bit counted (0 of 17 or 18 wrong); the project row error_threshold, met at 0, 4.48 and 1.39 mV (tt, slow, fast), with the tests of its measurement
    * - C6
      - The sign-off cost 14,472 CPU s, two thirds of it in the slicer bench (about 165 s a sample), over what 2 cores allow in 100 minutes.
      - high
      - Slicer bench: the second bisection at code 32 is gone, and the untrimmed offset is the residual plus the trim's DC move from the found code to 32 in the same sample (within 1.24 mV of the bisection in the side-by-side runs, a printed stretch row); the gain points run at mid-scale. The flips started from the search's bracket were tried and dropped, because they took no fewer decisions and moved figures by up to 0.9 mV (failure note). Lane: the pulse from one AC run of the front end and an inverse FFT, the clock edge and latch levels from small decks, the sampling-instant sweep shortened, and the capture power only at typical with -28 dB. Capture bench: trapezoidal integration with looser Newton tolerances and a 56.4 ns run, 16 words, checked at half the step. Every bench reads its CPU time from the kernel, because ngspice's rusage gives elapsed time in this build.
-     - the CPU seconds that each slicer sample, lane run and capture corner print, and the sign-off's CPU seconds, which .ci/run prints and fails above 9,000: 5,225 s and 812 s of wall time on 8 cores in the CI run (slicer 3,257 s, 36 to 104 s a sample; lane 1,343 s, 196 to 257 s a run; capture 443 s, 137 to 164 s a corner); pending bench_budgets for the fast slicer samples above about 75 s and the capture bench at fast above 150 s
+     - the CPU seconds that each slicer sample, lane run and capture corner print, and the sign-off's CPU seconds, which .ci/run prints and fails above 9,000: 5,661 s and 880 s of wall time on 8 cores in the last CI run (slicer 3,500 s, 40 to 82 s a sample; lane 1,526 s, 214 to 309 s a run; capture 434 s, 136 to 159 s a corner); pending bench_budgets for the fast slicer samples above about 75 s and the capture bench at fast above 150 s

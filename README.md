@@ -15,7 +15,7 @@ The odd summer carries a replica of the error slicer's input capacitance, which 
 
 ## Results
 
-The figures come from the whole `signoff run signoff/kakrx.toml` of CI on a clean clone on 2026-12-21 (commit 011dd0a, SIGNOFF OPEN, 547 tests passed), on the schematic (no block is drawn yet), except where a row names another run. The lane figures are transistor-level transients of the whole slice with both aggressors switching, 136 or 144 compared data bits and 17 or 18 retimed error bits a corner, so they prove no low error rate. Nothing here comes from a model, which is not built yet.
+The figures come from the whole `signoff run signoff/kakrx.toml` of CI on a clean clone on 2026-12-21 (commit a8b8400, SIGNOFF OPEN, 548 tests passed), on the schematic (no block is drawn yet), except where a row names another run. The lane figures are transistor-level transients of the whole slice with both aggressors switching, 136 or 144 compared data bits and 17 or 18 retimed error bits a corner, so they prove no low error rate. Nothing here comes from a model, which is not built yet.
 
 | Row | Limit | Result | Status |
 | --- | --- | --- | --- |
@@ -37,14 +37,14 @@ The figures come from the whole `signoff run signoff/kakrx.toml` of CI on a clea
 
 Other lane figures at typical: main cursor 238 mV at the even latch input in the linear AC pulse (197 mV through the front end's DC curve, which sets the level code), tap code 10, level code 39, trim codes 31, 32 and 33 from the search, the even latch sampling 3.7 ps before its clock crossing, clk1g25 at the capture stage rising in 44 ps to 1.22 V, output skew 223.6 to 231.0 ps after its rise (217.2 to 236.1 ps over every corner).
 
-The sign-off used 5,225 CPU s (CI wall time 812 s on 8 cores), inside the 9,000 s that .ci/run allows it, so the whole specification can fit 12,000 s, 100 minutes on 2 cores. Each bench's share, from the CPU seconds that its runs print:
+The sign-off used 5,661 CPU s (CI wall time 880 s on 8 cores), inside the 9,000 s that .ci/run allows it, so the whole specification can fit 12,000 s, 100 minutes on 2 cores. A whole run of commit 011dd0a an hour earlier gave the same figures in 5,225 CPU s, so a run's CPU time moves by about a tenth with the machine. Each bench's share, from the CPU seconds that its runs print:
 
 | Bench | Runs | CPU s | A run |
 | --- | --- | --- | --- |
-| slicer | 60 samples | 3,257 | 35.9 to 52.6 at tt, 35.8 to 59.0 at slow, 56.4 to 103.7 at fast (73.2 on average) |
-| lane | 6 (three corners at -28 and -22 dB) | 1,343 | 195.7 to 257.3, of which the lane deck 133.0 to 203.7 (0.70 to 1.07 CPU s a compared bit) |
-| capture | 3 | 443 | 136.7 at slow, 142.8 at tt, 163.6 at fast |
-| power_up, return_loss, ctle, the fault run and the sign-off's own work | | 182 | not printed separately |
+| slicer | 60 samples | 3,500 | 39.7 to 61.3 at tt, 45.6 to 64.4 at slow, 53.4 to 81.5 at fast (68.9 on average) |
+| lane | 6 (three corners at -28 and -22 dB) | 1,526 | 213.8 to 308.9, of which the lane deck 156.2 to 242.0 (0.82 to 1.27 CPU s a compared bit) |
+| capture | 3 | 434 | 136.0 at slow, 139.8 at tt, 158.6 at fast |
+| power_up, return_loss, ctle, the fault run and the sign-off's own work | | 201 | not printed separately |
 
 ![Eye at the even data latch input, typical](doc/eye_tt.png)
 
