@@ -141,7 +141,7 @@ Under the old setting the same check moved the edges by up to 46.9 ps, those of 
 | slow | 8894 (374), 139.6 s | 7242 (473), 115.3 s | 10,734, 186.7 s |
 | fast | 13,863 (254), 275.3 and 262.6 s | 8885 (245), 159.4 and 159.9 s | 12,850, 247.4 s |
 
-The old deck is the bench before this setting (Gear, reltol 3e-3, 40 ps, 59.6 ns) with the CPU line added, and both decks of a corner ran side by side on this machine while other sessions ran two to five more ngspice processes. CPU is the ngspice process's own user and system time (failure note on the wall clock), and every run prints it as cpu_s with its Newton iterations as iterations. tt and fast were run as two pairs at different times, and each cell lists the two pairs in the same order. The load changed between the pairs, so an iteration cost 16 to 22 ms. The iterations fall by 30 % at tt, 19 % at slow and 36 % at fast, and the operating point at slow takes 99 more of them under the looser tolerances.
+The old deck is the bench before this setting (Gear, reltol 3e-3, 40 ps, 59.6 ns) with the CPU line added, and both decks of a corner ran side by side on this machine while two to five more ngspice processes ran beside them. CPU is the ngspice process's own user and system time (failure note on the wall clock), and every run prints it as cpu_s with its Newton iterations as iterations. tt and fast were run as two pairs at different times, and each cell lists the two pairs in the same order. The load changed between the pairs, so an iteration cost 16 to 22 ms. The iterations fall by 30 % at tt, 19 % at slow and 36 % at fast, and the operating point at slow takes 99 more of them under the looser tolerances.
 
 The 150 s aimed at a corner is met at slow (115.3 s) and missed at fast (159.4 and 159.9 s). At tt the present deck took 150.1 s on the quieter machine and 170.8 s on the busier one. At about 18 ms an iteration the aim leaves room for about 7700 iterations after the 11 s of reading and expanding the netlist, and fast takes 8885, with 6.1 transient iterations for each of its 1419 time points. Three tries toward the aim were measured:
 
