@@ -8,7 +8,7 @@ export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export MPLCONFIGDIR := $(abspath build/matplotlib)
 
-.PHONY: all lane check test signoff channel capture-stimulus plots crossed clean
+.PHONY: all lane check test signoff channel registers capture-stimulus plots crossed clean
 
 all: check
 
@@ -37,6 +37,10 @@ check: test signoff
 
 channel: $(BIN)/.installed
 	$(BIN)/python -m kakrx.channel --write benches/channel.spice --plot doc/channel.png
+
+# register block, C header, Python constants and register table from rtl/kakrx.rdl
+registers: $(BIN)/.installed
+	$(BIN)/python -m kakrx.regmap
 
 # clock and data sources of the capture bench, written into its deck
 capture-stimulus: $(BIN)/.installed
