@@ -162,6 +162,24 @@ typedef struct __attribute__ ((__packed__)) {
 
 static_assert(sizeof(kakrx_t) == 0x38, "Packing error");
 
+// codes - kakrx::status.state
+#define KAKRX__STATUS__STATE__IDLE 0
+#define KAKRX__STATUS__STATE__SETTLE 1
+#define KAKRX__STATUS__STATE__CALIBRATE_EVEN 2
+#define KAKRX__STATUS__STATE__CALIBRATE_ODD 3
+#define KAKRX__STATUS__STATE__CALIBRATE_ERROR 4
+#define KAKRX__STATUS__STATE__ADAPTATION 5
+#define KAKRX__STATUS__STATE__LOCK 6
+#define KAKRX__STATUS__STATE__DONE 7
+
+// codes - kakrx::status.cause
+#define KAKRX__STATUS__CAUSE__NONE 0
+#define KAKRX__STATUS__CAUSE__TIME_OUT 1
+#define KAKRX__STATUS__CAUSE__END_CODE 2
+#define KAKRX__STATUS__CAUSE__TOO_FEW_SAMPLES 3
+#define KAKRX__STATUS__CAUSE__NO_PARTNER 4
+#define KAKRX__STATUS__CAUSE__ABORTED 5
+
 #ifdef __cplusplus
 }
 #endif

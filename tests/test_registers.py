@@ -69,9 +69,11 @@ def test_unsupported_source_refused(tmp_path, change, message):
 def test_header_compiles(tmp_path):
     program = tmp_path / "use.c"
     program.write_text(
+        "#include <stddef.h>\n"
         '#include "kakrx_registers.h"\n'
         "int main(void) {\n"
-        "  return KAKRX__TRIMS__TRIM_ODD_bm == 0x3f00 && KAKRX__CODES__BOOST_reset == 7 ? 0 : 1;\n"
+        "  return offsetof(kakrx_t, bit_count) == 0x34 && KAKRX__TRIMS__TRIM_ODD_bm == 0x3f00\n"
+        "      && KAKRX__CODES__BOOST_reset == 7 && KAKRX__STATUS__CAUSE__ABORTED == 5 ? 0 : 1;\n"
         "}\n"
     )
     subprocess.run(

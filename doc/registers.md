@@ -8,6 +8,12 @@ address that is a multiple of 4. A transfer takes two pclk cycles with no wait s
 read value is taken in the setup cycle, so a read shows the inputs as they were one cycle
 before the access cycle. A write takes effect at the edge that ends the access cycle.
 
+In normal operation software leaves the codes alone, sets the limits if the reset values do
+not suit, and writes 1 to control.start. It then polls status until busy falls, and done,
+or error with its state and cause, tells how the sequence ended. The codes the sequence
+found can then be read back. For example, a codes word of 0x00150C07 holds boost 7, tap 12
+and level 21.
+
 A transfer to an address that is not in the table, including one that is not a multiple of
 4, ends with pslverr and changes nothing. A write to a read-only field is ignored without
 an error, and bits outside the fields read 0.
