@@ -14,7 +14,7 @@ all: check
 
 $(BIN)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet numpy scipy scikit-rf matplotlib pytest
+	$(BIN)/pip install --quiet numpy scipy scikit-rf matplotlib pytest "cocotb>=2.1,<2.2" systemrdl-compiler peakrdl-cheader
 	touch $@
 
 # The lane at typical, transistors. signoff sim exits non-zero while a row judged at tt is
