@@ -222,7 +222,7 @@ module kakrx_logic (
     .word(prbs_word)
   );
 
-  kakrx_prbs_checker checker (
+  kakrx_prbs_checker link_checker (
     .clock(word_clock),
     .reset_n(word_reset_n),
     .order31(control_prbs31),
