@@ -148,7 +148,8 @@ module kakrx_sequencer
         default: ;
       endcase
 
-      if (!complete && !fail && timer >= limit) begin
+      // the limit-th word in the state is the last
+      if (!complete && !fail && 21'(timer) + 21'd1 >= 21'(limit)) begin
         fail       = 1'b1;
         fail_cause = CAUSE_TIME_OUT;
       end

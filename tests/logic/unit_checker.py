@@ -13,6 +13,15 @@ from kakrx.prbs import prbs
 SPARSE_START = 262106
 SPARSE_ONES = (2, 5, 36)
 
+RUNNING = {}
+
+
+def start_clock(dut):
+    """One clock a test; a test's tasks end with it"""
+    clock = RUNNING.get("clock")
+    if clock is None or clock.done():
+        RUNNING["clock"] = Clock(dut.clock, 6400, unit="ps").start()
+
 
 def words_of(bits):
     return [sum(int(bit) << index for index, bit in enumerate(bits[start:start + 64]))
@@ -24,7 +33,7 @@ async def bring_up(dut, order31):
     dut.clear.value = 0
     dut.received.value = 0
     dut.reset_n.value = 0
-    Clock(dut.clock, 6400, unit="ps").start()
+    start_clock(dut)
     await RisingEdge(dut.clock)
     await FallingEdge(dut.clock)
     dut.reset_n.value = 1

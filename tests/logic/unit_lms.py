@@ -4,6 +4,15 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge
 
+RUNNING = {}
+
+
+def start_clock(dut):
+    """One clock a test; a test's tasks end with it"""
+    clock = RUNNING.get("clock")
+    if clock is None or clock.done():
+        RUNNING["clock"] = Clock(dut.clock, 6400, unit="ps").start()
+
 
 async def bring_up(dut, shift, bit):
     dut.start.value = 0
@@ -14,7 +23,7 @@ async def bring_up(dut, shift, bit):
     dut.around.value = 0
     dut.primed.value = 1
     dut.reset_n.value = 0
-    Clock(dut.clock, 6400, unit="ps").start()
+    start_clock(dut)
     for _ in range(2):
         await RisingEdge(dut.clock)
     dut.reset_n.value = 1

@@ -10,6 +10,24 @@ EVEN, ODD, ERROR = 0, 1, 2
 LATENCY = 3
 NOISE = 0.3                         # LSB rms at the slicer
 
+RUNNING = {}
+
+
+def start_clock(dut):
+    """One clock a test; a test's tasks end with it"""
+    clock = RUNNING.get("clock")
+    if clock is None or clock.done():
+        RUNNING["clock"] = Clock(dut.clock, 6400, unit="ps").start()
+
+
+def replace_task(coroutine):
+    """Start a background task in place of the one before it"""
+    task = RUNNING.get("task")
+    if task is not None and not task.done():
+        task.cancel()
+    RUNNING["task"] = cocotb.start_soon(coroutine)
+
+
 
 class Slicers:
     """Decision 1 when the trim code plus noise exceeds the slicer's threshold (in LSB).
@@ -48,12 +66,12 @@ async def bring_up(dut, thresholds, parity, settle=4, seed=1):
     dut.word.value = 0
     dut.e_word.value = 0
     dut.reset_n.value = 0
-    Clock(dut.clock, 6400, unit="ps").start()
+    start_clock(dut)
     for _ in range(2):
         await RisingEdge(dut.clock)
     dut.reset_n.value = 1
     slicers = Slicers(dut, thresholds, parity, seed)
-    cocotb.start_soon(slicers.run())
+    replace_task(slicers.run())
     return slicers
 
 
