@@ -234,24 +234,15 @@ module kakrx_logic (
     .bit_count
   );
 
-  // code outputs, registered so the DACs see one change a word
-  always_ff @(posedge word_clock or negedge word_reset_n)
-    if (!word_reset_n) begin
-      boost      <= 3'd7;
-      tap        <= 6'd0;
-      level      <= 6'd0;
-      trim_even  <= 6'd32;
-      trim_odd   <= 6'd32;
-      trim_error <= 6'd32;
-      cal_zero   <= 1'b0;
-    end else begin
-      boost      <= codes_boost;
-      tap        <= calibrating ? 6'd0 : adapting ? lms_tap : codes_tap;
-      level      <= calibrating ? 6'd0 : adapting ? lms_level : codes_level;
-      trim_even  <= calibrating && state == 3'd2 ? sar_code : trims_trim_even;
-      trim_odd   <= calibrating && state == 3'd3 ? sar_code : trims_trim_odd;
-      trim_error <= calibrating && state == 3'd4 ? sar_code : trims_trim_error;
-      cal_zero   <= calibrating;
-    end
+  // code outputs
+  always_comb begin
+    boost      = codes_boost;
+    tap        = calibrating ? 6'd0 : adapting ? lms_tap : codes_tap;
+    level      = calibrating ? 6'd0 : adapting ? lms_level : codes_level;
+    trim_even  = calibrating && state == 3'd2 ? sar_code : trims_trim_even;
+    trim_odd   = calibrating && state == 3'd3 ? sar_code : trims_trim_odd;
+    trim_error = calibrating && state == 3'd4 ? sar_code : trims_trim_error;
+    cal_zero   = calibrating;
+  end
 
 endmodule

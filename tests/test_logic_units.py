@@ -33,7 +33,7 @@ UNITS = [
     ("unit_generator", "kakrx_prbs_generator", 2),
     ("unit_checker", "kakrx_prbs_checker", 5),
     ("unit_sequencer", "kakrx_sequencer", 4),
-    ("unit_logic", "kakrx_logic", 2),
+    ("unit_logic", "kakrx_logic", 3),
 ]
 
 
