@@ -148,7 +148,7 @@ module kakrx_sequencer
         default: ;
       endcase
 
-      // the limit-th word in the state is the last
+      // time-out at the limit-th word in the state
       if (!complete && !fail && 21'(timer) + 21'd1 >= 21'(limit)) begin
         fail       = 1'b1;
         fail_cause = CAUSE_TIME_OUT;

@@ -155,7 +155,7 @@ async def training(dut):
     await transfer(dut, regs.ADAPTATION, 1536 | 256 << 16)
     await transfer(dut, regs.CONTROL, 1 << regs.CONTROL_START_SHIFT)
 
-    for _ in range(4000):
+    for words in range(4000):
         await FallingEdge(dut.word_clock)
         if not int(dut.sequencer.busy.value):
             break
@@ -169,6 +169,7 @@ async def training(dut):
         code = field(trims, "TRIMS_TRIM_" + name.upper())
         assert optimum - 1.5 <= code <= optimum + 0.5, (name, code, optimum)
     codes = await transfer(dut, regs.CODES)
+    dut._log.info("trims %#08x, codes %#08x after %d words", trims, codes, words)
     assert abs(field(codes, "CODES_TAP") - Lane.POST / Lane.TAP_STEP) <= 1.5, codes
     assert abs(field(codes, "CODES_LEVEL") - Lane.MAIN / Lane.LEVEL_STEP) <= 1.5, codes
     assert number(dut.tap) == field(codes, "CODES_TAP") and number(dut.cal_zero) == 0
