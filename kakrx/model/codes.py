@@ -1,0 +1,61 @@
+"""The model's optimum codes, where the logic's calibration and SS-LMS should settle."""
+
+from typing import NamedTuple
+
+import numpy as np
+
+from kakrx.model import eye
+from kakrx.model.parameters import SLICERS, coerce
+from kakrx.prbs import line_bits
+
+TOP_CODE = 63
+PRBS7_PERIOD = 127
+
+
+class Optimum(NamedTuple):
+    codes: dict
+    at_end: dict
+    h1: float
+    median: float
+
+
+def _clamped(value):
+    return int(min(max(int(np.rint(value)), 0), TOP_CODE))
+
+
+def _period_samples(parameters, tap):
+    """Even-bit samples x_n over one PRBS7 period with both aggressors sending.
+
+    The 127 even bits of two periods take every PRBS7 phase once. They start after the
+    pulse record has filled with real bits."""
+    history = int(np.ceil(parameters.record / parameters.unit_interval)) + 1
+    start = history + history % 2
+    count = start + 2 * PRBS7_PERIOD + history
+    judged = start + 2 * np.arange(PRBS7_PERIOD)
+    return eye.bit_by_bit(parameters, line_bits("victim", count), (line_bits("a1", count), line_bits("a2", count)),
+                          tap, judged)
+
+
+def optimum(parameters):
+    """Optimum codes of a parameter set, each clamped to 0..63, and which of them sit at an end.
+
+    trim_s = 32 - offset_s / trim_step_s (zero net offset), tap = h1 / tap_step with
+    h1 = p(sampling_time + UI), and level = (m + r) / level_step, where m is the median of
+    the data-1 even-bit samples at that tap over a PRBS7 period with the aggressors and
+    r = offset_error + (trim_error - 32) trim_step_error is the error slicer's offset left
+    after its trim, so the error threshold level level_step - r meets m."""
+    parameters = coerce(parameters)
+    codes = {"boost": parameters.boost}
+    for slicer in SLICERS:
+        codes[f"trim_{slicer}"] = _clamped(32 - parameters.offset[slicer] / parameters.trim_step[slicer])
+
+    h1 = eye.cursors(parameters).h1
+    codes["tap"] = _clamped(h1 / parameters.tap_step)
+
+    found = _period_samples(parameters, codes["tap"])
+    median = float(np.median(found.samples[found.bits == 1]))
+    residual = parameters.offset["error"] + (codes["trim_error"] - 32) * parameters.trim_step["error"]
+    codes["level"] = _clamped((median + residual) / parameters.level_step)
+
+    at_end = {name: codes[name] in (0, TOP_CODE) for name in codes if name != "boost"}
+    return Optimum(codes, at_end, h1, median)
