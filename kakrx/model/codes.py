@@ -11,6 +11,10 @@ from kakrx.prbs import line_bits
 TOP_CODE = 63
 PRBS7_PERIOD = 127
 
+# One period's aggressor bits can move the median by more than a level step (8 mV on a
+# pulse with 60 mV of crosstalk), while SS-LMS sees them all, so we take whole periods.
+PERIODS = 32
+
 
 class Optimum(NamedTuple):
     codes: dict
@@ -23,25 +27,25 @@ def _clamped(value):
     return int(min(max(int(np.rint(value)), 0), TOP_CODE))
 
 
-def _period_samples(parameters, tap):
-    """Even-bit samples x_n over one PRBS7 period with both aggressors sending.
+def _period_samples(parameters, tap, periods):
+    """Even-bit samples x_n over whole PRBS7 periods with both aggressors sending.
 
     The 127 even bits of two periods take every PRBS7 phase once. They start after the
     pulse record has filled with real bits."""
     history = int(np.ceil(parameters.record / parameters.unit_interval)) + 1
     start = history + history % 2
-    count = start + 2 * PRBS7_PERIOD + history
-    judged = start + 2 * np.arange(PRBS7_PERIOD)
+    count = start + 2 * PRBS7_PERIOD * periods + history
+    judged = start + 2 * np.arange(PRBS7_PERIOD * periods)
     return eye.bit_by_bit(parameters, line_bits("victim", count), (line_bits("a1", count), line_bits("a2", count)),
                           tap, judged)
 
 
-def optimum(parameters):
+def optimum(parameters, periods=PERIODS):
     """Optimum codes of a parameter set, each clamped to 0..63, and which of them sit at an end.
 
     trim_s = 32 - offset_s / trim_step_s (zero net offset), tap = h1 / tap_step with
     h1 = p(sampling_time + UI), and level = (m + r) / level_step, where m is the median of
-    the data-1 even-bit samples at that tap over a PRBS7 period with the aggressors and
+    the data-1 even-bit samples at that tap over whole PRBS7 periods with the aggressors and
     r = offset_error + (trim_error - 32) trim_step_error is the error slicer's offset left
     after its trim, so the error threshold level level_step - r meets m."""
     parameters = coerce(parameters)
@@ -52,7 +56,7 @@ def optimum(parameters):
     h1 = eye.cursors(parameters).h1
     codes["tap"] = _clamped(h1 / parameters.tap_step)
 
-    found = _period_samples(parameters, codes["tap"])
+    found = _period_samples(parameters, codes["tap"], periods)
     median = float(np.median(found.samples[found.bits == 1]))
     residual = parameters.offset["error"] + (codes["trim_error"] - 32) * parameters.trim_step["error"]
     codes["level"] = _clamped((median + residual) / parameters.level_step)

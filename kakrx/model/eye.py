@@ -297,7 +297,7 @@ def _grid_below(probability, step, sigma):
     return near + far[:probability.size]
 
 
-def eye_map(parameters, tap, offsets=None, ber=BIT_ERROR_RATIO, step=50e-6, nodes=9):
+def eye_map(parameters, tap, offsets=None, ber=BIT_ERROR_RATIO, step=50e-6, nodes=JITTER_NODES):
     """Statistical eye over sampling time offset (UI) and latch input voltage, for a plot.
 
     probability[v, tau] = max(P(x < v | +1), P(x > v | -1)) at t = sampling_time + tau UI,

@@ -22,6 +22,8 @@ def _save(figure, path):
 
 def statistical_eye(eye_map, path, title="Statistical eye at the even latch input"):
     """log10 of the eye map's probability over time and voltage, with its ber contour."""
+    if eye_map.probability.shape != (eye_map.voltages.size, eye_map.offsets.size) or eye_map.offsets.size < 2:
+        raise ValueError("the eye map's probability does not span its voltages and offsets")
     figure, axes = plt.subplots(figsize=SIZE)
     level = np.log10(np.clip(eye_map.probability, FLOOR, 1.0))
     voltage = eye_map.voltages * 1e3
@@ -38,6 +40,8 @@ def statistical_eye(eye_map, path, title="Statistical eye at the even latch inpu
 
 
 def bathtub(found, path, title="Bathtub at threshold 0"):
+    if found.ratio.shape != found.offsets.shape or found.offsets.size < 2:
+        raise ValueError("the bathtub's ratio does not span its offsets")
     figure, axes = plt.subplots(figsize=SIZE)
     axes.semilogy(found.offsets, np.clip(found.ratio, FLOOR, 1.0), color="tab:blue")
     axes.axhline(found.ber, color="tab:red", linestyle="--", label=f"{found.ber:g}")
@@ -52,6 +56,8 @@ def bathtub(found, path, title="Bathtub at threshold 0"):
 
 def training(trace, path, title="Training on the plant", optimum=None):
     """Codes against word count, with the state on a second axis and the optimum dashed."""
+    if trace.words.size == 0:
+        raise ValueError("the trace holds no words")
     figure, axes = plt.subplots(figsize=SIZE)
     names = ("tap", "level", "trim_even", "trim_odd", "trim_error")
     for name, colour in zip(names, ("tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple")):
@@ -65,6 +71,6 @@ def training(trace, path, title="Training on the plant", optimum=None):
     state.step(trace.words, trace.state, where="post", color="grey", linewidth=0.8)
     state.set_yticks(list(STATES.values()), list(STATES))
     state.set_ylim(-0.5, 7.5)
-    axes.legend(loc="center right")
+    axes.legend(loc="upper center", ncol=5)
     axes.set_title(title)
     _save(figure, path)
