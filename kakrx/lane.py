@@ -15,7 +15,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from kakrx import capture, channel, measure, pulse, sampling, transmitter, waveform
+from kakrx import capture, channel, measure, pulse, sampling, transmitter, waveform, word_path
 from kakrx.prbs import line_bits
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -878,7 +878,8 @@ def analyse(corner, prep, codes, front):
     victim = line_bits("victim", LANE_BITS)
     time, data = read(corner, "lane", LANE_PROBES)
     outputs = {name: data[f"v({name})"] for name in OUTPUTS}
-    instants, bits, _, _ = sampling.word_samples(time, outputs, data["v(clk1g25)"], corner.vddl / 2, WORD, SETTLE)
+    instants, bits, first_early, first_late = sampling.word_samples(time, outputs, data["v(clk1g25)"], corner.vddl / 2,
+                                                                    WORD, SETTLE)
 
     # At slow the converters' first edges after start-up come up to 70 ps late (their outputs
     # stay high from 1.3 ns to 4.4 ns), so the skew the capture stage must take is read from
@@ -890,7 +891,7 @@ def analyse(corner, prep, codes, front):
     comparison = measure.compare_rotations(sent, groups, range(-expected - 24, -expected + 25), period=PRBS7_PERIOD)
 
     # eye at the data latch's instant; the expected error bit at the error latch's own instant
-    _, values, index = even_samples(time, data, SETTLE, prep, front.latch_instant)
+    latch_edges, values, index = even_samples(time, data, SETTLE, prep, front.latch_instant)
     keep = (index >= 0) & (index < LANE_BITS)
     eye = measure.eye_height(values[keep], victim[index[keep]])
     error_edges, error_values, error_index = even_samples(time, data, SETTLE, prep, front.error_instant)
@@ -909,6 +910,16 @@ def analyse(corner, prep, codes, front):
                                                   THRESHOLD_BAND)
     worst = sampling.largest_contradiction(error_values[inside][judged], decided[judged], front.threshold)
 
+    # error bit's place among d0..d7, and the latency of a code change against the capture's clk312
+    place = word_path.error_place(comparison.rotation, comparison.latency, placement.offset, placement.shift,
+                                  error_index[inside][judged])
+    rising = waveform.crossings(time, data["v(clk1g25)"], corner.vddl / 2, +1)
+    falling = waveform.crossings(time, data["v(clk1g25)"], corner.vddl / 2, -1)
+    timing, delay = word_path.corner_timing(corner.name)
+    code = word_path.code_latency(word_path.bit_clock(latch_edges, index), comparison.rotation, comparison.latency,
+                                  rising[rising > SETTLE], falling[falling > SETTLE], first_early, first_late,
+                                  timing, delay)
+
     margins = window_margins(time, data, SETTLE)
     clock = measure.clock_edge(time, data["v(clk1g25)"], corner.vddl, SETTLE)
     steady = time > SETTLE
@@ -920,6 +931,9 @@ def analyse(corner, prep, codes, front):
         "error_decision_errors": decisions.contradictions, "error_decisions_judged": int(np.count_nonzero(judged)),
         "error_decisions_in_band": decisions.inside_band, "error_threshold_mv": round(worst * 1e3, 2),
         "rotation": comparison.rotation, "error_position": placement.offset, "error_shift": placement.shift,
+        "error_group_shift": place.group_shift, "error_bit": place.bit, "even_bit_parity": place.even_bit_parity,
+        "code_latency_ui": code.ui, "code_latency_ui_least": code.ui_least,
+        "code_latency_words": code.words, "code_latency_words_least": code.words_least,
         "eye_schematic_mv": round(eye * 1e3, 2),
         "error_highest_zero_mv": round(boundary.highest_zero * 1e3, 1),
         "error_lowest_one_mv": round(boundary.lowest_one * 1e3, 1),
