@@ -27,12 +27,13 @@ def test_trains_to_the_optimum(seed):
     assert result.codes["cal_zero"] == 0
 
 
-@pytest.mark.parametrize("shift, bit", [(-1, 6), (0, 4)])
+@pytest.mark.parametrize("shift, bit", [(-1, 6), (0, 4), (1, 1), (0, 7)])
 def test_finds_the_error_partner(shift, bit):
     result = reference.train(with_word_path(error_group_shift=shift, error_bit=bit), 1)
     assert result.partner == (shift, bit)
     assert result.status.done
-    assert abs(result.codes["level"] - OPTIMUM["level"]) <= 1
+    for name in TRAINED:
+        assert abs(result.codes[name] - OPTIMUM[name]) <= 1, name
 
 
 def test_trace_follows_the_states():

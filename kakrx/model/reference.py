@@ -92,6 +92,7 @@ class Reference:
         self.state_words = 0
         self.limit = 0
         self.partner = None
+        self.parity = 0
         self.history = None
         self.log = {"words": [], "state": [], **{name: [] for name in self.codes}}
 
@@ -129,7 +130,30 @@ class Reference:
                 return
 
     def _decisions(self, slicer, word, errors):
-        return {"even": word[0::2], "odd": word[1::2], "error": errors}[slicer]
+        even, odd = word[self.parity::2], word[1 - self.parity::2]
+        return {"even": even, "odd": odd, "error": errors}[slicer]
+
+    def _ones(self, name, code):
+        """Ones among 64 decisions of each word parity, at a trial code after the settle count."""
+        self.codes[name] = code
+        self._wait(self.settings.sar_settle)
+        ones = np.zeros(2, dtype=int)
+        for _ in range(MAJORITY_COUNT // (WORD_BITS // 2)):
+            word = self._word()[0]
+            ones += word[0::2].sum(), word[1::2].sum()
+        return ones
+
+    def _probe(self, name):
+        """Which word parity the even latch decides: the set whose ones rise by more than half
+        of 64 from code 0 to code 63, and by more than the other set. The dividers start in
+        either phase, so it can be either."""
+        low = self._ones(name, 0)
+        rise = self._ones(name, TOP_CODE) - low
+        for parity in (0, 1):
+            if rise[parity] > MAJORITY_COUNT // 2 and rise[parity] > rise[1 - parity]:
+                self.parity = parity
+                return
+        raise _Failure(CAUSES["end code"])
 
     def _calibrate(self, slicer):
         """SAR from the MSB; a trial bit stays when the majority of 64 decisions is 0.
@@ -140,6 +164,12 @@ class Reference:
         name = f"trim_{slicer}"
         old = self.codes[name]
         self.codes.update(cal_zero=1, tap=0, level=0)
+        if slicer == "even":
+            try:
+                self._probe(name)
+            except _Failure:
+                self.codes[name] = old
+                raise
 
         result = 0
         for bit in reversed(range(SAR_BITS)):
