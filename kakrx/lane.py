@@ -334,11 +334,71 @@ def front_end_pulse(corner):
     end's static curve, through which the main cursor is taken again from the level of a run
     of zeros, and its point at zero input gives the summer output's common mode. Returns the
     peak's latency after the bit is sent, the cursors h-2 to h5, that main cursor and the
-    common mode.
+    common mode, and for the model decks the transfers from the source, from the pads and
+    from the CTLE output, the static curve, the far-end columns of every line and the
+    summers' input current.
     """
     frequency = pulse.frequencies()
     lines = [
-        "* kakrx front end, AC",
+        *front_end_lines(corner, "kakrx front end, AC", ["vfar far 0 dc 0 ac 1"]),
+        *CONTROL,
+        "",
+        "* The direct Newton attempt at each operating point fails into gmin stepping.",
+        "option noopiter",
+        f"dc vfar {LARGE_SIGNAL_TOP:g} {LARGE_SIGNAL_BOTTOM:g} {-LARGE_SIGNAL_STEP:g}",
+        "let output = v(sep) - v(sen)",
+        "let source = v(sfarp) - v(sfarn)",
+        "let common = (v(sep) + v(sen)) / 2",
+        "let loadp = i(vloadp)",
+        "let loadn = i(vloadn)",
+        "wrdata front_end_curve.dat output source common loadp loadn",
+        f"ac lin {frequency.size} 0 {frequency[-1]:.6g}",
+        "let output = v(sep) - v(sen)",
+        "let source = v(sfarp) - v(sfarn)",
+        "let pad = v(fvp) - v(fvn)",
+        "let ctle = v(cp) - v(cn)",
+        "wrdata front_end_ac.dat output source pad ctle",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    run_deck(corner, "front_end_ac", lines)
+
+    grid, transfer = pulse.read_transfer(corner.folder / "front_end_ac.dat")
+    if not np.allclose(grid, frequency, rtol=1e-9, atol=1.0):
+        raise LaneError("the front end's AC run did not write the pulse's frequency grid")
+    _, from_pad = pulse.read_transfer(corner.folder / "front_end_ac.dat", source="pad")
+    _, from_ctle = pulse.read_transfer(corner.folder / "front_end_ac.dat", source="ctle")
+    far_ends = pulse.far_end_transfer(grid, corner.fext_db)
+    far_end = far_ends[:, channel.NEAR["victim"]]
+    time, shape = pulse.single_bit_pulse(grid, transfer, far_end)
+    found = pulse.cursors(time, shape, channel.LINE_DELAY)
+
+    # main cursor after a run of zeros, through the front end's own DC curve
+    _, curve = waveform.read_wrdata(corner.folder / "front_end_curve.dat",
+                                    ["output", "source", "common", "loadp", "loadn"])
+    rising = np.argsort(curve["source"])
+    large = pulse.through_curve(found.values, pulse.idle_source(far_end), curve["source"][rising],
+                                curve["output"][rising], transfer[0].real)
+
+    # summer output common mode at the operating point, the sweep's zero
+    zero = np.argmin(np.abs(curve["source"]))
+    if abs(curve["source"][zero]) > LARGE_SIGNAL_STEP / 10:
+        raise LaneError("the front end's DC sweep has no point at zero input")
+    return {"latency": found.peak_time, "cursors": found.values, "level_cursor": float(large[2]),
+            "common_mode": float(curve["common"][zero]),
+            "frequency": grid, "transfer": transfer, "pad_transfer": from_pad, "ctle_transfer": from_ctle,
+            "far_ends": far_ends, "curve_source": curve["source"][rising], "curve_output": curve["output"][rising],
+            "load_current": (float(curve["loadp"][zero]), float(curve["loadn"][zero]))}
+
+
+def front_end_lines(corner, title, source):
+    """Title, supplies and front end of the pulse decks, the far-end source given as lines driving node far.
+
+    The summers hang on the CTLE output through zero-volt sources that read their input current.
+    """
+    return [
+        f"* {title}",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
         "",
@@ -350,7 +410,7 @@ def front_end_pulse(corner):
         "",
         "* far-end source at the centre tap's common mode, 50 ohm a side",
         f"vfarcm farcm 0 {{{CENTRE_TAP:g}*vdd}}",
-        "vfar far 0 dc 0 ac 1",
+        *source,
         "efarp sfarp farcm far 0 0.5",
         "efarn sfarn farcm far 0 -0.5",
         f"rfarp sfarp fvp {transmitter.SOURCE_RESISTANCE:g}",
@@ -361,9 +421,11 @@ def front_end_pulse(corner):
         f"xctle fvp fvn cp cn {code_nodes(BOOST, 3)} 0 vbn vdd vddl 0 ctle",
         "",
         "* summers at tap code 0 and mid-scale trim, h1 inputs balanced",
+        "vloadp cp sp 0",
+        "vloadn cn sn 0",
         "vh h 0 {vdd-0.135}",
-        f"xsume cp cn h h sep sen {code_nodes(0, 6)} {code_nodes(32, 6)} vbn vdd vddl 0 summer",
-        f"xsumo cp cn h h sop son {code_nodes(0, 6)} {code_nodes(32, 6)} vbn vdd vddl 0 summer",
+        f"xsume sp sn h h sep sen {code_nodes(0, 6)} {code_nodes(32, 6)} vbn vdd vddl 0 summer",
+        f"xsumo sp sn h h sop son {code_nodes(0, 6)} {code_nodes(32, 6)} vbn vdd vddl 0 summer",
         "",
         "* Both data latches track, as the even latch and the error slicer's first stage do up to",
         "* the even sample. A latch holding at zero input has no stable point to linearise about.",
@@ -374,44 +436,7 @@ def front_end_pulse(corner):
         f"xerror sep sen ckp ckn xep xen {code_nodes(32, 6)} {code_nodes(0, 6)} vbn vdd vddl 0 error_slicer",
         "xdummy sop son vdd 0 error_replica",
         "",
-        *CONTROL,
-        "",
-        "* The direct Newton attempt at each operating point fails into gmin stepping.",
-        "option noopiter",
-        f"dc vfar {LARGE_SIGNAL_TOP:g} {LARGE_SIGNAL_BOTTOM:g} {-LARGE_SIGNAL_STEP:g}",
-        "let output = v(sep) - v(sen)",
-        "let source = v(sfarp) - v(sfarn)",
-        "let common = (v(sep) + v(sen)) / 2",
-        "wrdata front_end_curve.dat output source common",
-        f"ac lin {frequency.size} 0 {frequency[-1]:.6g}",
-        "let output = v(sep) - v(sen)",
-        "let source = v(sfarp) - v(sfarn)",
-        "wrdata front_end_ac.dat output source",
-        "quit",
-        ".endc",
-        ".end",
     ]
-    run_deck(corner, "front_end_ac", lines)
-
-    grid, transfer = pulse.read_transfer(corner.folder / "front_end_ac.dat")
-    if not np.allclose(grid, frequency, rtol=1e-9, atol=1.0):
-        raise LaneError("the front end's AC run did not write the pulse's frequency grid")
-    far_end = pulse.far_end_transfer(grid, corner.fext_db)[:, channel.NEAR["victim"]]
-    time, shape = pulse.single_bit_pulse(grid, transfer, far_end)
-    found = pulse.cursors(time, shape, channel.LINE_DELAY)
-
-    # main cursor after a run of zeros, through the front end's own DC curve
-    _, curve = waveform.read_wrdata(corner.folder / "front_end_curve.dat", ["output", "source", "common"])
-    rising = np.argsort(curve["source"])
-    large = pulse.through_curve(found.values, pulse.idle_source(far_end), curve["source"][rising],
-                                curve["output"][rising], transfer[0].real)
-
-    # summer output common mode at the operating point, the sweep's zero
-    zero = np.argmin(np.abs(curve["source"]))
-    if abs(curve["source"][zero]) > LARGE_SIGNAL_STEP / 10:
-        raise LaneError("the front end's DC sweep has no point at zero input")
-    return {"latency": found.peak_time, "cursors": found.values, "level_cursor": float(large[2]),
-            "common_mode": float(curve["common"][zero])}
 
 
 def printed_value(output, name):
@@ -1010,6 +1035,9 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] == ["--model"]:
+        from kakrx import characterise
+        sys.exit(characterise.main())
     try:
         main()
     except (LaneError, capture.CaptureError, ValueError, FileNotFoundError) as error:
