@@ -34,7 +34,7 @@ TRIM_STEP_RANGE = (0.1e-3, 5e-3)
 LEVEL_STEP_RANGE = (1e-3, 10e-3)
 
 # CTLE mismatch loop: seeds 1 to MISMATCH_SAMPLES, then seed 1 again, which must repeat
-MISMATCH_SAMPLES = 16
+MISMATCH_SAMPLES = 64
 MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
 
 # Transient check of the victim pulse. The deck starts PULSE_CHECK_START after the bit is

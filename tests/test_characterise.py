@@ -57,14 +57,14 @@ def test_noise_gain_refuses_a_grid_without_the_band_or_a_garbled_transfer(freque
 # mismatch
 
 def test_mismatch_sigma_of_a_known_set():
-    samples = np.arange(1, 17) * 1e-3
-    assert characterise.mismatch_sigma(samples) == pytest.approx(np.sqrt(16 * 17 / 12) * 1e-3, rel=1e-12)
+    samples = np.arange(1, 65) * 1e-3
+    assert characterise.mismatch_sigma(samples) == pytest.approx(np.sqrt(64 * 65 / 12) * 1e-3, rel=1e-12)
     assert characterise.mismatch_sigma(samples + 5e-3) == pytest.approx(characterise.mismatch_sigma(samples))
     assert characterise.mismatch_sigma(-2 * samples) == pytest.approx(2 * characterise.mismatch_sigma(samples))
 
 
-@pytest.mark.parametrize("samples", [np.arange(15.0), np.r_[np.arange(15.0), np.nan], np.r_[np.arange(15.0), 3.0],
-                                     np.arange(16.0).reshape(4, 4)])
+@pytest.mark.parametrize("samples", [np.arange(63.0), np.r_[np.arange(63.0), np.nan], np.r_[np.arange(63.0), 3.0],
+                                     np.arange(64.0).reshape(8, 8)])
 def test_mismatch_sigma_refuses_short_garbled_or_repeated_samples(samples):
     with pytest.raises(ValueError):
         characterise.mismatch_sigma(samples)
@@ -319,7 +319,7 @@ def parameters(curve=None):
         "trim_step": {"even": 1e-3, "odd": 0.9e-3, "error": 1.05e-3},
         "offset": {"even": 2.4e-3, "odd": -1.6e-3, "error": 0.3e-3},
         "pad_noise_rms": 1.5e-3, "noise_bandwidth": 10e9, "noise_gain": 2.0, "noise_rms": 3e-3,
-        "jitter_rms": 1e-12, "ctle_offset_sigma": 6e-3, "ctle_offset_method": "fixed-seed mismatch loop, 16 samples",
+        "jitter_rms": 1e-12, "ctle_offset_sigma": 6e-3, "ctle_offset_method": "fixed-seed mismatch loop, 64 samples",
         "curve": curve or {"linear": linear.tolist(), "output": linear.tolist()},
         "latch_instant": -4e-12, "error_instant": -5e-12, "word_path": dict(characterise.WORD_PATH),
     }

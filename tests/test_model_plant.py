@@ -96,8 +96,13 @@ def test_cal_zero_leaves_the_offsets():
     assert all(error == 0b1111 for error in errors[1:])
     _, errors = run(plant, 10, cal_zero=1, level=1)
     assert all(error == 0 for error in errors[-4:])
-    # trim_error 30 moves the error slicer by -2 mV, below zero
+    # The error slicer sits on the even summer, so it sees 3.2 + 1 mV. trim_error 30 moves
+    # it by -2 mV, still above zero; 27 by -5 mV, below it; so does trim_even 27.
     _, errors = run(plant, 10, cal_zero=1, trim_error=30)
+    assert all(error == 0b1111 for error in errors[-4:])
+    _, errors = run(plant, 10, cal_zero=1, trim_error=27)
+    assert all(error == 0 for error in errors[-4:])
+    _, errors = run(plant, 10, cal_zero=1, trim_even=27)
     assert all(error == 0 for error in errors[-4:])
 
 

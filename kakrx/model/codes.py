@@ -5,7 +5,7 @@ from typing import NamedTuple
 import numpy as np
 
 from kakrx.model import eye
-from kakrx.model.parameters import SLICERS, coerce
+from kakrx.model.parameters import coerce
 from kakrx.prbs import line_bits
 
 TOP_CODE = 63
@@ -43,22 +43,27 @@ def _period_samples(parameters, tap, periods):
 def optimum(parameters, periods=PERIODS):
     """Optimum codes of a parameter set, each clamped to 0..63, and which of them sit at an end.
 
-    trim_s = 32 - offset_s / trim_step_s (zero net offset), tap = h1 / tap_step with
+    trim_s = 32 - offset_s / trim_step_s (zero net offset; the error slicer's offset counts the
+    even summer's residual r_e = offset_even + (trim_even - 32) trim_step_even), tap = h1 / tap_step with
     h1 = p(sampling_time + UI), and level = (m + r) / level_step, where m is the median of
     the data-1 even-bit samples at that tap over whole PRBS7 periods with the aggressors and
-    r = offset_error + (trim_error - 32) trim_step_error is the error slicer's offset left
+    r = r_e + offset_error + (trim_error - 32) trim_step_error is the error slicer's offset left
     after its trim, so the error threshold level level_step - r meets m."""
     parameters = coerce(parameters)
     codes = {"boost": parameters.boost}
-    for slicer in SLICERS:
+    for slicer in ("even", "odd"):
         codes[f"trim_{slicer}"] = _clamped(32 - parameters.offset[slicer] / parameters.trim_step[slicer])
+
+    # the error slicer sees the even summer's output after its trim
+    even = parameters.offset["even"] + (codes["trim_even"] - 32) * parameters.trim_step["even"]
+    codes["trim_error"] = _clamped(32 - (parameters.offset["error"] + even) / parameters.trim_step["error"])
 
     h1 = eye.cursors(parameters).h1
     codes["tap"] = _clamped(h1 / parameters.tap_step)
 
     found = _period_samples(parameters, codes["tap"], periods)
     median = float(np.median(found.samples[found.bits == 1]))
-    residual = parameters.offset["error"] + (codes["trim_error"] - 32) * parameters.trim_step["error"]
+    residual = even + parameters.offset["error"] + (codes["trim_error"] - 32) * parameters.trim_step["error"]
     codes["level"] = _clamped((median + residual) / parameters.level_step)
 
     at_end = {name: codes[name] in (0, TOP_CODE) for name in codes if name != "boost"}

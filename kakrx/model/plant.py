@@ -225,6 +225,9 @@ class Plant:
             part = slice(begin - first, end - first)
             x = line_error[part] * (1 - codes["cal_zero"])
             x = parameters.through_curve(x - codes["tap"] * parameters.tap_step * before[part])
+
+            # the error slicer sits on the even summer's output, so the even trim moves it too
+            x = x + self.offset["even"] + (codes["trim_even"] - 32) * parameters.trim_step["even"]
             threshold = (codes["level"] * parameters.level_step - self.offset["error"]
                          - (codes["trim_error"] - 32) * parameters.trim_step["error"])
             errors[part] = np.where(even[part], x + noise_error[part] > threshold, -1)

@@ -9,7 +9,7 @@ The lane model takes everything it knows about the transistors from one paramete
 | `front_end_ac` | the lane's front-end deck (termination, CTLE at boost 7, both summers at tap 0 and trim 32, both data latches and the error slicer tracking, the replica, the bias block), a DC sweep of its source from 0.5 V down to -1.0 V, then AC from 0 to 40 GHz in 100 MHz steps | `victim` and `aggressors` (one inverse FFT each, with the channel's far-end column of that line), `sampling_time`, `noise_gain`, `curve`, the summer's DC gain and the summers' input current for the mismatch deck |
 | `tap_step` | the lane's deck: two summers at tap codes 0 and 63, their h inputs driven by a data latch holding a decision | `tap_step` |
 | `slicer_offsets` | CTLE with cal_zero at vddl, both summers at tap 0, both data latches tracking, the error slicer on the even summer behind a swept differential shift, one DC sweep | `offset`, `trim_step` and `level_step` |
-| `ctle_mismatch` | termination and CTLE at boost 7 under the corner's mismatch sections, the summers' input current as two DC sinks, 16 operating points | `ctle_offset_sigma` |
+| `ctle_mismatch` | termination and CTLE at boost 7 under the corner's mismatch sections, the summers' input current as two DC sinks, 64 operating points | `ctle_offset_sigma` |
 | `front_end_dc`, `front_end` | the lane's error threshold and sampling-instant decks, at the codes below | `latch_instant`, `error_instant` |
 | `pulse_check` | the front-end deck of `front_end_ac` in a transient, driven by the far-end source of one victim symbol | `pulse_check_mv`, printed only |
 
@@ -40,9 +40,9 @@ A separate DC sweep for each code set took true gmin stepping at each one at fas
 
 ### CTLE offset
 
-Calibration cannot see the CTLE's offset, because cal_zero holds the summer inputs behind it. The script copies the corner's header, loads the `_mismatch` section of each library that has one (`mos_ss_mismatch`, `res_wcs_mismatch`, `cap_wcs_mismatch`, `hbt_wcs_mismatch` at slow, the diode library stays nominal) and drops the header's seed. The deck holds the termination and the CTLE with the pads at the centre tap's common mode behind 50 ohm, and both summers' input current (1.25 uA a side at tt) as fixed sinks taken from the AC deck's operating point, so that neither the summers nor the latches add mismatch of their own. The loop sets `setseed N` and reloads the circuit with `mc_source` for seeds 1 to 16, and runs seed 1 once more, which must repeat its offset to the last printed digit. A `.option seed` in the deck would be read again by every `mc_source`, so every sample would draw the same. The sigma is the standard deviation of the 16 output offsets about their mean, times the summer's DC gain from the CTLE output to the latch input (the two AC vectors' ratio at 0 Hz).
+Calibration cannot see the CTLE's offset, because cal_zero holds the summer inputs behind it. The script copies the corner's header, loads the `_mismatch` section of each library that has one (`mos_ss_mismatch`, `res_wcs_mismatch`, `cap_wcs_mismatch`, `hbt_wcs_mismatch` at slow, the diode library stays nominal) and drops the header's seed. The deck holds the termination and the CTLE with the pads at the centre tap's common mode behind 50 ohm, and both summers' input current (1.25 uA a side at tt) as fixed sinks taken from the AC deck's operating point, so that neither the summers nor the latches add mismatch of their own. The loop sets `setseed N` and reloads the circuit with `mc_source` for seeds 1 to 64, and runs seed 1 once more, which must repeat its offset to the last printed digit. A `.option seed` in the deck would be read again by every `mc_source`, so every sample would draw the same. The sigma is the standard deviation of the 64 output offsets about their mean, times the summer's DC gain from the CTLE output to the latch input (the two AC vectors' ratio at 0 Hz).
 
-Seeds 1 to 16 give a low estimate. At the CTLE output they give 4.84, 4.85 and 4.80 mV at tt, slow and fast, where seeds 1 to 64 give 7.11, 7.42 and 6.78 mV (the same deck by hand with 64 samples). The other three groups of 16 at tt give 7.54, 6.53 and 7.97 mV. The eye loses six sigma, so 16 samples leave 17 to 20 mV of it uncounted at the latch input. 64 samples would cost about 5 CPU s more a corner.
+The loop takes 64 samples because 16 gave a low estimate. At the CTLE output seeds 1 to 16 give 4.84, 4.85 and 4.80 mV at tt, slow and fast, where seeds 1 to 64 give 7.11, 7.42 and 6.78 mV, and the other three groups of 16 at tt give 7.54, 6.53 and 7.97 mV. The eye loses six sigma, so 16 samples would leave 17 to 20 mV of it uncounted at the latch input. The 48 more operating points cost about 5 CPU s a corner.
 
 ### Static curve
 
