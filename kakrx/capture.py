@@ -1,9 +1,10 @@
 """Capture stage: the bench's stimulus, the word check, clock figures and the stage's power.
 
 The capture bench (benches/capture.sp) runs as a plain deck and this module is its post
-script. With --stimulus DECK it writes the bench's clock and bit sources into the deck. The
-lane calls capture_power_w to drive the capture cell with its own converter waveforms in a
-short deck and count the stage's supply power in its energy.
+script, which also leaves the decided words in the run folder for the logic bench. With
+--stimulus DECK it writes the bench's clock and bit sources into the deck. The lane calls
+capture_power_w to drive the capture cell with its own converter waveforms in a short deck
+and count the stage's supply power in its energy.
 """
 
 import os
@@ -45,6 +46,7 @@ WORD_NAMES = [f"q{index}" for index in range(GROUP * GROUPS_PER_WORD)] + [f"e{in
 CLOCK_NETS = ["v(xcapture.clock_shift)", "v(xcapture.clock_word)"]
 STAGE_NETS = [f"v(xcapture.stage{stage}_{bit})" for stage in range(1, 5) for bit in ("d0", "err")]
 DATA_FILE = "capture.dat"
+WORDS_FILE = "capture_words.txt"
 MINIMUM_WORDS = 16
 
 
@@ -127,6 +129,44 @@ def write_stimulus(deck):
     for name, index in places.items():
         lines[index] = generated[name]
     deck.write_text("\n".join(lines) + "\n")
+
+
+# decided words for the logic bench
+
+def word_lines(words):
+    """One line per clk312 capture: q as 8 hex digits (q[0] in the least significant bit), then e."""
+    words = np.asarray(words)
+    if words.ndim != 2 or words.shape[1] != len(WORD_NAMES) or not np.isin(words, (0, 1)).all():
+        raise ValueError(f"decided words must be rows of {len(WORD_NAMES)} bits")
+    lines = []
+    for row in words:
+        q = sum(int(bit) << index for index, bit in enumerate(row[:GROUP * GROUPS_PER_WORD]))
+        e = sum(int(bit) << index for index, bit in enumerate(row[GROUP * GROUPS_PER_WORD:]))
+        lines.append(f"{q:08x} {e:x}")
+    return lines
+
+
+def write_words(path, words):
+    Path(path).write_text("# q[31:0] e[3:0] per clk312 rising edge, in order\n" + "\n".join(word_lines(words)) + "\n")
+
+
+def read_words(path):
+    """(q, e) pairs from a file of word_lines, skipping lines that start with #."""
+    captures = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 2 or len(fields[0]) != 8 or len(fields[1]) != 1:
+            raise ValueError(f"{path}:{number}: not a word line: {line!r}")
+        try:
+            q, e = int(fields[0], 16), int(fields[1], 16)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not hexadecimal: {line!r}") from None
+        captures.append((q, e))
+    if not captures:
+        raise ValueError(f"{path} holds no words")
+    return captures
 
 
 # measurement
@@ -358,6 +398,7 @@ def bench_figures(folder, vddl):
         raise ValueError(f"the run stopped at {time[-1]:g} s, before {STOP:g} s")
 
     edges, words = sample_words(time, vectors, threshold, COMPARE_START)
+    write_words(Path(folder) / WORDS_FILE, words)
     data, error = bench_bits()
     check = check_words(words, data, error)
     setup, hold = margins(time, vectors, [f"v({name})" for name in WORD_NAMES], threshold, edges)

@@ -403,3 +403,40 @@ def test_edge_shift_refuses_runs_that_differ():
         capture.edge_shift(first, second, ["v(d0)"], THRESHOLD, 0.0, 6e-9)
     with pytest.raises(ValueError):
         capture.edge_shift(second, second, ["v(d0)"], THRESHOLD, 0.0, 6e-9)
+
+
+# decided words for the logic bench
+
+def test_word_lines_put_q0_and_e0_in_the_least_significant_bit(tmp_path):
+    words = np.zeros((2, 36), dtype=np.uint8)
+    words[0, 0] = 1
+    words[0, 32] = 1
+    words[1, 31] = 1
+    words[1, 35] = 1
+    assert capture.word_lines(words) == ["00000001 1", "80000000 8"]
+    capture.write_words(tmp_path / "words.txt", words)
+    assert capture.read_words(tmp_path / "words.txt") == [(1, 1), (0x80000000, 8)]
+
+
+def test_sent_words_round_trip(tmp_path):
+    words = sent_words(5, 16)
+    capture.write_words(tmp_path / "words.txt", words)
+    captures = capture.read_words(tmp_path / "words.txt")
+    assert len(captures) == 16
+    rebuilt = np.array([[(q >> bit) & 1 for bit in range(32)] + [(e >> bit) & 1 for bit in range(4)]
+                        for q, e in captures], dtype=np.uint8)
+    assert (rebuilt == words).all()
+
+
+def test_garbled_word_files_raise(tmp_path):
+    with pytest.raises(ValueError):
+        capture.word_lines(np.zeros((3, 35), dtype=np.uint8))
+    with pytest.raises(ValueError):
+        capture.word_lines(np.full((3, 36), 2, dtype=np.uint8))
+    path = tmp_path / "words.txt"
+    for text in ("# header only\n", "0000000g 1\n", "00000001\n", "00000001 10\n", "0001 1\n"):
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            capture.read_words(path)
+    with pytest.raises(FileNotFoundError):
+        capture.read_words(tmp_path / "missing.txt")
