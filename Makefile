@@ -46,6 +46,10 @@ registers: $(BIN)/.installed
 capture-stimulus: $(BIN)/.installed
 	$(BIN)/python -m kakrx.capture --stimulus benches/capture.sp
 
+# figures from simulations: the logic's training trace on the typical plant set
+plots: $(BIN)/.installed
+	$(BIN)/python -m kakrx.plot_training doc/training_trace.png
+
 # block benches at the crossed corners, outside CI; writes doc/crossed_corners.md
 crossed: $(BIN)/.installed
 	$(BIN)/python -m kakrx.crossed

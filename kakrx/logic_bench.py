@@ -68,7 +68,7 @@ def build(folder):
 
 def simulate(sim, folder, modules, environment=None):
     """Run the cocotb modules in one simulation; returns the results file."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     for name in (RECORDS, RESULTS):
         (folder / name).unlink(missing_ok=True)
     for path in (str(ROOT), str(CASES)):
@@ -78,11 +78,17 @@ def simulate(sim, folder, modules, environment=None):
     # cost about 4 CPU s a simulation
     env = {"KAKRX_RECORDS": str(folder / RECORDS), "COCOTB_REWRITE_ASSERTION_FILES": "bench_*.py",
            "COCOTB_RANDOM_SEED": "1"} | (environment or {})
+    # Under pytest the runner judges the results itself and exits on a failed case, which
+    # here is a result to report, so it is run as from the command line.
+    pytest_test = os.environ.pop("PYTEST_CURRENT_TEST", None)
     try:
         sim.test(test_module=modules, hdl_toplevel=TOP, build_dir=folder / "sim_build", test_dir=folder,
-                 results_xml=RESULTS, log_file=folder / "sim.log", extra_env=env)
+                 results_xml=str(folder / RESULTS), log_file=folder / "sim.log", extra_env=env)
     except (subprocess.CalledProcessError, RuntimeError, SystemExit) as error:
         raise LogicBenchError(f"the simulation stopped ({error}); see {folder / 'sim.log'}") from None
+    finally:
+        if pytest_test is not None:
+            os.environ["PYTEST_CURRENT_TEST"] = pytest_test
     return folder / RESULTS
 
 

@@ -5,7 +5,7 @@ python3 -m kakrx.train PARAMETERS.json --seed N --out RESULT.json [--folder DIR]
 It builds kakrx_logic with Icarus, trains it once on a Plant made from the parameter set,
 reads every code and the status back over APB and writes the result as JSON. A run that
 fails to train is a result (status error or hung), not an exception; a build or simulator
-failure is.
+failure is, and so is a missing or garbled parameter set.
 """
 
 import argparse
@@ -109,10 +109,10 @@ def train(parameters, seed, folder=None, settings=None):
 
     The result is also written to folder/train_result.json when a folder is given."""
     from kakrx import logic_bench
+    from kakrx.model import parameters as model_parameters
 
     parameters = Path(parameters).resolve()
-    if not parameters.is_file():
-        raise FileNotFoundError(f"no parameter set {parameters}")
+    model_parameters.load(parameters)
 
     def run_in(work):
         work = Path(work)
@@ -153,6 +153,6 @@ def main(arguments=None):
 if __name__ == "__main__":
     try:
         main()
-    except (FileNotFoundError, RuntimeError) as error:
+    except (ValueError, RuntimeError) as error:
         print(f"train: {error}", file=sys.stderr)
         sys.exit(1)
