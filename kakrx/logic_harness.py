@@ -364,7 +364,12 @@ def write_record(name, passed, summary, figures=None):
         records.write(json.dumps({"case": name, "passed": passed, "summary": summary, "figures": figures or {}}) + "\n")
 
 
-def case(timeout_ms=None):
+# Sim-time limit of one case, far beyond the longest run the register limits allow at their
+# reset values (about 86,000 words, 0.55 ms), so only a stuck clock or bus reaches it.
+CASE_TIMEOUT_MS = 1
+
+
+def case(timeout_ms=CASE_TIMEOUT_MS):
     """A cocotb test whose body returns a one-line summary.
 
     A body that takes a second argument gets a dict for its figures. A record goes to
@@ -381,12 +386,12 @@ def case(timeout_ms=None):
                 summary = await (body(dut, figures) if wants_figures else body(dut))
             except BaseException as error:
                 message = f"{type(error).__name__}: {error}".splitlines()[0]
+                if type(error).__name__ == "CancelledError":
+                    message = f"stopped at the case's limit of {timeout_ms} ms of simulated time"
                 write_record(body.__name__, False, message, figures)
                 raise
             write_record(body.__name__, True, summary, figures)
 
-        if timeout_ms is None:
-            return cocotb.test()(test)
         return cocotb.test(timeout_time=timeout_ms, timeout_unit="ms")(test)
 
     return wrap
