@@ -1,16 +1,14 @@
 """Scoreboard of the logic bench: the logic's result against the model's reference and optimum."""
 
-import os
-from pathlib import Path
-
 import json
+from pathlib import Path
 
 from kakrx import registers
 from kakrx import logic_harness as harness
 from kakrx.model import reference
 from kakrx.train import bench_plant, optimum_codes
 
-ROOT = Path(os.environ.get("KAKRX_ROOT", Path(__file__).resolve().parents[2]))
+ROOT = Path(__file__).resolve().parents[2]
 PLANT_SETS = ROOT / "tests" / "cases" / "plant"
 CODE_NAMES = ("tap", "level", "trim_even", "trim_odd", "trim_error")
 
