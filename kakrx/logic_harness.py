@@ -8,7 +8,7 @@ import os
 import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, RisingEdge, Timer
 
 from kakrx import registers
 
@@ -20,16 +20,11 @@ DRIVE_BEFORE_PS = 1300
 
 CODE_PORTS = ("boost", "tap", "level", "trim_even", "trim_odd", "trim_error", "cal_zero")
 OUTPUT_PORTS = ("word_clock", "prdata", "pready", "pslverr") + CODE_PORTS + ("prbs_word",)
-WORD_BITS = 64
 CAPTURE_BITS = 32
 
 
 class BenchError(AssertionError):
     """The DUT did something that no case accepts (an unknown output, a hung bus)."""
-
-
-def known(value):
-    return set(str(value)) <= {"0", "1"}
 
 
 def read_port(dut, name):
@@ -60,11 +55,6 @@ def field_word(register, word=0, **values):
     return word
 
 
-def reset_word(register):
-    return field_word(register, **{name: field.reset for name, field in registers.FIELDS[register].items()
-                                   if field.reset is not None})
-
-
 def decode(register, word):
     return {name: field_value(register, name, word) for name in registers.FIELDS[register]}
 
@@ -73,6 +63,7 @@ class Apb:
     """APB requester on the DUT's word clock, no wait states expected but honoured."""
 
     WAIT_LIMIT = 16
+    WORDS = 3                                   # word clocks of a transfer without wait states
 
     def __init__(self, dut):
         self.dut = dut
@@ -273,7 +264,7 @@ async def wait_end(apb, guard_words, log=None, poll_words=STATUS_POLL_WORDS):
             return status
         if poll_words:
             await ClockCycles(apb.clock, poll_words)
-        words += poll_words + 3
+        words += poll_words + Apb.WORDS
     return None
 
 
@@ -288,7 +279,7 @@ async def wait_state(apb, state, guard_words, log=None):
             return status
         if not status["busy"] and (status["done"] or status["error"]):
             return None
-        words += 3
+        words += Apb.WORDS
     return None
 
 
