@@ -9,6 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from kakrx import channel, lane, measure, pulse, sampling, waveform
+from kakrx import train
+from kakrx.model import codes as model_codes
+from kakrx.model import eye as model_eye
+from kakrx.model import parameters as model_parameters
 from kakrx.lane import CONTROL, Codes, LaneError, code_nodes
 
 UI = lane.UI
@@ -49,7 +53,16 @@ PULSE_CHECK_CURSORS = (-1, 1, 2, 3)
 # largest departure of the nominal DC curve from odd symmetry that still lets it be mirrored
 CURVE_SYMMETRY = 0.1e-3
 
-WORD_PATH = {"error_group_shift": 1, "error_bit": 0, "latency_ui": None}
+# Word path (error bit's place, code latency) as the lane printed it at each corner. The
+# model bench runs no whole lane, so it takes this committed set (tests/cases, with the
+# script that made it from lane runs).
+WORD_PATH_CASES = lane.ROOT / "tests" / "cases" / "word_path.json"
+
+# seed of the plant's noise in the training run
+TRAINING_SEED = 1
+
+# a training that publishes no code prints this distance, beyond any code
+NO_CODE_DISTANCE = 64
 
 
 # measurements
@@ -400,35 +413,25 @@ def pulse_check_cursors(path, peak_time):
 
 # the parameter set
 
+def word_path(corner_name, path=WORD_PATH_CASES):
+    """The lane's word path at a corner from the committed set: error place and code latency."""
+    try:
+        found = json.loads(Path(path).read_text())["corners"][corner_name]
+        return {"error_group_shift": int(found["error_group_shift"]), "error_bit": int(found["error_bit"]),
+                "latency_ui": float(found["latency_ui"])}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise LaneError(f"no word path for corner {corner_name} in {path}: {error!r}") from None
+
+
 def optimum_codes(parameters):
-    """Codes that the lane would train to, from the parameter set alone.
+    """The model's optimum codes (kakrx.model.codes) as the lane's Codes, and the model's cursors.
 
-    The tap takes h1 one UI after the sampling time over the tap step, the trims the codes
-    nearest zero net offset, and the level the main cursor after a run of zeros (through the
-    static curve) over the level step, against the error slicer's trimmed offset.
-    """
-    step = parameters["pulse_step"]
-    victim = np.asarray(parameters["victim"], dtype=float)
-    per_ui = int(round(parameters["unit_interval"] / step))
-    index = int(round(parameters["sampling_time"] / step))
-    main, h1 = victim[index], victim[index + per_ui]
-
-    trims = {}
-    for side in ("even", "odd", "error"):
-        code = 32 - parameters["offset"][side] / parameters["trim_step"][side]
-        trims[side] = int(np.clip(np.rint(code), 1, CODE_TOP - 1))
-    residual = (parameters["offset"]["error"]
-                + (trims["error"] - 32) * parameters["trim_step"]["error"])
-
-    # the latch input while zeros are sent is minus the pulse summed at the sampling phase
-    idle = -victim[index % per_ui::per_ui].sum()
-    curve = parameters["curve"]
-    cursor = pulse.through_curve([main], idle, curve["linear"], curve["output"], 1.0)[0]
-    level = int(np.clip(np.rint((cursor + residual) / parameters["level_step"]), 0, CODE_TOP))
-    tap = int(np.clip(np.rint(h1 / parameters["tap_step"]), 0, CODE_TOP))
-    codes = Codes(boost=parameters["boost"], tap=tap, trim_even=trims["even"], trim_odd=trims["odd"],
-                  trim_error=trims["error"], level=level)
-    return codes, {"h1": float(h1), "main": float(main), "level_cursor": float(cursor)}
+    The sampling instants are not known yet when the codes are picked, and the optimum does
+    not use them."""
+    found = model_codes.optimum(model_parameters.from_dict(parameters | {"latch_instant": 0.0, "error_instant": 0.0}))
+    codes = Codes(boost=found.codes["boost"], tap=found.codes["tap"], trim_even=found.codes["trim_even"],
+                  trim_odd=found.codes["trim_odd"], trim_error=found.codes["trim_error"], level=found.codes["level"])
+    return codes, {"h1": found.h1, "level_median": found.median, "at_end": found.at_end}
 
 
 def error_threshold(parameters, codes):
@@ -466,8 +469,11 @@ def static_curve(source, output, gain):
     return {"linear": (source * gain).tolist(), "output": output.tolist()}
 
 
-def characterise(corner):
-    """Every deck of the model bench; returns the parameter set and the extra figures."""
+def characterise(corner, check_pulse=True):
+    """Every deck of the model bench at the model's optimum codes.
+
+    Returns the parameter set, those codes, the extra figures, the front end's pulse run
+    (prep) and its sampling instants (front). The lane leaves out the transient pulse check."""
     prep = lane.front_end_pulse(corner)
     frequency, transfer = prep["frequency"], prep["transfer"]
     gain = transfer[0].real
@@ -481,7 +487,8 @@ def characterise(corner):
     peak_time = prep["latency"]
     sampling_time = float(np.rint(peak_time / step) * step)
 
-    tap_step, _, _ = lane.tap_step(corner)
+    tap_step, prep["latch_high"], prep["latch_low"] = lane.tap_step(corner)
+    prep["tap_step"] = tap_step
     offsets = slicer_offsets(corner)
 
     summer_gain = prep["ctle_transfer"][0]
@@ -504,33 +511,42 @@ def characterise(corner):
         "ctle_offset_sigma": sigma,
         "ctle_offset_method": f"fixed-seed mismatch loop, {MISMATCH_SAMPLES} samples",
         "curve": static_curve(prep["curve_source"], prep["curve_output"], gain),
+        "word_path": word_path(corner.name),
     }
 
     codes, cursors = optimum_codes(parameters)
     front = lane.front_end(corner, codes, prep["common_mode"])
-    parameters |= {"latch_instant": front.latch_instant, "error_instant": front.error_instant,
-                   "word_path": dict(WORD_PATH)}
-
-    transient, transient_peak = pulse_check(corner, frequency, prep["far_ends"][:, channel.NEAR["victim"]], peak_time)
-    linear = dict(zip(range(-2, 6), prep["cursors"]))
+    parameters |= {"latch_instant": front.latch_instant, "error_instant": front.error_instant}
     figures = {
         "ac_peak_ps": peak_time * 1e12,
-        "level_cursor_mv": cursors["level_cursor"] * 1e3,
+        "level_median_mv": cursors["level_median"] * 1e3,
         "summer_gain": summer_gain.real,
         "ctle_offset_mean_mv": float(np.mean(ctle)) * 1e3,
         "ctle_offset_sigma_ctle_mv": mismatch_sigma(ctle) * 1e3,
+        "latch_skew_ps": front.latch_skew * 1e12, "error_skew_ps": front.error_skew * 1e12,
+        "summer_input_ua": sum(prep["load_current"]) / 2 * 1e6,
+        "error_threshold_dc_mv": front.threshold * 1e3,
+        "error_threshold_model_mv": error_threshold(parameters, codes) * 1e3,
+    }
+    if check_pulse:
+        figures |= pulse_figures(corner, prep)
+    return parameters, codes, figures, prep, front
+
+
+def pulse_figures(corner, prep):
+    """The transient victim pulse against the AC pulse's cursors."""
+    peak_time = prep["latency"]
+    transient, transient_peak = pulse_check(corner, prep["frequency"], prep["far_ends"][:, channel.NEAR["victim"]],
+                                            peak_time)
+    linear = dict(zip(range(-2, 6), prep["cursors"]))
+    return {
         "pulse_check_mv": max(abs(transient[k] - linear[k]) for k in PULSE_CHECK_CURSORS) * 1e3,
         "pulse_check_main_ac_mv": linear[0] * 1e3,
         "pulse_check_main_transient_mv": transient[0] * 1e3,
         "pulse_check_peak_shift_ps": (transient_peak - peak_time) * 1e12,
         **{(f"pulse_check_h{k}_mv" if k > 0 else f"pulse_check_pre{-k}_mv"): transient[k] * 1e3
            for k in PULSE_CHECK_CURSORS},
-        "latch_skew_ps": front.latch_skew * 1e12, "error_skew_ps": front.error_skew * 1e12,
-        "summer_input_ua": sum(prep["load_current"]) / 2 * 1e6,
-        "error_threshold_dc_mv": front.threshold * 1e3,
-        "error_threshold_model_mv": error_threshold(parameters, codes) * 1e3,
     }
-    return parameters, codes, figures
 
 
 def parameter_figures(parameters, codes):
@@ -581,15 +597,62 @@ def parameter_text(parameters):
     return "{\n" + ",\n".join(f" {json.dumps(key)}: {json.dumps(value)}" for key, value in parameters.items()) + "\n}\n"
 
 
+def model_figures(parameters, codes):
+    """Statistical eye and timing margin at 1e-12 with the model's own optimum codes."""
+    found = model_parameters.from_dict(parameters)
+    statistical = model_eye.statistical_eye(found, codes.tap)
+    bathtub = model_eye.bathtub(found, codes.tap)
+    return {"stat_eye_mv": statistical.height * 1e3, "stat_eye_lower_mv": statistical.lower * 1e3,
+            "stat_eye_upper_mv": statistical.upper * 1e3, "stat_eye_residual_h1_mv": statistical.residual_h1 * 1e3,
+            "timing_margin_ui": bathtub.margin}
+
+
+def training_figures(result):
+    """The logic's training on the plant: status, each code and its distance from the optimum.
+
+    A training that ends without done publishes no codes it can be judged on, so its distance
+    prints as NO_CODE_DISTANCE."""
+    done = result["status"] == "done"
+    figures = {"training_done": int(done), "training_words": result.get("words") or 0}
+    names = ("tap", "level", "trim_even", "trim_odd", "trim_error")
+    for name in names:
+        figures[f"optimum_{name}"] = result["optimum"][name]
+    if done:
+        for name in names:
+            figures[f"trained_{name}"] = result["codes"][name]
+            figures[f"distance_{name}_lsb"] = result["distance_lsb"][name]
+        figures["code_distance_lsb"] = max(abs(result["distance_lsb"][name]) for name in names)
+    else:
+        figures["code_distance_lsb"] = NO_CODE_DISTANCE
+    return figures
+
+
+def train_on_model(corner, path):
+    """The logic trained around the plant of this parameter set; returns the result dict."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        return train.train(path, TRAINING_SEED, corner.folder / "train")
+    finally:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        lane.CPU["training"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
 def main():
+    """The model bench. A failed training is a figure, so the bench still exits 0 then."""
     try:
         corner = lane.Corner.from_environment()
         corner.folder.mkdir(parents=True, exist_ok=True)
-        parameters, codes, extra = characterise(corner)
-    except (LaneError, pulse.PulseError, ValueError, FileNotFoundError) as error:
+        parameters, codes, extra = characterise(corner)[:3]
+        path = corner.folder / "parameters.json"
+        path.write_text(parameter_text(parameters))
+        extra |= model_figures(parameters, codes)
+        result = train_on_model(corner, path)
+    except (LaneError, pulse.PulseError, ValueError, FileNotFoundError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    (corner.folder / "parameters.json").write_text(parameter_text(parameters))
+    (corner.folder / "training.json").write_text(json.dumps(result, indent=1) + "\n")
+    extra |= training_figures(result)
+    print(f"training: {result['status']} in state {result['state']}, cause {result['cause']}")
 
     for name, value in (parameter_figures(parameters, codes) | extra).items():
         print(f"{name} = {round(value, 4) + 0.0 if isinstance(value, float) else value}")

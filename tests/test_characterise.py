@@ -8,6 +8,7 @@ import pytest
 
 from kakrx import characterise, pulse
 from kakrx.lane import LaneError
+from kakrx.model import codes as model_codes
 
 BAND = characterise.NOISE_BANDWIDTH
 
@@ -321,27 +322,43 @@ def parameters(curve=None):
         "pad_noise_rms": 1.5e-3, "noise_bandwidth": 10e9, "noise_gain": 2.0, "noise_rms": 3e-3,
         "jitter_rms": 1e-12, "ctle_offset_sigma": 6e-3, "ctle_offset_method": "fixed-seed mismatch loop, 64 samples",
         "curve": curve or {"linear": linear.tolist(), "output": linear.tolist()},
-        "latch_instant": -4e-12, "error_instant": -5e-12, "word_path": dict(characterise.WORD_PATH),
+        "latch_instant": -4e-12, "error_instant": -5e-12,
+        "word_path": {"error_group_shift": 1, "error_bit": 0, "latency_ui": 82.0},
     }
 
 
 def test_optimum_codes_of_a_known_set():
     codes, cursors = characterise.optimum_codes(parameters())
-    assert (codes.tap, codes.trim_even, codes.trim_odd, codes.trim_error) == (11, 30, 34, 32)
-    assert cursors["h1"] == pytest.approx(0.0213) and cursors["level_cursor"] == pytest.approx(0.2)
-    assert codes.level == 43
-    threshold = characterise.error_threshold(parameters(), codes)
-    assert abs(threshold - 0.2) < parameters()["level_step"] / 2
+    found = model_codes.optimum(parameters()).codes
+    assert {name: getattr(codes, name) for name in found} == found
+
+    # even 32 - 2.4 / 1 -> 30, odd 32 + 1.6 / 0.9 -> 34, and the error slicer sees the even
+    # summer's residual of 0.4 mV: 32 - (0.3 + 0.4) / 1.05 -> 31
+    assert (codes.tap, codes.trim_even, codes.trim_odd, codes.trim_error) == (11, 30, 34, 31)
+    assert cursors["h1"] == pytest.approx(0.0213)
+    assert not any(cursors["at_end"].values())
 
 
-def test_optimum_level_through_a_compressed_curve():
-    linear = np.linspace(-1.0, 1.0, 2001)
-    found = parameters({"linear": linear.tolist(), "output": (0.3 * np.tanh(linear / 0.3)).tolist()})
-    _, cursors = characterise.optimum_codes(found)
-    idle = -0.2363
-    expected = (0.3 * np.tanh((idle + 0.4) / 0.3) - 0.3 * np.tanh(idle / 0.3)) / 2
-    assert cursors["level_cursor"] == pytest.approx(expected, abs=1e-5)
-    assert cursors["level_cursor"] < 0.2
+def test_word_path_of_a_corner(tmp_path):
+    path = tmp_path / "word_path.json"
+    path.write_text(json.dumps({"corners": {"tt": {"error_group_shift": 1, "error_bit": 0, "latency_ui": 82},
+                                            "slow": {"error_group_shift": -1, "error_bit": 6, "latency_ui": 89}}}))
+    assert characterise.word_path("slow", path) == {"error_group_shift": -1, "error_bit": 6, "latency_ui": 89.0}
+    with pytest.raises(LaneError):
+        characterise.word_path("fast", path)
+    path.write_text('{"corners": {"tt": {"error_group_shift": 1}}}')
+    with pytest.raises(LaneError):
+        characterise.word_path("tt", path)
+    path.write_text("{garbled")
+    with pytest.raises(LaneError):
+        characterise.word_path("tt", path)
+    with pytest.raises(LaneError):
+        characterise.word_path("tt", tmp_path / "missing.json")
+
+
+def test_committed_word_path_covers_every_corner():
+    for corner in ("tt", "slow", "fast"):
+        assert characterise.word_path(corner)["latency_ui"] > 0
 
 
 def test_parameter_figures_in_their_units():
