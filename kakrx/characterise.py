@@ -323,10 +323,13 @@ def mismatch_loop(value, samples=MISMATCH_SAMPLES):
     """Control lines: an operating point under each seed 1 to samples and under seed 1 again, printing value."""
     return [
         "* mc_source reads the deck again, and its parameters draw anew from the seed just set.",
+        "* Some draws send the direct Newton attempt into a singular matrix before gmin stepping",
+        "* finds the point, so every point starts with gmin stepping.",
         "let sample = 1",
         f"dowhile sample <= {samples}",
         "  setseed $&sample",
         "  mc_source",
+        "  option noopiter",
         "  op",
         f"  let value = {value}",
         '  echo "sample_$&sample = $&value"',
@@ -334,6 +337,7 @@ def mismatch_loop(value, samples=MISMATCH_SAMPLES):
         "end",
         "setseed 1",
         "mc_source",
+        "option noopiter",
         "op",
         f"let value = {value}",
         'echo "repeat = $&value"',
