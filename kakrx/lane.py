@@ -1044,12 +1044,24 @@ def main():
     print(f"cpu_s_total = {sum(CPU.values()) + own.ru_utime + own.ru_stime:.1f}")
 
 
-if __name__ == "__main__":
-    if sys.argv[1:] == ["--model"]:
+def run(arguments):
+    """Bench lane, or bench model with --model; the exit status."""
+    if arguments == ["--model"]:
         from kakrx import characterise
-        sys.exit(characterise.main())
+        return characterise.main()
+    if arguments:
+        print(f"lane: unknown arguments {arguments}", file=sys.stderr)
+        return 2
     try:
         main()
-    except (LaneError, capture.CaptureError, ValueError, FileNotFoundError) as error:
+    except (LaneError, capture.CaptureError, ValueError, FileNotFoundError, RuntimeError) as error:
         print(f"lane: {error}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    # Run the imported module's own functions, so that the model decks (which import
+    # kakrx.lane) and this script share one set of classes and one CPU record.
+    from kakrx import lane as module
+    sys.exit(module.run(sys.argv[1:]))

@@ -39,8 +39,12 @@ def trace_table(run):
     return table
 
 
-def summary(run, optimum):
-    """JSON-ready result of a finished Run against the model's optimum codes."""
+def summary(run, parameters):
+    """JSON-ready result of a finished Run against the model's optimum codes for its parameter set.
+
+    The error trim's and the level's optimum are taken at the trained even trim, because the
+    error slicer sees the even summer after that trim."""
+    optimum = optimum_codes(parameters)
     found = {"trace": trace_table(run),
              "states": [[round(time - run.started, 1), state] for time, state in run.log.states()],
              "optimum": {name: optimum[name] for name in CODE_NAMES}}
@@ -51,6 +55,8 @@ def summary(run, optimum):
         return found
     status = run.result["status"]
     codes = harness.published(run.result)
+    optimum = optimum_codes(parameters, codes["trim_even"])
+    found["optimum"] = {name: optimum[name] for name in CODE_NAMES}
     found |= {
         "status": "done" if status["done"] else "error",
         "state": registers.STATE_NAMES[status["state"]],
@@ -81,27 +87,28 @@ def bench_plant(parameters, seed, transmitter="prbs7", offset_override=None):
     return plant.Plant(dataclasses.replace(found, word_path=shorter), seed, transmitter, offset_override)
 
 
-def optimum_codes(parameters):
+def optimum_codes(parameters, trim_even=None):
+    """The model's optimum codes; with a trained even trim, the error trim and level for it."""
     from kakrx.model import codes
 
-    return codes.optimum(parameters).codes
+    return codes.optimum(parameters, trim_even=trim_even).codes
 
 
 async def train_on_plant(dut, parameters, seed, settings=None, transmitter="prbs7", offset_override=None):
-    """Run the logic's training once around a fresh Plant; returns (run, optimum codes)."""
+    """Run the logic's training once around a fresh Plant; returns (run, the plant's parameter set)."""
     plant_model = bench_plant(parameters, seed, transmitter, offset_override)
     run = harness.Run(dut, harness.PlantSource(plant_model), settings)
     await run.train()
-    return run, optimum_codes(plant_model.parameters)
+    return run, plant_model.parameters
 
 
 @cocotb.test()
 async def train_once(dut):
     harness.start_clock(dut)
     settings = json.loads(os.environ.get("KAKRX_SETTINGS", "{}"))
-    run, optimum = await train_on_plant(dut, os.environ["KAKRX_PARAMETERS"], int(os.environ["KAKRX_SEED"]),
-                                        settings)
-    Path(os.environ["KAKRX_RESULT"]).write_text(json.dumps(summary(run, optimum), indent=1) + "\n")
+    run, parameters = await train_on_plant(dut, os.environ["KAKRX_PARAMETERS"], int(os.environ["KAKRX_SEED"]),
+                                           settings)
+    Path(os.environ["KAKRX_RESULT"]).write_text(json.dumps(summary(run, parameters), indent=1) + "\n")
 
 
 def train(parameters, seed, folder=None, settings=None):

@@ -17,12 +17,25 @@ def make(*args, **kwargs):
 
 def test_synthetic_optimum_by_hand():
     found = codes.optimum(parameters.load(CASES / "model_parameters.json"))
-    # 32 - 3.2/1.0, 32 + 5.7/1.05, 32 - 7.4/0.95; h1 = 32.80 mV over 2.2 mV
+    # 32 - 3.2/1.0, 32 + 5.7/1.05; the error slicer sees the even residual 3.2 - 3 * 1.0 = 0.2 mV
+    # too, so 32 - (7.4 + 0.2)/0.95; h1 = 32.80 mV over 2.2 mV
     assert found.codes == {"boost": 7, "trim_even": 29, "trim_odd": 37, "trim_error": 24, "tap": 15, "level": 29}
     assert found.h1 == pytest.approx(0.0328008, abs=1e-7)
     assert not any(found.at_end.values())
-    # the error slicer keeps 7.4 - 8 * 0.95 = -0.2 mV after its trim
-    assert found.codes["level"] == round((found.median - 0.2e-3) / 5e-3)
+    # it keeps 0.2 + 7.4 - 8 * 0.95 = 0 mV after its trim
+    assert found.codes["level"] == round(found.median / 5e-3)
+
+
+def test_error_trim_follows_a_trained_even_trim():
+    data = pulses.parameter_set({0: 0.1}, offset={"even": 12.4e-3, "odd": 0.0, "error": 4.3e-3})
+    # trims in 1 mV steps: even 32 - 12.4 -> 20 leaves 0.4 mV, so error 32 - (4.3 + 0.4) -> 27
+    own = codes.optimum(data)
+    assert own.codes["trim_even"] == 20 and own.codes["trim_error"] == 27
+
+    # a trained even trim of 22 leaves 2.4 mV (error 25.3), one of 18 leaves -1.6 mV (29.3)
+    assert codes.optimum(data, trim_even=22).codes["trim_error"] == 25
+    assert codes.optimum(data, trim_even=18).codes["trim_error"] == 29
+    assert codes.optimum(data, trim_even=22).codes["trim_even"] == 20
 
 
 def test_level_is_the_data_one_median():

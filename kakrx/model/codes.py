@@ -40,7 +40,7 @@ def _period_samples(parameters, tap, periods):
                           tap, judged)
 
 
-def optimum(parameters, periods=PERIODS):
+def optimum(parameters, periods=PERIODS, trim_even=None):
     """Optimum codes of a parameter set, each clamped to 0..63, and which of them sit at an end.
 
     trim_s = 32 - offset_s / trim_step_s (zero net offset; the error slicer's offset counts the
@@ -48,14 +48,18 @@ def optimum(parameters, periods=PERIODS):
     h1 = p(sampling_time + UI), and level = (m + r) / level_step, where m is the median of
     the data-1 even-bit samples at that tap over whole PRBS7 periods with the aggressors and
     r = r_e + offset_error + (trim_error - 32) trim_step_error is the error slicer's offset left
-    after its trim, so the error threshold level level_step - r meets m."""
+    after its trim, so the error threshold level level_step - r meets m. With trim_even given
+    (a trained code), r_e is taken at it, and the error trim and the level are the optimum for
+    that even trim; the even trim itself stays the model's."""
     parameters = coerce(parameters)
     codes = {"boost": parameters.boost}
     for slicer in ("even", "odd"):
         codes[f"trim_{slicer}"] = _clamped(32 - parameters.offset[slicer] / parameters.trim_step[slicer])
 
-    # the error slicer sees the even summer's output after its trim
-    even = parameters.offset["even"] + (codes["trim_even"] - 32) * parameters.trim_step["even"]
+    # The error slicer sees the even summer's output after its trim, so with a trained even
+    # trim given, its residual sets the error trim and the level.
+    even_trim = codes["trim_even"] if trim_even is None else int(trim_even)
+    even = parameters.offset["even"] + (even_trim - 32) * parameters.trim_step["even"]
     codes["trim_error"] = _clamped(32 - (parameters.offset["error"] + even) / parameters.trim_step["error"])
 
     h1 = eye.cursors(parameters).h1

@@ -48,6 +48,20 @@ def check_codes(codes, target, tolerance, against):
             if abs(codes[name] - target[name]) > tolerance]
 
 
+def check_against_reference(codes, optimum, reference_codes, reference_optimum):
+    """Codes whose distance from the optimum differs from the reference's own by more than one LSB.
+
+    The error trim's and the level's optimum follow the even trim that each run found, so
+    each run is measured from its own."""
+    problems = []
+    for name in CODE_NAMES:
+        found, expected = codes[name] - optimum[name], reference_codes[name] - reference_optimum[name]
+        if abs(found - expected) > 1:
+            problems.append(f"{name} {codes[name]} ({found:+d} from its optimum) against reference "
+                            f"{reference_codes[name]} ({expected:+d})")
+    return problems
+
+
 def partner(result):
     link = result["link"]
     return link["partner_shift"] - 1, link["partner_bit"]
@@ -67,8 +81,8 @@ async def train_to_done(dut, parameters, figures, seed, settings=None, against_r
     result = await run.train()
     assert result is not None, f"no end of training within {harness.guard(settings)} words"
 
-    optimum = optimum_codes(parameters)
     codes = harness.published(result)
+    optimum = optimum_codes(parameters, codes["trim_even"])
     figures["distance_lsb"] = {name: codes[name] - optimum[name] for name in CODE_NAMES}
     figures["words"] = run.words
 
@@ -84,7 +98,8 @@ async def train_to_done(dut, parameters, figures, seed, settings=None, against_r
         problems += check_status(result, model)
         if partner(result) != model.partner:
             problems.append(f"partner {partner(result)}, reference {model.partner}")
-        problems += check_codes(codes, model.codes, 1, "reference")
+        problems += check_against_reference(codes, optimum, model.codes,
+                                            optimum_codes(parameters, model.codes["trim_even"]))
     if codes["boost"] != optimum["boost"]:
         problems.append(f"boost {codes['boost']}")
     assert not problems, "; ".join(problems)
