@@ -47,8 +47,11 @@ capture-stimulus: $(BIN)/.installed
 	$(BIN)/python -m kakrx.capture --stimulus benches/capture.sp
 
 # figures from simulations: the logic's training trace on the typical plant set
+# MODEL_RUN: a folder that signoff wrote with the model bench in it (spec/model/slow/parameters.json)
+MODEL_RUN ?= build/signoff/kakrx
 plots: $(BIN)/.installed
 	$(BIN)/python -m kakrx.plot_training doc/training_trace.png
+	$(BIN)/python -m kakrx.plot_model $(MODEL_RUN)/spec/model/slow/parameters.json doc/stat_eye_slow.png doc/bathtub_slow.png
 
 # block benches at the crossed corners, outside CI; writes doc/crossed_corners.md
 crossed: $(BIN)/.installed

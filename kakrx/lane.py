@@ -51,7 +51,8 @@ FAR_END_TABLE = 2e-12
 # CTLE at its top setting; the channel needs all of it at every corner
 BOOST = 7
 
-# reach of the error threshold sweep
+# error slicer level DAC step at the latch input (its block bench), and the threshold sweep's reach
+LEVEL_STEP = 5e-3
 LEVEL_SWEEP = 0.4
 
 # Error slicer decisions against its DC threshold are counted outside this band, the 2 mV of
@@ -334,9 +335,10 @@ def front_end_pulse(corner):
     bias block) is driven differentially behind 50 ohm a side, as the channel's far end drives
     it in the lane deck. The pulse is the channel's far-end spectrum of one victim bit times
     the front end's transfer (kakrx.pulse). A DC sweep of the same source gives the front
-    end's static curve, and its point at zero input gives the summer output's common mode.
-    Returns the peak's latency after the bit is sent, the cursors h-2 to h5 and the common
-    mode, and for the model decks the transfers from the source, from the pads and
+    end's static curve, through which the main cursor is taken again from the level of a run
+    of zeros, and its point at zero input gives the summer output's common mode. Returns the
+    peak's latency after the bit is sent, the cursors h-2 to h5, that main cursor and the
+    common mode, and for the model decks the transfers from the source, from the pads and
     from the CTLE output, the static curve, the far-end columns of every line and the
     summers' input current.
     """
@@ -376,15 +378,18 @@ def front_end_pulse(corner):
     time, shape = pulse.single_bit_pulse(grid, transfer, far_end)
     found = pulse.cursors(time, shape, channel.LINE_DELAY)
 
+    # main cursor after a run of zeros, through the front end's own DC curve
     _, curve = waveform.read_wrdata(corner.folder / "front_end_curve.dat",
                                     ["output", "source", "common", "loadp", "loadn"])
     rising = np.argsort(curve["source"])
+    large = pulse.through_curve(found.values, pulse.idle_source(far_end), curve["source"][rising],
+                                curve["output"][rising], transfer[0].real)
 
     # summer output common mode at the operating point, the sweep's zero
     zero = np.argmin(np.abs(curve["source"]))
     if abs(curve["source"][zero]) > LARGE_SIGNAL_STEP / 10:
         raise LaneError("the front end's DC sweep has no point at zero input")
-    return {"latency": found.peak_time, "cursors": found.values,
+    return {"latency": found.peak_time, "cursors": found.values, "level_cursor": float(large[2]),
             "common_mode": float(curve["common"][zero]),
             "frequency": grid, "transfer": transfer, "pad_transfer": from_pad, "ctle_transfer": from_ctle,
             "far_ends": far_ends, "curve_source": curve["source"][rising], "curve_output": curve["output"][rising],
@@ -594,6 +599,27 @@ def printed_step(output):
 
 
 # calibration: the slicer bench's own search, run here without mismatch
+
+def calibrate(corner):
+    """Trim codes (even, odd, error) from the slicer bench's search at this corner, without its flip points."""
+    deck = corner.folder / "slicer_search.sp"
+    deck.write_text("\n".join([
+        "* kakrx slicer calibration, no mismatch",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f'.include "{ROOT / "benches" / "slicer_circuit.sp"}"',
+        f'.include "{ROOT / "benches" / "slicer_search.sp"}"',
+        ".end",
+    ]) + "\n")
+    output = run_spice(deck, corner.folder / "slicer_search.log")
+    printed = re.findall(r"(?m)^\s*code\s*=\s*(\S+)", output)
+    if len(printed) != 3 or not all(re.fullmatch(r"\d+(\.0*)?", value) for value in printed):
+        raise LaneError(f"the slicer search printed the codes {printed}, not three whole numbers")
+    codes = [int(float(value)) for value in printed]
+    if any(code in (0, 63) for code in codes):
+        raise LaneError(f"calibration failed: a search ended at an end code {codes}")
+    return codes
+
 
 # sampling instants of the even data latch and the error latch, and the error threshold
 
@@ -844,30 +870,37 @@ def even_samples(time, data, start, prep, instant):
 
 
 def prepare(corner):
-    """Model parameters, the logic's codes trained on the model, sampling instants and the bench
-    clock phase at this corner, before the lane run."""
+    """Model parameters, the lane's codes, sampling instants and the bench clock phase at this
+    corner, before the lane run, and the logic's training on the model.
+
+    The lane still runs on stand-in codes. The tap code comes from h1 of the linear pulse,
+    because the data latch decides near zero, where the front end is linear. The level code
+    comes from the main cursor after a run of zeros through the DC curve, and the trims from
+    the slicer bench's search without mismatch. The logic's codes are printed beside them: on
+    those codes the error slicer's decisions contradict its DC threshold by more than a level
+    step at every corner (failure note on the error threshold at the trained level).
+    """
     from kakrx import characterise
 
-    parameters, optimum, _, prep, front = characterise.characterise(corner, check_pulse=False)
+    parameters, optimum, _, prep, _ = characterise.characterise(corner, check_pulse=False)
     path = corner.folder / "parameters.json"
     path.write_text(characterise.parameter_text(parameters))
     prep["edge"] = clock_edge(corner)
-
-    # The lane runs on the codes that the logic found on the model, read back over APB.
     result = characterise.train_on_model(corner, path)
     (corner.folder / "training.json").write_text(json.dumps(result, indent=1) + "\n")
-    if result["status"] != "done":
-        raise LaneError(f"the logic did not train on the model: {result['status']} in state {result['state']}, "
-                        f"cause {result['cause']}")
-    codes = Codes(boost=optimum.boost, **{name: result["codes"][name] for name in TRAINED_CODES})
-    if codes != optimum:
-        front = front_end(corner, codes, prep["common_mode"])
+
+    step = prep["tap_step"]
+    tap = int(np.clip(np.rint(prep["cursors"][3] / step), 0, 63))
+    level = int(np.clip(np.rint(prep["level_cursor"] / LEVEL_STEP), 1, 62))
+    trims = calibrate(corner)
+    codes = Codes(boost=BOOST, tap=tap, trim_even=trims[0], trim_odd=trims[1], trim_error=trims[2], level=level)
+    front = front_end(corner, codes, prep["common_mode"])
 
     # The even latch samples at its own instant, before the clkp fall; the clock source
     # moves so that this instant meets the pulse peak. Even bits leave the transmitter on
     # whole clock periods, so the peak's latency places it within the period.
     phase = (prep["latency"] - (prep["edge"] + front.latch_instant)) % CLOCK_PERIOD
-    return prep, parameters, optimum, codes, front, phase
+    return prep, parameters, optimum, result, codes, front, phase
 
 
 def run_lane(corner, codes, phase):
@@ -1012,7 +1045,7 @@ def model_agreement(parameters, codes, judged, eye_schematic):
 def main():
     corner = Corner.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
-    prep, parameters, optimum, codes, front, phase = prepare(corner)
+    prep, parameters, optimum, result, codes, front, phase = prepare(corner)
     step = prep["tap_step"]
     lane_cpu = run_lane(corner, codes, phase)
     figures, judged = analyse(corner, prep, codes, front)
@@ -1023,6 +1056,9 @@ def main():
         "trim_odd": codes.trim_odd, "trim_error": codes.trim_error,
         "optimum_tap_code": optimum.tap, "optimum_level_code": optimum.level, "optimum_trim_even": optimum.trim_even,
         "optimum_trim_odd": optimum.trim_odd, "optimum_trim_error": optimum.trim_error,
+        "training_done": int(result["status"] == "done"),
+        **{f"trained_{name}": result["codes"][name] for name in TRAINED_CODES if result["codes"]},
+        "level_cursor_mv": round(prep["level_cursor"] * 1e3, 2),
         "main_cursor_mv": round(prep["cursors"][2] * 1e3, 2), "h1_mv": round(prep["cursors"][3] * 1e3, 2),
         **{(f"h{index}_mv" if index > 0 else f"pre{-index}_mv"): round(value * 1e3, 2)
            for index, value in zip(range(-2, 6), prep["cursors"])

@@ -135,3 +135,44 @@ def read_transfer(path, output="output", source="source"):
         raise PulseError(f"{path}: the source is zero at some frequency")
     frequency, _ = _grid(frequency)
     return frequency, vectors[output] / vectors[source]
+
+
+def idle_source(far_end):
+    """Differential Thevenin source at the far end while the line sends zeros, from its 0 Hz transfer."""
+    far_end = np.atleast_1d(np.asarray(far_end, dtype=complex))
+    if not np.isfinite(far_end[0]) or abs(far_end[0].imag) > 1e-6 * abs(far_end[0]):
+        raise PulseError("the far end's 0 Hz transfer is not a finite real number")
+    return -4 * far_end[0].real * transmitter.OPEN_CIRCUIT_SWING / 4
+
+
+# The DC curve's slope at zero must match the AC run's 0 Hz gain within this share.
+CURVE_AGREE = 0.02
+
+
+def through_curve(values, idle, source, output, gain):
+    """Cursors of a pulse sent after a run of zeros, with the front end's own DC curve at its output.
+
+    values are the linear pulse's cursors and gain the AC run's 0 Hz gain; idle is the
+    differential source while zeros are sent. The front end is taken as the linear response
+    followed by its static curve (output against source from a DC sweep), so each cursor
+    becomes half the curve's change from the idle level to the idle level plus twice it.
+    """
+    values = np.asarray(values, dtype=float)
+    source = np.asarray(source, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if source.ndim != 1 or source.shape != output.shape or source.size < 3:
+        raise PulseError("the DC curve needs matching source and output sweeps")
+    if not (np.isfinite(source).all() and np.isfinite(output).all() and np.isfinite(values).all()):
+        raise PulseError("the DC curve or the cursors hold a non-finite value")
+    if np.any(np.diff(source) <= 0):
+        raise PulseError("the DC curve's source must rise strictly")
+    if not np.isfinite(gain) or gain <= 0:
+        raise PulseError(f"the 0 Hz gain {gain!r} is not a positive number")
+    slope = np.gradient(output, source)[np.argmin(np.abs(source))]
+    if abs(slope - gain) > CURVE_AGREE * gain:
+        raise PulseError(f"the DC curve's slope {slope:.4g} at zero differs from the AC run's gain {gain:.4g}")
+    reach = idle + 2 * values / gain
+    if min(idle, reach.min()) < source[0] or max(idle, reach.max()) > source[-1]:
+        raise PulseError("the pulse leaves the DC curve's sweep")
+    start = np.interp(idle, source, output)
+    return (np.interp(reach, source, output) - start) / 2

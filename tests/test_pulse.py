@@ -159,3 +159,58 @@ def test_read_transfer_refuses_bad_output(tmp_path, case):
         path.write_text(path.read_text().replace("e+09", "e+0x", 1))
     with pytest.raises((ValueError, FileNotFoundError)):
         pulse.read_transfer(path)
+
+
+def test_idle_source_of_a_matched_line():
+    assert pulse.idle_source(np.array([0.5, 0.4j])) == pytest.approx(-transmitter.OPEN_CIRCUIT_SWING / 2)
+    with pytest.raises(pulse.PulseError):
+        pulse.idle_source(np.array([0.5 + 0.1j]))
+
+
+SWEEP = np.linspace(-1.6, 1.6, 321)
+
+
+def tanh_curve(gain, limit):
+    return limit * np.tanh(gain * SWEEP / limit)
+
+
+def test_linear_curve_keeps_the_cursors():
+    values = np.array([0.0, 0.02, 0.24, 0.019, -0.004])
+    found = pulse.through_curve(values, -0.8, SWEEP, 0.45 * SWEEP, 0.45)
+    assert np.allclose(found, values, atol=1e-9)
+
+
+def test_limiting_curve_in_closed_form():
+    gain, limit, idle = 0.45, 0.33, -0.8
+    values = np.array([0.01, 0.02, 0.24, 0.019, -0.004])
+    found = pulse.through_curve(values, idle, SWEEP, tanh_curve(gain, limit), gain)
+    exact = (limit * np.tanh((gain * idle + 2 * values) / limit) - limit * np.tanh(gain * idle / limit)) / 2
+    assert np.allclose(found, exact, atol=0.2e-3)
+    assert found[2] < 0.9 * values[2]
+
+
+def test_curve_of_another_gain_fails():
+    values = np.array([0.0, 0.02, 0.24, 0.019])
+    for gain in (0.9, -0.45):
+        with pytest.raises(pulse.PulseError):
+            pulse.through_curve(values, -0.8, SWEEP, tanh_curve(0.45, 0.33), gain)
+
+
+def test_pulse_beyond_the_sweep_fails():
+    with pytest.raises(pulse.PulseError):
+        pulse.through_curve(np.array([0.0, 0.9]), -0.8, SWEEP, 0.45 * SWEEP, 0.45)
+    with pytest.raises(pulse.PulseError):
+        pulse.through_curve(np.array([0.0, 0.1]), -1.7, SWEEP, 0.45 * SWEEP, 0.45)
+
+
+@pytest.mark.parametrize("case", ["nan", "falling", "short"])
+def test_garbled_curve_fails(case):
+    source, output = SWEEP.copy(), 0.45 * SWEEP
+    if case == "nan":
+        output[10] = np.nan
+    elif case == "falling":
+        source, output = source[::-1], output[::-1]
+    else:
+        source, output = source[:2], output[:2]
+    with pytest.raises(pulse.PulseError):
+        pulse.through_curve(np.array([0.0, 0.1]), -0.8, source, output, 0.45)

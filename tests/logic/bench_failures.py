@@ -10,6 +10,10 @@ import scoreboard
 SEED = 31
 SHORT = {"adaptation_words": 256, "adaptation_minimum": 128}
 BEYOND = 45e-3
+ODD_OFFSET = 9.3e-3
+
+# three words, the top of the 2 to 3 words that a code change takes to reach a whole word
+LONG_LATENCY = 192.0
 
 
 async def run_on(dut, parameters, seed, settings, transmitter="prbs7", offset_override=None):
@@ -32,22 +36,28 @@ def ended(result, state, cause):
 
 @harness.case()
 async def settle_below_latency(dut, figures):
-    """The odd and error slicers are calibrated with a settle count of one word.
+    """The odd and error slicers are calibrated with a settle count of one word, on a plant whose
+    code latency is LONG_LATENCY.
 
-    A word's worth of settling is below the plant's code latency and the logic's own two
-    register stages, so each SAR step judges the decisions of the previous trial code and
-    the odd trim comes out several LSB off while the sequence still reports done. The even
-    slicer keeps the reset count, because its phase probe would stop at once with an end code."""
+    Each SAR step then judges decisions made on the previous trial code, and the odd trim
+    comes out several LSB off while the sequence still reports done. The typical set's own
+    82 UI (the lane's figure, without the logic's clock tree) is too short for the case: at
+    settle counts of 1 and of 0 the odd trim came out within one LSB, because most of the 64
+    decisions counted were already new. The even
+    slicer keeps the reset count, because its phase probe would stop at once with an end code.
+    The odd latch carries an offset of ODD_OFFSET, because the typical set has none and its
+    right code, 32, is the SAR's first trial, which a stale decision can still confirm."""
     harness.start_clock(dut)
-    parameters = scoreboard.plant_set("typical")
-    run = harness.Run(dut, harness.PlantSource(bench_plant(parameters, SEED)), SHORT)
+    parameters = scoreboard.plant_set("typical", latency_ui=LONG_LATENCY)
+    override = {"odd": ODD_OFFSET}
+    run = harness.Run(dut, harness.PlantSource(bench_plant(parameters, SEED, offset_override=override)), SHORT)
     await run.begin()
     assert await harness.wait_state(run.apb, registers.STATE_CALIBRATE_ODD, 1000, run.log), "odd calibration not reached"
     await harness.configure(run.apb, {"sar_settle": 1})
     result = await run.finish()
     assert result is not None, "no end of training"
 
-    optimum = optimum_codes(parameters)
+    optimum = optimum_codes(dict(parameters, offset=dict(parameters["offset"], **override)))
     off = {name: result["trims"][name] - optimum[name] for name in ("trim_even", "trim_odd", "trim_error")}
     figures["distance_lsb"] = off
     status = scoreboard.status_text(result["status"]["state"], result["status"]["cause"])

@@ -49,14 +49,15 @@ def check_codes(codes, target, tolerance, against):
 
 
 def check_against_reference(codes, optimum, reference_codes, reference_optimum):
-    """Codes whose distance from the optimum differs from the reference's own by more than one LSB.
+    """Codes whose distance from the optimum differs from the reference's own by more than two LSB.
 
-    The error trim's and the level's optimum follow the even trim that each run found, so
-    each run is measured from its own."""
+    Each run may end one LSB either side of the optimum on its own noise draws, so two runs
+    may differ by two. The error trim's and the level's optimum follow the even trim that
+    each run found, so each run is measured from its own."""
     problems = []
     for name in CODE_NAMES:
         found, expected = codes[name] - optimum[name], reference_codes[name] - reference_optimum[name]
-        if abs(found - expected) > 1:
+        if abs(found - expected) > 2:
             problems.append(f"{name} {codes[name]} ({found:+d} from its optimum) against reference "
                             f"{reference_codes[name]} ({expected:+d})")
     return problems
