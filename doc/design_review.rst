@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added the cases S1 to S5. The first landed lane was reviewed in turn (L1 to L11), on its netlists, benches, notes and the logs of a whole sign-off run, and so was the corners landing (C5 and C6 here; C1 to C4 belong to the work on safe operating area and the h1 loop). The table keeps each failing case, its severity, the fix and what now covers it. Severity high means a locked row or the lane would fail, medium means margin or schedule at risk.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added the cases S1 to S5. The first landed lane was reviewed in turn (L1 to L11), on its netlists, benches, notes and the logs of a whole sign-off run, and so was the corners landing (C5 and C6 here; C1 to C4 belong to the work on safe operating area and the h1 loop). A review of the later work orders found M1 to M5. The table keeps each failing case, its severity, the fix and what now covers it. Severity high means a locked row or the lane would fail, medium means margin or schedule at risk.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The eye budget had no line for crosstalk, noise or jitter.
      - medium
      - The signal budget carries them, a 150 mV main cursor at slow and a 70 mV transient eye target at slow.
-     - the lane's eye at each corner; stat_eye is pending (model)
+     - stat_eye at every corner in the model bench, with both aggressors folded into one distribution, 1.5 mV rms pad noise times the front end's noise gain, 1 ps rms jitter and twice the CTLE's three-sigma offset taken off: 122.4, 146.7 and 77.3 mV at tt, slow and fast (model estimate); the lane's eye at each corner
    * - R7
      - The error slicer's input stage makes it sample 10 to 15 ps before the data latch, so SS-LMS settles h1 early.
      - medium
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A self-synchronising PRBS checker locks on an all-zero stream.
      - medium
      - An all-zero checker state or a word below the density minimum is loss of sync; adaptation needs a minimum count of qualified error samples.
-     - pending (logic): an idle-transmitter case in the logic bench
+     - the logic bench's idle_transmitter and open_input cases, which must end in an error status (settle time-out and no error partner), never done; a checker that loses sync on an all-zero state or a word under three ones (unit tests); adaptation fails on too few qualified samples
    * - R9
      - A 10 ps ladder section does not hold to 20 GHz.
      - medium
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - CTLE offset is neither trimmed nor budgeted; at 125 C a single-instance pair gives about 10 mV sigma at the latch input.
      - medium
      - CTLE pairs from four instances (done); the model is to subtract twice the three-sigma CTLE offset at the latch input from the statistical eye.
-     - pending (model); the slicer bench does not yet print the CTLE offset
+     - the model bench's fixed-seed mismatch loop of the CTLE (64 operating points) at every corner, times the summer's gain: 9.9 mV sigma at the latch input at tt, and stat_eye takes twice three sigma off
    * - S2
      - Timing from the converters to the capture stage is undefined, so each bench passes alone while the joined circuit corrupts words.
      - medium
@@ -81,12 +81,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Bit order from capture to logic is undefined.
      - medium
      - d0, q0, e0 and word bit 0 are the earliest received.
-     - the slice's outputs are in that order, shown by the lane at typical and slow (rotation 0); the first lane runs found the odd second demux stages on the other 1.25 GHz phase, which put d1 and d3 a word behind, and all four now share one phase; the replay case is pending (logic)
+     - the slice's outputs are in that order, shown by the lane at typical and slow (rotation 0); the first lane runs found the odd second demux stages on the other 1.25 GHz phase, which put d1 and d3 a word behind, and all four now share one phase; the logic bench's capture_replay case drives the transistor capture bench's words into the logic, which must lock with zero errors, and fails with the words bit-reversed
    * - S4
      - A ones-density floor of eight in a 64-bit word declares loss of sync on error-free PRBS31.
      - medium
      - Density loss only below three ones in a word, the PRBS31 minimum.
-     - pending (logic)
+     - the logic bench's prbs31_sparse_word case, error-free PRBS31 through a 64-bit word with three ones without a loss of sync, and the checker's unit test on the same word
    * - S5
      - All four 1.25 GHz phases land at the same place in a 200 ps error bit, so the retimer cannot be centred by choosing one.
      - medium
@@ -157,3 +157,29 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - high
      - Slicer bench: the second bisection at code 32 is gone, and the untrimmed offset is the residual plus the trim's DC move from the found code to 32 in the same sample (within 1.24 mV of the bisection in the side-by-side runs, a printed stretch row); the gain points run at mid-scale. The flips started from the search's bracket were tried and dropped, because they took no fewer decisions and moved figures by up to 0.9 mV (failure note). Lane: the pulse from one AC run of the front end and an inverse FFT, the clock edge and latch levels from small decks, the sampling-instant sweep shortened, and the capture power only at typical with -28 dB. Capture bench: trapezoidal integration with looser Newton tolerances and a 56.4 ns run, 16 words, checked at half the step. Every bench reads its CPU time from the kernel, because ngspice's rusage gives elapsed time in this build.
      - the CPU seconds that each slicer sample, lane run and capture corner print, and the sign-off's CPU seconds, which .ci/run prints and fails above 9,000: 5,661 s and 880 s of wall time on 8 cores in the last CI run (slicer 3,500 s, 40 to 82 s a sample; lane 1,526 s, 214 to 309 s a run; capture 434 s, 136 to 159 s a corner); pending bench_budgets for the fast slicer samples above about 75 s and the capture bench at fast above 150 s
+   * - M1
+     - The extraction merges a four-instance matched pair of the drawn block into one device with one mismatch draw.
+     - high
+     - The drawn cell's schematic holds no npn13G2 above Nx=1, and a test counts the extracted instances against the schematic.
+     - pending (layout)
+   * - M2
+     - The logic's plant has no link to the word path's alignment and latency: the retimed error bit belongs to an even bit of the next group, and a trim reaches a whole new word only some words later.
+     - high
+     - The lane prints the error bit's whole place and the code latency; the plant reproduces both per corner; the logic finds the partner among the neighbouring groups and both divider phases from the data, with one group of look-ahead.
+     - the lane's error_group_shift, error_bit and code_latency_ui at every corner (+1, 0 and 78 to 89 UI, two words, Word path); the logic bench's partner_next_word, other_divider_phase and settle_below_latency cases (at a settle count of one word on a three-word latency the odd trim is 8 LSB off); at the lane's own latency a settle count of 0 or 1 word still gave trims within one LSB
+   * - M3
+     - Transient front-end pulses for every corner and lane run would cost 3,800 to 5,700 CPU s.
+     - medium
+     - All three pulses from one AC run and an inverse FFT, one transient victim pulse in the model bench only, every bench printing its CPU seconds.
+     - the model bench's pulse_check_mv (2.3 to 2.8 mV, all in h1, behind the compressed main cursor) and its cpu_s figures, 54 to 61 CPU s a corner
+   * - M4
+     - Training at slow and fast parameters in the logic bench would need results from other corners, which the sign-off does not share.
+     - medium
+     - The logic bench's corner cases use the model bench's parameter sets committed with their script; training on CI's own sets is judged in the model bench.
+     - the model bench's project rows training_done and training_code_distance at every corner (done, every code within one LSB of the model's optimum), and the logic bench's train_typical, train_slow and train_fast cases
+   * - M5
+     - A planted model fault could crash the bench instead of failing a row.
+     - medium
+     - The statistical eye uses the model's own optimum codes and prints a finite number, negative when closed; training is a figure, and the bench exits 0 when it fails.
+     - the planted fault ctle_boost_density (boost capacitors ten times too large), which fails stat_eye (-236.8 mV at tt in a hand run) without a crash
+

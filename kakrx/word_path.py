@@ -5,6 +5,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from kakrx.sampling import _finite
+
 UI = 100e-12
 GROUP = 8
 CAPTURE = 32
@@ -102,16 +104,6 @@ def _times(values, name, minimum=1):
     if np.any(np.diff(values) <= 0):
         raise ValueError(f"{name} is not strictly increasing")
     return values
-
-
-def _finite(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is missing or not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{name} is not finite")
-    return value
 
 
 def error_place(rotation, latency, offset, shift, even_bits):

@@ -92,33 +92,27 @@ async def offset_beyond_range(dut, figures):
     return "; ".join(lines)
 
 
-@harness.case()
-async def idle_transmitter(dut, figures):
+async def dead_line(dut, transmitter, name):
+    """Training on a line that carries no data must end in an error status with no sync."""
     harness.start_clock(dut)
     parameters = scoreboard.plant_set("typical")
     settings = SHORT | {"settle_limit": 256}
-    run, result = await run_on(dut, parameters, SEED, settings, "idle")
-    model = scoreboard.expected(parameters, SEED, settings, "idle")
+    run, result = await run_on(dut, parameters, SEED, settings, transmitter)
+    model = scoreboard.expected(parameters, SEED, settings, transmitter)
     problems = scoreboard.check_status(result, model)
     if not result["status"]["error"] or result["status"]["done"]:
-        problems.append("idle transmitter did not end in an error")
+        problems.append(f"{name} did not end in an error")
     if result["link"]["sync"]:
-        problems.append("checker in sync on an idle transmitter")
+        problems.append(f"checker in sync on an {name}")
     assert not problems, "; ".join(problems)
     return f"ended {scoreboard.status_text(result['status']['state'], result['status']['cause'])} after {run.words} words, no sync"
+
+
+@harness.case()
+async def idle_transmitter(dut, figures):
+    return await dead_line(dut, "idle", "idle transmitter")
 
 
 @harness.case()
 async def open_input(dut, figures):
-    harness.start_clock(dut)
-    parameters = scoreboard.plant_set("typical")
-    settings = SHORT | {"settle_limit": 256}
-    run, result = await run_on(dut, parameters, SEED, settings, "open")
-    model = scoreboard.expected(parameters, SEED, settings, "open")
-    problems = scoreboard.check_status(result, model)
-    if not result["status"]["error"] or result["status"]["done"]:
-        problems.append("open input did not end in an error")
-    if result["link"]["sync"]:
-        problems.append("checker in sync on an open input")
-    assert not problems, "; ".join(problems)
-    return f"ended {scoreboard.status_text(result['status']['state'], result['status']['cause'])} after {run.words} words, no sync"
+    return await dead_line(dut, "open", "open input")

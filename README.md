@@ -11,7 +11,9 @@ kakrx is a 10 Gb/s NRZ receiver lane for the SerDes ports of a network switch or
  clk5p/n --> clock buffer --> latches (5 GHz); divider /2 --> 2.5 GHz demux; divider /2 --> 1.25 GHz demux, retimer
 ```
 
-The odd summer carries a replica of the error slicer's input capacitance, which draws no current. The bias block brings vbn up with the supplies through a follower and a start-up kick, so no lv device sees more than its rating while the supplies ramp. The capture stage (sg13g2_stdcell) shifts the eight bits and the error bit through four stages on the falling edge of clk1g25 and loads a 36-bit word register every fourth clock. The logic, the lane model, the drawn block and the bring-up code are not built yet (see Open items).
+The odd summer carries a replica of the error slicer's input capacitance, which draws no current. The bias block brings vbn up with the supplies through a follower and a start-up kick, so no lv device sees more than its rating while the supplies ramp. The capture stage (sg13g2_stdcell) shifts the eight bits and the error bit through four stages on the falling edge of clk1g25 and loads a 36-bit word register every fourth clock.
+
+The logic (SystemVerilog in rtl/, on the 156.25 MHz word clock) folds two captures into word[63:0] and trains the slice: a sequencer with a time-out in every state, the offset SAR of each slicer through cal_zero, sign-sign LMS for the tap and the error level on the error samples, whose place among the neighbouring groups it finds from the data, and a PRBS7/31 generator and self-synchronising checker. Its registers are written once in SystemRDL, from which a project generator makes the APB register block, the C header and the Python constants. The lane model (kakrx/model) builds the statistical eye at 1e-12 from pulse responses, steps, offsets and noise that the model bench simulates at each corner, and answers the logic's codes with decisions as the slice would, so the logic trains on it in Icarus. The drawn block and the bring-up code are not built yet, and the lane still runs on stand-in codes (see Open items).
 
 ## Results
 
@@ -57,9 +59,11 @@ On a fresh machine with the tools below, two commands do everything:
 | `make lane` | the whole transistor lane at typical, through the sign-off command (`signoff sim signoff/kakrx.toml lane --corner tt`), then a one-line summary |
 | `make check` | what CI runs: the Python tests, then `signoff run signoff/kakrx.toml`; CI prints its wall time and the sign-off's CPU seconds, and fails when those pass 9,000 |
 
-`make lane` runs the lane at typical twice, with -28 dB of crosstalk and with the -22 dB of the stretch row, and ends with one line that gives each run's errors, bits and eye, the energy, and the rows met, missed and not measured yet (the extracted eye and the model's agreement, until the layout and the model exist). Its status is 0 when the lane ran and printed its figures, whatever the rows say, and non-zero when the lane did not run or printed none. It signs nothing off: only CI's `signoff run` does, and only with a last line of SIGNOFF PASS.
+Other targets: `make registers` regenerates the register block, header, constants and register table from rtl/kakrx.rdl, `make plots` the training trace and the model's eye and bathtub (from `MODEL_RUN`, a folder that signoff wrote, build/signoff/kakrx by default), `make channel` the channel netlist and its plot, and `make crossed` the block benches at crossed corners.
 
-Both make a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib and pytest on first use. `make channel` regenerates the channel netlist and its plot.
+`make lane` runs the lane at typical twice, with -28 dB of crosstalk and with the -22 dB of the stretch row, and ends with one line that gives each run's errors, bits and eye, the energy, and the rows met, missed and not measured yet (the extracted eye, until the layout exists). Its status is 0 when the lane ran and printed its figures, whatever the rows say, and non-zero when the lane did not run or printed none. It signs nothing off: only CI's `signoff run` does, and only with a last line of SIGNOFF PASS.
+
+Both make a Python virtual environment in `build/venv` on first use, with numpy, scipy, scikit-rf, matplotlib, pytest, cocotb, systemrdl-compiler and peakrdl-cheader.
 
 The project needs these tools on the path:
 
@@ -69,21 +73,33 @@ The project needs these tools on the path:
 | ngspice 45 with OSDI | every simulation |
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | device models and the standard cells of the capture stage |
 | Python 3.11 or later with venv, GNU make | model, scripts, tests |
+| Icarus Verilog 13 (`iverilog`) | the logic's simulations under cocotb |
+| Yosys with read_slang | the logic's synthesis check in the tests |
+| gcc | the register header's compile test |
 
 ## How the lane bench runs
 
-The bench `lane` is one script (`python3 -m kakrx.lane`) that the sign-off command runs at each corner. It works in that order:
+The bench `lane` is one script (`python3 -m kakrx.lane`) that the sign-off command runs at each corner. It first runs the model bench's decks (below) without the transient pulse check, writes the parameter set and trains the logic on it, then works in this order:
 
 1. A single-bit pulse of the victim at the even data latch input gives the cursors. One AC run of the front end (termination, CTLE at its top setting, both summers with their data latches, the error slicer and its replica, the bias block), driven differentially behind 50 ohm a side, gives the front end's transfer, and the pulse is the inverse FFT of the channel's far-end spectrum of one victim bit times that transfer. The same deck sweeps its source at DC, and the point at zero input gives the summer output's common mode. A 1 ns transient of the clock buffer with the cells on its outputs, started from its operating point, gives the even latch's clock edge for the bench clock at phase 0. The channel enters every lane deck as the Thevenin source that it presents at the victim's far end, solved from its own sections with both aggressors switching, and the pulse takes the victim's part of the same solution. The lane pulse note compares this pulse with the transient pulse of the whole lane that it replaces.
 2. The tap code is h1 of that pulse over the tap DAC's step, which a small deck of two summers measures at its operating point at the same corner, their h inputs driven by a data latch holding a decision. The level code is the main cursor over the level DAC's 5 mV step, with the cursor taken from the level of a run of zeros through the front end's DC curve, because the summer output is compressed at the eye top. The CTLE runs at its top setting.
-3. The trim codes come from the calibration search of the slicer bench, run by the same script at that corner without mismatch. This stands in for the logic's offset SAR, which is not built yet.
+3. The trim codes come from the calibration search of the slicer bench, run by the same script at that corner without mismatch. These three stand-ins still set the lane's codes. The codes that the logic trained on the model are printed beside them (`trained_tap` and so on) with the model's optimum (`optimum_tap_code` and so on). On the logic's codes every lane row held except error_threshold, because the trained level sits at the median of the eye top, where the error slicer decides on a later instant than its deck gives (failure note on the error threshold at the trained level), so the move stands in the pending list.
 4. A DC deck gives the error slicer's threshold at the lane's codes, its latch transparent, and the summer input that reaches it. A front-end deck then measures the sampling instants of the even data latch and the error latch against the clkp fall at their pins, from a data change that slides 2 ps a period across it: around zero for the data latch, around the threshold for an error slicer at the lane's codes. Rising and falling changes give an instant each and the latch's instant is their mean, because an offset at speed moves them apart.
 5. The bench clock is moved so that the even latch samples at the pulse peak, and the whole lane deck runs PRBS7 on the victim.
 6. The eight converter outputs are sampled in the middle of their word windows, joined into one stream at the rotation that the data shows, and compared with the bits sent. Only d0 as the earliest bit is accepted. Every retimed error bit must equal the error slicer's own decision on its even sample (`error_bit_errors`), so the retimer, its converter and its place in the word are judged exactly. `errors` is the sum of `data_errors` and `error_bit_errors`, and `bits` is the data bits compared. How well the error slicer decides is a figure of its own, `error_threshold_mv`: the largest distance from its DC threshold of a decision that contradicts it, 0 when none does, held to one level-DAC step (5 mV) by a project row. The decisions that contradict it by more than 2 mV, the hysteresis that the project allows a slicer, are counted in `error_decision_errors`, and the samples inside that band in `error_decisions_in_band`.
    The output skew against the clk1g25 rise (`skew_early_ps`, `skew_late_ps`) is read from about the fifth judged word on, because at slow the converters' first edges after start-up come up to 70 ps late. The capture bench drives its data 190 to 330 ps after that rise at every corner.
-7. At typical with -28 dB of crosstalk, the one run that the energy row judges, the capture stage is simulated on the lane's own converter waveforms over one word, and its vddl power is added to the slice's for `energy_pj`. The other runs print the slice's own energy as `energy_analog_pj` and no `energy_pj`. Inside the lane deck the converters carry the capture stage's input load (one inv_2 on clk1g25 and the first flop of each bit), because the whole stage would double the deck's cost.
+7. The model's bit-by-bit eye on the lane's own bits, codes and sampling instant, with noise and jitter off (`eye_model_mv`), is compared with `eye_schematic_mv` as `model_error_pct`, the model_agreement row.
+8. At typical with -28 dB of crosstalk, the one run that the energy row judges, the capture stage is simulated on the lane's own converter waveforms over one word, and its vddl power is added to the slice's for `energy_pj`. The other runs print the slice's own energy as `energy_analog_pj` and no `energy_pj`. Inside the lane deck the converters carry the capture stage's input load (one inv_2 on clk1g25 and the first flop of each bit), because the whole stage would double the deck's cost.
 
 Every npn13G2 instance runs with the kit's self-heating switched off (`selft=0`), because its thermal node made ngspice stop with 'timestep too small' (Block interfaces, section Self-heating). The lane deck starts from a 0.5 ns supply ramp with no bench switch, the transmitter's common mode, the bench clock's and the reference current ramping with the supplies, and nothing is judged before 5 ns. The channel ladder needs steps under 1 ps, which is why it enters as a source solved from its own sections (within 1.25 mV of the whole ladder run at 0.5 ps); the slice then runs at a 5 ps maximum step, confirmed against a 2.5 ps run (same errors, latch-input samples within 0.77 mV); a 7 ps step failed the same check (the eye at tt with -22 dB moved 2.4 mV against a 3.5 ps run). The script prints the CPU seconds of each deck as `cpu_s_<deck>` (front_end_ac, clock_edge, tap_step, slicer_search, front_end_dc, front_end, lane, and capture_power where it runs), `cpu_s_per_bit` of the lane deck and `cpu_s_total`. In the lane pulse note's runs at tt, slow and fast with -28 dB on one shared machine (schematic), the decks before the lane deck and the capture replay took 65 to 84 CPU s a run, where the script before the change took 117 to 155 s, and whole runs took 234 to 292 s against 282 to 386 s.
+
+## How the model bench runs
+
+The bench `model` is the same script (`python3 -m kakrx.lane --model`) at each corner. From decks of its own at the corner it takes the single-bit pulses at the even latch input of the victim and both aggressors (one AC run of the front end and an inverse FFT, checked once against a transient victim pulse), the noise gain over 0 to 10 GHz from the same run, the tap and level steps, each slicer's trim step and offset through cal_zero, the CTLE's offset sigma at the latch input from a fixed-seed mismatch loop of 64 operating points, the front end's DC curve, the clock edge and both latches' sampling instants (Model decks). The word path (error place and code latency) comes from the lane's figures at the corner, committed in tests/cases/word_path.json with the script that made them. It writes the parameter set, prints the statistical eye at 1e-12 with the model's own optimum codes (`stat_eye_mv`, negative when closed) and the timing margin from the bathtub (`timing_margin_ui`), then trains the logic on the model in Icarus and prints `training_done`, each trained code and its distance from the optimum, and `code_distance_lsb`. A training that fails is a figure (`training_done = 0`, `code_distance_lsb = 64`), and the bench still exits 0, so a planted fault fails a row rather than the bench. Lane model has the equations.
+
+## How the logic bench runs
+
+The bench `logic` (`python3 -m kakrx.logic_bench`, no corners) builds the logic with Icarus through cocotb and runs 19 self-checking cases around the model's plant, with the model's reference of the training sequence as the scoreboard: training to done on the typical, slow and fast parameter sets (the model bench's own, committed in tests/cases/plant with their script), the error partner in the next word and in the dividers' other phase, a settle count below the code latency, an offset beyond the trim range, an idle transmitter and an open input, a replay of the capture bench's words, error-free PRBS31 through a word with three ones, every state's time-out, an abort, and the reset test. It prints `failures`, `cases` and `reset_unknown` (Logic bench).
 
 ## Documents
 
@@ -94,6 +110,12 @@ The documents are in doc/.
 | Block interfaces | supplies, levels, ports and behaviour of every block |
 | one note per block | design, stack at the crossed corners, breakdown, current |
 | Slicer calibration bench | the search, the flip-point bisection from both sides, the cal_zero check |
+| Lane model | the statistical and bit-by-bit eyes, the optimum codes, the plant and the reference of the training sequence |
+| Model decks | which deck of the model bench gives which parameter, and their cost |
+| Logic | the word folding, error partner, sequencer, SAR, LMS and PRBS checker |
+| Registers | the register map (generated from rtl/kakrx.rdl) |
+| Logic bench | the plant loop, the cases and the planted logic fault |
+| Word path | the error bit's place among the groups and the latency of a code change |
 | Lane pulse | the lane bench's pulse from the front end's AC run against the transient pulse of the whole lane, and what the lane gives with it |
 | Crossed corners | every block bench at slow-cold, fast-hot at low supply and passives against transistors (generated by `make crossed`, outside CI) |
 | Channel and bench transmitter | the channel ladder and the bench transmitter |

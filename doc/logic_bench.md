@@ -17,10 +17,10 @@ Registers are read and written over APB on the logic's own word clock. Training 
 | Module | Case | Passes when |
 | --- | --- | --- |
 | bench_reset | reset_outputs | no output is X or Z during 8 clk312 cycles of reset and 32 after its release (their count is `reset_unknown`) |
-| bench_training | train_typical, train_slow, train_fast | done at the registers' reset values, partner at the word path's place, every code within one LSB of the model's optimum and of the reference |
+| bench_training | train_typical, train_slow, train_fast | done at the registers' reset values, partner at the word path's place, every code within one LSB of the model's optimum, and within two of the reference's |
 | bench_word_path | partner_next_word | as above with the partner in the next word (shift +1, bit 6) |
-| | other_divider_phase | as above with an odd error bit (shift -1, bit 3), against the optimum alone |
-| bench_failures | settle_below_latency | with sar.settle at 1 from the odd calibration on, the odd trim is more than one LSB off |
+| | other_divider_phase | as above with an odd error bit (shift -1, bit 3), the dividers' other phase |
+| bench_failures | settle_below_latency | on a plant with a code latency of 192 UI (three words), an odd latch offset of 9.3 mV and sar.settle at 1 from the odd calibration on, the odd trim is more than one LSB off |
 | | offset_beyond_range | an offset of 45 mV on the odd and on the even latch ends in an end code, with the trim at its reset value |
 | | idle_transmitter, open_input | an error status, not done, and no sync |
 | bench_link | capture_replay | the capture bench's words drive the lock state to done |
@@ -28,15 +28,15 @@ Registers are read and written over APB on the logic's own word clock. Training 
 | bench_time_outs | settle, calibrate even, odd and error, adaptation, lock time-outs | each ends in its own state with cause time-out |
 | | abort_and_restart | an abort ends with cause aborted and publishes nothing, and a new start trains to done |
 
-The model's reference (`kakrx.model.reference`) is the scoreboard. It runs the same training in Python on a plant of the same parameters and seed, and the logic must end in the same state with the same cause and the same partner, with codes within one LSB of it. The reference reads the even latch from the even bits of a word whatever the dividers' phase, so it stops at an end code in the other phase. That case is judged against the optimum codes and the word path alone.
+The model's reference (`kakrx.model.reference`) is the scoreboard. It runs the same training in Python on a plant of the same parameters and seed, and the logic must end in the same state with the same cause and the same partner. Both runs draw their own noise at their own word timing, so each may end one LSB either side of the optimum, and the logic's distance from the optimum must lie within two LSB of the reference's. The optimum of the error trim and of the level is taken at the even trim that each run found (Lane model, section Optimum codes).
 
-The parameter sets typical, slow and fast in tests/cases/plant are written by `tests/cases/plant/make_plant_sets.py` from the model tests' synthetic set, with the pulses, steps, offsets and latency moved by hand. The logic bench runs at no corner and may not read what the model bench writes at each corner, so training on those sets is judged in the model bench.
+The parameter sets typical, slow and fast in tests/cases/plant are the model bench's own parameter sets at tt, slow and fast (schematic, -28 dB), copied by `tests/cases/plant/make_plant_sets.py` from runs of `signoff sim signoff/kakrx.toml model --corner C`, with the word path that the lane printed at each corner. The logic bench runs at no corner and may not read what the model bench writes in the same sign-off, so training on the sets that CI makes at each corner is judged in the model bench. These sets carry no slicer offsets, because the model bench runs without mismatch, so the SAR cases that need an offset put one in through the plant's offset override.
 
 The replay file tests/cases/capture_replay.txt holds the 16 captures that the capture bench decided at tt, written by `tests/cases/make_capture_replay.sh` from a run of that bench. Training runs on the plant until adaptation has its samples, then on zero words, so the sequence waits in lock, and there the replay starts. Its first folded word only fills the checker's history and the second takes sync, so lock.words is set to 6 and the remaining six words must all be free of errors.
 
 In the PRBS31 case the stream comes from the state with a single one, where the 64-bit windows around the run of 30 zeros hold three ones. Two streams go out 32 bits apart in the sequence and at the same fold phase, so exactly one of them folds such a window into one word. The bit counter must show that sync never broke. A loss and a new sync would leave one word uncounted.
 
-For the settle count, the logic's reset value of 4 words trained correctly on the plant up to a latency of 224 UI and failed at 256 UI, and a count of 3 failed from 224 UI, in hand runs on the typical set. A count of 1 publishes an odd trim 11 LSB off while the sequence still reports done.
+For the settle count, the logic's reset value of 4 words trained correctly on the plant up to a latency of 224 UI and failed at 256 UI, and a count of 3 failed from 224 UI, in hand runs on the earlier synthetic typical set. The lane's own latency is 78 to 89 UI (Word path), so at sar.settle 1 and even at 0 most of the 64 decisions that a step counts are already new, and the odd trim came out within one LSB on the typical set. The settle case therefore runs its plant at 192 UI, the three words at the top of what a code change was expected to take, where a count of 1 publishes an odd trim 8 LSB off while the sequence still reports done.
 
 ## Training trace
 

@@ -52,15 +52,16 @@ The bit-by-bit eye takes the victim and aggressor bits as the lane's transmitter
 
 | Code | Optimum |
 | --- | --- |
-| trim_even, trim_odd, trim_error | nearest 32 - offset / trim_step (zero net offset) |
+| trim_even, trim_odd | nearest 32 - offset / trim_step (zero net offset) |
+| trim_error | nearest 32 - (offset_error + r_e) / trim_step_error |
 | tap | nearest h_1 / tap_step |
 | level | nearest (m + r) / level_step |
 
-Here m is the median of the data-1 even-bit samples at the optimum tap over 32 whole PRBS7 periods with both aggressors sending, and r = offset_error + (trim_error - 32) * trim_step_error is what the error slicer keeps of its offset after its trim. We take 32 periods because SS-LMS sees every aggressor bit, and on a test pulse with 60 mV of crosstalk one period's aggressor bits moved m by 8 mV, more than a level step. Each code is clamped to 0..63, and a code at 0 or 63 is reported as at an end.
+The error slicer sits on the even summer's output, so it sees what the even trim leaves of the even offset, r_e = offset_even + (trim_even - 32) * trim_step_even, and its own trim nulls the sum. Here m is the median of the data-1 even-bit samples at the optimum tap over 32 whole PRBS7 periods with both aggressors sending, and r = r_e + offset_error + (trim_error - 32) * trim_step_error is what the error slicer keeps of its offset after its trim. Given a trained even trim, the optimum error trim and level are taken at that trim (`optimum(parameters, trim_even=...)`), because a calibration that ends one LSB off in the even trim moves the error slicer's zero by a step; the benches judge a trained error trim that way. We take 32 periods because SS-LMS sees every aggressor bit, and on a test pulse with 60 mV of crosstalk one period's aggressor bits moved m by 8 mV, more than a level step. Each code is clamped to 0..63, and a code at 0 or 63 is reported as at an end.
 
 ## Plant
 
-`Plant(parameters, seed, transmitter, offset_override)` gives per clk312 cycle the capture stage's q[31:0] and e[3:0] for the codes the logic drives at that edge. Bit 32c + 8j + i of the stream is q bit 8j + i of capture c. Each bit is decided by its own latch against that latch's offset and trim, with Gaussian noise of noise_rms from the plant's own seeded generator, and the DFE subtracts the tap with the other latch's decided bit, so a wrong decision propagates as on the slice. The even latch decides the bits of error_bit's parity. The error slicer decides those bits too, at its own instant and through the even summer's DFE, with its own noise draw, against level * level_step. The error bit of group j is its decision on bit 8 (j + error_group_shift) + error_bit, which for a shift of +1 lies in the next capture.
+`Plant(parameters, seed, transmitter, offset_override)` gives per clk312 cycle the capture stage's q[31:0] and e[3:0] for the codes the logic drives at that edge. Bit 32c + 8j + i of the stream is q bit 8j + i of capture c. Each bit is decided by its own latch against that latch's offset and trim, with Gaussian noise of noise_rms from the plant's own seeded generator, and the DFE subtracts the tap with the other latch's decided bit, so a wrong decision propagates as on the slice. The even latch decides the bits of error_bit's parity. The error slicer decides those bits too, at its own instant and through the even summer's DFE and trim, with its own noise draw, against level * level_step. The error bit of group j is its decision on bit 8 (j + error_group_shift) + error_bit, which for a shift of +1 lies in the next capture.
 
 A code given at capture c reaches the decisions of bits from 32c + latency_ui on. With cal_zero the line is taken out (x = 0) while the tap still acts. The victim sends PRBS7 from its seed, PRBS31 from all ones, -1 throughout (idle), or nothing at all (open, where x = 0 and only noise and offsets remain). The aggressors send PRBS9 and PRBS11 unless the line is open. offset_override replaces a slicer's offset, for a slicer beyond its trim range. Ten thousand captures take about a second.
 
@@ -68,7 +69,7 @@ The plant has no jitter, no latch hysteresis or metastability, no h1 left unsett
 
 ## Reference
 
-The reference runs the sequencer on a plant word by word (two captures a word): settle, the SAR of each slicer, the error partner search, sign-sign LMS, and PRBS lock. It returns the final codes, the status (state, cause, done, error), the partner and a trace of the codes and state against the word count. A code it sets after word w is driven from the next capture, so its word timing may differ from the logic's by a word or so. A tie of 32 ones in a SAR majority of 64 counts as 0.
+The reference runs the sequencer on a plant word by word (two captures a word): settle, the SAR of each slicer, the error partner search, sign-sign LMS, and PRBS lock. It returns the final codes, the status (state, cause, done, error), the partner and a trace of the codes and state against the word count. A code it sets after word w is driven from the next capture, so its word timing may differ from the logic's by a word or so. A tie of 32 ones in a SAR majority of 64 counts as 0. Before the even slicer's steps it probes the trim at codes 0 and 63 and takes the word bits whose ones rise by more than half of 64, and more than the other set's, as the even latch's, as the logic does, because the dividers start in either phase.
 
 With latency_ui = 170, a trial code's decisions are wholly new from the third word after it is driven, so a SAR with a settle count below 3 words publishes wrong codes (trims 15 and 48 against 29 and 37 on the synthetic set at a settle count of 1, and up to 2 LSB off at 2), and training still ends in done.
 

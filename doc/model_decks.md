@@ -40,7 +40,7 @@ A separate DC sweep for each code set took true gmin stepping at each one at fas
 
 ### CTLE offset
 
-Calibration cannot see the CTLE's offset, because cal_zero holds the summer inputs behind it. The script copies the corner's header, loads the `_mismatch` section of each library that has one (`mos_ss_mismatch`, `res_wcs_mismatch`, `cap_wcs_mismatch`, `hbt_wcs_mismatch` at slow, the diode library stays nominal) and drops the header's seed. The deck holds the termination and the CTLE with the pads at the centre tap's common mode behind 50 ohm, and both summers' input current (1.25 uA a side at tt) as fixed sinks taken from the AC deck's operating point, so that neither the summers nor the latches add mismatch of their own. The loop sets `setseed N` and reloads the circuit with `mc_source` for seeds 1 to 64, and runs seed 1 once more, which must repeat its offset to the last printed digit. A `.option seed` in the deck would be read again by every `mc_source`, so every sample would draw the same. The sigma is the standard deviation of the 64 output offsets about their mean, times the summer's DC gain from the CTLE output to the latch input (the two AC vectors' ratio at 0 Hz).
+Calibration cannot see the CTLE's offset, because cal_zero holds the summer inputs behind it. The script copies the corner's header, loads the `_mismatch` section of each library that has one (`mos_ss_mismatch`, `res_wcs_mismatch`, `cap_wcs_mismatch`, `hbt_wcs_mismatch` at slow, the diode library stays nominal) and drops the header's seed. The deck holds the termination and the CTLE with the pads at the centre tap's common mode behind 50 ohm, and both summers' input current (1.25 uA a side at tt) as fixed sinks taken from the AC deck's operating point, so that neither the summers nor the latches add mismatch of their own. The loop sets `setseed N` and reloads the circuit with `mc_source` for seeds 1 to 64, and runs seed 1 once more, which must repeat its offset to the last printed digit. A `.option seed` in the deck would be read again by every `mc_source`, so every sample would draw the same. Every operating point starts with gmin stepping (`option noopiter` after each `mc_source`), because with 64 draws the direct Newton attempt of some met a singular matrix before gmin stepping found the point, and the script counts any singular matrix as a failed deck. The sigma is the standard deviation of the 64 output offsets about their mean, times the summer's DC gain from the CTLE output to the latch input (the two AC vectors' ratio at 0 Hz).
 
 The loop takes 64 samples because 16 gave a low estimate. At the CTLE output seeds 1 to 16 give 4.84, 4.85 and 4.80 mV at tt, slow and fast, where seeds 1 to 64 give 7.11, 7.42 and 6.78 mV, and the other three groups of 16 at tt give 7.54, 6.53 and 7.97 mV. The eye loses six sigma, so 16 samples would leave 17 to 20 mV of it uncounted at the latch input. The 48 more operating points cost about 5 CPU s a corner.
 
@@ -50,7 +50,7 @@ The loop takes 64 samples because 16 gave a low estimate. At the CTLE output see
 
 ### Codes
 
-Until the model gives its optimum codes, one function (`optimum_codes`) derives them from the parameter set: the tap from h1 over the tap step, each trim from 32 minus its offset over its step, and the level from the main cursor after a run of zeros, through the static curve, plus the error slicer's trimmed offset, over the level step. They are clipped to the codes' range (trims to 1 to 62).
+The decks that depend on codes (the threshold deck and the sampling-instant deck) run at the model's optimum codes (Lane model, section Optimum codes), picked from the parameter set before the instants are known, since the optimum does not use them. The clock-edge deck of the lane gives the clock's fall at the latch pins.
 
 ### Pulse check
 
