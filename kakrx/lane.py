@@ -335,10 +335,9 @@ def front_end_pulse(corner):
     bias block) is driven differentially behind 50 ohm a side, as the channel's far end drives
     it in the lane deck. The pulse is the channel's far-end spectrum of one victim bit times
     the front end's transfer (kakrx.pulse). A DC sweep of the same source gives the front
-    end's static curve, through which the main cursor is taken again from the level of a run
-    of zeros, and its point at zero input gives the summer output's common mode. Returns the
-    peak's latency after the bit is sent, the cursors h-2 to h5, that main cursor and the
-    common mode, and for the model decks the transfers from the source, from the pads and
+    end's static curve, and its point at zero input gives the summer output's common mode.
+    Returns the peak's latency after the bit is sent, the cursors h-2 to h5 and the common
+    mode, and for the model decks the transfers from the source, from the pads and
     from the CTLE output, the static curve, the far-end columns of every line and the
     summers' input current.
     """
@@ -378,18 +377,15 @@ def front_end_pulse(corner):
     time, shape = pulse.single_bit_pulse(grid, transfer, far_end)
     found = pulse.cursors(time, shape, channel.LINE_DELAY)
 
-    # main cursor after a run of zeros, through the front end's own DC curve
     _, curve = waveform.read_wrdata(corner.folder / "front_end_curve.dat",
                                     ["output", "source", "common", "loadp", "loadn"])
     rising = np.argsort(curve["source"])
-    large = pulse.through_curve(found.values, pulse.idle_source(far_end), curve["source"][rising],
-                                curve["output"][rising], transfer[0].real)
 
     # summer output common mode at the operating point, the sweep's zero
     zero = np.argmin(np.abs(curve["source"]))
     if abs(curve["source"][zero]) > LARGE_SIGNAL_STEP / 10:
         raise LaneError("the front end's DC sweep has no point at zero input")
-    return {"latency": found.peak_time, "cursors": found.values, "level_cursor": float(large[2]),
+    return {"latency": found.peak_time, "cursors": found.values,
             "common_mode": float(curve["common"][zero]),
             "frequency": grid, "transfer": transfer, "pad_transfer": from_pad, "ctle_transfer": from_ctle,
             "far_ends": far_ends, "curve_source": curve["source"][rising], "curve_output": curve["output"][rising],
@@ -888,6 +884,11 @@ def prepare(corner):
     prep["edge"] = clock_edge(corner)
     result = characterise.train_on_model(corner, path)
     (corner.folder / "training.json").write_text(json.dumps(result, indent=1) + "\n")
+
+    # main cursor after a run of zeros, through the front end's own DC curve
+    far_end = prep["far_ends"][:, channel.NEAR["victim"]]
+    prep["level_cursor"] = float(pulse.through_curve(prep["cursors"], pulse.idle_source(far_end), prep["curve_source"],
+                                                     prep["curve_output"], prep["transfer"][0].real)[2])
 
     step = prep["tap_step"]
     tap = int(np.clip(np.rint(prep["cursors"][3] / step), 0, 63))

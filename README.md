@@ -91,7 +91,7 @@ The bench `lane` is one script (`python3 -m kakrx.lane`) that the sign-off comma
 7. The model's bit-by-bit eye on the lane's own bits, codes and sampling instant, with noise and jitter off (`eye_model_mv`), is compared with `eye_schematic_mv` as `model_error_pct`, the model_agreement row.
 8. At typical with -28 dB of crosstalk, the one run that the energy row judges, the capture stage is simulated on the lane's own converter waveforms over one word, and its vddl power is added to the slice's for `energy_pj`. The other runs print the slice's own energy as `energy_analog_pj` and no `energy_pj`. Inside the lane deck the converters carry the capture stage's input load (one inv_2 on clk1g25 and the first flop of each bit), because the whole stage would double the deck's cost.
 
-Every npn13G2 instance runs with the kit's self-heating switched off (`selft=0`), because its thermal node made ngspice stop with 'timestep too small' (Block interfaces, section Self-heating). The lane deck starts from a 0.5 ns supply ramp with no bench switch, the transmitter's common mode, the bench clock's and the reference current ramping with the supplies, and nothing is judged before 5 ns. The channel ladder needs steps under 1 ps, which is why it enters as a source solved from its own sections (within 1.25 mV of the whole ladder run at 0.5 ps); the slice then runs at a 5 ps maximum step, confirmed against a 2.5 ps run (same errors, latch-input samples within 0.77 mV); a 7 ps step failed the same check (the eye at tt with -22 dB moved 2.4 mV against a 3.5 ps run). The script prints the CPU seconds of each deck as `cpu_s_<deck>` (front_end_ac, clock_edge, tap_step, slicer_search, front_end_dc, front_end, lane, and capture_power where it runs), `cpu_s_per_bit` of the lane deck and `cpu_s_total`. In the lane pulse note's runs at tt, slow and fast with -28 dB on one shared machine (schematic), the decks before the lane deck and the capture replay took 65 to 84 CPU s a run, where the script before the change took 117 to 155 s, and whole runs took 234 to 292 s against 282 to 386 s.
+Every npn13G2 instance runs with the kit's self-heating switched off (`selft=0`), because its thermal node made ngspice stop with 'timestep too small' (Block interfaces, section Self-heating). The lane deck starts from a 0.5 ns supply ramp with no bench switch, the transmitter's common mode, the bench clock's and the reference current ramping with the supplies, and nothing is judged before 5 ns. The channel ladder needs steps under 1 ps, which is why it enters as a source solved from its own sections (within 1.25 mV of the whole ladder run at 0.5 ps); the slice then runs at a 5 ps maximum step, confirmed against a 2.5 ps run (same errors, latch-input samples within 0.77 mV); a 7 ps step failed the same check (the eye at tt with -22 dB moved 2.4 mV against a 3.5 ps run). The script prints the CPU seconds of each deck as `cpu_s_<deck>` (front_end_ac, tap_step, slicer_offsets, ctle_mismatch, front_end_dc and front_end of the model decks, clock_edge, training, slicer_search, lane, and capture_power where it runs), `cpu_s_per_bit` of the lane deck and `cpu_s_total`. Where a deck runs twice (the threshold and instant decks, once at the model's optimum codes and once at the lane's), its figure is the sum. In the lane pulse note's runs at tt, slow and fast with -28 dB on one shared machine (schematic), the decks before the lane deck and the capture replay took 65 to 84 CPU s a run, where the script before the change took 117 to 155 s, and whole runs took 234 to 292 s against 282 to 386 s.
 
 ## How the model bench runs
 
