@@ -17,14 +17,19 @@ The logic (SystemVerilog in rtl/, on the 156.25 MHz word clock) folds two captur
 
 ## Results
 
-The figures come from the whole `signoff run signoff/kakrx.toml` of CI on a clean clone on 2026-12-21 (commit a8b8400, SIGNOFF OPEN, 548 tests passed), on the schematic (no block is drawn yet), except where a row names another run. The lane figures are transistor-level transients of the whole slice with both aggressors switching, 136 or 144 compared data bits and 17 or 18 retimed error bits a corner, so they prove no low error rate. Nothing here comes from a model, which is not built yet.
+The figures come from the whole `signoff run signoff/kakrx.toml` of CI on a clean clone on 2026-12-21 (commit 59253d8, SIGNOFF OPEN, 796 tests passed, all three planted faults caught), on the schematic (no block is drawn yet). The lane figures are transistor-level transients of the whole slice with both aggressors switching, 136 or 144 compared data bits and 17 or 18 retimed error bits a corner, so they prove no low error rate. The model figures are estimates of the lane model from the parameters that the model bench simulated at each corner, with 1.5 mV rms of pad-referred noise over 0 to 10 GHz, 1 ps rms of random jitter, and twice the CTLE's three-sigma offset taken off the eye. The logic figures come from Icarus.
 
 | Row | Limit | Result | Status |
 | --- | --- | --- | --- |
 | prbs_errors_tt, prbs_errors | 0 errors (data bits and retimed error bits) | 0 data errors and 0 retimed error bits wrong at every corner | met |
 | prbs_bits_tt, prbs_bits | 127 bits or more | 144 at tt and slow, 136 at fast | met |
-| error_threshold (project row) | a contradicting error slicer decision within 5 mV of its DC threshold, -28 dB | 0 mV at tt (no decision contradicts it), 4.48 mV at slow, 1.39 mV at fast | met |
+| error_threshold (project row) | a contradicting error slicer decision within 5 mV of its DC threshold, -28 dB | 0 mV at tt (no decision contradicts it), 4.48 mV at slow, 1.39 mV at fast, on the stand-in codes | met |
 | prbs_errors_xt22 (stretch) | 0 errors with -22 dB crosstalk | 0 at every corner (error_threshold_mv 0, 5.87 and 3.51 mV, printed only) | met |
+| stat_eye | 20 mV or more at 1e-12, both aggressors (model estimate) | 122.4 mV at tt, 146.7 mV at slow, 77.3 mV at fast | met |
+| timing_margin (stretch) | 0.3 UI at 1e-12 (model estimate) | 0.41, 0.44 and 0.37 UI | met |
+| model_agreement | model's bit-by-bit eye within 20 % of the schematic eye, same bits, codes and instant | 4.13 % at tt, 2.68 % at slow, 3.77 % at fast (6.9 to 7.4 % at -22 dB, printed only) | met |
+| training_done, training_code_distance (project rows) | the logic trains to done on the model at the corner, every code within 1 LSB of the model's optimum | done at every corner; the error trim 1 LSB under its optimum at every corner, the tap 1 over at slow, the level 1 under at fast, the rest on it | met |
+| logic_failures, logic_cases, logic_reset_unknown | 0 failures in 6 or more cases, no unknown output after reset | 0 failures in 19 cases, 0 unknown outputs | met |
 | return_loss | 10 dB or better, DC to 5 GHz | 14.86 dB tt, 11.29 dB slow, 11.81 dB fast | met |
 | ctle_peaking_slow | 6 dB or more at top boost, slow | 9.98 dB | met |
 | slicer_code | 1 to 62, 20 samples a corner | 8 to 53 in all 60 samples | met |
@@ -35,20 +40,28 @@ The figures come from the whole `signoff run signoff/kakrx.toml` of CI on a clea
 | capture_errors, capture_words | 0 errors in 16 words or more | 0 in 16 at every corner, data 190 to 330 ps after the clk1g25 rise | met |
 | power_up_lv (project row) | no sg13_lv device above 1.32 V, 0.5 ns supply ramp | 1.16 V slow to 1.28 V fast | met |
 | eye_height_extracted_slow | 50 mV, extracted | not drawn yet; schematic eye 337 mV at slow, 325 mV at tt, 277 mV at fast | open |
-| model, logic and flow rows | | not built | open |
+| flow rows | | not built | open |
 
-Other lane figures at typical: main cursor 238 mV at the even latch input in the linear AC pulse (197 mV through the front end's DC curve, which sets the level code), tap code 10, level code 39, trim codes 31, 32 and 33 from the search, the even latch sampling 3.7 ps before its clock crossing, clk1g25 at the capture stage rising in 44 ps to 1.22 V, output skew 223.6 to 231.0 ps after its rise (217.2 to 236.1 ps over every corner).
+The lane still runs on stand-in codes: tap 10, level 39 and trims 31, 32 and 33 at typical, where the logic trained on the model finds tap 9, level 43 and trims 32, 32 and 31 and the model's optimum is 9, 43, 32, 32 and 32. On the logic's codes every lane row held in runs at each corner except error_threshold (5.84, 12.97 and 7.06 mV), so the move waits in the pending list (failure note on the error threshold at the trained level). Other lane figures at typical: main cursor 238 mV at the even latch input in the linear AC pulse (197 mV through the front end's DC curve, which sets the stand-in level code), the even latch sampling 3.7 ps before its clock crossing, the error bit of each group the decision on d0 of the next group and a code change reaching the decisions 82 UI after the clk312 edge that made it (two words, Word path), clk1g25 at the capture stage rising in 44 ps to 1.22 V, output skew 223.6 to 231.0 ps after its rise.
 
-The sign-off used 5,661 CPU s (CI wall time 880 s on 8 cores), inside the 9,000 s that .ci/run allows it, so the whole specification can fit 12,000 s, 100 minutes on 2 cores. A whole run of commit 011dd0a an hour earlier gave the same figures in 5,225 CPU s, so a run's CPU time moves by about a tenth with the machine. Each bench's share, from the CPU seconds that its runs print:
+The sign-off used 6,640 CPU s (CI wall time 1,204 s on 8 cores), inside the 9,000 s that .ci/run allows it. A whole run of the commit before, whose fault run stopped early, used 5,647 CPU s, and every bench read 15 to 40 % slower in this one, so a run's CPU time moves with the machine. Each bench's share, from the CPU seconds that its runs print:
 
 | Bench | Runs | CPU s | A run |
 | --- | --- | --- | --- |
-| slicer | 60 samples | 3,500 | 39.7 to 61.3 at tt, 45.6 to 64.4 at slow, 53.4 to 81.5 at fast (68.9 on average) |
-| lane | 6 (three corners at -28 and -22 dB) | 1,526 | 213.8 to 308.9, of which the lane deck 156.2 to 242.0 (0.82 to 1.27 CPU s a compared bit) |
-| capture | 3 | 434 | 136.0 at slow, 139.8 at tt, 158.6 at fast |
-| power_up, return_loss, ctle, the fault run and the sign-off's own work | | 201 | not printed separately |
+| slicer | 60 samples | 3,364 | 37.8 to 60.5 at tt, 42.4 to 61.9 at slow, 55.3 to 120.1 at fast (69.9 on average) |
+| lane | 6 (three corners at -28 and -22 dB) | 1,868 | 252.5 to 360.7 |
+| model | 3 | 295 | 92.4 at tt, 98.1 at slow, 104.2 at fast |
+| capture | 3 | 570 | 174.5 at tt, 180.3 at slow, 215.1 at fast |
+| logic | 1 | 57 | |
+| faults (three), power_up, return_loss, ctle and the sign-off's own work | | 486 | not printed separately |
 
 ![Eye at the even data latch input, typical](doc/eye_tt.png)
+
+![Statistical eye at slow with its 1e-12 contour (model estimate)](doc/stat_eye_slow.png)
+
+![Bathtub at slow (model estimate)](doc/bathtub_slow.png)
+
+![Training of the logic on the typical plant set (Icarus)](doc/training_trace.png)
 
 ## Set-up and use
 

@@ -42,7 +42,7 @@ For the settle count, the logic's reset value of 4 words trained correctly on th
 
 ![Training on the typical set](training_trace.png)
 
-The figure is made by `make plots` (`python3 -m kakrx.plot_training`), which trains the logic once on the typical set through `kakrx.train`. The trims come first, then the level climbs from 0. The tap stays at 0 until the level nears its optimum, because until then nearly every error bit is 1 and the tap's votes cancel. Both codes then dither by one LSB. The SAR's trims sit up to one LSB below the optimum, because it keeps the highest code at which the slicer still reads mostly 0.
+The figure is made by `make plots` (`python3 -m kakrx.plot_training`), which trains the logic once on the typical set (the model bench's tt parameters) through `kakrx.train`. The trims come first, then the level climbs from 0 and reaches its optimum of 43 after about 1,000 words. The tap stays at 0 until the level nears its optimum, because until then nearly every error bit is 1 and the tap's votes cancel, and then climbs slowly, since a residual h1 of a few millivolts tips only a small share of the votes. It reaches its optimum of 9 about 2,100 words after the start, close to the end of the 2,048 words of adaptation that began near word 250, so the reset length of adaptation leaves the tap little margin at typical. The SAR's trims sit up to one LSB below the optimum, because it keeps the highest code at which the slicer still reads mostly 0.
 
 ## Training run for the model and lane benches
 

@@ -58,7 +58,7 @@ The transient starts 0.8 ns after the bit is sent, from its operating point, whi
 
 ## Figures
 
-From `signoff sim signoff/kakrx.toml model --corner C --out build/model_C` at tt, slow and fast with the script as committed beside this note, schematic, -28 dB of crosstalk, the three corners run at once on one machine.
+From the model bench in the CI sign-off of commit 59253d8 (schematic, -28 dB of crosstalk), the model's optimum codes included.
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
@@ -72,29 +72,29 @@ From `signoff sim signoff/kakrx.toml model --corner C --out build/model_C` at tt
 | offsets, even, odd, error (mV) | 0.000, 0.000, 0.096 | 0.000, 0.000, 0.061 | 0.000, 0.000, 0.107 |
 | noise gain, noise rms (mV) | 1.952, 2.93 | 1.489, 2.23 | 2.287, 3.43 |
 | summer DC gain | 1.389 | 1.277 | 1.460 |
-| CTLE offset sigma, at its output and at the latch input (mV) | 4.84, 6.72 | 4.85, 6.19 | 4.80, 7.01 |
-| codes: tap, level, trims | 9, 39, 32 32 32 | 11, 43, 32 32 32 | 10, 34, 32 32 32 |
-| latch and error instants (ps) | -3.72, -4.30 | -6.18, -6.37 | -4.59, -3.02 |
+| CTLE offset sigma, at its output and at the latch input (mV) | 7.11, 9.88 | 7.42, 9.48 | 6.78, 9.89 |
+| median of the data-1 samples (mV) | 220.0 | 217.9 | 203.7 |
+| optimum codes: tap, level, trims | 9, 43, 32 32 32 | 11, 46, 32 32 32 | 10, 39, 32 32 32 |
+| latch and error instants (ps) | -3.73, -2.28 | -6.18, -6.44 | -4.61, -3.09 |
 | pulse check (mV) | 2.84 | 2.63 | 2.30 |
 | main cursor, AC and transient (mV) | 237.67, 219.07 | 235.65, 214.53 | 215.97, 203.99 |
 
 At every corner the largest difference of the pulse check is h1, which the transient gives 2.3 to 2.8 mV lower, right after the compressed main cursor. h-1, h2 and h3 agree within 0.3 mV.
 
-The level step at slow is 4.70 mV, 6 % under the 5 mV that the lane bench takes for its level code, so the lane's level code at slow (40) puts the error threshold about 12 mV under the main cursor, where the model's code (43) puts it within 2 mV.
-
 ## Cost
 
-CPU seconds of each deck, from the runs above (the three corners at once) and from one more run at tt alone:
+CPU seconds of each deck in the same sign-off run:
 
-| Deck | tt | slow | fast | tt alone |
-| --- | --- | --- | --- | --- |
-| front_end_ac | 7.3 | 6.6 | 7.5 | 4.7 |
-| tap_step | 0.7 | 1.6 | 2.6 | 0.5 |
-| slicer_offsets | 11.7 | 12.7 | 18.0 | 7.3 |
-| ctle_mismatch | 3.2 | 3.6 | 3.0 | 2.4 |
-| front_end_dc | 6.0 | 4.6 | 6.1 | 3.5 |
-| front_end | 25.7 | 31.6 | 28.0 | 18.9 |
-| pulse_check | 6.8 | 7.5 | 4.4 | 5.7 |
-| total, with the script's own | 61.9 | 68.8 | 70.1 | 43.6 |
+| Deck | tt | slow | fast |
+| --- | --- | --- | --- |
+| front_end_ac | 6.5 | 7.6 | 7.1 |
+| tap_step | 0.9 | 1.6 | 2.3 |
+| slicer_offsets | 12.5 | 12.4 | 17.3 |
+| ctle_mismatch | 8.9 | 12.1 | 9.1 |
+| front_end_dc | 5.8 | 5.4 | 7.8 |
+| front_end | 32.8 | 33.7 | 37.9 |
+| pulse_check | 7.0 | 7.3 | 5.1 |
+| training (Icarus) | 9.2 | 9.5 | 9.1 |
+| total, with the script's own model figures | 92.4 | 98.1 | 104.2 |
 
-The machine was shared with other simulations, and the same three runs made earlier with the same figures took 35.3, 40.2 and 40.3 CPU s in all, so the load moves these totals by up to a factor of 1.8. The sampling-instant deck (`front_end`) takes 40 to 46 % of the time. About half of the pulse check's time is its operating point, where the deck skips the direct Newton attempt as the AC deck does (7.1 CPU s before, 4.0 after, at tt by hand).
+Every bench of that run read 15 to 40 % slower than in the run of the commit before, and in earlier runs on a quieter machine the decks alone took 35 to 44 CPU s a corner. The sampling-instant deck (`front_end`) takes over a third of the time. About half of the pulse check's time is its operating point, where the deck skips the direct Newton attempt as the AC deck does (7.1 CPU s before, 4.0 after, at tt by hand). The statistical eye and the bathtub run in the script with numpy held to one thread, because its BLAS threads otherwise took four times the CPU seconds for the same figures (36 against 8 CPU s for the slow eye map and bathtub by hand).
