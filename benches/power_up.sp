@@ -75,5 +75,7 @@ run
 set filetype=binary
 write power_up.raw
 listing e > power_up.lst
+* CPU seconds of this run from the kernel's record, since ngspice's rusage gives elapsed time
+shell python3 -c "import sys; f = open(sys.argv[1]).read().rsplit(chr(41), 1)[1].split(); print(sys.argv[2], chr(61), round((int(f[11]) + int(f[12])) / 100, 1))" /proc/$$/stat cpu_s
 .endc
 .end

@@ -55,5 +55,7 @@ ac dec 20 5e6 50e9
 let vpad = v(padp) - v(padn)
 let ipad = -i(vsrcp)
 wrdata return_loss_ac.txt vpad ipad
+* CPU seconds of this run from the kernel's record, since ngspice's rusage gives elapsed time
+shell python3 -c "import sys; f = open(sys.argv[1]).read().rsplit(chr(41), 1)[1].split(); print(sys.argv[2], chr(61), round((int(f[11]) + int(f[12])) / 100, 1))" /proc/$$/stat cpu_s
 .endc
 .end
