@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The error slicer's input stage makes it sample 10 to 15 ps before the data latch, so SS-LMS settles h1 early.
      - medium
      - The error latch's clock passes through a replica of the input stage.
-     - the error slicer's block bench prints the sampling-instant difference
+     - the error slicer's block bench prints the sampling-instant difference; the model bench takes both latches' instants from its own deck at each corner (-3.7 and -2.3 ps at tt); on the logic's trained level the lane's error decisions fit an instant 3 to 4 ps later than that deck gives, which holds the lane on stand-in codes (pending lane_codes, failure note on the error threshold at the trained level)
    * - R8
      - A self-synchronising PRBS checker locks on an all-zero stream.
      - medium
