@@ -156,7 +156,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The sign-off cost 14,472 CPU s, two thirds of it in the slicer bench (about 165 s a sample), over what 2 cores allow in 100 minutes.
      - high
      - Slicer bench: the second bisection at code 32 is gone, and the untrimmed offset is the residual plus the trim's DC move from the found code to 32 in the same sample (within 1.24 mV of the bisection in the side-by-side runs, a printed stretch row); the gain points run at mid-scale. The flips started from the search's bracket were tried and dropped, because they took no fewer decisions and moved figures by up to 0.9 mV (failure note). Lane: the pulse from one AC run of the front end and an inverse FFT, the clock edge and latch levels from small decks, the sampling-instant sweep shortened, and the capture power only at typical with -28 dB. Capture bench: trapezoidal integration with looser Newton tolerances and a 56.4 ns run, 16 words, checked at half the step. Every bench reads its CPU time from the kernel, because ngspice's rusage gives elapsed time in this build.
-     - the CPU seconds that each slicer sample, lane run and capture corner print, and the sign-off's CPU seconds, which .ci/run prints and fails above 9,000: 6,640 s and 1,204 s of wall time on 8 cores in the last CI run, with the model, the logic and three faults (slicer 3,364 s, 38 to 120 s a sample; lane 1,868 s, 253 to 361 s a run; model 295 s; capture 570 s, 175 to 215 s a corner; logic 57 s); pending bench_budgets for the fast slicer samples above about 75 s and the capture bench above 150 s
+     - the CPU seconds that each slicer sample, lane run and capture corner print, and the sign-off's CPU seconds, which .ci/run prints and fails above 9,000: 6,009 s and 1,107 s of wall time on 8 cores in the last CI run, with the model, the logic and three faults (slicer 3,421 s, 39 to 87 s a sample; lane 1,633 s, 221 to 341 s a run; model 150 s; capture 369 s, 116 to 134 s a corner; logic 30 s); pending bench_budgets for the fast slicer samples above about 75 s, and for the capture bench, which read 175 to 215 s a corner in a run an hour earlier
    * - M1
      - The extraction merges a four-instance matched pair of the drawn block into one device with one mismatch draw.
      - high

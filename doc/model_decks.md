@@ -58,7 +58,7 @@ The transient starts 0.8 ns after the bit is sent, from its operating point, whi
 
 ## Figures
 
-From the model bench in the CI sign-off of commit 59253d8 (schematic, -28 dB of crosstalk), the model's optimum codes included.
+From the model bench in the CI sign-offs of commits 59253d8 and 8f67f46, which gave the same figures (schematic, -28 dB of crosstalk), the model's optimum codes included.
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
@@ -83,18 +83,19 @@ At every corner the largest difference of the pulse check is h1, which the trans
 
 ## Cost
 
-CPU seconds of each deck in the same sign-off run:
+CPU seconds of each deck in the CI sign-off of commit 8f67f46, with the same figures as above, and the totals of the run of commit 59253d8 an hour earlier, in which every bench of the sign-off read 15 to 40 % slower:
 
 | Deck | tt | slow | fast |
 | --- | --- | --- | --- |
-| front_end_ac | 6.5 | 7.6 | 7.1 |
-| tap_step | 0.9 | 1.6 | 2.3 |
-| slicer_offsets | 12.5 | 12.4 | 17.3 |
-| ctle_mismatch | 8.9 | 12.1 | 9.1 |
-| front_end_dc | 5.8 | 5.4 | 7.8 |
-| front_end | 32.8 | 33.7 | 37.9 |
-| pulse_check | 7.0 | 7.3 | 5.1 |
-| training (Icarus) | 9.2 | 9.5 | 9.1 |
-| total, with the script's own model figures | 92.4 | 98.1 | 104.2 |
+| front_end_ac | 3.9 | 4.6 | 3.9 |
+| tap_step | 0.5 | 0.8 | 1.6 |
+| slicer_offsets | 7.9 | 6.4 | 8.6 |
+| ctle_mismatch | 4.9 | 6.9 | 4.8 |
+| front_end_dc | 2.8 | 2.6 | 3.7 |
+| front_end | 15.2 | 15.8 | 17.5 |
+| pulse_check | 3.3 | 3.8 | 2.6 |
+| training (Icarus) | 4.7 | 4.9 | 5.1 |
+| total, with the script's own model figures | 47.7 | 50.3 | 52.4 |
+| total in the run of commit 59253d8 | 92.4 | 98.1 | 104.2 |
 
-Every bench of that run read 15 to 40 % slower than in the run of the commit before, and in earlier runs on a quieter machine the decks alone took 35 to 44 CPU s a corner. The sampling-instant deck (`front_end`) takes over a third of the time. About half of the pulse check's time is its operating point, where the deck skips the direct Newton attempt as the AC deck does (7.1 CPU s before, 4.0 after, at tt by hand). The statistical eye and the bathtub run in the script with numpy held to one thread, because its BLAS threads otherwise took four times the CPU seconds for the same figures (36 against 8 CPU s for the slow eye map and bathtub by hand).
+The sampling-instant deck (`front_end`) takes about a third of the time. About half of the pulse check's time is its operating point, where the deck skips the direct Newton attempt as the AC deck does (7.1 CPU s before, 4.0 after, at tt by hand). The statistical eye and the bathtub run in the script with numpy held to one thread, because its BLAS threads otherwise took four times the CPU seconds for the same figures (36 against 8 CPU s for the slow eye map and bathtub by hand).
