@@ -8,7 +8,7 @@ export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export MPLCONFIGDIR := $(abspath build/matplotlib)
 
-.PHONY: all lane check test signoff channel registers capture-stimulus plots crossed clean
+.PHONY: all lane check test signoff channel registers capture-stimulus plots crossed junction clean
 
 all: check
 
@@ -56,6 +56,10 @@ plots: $(BIN)/.installed
 # block benches at the crossed corners, outside CI; writes doc/crossed_corners.md
 crossed: $(BIN)/.installed
 	$(BIN)/python -m kakrx.crossed
+
+# junction rises of every npn13G2 with self-heating on, outside CI; tables in build/junction/slow
+junction: $(BIN)/.installed
+	$(BIN)/python -m kakrx.junction --corner slow
 
 clean:
 	rm -rf build

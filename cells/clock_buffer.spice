@@ -3,7 +3,10 @@
 .subckt clock_buffer clkinp clkinn clkp clkn vbn vdd vddl vss
 
 * Every npn13G2 runs with selft=0, because the kit's self-heating node makes ngspice stop
-* with 'timestep too small' in the lane and slicer benches; no device here heats by more than a few K.
+* with 'timestep too small' in the lane and slicer benches. Each device that rose more than 2 K
+* in the operating point at slow with self-heating on (`make junction`) carries that rise as dtemp,
+* rounded to 0.5 K. The followers rise up to 11.0 K and the input pair 8.8 K, the hottest
+* junctions of the slice in operation.
 
 * termination
 * rppd rather than rsil, so each leg stays near 50 ohm over temperature (about 50 ohm at w=10u l=1.65u)
@@ -20,16 +23,16 @@ xrdb ct vss vss rppd w=1u l=32u
 * 145 ohm at the 2 mA tail gives about 300 mV
 xrlp vdd ocp vss rppd w=3u l=1.4u
 xrln vdd ocn vss rppd w=3u l=1.4u
-xqip ocn clkinp stage vss npn13G2 Nx=2 selft=0
-xqin ocp clkinn stage vss npn13G2 Nx=2 selft=0
+xqip ocn clkinp stage vss npn13G2 Nx=2 selft=0 dtemp=9
+xqin ocp clkinn stage vss npn13G2 Nx=2 selft=0 dtemp=9
 * 0.45 V across the tail resistor keeps the pair Vce near 1.4 V at fast and the tail unit under 1.32 V at fast-hot
 xrts stage tail vss rppd w=3u l=2.46u
 xmt tail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=20
 
 * emitter followers
 * Nx=3 keeps the Vbe flat while a follower charges about 180 fF of clock load in 13 ps
-xqfp vdd ocp clkp vss npn13G2 Nx=3 selft=0
-xqfn vdd ocn clkn vss npn13G2 Nx=3 selft=0
+xqfp vdd ocp clkp vss npn13G2 Nx=3 selft=0 dtemp=11
+xqfn vdd ocn clkn vss npn13G2 Nx=3 selft=0 dtemp=11
 * 0.67 V across each follower resistor keeps its tail unit between 0.3 V at slow-cold and 1.32 V at fast-hot
 xrfp clkp followp vss rppd w=3u l=2.96u
 xrfn clkn follown vss rppd w=3u l=2.96u

@@ -3,7 +3,9 @@
 .subckt demux2 dp dn clkp clkn q0p q0n q1p q1n vbn vdd vddl vss
 
 * Every npn13G2 runs with selft=0, because the kit's self-heating node makes ngspice stop
-* with 'timestep too small' in the lane and slicer benches; no device here heats by more than a few K.
+* with 'timestep too small' in the lane and slicer benches. Each device that rose more than 2 K
+* in the operating point at slow with self-heating on (`make junction`) carries that rise as dtemp,
+* rounded to 0.5 K and the largest of the six demux2. Only the clock pairs pass 2 K, at 2.5 K.
 
 * Every latch runs at 0.5 mA (5 tail units) into 540 ohm of rppd for about 270 mV, which is
 * fast enough for 200 ps bits and keeps the cell inside the 1.25 GHz budget as well.
@@ -15,8 +17,8 @@ xaqdp an dp asd vss npn13G2 Nx=1 selft=0
 xaqdn ap dn asd vss npn13G2 Nx=1 selft=0
 xaqlp an ap asl vss npn13G2 Nx=1 selft=0
 xaqln ap an asl vss npn13G2 Nx=1 selft=0
-xaqcd asd clkn atail vss npn13G2 Nx=1 selft=0
-xaqcl asl clkp atail vss npn13G2 Nx=1 selft=0
+xaqcd asd clkn atail vss npn13G2 Nx=1 selft=0 dtemp=2.5
+xaqcl asl clkp atail vss npn13G2 Nx=1 selft=0 dtemp=2.5
 xamt atail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=5
 
 * q1 slave
@@ -26,8 +28,8 @@ xbqdp q1n ap bsd vss npn13G2 Nx=1 selft=0
 xbqdn q1p an bsd vss npn13G2 Nx=1 selft=0
 xbqlp q1n q1p bsl vss npn13G2 Nx=1 selft=0
 xbqln q1p q1n bsl vss npn13G2 Nx=1 selft=0
-xbqcd bsd clkp btail vss npn13G2 Nx=1 selft=0
-xbqcl bsl clkn btail vss npn13G2 Nx=1 selft=0
+xbqcd bsd clkp btail vss npn13G2 Nx=1 selft=0 dtemp=2.5
+xbqcl bsl clkn btail vss npn13G2 Nx=1 selft=0 dtemp=2.5
 xbmt btail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=5
 
 * q0 master, samples at the falling edge
@@ -37,8 +39,8 @@ xcqdp cn dp csd vss npn13G2 Nx=1 selft=0
 xcqdn cp dn csd vss npn13G2 Nx=1 selft=0
 xcqlp cn cp csl vss npn13G2 Nx=1 selft=0
 xcqln cp cn csl vss npn13G2 Nx=1 selft=0
-xcqcd csd clkp ctail vss npn13G2 Nx=1 selft=0
-xcqcl csl clkn ctail vss npn13G2 Nx=1 selft=0
+xcqcd csd clkp ctail vss npn13G2 Nx=1 selft=0 dtemp=2.5
+xcqcl csl clkn ctail vss npn13G2 Nx=1 selft=0 dtemp=2.5
 xcmt ctail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=5
 
 * q0 middle latch, holds across the rising edge
@@ -48,8 +50,8 @@ xdqdp dln cp dsd vss npn13G2 Nx=1 selft=0
 xdqdn dlp cn dsd vss npn13G2 Nx=1 selft=0
 xdqlp dln dlp dsl vss npn13G2 Nx=1 selft=0
 xdqln dlp dln dsl vss npn13G2 Nx=1 selft=0
-xdqcd dsd clkn dtail vss npn13G2 Nx=1 selft=0
-xdqcl dsl clkp dtail vss npn13G2 Nx=1 selft=0
+xdqcd dsd clkn dtail vss npn13G2 Nx=1 selft=0 dtemp=2.5
+xdqcl dsl clkp dtail vss npn13G2 Nx=1 selft=0 dtemp=2.5
 xdmt dtail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=5
 
 * q0 slave
@@ -59,8 +61,8 @@ xeqdp q0n dlp esd vss npn13G2 Nx=1 selft=0
 xeqdn q0p dln esd vss npn13G2 Nx=1 selft=0
 xeqlp q0n q0p esl vss npn13G2 Nx=1 selft=0
 xeqln q0p q0n esl vss npn13G2 Nx=1 selft=0
-xeqcd esd clkp etail vss npn13G2 Nx=1 selft=0
-xeqcl esl clkn etail vss npn13G2 Nx=1 selft=0
+xeqcd esd clkp etail vss npn13G2 Nx=1 selft=0 dtemp=2.5
+xeqcl esl clkn etail vss npn13G2 Nx=1 selft=0 dtemp=2.5
 xemt etail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=5
 
 * wire-load estimates

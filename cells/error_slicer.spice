@@ -5,7 +5,10 @@
 
 * Every npn13G2 here runs with selft=0. With the kit's self-heating node on, the lane's
 * transients stop at random with 'timestep too small' after the model's temperature limiter
-* receives NaN. The replica diode dissipates about 1.3 mW, every other device under 0.5 mW.
+* receives NaN. Each device that rose more than 2 K in the operating point at slow with
+* self-heating on (`make junction`) carries that rise as dtemp, rounded to 0.5 K. Both sides of a
+* pair take the hotter side's rise, because they share the current in operation. The replica
+* diode dissipates about 1.0 mW (3.4 K), every other device 0.31 mW (3.5 K) or less.
 
 * input stage loads
 * 250 ohm against about 410 ohm of half degeneration and re gives a gain near 0.6. The whole
@@ -154,17 +157,17 @@ xmkn linen vunit vss vss sg13_lv_nmos w=1u l=1u m=2
 * input stage gives the latch clock pairs a full swing. The 170 ohm loads at 0.7 mA a side set
 * the delay, which the four-instance latch clock pairs lengthen; they were tuned on the block
 * bench's sampling-instant test.
-xqrd vdd vdd vr vss npn13G2 Nx=4 selft=0
+xqrd vdd vdd vr vss npn13G2 Nx=4 selft=0 dtemp=3.5
 xrrp vr rp vss rppd w=2u l=1.04u
 xrrn vr rn vss rppd w=2u l=1.04u
-xqrp1 rn clkp erp vss npn13G2 Nx=1 selft=0
-xqrp2 rn clkp erp vss npn13G2 Nx=1 selft=0
-xqrp3 rn clkp erp vss npn13G2 Nx=1 selft=0
-xqrp4 rn clkp erp vss npn13G2 Nx=1 selft=0
-xqrn1 rp clkn ern vss npn13G2 Nx=1 selft=0
-xqrn2 rp clkn ern vss npn13G2 Nx=1 selft=0
-xqrn3 rp clkn ern vss npn13G2 Nx=1 selft=0
-xqrn4 rp clkn ern vss npn13G2 Nx=1 selft=0
+xqrp1 rn clkp erp vss npn13G2 Nx=1 selft=0 dtemp=2
+xqrp2 rn clkp erp vss npn13G2 Nx=1 selft=0 dtemp=2
+xqrp3 rn clkp erp vss npn13G2 Nx=1 selft=0 dtemp=2
+xqrp4 rn clkp erp vss npn13G2 Nx=1 selft=0 dtemp=2
+xqrn1 rp clkn ern vss npn13G2 Nx=1 selft=0 dtemp=2
+xqrn2 rp clkn ern vss npn13G2 Nx=1 selft=0 dtemp=2
+xqrn3 rp clkn ern vss npn13G2 Nx=1 selft=0 dtemp=2
+xqrn4 rp clkn ern vss npn13G2 Nx=1 selft=0 dtemp=2
 xrrd erp ern vss rppd w=2u l=2.05u
 * the input stage's zero, scaled to 300 ohm, so the clock keeps pace with the faster data
 xcrd erp ern cap_cmim w=4u l=4u
@@ -180,14 +183,14 @@ xrap vdd ap vss rppd w=6u l=2.39u
 xran vdd an vss rppd w=6u l=2.39u
 
 * data pair
-xqap1 an sp sda vss npn13G2 Nx=1 selft=0
-xqap2 an sp sda vss npn13G2 Nx=1 selft=0
-xqap3 an sp sda vss npn13G2 Nx=1 selft=0
-xqap4 an sp sda vss npn13G2 Nx=1 selft=0
-xqan1 ap sn sda vss npn13G2 Nx=1 selft=0
-xqan2 ap sn sda vss npn13G2 Nx=1 selft=0
-xqan3 ap sn sda vss npn13G2 Nx=1 selft=0
-xqan4 ap sn sda vss npn13G2 Nx=1 selft=0
+xqap1 an sp sda vss npn13G2 Nx=1 selft=0 dtemp=2.5
+xqap2 an sp sda vss npn13G2 Nx=1 selft=0 dtemp=2.5
+xqap3 an sp sda vss npn13G2 Nx=1 selft=0 dtemp=2.5
+xqap4 an sp sda vss npn13G2 Nx=1 selft=0 dtemp=2.5
+xqan1 ap sn sda vss npn13G2 Nx=1 selft=0 dtemp=2.5
+xqan2 ap sn sda vss npn13G2 Nx=1 selft=0 dtemp=2.5
+xqan3 ap sn sda vss npn13G2 Nx=1 selft=0 dtemp=2.5
+xqan4 ap sn sda vss npn13G2 Nx=1 selft=0 dtemp=2.5
 
 * neutralization
 * Each data device's base-collector junction is copied across to the other output, so the
@@ -202,24 +205,24 @@ xqnn3 an sn sn vss npn13G2 Nx=1 selft=0
 xqnn4 an sn sn vss npn13G2 Nx=1 selft=0
 
 * regeneration pair
-xqalp1 an ap sla vss npn13G2 Nx=1 selft=0
-xqalp2 an ap sla vss npn13G2 Nx=1 selft=0
-xqalp3 an ap sla vss npn13G2 Nx=1 selft=0
-xqalp4 an ap sla vss npn13G2 Nx=1 selft=0
-xqaln1 ap an sla vss npn13G2 Nx=1 selft=0
-xqaln2 ap an sla vss npn13G2 Nx=1 selft=0
-xqaln3 ap an sla vss npn13G2 Nx=1 selft=0
-xqaln4 ap an sla vss npn13G2 Nx=1 selft=0
+xqalp1 an ap sla vss npn13G2 Nx=1 selft=0 dtemp=2.5
+xqalp2 an ap sla vss npn13G2 Nx=1 selft=0 dtemp=2.5
+xqalp3 an ap sla vss npn13G2 Nx=1 selft=0 dtemp=2.5
+xqalp4 an ap sla vss npn13G2 Nx=1 selft=0 dtemp=2.5
+xqaln1 ap an sla vss npn13G2 Nx=1 selft=0 dtemp=2.5
+xqaln2 ap an sla vss npn13G2 Nx=1 selft=0 dtemp=2.5
+xqaln3 ap an sla vss npn13G2 Nx=1 selft=0 dtemp=2.5
+xqaln4 ap an sla vss npn13G2 Nx=1 selft=0 dtemp=2.5
 
 * clock pair
-xqacp1 sda rp taila vss npn13G2 Nx=1 selft=0
-xqacp2 sda rp taila vss npn13G2 Nx=1 selft=0
-xqacp3 sda rp taila vss npn13G2 Nx=1 selft=0
-xqacp4 sda rp taila vss npn13G2 Nx=1 selft=0
-xqacn1 sla rn taila vss npn13G2 Nx=1 selft=0
-xqacn2 sla rn taila vss npn13G2 Nx=1 selft=0
-xqacn3 sla rn taila vss npn13G2 Nx=1 selft=0
-xqacn4 sla rn taila vss npn13G2 Nx=1 selft=0
+xqacp1 sda rp taila vss npn13G2 Nx=1 selft=0 dtemp=3.5
+xqacp2 sda rp taila vss npn13G2 Nx=1 selft=0 dtemp=3.5
+xqacp3 sda rp taila vss npn13G2 Nx=1 selft=0 dtemp=3.5
+xqacp4 sda rp taila vss npn13G2 Nx=1 selft=0 dtemp=3.5
+xqacn1 sla rn taila vss npn13G2 Nx=1 selft=0 dtemp=3.5
+xqacn2 sla rn taila vss npn13G2 Nx=1 selft=0 dtemp=3.5
+xqacn3 sla rn taila vss npn13G2 Nx=1 selft=0 dtemp=3.5
+xqacn4 sla rn taila vss npn13G2 Nx=1 selft=0 dtemp=3.5
 
 xmta taila vbn vss vss sg13_lv_nmos w=2u l=0.5u m=16
 
@@ -228,8 +231,8 @@ xmta taila vbn vss vss sg13_lv_nmos w=2u l=0.5u m=16
 * extra current, and its smaller data pair loads ap and an less.
 xrbp vdd qp vss rppd w=2u l=4.84u
 xrbn vdd qn vss rppd w=2u l=4.84u
-xqbp qn ap sdb vss npn13G2 Nx=1 selft=0
-xqbn qp an sdb vss npn13G2 Nx=1 selft=0
+xqbp qn ap sdb vss npn13G2 Nx=1 selft=0 dtemp=2
+xqbn qp an sdb vss npn13G2 Nx=1 selft=0 dtemp=2
 
 * second latch neutralization
 * Its data pair turns on just as the error latch starts to regenerate, with its collectors
@@ -238,10 +241,10 @@ xqbn qp an sdb vss npn13G2 Nx=1 selft=0
 xqbnp qp ap ap vss npn13G2 Nx=1 selft=0
 xqbnn qn an an vss npn13G2 Nx=1 selft=0
 
-xqblp qn qp slb vss npn13G2 Nx=1 selft=0
-xqbln qp qn slb vss npn13G2 Nx=1 selft=0
-xqbcp sdb rn tailb vss npn13G2 Nx=1 selft=0
-xqbcn slb rp tailb vss npn13G2 Nx=1 selft=0
+xqblp qn qp slb vss npn13G2 Nx=1 selft=0 dtemp=2
+xqbln qp qn slb vss npn13G2 Nx=1 selft=0 dtemp=2
+xqbcp sdb rn tailb vss npn13G2 Nx=1 selft=0 dtemp=3.5
+xqbcn slb rp tailb vss npn13G2 Nx=1 selft=0 dtemp=3.5
 xmtb tailb vbn vss vss sg13_lv_nmos w=2u l=0.5u m=4
 
 * wire-load estimates

@@ -3,7 +3,10 @@
 .subckt flop dp dn clkp clkn qp qn vbn vdd vddl vss
 
 * Every npn13G2 runs with selft=0, because the kit's self-heating node makes ngspice stop
-* with 'timestep too small' in the lane and slicer benches; no device here heats by more than a few K.
+* with 'timestep too small' in the lane and slicer benches. Each device that rose more than 2 K
+* in the operating point at slow with self-heating on (`make junction`) carries that rise as dtemp,
+* rounded to 0.5 K and the larger of the two flops. Every pair rises 6.4 to 6.5 K on its
+* conducting side.
 
 * loads
 * 135 ohm at a 2 mA tail gives about 270 mV, under the 0.3 V forward Vbc limit with the rppd spread
@@ -12,8 +15,8 @@ xrn vdd qn vss rppd w=2u l=0.77u
 
 * data pair
 * the input is already full swing here, so one instance a side is enough
-xqdp qn dp sd vss npn13G2 Nx=2 selft=0
-xqdn qp dn sd vss npn13G2 Nx=2 selft=0
+xqdp qn dp sd vss npn13G2 Nx=2 selft=0 dtemp=6.5
+xqdn qp dn sd vss npn13G2 Nx=2 selft=0 dtemp=6.5
 
 * neutralization
 * The flop opens as the data latch closes, and its data pair's base-collector capacitance would
@@ -24,12 +27,12 @@ xcxp qp dp cap_cmim w=1.5u l=1.5u
 xcxn qn dn cap_cmim w=1.5u l=1.5u
 
 * regeneration pair
-xqlp qn qp sl vss npn13G2 Nx=2 selft=0
-xqln qp qn sl vss npn13G2 Nx=2 selft=0
+xqlp qn qp sl vss npn13G2 Nx=2 selft=0 dtemp=6.5
+xqln qp qn sl vss npn13G2 Nx=2 selft=0 dtemp=6.5
 
 * clock pair
-xqcp sd clkp tail vss npn13G2 Nx=3 selft=0
-xqcn sl clkn tail vss npn13G2 Nx=3 selft=0
+xqcp sd clkp tail vss npn13G2 Nx=3 selft=0 dtemp=6.5
+xqcn sl clkn tail vss npn13G2 Nx=3 selft=0 dtemp=6.5
 
 * tail, 20 units for 2 mA
 xmt tail vbn vss vss sg13_lv_nmos w=2u l=0.5u m=20

@@ -54,4 +54,43 @@ A block file carries its own wire-load estimates as plain capacitors named `cw..
 
 ## Self-heating
 
-Every npn13G2 instance sets `selft=0`, which takes the kit's self-heating network out of the model. With it in, ngspice stopped with 'timestep too small' after the thermal node's limiter received NaN, in the lane deck's start-up and in most samples of the slicer bench. No device of the lane dissipates more than a few milliwatts, so the junctions would warm by a few kelvin, and matched pairs warm alike. Most figures in the block notes were taken before the switch, with self-heating on; the lane and sign-off figures in the README were taken with it off.
+Transients run with the kit's self-heating network out of the model: every npn13G2 instance sets `selft=0`. With it in, ngspice stopped with 'timestep too small' after the thermal node's limiter received NaN, in the lane deck's start-up and in most samples of the slicer bench. An operating point with `selft=1` does converge, so we take each junction's rise from one and give it back as a fixed rise. Every instance that rises more than 2 K carries that rise as the kit's `dtemp` on its instance line, rounded to 0.5 K. The slice then runs at the temperature it would reach, while the transient never sees the thermal node.
+
+The rises come from `make junction` (kakrx/junction.py), which runs operating points of the whole slice at slow (ss, wcs, 2.375 V, 1.14 V, 125 C), with the sign-off's corner sections, `selft=1` on every HBT and any dtemp taken off. The bench sources are those of the lane deck held still: the pads at the centre tap's common mode with no differential, the bench clock held in one state and 100 uA of reference current. It runs three states, one ngspice at a time:
+
+| State | Clock | cal_zero | Tap | Level | Trims (even, odd, error) |
+| --- | --- | --- | --- | --- | --- |
+| operation | clkinp low | 0 | 63 | 40 | 31, 31, 32 |
+| operation, clock inverted | clkinp high | 0 | 63 | 40 | 31, 31, 32 |
+| calibration | clkinp low | 1 | 0 | 0 | 31, 31, 32 |
+
+Tap code 63 gives the h1 pairs their largest current. The level and trims are the lane's own codes at slow. Calibration is where the CTLE's dummy pair carries the stage 2 current. A device's rise is the voltage of its thermal node, and the script checks it against the device's dissipation times the thermal resistance in the kit's model card (3260 K/W times (4/Nx)^0.9 for npn13G2, so 11.4 kK/W at Nx=1). They agree within 0.01 K.
+
+Each cell takes the largest rise over its uses in the slice and the three states (both summers, both latches, both flops, six demux2, both dividers). The devices of a cell that share an emitter node switch one tail between them, so in operation each carries it part of the time, and they take the larger rise of the group. A dtemp that differed across a matched pair would act as an offset of about 0.9 mV per kelvin. The operating point holds the clock still, so a clock pair device's figure is its rise while it carries the whole tail. Its thermal time constant in the model is about 5 ns, so under the 5 GHz clock it settles near half of that, and these dtemp values err hot. With the clock held, both dividers rest at their balanced point, where each side of a pair carries half its tail.
+
+| Cell | Devices | Largest rise | dtemp |
+| --- | --- | --- | --- |
+| clock_buffer | followers xqfp, xqfn | 11.0 K | 11 K |
+| clock_buffer | input pair xqip, xqin | 8.8 K | 9 K |
+| ctle | dummy pair xq5, xq6 (calibration only) | 14.5 K | 14.5 K |
+| ctle | stage 2 pair xq3a to xq3d, xq4a to xq4d | 6.6 K | 6.5 K |
+| ctle | stage 1 pair xq1a to xq1d, xq2a to xq2d | 5.9 K | 6 K |
+| data_latch | clock pair xqcp, xqcn | 7.7 K | 7.5 K |
+| data_latch | data pair xqdp1 to xqdp4, xqdn1 to xqdn4 | 5.4 K | 5.5 K |
+| data_latch | regeneration pair xqlp, xqln | 5.0 K | 5 K |
+| flop | every device | 6.5 K | 6.5 K |
+| divider | followers xqfip, xqfin, xqfqp, xqfqn | 5.1 K | 5 K |
+| divider | clock pairs xqmcp, xqmcn, xqscp, xqscn | 4.9 K | 5 K |
+| divider | data and hold pairs (8 devices) | 3.0 K | 3 K |
+| error_slicer | latch clock pairs xqacp1 to xqacp4, xqacn1 to xqacn4, xqbcp, xqbcn | 3.5 K | 3.5 K |
+| error_slicer | replica diode xqrd | 3.4 K | 3.5 K |
+| error_slicer | first latch pairs xqap1 to xqap4, xqan1 to xqan4, xqalp1 to xqalp4, xqaln1 to xqaln4 | 2.7 K | 2.5 K |
+| error_slicer | second latch pairs xqbp, xqbn, xqblp, xqbln | 2.1 K | 2 K |
+| error_slicer | clock replica pair xqrp1 to xqrp4, xqrn1 to xqrn4 | 2.1 K | 2 K |
+| summer | h1 pair xqhp, xqhn (tap 63) | 2.9 K | 3 K |
+| retimer | clock pairs xmqcd, xmqcl, xsqcd, xsqcl | 2.5 K | 2.5 K |
+| demux2 | clock pairs of all five latches (10 devices) | 2.5 K | 2.5 K |
+
+Every other HBT stays at 2 K or under and carries no dtemp: the summer's main pairs (1.0 K), the error slicer's input stage (1.4 K), the data and hold pairs of the retimer and demux2 (1.6 K), cml2cmos (0.6 K), the bias block (0.6 K) and the error replica (0.0 K). In operation the hottest junction is the clock buffer's follower at 136.0 C, and in calibration the CTLE's dummy pair at 139.5 C. The same run at fast (2.625 V, -40 C) gives rises up to 3 K higher, 13.0 K on the clock buffer's followers and 16.9 K on the dummy pair, because the higher supply raises every Vce. The cells carry the slow figures at every corner, so at fast the junctions run up to 3 K warmer than the transients assume.
+
+The same script runs the slice again with `selft=0`, from the self-heated solution, once with these dtemp values and once with none, and lets it settle for 2 ns. With the dtemp values no node lies more than 4.8 mV from the self-heated operating point, and without them 13.0 mV (the data latch tail). The dividers, the demux2, the retimer and the clk1g25 converter are left out of that comparison, because their latches leave the balanced point while the slice settles. Most figures in the block notes were taken with self-heating on, before the switch to `selft=0`.

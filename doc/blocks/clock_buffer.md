@@ -69,6 +69,17 @@ The highest Vce, 1.40 V at fast, is on the input pair's off device between edges
 
 Power-up is a 20 ns ramp of vdd, vddl, the reference current and the bench clock together. vbn must come up with vdd. If vdd is up while vbn is at 0, no tail carries current and each follower tail drain rises to its emitter, about 1.9 V at fast-hot. Likewise, the bench clock's 2.1 V common mode should not be applied while vdd is at 0, because the input pair's base-collector junctions would then conduct into the vdd rail.
 
+### Self-heating
+
+Junction rises at slow with the kit's self-heating on, from `make junction` (Block interfaces, section Self-heating), and the dtemp that each device carries in the transients:
+
+| Devices | Rise | dtemp |
+| --- | --- | --- |
+| followers xqfp, xqfn | 8.6 K on the high side, 11.0 K on the low side | 11 K |
+| input pair xqip, xqin | 8.8 K while it carries the tail | 9 K |
+
+The followers are the hottest junctions of the slice in operation, 136.0 C at slow.
+
 ## Runs
 
 The figures come from `benches/blocks/clock_buffer.sp` on the schematic, hand run with the corner's model sections, supplies and temperature (slow-cold and fast-hot are ss and ff with the wcs and bcs sections). The deck ramps up from zero and measures steady state over the last 4 ns. The slow-cold and fast-hot figures come from an earlier version of the same deck (15 fF for the error slicer, steady state from an operating point, power-up as a separate run), which is not kept. The node ranges come from an earlier version of the divider bench, which drives the buffer with the same loads, at slow-cold and fast-hot.

@@ -46,6 +46,8 @@ The lowest tail voltage is at clock level, where the pair's emitters sit at 0.61
 
 The divider's resistors track each other, and the diode tracks the cascode, so the tail level moves only with vdd and the hv Vgs. The replica branch's cascode shares the gate, so the replica unit sits where the tail unit does and the collectors still sit where the load resistors put them with the pair off. The higher replica current lowers the collectors by about 20 mV at slow, which is why the conducting device's Vce there is 0.41 V (0.43 V with the gate at vddl) and its forward Vbc 0.29 V.
 
+The input pair rises 0.6 K at most at slow with the kit's self-heating on, from `make junction` (Block interfaces, section Self-heating), and carries no dtemp.
+
 ## Supply current
 
 | Corner | vdd | vddl, clock converter | vddl, data converter |

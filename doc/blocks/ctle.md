@@ -53,6 +53,18 @@ Figures at code 7 with cal_zero released. Steady state means the operating point
 
 At rest every conducting HBT is below 1.4 V. Vce rises past 1.4 V only at the far ends of the input swing and during power-up, and then only on the stage 1 pair, whose bases are driven by the transmitter through the pads, and on the stage 2 pairs, whose bases are driven by the 125 ohm stage 1 loads. It never passes 2.0 V. The forward Vbc of 0.34 V at slow-cold lasts about 40 ps while the stage 1 tails come up, and the reverse Vbe during power-up stays 0.11 V under the 1.0 V limit at fast-hot. After either supply order the level shifter settles in the state that cal_zero sets.
 
+### Self-heating
+
+Junction rises at slow with the kit's self-heating on, from `make junction` (Block interfaces, section Self-heating), and the dtemp that each device carries in the transients:
+
+| Devices | Rise | dtemp |
+| --- | --- | --- |
+| dummy pair xq5, xq6, calibration only | 14.5 K | 14.5 K |
+| stage 2 pair xq3a to xq3d, xq4a to xq4d | 6.6 K | 6.5 K |
+| stage 1 pair xq1a to xq1d, xq2a to xq2d | 5.9 K | 6 K |
+
+The dummy pair is the hottest junction of the slice, 139.5 C at slow, but only while cal_zero is asserted.
+
 ## Supply current
 
 | Corner | vdd current | Budget |

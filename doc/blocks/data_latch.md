@@ -95,6 +95,18 @@ The steady-state Vce of a conducting device is 0.51 V or more at every corner, t
 
 With vdd up and the bias off (vbn at 0), the tail drain floats up to one small-current Vbe under the high clock. With the bench clock levels that is 1.09 V at tt and 1.33 V at fast-hot, just over the 1.32 V that the lv tail may see. The lane should bring vbn up with vdd, which the bias block does when vddl rises with vdd.
 
+### Self-heating
+
+Junction rises at slow with the kit's self-heating on, from `make junction` (Block interfaces, section Self-heating), and the dtemp that each device carries in the transients, the larger of the two latches:
+
+| Devices | Rise | dtemp |
+| --- | --- | --- |
+| clock pair xqcp, xqcn | 6.2 to 6.3 K, 7.7 K | 7.5 K |
+| data pair xqdp1 to xqdp4, xqdn1 to xqdn4 | 5.4 K | 5.5 K |
+| regeneration pair xqlp, xqln | 5.0 K | 5 K |
+
+xqcn runs hotter because it carries the tail under the regeneration pair, whose emitters sit higher than the data pair's. Both sides of a pair carry the hotter side's figure.
+
 ## Supply current
 
 | Corner | tt | slow | fast | slow-cold | fast-hot |

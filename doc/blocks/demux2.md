@@ -41,6 +41,15 @@ Steady state, peaks and power-up are taken as in the data latch note, over all f
 
 At the slow corner (125 C) the lowest steady Vce of a conducting device is 0.49 V. With vdd up and the bias off, the tail drains float to 1.34 V at fast-hot under the bench clock levels, over the 1.32 V limit, so vbn should come up with vdd.
 
+### Self-heating
+
+Junction rises at slow with the kit's self-heating on, from `make junction` (Block interfaces, section Self-heating), and the dtemp that each device carries in the transients, the largest of the six instances:
+
+| Devices | Rise | dtemp |
+| --- | --- | --- |
+| clock pairs of all five latches | 2.5 K | 2.5 K |
+| data and hold pairs | 1.3 K or less | none |
+
 ## Supply current
 
 | Corner | tt | slow | fast | slow-cold | fast-hot |

@@ -76,6 +76,18 @@ Node ranges in steady state of the first divider, from the same bench:
 | outputs | 1.18 to 1.48 V | 1.61 to 1.88 V |
 | follower tails (lv drain) | 0.51 to 0.74 V | 0.98 to 1.21 V |
 
+### Self-heating
+
+Junction rises at slow with the kit's self-heating on, from `make junction` (Block interfaces, section Self-heating), and the dtemp that each device carries in the transients, the larger of the two dividers (the 5 GHz one):
+
+| Devices | Rise | dtemp |
+| --- | --- | --- |
+| followers xqfip, xqfin, xqfqp, xqfqn | 5.1 K | 5 K |
+| clock pairs xqmcp, xqmcn, xqscp, xqscn | 4.9 K | 5 K |
+| data and hold pairs | 3.0 K | 3 K |
+
+With the clock held, the latches rest at their balanced point, where each side of a pair carries half its tail. The 1.25 GHz divider rises 0.6 to 4.2 K and carries the same dtemp.
+
 ## Power-up
 
 The bench ramps vdd, vddl, the reference currents and the bench clock together over 20 ns. Both dividers start on their own and divide at every corner, with periods of 400 ps and 800 ps over the last 10 ns. The worst values over the ramp are in the stack table. vbn must come up with vdd: with vdd up and no tail current, the follower tail drains rise to the output level, about 1.9 V at fast-hot.

@@ -123,6 +123,21 @@ Every conducting device keeps 0.4 V of Vce or more and forward Vbc under 0.3 V a
 
 At fast-hot with 2.375 V (ff, bcs, 125 C, the crossed corners' fast_hot_low) the block bench's sampling run stops with 'timestep too small' on the data input at 1.2 ns at the default reltol. The same deck at reltol 1e-4 completes (hand run, schematic, 650 CPU s, cell with the 115 ohm error latch): offset -0.13 mV, no hysteresis, data and error instants -17.5 and -16.5 ps (sampling difference 1 ps), 4.67 mA, lowest Vce 0.49 V and highest forward Vbc 0.25 V (second latch regeneration pair), lv drains 0.54 to 0.95 V. The trim range is 63.7 mV, but the level range is 308.7 mV, short of 315 mV, as at slow-cold (290 mV), whose cause has not been traced. The crossed corners table keeps the default-tolerance run.
 
+### Self-heating
+
+Junction rises at slow with the kit's self-heating on, from `make junction` (Block interfaces, section Self-heating), and the dtemp that each device carries in the transients:
+
+| Devices | Rise | dtemp |
+| --- | --- | --- |
+| latch clock pairs xqacp1 to xqacp4, xqacn1 to xqacn4, xqbcp, xqbcn | 3.3 to 3.5 K | 3.5 K |
+| replica diode xqrd | 3.4 K | 3.5 K |
+| first latch data and hold pairs xqap, xqan, xqalp, xqaln (1 to 4) | 2.7 K | 2.5 K |
+| second latch data and hold pairs xqbp, xqbn, xqblp, xqbln | 2.1 K | 2 K |
+| clock replica pair xqrp1 to xqrp4, xqrn1 to xqrn4 | 2.1 K | 2 K |
+| input stage xqip1 to xqip4, xqin1 to xqin4 | 1.4 K | none |
+
+The data and hold pairs conduct on one side only in a static operating point, so both sides of each pair carry the hotter side's figure. The replica on the odd summer carries no current and no dtemp.
+
 ## Offset budget
 
 At the slicer input, with the kit's 3.7 mV (27 C) and 4.9 mV (125 C) sigma for a pair of single instances, so 1.85 mV and 2.45 mV for four a side. A pair at the latch input counts divided by the stage gain (0.61 at typical, 0.57 at slow). The kit draws one threshold shift for each DAC instance, 3.9 mV over the square root of its gate area in um^2, so a 1 um by 1 um unit varies by 11.6 % at 27 C and 8.7 % at 125 C in weak inversion (gm/I of 1/(1.3 kT/q)), twice the figure of the 2 um by 2 um units before.

@@ -43,6 +43,16 @@ At the slow corner (125 C) the lowest steady Vce is 0.53 V. Forward Vbc peaks at
 
 With vdd up and the bias off, the tail drain floats to 1.33 V at fast-hot under the bench clock levels, just over the 1.32 V limit of the lv tail. As for the data latch, vbn should come up with vdd.
 
+### Self-heating
+
+Junction rises at slow with the kit's self-heating on, from `make junction` (Block interfaces, section Self-heating), and the dtemp that each device carries in the transients, the larger of the two flops:
+
+| Devices | Rise | dtemp |
+| --- | --- | --- |
+| data pair xqdp, xqdn | 6.5 K | 6.5 K |
+| regeneration pair xqlp, xqln | 6.4 K | 6.5 K |
+| clock pair xqcp, xqcn | 6.4 to 6.5 K | 6.5 K |
+
 ## Supply current
 
 | Corner | tt | slow | fast | slow-cold | fast-hot |

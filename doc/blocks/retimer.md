@@ -39,6 +39,15 @@ Steady state, peaks and power-up are taken as in the data latch note, over both 
 
 The lowest steady Vce of a conducting device is 0.49 V (slow and fast-hot). With vdd up and the bias off, the tail drains float to 1.35 V at fast-hot under the bench clock levels, over the 1.32 V limit of the lv tails, so vbn should come up with vdd.
 
+### Self-heating
+
+Junction rises at slow with the kit's self-heating on, from `make junction` (Block interfaces, section Self-heating), and the dtemp that each device carries in the transients:
+
+| Devices | Rise | dtemp |
+| --- | --- | --- |
+| clock pairs xmqcd, xmqcl, xsqcd, xsqcl | 2.5 K | 2.5 K |
+| data and hold pairs | 1.6 K or less | none |
+
 ## Supply current
 
 | Corner | tt | slow | fast | slow-cold | fast-hot |

@@ -89,6 +89,15 @@ The h1 pair keeps its forward Vbc at 0.18 V or less and its Vce at 0.58 V or mor
 
 With data the main pair now meets both rules at every tap code and corner. The worst case is tap code 63 at fast-hot, 0.292 V of forward Vbc and 0.415 V of Vce, where one output carries the main pair's larger share, the trim branch at code 62 and the whole tap current at once. Before the common-mode return the main pair passed 0.3 V from tap codes between 50 and 55 at tt, fast and fast-hot and reached 0.33 V with 0.38 V of Vce there. With the inputs at vdd the main pair keeps the rules at tap code 0, which is where calibration runs, and up to tap code 32, but not at 48. Power-up was not simulated.
 
+### Self-heating
+
+Junction rises at slow with the kit's self-heating on, from `make junction` (Block interfaces, section Self-heating), and the dtemp that each device carries in the transients, the larger of the two summers:
+
+| Devices | Rise | dtemp |
+| --- | --- | --- |
+| h1 pair xqhp, xqhn, tap code 63 | 2.9 K | 3 K |
+| main pair xqmp1 to xqmp4, xqmn1 to xqmn4 | 1.0 K | none |
+
 ## Offset budget
 
 The kit's mismatch gives a pair of single instances about 3.7 mV of offset sigma at 27 C and 4.9 mV at 125 C. Four instances a side halve that.
