@@ -18,20 +18,16 @@ vcapture vcapture 0 {vddl}
 iref vconverter vbn 100u
 xmref vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u
 
-* 1.25 GHz CML clock at clock level, as the second divider gives it: 300 mV a side behind
-* 50 ohm, 25 ps edges, then bench emitter followers at 0.5 mA.
+* 1.25 GHz CML clock at load level, as the second divider's master gives it: 300 mV a side
+* behind 50 ohm, 25 ps edges.
 * Clock and data are B sources of time with tanh edges, as fast from 20 to 80 % as a 25 ps
 * ramp. A PULSE or PWL source puts a breakpoint on every corner, where ngspice cuts its step
 * to a tenth, and a B source with corners made Newton fail near the end of the run.
 bclock clock 0 v = 0+0.5*(1+tanh((time-0.4000n)*9.24196e+10))-0.5*(1+tanh((time-0.8000n)*9.24196e+10))+0.5*(1+tanh((time-1.2000n)*9.24196e+10))-0.5*(1+tanh((time-1.6000n)*9.24196e+10))+0.5*(1+tanh((time-2.0000n)*9.24196e+10))-0.5*(1+tanh((time-2.4000n)*9.24196e+10))+0.5*(1+tanh((time-2.8000n)*9.24196e+10))-0.5*(1+tanh((time-3.2000n)*9.24196e+10))+0.5*(1+tanh((time-3.6000n)*9.24196e+10))-0.5*(1+tanh((time-4.0000n)*9.24196e+10))+0.5*(1+tanh((time-4.4000n)*9.24196e+10))-0.5*(1+tanh((time-4.8000n)*9.24196e+10))+0.5*(1+tanh((time-5.2000n)*9.24196e+10))-0.5*(1+tanh((time-5.6000n)*9.24196e+10))+0.5*(1+tanh((time-6.0000n)*9.24196e+10))-0.5*(1+tanh((time-6.4000n)*9.24196e+10))+0.5*(1+tanh((time-6.8000n)*9.24196e+10))-0.5*(1+tanh((time-7.2000n)*9.24196e+10))+0.5*(1+tanh((time-7.6000n)*9.24196e+10))-0.5*(1+tanh((time-8.0000n)*9.24196e+10))+0.5*(1+tanh((time-8.4000n)*9.24196e+10))-0.5*(1+tanh((time-8.8000n)*9.24196e+10))+0.5*(1+tanh((time-9.2000n)*9.24196e+10))-0.5*(1+tanh((time-9.6000n)*9.24196e+10))+0.5*(1+tanh((time-10.0000n)*9.24196e+10))-0.5*(1+tanh((time-10.4000n)*9.24196e+10))+0.5*(1+tanh((time-10.8000n)*9.24196e+10))-0.5*(1+tanh((time-11.2000n)*9.24196e+10))+0.5*(1+tanh((time-11.6000n)*9.24196e+10))-0.5*(1+tanh((time-12.0000n)*9.24196e+10))+0.5*(1+tanh((time-12.4000n)*9.24196e+10))-0.5*(1+tanh((time-12.8000n)*9.24196e+10))+0.5*(1+tanh((time-13.2000n)*9.24196e+10))-0.5*(1+tanh((time-13.6000n)*9.24196e+10))+0.5*(1+tanh((time-14.0000n)*9.24196e+10))-0.5*(1+tanh((time-14.4000n)*9.24196e+10))+0.5*(1+tanh((time-14.8000n)*9.24196e+10))-0.5*(1+tanh((time-15.2000n)*9.24196e+10))+0.5*(1+tanh((time-15.6000n)*9.24196e+10))-0.5*(1+tanh((time-16.0000n)*9.24196e+10))+0.5*(1+tanh((time-16.4000n)*9.24196e+10))-0.5*(1+tanh((time-16.8000n)*9.24196e+10))+0.5*(1+tanh((time-17.2000n)*9.24196e+10))-0.5*(1+tanh((time-17.6000n)*9.24196e+10))+0.5*(1+tanh((time-18.0000n)*9.24196e+10))-0.5*(1+tanh((time-18.4000n)*9.24196e+10))+0.5*(1+tanh((time-18.8000n)*9.24196e+10))-0.5*(1+tanh((time-19.2000n)*9.24196e+10))+0.5*(1+tanh((time-19.6000n)*9.24196e+10))-0.5*(1+tanh((time-20.0000n)*9.24196e+10))+0.5*(1+tanh((time-20.4000n)*9.24196e+10))-0.5*(1+tanh((time-20.8000n)*9.24196e+10))+0.5*(1+tanh((time-21.2000n)*9.24196e+10))-0.5*(1+tanh((time-21.6000n)*9.24196e+10))+0.5*(1+tanh((time-22.0000n)*9.24196e+10))-0.5*(1+tanh((time-22.4000n)*9.24196e+10))+0.5*(1+tanh((time-22.8000n)*9.24196e+10))-0.5*(1+tanh((time-23.2000n)*9.24196e+10))+0.5*(1+tanh((time-23.6000n)*9.24196e+10))-0.5*(1+tanh((time-24.0000n)*9.24196e+10))+0.5*(1+tanh((time-24.4000n)*9.24196e+10))-0.5*(1+tanh((time-24.8000n)*9.24196e+10))+0.5*(1+tanh((time-25.2000n)*9.24196e+10))-0.5*(1+tanh((time-25.6000n)*9.24196e+10))+0.5*(1+tanh((time-26.0000n)*9.24196e+10))-0.5*(1+tanh((time-26.4000n)*9.24196e+10))+0.5*(1+tanh((time-26.8000n)*9.24196e+10))-0.5*(1+tanh((time-27.2000n)*9.24196e+10))+0.5*(1+tanh((time-27.6000n)*9.24196e+10))-0.5*(1+tanh((time-28.0000n)*9.24196e+10))+0.5*(1+tanh((time-28.4000n)*9.24196e+10))-0.5*(1+tanh((time-28.8000n)*9.24196e+10))+0.5*(1+tanh((time-29.2000n)*9.24196e+10))-0.5*(1+tanh((time-29.6000n)*9.24196e+10))+0.5*(1+tanh((time-30.0000n)*9.24196e+10))-0.5*(1+tanh((time-30.4000n)*9.24196e+10))+0.5*(1+tanh((time-30.8000n)*9.24196e+10))-0.5*(1+tanh((time-31.2000n)*9.24196e+10))+0.5*(1+tanh((time-31.6000n)*9.24196e+10))-0.5*(1+tanh((time-32.0000n)*9.24196e+10))+0.5*(1+tanh((time-32.4000n)*9.24196e+10))-0.5*(1+tanh((time-32.8000n)*9.24196e+10))+0.5*(1+tanh((time-33.2000n)*9.24196e+10))-0.5*(1+tanh((time-33.6000n)*9.24196e+10))+0.5*(1+tanh((time-34.0000n)*9.24196e+10))-0.5*(1+tanh((time-34.4000n)*9.24196e+10))+0.5*(1+tanh((time-34.8000n)*9.24196e+10))-0.5*(1+tanh((time-35.2000n)*9.24196e+10))+0.5*(1+tanh((time-35.6000n)*9.24196e+10))-0.5*(1+tanh((time-36.0000n)*9.24196e+10))+0.5*(1+tanh((time-36.4000n)*9.24196e+10))-0.5*(1+tanh((time-36.8000n)*9.24196e+10))+0.5*(1+tanh((time-37.2000n)*9.24196e+10))-0.5*(1+tanh((time-37.6000n)*9.24196e+10))+0.5*(1+tanh((time-38.0000n)*9.24196e+10))-0.5*(1+tanh((time-38.4000n)*9.24196e+10))+0.5*(1+tanh((time-38.8000n)*9.24196e+10))-0.5*(1+tanh((time-39.2000n)*9.24196e+10))+0.5*(1+tanh((time-39.6000n)*9.24196e+10))-0.5*(1+tanh((time-40.0000n)*9.24196e+10))+0.5*(1+tanh((time-40.4000n)*9.24196e+10))-0.5*(1+tanh((time-40.8000n)*9.24196e+10))+0.5*(1+tanh((time-41.2000n)*9.24196e+10))-0.5*(1+tanh((time-41.6000n)*9.24196e+10))+0.5*(1+tanh((time-42.0000n)*9.24196e+10))-0.5*(1+tanh((time-42.4000n)*9.24196e+10))+0.5*(1+tanh((time-42.8000n)*9.24196e+10))-0.5*(1+tanh((time-43.2000n)*9.24196e+10))+0.5*(1+tanh((time-43.6000n)*9.24196e+10))-0.5*(1+tanh((time-44.0000n)*9.24196e+10))+0.5*(1+tanh((time-44.4000n)*9.24196e+10))-0.5*(1+tanh((time-44.8000n)*9.24196e+10))+0.5*(1+tanh((time-45.2000n)*9.24196e+10))-0.5*(1+tanh((time-45.6000n)*9.24196e+10))+0.5*(1+tanh((time-46.0000n)*9.24196e+10))-0.5*(1+tanh((time-46.4000n)*9.24196e+10))+0.5*(1+tanh((time-46.8000n)*9.24196e+10))-0.5*(1+tanh((time-47.2000n)*9.24196e+10))+0.5*(1+tanh((time-47.6000n)*9.24196e+10))-0.5*(1+tanh((time-48.0000n)*9.24196e+10))+0.5*(1+tanh((time-48.4000n)*9.24196e+10))-0.5*(1+tanh((time-48.8000n)*9.24196e+10))+0.5*(1+tanh((time-49.2000n)*9.24196e+10))-0.5*(1+tanh((time-49.6000n)*9.24196e+10))+0.5*(1+tanh((time-50.0000n)*9.24196e+10))-0.5*(1+tanh((time-50.4000n)*9.24196e+10))+0.5*(1+tanh((time-50.8000n)*9.24196e+10))-0.5*(1+tanh((time-51.2000n)*9.24196e+10))+0.5*(1+tanh((time-51.6000n)*9.24196e+10))-0.5*(1+tanh((time-52.0000n)*9.24196e+10))+0.5*(1+tanh((time-52.4000n)*9.24196e+10))-0.5*(1+tanh((time-52.8000n)*9.24196e+10))+0.5*(1+tanh((time-53.2000n)*9.24196e+10))-0.5*(1+tanh((time-53.6000n)*9.24196e+10))+0.5*(1+tanh((time-54.0000n)*9.24196e+10))-0.5*(1+tanh((time-54.4000n)*9.24196e+10))+0.5*(1+tanh((time-54.8000n)*9.24196e+10))-0.5*(1+tanh((time-55.2000n)*9.24196e+10))+0.5*(1+tanh((time-55.6000n)*9.24196e+10))-0.5*(1+tanh((time-56.0000n)*9.24196e+10))+0.5*(1+tanh((time-56.4000n)*9.24196e+10))-0.5*(1+tanh((time-56.8000n)*9.24196e+10))
 bclockp clockp 0 v = {vdd} - 0.3 + 0.3*v(clock)
 bclockn clockn 0 v = {vdd} - 0.3*v(clock)
-rclockp clockp clockbp 50
-rclockn clockn clockbn 50
-xqclockp vdd clockbp clockcp 0 npn13G2 Nx=1 selft=0
-xqclockn vdd clockbn clockcn 0 npn13G2 Nx=1 selft=0
-iclockp clockcp 0 0.5m
-iclockn clockcn 0 0.5m
+rclockp clockp clockcp 50
+rclockn clockn clockcn 50
 xconverterclock clockcp clockcn clk1g25 vbn vdd vconverter 0 cml2cmos
 
 * Data at load level, PRBS7 in groups of eight (d0 earliest) and PRBS9 on err. Bit i of
@@ -143,8 +139,7 @@ cloadclk312 clk312 0 125f
 * Operating-point hints for the converters' analog nodes, at their typical values. Without
 * them the operating point at fast fails direct Newton and both gmin steppings, and source
 * stepping takes about 3300 iterations, a fifth of the run.
-.nodeset v(clockcp)={vdd-1.15} v(clockcn)={vdd-0.85}
-.nodeset v(xconverterclock.xa)={vdd-0.19} v(xconverterclock.e1)=0.86 v(xconverterclock.xb)={vdd-0.27} v(xconverterclock.t1)=0.39 v(xconverterclock.vcg)=1.28 v(xconverterclock.vcgx)=0.41 v(xconverterclock.da)=0.55 v(xconverterclock.vg)=1.13 v(xconverterclock.db)=0.41 v(xconverterclock.xr)={vdd-0.20} v(xconverterclock.t2)=0.44
+.nodeset v(xconverterclock.xa)={vdd-0.19} v(xconverterclock.e1)={vdd-0.79} v(xconverterclock.xb)={vdd-0.27} v(xconverterclock.t1)=0.41 v(xconverterclock.vcg)=1.28 v(xconverterclock.vcgx)=0.41 v(xconverterclock.da)=0.55 v(xconverterclock.vg)=1.13 v(xconverterclock.db)=0.41 v(xconverterclock.xr)={vdd-0.20} v(xconverterclock.t2)=0.44
 .nodeset v(xconverterd0.xa)={vdd-0.19} v(xconverterd0.e1)={vdd-0.79} v(xconverterd0.xb)={vdd-0.27} v(xconverterd0.t1)=0.41 v(xconverterd0.vcg)=1.28 v(xconverterd0.vcgx)=0.41 v(xconverterd0.da)=0.55 v(xconverterd0.vg)=1.13 v(xconverterd0.db)=0.41 v(xconverterd0.xr)={vdd-0.20} v(xconverterd0.t2)=0.44
 .nodeset v(xconverterd1.xa)={vdd-0.19} v(xconverterd1.e1)={vdd-0.79} v(xconverterd1.xb)={vdd-0.27} v(xconverterd1.t1)=0.41 v(xconverterd1.vcg)=1.28 v(xconverterd1.vcgx)=0.41 v(xconverterd1.da)=0.55 v(xconverterd1.vg)=1.13 v(xconverterd1.db)=0.41 v(xconverterd1.xr)={vdd-0.20} v(xconverterd1.t2)=0.44
 .nodeset v(xconverterd2.xa)={vdd-0.19} v(xconverterd2.e1)={vdd-0.79} v(xconverterd2.xb)={vdd-0.27} v(xconverterd2.t1)=0.41 v(xconverterd2.vcg)=1.28 v(xconverterd2.vcgx)=0.41 v(xconverterd2.da)=0.55 v(xconverterd2.vg)=1.13 v(xconverterd2.db)=0.41 v(xconverterd2.xr)={vdd-0.20} v(xconverterd2.t2)=0.44

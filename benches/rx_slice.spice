@@ -34,8 +34,8 @@ xerror sep sen ck5p ck5n xep xen trimx5 trimx4 trimx3 trimx2 trimx1 trimx0
 xdummy sop son vdd vss error_replica
 
 * dividers; the second divider takes the 2.5 GHz phase that centres the retimer
-xdiv1 ck5p ck5n c2ip c2in c2qp c2qn vbn vdd vddl vss divider
-xdiv2 c2ip c2in c1ip c1in c1qp c1qn vbn vdd vddl vss divider latch=3 follower_i=2 follower_q=4
+xdiv1 ck5p ck5n c2ip c2in c2qp c2qn c2mp c2mn vbn vdd vddl vss divider
+xdiv2 c2ip c2in c1ip c1in c1qp c1qn c1mp c1mn vbn vdd vddl vss divider latch=3 follower_i=2 follower_q=4
 
 * demux tree: 1:2 at 2.5 GHz, then 1:2 at 1.25 GHz, per phase
 * Each stage takes the divider phase nearest the middle of its data window at typical:
@@ -62,5 +62,7 @@ xc5 bo2p bo2n d5 vbn vdd vddl vss cml2cmos
 xc6 be3p be3n d6 vbn vdd vddl vss cml2cmos
 xc7 bo3p bo3n d7 vbn vdd vddl vss cml2cmos
 xc8 rp rn err vbn vdd vddl vss cml2cmos
-xc9 c1ip c1in clk1g25 vbn vdd vddl vss cml2cmos
+* The clock converter takes the second divider's master at load level, as the data converters
+* take theirs, which keeps its input pair under 1 V of Vce.
+xc9 c1mp c1mn clk1g25 vbn vdd vddl vss cml2cmos
 .ends rx_slice

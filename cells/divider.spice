@@ -1,6 +1,6 @@
 * divider: CML divide-by-two, master and slave latches in a ring with no reset
 
-.subckt divider clkp clkn ip in qp qn vbn vdd vddl vss latch=8 follower_i=5 follower_q=5
+.subckt divider clkp clkn ip in qp qn masterp mastern vbn vdd vddl vss latch=8 follower_i=5 follower_q=5
 
 * Every npn13G2 runs with selft=0, because the kit's self-heating node makes ngspice stop
 * with 'timestep too small' in the lane and slicer benches; no device here heats by more than a few K.
@@ -10,6 +10,8 @@
 * divider runs 3, 2 and 4 (1.8 mA), because its q outputs carry every 1.25 GHz demux2 and the
 * retimer while its i outputs carry only the clk1g25 converter. The rppd lengths keep the
 * drops of the 5 GHz version at any current, from 257 ohm/um plus 70 ohm of heads at w=1u.
+* masterp and mastern are the master's collectors at load level, for a CML-to-CMOS converter,
+* whose input pair would see about 1.5 V of Vce behind the clock-level followers.
 
 * master loads
 * 253 mV of swing at any latch current, because the latch pairs see the whole swing as forward Vbc

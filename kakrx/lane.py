@@ -16,7 +16,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-from kakrx import capture, channel, measure, pulse, sampling, transmitter, waveform, word_path
+from kakrx import capture, channel, measure, pulse, sampling, soa, transmitter, waveform, word_path
+from kakrx.power_up import read_raw
 from kakrx.prbs import line_bits
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -180,8 +181,16 @@ def slice_ports():
     return ("padp padn clkinp clkinn iref d0 d1 d2 d3 d4 d5 d6 d7 err clk1g25 " + " ".join(codes) + " vdd vddl vss").split()
 
 
-def lane_deck(corner, title, codes, victim_bits, clock_phase, start, stop, probes, data_name):
-    """A deck of the whole lane: channel far end, slice, capture-stage loads."""
+# ngspice's safe-operating-area check prints at most this many lines of each kind
+SOA_WARNINGS = 50
+
+
+def lane_deck(corner, title, codes, victim_bits, clock_phase, start, stop, probes, data_name, soa_nodes=()):
+    """A deck of the whole lane: channel far end, slice, capture-stage loads.
+
+    soa_nodes are written to a binary raw file of their own (data_name_soa.raw) for the
+    npn13G2 Vce.
+    """
     folder = corner.folder
     grid, positive, negative = far_end_sources(victim_bits, start, stop, 0.0, corner.fext_db)
     lines = [
@@ -225,6 +234,7 @@ def lane_deck(corner, title, codes, victim_bits, clock_phase, start, stop, probe
         lines.append(f"xload{name} q{name} loadclock {name} vcap vcap 0 sg13g2_dfrbpq_1")
     lines += [
         "",
+        f".option warn=1 maxwarns={SOA_WARNINGS}",
         f".tran {MAX_STEP:g} {stop:.4g} 0 {MAX_STEP:g} uic",
         ".control",
         "set num_threads=1",
@@ -237,6 +247,10 @@ def lane_deck(corner, title, codes, victim_bits, clock_phase, start, stop, probe
         "let ivdd = -i(vvdd)",
         "let ivddl = -i(vvddl)",
         f"wrdata {data_name}.dat {' '.join(probes)} ivdd ivddl",
+    ]
+    if soa_nodes:
+        lines += ["set filetype=binary", f"write {data_name}_soa.raw {' '.join(f'v({name})' for name in soa_nodes)}"]
+    lines += [
         "quit",
         ".endc",
         ".end",
@@ -402,6 +416,9 @@ def front_end_lines(corner, title, source):
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
         "",
+        "* The first point of the DC sweep at slow met a singular matrix in gmin stepping without it.",
+        ".options rshunt=1e12",
+        "",
         "vvdd vdd 0 {vdd}",
         "vvddl vddl 0 {vddl}",
         "vone one 0 {vddl}",
@@ -494,7 +511,7 @@ def clock_edge(corner):
         "xflope qep qen ck5n ck5p fep fen vbn vdd vddl 0 flop",
         "xflopo qop qon ck5p ck5n fop fon vbn vdd vddl 0 flop",
         f"xerror dp dn ck5p ck5n xep xen {code_nodes(32, 6, 'vddl')} {code_nodes(0, 6, 'vddl')} vbn vdd vddl 0 error_slicer",
-        "xdiv1 ck5p ck5n c2ip c2in c2qp c2qn vbn vdd vddl 0 divider",
+        "xdiv1 ck5p ck5n c2ip c2in c2qp c2qn c2mp c2mn vbn vdd vddl 0 divider",
         *[f"c{name} {name} 0 90f" for name in ("c2ip", "c2in", "c2qp", "c2qn")],
         "",
         *CONTROL,
@@ -769,6 +786,9 @@ def front_end_threshold(corner, codes, common_mode):
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
         "",
+        "* At slow with trim 31 the sweep's first point met a singular matrix in gmin stepping without it.",
+        ".options rshunt=1e12",
+        "",
         *front_end_supplies(),
         "",
         "* error slicer at the lane's codes, fed at the summer output's common mode",
@@ -905,12 +925,43 @@ def prepare(corner):
 
 
 def run_lane(corner, codes, phase):
-    """The whole lane deck; returns its CPU seconds."""
+    """The whole lane deck; returns its CPU seconds and its npn13G2 devices."""
     victim = line_bits("victim", LANE_BITS)
     stop = START_DELAY + LANE_BITS * UI
-    deck = lane_deck(corner, f"kakrx lane at {corner.name}", codes, victim, phase, START_DELAY, stop, LANE_PROBES, "lane")
+    title = f"kakrx lane at {corner.name}"
+    deck = lane_deck(corner, title, codes, victim, phase, START_DELAY, stop, LANE_PROBES, "lane")
+    devices = npn_devices(corner, deck)
+    deck = lane_deck(corner, title, codes, victim, phase, START_DELAY, stop, LANE_PROBES, "lane", soa.nodes(devices))
     run_spice(deck, corner.folder / "lane.log")
-    return CPU["lane"]
+    return CPU["lane"], devices
+
+
+def npn_devices(corner, deck):
+    """npn13G2 instances of a deck and their nodes, from ngspice's expanded listing without a run."""
+    text = deck.read_text()
+    head, found, _ = text.partition("\n.control\n")
+    if not found:
+        raise LaneError(f"{deck.name} has no control block")
+    listing = corner.folder / f"{deck.stem}.lst"
+    listing.unlink(missing_ok=True)
+    run_deck(corner, f"{deck.stem}_listing", [head, ".control", f"listing e > {listing.name}", "quit", ".endc", ".end"])
+    if not listing.is_file():
+        raise LaneError(f"the listing deck of {deck.name} wrote no {listing.name}")
+    try:
+        return soa.npn_devices(listing.read_text(errors="replace"))
+    except soa.SoaError as error:
+        raise LaneError(f"{listing.name}: {error}") from None
+
+
+def safe_operating_area(corner, devices, data_name="lane"):
+    """Worst npn13G2 |Vce| over the lane run from its waveforms, and ngspice's warning lines in its log."""
+    time, voltages = read_raw(corner.folder / f"{data_name}_soa.raw")
+    try:
+        peaks = soa.vce_peaks(devices, time, voltages)
+        lines = soa.warnings((corner.folder / f"{data_name}.log").read_text(errors="replace"))
+    except soa.SoaError as error:
+        raise LaneError(f"{data_name}: {error}") from None
+    return peaks, lines
 
 
 def analyse(corner, prep, codes, front):
@@ -1048,8 +1099,9 @@ def main():
     corner.folder.mkdir(parents=True, exist_ok=True)
     prep, parameters, optimum, result, codes, front, phase = prepare(corner)
     step = prep["tap_step"]
-    lane_cpu = run_lane(corner, codes, phase)
+    lane_cpu, devices = run_lane(corner, codes, phase)
     figures, judged = analyse(corner, prep, codes, front)
+    peaks, warning_lines = safe_operating_area(corner, devices)
     figures |= model_agreement(parameters, codes, judged, figures["eye_schematic_mv"] * 1e-3)
 
     settings = {
@@ -1074,6 +1126,7 @@ def main():
     }
     for name, value in (settings | figures).items():
         print(f"{name} = {value}")
+    print("\n".join(soa.report(peaks, warning_lines)))
     for name, seconds in CPU.items():
         print(f"cpu_s_{name} = {seconds:.1f}")
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -1091,7 +1144,7 @@ def run(arguments):
         return 2
     try:
         main()
-    except (LaneError, capture.CaptureError, ValueError, FileNotFoundError, RuntimeError) as error:
+    except (LaneError, capture.CaptureError, ValueError, OSError, RuntimeError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
     return 0

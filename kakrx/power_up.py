@@ -1,7 +1,8 @@
-"""Power-up figures of the slice: the worst terminal difference of any sg13_lv device, and vbn settling.
+"""Power-up figures of the slice: the worst terminal difference of any sg13_lv device, vbn settling,
+and the worst npn13G2 Vce with the count of ngspice's safe-operating-area warnings.
 
-Reads the power-up deck's expanded listing (power_up.lst) and binary raw file (power_up.raw)
-from $SIGNOFF_DIR, or from the folder given on the command line.
+Reads the power-up deck's expanded listing (power_up.lst), binary raw file (power_up.raw) and
+ngspice log (run.log) from $SIGNOFF_DIR, or from the folder given on the command line.
 """
 
 import os
@@ -12,8 +13,11 @@ from pathlib import Path
 
 import numpy as np
 
+from kakrx import soa
+
 LISTING = "power_up.lst"
 RAW = "power_up.raw"
+RUN_LOG = "run.log"
 SLICE = "xrx"
 VBN = "xrx.vbn"
 SETTLE_TOLERANCE = 0.01
@@ -193,6 +197,17 @@ def measure(folder):
     return devices, worst, settle, final
 
 
+def safe_operating_area(folder):
+    """|Vce| peak of every npn13G2 over the run, and the safe-operating-area warning lines of its log."""
+    folder = Path(folder)
+    for name in (LISTING, RAW, RUN_LOG):
+        if not (folder / name).is_file():
+            raise PowerUpError(f"{folder / name} is missing")
+    devices = soa.npn_devices((folder / LISTING).read_text(errors="replace"))
+    time, voltages = read_raw(folder / RAW)
+    return soa.vce_peaks(devices, time, voltages), soa.warnings((folder / RUN_LOG).read_text(errors="replace"))
+
+
 def main():
     if len(sys.argv) > 2:
         sys.exit("usage: python -m kakrx.power_up [FOLDER]")
@@ -201,12 +216,14 @@ def main():
         sys.exit("SIGNOFF_DIR is not set and no folder was given")
     try:
         devices, worst, settle, final = measure(folder)
-    except (PowerUpError, OSError) as error:
+        peaks, warning_lines = safe_operating_area(folder)
+    except (PowerUpError, soa.SoaError, OSError) as error:
         sys.exit(f"power_up: {error}")
     print(f"# {len(devices)} sg13_lv devices; worst is {worst.device}, {worst.pair[0]} to {worst.pair[1]}, "
           f"at {worst.time * 1e9:.3f} ns; vbn settles to {final:.4f} V")
     print(f"worst_lv_v = {worst.volts:.4f}")
     print(f"vbn_settle_ns = {settle * 1e9:.3f}")
+    print("\n".join(soa.report(peaks, warning_lines)))
 
 
 if __name__ == "__main__":

@@ -49,7 +49,7 @@ xflope latchep latchen clkn clkp flopep flopen vbnload vdd vddl 0 flop
 xflopo latchop latchon clkp clkn flopop flopon vbnload vdd vddl 0 flop
 
 * first divider, with its demux2 and second divider loads estimated here (the divider bench has the real ones)
-xdivider clkp clkn ip in qp qn vbnload vdd vddl 0 divider
+xdivider clkp clkn ip in qp qn mp mn vbnload vdd vddl 0 divider
 cip ip 0 90f
 cin in 0 90f
 cqp qp 0 90f

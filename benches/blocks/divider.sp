@@ -56,20 +56,20 @@ xflopo latchop latchon clkp clkn flopop flopon vbnload vdd vddl 0 flop
 xerror vdd datan clkp clkn slicerp slicern vddl 0 0 0 0 0 0 0 0 0 0 0 vbnload vdd vddl 0 error_slicer
 
 * dividers, the second clocked from the first one's i output
-xdivfirst clkp clkn ifirstp ifirstn qfirstp qfirstn vbndivider vdd_first vddl 0 divider
-xdivsecond ifirstp ifirstn isecondp isecondn qsecondp qsecondn vbndivider vdd_second vddl 0 divider latch=3 follower_i=2 follower_q=4
+xdivfirst clkp clkn ifirstp ifirstn qfirstp qfirstn mfirstp mfirstn vbndivider vdd_first vddl 0 divider
+xdivsecond ifirstp ifirstn isecondp isecondn qsecondp qsecondn msecondp msecondn vbndivider vdd_second vddl 0 divider latch=3 follower_i=2 follower_q=4
 
 * 2.5 GHz demux2 of each phase on the first divider, even on i and odd on q
 xdemuxe flopep flopen ifirstp ifirstn evenq0p evenq0n evenq1p evenq1n vbnload vdd vddl 0 demux2
 xdemuxo flopop flopon qfirstp qfirstn oddq0p oddq0n oddq1p oddq1n vbnload vdd vddl 0 demux2
 
-* 1.25 GHz loads as in the slice: every demux2 and the retimer on q, the clk1g25 converter on i
+* 1.25 GHz loads as in the slice: every demux2 and the retimer on q, the clk1g25 converter on the master
 xdemuxe0 evenq0p evenq0n qsecondp qsecondn e00p e00n e01p e01n vbnload vdd vddl 0 demux2
 xdemuxe1 evenq1p evenq1n qsecondp qsecondn e10p e10n e11p e11n vbnload vdd vddl 0 demux2
 xdemuxo0 oddq0p oddq0n qsecondp qsecondn o00p o00n o01p o01n vbnload vdd vddl 0 demux2
 xdemuxo1 oddq1p oddq1n qsecondp qsecondn o10p o10n o11p o11n vbnload vdd vddl 0 demux2
 xretimer vdd datan qsecondp qsecondn retp retn vbnload vdd vddl 0 retimer
-xcapture isecondp isecondn captureclock vbnload vdd vddl 0 cml2cmos
+xcapture msecondp msecondn captureclock vbnload vdd vddl 0 cml2cmos
 * capture stage clock input, estimated
 ccapture captureclock 0 20f
 
@@ -269,8 +269,8 @@ echo "bench_second_q_fall_ps = $&bench_second_q_fall_ps"
 * a device counts for the lowest Vce only while its pair carries the tail (onp above onn)
 * vce_min waits until the clock has switched by 0.1 V, vce_edge_min also covers the edges,
 * where the emitters of the pair that was off have drifted up and pull down again
-set collectors = ( xdivfirst.mastern xdivfirst.masterp xdivfirst.mastern xdivfirst.masterp xdivfirst.mdata xdivfirst.mhold xdivfirst.slaven xdivfirst.slavep xdivfirst.slaven xdivfirst.slavep xdivfirst.sdata xdivfirst.shold vdd_first vdd_first vdd_first vdd_first xdivsecond.mastern xdivsecond.masterp xdivsecond.mastern xdivsecond.masterp xdivsecond.mdata xdivsecond.mhold xdivsecond.slaven xdivsecond.slavep xdivsecond.slaven xdivsecond.slavep xdivsecond.sdata xdivsecond.shold vdd_second vdd_second vdd_second vdd_second )
-set bases = ( xdivfirst.slaven xdivfirst.slavep xdivfirst.masterp xdivfirst.mastern clkp clkn xdivfirst.masterp xdivfirst.mastern xdivfirst.slavep xdivfirst.slaven clkn clkp xdivfirst.masterp xdivfirst.mastern xdivfirst.slavep xdivfirst.slaven xdivsecond.slaven xdivsecond.slavep xdivsecond.masterp xdivsecond.mastern ifirstp ifirstn xdivsecond.masterp xdivsecond.mastern xdivsecond.slavep xdivsecond.slaven ifirstn ifirstp xdivsecond.masterp xdivsecond.mastern xdivsecond.slavep xdivsecond.slaven )
+set collectors = ( mfirstn mfirstp mfirstn mfirstp xdivfirst.mdata xdivfirst.mhold xdivfirst.slaven xdivfirst.slavep xdivfirst.slaven xdivfirst.slavep xdivfirst.sdata xdivfirst.shold vdd_first vdd_first vdd_first vdd_first msecondn msecondp msecondn msecondp xdivsecond.mdata xdivsecond.mhold xdivsecond.slaven xdivsecond.slavep xdivsecond.slaven xdivsecond.slavep xdivsecond.sdata xdivsecond.shold vdd_second vdd_second vdd_second vdd_second )
+set bases = ( xdivfirst.slaven xdivfirst.slavep mfirstp mfirstn clkp clkn mfirstp mfirstn xdivfirst.slavep xdivfirst.slaven clkn clkp mfirstp mfirstn xdivfirst.slavep xdivfirst.slaven xdivsecond.slaven xdivsecond.slavep msecondp msecondn ifirstp ifirstn msecondp msecondn xdivsecond.slavep xdivsecond.slaven ifirstn ifirstp msecondp msecondn xdivsecond.slavep xdivsecond.slaven )
 set emitters = ( xdivfirst.mdata xdivfirst.mdata xdivfirst.mhold xdivfirst.mhold xdivfirst.mtail xdivfirst.mtail xdivfirst.sdata xdivfirst.sdata xdivfirst.shold xdivfirst.shold xdivfirst.stail xdivfirst.stail ifirstp ifirstn qfirstp qfirstn xdivsecond.mdata xdivsecond.mdata xdivsecond.mhold xdivsecond.mhold xdivsecond.mtail xdivsecond.mtail xdivsecond.sdata xdivsecond.sdata xdivsecond.shold xdivsecond.shold xdivsecond.stail xdivsecond.stail isecondp isecondn qsecondp qsecondn )
 set onp = ( clkp clkp clkn clkn vdd_first vdd_first clkn clkn clkp clkp vdd_first vdd_first vdd_first vdd_first vdd_first vdd_first ifirstp ifirstp ifirstn ifirstn vdd_second vdd_second ifirstn ifirstn ifirstp ifirstp vdd_second vdd_second vdd_second vdd_second vdd_second vdd_second )
 set onn = ( clkn clkn clkp clkp xdivfirst.mtail xdivfirst.mtail clkp clkp clkn clkn xdivfirst.stail xdivfirst.stail ifirstp ifirstn qfirstp qfirstn ifirstn ifirstn ifirstp ifirstp xdivsecond.mtail xdivsecond.mtail ifirstp ifirstp ifirstn ifirstn xdivsecond.stail xdivsecond.stail isecondp isecondn qsecondp qsecondn )
@@ -338,7 +338,7 @@ echo "powerup_tail_vds_max_v = $&powerup_vds_max"
 * node ranges of the first divider in steady state
 let low = 10
 let high = -10
-foreach node xdivfirst.masterp xdivfirst.mastern xdivfirst.slavep xdivfirst.slaven
+foreach node mfirstp mfirstn xdivfirst.slavep xdivfirst.slaven
   let x = v($node)
   let low = min(low, vecmin(x*steady + 10*early))
   let high = max(high, vecmax(x*steady - 10*early))

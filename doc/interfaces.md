@@ -25,7 +25,7 @@ The bias block turns the bench's reference current (100 uA into `iref`) into `vb
 | pad | termination and CTLE input | set by the termination's centre tap | 800 mVppd at the transmitter |
 | control | code bits, `cal_zero` | 0 or vddl, static | |
 
-Every clock input takes clock level. The clock buffer and both dividers drive clock level from their own emitter followers. A converter (cml2cmos) takes load level or clock level.
+Every clock input takes clock level. The clock buffer and both dividers drive clock level from their own emitter followers. A converter (cml2cmos) takes load level only, because behind a clock-level input its pair carries its whole tail at about 1.5 V of Vce. The clk1g25 converter therefore takes the second divider's master collectors.
 
 Bus bits are separate ports, most significant first (`tap5 ... tap0`). A bit is on at vddl.
 
@@ -42,7 +42,7 @@ Bus bits are separate ports, most significant first (`tap5 ... tap0`). A bit is 
 | error_slicer | dp dn clkp clkn qp qn trim5..trim0 level5..level0 vbn | qp high when dp - dn is above the level threshold, sampled at the falling edge of clkp, through a replica-delayed clock and a second latch; trim as in the summer, level current raises the threshold |
 | retimer | dp dn clkp clkn qp qn vbn | CML flip-flop, output changes after the rising edge of clkp |
 | demux2 | dp dn clkp clkn q0p q0n q1p q1n vbn | on each rising edge of clkp both outputs change; q1 holds the bit at d just before that edge, q0 the bit before it (q0 is the earlier bit) |
-| divider | clkp clkn ip in qp qn vbn | divide by two, no reset; ip/in from the master latch and qp/qn from the slave latch, a quarter output period apart |
+| divider | clkp clkn ip in qp qn masterp mastern vbn | divide by two, no reset; ip/in from the master latch and qp/qn from the slave latch, a quarter output period apart, both at clock level; masterp/mastern are the master's collectors at load level |
 | clock_buffer | clkinp clkinn clkp clkn vbn | 100 ohm differential input to the bench source, drives the 5 GHz latches and the first divider |
 | cml2cmos | inp inn out vbn | out at vddl when inp is above inn, rail to rail on vddl |
 

@@ -69,6 +69,15 @@ The highest Vce, 1.40 V at fast, is on the input pair's off device between edges
 
 Power-up is a 20 ns ramp of vdd, vddl, the reference current and the bench clock together. vbn must come up with vdd. If vdd is up while vbn is at 0, no tail carries current and each follower tail drain rises to its emitter, about 1.9 V at fast-hot. Likewise, the bench clock's 2.1 V common mode should not be applied while vdd is at 0, because the input pair's base-collector junctions would then conduct into the vdd rail.
 
+The safe-operating-area check reads every npn13G2's Vce from the waveforms of the lane and power-up decks (rows lane_vce and power_up_vce, 1.6 V). Worst Vce here, in the lane at fast with its own 0.5 ns supply ramp, the same run from 1.5 ns on, and the power-up bench at its worst corner:
+
+| Devices | Lane at fast | From 1.5 ns | Power-up bench |
+| --- | --- | --- | --- |
+| input pair (xqip, xqin) | 1.35 V | 1.28 V | 1.34 V (fast) |
+| followers (xqfp, xqfn) | 1.28 V | 1.23 V | 1.28 V (fast) |
+
+These come from `signoff sim signoff/kakrx.toml lane --corner fast -j 1` (-28 dB) and `signoff sim signoff/kakrx.toml power_up --corner tt`, `slow` and `fast`, schematic, on the slice with the mended CTLE and clock converter.
+
 ## Runs
 
 The figures come from `benches/blocks/clock_buffer.sp` on the schematic, hand run with the corner's model sections, supplies and temperature (slow-cold and fast-hot are ss and ff with the wcs and bcs sections). The deck ramps up from zero and measures steady state over the last 4 ns. The slow-cold and fast-hot figures come from an earlier version of the same deck (15 fF for the error slicer, steady state from an operating point, power-up as a separate run), which is not kept. The node ranges come from an earlier version of the divider bench, which drives the buffer with the same loads, at slow-cold and fast-hot.

@@ -1,6 +1,6 @@
 # CML to CMOS converter
 
-The converter takes a CML pair at load level or at clock level and gives a rail-to-rail output on vddl, high when inp is above inn. Ten are placed: eight data bits, the error bit and the 1.25 GHz clock. The one cell serves both input levels, so the input common mode can sit anywhere from about 1.3 V (clock level at slow-cold) to vdd.
+The converter takes a CML pair at load level and gives a rail-to-rail output on vddl, high when inp is above inn. Ten are placed: eight data bits, the error bit and the 1.25 GHz clock. All ten take load level: the data and error converters take the demux and retimer outputs, and the clock converter takes the second divider's master collectors. The cell also works with a clock-level input, down to about 1.3 V of common mode at slow-cold, and its benches still run both levels, but there its input pair carries its whole tail at up to 1.58 V of Vce, so the slice does not use it that way (see Stack).
 
 The input pair is two npn13G2 (Nx=1) on a 100 uA tail, one unit under a wide hv NMOS cascode. The cascode's gate (`vcg`) comes from a small bias inside the cell: an hv NMOS diode at the cascode's current density sits on an rppd divider from vdd (about 55 kohm above, 18.5 kohm below, 20 uA), so the gate is one hv Vgs above about 0.33 V at slow-cold and the tail unit keeps that much whatever the input level. A small MIM capacitor (5 by 5 um) holds the gate against the emitter edges. Its collectors are folded. Each collector has a 1.3 kohm rppd load to vdd and the source of an hv PMOS common-gate device, and the PMOS passes whatever current the pair leaves down to an lv NMOS diode. A replica at one sixth (resistor, PMOS diode and a 25 uA unit) sets the PMOS gate so that the collectors sit about 0.18 V under vdd with the pair off. The PMOS devices hold the collectors within about 0.08 V of that whatever the pair does, which keeps forward Vbc under 0.3 V with a load-level input at vdd, and they never turn off, which keeps the crossing fast.
 
@@ -34,7 +34,13 @@ The stack bench holds inp 0.3 V above inn, once at load level (inp at vdd) and o
 | tail unit Vds, lowest | 0.39 V | 0.35 V | 0.44 V | 0.32 V | 0.48 V |
 | highest lv node next to an hv device | 0.77 V | 0.79 V | 0.77 V | 0.68 V | 0.86 V |
 
-The lowest Vce is the conducting input device at load level, where its base is at vdd and its collector 0.25 to 0.29 V under it. The highest Vce is the idle input device at clock level. Its emitter is two Vbe under vdd and its collector near vdd, so it passes 1.4 V at tt, fast and slow-cold. This is allowed only because clock-level inputs are always driven by an emitter follower, which is a low-impedance base. It stays under 2.0 V in every case. During power-up the tail is off until vbn arrives, so no current flows through the device while its base driver is still coming up.
+The lowest Vce is the conducting input device at load level, where its base is at vdd and its collector 0.25 to 0.29 V under it. The highest Vce is the idle input device at clock level. Its emitter is two Vbe under vdd and its collector near vdd, so it passes 1.4 V at tt, fast and slow-cold, and during power-up it passes 1.6 V, the kit's vce_max for npn13G2. In the slice the clk1g25 converter took the second divider's clock-level i outputs, and the safe-operating-area check found its pair at 1.75 V in the lane at fast (1.71 V after the lane's own supply ramp) and 1.75 V in the power-up bench (failure note on the clock converter's pair). It now takes the master collectors at load level like every other converter, which leaves the pair under 0.9 V in the slice:
+
+| Devices | Lane at fast | From 1.5 ns | Power-up bench |
+| --- | --- | --- | --- |
+| input pair of the ten converters (xq1, xq2) | 0.88 V | 0.84 V | 0.88 V (fast) |
+
+These come from `signoff sim signoff/kakrx.toml lane --corner fast -j 1` (-28 dB) and `signoff sim signoff/kakrx.toml power_up --corner tt`, `slow` and `fast`, schematic, on the slice with the mended CTLE and clock converter.
 
 The lowest tail voltage is at clock level, where the pair's emitters sit at 0.61 V at slow-cold. With the cascode gate at vddl, as in the first version of the cell, the tail unit kept only 0.21 V there and 0.26 V at slow, because the hv Vgs at slow-cold is 0.93 V and vddl is 1.14 V (see the failure note on the converter tail). The gate bias from vdd leaves the cascode 0.29 V of Vds at slow-cold with a clock-level input, and the tail bench shows what the unit carries at each drain voltage:
 

@@ -95,6 +95,16 @@ The steady-state Vce of a conducting device is 0.51 V or more at every corner, t
 
 With vdd up and the bias off (vbn at 0), the tail drain floats up to one small-current Vbe under the high clock. With the bench clock levels that is 1.09 V at tt and 1.33 V at fast-hot, just over the 1.32 V that the lv tail may see. The lane should bring vbn up with vdd, which the bias block does when vddl rises with vdd.
 
+The safe-operating-area check reads every npn13G2's Vce from the waveforms of the lane and power-up decks (rows lane_vce and power_up_vce, 1.6 V). Worst Vce here, in the lane at fast with its own 0.5 ns supply ramp, the same run from 1.5 ns on, and the power-up bench at its worst corner:
+
+| Devices | Lane at fast | From 1.5 ns | Power-up bench |
+| --- | --- | --- | --- |
+| clock pair (xqcp, xqcn) | 1.21 V | 1.18 V | 1.15 V (fast) |
+| data pair (xqdp1 to xqdn4) | 1.09 V | 1.08 V | 1.09 V (fast) |
+| regeneration pair (xqlp, xqln) | 0.95 V | 0.93 V | 0.95 V (fast) |
+
+These come from `signoff sim signoff/kakrx.toml lane --corner fast -j 1` (-28 dB) and `signoff sim signoff/kakrx.toml power_up --corner tt`, `slow` and `fast`, schematic, on the slice with the mended CTLE and clock converter.
+
 ## Supply current
 
 | Corner | tt | slow | fast | slow-cold | fast-hot |

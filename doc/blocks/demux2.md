@@ -41,6 +41,16 @@ Steady state, peaks and power-up are taken as in the data latch note, over all f
 
 At the slow corner (125 C) the lowest steady Vce of a conducting device is 0.49 V. With vdd up and the bias off, the tail drains float to 1.34 V at fast-hot under the bench clock levels, over the 1.32 V limit, so vbn should come up with vdd.
 
+The safe-operating-area check reads every npn13G2's Vce from the waveforms of the lane and power-up decks (rows lane_vce and power_up_vce, 1.6 V). Worst Vce here, in the lane at fast with its own 0.5 ns supply ramp, the same run from 1.5 ns on, and the power-up bench at its worst corner:
+
+| Devices | Lane at fast | From 1.5 ns | Power-up bench |
+| --- | --- | --- | --- |
+| clock pairs (xaqcd to xeqcl) | 1.22 V | 1.15 V | 1.22 V (fast) |
+| data pairs (xaqdp to xeqdn) | 1.03 V | 1.00 V | 1.03 V (fast) |
+| regeneration pairs (xaqlp to xeqln) | 0.92 V | 0.91 V | 0.92 V (fast) |
+
+These come from `signoff sim signoff/kakrx.toml lane --corner fast -j 1` (-28 dB) and `signoff sim signoff/kakrx.toml power_up --corner tt`, `slow` and `fast`, schematic, on the slice with the mended CTLE and clock converter.
+
 ## Supply current
 
 | Corner | tt | slow | fast | slow-cold | fast-hot |

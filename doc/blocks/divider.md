@@ -2,10 +2,10 @@
 
 The divider halves its clock with two CML latches in a ring and brings out both latches. The master is transparent while clkp is high and takes the inverted slave output. The slave is transparent while clkn is high and copies the master. So ip/in (the master) changes just after each rising clkp edge and qp/qn (the slave) just after each falling one, half an input period later, which is a quarter of the output period. There is no reset. Whether ip rises or falls at a given rising input edge is decided at power-up, and either way the outputs only shift by one input period.
 
-One cell serves both dividers, and its tail currents are subcircuit parameters in units of 0.1 mA: `latch` in each latch, `follower_i` in each follower of ip/in and `follower_q` in each follower of qp/qn. The first divider takes the clock buffer's 5 GHz clock and drives the two 2.5 GHz demux2 and the second divider, at the defaults of 8, 5 and 5 (3.7 mA). The second takes the first one's ip/in and runs at 3, 2 and 4 (1.87 mA at tt). Its q outputs drive all four 1.25 GHz demux2 and the retimer, 22 clock bases a side, and its i outputs only the clk1g25 converter, so the q followers get twice the current of the i followers. The slice instantiates it as
+One cell serves both dividers, and its tail currents are subcircuit parameters in units of 0.1 mA: `latch` in each latch, `follower_i` in each follower of ip/in and `follower_q` in each follower of qp/qn. The first divider takes the clock buffer's 5 GHz clock and drives the two 2.5 GHz demux2 and the second divider, at the defaults of 8, 5 and 5 (3.7 mA). The second takes the first one's ip/in and runs at 3, 2 and 4 (1.87 mA at tt). Its q outputs drive all four 1.25 GHz demux2 and the retimer, 22 clock bases a side, so the q followers get twice the current of the i followers. The cell also brings out the master's collectors (masterp, mastern) at load level, and the clk1g25 converter takes the second divider's there, because behind the clock-level followers its input pair sat at up to 1.75 V of Vce (failure note on the clock converter's pair). The second divider's i outputs now drive only their wire estimate. The slice instantiates it as
 
 ```
-xdiv2 c2ip c2in c1ip c1in c1qp c1qn vbn vdd vddl vss divider latch=3 follower_i=2 follower_q=4
+xdiv2 c2ip c2in c1ip c1in c1qp c1qn c1mp c1mn vbn vdd vddl vss divider latch=3 follower_i=2 follower_q=4
 ```
 
 The latch loads are rppd lengths computed from the latch current so that the swing stays at 253 mV at any current (about 316 ohm at 0.8 mA, 843 ohm at 0.3 mA). The data pair of each latch is driven straight from the other latch's collectors and the regeneration pair from its own, so both see the whole swing as forward Vbc. That is why the swing is 250 mV and not 300 mV. The clock enters at clock level on the clock pairs. Four Nx=1 emitter followers take the master and slave collectors down to clock level, each over an rppd resistor sized for 0.67 V at its current and its tail units, as in the clock buffer.
@@ -76,10 +76,23 @@ Node ranges in steady state of the first divider, from the same bench:
 | outputs | 1.18 to 1.48 V | 1.61 to 1.88 V |
 | follower tails (lv drain) | 0.51 to 0.74 V | 0.98 to 1.21 V |
 
+The safe-operating-area check reads every npn13G2's Vce from the waveforms of the lane and power-up decks (rows lane_vce and power_up_vce, 1.6 V). Worst Vce here, in the lane at fast with its own 0.5 ns supply ramp, the same run from 1.5 ns on, and the power-up bench at its worst corner:
+
+| Devices | Lane at fast | From 1.5 ns | Power-up bench |
+| --- | --- | --- | --- |
+| followers (xqfip to xqfqn) | 1.22 V | 1.17 V | 1.22 V (fast) |
+| clock pairs (xqmcp to xqscn) | 1.08 V | 1.05 V | 1.07 V (fast) |
+| data pairs (xqmdp to xqsdn) | 0.98 V | 0.96 V | 0.98 V (fast) |
+| hold pairs (xqmlp to xqsln) | 0.94 V | 0.93 V | 0.94 V (fast) |
+
+These come from `signoff sim signoff/kakrx.toml lane --corner fast -j 1` (-28 dB) and `signoff sim signoff/kakrx.toml power_up --corner tt`, `slow` and `fast`, schematic, on the slice with the mended CTLE and clock converter.
+
 ## Power-up
 
 The bench ramps vdd, vddl, the reference currents and the bench clock together over 20 ns. Both dividers start on their own and divide at every corner, with periods of 400 ps and 800 ps over the last 10 ns. The worst values over the ramp are in the stack table. vbn must come up with vdd: with vdd up and no tail current, the follower tail drains rise to the output level, about 1.9 V at fast-hot.
 
 ## Runs
 
-The figures come from `benches/blocks/divider.sp` on the schematic, hand run at each corner with the corner's model sections, supplies and temperature. The deck chains the bench clock, the clock buffer with its real loads and both dividers with theirs as in the slice (the first divider's i with the even 2.5 GHz demux2 and the second divider, its q with the odd one; the second divider's q with four demux2 and the retimer, its i with the clk1g25 converter and 20 fF for the capture stage's clock input), ramps up from zero and measures steady state over the last 10 ns. The comparison with the earlier 3.7 mA second divider is the same deck at tt with `latch=8 follower_i=5 follower_q=5`. The bench prints the first divider's node ranges since this round, so the tt, slow and fast-hot figures come from runs before that, and the fast-hot node ranges from a second fast-hot run whose other figures agree with the first. The lane ran once at tt with this round's changes to the summer, the dividers and the converters (`signoff sim signoff/kakrx.toml lane --corner tt -j 1`, schematic): 0 data errors in 144 bits, 0 of 17 retimed error bits wrong, tap code 6 and 15.15 pJ/bit (14.84 analog, 0.30 capture), against 15.09 pJ/bit in the last sign-off. Its 1.25 GHz stages kept at least 74 ps of setup and hold (the retimer's hold), and clk1g25 rose in 44 ps to 1.22 V. No stack or edge figure here has a test of its own.
+The figures come from `benches/blocks/divider.sp` on the schematic, hand run at each corner with the corner's model sections, supplies and temperature. The deck chains the bench clock, the clock buffer with its real loads and both dividers with theirs as in the slice (the first divider's i with the even 2.5 GHz demux2 and the second divider, its q with the odd one; the second divider's q with four demux2 and the retimer, its master collectors with the clk1g25 converter and 20 fF for the capture stage's clock input), ramps up from zero and measures steady state over the last 10 ns. The comparison with the earlier 3.7 mA second divider is the same deck at tt with `latch=8 follower_i=5 follower_q=5`. The bench prints the first divider's node ranges since this round, so the tt, slow and fast-hot figures come from runs before that, and the fast-hot node ranges from a second fast-hot run whose other figures agree with the first. The lane ran once at tt with this round's changes to the summer, the dividers and the converters (`signoff sim signoff/kakrx.toml lane --corner tt -j 1`, schematic): 0 data errors in 144 bits, 0 of 17 retimed error bits wrong, tap code 6 and 15.15 pJ/bit (14.84 analog, 0.30 capture), against 15.09 pJ/bit in the last sign-off. Its 1.25 GHz stages kept at least 74 ps of setup and hold (the retimer's hold), and clk1g25 rose in 44 ps to 1.22 V. No stack or edge figure here has a test of its own.
+
+The tables above predate the move of the clk1g25 converter from the second divider's i outputs to its master collectors. After the move the bench at tt (through `python -m kakrx.crossed --crossing tt --bench divider`) gave swings of 285 and 273 mV, the second divider's i to q delay 214 ps, its i output 40.2 ps after the bench clock and 1.87 mA for the second divider, within 1 mV, 1.1 ps and 0.01 mA of the tt rows, and passed every limit of that harness. The other corners were not rerun.

@@ -123,6 +123,22 @@ Every conducting device keeps 0.4 V of Vce or more and forward Vbc under 0.3 V a
 
 At fast-hot with 2.375 V (ff, bcs, 125 C, the crossed corners' fast_hot_low) the block bench's sampling run stops with 'timestep too small' on the data input at 1.2 ns at the default reltol. The same deck at reltol 1e-4 completes (hand run, schematic, 650 CPU s, cell with the 115 ohm error latch): offset -0.13 mV, no hysteresis, data and error instants -17.5 and -16.5 ps (sampling difference 1 ps), 4.67 mA, lowest Vce 0.49 V and highest forward Vbc 0.25 V (second latch regeneration pair), lv drains 0.54 to 0.95 V. The trim range is 63.7 mV, but the level range is 308.7 mV, short of 315 mV, as at slow-cold (290 mV), whose cause has not been traced. The crossed corners table keeps the default-tolerance run.
 
+The safe-operating-area check reads every npn13G2's Vce from the waveforms of the lane and power-up decks (rows lane_vce and power_up_vce, 1.6 V). Worst Vce here, in the lane at fast with its own 0.5 ns supply ramp, the same run from 1.5 ns on, and the power-up bench at its worst corner:
+
+| Devices | Lane at fast | From 1.5 ns | Power-up bench |
+| --- | --- | --- | --- |
+| input stage (xqip1 to xqin4) | 1.09 V | 1.09 V | 1.01 V (fast) |
+| latch clock pairs (xqacp1 to xqbcn) | 1.16 V | 1.12 V | 1.16 V (fast) |
+| clock replica (xqrp1 to xqrn4, xqrd) | 1.16 V | 1.12 V | 1.16 V (fast) |
+| latch data pairs (xqap1 to xqbn) | 1.02 V | 1.02 V | 1.04 V (fast) |
+| regeneration pairs (xqalp1 to xqbln) | 0.91 V | 0.90 V | 0.91 V (fast) |
+| neutralizing devices (xqnp1 to xqbnn) | 0.30 V | 0.26 V | 0.20 V (slow) |
+| odd summer's input replica (error_replica) | 0.36 V | 0.33 V | 0.24 V (fast) |
+
+These come from `signoff sim signoff/kakrx.toml lane --corner fast -j 1` (-28 dB) and `signoff sim signoff/kakrx.toml power_up --corner tt`, `slow` and `fast`, schematic, on the slice with the mended CTLE and clock converter.
+
+The clock replica's load resistors xrrp and xrrn (rppd from vr, one diode drop under vdd, to rp and rn) draw the kit resistor model's 'V(i1,c) voltage is greater than specified by vmax' line in decks that solve an operating point by gmin stepping: about 20 times each in the lane's clock deck at tt. The kit's res_rppd sets no vmax, so the r3_cmc default of 9.9e9 V applies, and no breakdown or junction to the substrate, so the lines come from Newton's trial voltages, not from a solution; the CTLE note (Resistor bodies) has the detail. In the slice these bodies sit 1.4 to 1.75 V above the substrate (power-up bench, settled, tt to fast), and the model sets no limit there to hold them to.
+
 ## Offset budget
 
 At the slicer input, with the kit's 3.7 mV (27 C) and 4.9 mV (125 C) sigma for a pair of single instances, so 1.85 mV and 2.45 mV for four a side. A pair at the latch input counts divided by the stage gain (0.61 at typical, 0.57 at slow). The kit draws one threshold shift for each DAC instance, 3.9 mV over the square root of its gate area in um^2, so a 1 um by 1 um unit varies by 11.6 % at 27 C and 8.7 % at 125 C in weak inversion (gm/I of 1/(1.3 kT/q)), twice the figure of the 2 um by 2 um units before.

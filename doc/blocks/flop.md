@@ -43,6 +43,16 @@ At the slow corner (125 C) the lowest steady Vce is 0.53 V. Forward Vbc peaks at
 
 With vdd up and the bias off, the tail drain floats to 1.33 V at fast-hot under the bench clock levels, just over the 1.32 V limit of the lv tail. As for the data latch, vbn should come up with vdd.
 
+The safe-operating-area check reads every npn13G2's Vce from the waveforms of the lane and power-up decks (rows lane_vce and power_up_vce, 1.6 V). Worst Vce here, in the lane at fast with its own 0.5 ns supply ramp, the same run from 1.5 ns on, and the power-up bench at its worst corner:
+
+| Devices | Lane at fast | From 1.5 ns | Power-up bench |
+| --- | --- | --- | --- |
+| clock pair (xqcp, xqcn) | 1.21 V | 1.18 V | 1.21 V (fast) |
+| data pair (xqdp, xqdn) | 1.05 V | 0.99 V | 1.06 V (fast) |
+| regeneration pair (xqlp, xqln) | 0.96 V | 0.95 V | 0.96 V (fast) |
+
+These come from `signoff sim signoff/kakrx.toml lane --corner fast -j 1` (-28 dB) and `signoff sim signoff/kakrx.toml power_up --corner tt`, `slow` and `fast`, schematic, on the slice with the mended CTLE and clock converter.
+
 ## Supply current
 
 | Corner | tt | slow | fast | slow-cold | fast-hot |

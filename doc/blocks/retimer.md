@@ -39,6 +39,16 @@ Steady state, peaks and power-up are taken as in the data latch note, over both 
 
 The lowest steady Vce of a conducting device is 0.49 V (slow and fast-hot). With vdd up and the bias off, the tail drains float to 1.35 V at fast-hot under the bench clock levels, over the 1.32 V limit of the lv tails, so vbn should come up with vdd.
 
+The safe-operating-area check reads every npn13G2's Vce from the waveforms of the lane and power-up decks (rows lane_vce and power_up_vce, 1.6 V). Worst Vce here, in the lane at fast with its own 0.5 ns supply ramp, the same run from 1.5 ns on, and the power-up bench at its worst corner:
+
+| Devices | Lane at fast | From 1.5 ns | Power-up bench |
+| --- | --- | --- | --- |
+| clock pairs (xmqcd to xsqcl) | 1.22 V | 1.14 V | 1.22 V (fast) |
+| data pairs (xmqdp to xsqdn) | 1.04 V | 1.00 V | 0.96 V (fast) |
+| regeneration pairs (xmqlp to xsqln) | 0.91 V | 0.90 V | 0.91 V (fast) |
+
+These come from `signoff sim signoff/kakrx.toml lane --corner fast -j 1` (-28 dB) and `signoff sim signoff/kakrx.toml power_up --corner tt`, `slow` and `fast`, schematic, on the slice with the mended CTLE and clock converter.
+
 ## Supply current
 
 | Corner | tt | slow | fast | slow-cold | fast-hot |

@@ -89,6 +89,15 @@ The h1 pair keeps its forward Vbc at 0.18 V or less and its Vce at 0.58 V or mor
 
 With data the main pair now meets both rules at every tap code and corner. The worst case is tap code 63 at fast-hot, 0.292 V of forward Vbc and 0.415 V of Vce, where one output carries the main pair's larger share, the trim branch at code 62 and the whole tap current at once. Before the common-mode return the main pair passed 0.3 V from tap codes between 50 and 55 at tt, fast and fast-hot and reached 0.33 V with 0.38 V of Vce there. With the inputs at vdd the main pair keeps the rules at tap code 0, which is where calibration runs, and up to tap code 32, but not at 48. Power-up was not simulated.
 
+The safe-operating-area check reads every npn13G2's Vce from the waveforms of the lane and power-up decks (rows lane_vce and power_up_vce, 1.6 V). Worst Vce here, in the lane at fast with its own 0.5 ns supply ramp, the same run from 1.5 ns on, and the power-up bench at its worst corner:
+
+| Devices | Lane at fast | From 1.5 ns | Power-up bench |
+| --- | --- | --- | --- |
+| h1 pair (xqhp, xqhn) | 1.08 V | 1.08 V | 1.00 V (fast) |
+| main pair (xqmp1 to xqmn4) | 1.06 V | 1.06 V | 0.87 V (fast) |
+
+These come from `signoff sim signoff/kakrx.toml lane --corner fast -j 1` (-28 dB) and `signoff sim signoff/kakrx.toml power_up --corner tt`, `slow` and `fast`, schematic, on the slice with the mended CTLE and clock converter.
+
 ## Offset budget
 
 The kit's mismatch gives a pair of single instances about 3.7 mV of offset sigma at 27 C and 4.9 mV at 125 C. Four instances a side halve that.
