@@ -51,7 +51,7 @@ For the logic, q and e change once per word, 1.79 to 1.80 ns at fast, 1.87 to 1.
 
 ## Testbench
 
-The testbench drives the stage through ten cml2cmos converters, so every input edge has the converter's own slope and source impedance at the corner. The clock converter takes a 1.25 GHz CML clock at clock level (300 mV a side behind 50 ohm, then bench emitter followers at 0.5 mA, as the second divider drives it). The data converters take load-level CML, PRBS7 in groups of eight (d0 earliest) and PRBS9 on err. Every edge of the clock and the data is a tanh step as fast from 20 to 80 % as a 25 ps ramp (15 ps), written as a B source of time, so the sources set no breakpoints (see Simulation cost). Bit i of group g crosses its middle 190 ps after the CML clock edge when g + i is even and 330 ps after it when odd, so every bit meets both ends of the window. Each q and e is loaded with 13 fF (an sg13g2 scan flop's D input, 2.8 fF, rounded up, and a 10 fF route estimate) and clk312 with 125 fF (36 flop clocks at 2.9 fF and a 20 fF route estimate).
+The testbench drives the stage through ten cml2cmos converters, so every input edge has the converter's own slope and source impedance at the corner. The clock converter takes a 1.25 GHz CML clock at load level (300 mV a side behind 50 ohm), as the second divider's master collectors drive it in the slice. The data converters take load-level CML, PRBS7 in groups of eight (d0 earliest) and PRBS9 on err. Every edge of the clock and the data is a tanh step as fast from 20 to 80 % as a 25 ps ramp (15 ps), written as a B source of time, so the sources set no breakpoints (see Simulation cost). Bit i of group g crosses its middle 190 ps after the CML clock edge when g + i is even and 330 ps after it when odd, so every bit meets both ends of the window. Each q and e is loaded with 13 fF (an sg13g2 scan flop's D input, 2.8 fF, rounded up, and a 10 fF route estimate) and clk312 with 125 fF (36 flop clocks at 2.9 fF and a 20 fF route estimate).
 
 The window covers what the lane prints in the last CI sign-off, 216.7 to 241.8 ps after the clk1g25 rise at tt and fast and 224.0 to 302.3 ps at slow, with 26.7 ps to spare below the earliest change (fast) and 27.7 ps beyond the latest (slow). We use one window at every corner rather than one per corner. The deck is the same at every corner, and a window that spans all of them also tries the slow corner's late data at fast, where the chain's clock comes earliest, and the early data at slow, where it comes latest. The margins are set at the sources. At the converter outputs the bench's own skews spread further (table below), because the data converters add their own delay spread.
 
@@ -65,6 +65,8 @@ The run lasts 56.4 ns, which leaves 16 words at every corner (see Simulation cos
 | tt | 20 ps | 0 | 16 | 188 / 337 ps | 55 / 62 ps, 1.2192 V | 63 / 50 ps, 1.2237 V | 2.968 mW |
 | slow | 20 ps | 0 | 16 | 184 / 333 ps | 75 / 86 ps, 1.1530 V | 83 / 69 ps, 1.1620 V | 2.617 mW |
 | fast | 20 ps | 0 | 16 | 186 / 341 ps | 44 / 49 ps, 1.2760 V | 47 / 41 ps, 1.2825 V | 3.378 mW |
+
+The table's runs drove the clock converter at clock level, through bench emitter followers, as the second divider's followers did then. With the clock at load level the 40 ps runs find the same words, 16 a corner with no error, with skews of 194.9 / 328.8 ps at tt, 192.0 / 325.1 ps at slow and 191.5 / 332.6 ps at fast and the same clock edges within 1 ps (`signoff sim signoff/kakrx.toml capture --corner tt`, `slow`, `fast`, 141.7, 139.3 and 169.5 CPU s on a shared machine).
 
 Rise and fall times are 20 to 80 % of vddl, the slowest edge of the run. The high level is the lowest peak of any cycle. At slow clk1g25 rises in 75 ps and reaches 1.153 V in the 20 ps run, against 211 ps and under 0.95 V with nine flops in the first lane. The 40 ps rows are the sign-off setting (trapezoidal rule, reltol 1e-2). They find the same words as the 20 ps rows, from the same first group, and their skews read up to 9 ps wider, their rise and fall times up to 13 ps longer and their setup and hold sides differ by up to 17 ps (half-step check under Simulation cost).
 
