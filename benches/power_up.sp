@@ -64,7 +64,7 @@ cclk clk1g25 0 30f
 
 * every node is saved, because the measurement needs each terminal of every sg13_lv device
 
-* safe-operating-area check; the post reads the worst Vce from the waveforms, since maxwarns caps the lines
+* safe-operating-area check; maxwarns caps its lines, so the post reads Vce from the waveforms
 .option warn=1 maxwarns=50
 
 .tran 1p {stop} 0 5p uic

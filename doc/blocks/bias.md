@@ -98,7 +98,7 @@ The supply current is 397 to 402 uA, the reference included, against a budget of
 
 The follower's Vce passes 1.4 V only briefly while vdd is up and vbn is still rising, which is why it is an npn13G2v (BVCEO 2.2 V). Its base is the reference stack, a high impedance during power-up, so an npn13G2 would not be allowed there.
 
-The bias block holds npn13G2V only (BVCEO 2.2 V), which the safe-operating-area rows on npn13G2 leave out. Read from the power-up bench's waveforms at tt, slow and fast, the highest Vce is 1.33 V on the output device xqout and 1.00 V on the clamp xqclamp, both at fast, and ngspice's check prints no line for them (`signoff sim signoff/kakrx.toml power_up --corner tt`, `slow` and `fast`, schematic).
+The bias block holds npn13G2V only (BVCEO 2.2 V), which the safe-operating-area rows on npn13G2 leave out. Read from the power-up bench's waveforms at tt, slow and fast, the highest Vce is 1.33 V on the follower xqout and 1.00 V on the clamp xqclamp, both at fast, and ngspice's check prints no line for them (`signoff sim signoff/kakrx.toml power_up --corner tt`, `slow` and `fast`, schematic).
 
 ## Runs
 

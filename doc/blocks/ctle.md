@@ -55,7 +55,7 @@ Figures at code 7 with cal_zero released, from the stack bench. Steady state mea
 | reverse Vbe, power-up | 0.26 V | 0.25 V | idle dummy pair |
 | largest voltage across an lv device | 1.14 V | 1.26 V | boost switch gate (vddl) |
 
-At slow (2.375 V, 125 C), where the rppd loads are highest, the stage 1 pair reaches 0.26 V of forward Vbc at full swing, and at fast (2.625 V, -40 C) 1.38 V of Vce, the two ends that set the 120 ohm shared load. With cal_zero at vddl the dummy pair carries the tail at 1.34 to 1.55 V over the five corners, and the idle main pair sees 0.24 to 0.26 V of reverse Vbe. At rest every conducting npn13G2 is below 1.4 V. The stage 1 pair passes 1.4 V only during the lane's own supply ramp, when the idle transmitter already holds the pads 0.2 V apart (1.50 V at fast, below), with its bases on the pads. The npn13G2V stay under their 2.2 V. The forward Vbc of stage 1 during power-up lasts while the stage 1 outputs dip under the tail current's overshoot. After either supply order the level shifter settles in the state that cal_zero sets.
+At slow (2.375 V, 125 C), where the rppd loads are highest, the stage 1 pair reaches 0.26 V of forward Vbc at full swing, and at fast (2.625 V, -40 C) 1.38 V of Vce, the two ends that set the 120 ohm shared load. With cal_zero at vddl the dummy pair carries the tail at 1.34 to 1.55 V over the five corners, and the idle main pair sees 0.24 to 0.26 V of reverse Vbe. At rest every conducting npn13G2 is below 1.4 V. The stage 1 pair passes 1.4 V only during the lane's own supply ramp, when the idle transmitter already holds one pad about 0.2 V under the common mode (1.50 V at fast, below), with its bases on the pads. The npn13G2V stay under their 2.2 V. The forward Vbc of stage 1 during power-up lasts while the stage 1 outputs dip under the tail current's overshoot. After either supply order the level shifter settles in the state that cal_zero sets.
 
 The safe-operating-area check reads every npn13G2's Vce from the waveforms of the lane and power-up decks (signoff rows lane_vce and power_up_vce, 1.6 V). The lane runs hold the transmitter's full swing on long runs of one bit, and their 0.5 ns supply ramp is part of the run. The npn13G2V figures come from the power-up deck's waveforms, because the lane saves only npn13G2 nodes.
 
@@ -77,7 +77,7 @@ These exclude the 0.2 mA of the termination divider. The CTLE draws nothing from
 
 ## Resistor bodies
 
-The kit's r3_cmc resistor model prints 'V(i2,c) voltage is greater than specified by vmax' (or V(i1,c)) for some rppd instances, among them xr1n here and the error slicer's load resistors, in decks that solve an operating point by gmin stepping (the front end, DC, clock and slicer search decks). The kit's res_rppd sets no vmax, so the model's default of 9.9e9 V applies, and it sets neither a breakdown voltage nor a junction to the substrate (vbv and isa keep their defaults of zero, which the model reads as none), only the body's capacitance to it. The lines therefore come from trial voltages of Newton iterations far outside any real circuit, not from a solution. An rppd body with 20 V to the substrate prints nothing, and in the lane and power-up decks no rppd body of the CTLE sits more than vdd (2.625 V at fast) above the substrate; xr1n runs from 1.60 to 2.16 V (settled, slow to fast). So, as far as the kit's model tells, the bodies stand their voltage, and the model gives no limit to check against.
+The kit's r3_cmc resistor model prints 'V(i2,c) voltage is greater than specified by vmax' (or V(i1,c)) for some rppd instances, among them xr1n here and the error slicer's load resistors, in decks that solve an operating point by gmin stepping (the front end, DC, clock and slicer search decks). The kit's res_rppd sets no vmax, so the model's default of 9.9e9 V applies, and it sets neither a breakdown voltage nor a junction to the substrate (vbv and isa keep their defaults of zero, which the model reads as none), only the body's capacitance to it. The lines therefore come from trial voltages of Newton iterations far outside any real circuit, not from a solution. An rppd body with 20 V to the substrate prints nothing, and in the lane and power-up decks no rppd body of the CTLE sits more than vdd (2.625 V at fast) above the substrate. The body of xr1n sits at 1.60 to 2.16 V (settled, slow to fast). So, as far as the kit's model tells, the bodies stand their voltage, and the model gives no limit to check against.
 
 ## Simulation at -40 C
 

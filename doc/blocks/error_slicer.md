@@ -137,7 +137,7 @@ The safe-operating-area check reads every npn13G2's Vce from the waveforms of th
 
 These come from `signoff sim signoff/kakrx.toml lane --corner fast -j 1` (-28 dB) and `signoff sim signoff/kakrx.toml power_up --corner tt`, `slow` and `fast`, schematic, on the slice with the mended CTLE and clock converter.
 
-The clock replica's load resistors xrrp and xrrn (rppd from vr, one diode drop under vdd, to rp and rn) draw the kit resistor model's 'V(i1,c) voltage is greater than specified by vmax' line in decks that solve an operating point by gmin stepping: about 20 times each in the lane's clock deck at tt. The kit's res_rppd sets no vmax, so the r3_cmc default of 9.9e9 V applies, and no breakdown or junction to the substrate, so the lines come from Newton's trial voltages, not from a solution; the CTLE note (Resistor bodies) has the detail. In the slice these bodies sit 1.4 to 1.75 V above the substrate (power-up bench, settled, tt to fast), and the model sets no limit there to hold them to.
+The clock replica's load resistors xrrp and xrrn (rppd from vr, one diode drop under vdd, to rp and rn) draw the kit resistor model's 'V(i1,c) voltage is greater than specified by vmax' line in decks that solve an operating point by gmin stepping: about 20 times each in the lane's clock deck at tt. The kit's res_rppd sets no vmax, so the r3_cmc default of 9.9e9 V applies, and no breakdown or junction to the substrate, so the lines come from Newton's trial voltages, not from a solution. The CTLE note (Resistor bodies) has the detail. In the slice these bodies sit 1.4 to 1.75 V above the substrate (power-up bench, settled, tt to fast), and the model sets no limit there to hold them to.
 
 ## Offset budget
 
