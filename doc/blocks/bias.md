@@ -100,6 +100,8 @@ The follower's Vce passes 1.4 V only briefly while vdd is up and vbn is still ri
 
 The HBTs rise 0.6 K at most at slow with the kit's self-heating on, from `make junction` (Block interfaces, section Self-heating), and carry no dtemp.
 
+The bias block holds npn13G2V only (BVCEO 2.2 V), which the safe-operating-area rows on npn13G2 leave out. Read from the power-up bench's waveforms at tt, slow and fast, the highest Vce is 1.33 V on the follower xqout and 1.00 V on the clamp xqclamp, both at fast, and ngspice's check prints no line for them (`signoff sim signoff/kakrx.toml power_up --corner tt`, `slow` and `fast`, schematic).
+
 ## Runs
 
 Every figure comes from the schematic; nothing is drawn yet. The decks were run by hand with ngspice, with the corner's model sections, supplies and temperature in place of the deck's typical ones (slow-cold and fast-hot are the ss and ff sections with the wcs and bcs ones at -40 C and 125 C). No mismatch was run.

@@ -53,6 +53,16 @@ Junction rises at slow with the kit's self-heating on, from `make junction` (Blo
 | regeneration pair xqlp, xqln | 6.4 K | 6.5 K |
 | clock pair xqcp, xqcn | 6.4 to 6.5 K | 6.5 K |
 
+The safe-operating-area check reads every npn13G2's Vce from the waveforms of the lane and power-up decks (rows lane_vce and power_up_vce, 1.6 V). Worst Vce here, in the lane at fast with its own 0.5 ns supply ramp, the same run from 1.5 ns on, and the power-up bench at its worst corner:
+
+| Devices | Lane at fast | From 1.5 ns | Power-up bench |
+| --- | --- | --- | --- |
+| clock pair (xqcp, xqcn) | 1.21 V | 1.18 V | 1.21 V (fast) |
+| data pair (xqdp, xqdn) | 1.05 V | 0.99 V | 1.06 V (fast) |
+| regeneration pair (xqlp, xqln) | 0.96 V | 0.95 V | 0.96 V (fast) |
+
+These come from `signoff sim signoff/kakrx.toml lane --corner fast -j 1` (-28 dB) and `signoff sim signoff/kakrx.toml power_up --corner tt`, `slow` and `fast`, schematic, on the slice with the mended CTLE and clock converter.
+
 ## Supply current
 
 | Corner | tt | slow | fast | slow-cold | fast-hot |

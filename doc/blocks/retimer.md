@@ -48,6 +48,16 @@ Junction rises at slow with the kit's self-heating on, from `make junction` (Blo
 | clock pairs xmqcd, xmqcl, xsqcd, xsqcl | 2.5 K | 2.5 K |
 | data and hold pairs | 1.6 K or less | none |
 
+The safe-operating-area check reads every npn13G2's Vce from the waveforms of the lane and power-up decks (rows lane_vce and power_up_vce, 1.6 V). Worst Vce here, in the lane at fast with its own 0.5 ns supply ramp, the same run from 1.5 ns on, and the power-up bench at its worst corner:
+
+| Devices | Lane at fast | From 1.5 ns | Power-up bench |
+| --- | --- | --- | --- |
+| clock pairs (xmqcd to xsqcl) | 1.22 V | 1.14 V | 1.22 V (fast) |
+| data pairs (xmqdp to xsqdn) | 1.04 V | 1.00 V | 0.96 V (fast) |
+| regeneration pairs (xmqlp to xsqln) | 0.91 V | 0.90 V | 0.91 V (fast) |
+
+These come from `signoff sim signoff/kakrx.toml lane --corner fast -j 1` (-28 dB) and `signoff sim signoff/kakrx.toml power_up --corner tt`, `slow` and `fast`, schematic, on the slice with the mended CTLE and clock converter.
+
 ## Supply current
 
 | Corner | tt | slow | fast | slow-cold | fast-hot |

@@ -98,6 +98,15 @@ Junction rises at slow with the kit's self-heating on, from `make junction` (Blo
 | h1 pair xqhp, xqhn, tap code 63 | 2.9 K | 3 K |
 | main pair xqmp1 to xqmp4, xqmn1 to xqmn4 | 1.0 K | none |
 
+The safe-operating-area check reads every npn13G2's Vce from the waveforms of the lane and power-up decks (rows lane_vce and power_up_vce, 1.6 V). Worst Vce here, in the lane at fast with its own 0.5 ns supply ramp, the same run from 1.5 ns on, and the power-up bench at its worst corner:
+
+| Devices | Lane at fast | From 1.5 ns | Power-up bench |
+| --- | --- | --- | --- |
+| h1 pair (xqhp, xqhn) | 1.08 V | 1.08 V | 1.00 V (fast) |
+| main pair (xqmp1 to xqmn4) | 1.06 V | 1.06 V | 0.87 V (fast) |
+
+These come from `signoff sim signoff/kakrx.toml lane --corner fast -j 1` (-28 dB) and `signoff sim signoff/kakrx.toml power_up --corner tt`, `slow` and `fast`, schematic, on the slice with the mended CTLE and clock converter.
+
 ## Offset budget
 
 The kit's mismatch gives a pair of single instances about 3.7 mV of offset sigma at 27 C and 4.9 mV at 125 C. Four instances a side halve that.
