@@ -117,7 +117,8 @@ class Device:
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PARAMETER = re.compile(rf"^(\w+)=({NUMBER})$")
+PARAMETER = re.compile(rf"^(\w+)=({NUMBER})([munp]?)$", re.I)
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 
 def hbt_model(tokens):
@@ -162,7 +163,7 @@ def cell_devices(text):
             match = PARAMETER.match(token)
             if not match:
                 raise JunctionError(f"HBT parameter not understood: {token} in {line}")
-            parameters[match.group(1).lower()] = float(match.group(2))
+            parameters[match.group(1).lower()] = float(match.group(2)) * SCALE[match.group(3).lower()]
         unknown = set(parameters) - {"nx", "selft", "dtemp", "le"}
         if unknown:
             raise JunctionError(f"HBT parameter {', '.join(sorted(unknown))} not understood in {line}")

@@ -74,6 +74,13 @@ def test_unknown_corner_fails():
 
 # cells and slice
 
+def test_emitter_length_with_suffix():
+    devices = junction.cell_devices(CELLS.replace("xq1 a b e vss npn13G2 Nx=1 selft=0",
+                                                  "xq1 a b e vss npn13G2V Nx=1 le=1.5u selft=0"))
+    assert devices["pair"][0].model == "npn13g2v"
+    assert devices["pair"][0].le == pytest.approx(1.5e-6)
+
+
 def test_cells_known_answer():
     devices = junction.cell_devices(CELLS)
     assert [(device.name, device.model, device.nx, device.dtemp) for device in devices["pair"]] == [
@@ -86,6 +93,7 @@ def test_cells_known_answer():
 @pytest.mark.parametrize("line", [
     "xq3 a b e vss npn13G2 Nx={2*n} selft=0",
     "xq3 a b e vss npn13G2 Nx=1 selft=0 area=2",
+    "xq3 a b e vss npn13G2V Nx=1 le=1.5x selft=0",
     "xq3 a b e vss npn13G2l Nx=1 selft=0",
     "xq3 a b vss npn13G2 Nx=1",
     "xq3 a b e vss npn13G2 Nx=1 selft=0\n+ dtemp=3",
@@ -128,7 +136,7 @@ def test_project_cells_are_all_read():
     devices = junction.cell_devices(text)
     count = sum(len(found) for found in devices.values())
     assert count == len(re.findall(r"(?im)^x\S*\s.*\bnpn13G2v?\b", text))
-    lines = [line for line in junction.heated(text, 1).splitlines() if re.search(r"\bnpn13G2v? ", line)
+    lines = [line for line in junction.heated(text, 1).splitlines() if re.search(r"(?i)\bnpn13G2v? ", line)
              and not line.startswith("*")]
     assert len(lines) == count
     assert all(line.endswith(" selft=1") and "dtemp" not in line for line in lines)
