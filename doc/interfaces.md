@@ -36,7 +36,7 @@ Bus bits are separate ports, most significant first (`tap5 ... tap0`). A bit is 
 | termination | padp padn vcm | 100 ohm of rsil from padp to padn, centre tap vcm decoupled and biased for the CTLE input, ESD diodes and the pad capacitance estimate on each pad |
 | bias | iref vbn | see Bias |
 | ctle | inp inn outp outn boost2 boost1 boost0 cal_zero vbn | inputs at the pads; boost code 7 is the top setting; with cal_zero at vddl both outputs sit at vdd with zero differential |
-| summer | inp inn hp hn outp outn tap5..tap0 trim5..trim0 vbn | out = A (in) - h (hp - hn), with h set by the tap code; each trim unit sinks its current from the outn node and a fixed 32 units sink from outp, so outp - outn rises with the trim code and code 32 is balanced |
+| summer | inp inn hp hn outp outn tap5..tap0 trim5..trim0 vbn | out = A (in) - h (hp - hn), with h set by the tap code; each trim step sinks its current from the outn node and a fixed branch of 32 steps sinks from outp, so outp - outn rises with the trim code and code 32 is balanced |
 | data_latch | dp dn clkp clkn qp qn vbn | transparent while clkp is above clkn, holds while it is below |
 | flop | dp dn clkp clkn qp qn vbn | the same latch behaviour, the second latch after a data latch (the lane swaps its clock) |
 | error_slicer | dp dn clkp clkn qp qn trim5..trim0 level5..level0 vbn | qp high when dp - dn is above the level threshold, sampled at the falling edge of clkp, through a replica-delayed clock and a second latch; trim as in the summer, level current raises the threshold |

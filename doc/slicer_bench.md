@@ -19,7 +19,7 @@ Note that a change to a cell changes which mismatch draws a sample number gives.
 
 With cal_zero high the summer inputs sit at vdd and every slicer sees zero input. The even and odd searches run together, MSB first, and the error search follows on the trimmed even summer, as in the logic. A bit is cleared when the slicer reads high at the trial code. The codes change inside one paused transient. A latch at a fixed input repeats its first decision, so one decision a step gives what a majority of many would.
 
-Each step of the even and odd searches (`data_step`, 600 ps) reads its decision 520 ps after the code change, the odd steps 100 ps behind the even ones. That time is set by the summer's trim DAC, which settles without overshoot (see the failure note on the summer's switched-off trim units) but with a time constant of 100 ps at typical and 140 ps at slow, from its cascode drain behind the 4 kohm that keeps it off the summer output. A 16-unit step, the largest in the search, is still 2.5 mV off at slow 320 ps after the change and 0.3 mV off after 520 ps. The error search has its own step, `error_step`, also 600 ps, where the error slicer's steered trim DAC is within 0.13 mV of a 16-code step at slow (its note, trim-step bench). The first even decision follows the state that the operating point left in the latch, so the search reads the second one (the 400 ps edge), as the flips do. The search takes 7.075 ns of transient.
+Each step of the even and odd searches (`data_step`, 600 ps) reads its decision 520 ps after the code change, the odd steps 100 ps behind the even ones. That time is set by the summer's trim DAC, which settles without overshoot (see the failure note on the summer's switched-off trim units) but with a time constant of 100 ps at typical and 140 ps at slow, from its cascode drain behind the 2 kohm that keeps it off the summer output. A 16-unit step, the largest in the search, is still 2.5 mV off at slow 320 ps after the change and 0.3 mV off after 520 ps. The error search has its own step, `error_step`, also 600 ps, where the error slicer's steered trim DAC is within 0.13 mV of a 16-code step at slow (its note, trim-step bench). The first even decision follows the state that the operating point left in the latch, so the search reads the second one (the 400 ps edge), as the flips do. The search takes 7.075 ns of transient.
 
 The small code changes of the last bits do not settle faster, most likely because a change of one or two units switches several binary units on and off, so their steps stay at 600 ps (see Faster forms that are not used).
 

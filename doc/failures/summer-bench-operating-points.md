@@ -40,3 +40,7 @@ Open. No bench change is committed, because none of the forms tried converged at
 | one sweep for every DAC code | short deck of the bench circuit at rc_slow, rshunt kept, hand run, not kept |
 | keepers and ideal replica loads | first operating point at rc_slow with a changed copy of the error slicer, hand run, not kept |
 | tt homotopies | the crossed summer bench at tt (`python -m kakrx.crossed --crossing tt --bench summer`), unchanged bench |
+
+## At slow with the 150 ohm cell
+
+At the slow corner itself, 7 of the 48 stack operating points of the bench fail under every homotopy with the 150 ohm cell, against 2 with the 300 ohm cell, each with the main pair's input at -100 mV. They fail the same way when run alone from a cold start or with `reset` before each point, and without rshunt the gain sweep and the first operating points fail as well. One of the two at tap code 63 converged once the error slicer was taken off the outputs, which again points at the error slicer. The summer note says how its slow row is covered.
