@@ -119,7 +119,9 @@ The trim does not cover the two PMOS of the common-mode return at the tap code i
 
 ## Calibration
 
-In the calibration bench at tt (hand run, every cell with selft=0, on the cell before the h1 divider), the even and odd slicers ended within 8 mV in all 16 clean runs of 20 mismatch seeds, worst 7.3 mV and 5.8 mV, with codes from 22 to 43. The summer and data latch together flip about 2 mV apart when the input ramps up and down. The error slicer note has the whole table. Calibration runs at tap code 0, where the h1 pair carries no current and the common-mode return only its keeper unit, and it was not rerun with the h1 divider or the return.
+In the calibration bench at tt (hand run, every cell with selft=0, on the cell before the h1 divider), the even and odd slicers ended within 8 mV in all 16 clean runs of 20 mismatch seeds, worst 7.3 mV and 5.8 mV, with codes from 22 to 43. The summer and data latch together flip about 2 mV apart when the input ramps up and down. The error slicer note has the whole table. Calibration runs at tap code 0, where the h1 pair carries no current and the common-mode return only its keeper, and that hand run was not repeated with the h1 divider or the return.
+
+The slicer bench at tt on the 150 ohm cell (`signoff sim signoff/kakrx.toml slicer --corner tt -j 1`, its 20 mismatch samples, schematic) kept its rows: residuals from -1.13 to 2.19 mV, codes from 16 to 45, hysteresis from -0.42 to 0.61 mV, and untrimmed offsets from -15.1 to 15.1 mV, at 32 to 57 CPU s a sample. It was not run at slow or fast.
 
 ## Crossed corner rc_slow
 
