@@ -3,7 +3,8 @@
 .subckt cml2cmos inp inn out vbn vdd vddl vss
 
 * Every npn13G2 runs with selft=0, because the kit's self-heating node makes ngspice stop
-* with 'timestep too small' in the lane and slicer benches; no device here heats by more than a few K.
+* with 'timestep too small' in the lane and slicer benches. The input pair rises 0.6 K at slow
+* with self-heating on (`make junction`), so it carries no dtemp.
 
 * input pair, 100 uA
 xq1 xa inp e1 vss npn13G2 Nx=1 selft=0

@@ -3,21 +3,24 @@
 .subckt ctle inp inn outp outn boost2 boost1 boost0 cal_zero vbn vdd vddl vss
 
 * Every npn13G2 runs with selft=0, because the kit's self-heating node makes ngspice stop
-* with 'timestep too small' in the lane and slicer benches; no device here heats by more than a few K.
+* with 'timestep too small' in the lane and slicer benches. Each device that rose more than 2 K
+* in the operating point at slow with self-heating on (`make junction`) carries that rise as dtemp,
+* rounded to 0.5 K: stage 1 4.8 K, stage 2 5.7 K, and the cal_zero dummy pair 12.9 K while it
+* carries the stage 2 current in calibration.
 
 * stage 1 pair, 2 mA a side
 * Four instances a side, because the kit gives each instance its own area spread and the
 * CTLE offset reaches every slicer untrimmed; four units also keep the emitter-side
 * resistance near 10 ohm at 2 mA.
 * Split tails leave each emitter free for its own boost caps.
-xq1a s1n inp e1p vss npn13G2 Nx=1 selft=0
-xq1b s1n inp e1p vss npn13G2 Nx=1 selft=0
-xq1c s1n inp e1p vss npn13G2 Nx=1 selft=0
-xq1d s1n inp e1p vss npn13G2 Nx=1 selft=0
-xq2a s1p inn e1n vss npn13G2 Nx=1 selft=0
-xq2b s1p inn e1n vss npn13G2 Nx=1 selft=0
-xq2c s1p inn e1n vss npn13G2 Nx=1 selft=0
-xq2d s1p inn e1n vss npn13G2 Nx=1 selft=0
+xq1a s1n inp e1p vss npn13G2 Nx=1 selft=0 dtemp=5
+xq1b s1n inp e1p vss npn13G2 Nx=1 selft=0 dtemp=5
+xq1c s1n inp e1p vss npn13G2 Nx=1 selft=0 dtemp=5
+xq1d s1n inp e1p vss npn13G2 Nx=1 selft=0 dtemp=5
+xq2a s1p inn e1n vss npn13G2 Nx=1 selft=0 dtemp=5
+xq2b s1p inn e1n vss npn13G2 Nx=1 selft=0 dtemp=5
+xq2c s1p inn e1n vss npn13G2 Nx=1 selft=0 dtemp=5
+xq2d s1p inn e1n vss npn13G2 Nx=1 selft=0 dtemp=5
 xtail1p e1p vbn vss vss sg13_lv_nmos w=2u l=0.5u m=20
 xtail1n e1n vbn vss vss sg13_lv_nmos w=2u l=0.5u m=20
 
@@ -60,14 +63,14 @@ xr1n t1 s1n vss rppd w=2u l=0.7u
 * Its bases sit at the stage 1 outputs and its collectors at load level, 1.3 to 1.7 V apart,
 * more than npn13G2 stands, so stage 2 and its dummy are npn13G2V (BVCEO 2.2 V). The 1.5 um
 * emitter keeps their capacitance on the stage 1 outputs small.
-xq3a outp s1n e2p vss npn13G2V Nx=1 le=1.5u selft=0
-xq3b outp s1n e2p vss npn13G2V Nx=1 le=1.5u selft=0
-xq3c outp s1n e2p vss npn13G2V Nx=1 le=1.5u selft=0
-xq3d outp s1n e2p vss npn13G2V Nx=1 le=1.5u selft=0
-xq4a outn s1p e2n vss npn13G2V Nx=1 le=1.5u selft=0
-xq4b outn s1p e2n vss npn13G2V Nx=1 le=1.5u selft=0
-xq4c outn s1p e2n vss npn13G2V Nx=1 le=1.5u selft=0
-xq4d outn s1p e2n vss npn13G2V Nx=1 le=1.5u selft=0
+xq3a outp s1n e2p vss npn13G2V Nx=1 le=1.5u selft=0 dtemp=5.5
+xq3b outp s1n e2p vss npn13G2V Nx=1 le=1.5u selft=0 dtemp=5.5
+xq3c outp s1n e2p vss npn13G2V Nx=1 le=1.5u selft=0 dtemp=5.5
+xq3d outp s1n e2p vss npn13G2V Nx=1 le=1.5u selft=0 dtemp=5.5
+xq4a outn s1p e2n vss npn13G2V Nx=1 le=1.5u selft=0 dtemp=5.5
+xq4b outn s1p e2n vss npn13G2V Nx=1 le=1.5u selft=0 dtemp=5.5
+xq4c outn s1p e2n vss npn13G2V Nx=1 le=1.5u selft=0 dtemp=5.5
+xq4d outn s1p e2n vss npn13G2V Nx=1 le=1.5u selft=0 dtemp=5.5
 xre2p e2p m2 vss rppd w=8u l=1.1u
 xre2n e2n m2 vss rppd w=8u l=1.1u
 
@@ -79,8 +82,8 @@ xr2n vdd outn vss rppd w=4u l=0.9u
 * Its bases take the stage 1 outputs through 5 kohm, which hides its junction capacitance from
 * the signal; straight on the outputs the npn13G2V dummy cost 0.3 dB of gain at 10 GHz.
 * Its base current drops under 10 mV on them while cal_zero is asserted.
-xq5 dp g5 d2p vss npn13G2V Nx=2 le=1.5u selft=0
-xq6 dn g6 d2n vss npn13G2V Nx=2 le=1.5u selft=0
+xq5 dp g5 d2p vss npn13G2V Nx=2 le=1.5u selft=0 dtemp=13
+xq6 dn g6 d2n vss npn13G2V Nx=2 le=1.5u selft=0 dtemp=13
 xrg5 s1n g5 vss rppd w=0.5u l=9.5u
 xrg6 s1p g6 vss rppd w=0.5u l=9.5u
 xrd2p d2p d2 vss rppd w=8u l=1.1u

@@ -5,8 +5,9 @@
 
 * Every npn13G2 here runs with selft=0. With the kit's self-heating node on, the lane's
 * transients stop at random with 'timestep too small' after the model's temperature limiter
-* receives NaN. The conducting h1 device dissipates about 0.6 mW at tap code 63, a main pair
-* device about 0.25 mW.
+* receives NaN. The conducting h1 device dissipates about 0.6 mW at tap code 63 and rises 6.2 K
+* at slow (`make junction`), which it carries as dtemp; a main pair device rises 2.0 K and
+* carries none.
 
 * loads
 * 150 ohm against about 90 fF at each output (the data latch near balance takes half of it)
@@ -37,8 +38,8 @@ xrt tail tailr vss rppd w=8u l=10.5u
 xmt tailr vbn vss vss sg13_lv_nmos w=2u l=0.5u m=20
 
 * h1 pair, hp high pulls outp down
-xqhp outp basep etap vss npn13G2 Nx=1 selft=0
-xqhn outn basen etap vss npn13G2 Nx=1 selft=0
+xqhp outp basep etap vss npn13G2 Nx=1 selft=0 dtemp=6
+xqhn outn basen etap vss npn13G2 Nx=1 selft=0 dtemp=6
 
 * h1 base level
 * The latch output sits at vdd, so at high tap codes the h1 collectors fall more than 0.3 V

@@ -72,9 +72,9 @@ Each cell takes the largest rise over its uses in the slice and the three states
 | --- | --- | --- | --- |
 | clock_buffer | followers xqfp, xqfn | 11.0 K | 11 K |
 | clock_buffer | input pair xqip, xqin | 8.8 K | 9 K |
-| ctle | dummy pair xq5, xq6 (calibration only) | 14.5 K | 14.5 K |
-| ctle | stage 2 pair xq3a to xq3d, xq4a to xq4d | 6.6 K | 6.5 K |
-| ctle | stage 1 pair xq1a to xq1d, xq2a to xq2d | 5.9 K | 6 K |
+| ctle | dummy pair xq5, xq6 (calibration only) | 12.9 K | 13 K |
+| ctle | stage 2 pair xq3a to xq3d, xq4a to xq4d | 5.7 K | 5.5 K |
+| ctle | stage 1 pair xq1a to xq1d, xq2a to xq2d | 4.8 K | 5 K |
 | data_latch | clock pair xqcp, xqcn | 7.7 K | 7.5 K |
 | data_latch | data pair xqdp1 to xqdp4, xqdn1 to xqdn4 | 5.4 K | 5.5 K |
 | data_latch | regeneration pair xqlp, xqln | 5.0 K | 5 K |
@@ -87,10 +87,10 @@ Each cell takes the largest rise over its uses in the slice and the three states
 | error_slicer | first latch pairs xqap1 to xqap4, xqan1 to xqan4, xqalp1 to xqalp4, xqaln1 to xqaln4 | 2.7 K | 2.5 K |
 | error_slicer | second latch pairs xqbp, xqbn, xqblp, xqbln | 2.1 K | 2 K |
 | error_slicer | clock replica pair xqrp1 to xqrp4, xqrn1 to xqrn4 | 2.1 K | 2 K |
-| summer | h1 pair xqhp, xqhn (tap 63) | 2.9 K | 3 K |
+| summer | h1 pair xqhp, xqhn (tap 63) | 6.2 K | 6 K |
 | retimer | clock pairs xmqcd, xmqcl, xsqcd, xsqcl | 2.5 K | 2.5 K |
 | demux2 | clock pairs of all five latches (10 devices) | 2.5 K | 2.5 K |
 
-Every other HBT stays at 2 K or under and carries no dtemp: the summer's main pairs (1.0 K), the error slicer's input stage (1.4 K), the data and hold pairs of the retimer and demux2 (1.6 K), cml2cmos (0.6 K), the bias block (0.6 K) and the error replica (0.0 K). In operation the hottest junction is the clock buffer's follower at 136.0 C, and in calibration the CTLE's dummy pair at 139.5 C. The same run at fast (2.625 V, -40 C) gives rises up to 3 K higher, 13.0 K on the clock buffer's followers and 16.9 K on the dummy pair, because the higher supply raises every Vce. The cells carry the slow figures at every corner, so at fast the junctions run up to 3 K warmer than the transients assume.
+Every other HBT stays at 2 K or under and carries no dtemp: the summer's main pairs (2.0 K), the error slicer's input stage (1.4 K), the data and hold pairs of the retimer and demux2 (1.6 K), cml2cmos (0.4 K), the bias block (0.6 K) and the error replica (0.0 K). In operation the hottest junction is the clock buffer's follower at 136.0 C, and in calibration the CTLE's dummy pair at 137.9 C. The same run at fast (2.625 V, -40 C), made before the CTLE's stage 2 became npn13G2V and the summer's currents doubled, gave rises up to 3 K higher, 13.0 K on the clock buffer's followers, because the higher supply raises every Vce. The cells carry the slow figures at every corner, so at fast the junctions run up to 3 K warmer than the transients assume.
 
 The same script runs the slice again with `selft=0`, from the self-heated solution, once with these dtemp values and once with none, and lets it settle for 2 ns. With the dtemp values no node lies more than 4.8 mV from the self-heated operating point, and without them 13.0 mV (the data latch tail). The dividers, the demux2, the retimer and the clk1g25 converter are left out of that comparison, because their latches leave the balanced point while the slice settles. Most figures in the block notes were taken with self-heating on, before the switch to `selft=0`.

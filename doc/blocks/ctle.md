@@ -71,11 +71,11 @@ Junction rises at slow with the kit's self-heating on, from `make junction` (Blo
 
 | Devices | Rise | dtemp |
 | --- | --- | --- |
-| dummy pair xq5, xq6, calibration only | 14.5 K | 14.5 K |
-| stage 2 pair xq3a to xq3d, xq4a to xq4d | 6.6 K | 6.5 K |
-| stage 1 pair xq1a to xq1d, xq2a to xq2d | 5.9 K | 6 K |
+| dummy pair xq5, xq6, calibration only | 12.9 K | 13 K |
+| stage 2 pair xq3a to xq3d, xq4a to xq4d | 5.7 K | 5.5 K |
+| stage 1 pair xq1a to xq1d, xq2a to xq2d | 4.8 K | 5 K |
 
-The dummy pair is the hottest junction of the slice, 139.5 C at slow, but only while cal_zero is asserted.
+The dummy pair is the hottest junction of the slice, 137.9 C at slow, but only while cal_zero is asserted.
 
 ## Supply current
 

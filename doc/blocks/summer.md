@@ -108,8 +108,8 @@ Junction rises at slow with the kit's self-heating on, from `make junction` (Blo
 
 | Devices | Rise | dtemp |
 | --- | --- | --- |
-| h1 pair xqhp, xqhn, tap code 63 | 2.9 K | 3 K |
-| main pair xqmp1 to xqmp4, xqmn1 to xqmn4 | 1.0 K | none |
+| h1 pair xqhp, xqhn, tap code 63 | 6.2 K | 6 K |
+| main pair xqmp1 to xqmp4, xqmn1 to xqmn4 | 2.0 K | none |
 
 The safe-operating-area check reads every npn13G2's Vce from the waveforms of the lane and power-up decks (rows lane_vce and power_up_vce, 1.6 V). Worst Vce here, in the lane at fast with its own 0.5 ns supply ramp, the same run from 1.5 ns on, and the power-up bench at its worst corner:
 
