@@ -25,18 +25,21 @@ power-up bench: the whole slice from a supply ramp, no bench switch on iref
 .include rx_slice.spice
 
 * supplies and reference, all from zero over the same ramp
-* The reference follows its supply, as a real one would.
+* The reference is a 50 uA sink through an sg13_hv output, within 1 % from 0.3 V on iref up.
+* refon scales it, ramping with the supplies here and set to 1 or 0 for the DC sweeps.
 vvdd vdd 0 pwl(0 0 {ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {ramp} {vddl})
-iiref vddl iref pwl(0 0 {ramp} 100u)
+vrefon refon 0 pwl(0 0 {ramp} 1)
+biref iref 0 i=50u*v(refon)*tanh(v(iref)/0.1)
 
 * pads: a quiet transmitter, 50 ohm a side at the centre tap level
-vtx tx 0 pwl(0 0 {ramp} {0.636*vdd})
+* The transmitter level and the clock's common mode follow vdd, in the DC sweeps as well.
+etx tx 0 vdd 0 0.636
 rtxp tx padp 50
 rtxn tx padn 50
 
 * bench clock: 5 GHz, 600 mVppd, 25 ps edges, behind 50 ohm a side, common mode with the supply
-vclockcm clockcm 0 pwl(0 0 {ramp} {0.84*vdd})
+eclockcm clockcm 0 vdd 0 0.84
 vclockp sckp clockcm pulse(-0.3 0.3 200p 25p 25p 75p 200p)
 vclockn sckn clockcm pulse(0.3 -0.3 200p 25p 25p 75p 200p)
 rclockp sckp clkinp 50
@@ -75,6 +78,36 @@ run
 set filetype=binary
 write power_up.raw
 listing e > power_up.lst
+
+* DC sweeps of vdd at -40 C and 125 C, with the reference at value and without it
+* vddl stays at its value, because the supply order puts vddl and the reference first. The
+* sweeps start at 1 V, below which no node can rise above vddl. Without the reset they start
+* from the transient's state and give wrong answers or none. KLU stops at 125 C on the bias
+* block's reference HBT where the default solver goes through. The safe-operating-area check
+* is left to the transient.
+let vdd_end = v(vdd)[length(v(vdd)) - 1] + 1e-3
+let vddl_value = v(vddl)[length(v(vddl)) - 1]
+set vdd_end = $&vdd_end
+set vddl_value = $&vddl_value
+reset
+option sparse
+option rshunt=1e12
+option warn=0
+alter vvddl dc=$vddl_value
+option temp=-40
+alter vrefon dc=1
+dc vvdd 1 $vdd_end 0.025
+write power_up_dc_m40_iref.raw
+alter vrefon dc=0
+dc vvdd 1 $vdd_end 0.025
+write power_up_dc_m40_no_iref.raw
+option temp=125
+alter vrefon dc=1
+dc vvdd 1 $vdd_end 0.025
+write power_up_dc_125_iref.raw
+alter vrefon dc=0
+dc vvdd 1 $vdd_end 0.025
+write power_up_dc_125_no_iref.raw
 * CPU seconds of this run from the kernel's record, since ngspice's rusage gives elapsed time
 shell python3 -c "import sys; f = open(sys.argv[1]).read().rsplit(chr(41), 1)[1].split(); print(sys.argv[2], chr(61), round((int(f[11]) + int(f[12])) / 100, 1))" /proc/$$/stat cpu_s
 .endc

@@ -3,7 +3,7 @@
 .options rshunt=1e12
 vsup vdd 0 {vdd}
 vsupl vddl 0 {vddl}
-iref vddl iref 100u
+biref iref 0 i=50u*tanh(v(iref)/0.1)
 xbias iref vbn vdd vddl 0 bias
 
 * pad source, 100 ohm differential, at the DC level of vlevel

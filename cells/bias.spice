@@ -1,18 +1,25 @@
-* bias: tail bias vbn from the bench reference current
+* bias: tail bias vbn from the reference's 50 uA sink
 
 .subckt bias iref vbn vdd vddl vss
 
-* reference stack: iref through an HBT diode into one tail unit
+* reference mirror: the sink on iref through an hv PMOS diode on vdd, copied twice into top
+* A fast supply ramp drags iref up through the gates and only the sink pulls it back, so the
+* devices are kept small. A larger gate, or a capacitor from iref to ground, turns the copy on
+* too hard during the bench's 0.5 ns ramp and vbn overshoots.
+xpin iref iref vdd vdd sg13_hv_pmos w=10u l=0.45u
+xpfeed top iref vdd vdd sg13_hv_pmos w=10u l=0.45u m=2
+
+* reference stack: 100 uA through an HBT diode into one tail unit
 * The unit has its drain at its gate, as every tail unit did in the first bias block, so a unit
-* at vbn carries the reference current. iref sits one Vbe above the unit, 1.3 to 1.6 V.
-xqref iref iref ref vss npn13G2v Nx=1 selft=0
+* at vbn carries the reference current. top sits one Vbe above the unit, 1.3 to 1.6 V.
+xqref top top ref vss npn13G2v Nx=1 selft=0
 xmref ref ref vss vss sg13_lv_nmos w=2u l=0.5u
 
 * follower: three times the reference HBT into three diode-connected units at vbn
 * Both HBTs run at the same current density, so their Vbe cancel and vbn equals ref.
 * The diode on the collector keeps Vce near 1 V; npn13G2v because vdd can be up before vbn.
 xqdrop vdd vdd col vss npn13G2v Nx=3 selft=0
-xqout col iref vbn vss npn13G2v Nx=3 selft=0
+xqout col top vbn vss npn13G2v Nx=3 selft=0
 xmpull vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u m=3
 
 * start-up kick, 9.6 pF from vdd through an HBT diode into vbn
@@ -36,6 +43,7 @@ xcbn vbn vss cap_cmim w=40u l=40u
 
 * wire-load estimates
 cwiref iref vss 20f
+cwtop top vss 20f
 cwref ref vss 10f
 cwkick kick vss 20f
 cwvbn vbn vss 50f

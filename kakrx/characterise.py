@@ -296,7 +296,7 @@ def ctle_offsets(corner, load_current):
         "vvdd vdd 0 {vdd}",
         "vvddl vddl 0 {vddl}",
         "vone one 0 {vddl}",
-        f"iiref vddl iref {lane.REFERENCE_CURRENT:g}",
+        lane.reference_source(),
         "xbias iref vbn vdd vddl 0 bias",
         f"vfarcm farcm 0 {{{lane.CENTRE_TAP:g}*vdd}}",
         "rfarp farcm fvp 50",

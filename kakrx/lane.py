@@ -76,7 +76,8 @@ CAPTURE_TAIL = 0.6e-9
 CLOCK_EDGE = 25e-12
 CLOCK_COMMON_MODE = 0.84
 CLOCK_AMPLITUDE = 0.3
-REFERENCE_CURRENT = 100e-6
+REFERENCE_CURRENT = 50e-6
+REFERENCE_COMPLIANCE = 0.3
 
 # codes that the logic trains, in the order of its register map
 TRAINED_CODES = ("tap", "level", "trim_even", "trim_odd", "trim_error")
@@ -173,6 +174,16 @@ class Codes:
         return found
 
 
+def reference_source(ramp=None):
+    """The reference on the bias block's iref pin: an sg13_hv sink, rising with the supplies over ramp.
+
+    Its current is within 1 % of REFERENCE_CURRENT from REFERENCE_COMPLIANCE on the pin up and falls
+    to zero below, so no deck draws from it what a real output could not give.
+    """
+    scale = f"min(time/{ramp:g},1)*" if ramp else ""
+    return f"biref iref 0 i={REFERENCE_CURRENT:g}*{scale}tanh(v(iref)/{REFERENCE_COMPLIANCE / 3:g})"
+
+
 def slice_ports():
     codes = ["boost2", "boost1", "boost0", "cal_zero"]
     for name, width in CODE_BUSES.items():
@@ -195,7 +206,7 @@ def lane_deck(corner, title, codes, victim_bits, clock_phase, start, stop, probe
         f"vvdd vdd 0 PWL(0 0 {SUPPLY_RAMP:g} {{vdd}})",
         f"vvddl vddl 0 PWL(0 0 {SUPPLY_RAMP:g} {{vddl}})",
         f"vcapture vcap 0 PWL(0 0 {SUPPLY_RAMP:g} {{vddl}})",
-        f"iiref vddl iref PWL(0 0 {SUPPLY_RAMP:g} {REFERENCE_CURRENT:g})",
+        reference_source(SUPPLY_RAMP),
         "",
         "* Transmitter and channel, both aggressors switching, as the Thevenin source they present",
         "* at the victim's far end. The ladder needs steps under 1 ps for its 1 ns of delay, so it is",
@@ -405,7 +416,7 @@ def front_end_lines(corner, title, source):
         "vvdd vdd 0 {vdd}",
         "vvddl vddl 0 {vddl}",
         "vone one 0 {vddl}",
-        f"iiref vddl iref {REFERENCE_CURRENT:g}",
+        reference_source(),
         "xbias iref vbn vdd vddl 0 bias",
         "",
         "* far-end source at the centre tap's common mode, 50 ohm a side",
@@ -479,7 +490,7 @@ def clock_edge(corner):
         "",
         "vvdd vdd 0 {vdd}",
         "vvddl vddl 0 {vddl}",
-        f"iiref vddl iref {REFERENCE_CURRENT:g}",
+        reference_source(),
         "xbias iref vbn vdd vddl 0 bias",
         "",
         "* bench clock, 5 GHz behind 50 ohm a side",
@@ -539,7 +550,7 @@ def tap_step(corner):
         f'.include "{corner.netlist}"',
         "vvdd vdd 0 {vdd}",
         "vvddl vddl 0 {vddl}",
-        f"iiref vddl iref {REFERENCE_CURRENT:g}",
+        reference_source(),
         "xbias iref vbn vdd vddl vss0 bias",
         "vss vss0 0 0",
         "vin in 0 {vdd-0.15}",
@@ -748,7 +759,7 @@ def front_end_supplies():
         "vvdd vdd 0 {vdd}",
         "vvddl vddl 0 {vddl}",
         "vone one 0 {vddl}",
-        f"iiref vddl iref {REFERENCE_CURRENT:g}",
+        reference_source(),
         "xbias iref vbn vdd vddl 0 bias",
         "vcm cm 0 {vdd-0.15}",
         "vh h 0 {vdd-0.135}",

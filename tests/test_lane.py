@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -189,3 +190,36 @@ def test_clock_edge_refuses_a_garbled_record():
 def test_energy_only_where_the_row_judges_it(name, fext_db, judged):
     corner = lane.Corner(Path("."), Path("h"), Path("n"), name, 2.5, 1.2, fext_db)
     assert lane.judges_energy(corner) is judged
+
+
+def reference_current(line, pin, time=1.0):
+    """Current of a reference line at a pin voltage, from its B source expression."""
+    name, high, low, expression = line.split(maxsplit=3)
+    assert (name, high, low) == ("biref", "iref", "0") and expression.startswith("i=")
+    text = expression[2:].replace("v(iref)", repr(pin)).replace("time", repr(time))
+    return eval(text, {"__builtins__": {}}, {"tanh": np.tanh, "min": min})
+
+
+def test_reference_sinks_its_current_above_the_compliance():
+    line = lane.reference_source()
+    assert reference_current(line, 0.3) == pytest.approx(50e-6, rel=0.01)
+    assert reference_current(line, 1.5) == pytest.approx(50e-6, rel=1e-6)
+    assert reference_current(line, 0.15) < 0.95 * 50e-6
+    assert reference_current(line, 0.0) == 0.0
+
+
+def test_reference_ramps_with_the_supplies():
+    line = lane.reference_source(0.5e-9)
+    assert reference_current(line, 1.5, time=0.25e-9) == pytest.approx(25e-6, rel=1e-6)
+    assert reference_current(line, 1.5, time=2e-9) == pytest.approx(50e-6, rel=1e-6)
+
+
+def test_no_deck_feeds_iref_from_a_supply():
+    root = Path(__file__).resolve().parent.parent
+    current_source = re.compile(r"(?i)(^|[\s\"'])i\w*\s+\S+\s+iref\b")
+    found = []
+    for path in [*root.glob("benches/**/*.sp"), *root.glob("kakrx/**/*.py")]:
+        for number, line in enumerate(path.read_text().splitlines(), start=1):
+            if current_source.search(line):
+                found.append(f"{path.relative_to(root)}:{number}")
+    assert not found

@@ -9,10 +9,13 @@ bias block bench: vbn, unit current, supply current, power-up settling, ripple a
 .param ramp=0.5n
 
 * supplies and reference from zero over one ramp; the block on its own vdd source
+* The reference is a 50 uA sink through an sg13_hv output, within 1 % from 0.3 V on iref up,
+* scaled by refon, which ramps in the transient and is 1 in the operating points.
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vddl vddl 0 dc {vddl} pwl(0 0 {ramp} {vddl})
 vddbias vddbias 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-iref vddl iref dc 100u pwl(0 0 {ramp} 100u)
+vrefon refon 0 dc 1 pwl(0 0 {ramp} 1)
+biref iref 0 i=50u*v(refon)*tanh(v(iref)/0.1)
 
 xbias iref vbn vddbias vddl 0 bias
 
@@ -29,7 +32,7 @@ vprobe6 probe6 0 0.6
 xprobe6 probe6 vbn 0 0 sg13_lv_nmos w=2u l=0.5u
 
 * a second block with no load but its own decoupling, for the unloaded impedance
-iref2 vddl iref2 dc 100u pwl(0 0 {ramp} 100u)
+biref2 iref2 0 i=50u*v(refon)*tanh(v(iref2)/0.1)
 xbias2 iref2 vbn2 vdd vddl 0 bias
 
 * small-signal test currents into vbn
@@ -55,17 +58,19 @@ meas tran reverse_max max reverse
 meas tran i_unit6 avg i(vprobe6) from=25n to=30n
 meas tran i_unit3 avg i(vprobe3) from=25n to=30n
 meas tran i_own avg i(vddbias) from=25n to=30n
+meas tran iref_v avg v(iref) from=25n to=30n
 
 let peak_mv = (vbn_peak - vbn_final)*1e3
 let unit_ua = -i_unit6*1e6
 let unit_low_ua = -i_unit3*1e6
-let supply_ua = -i_own*1e6 + 100
+let supply_ua = -i_own*1e6
 let settle_ns = t_settle*1e9
 let settle_unloaded_ns = t_settle2*1e9
 echo "vbn = $&vbn_final"
 echo "unit_ua = $&unit_ua"
 echo "unit_low_ua = $&unit_low_ua"
 echo "supply_ua = $&supply_ua"
+echo "iref_v = $&iref_v"
 echo "settle_ns = $&settle_ns"
 echo "peak_mv = $&peak_mv"
 echo "settle_unloaded_ns = $&settle_unloaded_ns"

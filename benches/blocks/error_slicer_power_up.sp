@@ -18,7 +18,7 @@ Error slicer power-up: unit bias line from a supply ramp, and the threshold at l
 * the lane. The slicer sits at trim 32 and level 37 (about 185 mV), near the lane's threshold.
 vsup vdd 0 dc {vdd} pwl(0 0 0.5n {vdd})
 vsupl vddl 0 dc {vddl} pwl(0 0 0.5n {vddl})
-iref vddl iref 100u
+biref iref 0 i=50u*tanh(v(iref)/0.1)
 xbias iref vbn vdd vddl 0 bias
 
 * input at the summer's output level behind its 300 ohm loads, clock behind 50 ohm

@@ -25,7 +25,7 @@ Error slicer at speed: PRBS7 through the even summer into the error slicer at th
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 vone one 0 {vddl}
-iiref vddl iref 100u
+biref iref 0 i=50u*tanh(v(iref)/0.1)
 xbias iref vbn vdd vddl 0 bias
 vcm cm 0 {vdd-0.15}
 vh h 0 {vdd-0.135}

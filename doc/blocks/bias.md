@@ -1,12 +1,12 @@
 # Bias
 
-The bias block turns the bench's 100 uA reference into vbn, the gate voltage of every tail in the lane. The reference flows through an HBT diode (npn13G2v, Nx=1) into one diode-connected tail unit (sg13_lv_nmos w=2u l=0.5u), which sets a node called ref. An HBT follower three times the size of the diode (Nx=3) drives vbn, pulled down by three diode-connected units. The follower and the reference diode run at the same current density, so their Vbe cancel and vbn equals ref. Every tail is the same device as the reference unit, so a unit with its gate at vbn copies the reference current without any scaling, as in the first version of the block.
+The bias block turns the reference's 50 uA sink into vbn, the gate voltage of every tail in the lane. The reference pulls its current out of the iref pin through an hv PMOS diode on vdd (sg13_hv_pmos w=10u l=0.45u), and a mirror of two such devices feeds 100 uA into the reference stack at a node called top. From there it flows through an HBT diode (npn13G2v, Nx=1) into one diode-connected tail unit (sg13_lv_nmos w=2u l=0.5u), which sets a node called ref. An HBT follower three times the size of the diode (Nx=3) drives vbn, pulled down by three diode-connected units. The follower and the reference diode run at the same current density, so their Vbe cancel and vbn equals ref. Every tail is the same device as the reference unit, so a unit with its gate at vbn copies the reference current without any scaling, as in the first version of the block.
 
 The follower gives vbn a source impedance of 64 to 121 ohm, against about 1.25 kohm for the diode alone. A diode-connected HBT on the follower's collector keeps its Vce near 1 V in steady state. vbn carries 2.4 pF of decoupling in the block. The follower's output looks inductive above a few hundred MHz, and without the decoupling an unloaded vbn would peak by 4 dB near 3 GHz.
 
 ## Power-up
 
-Before vbn is up, no tail carries current and every tail drain sits about one Vbe below vdd. With vdd up and vbn at 0, the summer and error slicer tails would see 2.18 V at fast-hot, against 1.32 V for sg13_lv (see the failure note on tail drains). vbn must therefore rise with vdd, which the first block could not do, because 100 uA needs 140 to 230 ns to charge the tail gates and decoupling.
+Before vbn is up, no tail carries current and every tail drain sits about one Vbe below vdd. With vdd up and vbn at 0, the tails see up to 2.18 V at fast-hot, against 1.32 V for sg13_lv (see the failure note on tail drains, and the DC sweeps below). vbn must therefore rise with vdd, which the first block could not do, because 100 uA needs 140 to 230 ns to charge the tail gates and decoupling.
 
 A start-up kick makes vbn follow the supply ramp. A 9.6 pF capacitor from vdd feeds an HBT diode into vbn, and its current charges the tail gates while vdd rises. A plain capacitor would land vbn 20 % high or low somewhere over the corners, because its charge follows vdd minus a Vbe while the final vbn follows a unit's Vgs. The kick node therefore has a clamp, an HBT diode into 500 diode-connected units, which takes the excess once the node passes about one Vbe above a unit's Vgs. vbn is then about 0.5 V at 0.4 ns into a 0.5 ns ramp and stops short of its final value, or 5 % past it at the fast corner, and the follower finishes from below. The kick stops short on purpose, because the follower can pull vbn up quickly but only the three pull-down units can pull it down.
 
@@ -14,61 +14,65 @@ An rppd of about 300 ohm discharges the kick node with a 3 ns time constant. Aft
 
 With a slow ramp the kick does little and the follower tracks the reference as it comes up. In the power-up bench the reference current ramps with the supplies, which is the harsher case for a slow ramp.
 
+The mirror needs care in a fast ramp. vdd drags iref up through the PMOS gates, so the mirror is off at first, and only the reference's 50 uA pulls iref back down to one Vsg below vdd. The devices are therefore small (4.5 um2 of gate each), which brings vbn within 1 % of its value 1.83 ns into a 0.5 ns ramp at typical, as with the ideal source before. Devices of 40 um2 kept the mirror off for about 4 ns and let vbn sag while the kick's charge drained away. Capacitance from iref to ground does the opposite: it holds iref down while vdd rises, the mirror starts fully on, and the follower drives vbn past its value with only the pull-down units to bring it back. 50 fF more on iref put vbn 18 % high at slow, and with the 40 um2 devices 0.5 pF drove it to 1.22 V at typical (see the failure note on the mirror's start-up). The 0.5 ns ramps of the benches therefore assume the block's own 20 fF on iref. A real supply ramp of a microsecond or more couples under 3 uA per picofarad into iref, against the reference's 50 uA, so the route to the reference does not matter there.
+
 ## Interface
 
 | Port | Direction | Description |
 | --- | --- | --- |
-| iref | in | 100 uA reference current; the pin sits at 1.31 to 1.55 V |
+| iref | in | 50 uA sunk by the reference's sg13_hv output; the block holds the pin at 1.30 to 1.78 V in operation and at 0.42 V or more from vdd = 1.5 V up |
 | vbn | out | tail bias, 0.61 to 0.77 V over the corners |
-| vdd | supply | 2.5 V, feeds the follower and the kick |
+| vdd | supply | 2.5 V, feeds the mirror, the follower and the kick |
 | vddl | supply | unused |
 | vss | ground | |
 
-Note that iref now sits one Vbe above the reference unit, up to 1.55 V at slow-cold, which is above vddl. The lane's ideal 100 uA source has the compliance, but a real reference would have to be fed from vdd.
+The reference's compliance and the supply order (vddl and the reference at value before vdd passes 1.5 V) are in Block interfaces, section Bias. The pin sits one hv PMOS Vsg below vdd, so the sink has more than a volt to spare in operation.
 
 ## Accuracy
 
-The follower's base current is drawn from iref, so the reference unit carries 0.15 to 1.3 % less than 100 uA, the most at the slow corner where the HBT gain is lowest. vbn is 0.3 to 3.5 mV lower than with the first block, and the units follow.
+The follower's base current is drawn from top, so the reference unit carries 0.15 to 1.3 % less than the mirror gives, the most at the slow corner where the HBT gain is lowest. The mirror's output sits at vdd minus the stack, 0.82 V across it at slow-cold and 1.31 V at fast-hot, while its diode sits at its own Vsg of 1.08 to 0.85 V. With the short channel, the copy runs about 1 % low at slow-cold and 2 % high at fast-hot. vbn is 4.1 mV lower than with the first block at slow and 3.8 mV higher at fast-hot, and the units follow.
 
 | Corner | vbn, first block | vbn | Unit at 0.6 V, first block | Unit at 0.6 V | Unit at 0.3 V, first block | Unit at 0.3 V |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.6813 V | 0.6803 V | 98.3 uA | 97.8 uA | 87.8 uA | 87.4 uA |
-| slow | 0.7760 V | 0.7725 V | 96.6 uA | 95.4 uA | 81.7 uA | 80.8 uA |
-| fast | 0.6111 V | 0.6109 V | 99.7 uA | 99.6 uA | 90.3 uA | 90.2 uA |
-| slow-cold (2.375 V, -40 C) | 0.7198 V | 0.7190 V | 97.5 uA | 97.0 uA | 88.6 uA | 88.2 uA |
-| fast-hot (2.625 V, 125 C) | 0.6654 V | 0.6644 V | 98.6 uA | 98.2 uA | 83.3 uA | 83.0 uA |
+| tt | 0.6813 V | 0.6810 V | 98.3 uA | 98.2 uA | 87.8 uA | 87.7 uA |
+| slow | 0.7760 V | 0.7719 V | 96.6 uA | 95.1 uA | 81.7 uA | 80.7 uA |
+| fast | 0.6111 V | 0.6126 V | 99.7 uA | 100.6 uA | 90.3 uA | 91.1 uA |
+| slow-cold (2.375 V, -40 C) | 0.7198 V | 0.7170 V | 97.5 uA | 96.0 uA | 88.6 uA | 87.2 uA |
+| fast-hot (2.625 V, 125 C) | 0.6654 V | 0.6692 V | 98.6 uA | 100.0 uA | 83.3 uA | 84.3 uA |
 
-The unit carries the reference current only with its drain at vbn. With its output conductance and the base current, it runs 0.4 to 4.6 % low at 0.6 V and 10 to 19 % low at 0.3 V, which a block with a tail drain near 0.3 V must allow for.
+The unit carries the reference current only with its drain at vbn. With its output conductance, the base current and the mirror, it runs 0.6 % high to 4.9 % low at 0.6 V and 9 to 19 % low at 0.3 V, which a block with a tail drain near 0.3 V must allow for. A mirror of 10 um by 0.9 um devices stays within 1.7 % of the first block's unit currents, but vbn then takes 3.6 to 5.8 ns to settle in the block bench, against 1.4 to 3.7 ns.
 
 ## Results
 
-The block bench loads vbn with 750 tail units and ramps the supplies and the reference from zero in 0.5 ns. For settling the unit drains are held at 0.5 V. For ripple they all step together by 100 mV at 5 GHz, which is much harsher than the lane, where a pair's common emitter node barely moves. A second copy of the block has no load on vbn at all. A 1 A AC current into vbn gives the source impedance, and any peak above its low-frequency value would mean ringing. The follower is not in a feedback loop, so this peak is the stability check, with and without the tail load.
+The block bench loads vbn with 750 tail units and ramps the supplies and the reference from zero in 0.5 ns. The reference is the interface's model, a 50 uA sink from iref to ground. For settling the unit drains are held at 0.5 V. For ripple they all step together by 100 mV at 5 GHz, which is much harsher than the lane, where a pair's common emitter node barely moves. A second copy of the block has no load on vbn at all. A 1 A AC current into vbn gives the source impedance, and any peak above its low-frequency value would mean ringing. The follower is not in a feedback loop, so this peak is the stability check, with and without the tail load.
 
 | Corner | vbn | Unit at 0.6 V | Unit at 0.3 V | Supply current | Within 1 %, 750 units | Within 1 %, no load | Ripple | Impedance | Peak, 750 units | Peak, no load |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.6803 V | 97.8 uA | 87.4 uA | 399 uA | 2.41 ns | 1.67 ns | 10.9 mV | 85 ohm | 0 dB | 0.13 dB |
-| slow | 0.7725 V | 95.4 uA | 80.8 uA | 397 uA | 3.48 ns | 2.06 ns | 12.1 mV | 121 ohm | 0 dB | 0.00 dB |
-| fast | 0.6109 V | 99.6 uA | 90.2 uA | 400 uA | 1.86 ns | 1.13 ns | 10.8 mV | 64 ohm | 0 dB | 0.28 dB |
-| slow-cold (2.375 V, -40 C) | 0.7190 V | 97.0 uA | 88.2 uA | 402 uA | 2.12 ns | 1.74 ns | 10.0 mV | 68 ohm | 0 dB | 0.33 dB |
-| fast-hot (2.625 V, 125 C) | 0.6644 V | 98.2 uA | 83.0 uA | 399 uA | 2.96 ns | 1.72 ns | 13.4 mV | 111 ohm | 0 dB | 0.04 dB |
+| tt | 0.6810 V | 98.2 uA | 87.7 uA | 450 uA | 2.42 ns | 1.63 ns | 10.9 mV | 85 ohm | 0 dB | 0.13 dB |
+| slow | 0.7719 V | 95.1 uA | 80.7 uA | 446 uA | 3.70 ns | 2.28 ns | 12.5 mV | 121 ohm | 0 dB | 0.00 dB |
+| fast | 0.6126 V | 100.6 uA | 91.1 uA | 454 uA | 1.40 ns | 1.19 ns | 10.9 mV | 64 ohm | 0 dB | 0.27 dB |
+| slow-cold (2.375 V, -40 C) | 0.7170 V | 96.0 uA | 87.2 uA | 447 uA | 2.44 ns | 1.97 ns | 10.0 mV | 69 ohm | 0 dB | 0.30 dB |
+| fast-hot (2.625 V, 125 C) | 0.6692 V | 100.0 uA | 84.3 uA | 456 uA | 1.64 ns | 1.71 ns | 13.9 mV | 109 ohm | 0 dB | 0.06 dB |
 
-Settling is timed from the start of the ramp, and vbn never passes its final value by more than 1.4 uV in this bench. The ripple is 1 to 3 mV more than with the first block's 9.6 pF, because the block now carries 2.4 pF.
+Settling is timed from the start of the ramp, and vbn never passes its final value by more than 1.3 uV in this bench. The pin iref sits at 1.52, 1.39, 1.69, 1.30 and 1.78 V in the same runs. The ripple is 1 to 3 mV more than with the first block's 9.6 pF, because the block now carries 2.4 pF.
 
 ## Power-up of the slice
 
-The power-up bench runs the whole slice from zero: both supplies, the reference current, the quiet transmitter's level at the pads and the common mode of the running 5 GHz bench clock all ramp together, with no bench switch on iref. It reports the largest voltage between any two terminals of any sg13_lv device of the slice (353 of them, the bias block's own included) over the whole run, and the time from the start of the ramp until vbn stays within 1 % of its value over the last nanosecond. Note that the reference current ramps with the supplies here, while the lane's ideal source gives 100 uA from the start, so the lane's vbn comes up no later than this.
+The power-up bench runs the whole slice from zero: both supplies, the reference, the quiet transmitter's level at the pads and the common mode of the running 5 GHz bench clock all ramp together, with no bench switch on iref. It reports the largest voltage between any two terminals of any sg13_lv device of the slice (415 of them, the bias block's own included) over the whole run, and the time from the start of the ramp until vbn stays within 1 % of its value over the last nanosecond. The lane's reference ramps the same way, so the lane's vbn comes up as it does here.
 
 With a 0.5 ns ramp, over 8 ns:
 
-| Corner | Worst lv difference | Where | Worst lv tail | vbn at 0.4 ns | vbn within 1 % |
-| --- | --- | --- | --- | --- | --- |
-| tt | 1.217 V | cml2cmos, 2.2 ns | 1.00 V | 0.51 V | 1.92 ns |
-| slow | 1.152 V | cml2cmos, 3.8 ns | 1.06 V (summer, 0.5 ns) | 0.53 V | 3.13 ns |
-| fast | 1.276 V | cml2cmos, 3.9 ns | 1.09 V | 0.50 V | 1.81 ns |
-| slow-cold | 1.163 V | cml2cmos, 5.4 ns | 0.99 V (summer, 0.46 ns) | 0.50 V | 2.13 ns |
-| fast-hot | 1.271 V | cml2cmos, 1.8 ns | 1.23 V (divider follower, 1.6 ns) | 0.53 V | 0.50 ns |
+| Corner | Worst lv difference | Where | vbn at 0.4 ns | vbn within 1 % |
+| --- | --- | --- | --- | --- |
+| tt | 1.2186 V | error slicer, drain to gate, 0.94 ns | 0.52 V | 1.83 ns |
+| slow | 1.1617 V | cml2cmos, 7.1 ns | 0.53 V | 3.33 ns |
+| fast | 1.2768 V | error slicer, drain to gate, 0.82 ns | 0.51 V | 2.16 ns |
+| slow-cold | 1.1816 V | cml2cmos, 7.6 ns | 0.50 V | 2.43 ns |
+| fast-hot | 1.2803 V | error slicer, drain to gate, 0.82 ns | 0.53 V | 2.47 ns |
 
-With a 20 ns ramp, over 30 ns:
+The tt, slow and fast rows are `signoff sim` runs of bench power_up. With the reference source of the block before the mirror they gave the same worst differences to the last digit and 1.83, 3.03 and 1.96 ns for vbn. The crossed corners are hand runs of the same deck. At fast-hot it stops at 0.52 ns with 'timestep too small' on the reference HBT, with the block before the mirror as well, so that run has reltol=1e-4 trtol=1 added to the gear option line.
+
+With a 20 ns ramp, over 30 ns, from the block before the mirror (not run again):
 
 | Corner | Worst lv difference | Where | Worst lv tail | vbn within 1 % |
 | --- | --- | --- | --- | --- |
@@ -78,20 +82,36 @@ With a 20 ns ramp, over 30 ns:
 | slow-cold | 1.180 V | cml2cmos, 21.6 ns | 0.75 V | 19.07 ns |
 | fast-hot | 1.269 V | cml2cmos, 29.3 ns | 1.22 V (divider follower, 20.0 ns) | 19.66 ns |
 
-On the slow ramp vbn follows the reference current, which ramps with the supplies, so it comes within 1 % only near the end of the ramp. The 0.5 ns rows were run before the bench's tolerances were tightened (see the failure note on the 20 ns run), with gear and the default reltol. Rerun with the committed deck, tt gave the same worst difference and 1.86 ns instead of 1.92 ns for vbn, and the tt run with a 20 ns ramp gave the same figures with both settings.
+On the slow ramp vbn follows the reference current, which ramps with the supplies, so it comes within 1 % only near the end of the ramp.
 
-The sign-off deck now runs the 0.5 ns ramp with gear at default tolerances and a 5 ps maximum step. In `signoff sim` runs of bench power_up it gave 1.2216, 1.1606 and 1.2789 V of worst lv difference at tt, slow and fast, with vbn settled at 1.528, 3.031 and 1.990 ns, against 1.2216, 1.1607 and 1.2792 V and 1.527, 3.030 and 1.995 ns with reltol=1e-4, trtol=1 and a 2 ps step (the last CI sign-off run). One run costs about a third of the CPU time (78 s at tt on an idle core).
+### DC sweeps of vdd
 
-Every sg13_lv device stays under 1.32 V at every corner and with both ramps. The worst difference is in the cml2cmos converters on vddl, after vbn has settled, so it belongs to that block's switching and not to power-up. With vbn held at 0 the tails would see 1.6 to 2.2 V (see the failure note on tail drains).
+After the ramp the same deck sweeps vdd from 1 V to the corner's value in 25 mV steps, at -40 C and at 125 C, once with the reference at its value and once without it. A sweep stands for a slow ramp, on which the kick does nothing, and the sweep without the reference for a reference that comes up late. vddl stays at its value, because the supply order has vddl and the reference up first, and the transmitter's level and the bench clock's common mode follow vdd as in the ramp. The bench clock is held in one state. Below 1 V of vdd no node of the slice rises above vddl, which sweeps from 0 V without the reference confirmed at every corner and both temperatures, so the sweeps start at 1 V.
+
+| Corner | Temperature | With the reference | Without the reference | First above 1.32 V without the reference |
+| --- | --- | --- | --- | --- |
+| tt (2.5 V) | -40 C | 1.200 V | 1.884 V | vdd = 1.925 V |
+| tt | 125 C | 1.200 V | 2.091 V | vdd = 1.725 V |
+| slow (2.375 V) | -40 C | 1.140 V | 1.786 V | vdd = 1.900 V |
+| slow | 125 C | 1.141 V | 2.004 V | vdd = 1.700 V |
+| fast (2.625 V) | -40 C | 1.260 V | 1.982 V | vdd = 1.900 V |
+| fast | 125 C | 1.260 V | 2.178 V | vdd = 1.750 V |
+
+With the reference, the largest difference is vddl itself, on a converter's inverter or a gate held at vddl against vss. Without it, the second divider's tails are first to pass 1.32 V and reach 2.18 V at fast and 125 C, with the summers' tails at 2.16 V, the first divider's at 2.14 V, the clock buffer's follower tails at 2.10 V, the error slicer's at 1.94 V and the CTLE's second tail at 1.85 V. The slice therefore needs the reference at value before vdd passes 1.5 V, 0.2 V below the lowest onset in the table, and from there the pin stays at 0.42 V or more (slow, 125 C), above the reference's 0.3 V of compliance. The sweeps at a crossed corner are those of its process, since the sweeps set their own temperature and keep vddl.
+
+power_up_lv takes the worst of the ramp, both sweeps with the reference, and the sweeps without it up to vdd = 1.5 V. If the pin were below the compliance anywhere above 1.5 V, the sweep without the reference would count up to the point from which the compliance holds. At every corner the ramp sets the figure.
+
+The sweeps add 22 to 27 CPU s a corner. Run one at a time, the whole bench took 64.6, 61.2 and 76.8 CPU s at tt, slow and fast, of which the ramp took 37.8, 34.7 and 55.2. The sweeps run after a reset, on the default solver, with rshunt=1e12, for the reasons in the failure notes on the DC sweeps.
 
 ## Stack and supply current
 
-The supply current is 397 to 402 uA, the reference included, against a budget of 0.5 mA. The follower takes 300 uA from vdd and the kick takes none in steady state.
+The supply current is 446 to 456 uA from vdd, the reference's own 50 uA included, against a budget of 0.5 mA. The mirror's diode carries the reference's 50 uA, the stack 100 uA and the follower 300 uA, and the kick takes none in steady state. A 1:1 mirror of a 100 uA reference would have put the block at 500 uA.
 
 | Device | Worst | Where |
 | --- | --- | --- |
 | follower HBT (npn13G2v), Vce in steady state | 0.82 to 1.31 V | slow-cold to fast-hot |
-| follower HBT, Vce during power-up | 1.52 V | fast-hot, 0.5 ns ramp |
+| follower HBT, Vce during power-up | 1.49 V | fast-hot, 0.5 ns ramp, block bench |
+| mirror output (sg13_hv_pmos), Vsd | 0.82 to 1.31 V in steady state, 1.62 V during power-up | slow-cold to fast-hot, fast |
 | kick diode, reverse Vbe in steady state | 0.77 V | slow, equal to vbn |
 | reference, drop and clamp HBTs | diode-connected, Vce = Vbe | |
 | sg13_lv units of the block | inside the slice figures above | |
@@ -104,11 +124,13 @@ Every figure comes from the schematic; nothing is drawn yet. The decks were run 
 
 | Figures | Run |
 | --- | --- |
-| block results, stack, supply current | `benches/blocks/bias.sp` at tt, slow, fast, slow-cold and fast-hot |
-| accuracy against the first block | an operating point of the first block (as committed before the follower) and this one side by side, with the same probe units, at the five corners |
-| power-up of the slice, 0.5 ns ramp | `benches/power_up.sp` with ramp=0.5n stop=8n at the five corners, measured by `python -m kakrx.power_up` on the run's folder; the deck then had gear with default tolerances |
-| power-up of the slice, 20 ns ramp | the same with ramp=20n stop=30n, a 2 ps maximum step and reltol=1e-4 trtol=1 added to the gear option line, which the 0.5 ns sign-off ramp does not need |
+| block results, stack, supply current | `benches/blocks/bias.sp` at tt, slow, fast, slow-cold and fast-hot, with the headers of `kakrx.crossed` |
+| accuracy against the first block | an operating point of the first block (as committed before the follower) and the follower block side by side, with the same probe units, at the five corners; the mirror's columns are the block bench's probe units |
+| mirror sizes, start-up and accuracy | the block bench at the five corners with 10 um by 0.9 um devices, and the slice's power-up bench at tt and slow with 40 um by 1 um and 20 um by 0.5 um devices and with 40 fF to 0.5 pF from iref to ground |
+| power-up of the slice, 0.5 ns ramp, and DC sweeps | `signoff sim signoff/kakrx.toml power_up` at tt, slow and fast; `benches/power_up.sp` by hand at slow-cold and fast-hot with the headers of `kakrx.crossed`, reltol=1e-4 trtol=1 at fast-hot; `python -m kakrx.power_up` on each folder |
+| sweeps from 0 V | the DC sweeps without the reference from 0 V, by hand, at tt, slow and fast, -40 C and 125 C, with the reference as well at fast |
+| power-up of the slice, 20 ns ramp | `benches/power_up.sp` with ramp=20n stop=30n, a 2 ps maximum step and reltol=1e-4 trtol=1 added to the gear option line, at the five corners with the block before the mirror |
 | decoupling without which vbn peaks | the block bench at tt with 0.04 and 0.6 pF in place of 2.4 pF, before the clamp was added |
 | failure notes on the kick, kick current | a scratch ramp deck (the block with 500 or 750 load units, drains held still), which is not kept, and the power-up bench at the corners named in each note |
 
-A 100 ns ramp was not run, because one run of the slice costs 12 to 16 CPU seconds per simulated nanosecond. The lane itself was not run with this block.
+A 100 ns ramp was not run, because one run of the slice costs 12 to 16 CPU seconds per simulated nanosecond. The lane ran at tt with this block (`signoff sim signoff/kakrx.toml lane --corner tt`): no data or retimed error bit wrong at -28 dB or -22 dB, the schematic eye 325.8 mV against 324.7 mV before, 15.47 pJ a bit against 15.40 pJ, the model agreement 3.95 % and the error threshold row 1.43 mV. The lane at slow and fast and the slicer bench were not run with it.

@@ -68,17 +68,17 @@ The sampling test resolves 1 ps. The trim and level steps follow the tail bias, 
 
 ## Power-up and trim steps
 
-`benches/blocks/error_slicer_power_up.sp` ramps both supplies from zero in 0.5 ns with the bias block, the reference current on from the start as in the lane, and reads `vunit` against its operating point. `benches/blocks/error_slicer_trim_step.sp` changes the trim code at 1.78 ns with 20 ps edges while the clock runs and the input sits 50 mV above every threshold of the steps, and compares the stage output at each sampling instant (20 ps before a clkp fall) with a second run at the new code throughout. The difference over the stage gain is the threshold disturbance. Hand runs on the schematic.
+`benches/blocks/error_slicer_power_up.sp` ramps both supplies from zero in 0.5 ns with the bias block and the reference sink at value from the start, and reads `vunit` against its operating point. `benches/blocks/error_slicer_trim_step.sp` changes the trim code at 1.78 ns with 20 ps edges while the clock runs and the input sits 50 mV above every threshold of the steps, and compares the stage output at each sampling instant (20 ps before a clkp fall) with a second run at the new code throughout. The difference over the stage gain is the threshold disturbance. Hand runs on the schematic.
 
 | vunit error | tt | slow | fast | slow-cold | fast-hot |
 | --- | --- | --- | --- | --- | --- |
-| at 3 ns | +1.30 mV | +1.24 mV | +0.49 mV | -2.44 mV | +3.20 mV |
-| at 4 ns | -0.11 mV | +0.18 mV | -0.22 mV | -0.64 mV | +0.46 mV |
-| at 5 ns | -0.30 mV | -0.37 mV | -0.18 mV | -0.46 mV | -0.05 mV |
-| highest after 2 ns | +7.7 mV | +2.6 mV | +6.1 mV | none above | +12.2 mV |
-| operating point | 325.5 mV | 312.0 mV | 314.0 mV | 405.6 mV | 227.0 mV |
+| at 3 ns | +1.63 mV | +1.42 mV | +0.67 mV | -2.59 mV | +6.22 mV |
+| at 4 ns | -0.14 mV | +0.16 mV | -0.19 mV | -0.79 mV | +1.32 mV |
+| at 5 ns | -0.32 mV | -0.44 mV | -0.17 mV | -0.54 mV | +0.23 mV |
+| highest after 2 ns | +8.6 mV | +2.6 mV | +7.6 mV | none above | +18.7 mV |
+| operating point | 325.6 mV | 311.9 mV | 314.5 mV | 405.1 mV | 228.2 mV |
 
-The line is within 1 mV of its operating point 4 ns after the ramp at every corner. The threshold at level 37 scales with the unit current, so each mV on the line moves it by roughly 3 to 4 mV (gm/I of the units times 185 mV), and 4 ns after the ramp it is within about 2.5 mV of its settled value at every corner.
+The figures are with the bias block's reference mirror and the 50 uA reference sink (Block interfaces, section Bias). The line is within 1 mV of its operating point 4 ns after the ramp at every corner but fast-hot, where it is 1.32 mV off then and 0.23 mV at 5 ns. Before the mirror, fast-hot gave +3.20, +0.46 and -0.05 mV at 3, 4 and 5 ns, and the other corners within 0.35 mV of the figures above at 3 to 5 ns. The threshold at level 37 scales with the unit current, so each mV on the line moves it by roughly 3 to 4 mV (gm/I of the units times 185 mV), and 5 ns after the ramp, where the lane starts judging, it is within about 2.2 mV of its settled value at every corner.
 
 | Trim step, disturbance at 200 / 400 / 600 ps | tt | slow | fast |
 | --- | --- | --- | --- |
