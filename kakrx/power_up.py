@@ -1,8 +1,9 @@
-"""Power-up figures of the slice: the worst terminal difference of any sg13_lv device, and vbn settling.
+"""Power-up figures of the slice: the worst terminal difference of any sg13_lv device, vbn settling,
+and the worst npn13G2 Vce with the count of ngspice's safe-operating-area warnings.
 
-Reads the power-up deck's expanded listing (power_up.lst), its transient (power_up.raw) and its
-four DC sweeps of vdd (power_up_dc_*.raw) from $SIGNOFF_DIR, or from the folder given on the
-command line.
+Reads the power-up deck's expanded listing (power_up.lst), its transient (power_up.raw), its four
+DC sweeps of vdd (power_up_dc_*.raw) and its ngspice log (run.log) from $SIGNOFF_DIR, or from the
+folder given on the command line.
 """
 
 import os
@@ -13,8 +14,11 @@ from pathlib import Path
 
 import numpy as np
 
+from kakrx import soa
+
 LISTING = "power_up.lst"
 RAW = "power_up.raw"
+RUN_LOG = "run.log"
 SLICE = "xrx"
 VBN = "xrx.vbn"
 PIN = "iref"
@@ -328,6 +332,17 @@ def describe(worst, unit):
     return f"{worst.volts:.4f} V on {worst.device}, {worst.pair[0]} to {worst.pair[1]}, at {where}"
 
 
+def safe_operating_area(folder):
+    """|Vce| peak of every npn13G2 over the run, and the safe-operating-area warning lines of its log."""
+    folder = Path(folder)
+    for name in (LISTING, RAW, RUN_LOG):
+        if not (folder / name).is_file():
+            raise PowerUpError(f"{folder / name} is missing")
+    devices = soa.npn_devices((folder / LISTING).read_text(errors="replace"))
+    time, voltages = read_raw(folder / RAW)
+    return soa.vce_peaks(devices, time, voltages), soa.warnings((folder / RUN_LOG).read_text(errors="replace"))
+
+
 def main():
     if len(sys.argv) > 2:
         sys.exit("usage: python -m kakrx.power_up [FOLDER]")
@@ -336,7 +351,8 @@ def main():
         sys.exit("SIGNOFF_DIR is not set and no folder was given")
     try:
         result = measure(folder)
-    except (PowerUpError, OSError) as error:
+        peaks, warning_lines = safe_operating_area(folder)
+    except (PowerUpError, soa.SoaError, OSError) as error:
         sys.exit(f"power_up: {error}")
     print(f"# {len(result.devices)} sg13_lv devices; ramp: {describe(result.ramp, 'ns')}; "
           f"vbn settles to {result.final:.4f} V")
@@ -360,6 +376,7 @@ def main():
         print(f"# without the reference no sg13_lv device passes {LV_LIMIT:g} V")
     print(f"iref_pin_v = {min(sweep.pin_low for sweep in result.sweeps if sweep.sweep.reference):.4f}")
     print(f"vbn_settle_ns = {result.settle * 1e9:.3f}")
+    print("\n".join(soa.report(peaks, warning_lines)))
 
 
 if __name__ == "__main__":
