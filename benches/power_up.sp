@@ -85,18 +85,21 @@ listing e > power_up.lst
 * DC sweeps of vdd at -40 C and 125 C, with the reference at value and without it
 * vddl stays at its value, because the supply order puts vddl and the reference first. The
 * sweeps start at 1 V, below which no node can rise above vddl. Without the reset they start
-* from the transient's state and give wrong answers or none. KLU stops at 125 C on the bias
-* block's reference HBT where the default solver goes through. The safe-operating-area check
-* is left to the transient.
+* from the transient's state and give wrong answers or none. The bench transmitter gets 20 ohm
+* more on padn, which gives the data path a sign: with every pair balanced, the sweep with the
+* reference stopped at 125 C near vdd = 1.7 V. KLU stops there as well. The post reads the
+* safe-operating-area warnings of the transient only, up to the echo.
 let vdd_end = v(vdd)[length(v(vdd)) - 1] + 1e-3
 let vddl_value = v(vddl)[length(v(vddl)) - 1]
 set vdd_end = $&vdd_end
 set vddl_value = $&vddl_value
+echo "power_up: DC sweeps of vdd follow"
 reset
 option sparse
 option rshunt=1e12
 option warn=0
 alter vvddl dc=$vddl_value
+alter rtxn = 70
 option temp=-40
 alter vrefon dc=1
 dc vvdd 1 $vdd_end 0.025

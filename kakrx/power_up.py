@@ -19,6 +19,7 @@ from kakrx import soa
 LISTING = "power_up.lst"
 RAW = "power_up.raw"
 RUN_LOG = "run.log"
+SWEEP_MARK = "power_up: DC sweeps of vdd follow"
 SLICE = "xrx"
 VBN = "xrx.vbn"
 PIN = "iref"
@@ -340,7 +341,17 @@ def safe_operating_area(folder):
             raise PowerUpError(f"{folder / name} is missing")
     devices = soa.npn_devices((folder / LISTING).read_text(errors="replace"))
     time, voltages = read_raw(folder / RAW)
-    return soa.vce_peaks(devices, time, voltages), soa.warnings((folder / RUN_LOG).read_text(errors="replace"))
+    log = transient_log((folder / RUN_LOG).read_text(errors="replace"))
+    return soa.vce_peaks(devices, time, voltages), soa.warnings(log)
+
+
+def transient_log(log):
+    """The part of the deck's log before its DC sweeps, whose warnings belong to no transient."""
+    lines = log.splitlines()
+    marks = [number for number, line in enumerate(lines) if line.strip() == SWEEP_MARK]
+    if len(marks) != 1:
+        raise PowerUpError(f"the log holds {len(marks)} lines {SWEEP_MARK!r} where one was expected")
+    return "\n".join(lines[:marks[0]])
 
 
 def main():

@@ -366,3 +366,12 @@ def test_sweep_missing_node_fails(tmp_path):
               scale="v(v-sweep)")
     with pytest.raises(PowerUpError, match="no voltage saved for node xrx.ga"):
         power_up.measure(tmp_path)
+
+
+def test_transient_log_stops_at_the_sweeps():
+    log = "transient line\npower_up: DC sweeps of vdd follow\nInstance: q.x Model: x |Vce|=2 has exceeded Vce_max=1.6\n"
+    assert power_up.transient_log(log) == "transient line"
+    with pytest.raises(PowerUpError, match="0 lines"):
+        power_up.transient_log("transient line\n")
+    with pytest.raises(PowerUpError, match="2 lines"):
+        power_up.transient_log(log + "power_up: DC sweeps of vdd follow\n")

@@ -28,6 +28,7 @@ run
 set filetype=binary
 write power_up.raw
 listing e > power_up.lst
+echo "power_up: DC sweeps of vdd follow"
 .endc
 .end
 DECK

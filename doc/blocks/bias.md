@@ -58,19 +58,19 @@ Settling is timed from the start of the ramp, and vbn never passes its final val
 
 ## Power-up of the slice
 
-The power-up bench runs the whole slice from zero: both supplies, the reference, the quiet transmitter's level at the pads and the common mode of the running 5 GHz bench clock all ramp together, with no bench switch on iref. It reports the largest voltage between any two terminals of any sg13_lv device of the slice (415 of them, the bias block's own included) over the whole run, and the time from the start of the ramp until vbn stays within 1 % of its value over the last nanosecond. The lane's reference ramps the same way, so the lane's vbn comes up as it does here.
+The power-up bench runs the whole slice from zero: both supplies, the reference, the quiet transmitter's level at the pads and the common mode of the running 5 GHz bench clock all ramp together, with no bench switch on iref. It reports the largest voltage between any two terminals of any sg13_lv device of the slice (412 of them, the bias block's own included) over the whole run, and the time from the start of the ramp until vbn stays within 1 % of its value over the last nanosecond. The lane's reference ramps the same way, so the lane's vbn comes up as it does here.
 
 With a 0.5 ns ramp, over 8 ns:
 
 | Corner | Worst lv difference | Where | vbn at 0.4 ns | vbn within 1 % |
 | --- | --- | --- | --- | --- |
 | tt | 1.2186 V | error slicer, drain to gate, 0.94 ns | 0.52 V | 1.83 ns |
-| slow | 1.1617 V | cml2cmos, 7.1 ns | 0.53 V | 3.33 ns |
-| fast | 1.2768 V | error slicer, drain to gate, 0.82 ns | 0.51 V | 2.16 ns |
-| slow-cold | 1.1816 V | cml2cmos, 7.6 ns | 0.50 V | 2.43 ns |
-| fast-hot | 1.2803 V | error slicer, drain to gate, 0.82 ns | 0.53 V | 2.47 ns |
+| slow | 1.1618 V | cml2cmos, 7.9 ns | 0.53 V | 3.33 ns |
+| fast | 1.2768 V | error slicer, drain to gate, 0.84 ns | 0.51 V | 2.16 ns |
+| slow-cold | 1.1818 V | cml2cmos, 8.0 ns | 0.50 V | 2.43 ns |
+| fast-hot | 1.2803 V | error slicer, drain to gate, 0.82 ns | 0.53 V | 2.48 ns |
 
-The tt, slow and fast rows are `signoff sim` runs of bench power_up. With the reference source of the block before the mirror they gave the same worst differences to the last digit and 1.83, 3.03 and 1.96 ns for vbn. The crossed corners are hand runs of the same deck. At fast-hot it stops at 0.52 ns with 'timestep too small' on the reference HBT, with the block before the mirror as well, so that run has reltol=1e-4 trtol=1 added to the gear option line.
+The tt, slow and fast rows are `signoff sim` runs of bench power_up. With the reference source of the block before the mirror they gave the same worst differences within 0.1 mV and 1.83, 3.03 and 1.96 ns for vbn. The crossed corners are hand runs of the same deck. At fast-hot it stops at 0.52 ns with 'timestep too small' on the reference HBT, with the block before the mirror as well, so that run has reltol=1e-4 trtol=1 added to the gear option line.
 
 With a 20 ns ramp, over 30 ns, from the block before the mirror (not run again):
 
@@ -86,22 +86,22 @@ On the slow ramp vbn follows the reference current, which ramps with the supplie
 
 ### DC sweeps of vdd
 
-After the ramp the same deck sweeps vdd from 1 V to the corner's value in 25 mV steps, at -40 C and at 125 C, once with the reference at its value and once without it. A sweep stands for a slow ramp, on which the kick does nothing, and the sweep without the reference for a reference that comes up late. vddl stays at its value, because the supply order has vddl and the reference up first, and the transmitter's level and the bench clock's common mode follow vdd as in the ramp. The bench clock is held in one state. Below 1 V of vdd no node of the slice rises above vddl, which sweeps from 0 V without the reference confirmed at every corner and both temperatures, so the sweeps start at 1 V.
+After the ramp the same deck sweeps vdd from 1 V to the corner's value in 25 mV steps, at -40 C and at 125 C, once with the reference at its value and once without it. A sweep stands for a slow ramp, on which the kick does nothing, and the sweep without the reference for a reference that comes up late. vddl stays at its value, because the supply order has vddl and the reference up first, and the transmitter's level and the bench clock's common mode follow vdd as in the ramp. The bench clock is held in one state, and the bench transmitter has 70 ohm on padn against 50 ohm on padp, which gives the data path a sign of a fraction of a millivolt, so that its pairs do not sit exactly balanced. Below 1 V of vdd no node of the slice rises above vddl, which sweeps from 0 V without the reference confirmed at every corner and both temperatures, so the sweeps start at 1 V.
 
 | Corner | Temperature | With the reference | Without the reference | First above 1.32 V without the reference |
 | --- | --- | --- | --- | --- |
-| tt (2.5 V) | -40 C | 1.200 V | 1.884 V | vdd = 1.925 V |
-| tt | 125 C | 1.200 V | 2.091 V | vdd = 1.725 V |
-| slow (2.375 V) | -40 C | 1.140 V | 1.786 V | vdd = 1.900 V |
-| slow | 125 C | 1.141 V | 2.004 V | vdd = 1.700 V |
-| fast (2.625 V) | -40 C | 1.260 V | 1.982 V | vdd = 1.900 V |
-| fast | 125 C | 1.260 V | 2.178 V | vdd = 1.750 V |
+| tt (2.5 V) | -40 C | 1.200 V | 1.889 V | vdd = 1.900 V |
+| tt | 125 C | 1.200 V | 2.096 V | vdd = 1.725 V |
+| slow (2.375 V) | -40 C | 1.140 V | 1.792 V | vdd = 1.875 V |
+| slow | 125 C | 1.140 V | 2.010 V | vdd = 1.675 V |
+| fast (2.625 V) | -40 C | 1.260 V | 1.987 V | vdd = 1.900 V |
+| fast | 125 C | 1.260 V | 2.183 V | vdd = 1.750 V |
 
-With the reference, the largest difference is vddl itself, on a converter's inverter or a gate held at vddl against vss. Without it, the second divider's tails are first to pass 1.32 V and reach 2.18 V at fast and 125 C, with the summers' tails at 2.16 V, the first divider's at 2.14 V, the clock buffer's follower tails at 2.10 V, the error slicer's at 1.94 V and the CTLE's second tail at 1.85 V. The slice therefore needs the reference at value before vdd passes 1.5 V, 0.2 V below the lowest onset in the table, and from there the pin stays at 0.42 V or more (slow, 125 C), above the reference's 0.3 V of compliance. The sweeps at a crossed corner are those of its process, since the sweeps set their own temperature and keep vddl.
+With the reference, the largest difference is vddl itself, on a converter's inverter or a gate held at vddl against vss. Without it, the second divider's tails are first to pass 1.32 V and reach 2.18 V at fast and 125 C, with the summers' tails at 2.16 V, the first divider's at 2.15 V, the clock buffer's follower tails at 2.11 V, the error slicer's at 1.94 V and the CTLE's second tail at 1.85 V. The slice therefore needs the reference at value before vdd passes 1.5 V, 0.175 V below the lowest onset in the table, and from there the pin stays at 0.42 V or more (slow, 125 C), above the reference's 0.3 V of compliance. The sweeps at a crossed corner are those of its process, since the sweeps set their own temperature and keep vddl.
 
 power_up_lv takes the worst of the ramp, both sweeps with the reference, and the sweeps without it up to vdd = 1.5 V. If the pin were below the compliance anywhere above 1.5 V, the sweep without the reference would count up to the point from which the compliance holds. At every corner the ramp sets the figure.
 
-The sweeps add 22 to 27 CPU s a corner. Run one at a time, the whole bench took 64.6, 61.2 and 76.8 CPU s at tt, slow and fast, of which the ramp took 37.8, 34.7 and 55.2. The sweeps run after a reset, on the default solver, with rshunt=1e12, for the reasons in the failure notes on the DC sweeps.
+The sweeps add 21 to 35 CPU s a corner. Run one at a time on the shared machine, the whole bench took 58.0, 65.2 and 96.3 CPU s at tt, slow and fast, of which the ramp took 37.0, 37.4 and 61.8. The sweeps run after a reset, on the default solver, with rshunt=1e12, for the reasons in the failure notes on the DC sweeps.
 
 ## Stack and supply current
 
@@ -132,9 +132,9 @@ Every figure comes from the schematic; nothing is drawn yet. The decks were run 
 | accuracy against the first block | an operating point of the first block (as committed before the follower) and the follower block side by side, with the same probe units, at the five corners; the mirror's columns are the block bench's probe units |
 | mirror sizes, start-up and accuracy | the block bench at the five corners with 10 um by 0.9 um devices, and the slice's power-up bench at tt and slow with 40 um by 1 um and 20 um by 0.5 um devices and with 40 fF to 0.5 pF from iref to ground |
 | power-up of the slice, 0.5 ns ramp, and DC sweeps | `signoff sim signoff/kakrx.toml power_up` at tt, slow and fast; `benches/power_up.sp` by hand at slow-cold and fast-hot with the headers of `kakrx.crossed`, reltol=1e-4 trtol=1 at fast-hot; `python -m kakrx.power_up` on each folder |
-| sweeps from 0 V | the DC sweeps without the reference from 0 V, by hand, at tt, slow and fast, -40 C and 125 C, with the reference as well at fast |
+| sweeps from 0 V | the DC sweeps without the reference from 0 V, by hand, at tt, slow and fast, -40 C and 125 C, with the reference as well at fast, before the cells carried dtemp |
 | power-up of the slice, 20 ns ramp | `benches/power_up.sp` with ramp=20n stop=30n, a 2 ps maximum step and reltol=1e-4 trtol=1 added to the gear option line, at the five corners with the block before the mirror |
 | decoupling without which vbn peaks | the block bench at tt with 0.04 and 0.6 pF in place of 2.4 pF, before the clamp was added |
 | failure notes on the kick, kick current | a scratch ramp deck (the block with 500 or 750 load units, drains held still), which is not kept, and the power-up bench at the corners named in each note |
 
-A 100 ns ramp was not run, because one run of the slice costs 12 to 16 CPU seconds per simulated nanosecond. The lane ran at tt with this block (`signoff sim signoff/kakrx.toml lane --corner tt`): no data or retimed error bit wrong at -28 dB or -22 dB, the schematic eye 325.8 mV against 324.7 mV before, 15.47 pJ a bit against 15.40 pJ, the model agreement 3.95 % and the error threshold row 1.43 mV. The lane at slow and fast and the slicer bench were not run with it.
+A 100 ns ramp was not run, because one run of the slice costs 12 to 16 CPU seconds per simulated nanosecond. The lane ran at tt with this block (`signoff sim signoff/kakrx.toml lane --corner tt`), with the cells that carry dtemp and the mended CTLE and converter: no data or retimed error bit wrong at -28 dB or -22 dB, the schematic eye 333.9 mV, 15.46 pJ a bit, the model agreement 4.38 %, the error threshold row 1.56 mV and the worst npn13G2 Vce 1.438 V. Before those cells came in, the lane with this block gave 325.8 mV of eye against 324.7 mV with the block before the mirror, and 15.47 pJ against 15.40 pJ. The lane at slow and fast and the slicer bench were not run with it.
