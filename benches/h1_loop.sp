@@ -24,7 +24,7 @@ h1 loop bench: a marginal even bit through the even latch into the odd summer's 
 * supplies and bias
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
-iiref vddl iref 100u
+biref iref 0 i=50u*tanh(v(iref)/0.1)
 xbias iref vbn vdd vddl 0 bias
 vcm cm 0 {vdd-0.15}
 

@@ -23,7 +23,7 @@ The bias block makes `vbn` from a reference current that the chip's reference bl
 | `iref` in operation | 1.30 to 1.78 V (vdd minus the PMOS diode's Vsg), set by the block |
 | Supply order | vddl and the reference at value before vdd passes 1.5 V |
 
-The order comes from the tails. Without the reference no tail carries current, and every tail drain follows vdd about one Vbe below it. In DC sweeps of the whole slice the first sg13_lv device passes 1.32 V at vdd = 1.675 V (slow, 125 C), and at fast with vdd at 2.625 V and 125 C the second divider's and the summers' tails see 2.16 to 2.18 V. With the reference at value, the largest difference on any sg13_lv device is vddl itself, within 1 mV, at any vdd from 1 V up, at -40 C and at 125 C, and from vdd = 1.5 V up the block holds `iref` at 0.42 V or more, so the compliance holds there. The order leaves 0.175 V before the first overstress. The power-up bench checks both cases at every corner (Bias, section Power-up of the slice).
+The order comes from the tails. Without the reference no tail carries current, and every tail drain follows vdd about one Vbe below it. In DC sweeps of the whole slice the first sg13_lv device passes 1.32 V at vdd = 1.675 V (slow, 125 C), and at fast with vdd at 2.625 V and 125 C the dividers' and the summers' tails see 2.14 to 2.18 V. With the reference at value, the largest difference on any sg13_lv device is vddl itself, within 1 mV, at any vdd from 1 V up, at -40 C and at 125 C, and from vdd = 1.5 V up the block holds `iref` at 0.42 V or more, so the compliance holds there. The order leaves 0.175 V before the first overstress. The power-up bench checks both cases at every corner (Bias, section Power-up of the slice).
 
 Every bench that runs the bias block models the reference as `biref iref 0 i=50u*tanh(v(iref)/0.1)`, a sink whose current is within 0.5 % of 50 uA from 0.3 V up and falls to zero at 0 V, so no deck draws more from it than a real output could give. The lane and junction scripts write the same line (`kakrx.lane.reference_source`). The capacitance of the reference's route to the pin is harmless for a real supply ramp of a microsecond or more, where it draws under 3 uA per picofarad, but the benches' 0.5 ns ramp assumes the block's own 20 fF wire estimate (Bias, section Power-up).
 

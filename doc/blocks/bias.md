@@ -64,13 +64,13 @@ With a 0.5 ns ramp, over 8 ns:
 
 | Corner | Worst lv difference | Where | vbn at 0.4 ns | vbn within 1 % |
 | --- | --- | --- | --- | --- |
-| tt | 1.2186 V | error slicer, drain to gate, 0.94 ns | 0.52 V | 1.83 ns |
-| slow | 1.1618 V | cml2cmos, 7.9 ns | 0.53 V | 3.33 ns |
-| fast | 1.2768 V | error slicer, drain to gate, 0.84 ns | 0.51 V | 2.16 ns |
+| tt | 1.2186 V | error slicer, drain to gate, 0.94 ns | 0.52 V | 1.87 ns |
+| slow | 1.1597 V | error slicer, drain to gate, 1.13 ns | 0.53 V | 3.33 ns |
+| fast | 1.2770 V | error slicer, drain to gate, 0.84 ns | 0.50 V | 2.11 ns |
 | slow-cold | 1.1818 V | cml2cmos, 8.0 ns | 0.50 V | 2.43 ns |
 | fast-hot | 1.2803 V | error slicer, drain to gate, 0.82 ns | 0.53 V | 2.48 ns |
 
-The tt, slow and fast rows are `signoff sim` runs of bench power_up. With the reference source of the block before the mirror they gave the same worst differences within 0.1 mV and 1.83, 3.03 and 1.96 ns for vbn. The crossed corners are hand runs of the same deck. At fast-hot it stops at 0.52 ns with 'timestep too small' on the reference HBT, with the block before the mirror as well, so that run has reltol=1e-4 trtol=1 added to the gear option line.
+The tt, slow and fast rows are `signoff sim` runs of bench power_up with the summer at half impedance. With the reference source of the block before the mirror, and the summer before it, they gave the same worst differences within 2.1 mV and 1.83, 3.03 and 1.96 ns for vbn. The crossed corners are hand runs of the same deck before the summer changed. At fast-hot it stops at 0.52 ns with 'timestep too small' on the reference HBT, with the block before the mirror as well, so that run has reltol=1e-4 trtol=1 added to the gear option line.
 
 With a 20 ns ramp, over 30 ns, from the block before the mirror (not run again):
 
@@ -90,14 +90,14 @@ After the ramp the same deck sweeps vdd from 1 V to the corner's value in 25 mV 
 
 | Corner | Temperature | With the reference | Without the reference | First above 1.32 V without the reference |
 | --- | --- | --- | --- | --- |
-| tt (2.5 V) | -40 C | 1.200 V | 1.889 V | vdd = 1.900 V |
+| tt (2.5 V) | -40 C | 1.200 V | 1.888 V | vdd = 1.900 V |
 | tt | 125 C | 1.200 V | 2.096 V | vdd = 1.725 V |
-| slow (2.375 V) | -40 C | 1.140 V | 1.792 V | vdd = 1.875 V |
-| slow | 125 C | 1.140 V | 2.010 V | vdd = 1.675 V |
-| fast (2.625 V) | -40 C | 1.260 V | 1.987 V | vdd = 1.900 V |
-| fast | 125 C | 1.260 V | 2.183 V | vdd = 1.750 V |
+| slow (2.375 V) | -40 C | 1.140 V | 1.790 V | vdd = 1.875 V |
+| slow | 125 C | 1.140 V | 2.009 V | vdd = 1.675 V |
+| fast (2.625 V) | -40 C | 1.260 V | 1.985 V | vdd = 1.900 V |
+| fast | 125 C | 1.260 V | 2.182 V | vdd = 1.750 V |
 
-With the reference, the largest difference is vddl itself, on a converter's inverter or a gate held at vddl against vss. Without it, the second divider's tails are first to pass 1.32 V and reach 2.18 V at fast and 125 C, with the summers' tails at 2.16 V, the first divider's at 2.15 V, the clock buffer's follower tails at 2.11 V, the error slicer's at 1.94 V and the CTLE's second tail at 1.85 V. The slice therefore needs the reference at value before vdd passes 1.5 V, 0.175 V below the lowest onset in the table, and from there the pin stays at 0.42 V or more (slow, 125 C), above the reference's 0.3 V of compliance. The sweeps at a crossed corner are those of its process, since the sweeps set their own temperature and keep vddl.
+With the reference, the largest difference is vddl itself, on a converter's inverter or a gate held at vddl against vss. Without it, the second divider's tails are first to pass 1.32 V and reach 2.18 V at fast and 125 C, with the first divider's tails at 2.15 V, the summers' at 2.14 V, the clock buffer's follower tails at 2.11 V, the error slicer's at 1.94 V and the CTLE's second tail at 1.85 V. The slice therefore needs the reference at value before vdd passes 1.5 V, 0.175 V below the lowest onset in the table, and from there the pin stays at 0.42 V or more (slow, 125 C), above the reference's 0.3 V of compliance. The sweeps at a crossed corner are those of its process, since the sweeps set their own temperature and keep vddl.
 
 power_up_lv takes the worst of the ramp, both sweeps with the reference, and the sweeps without it up to vdd = 1.5 V. If the pin were below the compliance anywhere above 1.5 V, the sweep without the reference would count up to the point from which the compliance holds. At every corner the ramp sets the figure.
 
