@@ -86,7 +86,7 @@ xerror sep sen ck5p ck5n xep xen vddl 0 0 0 0 0 0 0 0 0 0 0 vbn vdd vddl 0 error
 xdummy sop son vdd 0 error_replica
 
 * first divider on the clock, the first demux stages on the flops
-xdiv1 ck5p ck5n c2ip c2in c2qp c2qn vbn vdd vddl 0 divider
+xdiv1 ck5p ck5n c2ip c2in c2qp c2qn c2mp c2mn vbn vdd vddl 0 divider
 xdm1e fep fen c2ip c2in ae0p ae0n ae1p ae1n vbn vdd vddl 0 demux2
 xdm1o fop fon c2qp c2qn ao0p ao0n ao1p ao1n vbn vdd vddl 0 demux2
 * the second divider's clock input (estimate)
