@@ -24,7 +24,7 @@ h1 loop bench: a marginal even bit through the even latch into the odd summer's 
 * supplies and bias
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
-iiref vddl iref 100u
+biref iref 0 i=50u*tanh(v(iref)/0.1)
 xbias iref vbn vdd vddl 0 bias
 vcm cm 0 {vdd-0.15}
 
@@ -86,7 +86,7 @@ xerror sep sen ck5p ck5n xep xen vddl 0 0 0 0 0 0 0 0 0 0 0 vbn vdd vddl 0 error
 xdummy sop son vdd 0 error_replica
 
 * first divider on the clock, the first demux stages on the flops
-xdiv1 ck5p ck5n c2ip c2in c2qp c2qn vbn vdd vddl 0 divider
+xdiv1 ck5p ck5n c2ip c2in c2qp c2qn c2mp c2mn vbn vdd vddl 0 divider
 xdm1e fep fen c2ip c2in ae0p ae0n ae1p ae1n vbn vdd vddl 0 demux2
 xdm1o fop fon c2qp c2qn ao0p ao0n ao1p ao1n vbn vdd vddl 0 demux2
 * the second divider's clock input (estimate)

@@ -13,6 +13,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from kakrx.lane import reference_source
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/nonexistent"))
 KIT = PDK_ROOT / "ihp-sg13g2"
@@ -35,7 +37,6 @@ AGREEMENT_K = 0.05
 AGREEMENT_SHARE = 0.01
 
 # bench sources as in the lane deck
-REFERENCE_CURRENT = 100e-6
 CENTRE_TAP = 0.636
 CLOCK_COMMON_MODE = 0.84
 CLOCK_AMPLITUDE = 0.3
@@ -295,7 +296,7 @@ def deck(title, header, cells, state, codes, placed, vdd, start=None):
     clock = state.clock * CLOCK_AMPLITUDE
     lines = [f"* {title}", *header, f'.include "{cells}"', f'.include "{SLICE}"', f'.include "{STDCELLS}"', "",
              "* supplies and reference",
-             "vvdd vdd 0 {vdd}", "vvddl vddl 0 {vddl}", f"iiref vddl iref {REFERENCE_CURRENT:g}", "",
+             "vvdd vdd 0 {vdd}", "vvddl vddl 0 {vddl}", reference_source(), "",
              "* channel far end at the centre tap's common mode, no differential",
              f"vfarp sfarp 0 {CENTRE_TAP * vdd:g}", f"vfarn sfarn 0 {CENTRE_TAP * vdd:g}",
              f"rfarp sfarp fvp {SOURCE_RESISTANCE}", f"rfarn sfarn fvn {SOURCE_RESISTANCE}", "",
