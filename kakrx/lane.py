@@ -52,8 +52,7 @@ FAR_END_TABLE = 2e-12
 # CTLE at its top setting; the channel needs all of it at every corner
 BOOST = 7
 
-# error slicer level DAC step at the latch input (its block bench), and the threshold sweep's reach
-LEVEL_STEP = 5e-3
+# reach of the error threshold sweep
 LEVEL_SWEEP = 0.4
 
 # Error slicer decisions against its DC threshold are counted outside this band, the 2 mV of
@@ -622,29 +621,6 @@ def printed_step(output):
     return step
 
 
-# calibration: the slicer bench's own search, run here without mismatch
-
-def calibrate(corner):
-    """Trim codes (even, odd, error) from the slicer bench's search at this corner, without its flip points."""
-    deck = corner.folder / "slicer_search.sp"
-    deck.write_text("\n".join([
-        "* kakrx slicer calibration, no mismatch",
-        f'.include "{corner.header}"',
-        f'.include "{corner.netlist}"',
-        f'.include "{ROOT / "benches" / "slicer_circuit.sp"}"',
-        f'.include "{ROOT / "benches" / "slicer_search.sp"}"',
-        ".end",
-    ]) + "\n")
-    output = run_spice(deck, corner.folder / "slicer_search.log")
-    printed = re.findall(r"(?m)^\s*code\s*=\s*(\S+)", output)
-    if len(printed) != 3 or not all(re.fullmatch(r"\d+(\.0*)?", value) for value in printed):
-        raise LaneError(f"the slicer search printed the codes {printed}, not three whole numbers")
-    codes = [int(float(value)) for value in printed]
-    if any(code in (0, 63) for code in codes):
-        raise LaneError(f"calibration failed: a search ended at an end code {codes}")
-    return codes
-
-
 # sampling instants of the even data latch and the error latch, and the error threshold
 
 # The data change slides INSTANT_STEP a clock period across the clkp fall, from INSTANT_FIRST
@@ -897,35 +873,22 @@ def even_samples(time, data, start, prep, instant):
 
 
 def prepare(corner):
-    """Model parameters, the lane's codes, sampling instants and the bench clock phase at this
-    corner, before the lane run, and the logic's training on the model.
-
-    The lane still runs on stand-in codes. The tap code comes from h1 of the linear pulse,
-    because the data latch decides near zero, where the front end is linear. The level code
-    comes from the main cursor after a run of zeros through the DC curve, and the trims from
-    the slicer bench's search without mismatch. The logic's codes are printed beside them: on
-    those codes the error slicer's decisions contradict its DC threshold by more than a level
-    step at every corner (failure note on the error threshold at the trained level).
-    """
+    """Model parameters, the logic's codes trained on the model, sampling instants and the bench
+    clock phase at this corner, before the lane run."""
     from kakrx import characterise
 
     parameters, optimum, _, prep, _ = characterise.characterise(corner, check_pulse=False)
     path = corner.folder / "parameters.json"
     path.write_text(characterise.parameter_text(parameters))
     prep["edge"] = clock_edge(corner)
+
+    # The lane runs on the codes that the logic found on the model, read back over APB.
     result = characterise.train_on_model(corner, path)
     (corner.folder / "training.json").write_text(json.dumps(result, indent=1) + "\n")
-
-    # main cursor after a run of zeros, through the front end's own DC curve
-    far_end = prep["far_ends"][:, channel.NEAR["victim"]]
-    prep["level_cursor"] = float(pulse.through_curve(prep["cursors"], pulse.idle_source(far_end), prep["curve_source"],
-                                                     prep["curve_output"], prep["transfer"][0].real)[2])
-
-    step = prep["tap_step"]
-    tap = int(np.clip(np.rint(prep["cursors"][3] / step), 0, 63))
-    level = int(np.clip(np.rint(prep["level_cursor"] / LEVEL_STEP), 1, 62))
-    trims = calibrate(corner)
-    codes = Codes(boost=BOOST, tap=tap, trim_even=trims[0], trim_odd=trims[1], trim_error=trims[2], level=level)
+    if result["status"] != "done":
+        raise LaneError(f"the logic did not train on the model: {result['status']} in state {result['state']}, "
+                        f"cause {result['cause']}")
+    codes = Codes(boost=BOOST, **{name: result["codes"][name] for name in TRAINED_CODES})
     front = front_end(corner, codes, prep["common_mode"])
 
     # The even latch samples at its own instant, before the clkp fall; the clock source
@@ -1121,8 +1084,6 @@ def main():
         "optimum_tap_code": optimum.tap, "optimum_level_code": optimum.level, "optimum_trim_even": optimum.trim_even,
         "optimum_trim_odd": optimum.trim_odd, "optimum_trim_error": optimum.trim_error,
         "training_done": int(result["status"] == "done"),
-        **{f"trained_{name}": result["codes"][name] for name in TRAINED_CODES if result["codes"]},
-        "level_cursor_mv": round(prep["level_cursor"] * 1e3, 2),
         "main_cursor_mv": round(prep["cursors"][2] * 1e3, 2), "h1_mv": round(prep["cursors"][3] * 1e3, 2),
         **{(f"h{index}_mv" if index > 0 else f"pre{-index}_mv"): round(value * 1e3, 2)
            for index, value in zip(range(-2, 6), prep["cursors"])

@@ -99,27 +99,3 @@ def test_unsolved_gain_point_voids_the_run(tmp_path, temperature):
     assert not figures(text, "summer_gain")
     assert not figures(text, "residual_mv")
     assert "found no flip" not in text
-
-
-# the lane's calibration runs the search alone
-
-def corner(folder):
-    return lane.Corner(folder, folder / "header.spice", folder / "netlist.spice", "tt", 2.5, 1.2, -28.0)
-
-
-def test_calibrate_runs_the_search_alone(tmp_path, monkeypatch):
-    monkeypatch.setattr(lane, "run_spice", lambda deck, log: "code = 30\ncode = 38\ncode = 23\n")
-    assert lane.calibrate(corner(tmp_path)) == [30, 38, 23]
-    deck = (tmp_path / "slicer_search.sp").read_text()
-    assert "slicer_search.sp" in deck and "slicer_circuit.sp" in deck
-    assert "slicer_flips.sp" not in deck and "slicer_gains.sp" not in deck
-
-
-@pytest.mark.parametrize("printed", ["code = 30\ncode = 38\n", "code = 30\ncode = 63\ncode = 23\n",
-                                     "code = 0\ncode = 38\ncode = 23\n", "code = 30\ncode = 38\ncode = 2.5\n",
-                                     "code = 30\ncode = 38\ncode = nan\n", ""])
-def test_calibrate_fails_on_a_missing_or_end_code(tmp_path, monkeypatch, printed):
-    monkeypatch.setattr(lane, "run_spice", lambda deck, log: printed)
-    with pytest.raises(lane.LaneError):
-        lane.calibrate(corner(tmp_path))
-
