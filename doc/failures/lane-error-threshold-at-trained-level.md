@@ -14,4 +14,4 @@ Three attempts, each a lane run at tt, slow and fast with -28 dB of crosstalk (`
 
 None of them moved the deck's instant onto the one that the lane's decisions show, so the cause is in the error slicer's behaviour at the eye top (see also the failure notes on its threshold at speed and on its latch tracking lag), not in the way the instant is read.
 
-Fix: the summer's output time constant. The h1 loop's mend halved the summer's loads and doubled its currents (summer note, Loop timing), which took about half of the eye top's slope at the instant away. On the logic's codes the lane then met error_threshold at 1.09, 2.77 and 3.57 mV at tt, slow and fast, with every other lane row met (`signoff sim signoff/kakrx.toml lane --corner C`, schematic, cells with the safe-operating-area mends, the reference sink and the junction rises as dtemp). The lane now runs on the logic's codes, and its stand-ins are gone.
+Fix: the summer's output time constant. After the h1 loop's mend halved the summer's loads and doubled its currents (summer note), on the logic's codes the lane then met error_threshold at 1.09, 2.77 and 3.57 mV at tt, slow and fast, with every other lane row met (`signoff sim signoff/kakrx.toml lane --corner C`, schematic, cells with the safe-operating-area mends, the reference sink and the junction rises as dtemp). Which part of the mend brought the decisions onto the threshold was not isolated; the slope of the eye top at the instant was not measured again. The lane now runs on the logic's codes, and its stand-ins are gone.
