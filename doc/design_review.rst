@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added the cases S1 to S5. The first landed lane was reviewed in turn (L1 to L11), on its netlists, benches, notes and the logs of a whole sign-off run, and so was the corners landing (C5 and C6 here; C1 to C4 belong to the work on safe operating area and the h1 loop). A review of the later work orders found M1 to M5. The table keeps each failing case, its severity, the fix and what now covers it. Severity high means a locked row or the lane would fail, medium means margin or schedule at risk.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added the cases S1 to S5. The first landed lane was reviewed in turn (L1 to L11), on its netlists, benches, notes and the logs of a whole sign-off run, and so was the corners landing (C1 to C6). A review of the later work orders found M1 to M5. The table keeps each failing case, its severity, the fix and what now covers it. Severity high means a locked row or the lane would fail, medium means margin or schedule at risk.
 
 .. list-table::
    :header-rows: 1
@@ -41,12 +41,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The eye budget had no line for crosstalk, noise or jitter.
      - medium
      - The signal budget carries them, a 150 mV main cursor at slow and a 70 mV transient eye target at slow.
-     - stat_eye at every corner in the model bench, with both aggressors folded into one distribution, 1.5 mV rms pad noise times the front end's noise gain, 1 ps rms jitter and twice the CTLE's three-sigma offset taken off: 122.4, 146.7 and 77.3 mV at tt, slow and fast (model estimate); the lane's eye at each corner
+     - stat_eye at every corner in the model bench, with both aggressors folded into one distribution, 1.5 mV rms pad noise times the front end's noise gain, 1 ps rms jitter and twice the CTLE's three-sigma offset taken off: 159.4, 184.3 and 107.5 mV at tt, slow and fast in the CI run on commit afb0755 (model estimate); the lane's eye at each corner
    * - R7
      - The error slicer's input stage makes it sample 10 to 15 ps before the data latch, so SS-LMS settles h1 early.
      - medium
      - The error latch's clock passes through a replica of the input stage.
-     - the error slicer's block bench prints the sampling-instant difference; the model bench takes both latches' instants from its own deck at each corner (-3.7 and -2.3 ps at tt); on the logic's trained level the lane's error decisions fit an instant 3 to 4 ps later than that deck gives, which holds the lane on stand-in codes (pending lane_codes, failure note on the error threshold at the trained level)
+     - the error slicer's block bench prints the sampling-instant difference; the model bench takes both latches' instants from its own deck at each corner (-3.7 and -2.3 ps at tt); the lane runs on the logic's trained level, where its error decisions once fitted an instant 3 to 4 ps later than that deck gives; with the summer at half impedance error_threshold holds at 1.09, 2.77 and 3.57 mV at tt, slow and fast in the CI run on commit afb0755 (failure note on the error threshold at the trained level)
    * - R8
      - A self-synchronising PRBS checker locks on an all-zero stream.
      - medium
@@ -147,6 +147,26 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - medium
      - The capture stage (sg13g2_stdcell, 36-flop shift chain, word register, Johnson divide-by-4) drives its own clock through inv_2, inv_8 and inv_16, so the converter sees one inv_2. The chain samples 400 ps plus the driver's delay after the rising edge of clk1g25, on its falling edge, because a driver of that load delays the rising edge into the data edges.
      - capture_errors and capture_words at every corner (0 errors in 17 words, data driven 190 to 330 ps after the clk1g25 rise, which covers the lane's 216.7 to 302.3 ps with 27 ps to spare either side), the capture bench's clock edge and high level, and the lane's clock_rise_ps, clock_high_v and its skew from the fifth judged word (217.3 to 234.2 ps in the CI run); open: capture_timing for the chain's setup against the kit's Liberty at 1.08 V
+   * - C1
+     - The direct h1 tap does not settle inside one UI at slow at tap code 63: about 28 mV of wrong-sign h1 left at the odd latch's instant after a 10 mV even bit.
+     - high
+     - The cause was the summer output's time constant (300 ohm against about 90 fF), not the tap cascode's resistor or the h1 base divider, which took 1.3 and 1.6 mV off at slow. The summer runs at 150 ohm loads with every current doubled and 73 ohm of degeneration, its trim LSB, ranges and tap step within 2.1 % of before (summer note, failure note on the summer's h1 output pole).
+     - the h1 loop bench and its project row h1_loop (10 mV at every corner): 3.06, 2.82 and 2.53 mV at tt, slow and fast in the CI run on commit afb0755, where the cell before the mend gave 7.81, 11.50 and 5.17 mV in the same bench (hand runs, schematic)
+   * - C2
+     - The bias block depends on a reference current that no vddl circuit can deliver, and without it the lv tails see up to 2.18 V.
+     - high
+     - The reference is a 50 uA sink through an sg13_hv output, which the bias block mirrors 1:2 from vdd, and every deck draws it through a model with its 0.3 V of compliance. Without the reference the first lv device passes 1.32 V at vdd = 1.675 V (slow, 125 C), so the slice needs vddl and the reference at value before vdd passes 1.5 V, stated in Block interfaces, section Bias, for the datasheet.
+     - power_up_lv over the 0.5 ns ramp, the DC sweeps of vdd at -40 C and 125 C with the reference, and those without it up to 1.5 V, at every corner: 1.22, 1.16 and 1.28 V at tt, slow and fast in the CI run on commit afb0755 (set by the ramp; the sweeps with the reference reach vddl itself); a test fails any deck that feeds iref from a supply
+   * - C3
+     - Conducting npn13G2 pass the kit's vce_max of 1.6 V: CTLE stages 1 and 2 at fast and during power-up, and the clk1g25 converter's pair.
+     - high
+     - ngspice's safe-operating-area check is on in the lane and power-up decks, which print the worst npn13G2 Vce from the waveforms and the count of warning lines. CTLE stage 1 has a 120 ohm shared load, stage 2 and the cal_zero dummy are npn13G2V, and each boost code's caps meet at one switch; the converter takes the second divider's master at load level. The kit's rppd model has no vmax, so the resistor warnings come from Newton trial voltages (CTLE and error slicer notes).
+     - project rows lane_vce and power_up_vce (1.6 V at every corner): lane 1.43, 1.35 and 1.49 V and power-up 1.27, 1.16 and 1.38 V at tt, slow and fast, 0 warning lines, in the CI run on commit afb0755; each block note's worst Vce in the lane at fast and in the power-up bench
+   * - C4
+     - Self-heating is off in every transient, and the cells' claim of under 2 K is wrong: up to 11 K on the clock buffer's followers.
+     - medium
+     - Transients keep selft=0. Every npn13G2 that rises more than 2 K in an operating point of the whole slice at slow with selft=1 carries that rise as dtemp, rounded to 0.5 K, the largest over its uses and states (operation at tap code 63, the clock inverted, calibration). The hottest junction in operation is the clock buffer's follower, 11.0 K (136.0 C), and in calibration the CTLE's dummy pair, 12.9 K.
+     - `make junction` (outside CI, about 260 CPU s), which also reruns the slice with selft=0 and the dtemp values (every node within 4.8 mV of the self-heated operating point, 13.0 mV without them); the rises in Block interfaces, section Self-heating, and in each block note
    * - C5
      - prbs_errors_tt, once met, went back to pending when lane.errors began to count the error slicer's decisions against its DC threshold (2 of 74 at tt), a figure the row does not mean.
      - high
@@ -156,7 +176,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The sign-off cost 14,472 CPU s, two thirds of it in the slicer bench (about 165 s a sample), over what 2 cores allow in 100 minutes.
      - high
      - Slicer bench: the second bisection at code 32 is gone, and the untrimmed offset is the residual plus the trim's DC move from the found code to 32 in the same sample (within 1.24 mV of the bisection in the side-by-side runs, a printed stretch row); the gain points run at mid-scale. The flips started from the search's bracket were tried and dropped, because they took no fewer decisions and moved figures by up to 0.9 mV (failure note). Lane: the pulse from one AC run of the front end and an inverse FFT, the clock edge and latch levels from small decks, the sampling-instant sweep shortened, and the capture power only at typical with -28 dB. Capture bench: trapezoidal integration with looser Newton tolerances and a 56.4 ns run, 16 words, checked at half the step. Every bench reads its CPU time from the kernel, because ngspice's rusage gives elapsed time in this build.
-     - the CPU seconds that each slicer sample, lane run and capture corner print, and the sign-off's CPU seconds, which .ci/run prints and fails above 9,000: 6,009 s and 1,107 s of wall time on 8 cores in the last CI run, with the model, the logic and three faults (slicer 3,421 s, 39 to 87 s a sample; lane 1,633 s, 221 to 341 s a run; model 150 s; capture 369 s, 116 to 134 s a corner; logic 30 s); pending bench_budgets for the fast slicer samples above about 75 s, and for the capture bench, which read 175 to 215 s a corner in a run an hour earlier
+     - the CPU seconds that each slicer sample, lane run and capture corner print, and the sign-off's CPU seconds, which .ci/run prints and fails above 9,000: 5,351 s and 992 s of wall time on 8 cores in the CI run on commit afb0755, with the model, the logic, the h1 loop bench and three faults (slicer 2,921 s, 33 to 65 s a sample; lane 1,382 s, 195 to 289 s a run; model 159 s; capture 341 s, 104 to 127 s a corner; power-up 234 s; h1 loop 57 s; logic 28 s); pending bench_budgets for the capture bench, which read 175 to 215 s a corner in a run of commit 59253d8 on a loaded machine
    * - M1
      - The extraction merges a four-instance matched pair of the drawn block into one device with one mismatch draw.
      - high

@@ -13,48 +13,51 @@ kakrx is a 10 Gb/s NRZ receiver lane for the SerDes ports of a network switch or
 
 The odd summer carries a replica of the error slicer's input capacitance, which draws no current. The bias block brings vbn up with the supplies through a follower and a start-up kick, so no lv device sees more than its rating while the supplies ramp. The capture stage (sg13g2_stdcell) shifts the eight bits and the error bit through four stages on the falling edge of clk1g25 and loads a 36-bit word register every fourth clock.
 
-The logic (SystemVerilog in rtl/, on the 156.25 MHz word clock) folds two captures into word[63:0] and trains the slice: a sequencer with a time-out in every state, the offset SAR of each slicer through cal_zero, sign-sign LMS for the tap and the error level on the error samples, whose place among the neighbouring groups it finds from the data, and a PRBS7/31 generator and self-synchronising checker. Its registers are written once in SystemRDL, from which a project generator makes the APB register block, the C header and the Python constants. The lane model (kakrx/model) builds the statistical eye at 1e-12 from pulse responses, steps, offsets and noise that the model bench simulates at each corner, and answers the logic's codes with decisions as the slice would, so the logic trains on it in Icarus. The drawn block and the bring-up code are not built yet, and the lane still runs on stand-in codes (see Open items).
+The logic (SystemVerilog in rtl/, on the 156.25 MHz word clock) folds two captures into word[63:0] and trains the slice: a sequencer with a time-out in every state, the offset SAR of each slicer through cal_zero, sign-sign LMS for the tap and the error level on the error samples, whose place among the neighbouring groups it finds from the data, and a PRBS7/31 generator and self-synchronising checker. Its registers are written once in SystemRDL, from which a project generator makes the APB register block, the C header and the Python constants. The lane model (kakrx/model) builds the statistical eye at 1e-12 from pulse responses, steps, offsets and noise that the model bench simulates at each corner, and answers the logic's codes with decisions as the slice would, so the logic trains on it in Icarus. The transistor lane runs on the codes that the logic trained on the model at its corner. The drawn block and the bring-up code are not built yet (see Open items).
 
 ## Results
 
-The figures come from the whole `signoff run signoff/kakrx.toml` of CI on a clean clone on 2026-12-21 (commit 8f67f46, SIGNOFF OPEN, 796 tests passed, all three planted faults caught), on the schematic (no block is drawn yet). The lane figures are transistor-level transients of the whole slice with both aggressors switching, 136 or 144 compared data bits and 17 or 18 retimed error bits a corner, so they prove no low error rate. The model figures are estimates of the lane model from the parameters that the model bench simulated at each corner, with 1.5 mV rms of pad-referred noise over 0 to 10 GHz, 1 ps rms of random jitter, and twice the CTLE's three-sigma offset taken off the eye. The logic figures come from Icarus.
+The figures come from the whole `signoff run signoff/kakrx.toml` of CI on a clean clone on 2026-12-21 (commit afb0755, SIGNOFF OPEN, 878 tests passed, all three planted faults caught), on the schematic (no block is drawn yet). The lane figures are transistor-level transients of the whole slice with both aggressors switching, 136 or 144 compared data bits and 17 or 18 retimed error bits a corner, so they prove no low error rate. The model figures are estimates of the lane model from the parameters that the model bench simulated at each corner, with 1.5 mV rms of pad-referred noise over 0 to 10 GHz, 1 ps rms of random jitter, and twice the CTLE's three-sigma offset taken off the eye. The logic figures come from Icarus.
 
 | Row | Limit | Result | Status |
 | --- | --- | --- | --- |
 | prbs_errors_tt, prbs_errors | 0 errors (data bits and retimed error bits) | 0 data errors and 0 retimed error bits wrong at every corner | met |
 | prbs_bits_tt, prbs_bits | 127 bits or more | 144 at tt and slow, 136 at fast | met |
-| error_threshold (project row) | a contradicting error slicer decision within 5 mV of its DC threshold, -28 dB | 0 mV at tt (no decision contradicts it), 4.48 mV at slow, 1.39 mV at fast, on the stand-in codes | met |
-| prbs_errors_xt22 (stretch) | 0 errors with -22 dB crosstalk | 0 at every corner (error_threshold_mv 0, 5.87 and 3.51 mV, printed only) | met |
-| stat_eye | 20 mV or more at 1e-12, both aggressors (model estimate) | 122.4 mV at tt, 146.7 mV at slow, 77.3 mV at fast | met |
-| timing_margin (stretch) | 0.3 UI at 1e-12 (model estimate) | 0.41, 0.44 and 0.37 UI | met |
-| model_agreement | model's bit-by-bit eye within 20 % of the schematic eye, same bits, codes and instant | 4.13 % at tt, 2.68 % at slow, 3.77 % at fast (6.9 to 7.4 % at -22 dB, printed only) | met |
-| training_done, training_code_distance (project rows) | the logic trains to done on the model at the corner, every code within 1 LSB of the model's optimum | done at every corner; the error trim 1 LSB under its optimum at every corner, the tap 1 over at slow, the level 1 under at fast, the rest on it | met |
+| error_threshold (project row) | a contradicting error slicer decision within 5 mV of its DC threshold, -28 dB | 1.09 mV at tt, 2.77 mV at slow, 3.57 mV at fast, on the logic's codes | met |
+| prbs_errors_xt22 (stretch) | 0 errors with -22 dB crosstalk | 0 at every corner (error_threshold_mv 1.05, 0 and 0.7 mV, printed only) | met |
+| stat_eye | 20 mV or more at 1e-12, both aggressors (model estimate) | 159.4 mV at tt, 184.3 mV at slow, 107.5 mV at fast | met |
+| timing_margin (stretch) | 0.3 UI at 1e-12 (model estimate) | 0.44, 0.45 and 0.39 UI | met |
+| model_agreement | model's bit-by-bit eye within 20 % of the schematic eye, same bits, codes and instant | -1.61 % at tt, 2.22 % at slow, -1.10 % at fast (1.33 to 8.76 % at -22 dB, printed only) | met |
+| training_done, training_code_distance (project rows) | the logic trains to done on the model at the corner, every code within 1 LSB of the model's optimum | done at every corner; the error trim 1 LSB under its optimum at every corner, the level 1 under at tt and slow, the tap 1 over at slow and 1 under at fast, the rest on it | met |
 | logic_failures, logic_cases, logic_reset_unknown | 0 failures in 6 or more cases, no unknown output after reset | 0 failures in 19 cases, 0 unknown outputs | met |
-| return_loss | 10 dB or better, DC to 5 GHz | 14.86 dB tt, 11.29 dB slow, 11.81 dB fast | met |
-| ctle_peaking_slow | 6 dB or more at top boost, slow | 9.98 dB | met |
-| slicer_code | 1 to 62, 20 samples a corner | 8 to 53 in all 60 samples | met |
-| slicer_residual | within 8 mV | -1.37 to 2.73 mV in all 60 samples | met |
-| slicer_hysteresis (project row) | within 2 mV either sign | -0.69 to 1.24 mV in all 60 samples | met |
-| slicer_untrimmed (stretch) | printed | -21.5 to 19.3 mV (residual plus the trim's DC move to mid-scale, see Slicer calibration bench) | printed |
-| energy | 25 pJ/bit at tt, capture stage included | 15.40 pJ/bit (15.09 analog, 0.31 capture) | met |
+| return_loss | 10 dB or better, DC to 5 GHz | 14.86 dB tt, 11.29 dB slow, 11.80 dB fast | met |
+| ctle_peaking_slow | 6 dB or more at top boost, slow | 10.01 dB | met |
+| slicer_code | 1 to 62, 20 samples a corner | 7 to 53 in all 60 samples | met |
+| slicer_residual | within 8 mV | -1.02 to 2.68 mV in all 60 samples | met |
+| slicer_hysteresis (project row) | within 2 mV either sign | -0.67 to 0.69 mV in all 60 samples | met |
+| slicer_untrimmed (stretch) | printed | -23.5 to 20.3 mV (residual plus the trim's DC move to mid-scale, see Slicer calibration bench) | printed |
+| energy | 25 pJ/bit at tt, capture stage included | 15.91 pJ/bit (15.60 analog, 0.31 capture) | met |
 | capture_errors, capture_words | 0 errors in 16 words or more | 0 in 16 at every corner, data 190 to 330 ps after the clk1g25 rise | met |
-| power_up_lv (project row) | no sg13_lv device above 1.32 V, 0.5 ns supply ramp | 1.16 V slow to 1.28 V fast | met |
-| eye_height_extracted_slow | 50 mV, extracted | not drawn yet; schematic eye 337 mV at slow, 325 mV at tt, 277 mV at fast | open |
+| power_up_lv (project row) | no sg13_lv device above 1.32 V: 0.5 ns supply ramp, DC sweeps of vdd at -40 and 125 C with the reference, and without it up to 1.5 V | 1.16 V slow to 1.28 V fast, set by the ramp | met |
+| lane_vce, power_up_vce (project rows) | no npn13G2 above the kit's vce_max of 1.6 V, ngspice's safe-operating-area check on | lane 1.43, 1.35 and 1.49 V, power-up 1.27, 1.16 and 1.38 V at tt, slow and fast; 0 warning lines | met |
+| h1_loop (project row) | wrong-sign h1 left at the odd latch's instant after a 10 mV even bit, tap code 63, within 10 mV | 3.06 mV at tt, 2.82 mV at slow, 2.53 mV at fast | met |
+| eye_height_extracted_slow | 50 mV, extracted | not drawn yet; schematic eye 365 mV at slow, 373 mV at tt, 318 mV at fast | open |
 | flow rows | | not built | open |
 
-The lane still runs on stand-in codes: tap 10, level 39 and trims 31, 32 and 33 at typical, where the logic trained on the model finds tap 9, level 43 and trims 32, 32 and 31 and the model's optimum is 9, 43, 32, 32 and 32. On the logic's codes every lane row held in runs at each corner except error_threshold (5.84, 12.97 and 7.06 mV), so the move waits in the pending list (failure note on the error threshold at the trained level). Other lane figures at typical: main cursor 238 mV at the even latch input in the linear AC pulse (197 mV through the front end's DC curve, which sets the stand-in level code), the even latch sampling 3.7 ps before its clock crossing, the error bit of each group the decision on d0 of the next group and a code change reaching the decisions 82 UI after the clk312 edge that made it (two words, Word path), clk1g25 at the capture stage rising in 44 ps to 1.22 V, output skew 223.6 to 231.0 ps after its rise.
+The lane runs on the codes that the logic trained on the model at its corner: tap 3, level 44 and trims 32, 32 and 31 at typical, where the model's optimum is 3, 45, 32, 32 and 32. Other lane figures at typical: main cursor 250 mV at the even latch input in the linear AC pulse, the even latch sampling 3.2 ps before its clock crossing, the error bit of each group the decision on d0 of the next group and a code change reaching the decisions 82 UI after the clk312 edge that made it (two words, Word path), clk1g25 at the capture stage rising in 44 ps to 1.22 V, output skew 226.1 to 233.9 ps after its rise. The safe-operating-area check prints no warning line in any lane or power-up run. The summer runs at half its former impedance with twice its current, which the h1 loop at tap code 63 needed (summer note), and the reference is a 50 uA sink that the bias block mirrors from vdd, with vddl and the reference at value before vdd passes 1.5 V (Block interfaces, section Bias). Every npn13G2 that rises more than 2 K at slow with the kit's self-heating on carries that rise as dtemp (Block interfaces, section Self-heating).
 
-The sign-off used 6,009 CPU s (CI wall time 1,107 s on 8 cores), inside the 9,000 s that .ci/run allows it. A whole run of commit 59253d8 an hour earlier, with the same figures, used 6,640 CPU s, every bench reading 15 to 40 % slower, so a run's CPU time moves with the machine. Each bench's share, from the CPU seconds that its runs print:
+The sign-off used 5,351 CPU s (CI wall time 992 s on 8 cores), inside the 9,000 s that .ci/run allows it. A run's CPU time moves with the machine's load by 15 to 40 %, as two runs of one commit showed before. Each bench's share, from the CPU seconds that its runs print:
 
 | Bench | Runs | CPU s | A run |
 | --- | --- | --- | --- |
-| slicer | 60 samples | 3,421 | 41.4 to 67.0 at tt, 38.7 to 64.5 at slow, 52.5 to 86.8 at fast (68.3 on average) |
-| lane | 6 (three corners at -28 and -22 dB) | 1,633 | 220.7 to 340.8 |
-| model | 3 | 150 | 47.7 at tt, 50.3 at slow, 52.4 at fast |
-| capture | 3 | 369 | 119.7 at tt, 115.6 at slow, 133.6 at fast |
-| logic | 1 | 30 | |
-| power_up, return_loss, ctle | 9 | 142 | power_up 37.3 to 59.2, the others about 1 |
-| faults (three) and the sign-off's own work | | 264 | not printed separately |
+| slicer | 60 samples | 2,921 | 33.1 to 53.6 at tt, 41.6 to 65.0 at slow, 44.4 to 59.2 at fast |
+| lane | 6 (three corners at -28 and -22 dB) | 1,382 | 194.7 to 289.4 |
+| model | 3 | 159 | 49.9 at tt, 48.7 at slow, 60.3 at fast |
+| capture | 3 | 341 | 109.8 at tt, 104.4 at slow, 127.0 at fast |
+| power_up | 3 | 234 | 65.1 at tt, 63.9 at slow, 104.5 at fast, the DC sweeps included |
+| h1_loop | 3 | 57 | 18.2 at tt, 16.7 at slow, 22.5 at fast |
+| logic, return_loss, ctle | 5 | 31 | logic 27.5, the others about 1 |
+| faults (three) and the sign-off's own work | | about 230 | not printed separately |
 
 ![Eye at the even data latch input, typical](doc/eye_tt.png)
 
@@ -73,7 +76,7 @@ On a fresh machine with the tools below, two commands do everything:
 | `make lane` | the whole transistor lane at typical, through the sign-off command (`signoff sim signoff/kakrx.toml lane --corner tt`), then a one-line summary |
 | `make check` | what CI runs: the Python tests, then `signoff run signoff/kakrx.toml`; CI prints its wall time and the sign-off's CPU seconds, and fails when those pass 9,000 |
 
-Other targets: `make registers` regenerates the register block, header, constants and register table from rtl/kakrx.rdl, `make plots` the training trace and the model's eye and bathtub (from `MODEL_RUN`, a folder that signoff wrote, build/signoff/kakrx by default), `make channel` the channel netlist and its plot, and `make crossed` the block benches at crossed corners.
+Other targets: `make registers` regenerates the register block, header, constants and register table from rtl/kakrx.rdl, `make plots` the training trace and the model's eye and bathtub (from `MODEL_RUN`, a folder that signoff wrote, build/signoff/kakrx by default), `make channel` the channel netlist and its plot, `make crossed` the block benches at crossed corners, and `make junction` the junction rises of every npn13G2 at slow with the kit's self-heating on (outside CI).
 
 `make lane` runs the lane at typical twice, with -28 dB of crosstalk and with the -22 dB of the stretch row, and ends with one line that gives each run's errors, bits and eye, the energy, and the rows met, missed and not measured yet (the extracted eye, until the layout exists). Its status is 0 when the lane ran and printed its figures, whatever the rows say, and non-zero when the lane did not run or printed none. It signs nothing off: only CI's `signoff run` does, and only with a last line of SIGNOFF PASS.
 
@@ -96,16 +99,15 @@ The project needs these tools on the path:
 The bench `lane` is one script (`python3 -m kakrx.lane`) that the sign-off command runs at each corner. It first runs the model bench's decks (below) without the transient pulse check, writes the parameter set and trains the logic on it, then works in this order:
 
 1. A single-bit pulse of the victim at the even data latch input gives the cursors. One AC run of the front end (termination, CTLE at its top setting, both summers with their data latches, the error slicer and its replica, the bias block), driven differentially behind 50 ohm a side, gives the front end's transfer, and the pulse is the inverse FFT of the channel's far-end spectrum of one victim bit times that transfer. The same deck sweeps its source at DC, and the point at zero input gives the summer output's common mode. A 1 ns transient of the clock buffer with the cells on its outputs, started from its operating point, gives the even latch's clock edge for the bench clock at phase 0. The channel enters every lane deck as the Thevenin source that it presents at the victim's far end, solved from its own sections with both aggressors switching, and the pulse takes the victim's part of the same solution. The lane pulse note compares this pulse with the transient pulse of the whole lane that it replaces.
-2. The tap code is h1 of that pulse over the tap DAC's step, which a small deck of two summers measures at its operating point at the same corner, their h inputs driven by a data latch holding a decision. The level code is the main cursor over the level DAC's 5 mV step, with the cursor taken from the level of a run of zeros through the front end's DC curve, because the summer output is compressed at the eye top. The CTLE runs at its top setting.
-3. The trim codes come from the calibration search of the slicer bench, run by the same script at that corner without mismatch. These three stand-ins still set the lane's codes. The codes that the logic trained on the model are printed beside them (`trained_tap` and so on) with the model's optimum (`optimum_tap_code` and so on). On the logic's codes every lane row held except error_threshold, because the trained level sits at the median of the eye top, where the error slicer decides on a later instant than its deck gives (failure note on the error threshold at the trained level), so the move stands in the pending list.
-4. A DC deck gives the error slicer's threshold at the lane's codes, its latch transparent, and the summer input that reaches it. A front-end deck then measures the sampling instants of the even data latch and the error latch against the clkp fall at their pins, from a data change that slides 2 ps a period across it: around zero for the data latch, around the threshold for an error slicer at the lane's codes. Rising and falling changes give an instant each and the latch's instant is their mean, because an offset at speed moves them apart.
-5. The bench clock is moved so that the even latch samples at the pulse peak, and the whole lane deck runs PRBS7 on the victim.
-6. The eight converter outputs are sampled in the middle of their word windows, joined into one stream at the rotation that the data shows, and compared with the bits sent. Only d0 as the earliest bit is accepted. Every retimed error bit must equal the error slicer's own decision on its even sample (`error_bit_errors`), so the retimer, its converter and its place in the word are judged exactly. `errors` is the sum of `data_errors` and `error_bit_errors`, and `bits` is the data bits compared. How well the error slicer decides is a figure of its own, `error_threshold_mv`: the largest distance from its DC threshold of a decision that contradicts it, 0 when none does, held to one level-DAC step (5 mV) by a project row. The decisions that contradict it by more than 2 mV, the hysteresis that the project allows a slicer, are counted in `error_decision_errors`, and the samples inside that band in `error_decisions_in_band`.
+2. The lane's codes are those that the logic trained on the model at this corner, read back over APB: the tap, the error level and the three trims, with the CTLE at its top setting. They are printed as `tap_code`, `level_code`, `trim_even`, `trim_odd` and `trim_error`, beside the model's optimum (`optimum_tap_code` and so on). A training that does not reach done stops the lane with an error, since there are then no codes to run on. The tap step for the model comes from a small deck of two summers at their operating point, their h inputs driven by a data latch holding a decision.
+3. A DC deck gives the error slicer's threshold at the lane's codes, its latch transparent, and the summer input that reaches it. A front-end deck then measures the sampling instants of the even data latch and the error latch against the clkp fall at their pins, from a data change that slides 2 ps a period across it: around zero for the data latch, around the threshold for an error slicer at the lane's codes. Rising and falling changes give an instant each and the latch's instant is their mean, because an offset at speed moves them apart.
+4. The bench clock is moved so that the even latch samples at the pulse peak, and the whole lane deck runs PRBS7 on the victim.
+5. The eight converter outputs are sampled in the middle of their word windows, joined into one stream at the rotation that the data shows, and compared with the bits sent. Only d0 as the earliest bit is accepted. Every retimed error bit must equal the error slicer's own decision on its even sample (`error_bit_errors`), so the retimer, its converter and its place in the word are judged exactly. `errors` is the sum of `data_errors` and `error_bit_errors`, and `bits` is the data bits compared. How well the error slicer decides is a figure of its own, `error_threshold_mv`: the largest distance from its DC threshold of a decision that contradicts it, 0 when none does, held to one level-DAC step (5 mV) by a project row. The decisions that contradict it by more than 2 mV, the hysteresis that the project allows a slicer, are counted in `error_decision_errors`, and the samples inside that band in `error_decisions_in_band`.
    The output skew against the clk1g25 rise (`skew_early_ps`, `skew_late_ps`) is read from about the fifth judged word on, because at slow the converters' first edges after start-up come up to 70 ps late. The capture bench drives its data 190 to 330 ps after that rise at every corner.
-7. The model's bit-by-bit eye on the lane's own bits, codes and sampling instant, with noise and jitter off (`eye_model_mv`), is compared with `eye_schematic_mv` as `model_error_pct`, the model_agreement row.
-8. At typical with -28 dB of crosstalk, the one run that the energy row judges, the capture stage is simulated on the lane's own converter waveforms over one word, and its vddl power is added to the slice's for `energy_pj`. The other runs print the slice's own energy as `energy_analog_pj` and no `energy_pj`. Inside the lane deck the converters carry the capture stage's input load (one inv_2 on clk1g25 and the first flop of each bit), because the whole stage would double the deck's cost.
+6. The model's bit-by-bit eye on the lane's own bits, codes and sampling instant, with noise and jitter off (`eye_model_mv`), is compared with `eye_schematic_mv` as `model_error_pct`, the model_agreement row.
+7. At typical with -28 dB of crosstalk, the one run that the energy row judges, the capture stage is simulated on the lane's own converter waveforms over one word, and its vddl power is added to the slice's for `energy_pj`. The other runs print the slice's own energy as `energy_analog_pj` and no `energy_pj`. Inside the lane deck the converters carry the capture stage's input load (one inv_2 on clk1g25 and the first flop of each bit), because the whole stage would double the deck's cost.
 
-Every npn13G2 instance runs with the kit's self-heating switched off (`selft=0`), because its thermal node made ngspice stop with 'timestep too small' (Block interfaces, section Self-heating). The lane deck starts from a 0.5 ns supply ramp with no bench switch, the transmitter's common mode, the bench clock's and the reference current ramping with the supplies, and nothing is judged before 5 ns. The channel ladder needs steps under 1 ps, which is why it enters as a source solved from its own sections (within 1.25 mV of the whole ladder run at 0.5 ps); the slice then runs at a 5 ps maximum step, confirmed against a 2.5 ps run (same errors, latch-input samples within 0.77 mV); a 7 ps step failed the same check (the eye at tt with -22 dB moved 2.4 mV against a 3.5 ps run). The script prints the CPU seconds of each deck as `cpu_s_<deck>` (front_end_ac, tap_step, slicer_offsets, ctle_mismatch, front_end_dc and front_end of the model decks, clock_edge, training, slicer_search, lane, and capture_power where it runs), `cpu_s_per_bit` of the lane deck and `cpu_s_total`. Where a deck runs twice (the threshold and instant decks, once at the model's optimum codes and once at the lane's), its figure is the sum. In the lane pulse note's runs at tt, slow and fast with -28 dB on one shared machine (schematic), the decks before the lane deck and the capture replay took 65 to 84 CPU s a run, where the script before the change took 117 to 155 s, and whole runs took 234 to 292 s against 282 to 386 s.
+Every npn13G2 instance runs with the kit's self-heating switched off (`selft=0`), because its thermal node made ngspice stop with 'timestep too small' (Block interfaces, section Self-heating). The lane deck starts from a 0.5 ns supply ramp with no bench switch, the transmitter's common mode, the bench clock's and the reference sink (50 uA, Block interfaces, section Bias) ramping with the supplies, and nothing is judged before 5 ns. The channel ladder needs steps under 1 ps, which is why it enters as a source solved from its own sections (within 1.25 mV of the whole ladder run at 0.5 ps); the slice then runs at a 5 ps maximum step, confirmed against a 2.5 ps run (same errors, latch-input samples within 0.77 mV); a 7 ps step failed the same check (the eye at tt with -22 dB moved 2.4 mV against a 3.5 ps run). The script prints the CPU seconds of each deck as `cpu_s_<deck>` (front_end_ac, tap_step, slicer_offsets, ctle_mismatch, front_end_dc and front_end of the model decks, clock_edge, training, the lane's device listing, lane, and capture_power where it runs), `cpu_s_per_bit` of the lane deck and `cpu_s_total`. Where a deck runs twice (the threshold and instant decks, once at the model's optimum codes and once at the lane's), its figure is the sum. In the lane pulse note's runs at tt, slow and fast with -28 dB on one shared machine (schematic), the decks before the lane deck and the capture replay took 65 to 84 CPU s a run, where the script before the change took 117 to 155 s, and whole runs took 234 to 292 s against 282 to 386 s.
 
 ## How the model bench runs
 
@@ -130,6 +132,7 @@ The documents are in doc/.
 | Registers | the register map (generated from rtl/kakrx.rdl) |
 | Logic bench | the plant loop, the cases and the planted logic fault |
 | Word path | the error bit's place among the groups and the latency of a code change |
+| h1 loop bench | the marginal even bit through the direct h1 tap at tap code 63, the odd latch's instant and the h1 left there |
 | Lane pulse | the lane bench's pulse from the front end's AC run against the transient pulse of the whole lane, and what the lane gives with it |
 | Crossed corners | every block bench at slow-cold, fast-hot at low supply and passives against transistors (generated by `make crossed`, outside CI) |
 | Channel and bench transmitter | the channel ladder and the bench transmitter |

@@ -99,6 +99,8 @@ After the ramp the same deck sweeps vdd from 1 V to the corner's value in 25 mV 
 
 With the reference, the largest difference is vddl itself, on a converter's inverter or a gate held at vddl against vss. Without it, the second divider's tails are first to pass 1.32 V and reach 2.18 V at fast and 125 C, with the first divider's tails at 2.15 V, the summers' at 2.14 V, the clock buffer's follower tails at 2.11 V, the error slicer's at 1.94 V and the CTLE's second tail at 1.85 V. The slice therefore needs the reference at value before vdd passes 1.5 V, 0.175 V below the lowest onset in the table, and from there the pin stays at 0.42 V or more (slow, 125 C), above the reference's 0.3 V of compliance. The sweeps at a crossed corner are those of its process, since the sweeps set their own temperature and keep vddl.
 
+Without the reference the follower xqout, an npn13G2V, also passes its own 2.2 V vce_max near the top of the sweep at fast and 125 C: ngspice's check printed 2.215 to 2.364 V for it in the sweep log of the CI run on commit afb0755. The supply order rules that state out as it does for the tails, and the power_up_vce row reads npn13G2 in the ramp only.
+
 power_up_lv takes the worst of the ramp, both sweeps with the reference, and the sweeps without it up to vdd = 1.5 V. If the pin were below the compliance anywhere above 1.5 V, the sweep without the reference would count up to the point from which the compliance holds. At every corner the ramp sets the figure.
 
 The sweeps add 21 to 35 CPU s a corner. Run one at a time on the shared machine, the whole bench took 58.0, 65.2 and 96.3 CPU s at tt, slow and fast, of which the ramp took 37.0, 37.4 and 61.8. The sweeps run after a reset, on the default solver, with rshunt=1e12, for the reasons in the failure notes on the DC sweeps.
