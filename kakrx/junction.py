@@ -13,14 +13,10 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from kakrx.crossed import MODELS, PDK_ROOT, ROOT, SPICEINIT, STDCELL_SPICE
 from kakrx.lane import reference_source
 
-ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/nonexistent"))
-KIT = PDK_ROOT / "ihp-sg13g2"
-MODELS = KIT / "libs.tech/ngspice/models"
-SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
-STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STDCELLS = STDCELL_SPICE / "sg13g2_stdcell.spice"
 CORNERS = ROOT / "signoff/kakrx.corners.toml"
 CONFIGURATION = ROOT / "signoff/kakrx.toml"
 SLICE = ROOT / "benches/rx_slice.spice"
