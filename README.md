@@ -39,7 +39,7 @@ The figures come from the whole `signoff run signoff/kakrx.toml` of CI on a clea
 | energy | 25 pJ/bit at tt, capture stage included | 15.91 pJ/bit (15.60 analog, 0.31 capture) | met |
 | capture_errors, capture_words | 0 errors in 16 words or more | 0 in 16 at every corner, data 190 to 330 ps after the clk1g25 rise | met |
 | power_up_lv (project row) | no sg13_lv device above 1.32 V: 0.5 ns supply ramp, DC sweeps of vdd at -40 and 125 C with the reference, and without it up to 1.5 V | 1.16 V slow to 1.28 V fast, set by the ramp | met |
-| lane_vce, power_up_vce (project rows) | no npn13G2 above the kit's vce_max of 1.6 V, ngspice's safe-operating-area check on | lane 1.43, 1.35 and 1.49 V, power-up 1.27, 1.16 and 1.38 V at tt, slow and fast; 0 warning lines | met |
+| lane_vce, power_up_vce (project rows) | no npn13G2 above the kit's vce_max of 1.6 V, ngspice's safe-operating-area check on | lane 1.43, 1.35 and 1.49 V, power-up 1.27, 1.16 and 1.38 V at tt, slow and fast, with the pads at the common mode as the supplies rise (Termination); 0 warning lines. Where the pads are still low as vdd rises, the CTLE's stage 1 pair passes 1.6 V and the check fails | met |
 | h1_loop (project row) | wrong-sign h1 left at the odd latch's instant after a 10 mV even bit, tap code 63, within 10 mV | 3.06 mV at tt, 2.82 mV at slow, 2.53 mV at fast | met |
 | eye_height_extracted_slow | 50 mV, extracted | not drawn yet; schematic eye 365 mV at slow, 373 mV at tt, 318 mV at fast | open |
 | flow rows | | not built | open |

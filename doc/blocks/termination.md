@@ -4,7 +4,7 @@ The termination is two 46 ohm rsil legs from padp and padn to a centre tap, vcm,
 
 The legs are 46 ohm at 27 C so that they are 50 ohm near 55 C, the middle of the range. rsil moves by +3100 ppm/K and by its wcs and bcs sheet spread, so a leg runs from about 32 ohm at the fast corner to 68 ohm at the slow corner, and the return loss is worst at those two ends.
 
-The centre tap is a divider of rppd from vdd, 4.5 k over 8.0 k, drawing 0.2 mA and sitting at 0.636 vdd. Its decoupling is split between vdd (1.27 pF) and vss (0.73 pF) in the divider's own ratio. We did it this way because a tap decoupled to vss alone lags a fast supply ramp by its 7.5 ns time constant, and during that time the CTLE input pair had the whole of vdd across it (see the failure note on the centre tap). The bench transmitter should be DC coupled at the centre-tap voltage, or AC coupled.
+The centre tap is a divider of rppd from vdd, 4.5 k over 8.0 k, drawing 0.2 mA and sitting at 0.636 vdd. Its decoupling is split between vdd (1.27 pF) and vss (0.73 pF) in the divider's own ratio. We did it this way because a tap decoupled to vss alone lags a fast supply ramp by its 7.5 ns time constant, and during that time the CTLE input pair had the whole of vdd across it (see the failure note on the centre tap). The bench transmitter should be DC coupled at the centre-tap voltage, or AC coupled. The pads must be at the common mode as vdd rises: where they are still low when vdd arrives, as with a DC-coupled line that charges after the supplies, the CTLE's stage 1 pair conducts with more than the kit's 1.6 V of Vce and fails the power_up_vce check.
 
 ## Results
 
