@@ -20,8 +20,7 @@ xrlegn padn vcm vss rsil w=3u l=18.6u
 
 * centre tap, 0.636 vdd from 0.2 mA (1.59 V at typical)
 * The decoupling is split between vdd and vss in the divider's ratio, so vcm follows a
-* fast supply ramp at once. Pads held low as vdd rises, as behind a DC-coupled line,
-* still put more than 1.6 V across the input pair (Termination note).
+* fast supply ramp at once. The pads must follow it too (Termination note).
 xrtop vdd vcm vss rppd w=1u l=17u
 xrbot vcm vss vss rppd w=1u l=30.5u
 xcvcmtop vdd vcm cap_cmim w=29u l=29u

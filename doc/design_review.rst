@@ -161,7 +161,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Conducting npn13G2 pass the kit's vce_max of 1.6 V: CTLE stages 1 and 2 at fast and during power-up, and the clk1g25 converter's pair.
      - high
      - ngspice's safe-operating-area check is on in the lane and power-up decks, which print the worst npn13G2 Vce from the waveforms and the count of warning lines. CTLE stage 1 has a 120 ohm shared load, stage 2 and the cal_zero dummy are npn13G2V, and each boost code's caps meet at one switch; the converter takes the second divider's master at load level. The kit's rppd model has no vmax, so the resistor warnings come from Newton trial voltages (CTLE and error slicer notes).
-     - project rows lane_vce and power_up_vce (1.6 V at every corner): lane 1.43, 1.35 and 1.49 V and power-up 1.27, 1.16 and 1.38 V at tt, slow and fast, 0 warning lines, in the CI run on commit afb0755; each block note's worst Vce in the lane at fast and in the power-up bench. Both decks hold the pads at the common mode as the supplies rise; with the pads still low as vdd rises, the CTLE's stage 1 pair passes 1.6 V (Termination note)
+     - project rows lane_vce and power_up_vce (1.6 V at every corner): lane 1.43, 1.35 and 1.49 V and power-up 1.27, 1.16 and 1.38 V at tt, slow and fast, 0 warning lines, in the CI run on commit afb0755; each block note's worst Vce in the lane at fast and in the power-up bench. Both decks hold the pads at the common mode as the supplies rise, the condition that the Termination note states
    * - C4
      - Self-heating is off in every transient, and the cells' claim of under 2 K is wrong: up to 11 K on the clock buffer's followers.
      - medium

@@ -55,7 +55,7 @@ Figures at code 7 with cal_zero released, from the stack bench. Steady state mea
 | reverse Vbe, power-up | 0.26 V | 0.25 V | idle dummy pair |
 | largest voltage across an lv device | 1.14 V | 1.26 V | boost switch gate (vddl) |
 
-At slow (2.375 V, 125 C), where the rppd loads are highest, the stage 1 pair reaches 0.26 V of forward Vbc at full swing, and at fast (2.625 V, -40 C) 1.38 V of Vce, the two ends that set the 120 ohm shared load. With cal_zero at vddl the dummy pair carries the tail at 1.34 to 1.55 V over the five corners, and the idle main pair sees 0.24 to 0.26 V of reverse Vbe. At rest every conducting npn13G2 is below 1.4 V. With the pads at the common mode as the supplies rise (Termination), the stage 1 pair passes 1.4 V only during the lane's own supply ramp, when the idle transmitter already holds one pad about 0.2 V under the common mode (1.50 V at fast, below), with its bases on the pads. Pads still low as vdd rises take it past 1.6 V. The npn13G2V stay under their 2.2 V. The forward Vbc of stage 1 during power-up lasts while the stage 1 outputs dip under the tail current's overshoot. After either supply order the level shifter settles in the state that cal_zero sets.
+At slow (2.375 V, 125 C), where the rppd loads are highest, the stage 1 pair reaches 0.26 V of forward Vbc at full swing, and at fast (2.625 V, -40 C) 1.38 V of Vce, the two ends that set the 120 ohm shared load. With cal_zero at vddl the dummy pair carries the tail at 1.34 to 1.55 V over the five corners, and the idle main pair sees 0.24 to 0.26 V of reverse Vbe. At rest every conducting npn13G2 is below 1.4 V. With the pads at the common mode as the supplies rise (Termination), the stage 1 pair passes 1.4 V only during the lane's own supply ramp, when the idle transmitter already holds one pad about 0.2 V under the common mode (1.50 V at fast, below), with its bases on the pads. The npn13G2V stay under their 2.2 V. The forward Vbc of stage 1 during power-up lasts while the stage 1 outputs dip under the tail current's overshoot. After either supply order the level shifter settles in the state that cal_zero sets.
 
 The safe-operating-area check reads every npn13G2's Vce from the waveforms of the lane and power-up decks (signoff rows lane_vce and power_up_vce, 1.6 V). The lane runs hold the transmitter's full swing on long runs of one bit, and their 0.5 ns supply ramp is part of the run. The npn13G2V figures come from the power-up deck's waveforms, because the lane saves only npn13G2 nodes.
 
